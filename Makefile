@@ -1,0 +1,62 @@
+# snapccs: characterise sky130_fd_sc_hd cells and sign the Liberty off.
+# `make lib` installs into .venv and writes the Liberty; `make check` is the test command CI runs.
+
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+
+PYTHON ?= python3.11
+VENV = .venv
+CONFIG = configs/sky130_hd.toml
+SIGNOFF_CONFIG = signoff/hd_plain.toml
+# signoff runs `python3 -m snapccs.bench.<name>`: the venv's python comes first.
+VENV_PATH = PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
+
+.PHONY: install lib plan test signoff pending check bench release clean require-signoff
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -e '.[test]'
+	touch $@
+
+install: $(VENV)/.installed
+
+lib: $(VENV)/.installed
+	$(VENV)/bin/snapccs characterise --config $(CONFIG)
+
+plan: $(VENV)/.installed
+	$(VENV)/bin/snapccs plan --config $(CONFIG)
+
+test: $(VENV)/.installed
+	$(VENV)/bin/python -m pytest -q
+
+require-signoff:
+	@command -v signoff >/dev/null 2>&1 || { \
+	  echo "make: snapccs needs the signoff command on PATH (see 'signoff help models'); it was not found" >&2; \
+	  exit 1; }
+
+# PASS or OPEN exits 0; FAIL and ERROR exit non-zero. The last line must be the verdict.
+signoff: require-signoff $(VENV)/.installed
+	@mkdir -p build
+	$(VENV_PATH) signoff run $(SIGNOFF_CONFIG) | tee build/signoff-hd_plain.out
+	@tail -n 1 build/signoff-hd_plain.out | grep -Eq '^SIGNOFF (PASS|OPEN)([^A-Z]|$$)' || { \
+	  echo "make signoff: the last line is not SIGNOFF PASS or SIGNOFF OPEN" >&2; exit 1; }
+
+pending: $(VENV)/.installed
+	$(VENV)/bin/python -m snapccs.pending signoff/pending
+
+check: require-signoff
+	$(MAKE) --no-print-directory test
+	$(MAKE) --no-print-directory lib
+	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory pending
+
+bench: $(VENV)/.installed
+	$(VENV)/bin/snapccs bench --config $(CONFIG) --out reports/performance.md
+
+release: require-signoff $(VENV)/.installed
+	@$(VENV)/bin/python -m snapccs.pending --empty signoff/pending || { \
+	  echo "make release: refused while signoff/pending holds a row (or can't be read)" >&2; exit 1; }
+	$(VENV_PATH) signoff run --release $(SIGNOFF_CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,179 @@
+"""Command line: snapccs characterise|plan|bench --config configs/sky130_hd.toml."""
+from __future__ import annotations
+
+import argparse
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+from . import characterise as ch
+from . import kit as kitmod
+from . import spice
+from .model import Corner
+
+ROOT_MARKERS = ("pyproject.toml",)
+
+
+def project_root(start: Path | None = None) -> Path:
+    p = (start or Path.cwd()).resolve()
+    for q in [p, *p.parents]:
+        if all((q / m).is_file() for m in ROOT_MARKERS) and (q / "snapccs").is_dir():
+            return q
+    raise SystemExit(f"snapccs: no project root (pyproject.toml and snapccs/) above {p}")
+
+
+def load_config(path: Path) -> dict:
+    try:
+        with open(path, "rb") as f:
+            cfg = tomllib.load(f)
+    except FileNotFoundError:
+        raise SystemExit(f"snapccs: configuration {path} does not exist")
+    except tomllib.TOMLDecodeError as e:
+        raise SystemExit(f"snapccs: configuration {path} is garbled: {e}")
+    for sect in ("kit", "library", "corner", "grid", "budget"):
+        if sect not in cfg:
+            raise SystemExit(f"snapccs: configuration {path} has no [{sect}] table")
+    return cfg
+
+
+def git_commit(root: Path) -> str:
+    try:
+        r = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root, capture_output=True,
+                           text=True, timeout=30)
+        commit = r.stdout.strip() if r.returncode == 0 else "uncommitted"
+        d = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                           capture_output=True, text=True, timeout=30)
+        if d.returncode == 0 and d.stdout.strip():
+            commit += " with uncommitted changes"
+        return commit
+    except (OSError, subprocess.TimeoutExpired):
+        return "unknown"
+
+
+class Setup:
+    """Everything a run needs: kit, corner, header, cells, arc jobs."""
+
+    def __init__(self, cfg: dict, root: Path):
+        self.cfg = cfg
+        self.root = root
+        try:
+            self.kit = kitmod.Kit(cfg["kit"])
+            c = cfg["corner"]
+            self.corner = Corner(name=c["name"], process=c["process"], vdd=float(c["vdd"]), temp=float(c["temp"]))
+            shipped = {k.name: k for k in self.kit.shipped_corners()}
+            if self.corner.name in shipped:
+                s = shipped[self.corner.name]
+                if (s.process, s.vdd, s.temp) != (self.corner.process, self.corner.vdd, self.corner.temp):
+                    raise SystemExit(f"snapccs: corner {self.corner.name} is {s} in the kit, "
+                                     f"the configuration says {self.corner}")
+            self.header = self.kit.header(cfg["kit"]["header_corner"])
+            self.cells = [self.kit.cell(cfg["kit"]["header_corner"], name) for name in cfg["library"]["cells"]]
+            self.netlists = {c.name: self.kit.netlist(c.name) for c in self.cells}
+        except kitmod.KitError as e:
+            raise SystemExit(f"snapccs: {e}")
+        self.flavour = cfg["library"].get("flavour", "plain")
+        excluded = set(cfg.get("exclude", {}).get("parts", []))
+        g = cfg["grid"]
+        self.jobs = []
+        for cell in self.cells:
+            ports, text = self.netlists[cell.name]
+            supplies = {}
+            for pg in cell.pg_pins:
+                supplies[pg.name] = "vdd" if pg.pg_type in ("primary_power", "nwell") else "vss"
+            for arc in cell.arcs:
+                part = f"{cell.name}/{arc.related_pin}->{arc.pin}/{arc.timing_sense}"
+                if part in excluded:
+                    continue
+                side = {p.name: 0.0 for p in cell.pins if p.direction == "input" and p.name != arc.related_pin}
+                if side:
+                    raise SystemExit(f"snapccs: {part}: side inputs are not built yet (architecture section 11, "
+                                     "step 2)")
+                deck = spice.render_arc_deck(cell=cell.name, flavour=self.flavour, corner=self.corner,
+                                             models_ref=self.kit.models_ref, netlist_text=text, ports=ports,
+                                             inp=arc.related_pin, out=arc.pin, sense=arc.timing_sense,
+                                             side=side, supplies=supplies)
+                w = ch.Widening(slews=list(arc.index_1), loads=list(arc.index_2),
+                                widen_pct=float(g["widen_pct"]), max_points=int(g["max_points"]))
+                self.jobs.append(ch.ArcJob(cell=cell.name, arc=arc, deck=deck, widening=w))
+
+    def thresholds(self) -> dict:
+        h = self.header
+        names = [f"{a}_{d}" for a in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct",
+                                      "slew_upper_threshold_pct") for d in ("rise", "fall")]
+        th = {n: float(getattr(h, n)) for n in names}
+        th["slew_derate_from_library"] = float(h.slew_derate_from_library)
+        return th
+
+    def versions(self) -> dict:
+        k = self.cfg["kit"]
+        return {"ngspice": spice.ngspice_version(), "code": spice.code_version(),
+                "models": spice.models_hash(self.kit.models_path, self.corner.process)}
+
+    def out_path(self) -> Path:
+        return self.root / self.cfg["library"]["out"].format(flavour=self.flavour, corner=self.corner.name)
+
+
+def cmd_characterise(args) -> int:
+    root = project_root()
+    cfg = load_config(root / args.config)
+    t0 = time.monotonic()
+    st = Setup(cfg, root)
+    cache = spice.Cache(root / "build" / "cache", st.versions())
+    runner = ch.Runner(cache, root / "build" / "runs", args.workers or __import__("snapccs.pool").pool.workers_default(),
+                       int(cfg["grid"]["chunk_points"]), st.thresholds())
+    try:
+        ch.characterise(st.jobs, runner)
+    except (spice.SpiceError, ValueError) as e:
+        print(f"snapccs: {e}", file=sys.stderr)
+        return 1
+    tables = ch.build_tables(st)
+    from . import liberty
+    out = st.out_path()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    generator = (f"snapccs characterise --config {args.config} (make lib) at commit {git_commit(root)}; "
+                 f"ngspice {cache.versions['ngspice']}")
+    liberty.write_library(out, st.header, st.corner, tables, generator)
+    ch.write_summary(st, runner.stats, time.monotonic() - t0, root / "build" / "summary.json")
+    s = runner.stats
+    print(f"wrote {out.relative_to(root)}: {len(tables)} cells; {s.transients} transients in {s.sessions} sessions, "
+          f"{s.cached} points from the cache, {time.monotonic() - t0:.1f} s")
+    return 0
+
+
+def cmd_plan(args) -> int:
+    root = project_root()
+    cfg = load_config(root / args.config)
+    st = Setup(cfg, root)
+    p = ch.plan(st.jobs, int(cfg["grid"]["chunk_points"]))
+    for row in p["rows"]:
+        print(f"{row['cell']} {row['arc']}: at most {row['transients']} transients in at most "
+              f"{row['sessions']} sessions (calibration {row['calib']}, grid up to "
+              f"{row['max_grid']} points)")
+    print(f"total: at most {p['transients']} transients, at most {p['sessions']} sessions "
+          f"(caps {cfg['budget']['transients']} and {cfg['budget']['sessions']})")
+    ch.check_caps(p, int(cfg["budget"]["transients"]), int(cfg["budget"]["sessions"]))
+    return 0
+
+
+def cmd_bench(args) -> int:
+    from . import perf
+    return perf.main(args)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="snapccs")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    for name in ("characterise", "plan", "bench"):
+        p = sub.add_parser(name)
+        p.add_argument("--config", type=Path, default=Path("configs/sky130_hd.toml"))
+        p.add_argument("--workers", type=int, default=0)
+        if name == "bench":
+            p.add_argument("--out", type=Path, default=Path("reports/performance.md"))
+    args = ap.parse_args(argv)
+    return {"characterise": cmd_characterise, "plan": cmd_plan, "bench": cmd_bench}[args.cmd](args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

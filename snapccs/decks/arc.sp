@@ -1,0 +1,19 @@
+* snapccs arc deck: {cell} ({flavour}) at {corner}
+* Template fields in braces are filled by snapccs/spice.py; the .control lines of each point follow it.
+* The input ramps 0-100 % in slew/0.6 (the kit's driver waveform "ramp"), up at td, down after tw.
+.lib "{models}" {process}
+.temp {temp}
+.options method=trap
+{netlist}
+.param vdd={vdd} slew={slew0} tw={tw0} cl={cl0} td=0.02n
+.param tr={{slew/0.6}}
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+{input_source}
+{side_sources}
+xdut {ports} {cell}
+vload {out} nload 0
+cload nload 0 {{cl}}
+.control
+set num_threads=1
+save {saves}

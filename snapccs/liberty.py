@@ -1,0 +1,441 @@
+"""Liberty writer: NLDM tables and CCS driver and receiver models of characterised cells.
+
+The header is re-emitted from the parsed kit values in `Header` (units, thresholds, derate,
+template names in the kit's style, the ramp driver waveform) with the corner's operating
+conditions; every table value comes from `CellTables`. Numbers are written with Python's
+shortest round-trip form, so a reader that parses float64 gets back the very value written.
+
+Groups and where OpenSTA reads them (liberty/LibertyReader.cc of OpenSTA, the reader of the
+`sta` 3.x on PATH):
+- `output_current_rise/fall` inside `timing`: one `vector` per (slew, load), each with
+  `reference_time`, index_1 one slew, index_2 one load, index_3 the times, `values` one row of
+  currents, on an `output_current_template` whose variables are input_net_transition,
+  total_output_net_capacitance, time. OpenSTA keeps one reference time per slew and expects the
+  vectors to fill the product of their slews and loads; both are checked here.
+- `receiver_capacitance1_rise` ... `receiver_capacitance2_fall`: read by OpenSTA 3.x only inside
+  a `timing` group (the receiver model of the arc's related pin); the pin-level
+  `receiver_capacitance` group of the Liberty reference is read by OpenSTA 2.x and ignored
+  without a message by 3.x. Both are written (the timing-level copy can be turned off with
+  `receiver_in_timing=False`).
+
+Nothing here judges a value (current signs, magnitudes): a wrong table must reach the check
+that catches it. Shapes, orders and missing parts raise ValueError naming cell and table.
+"""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from snapccs.model import ArcTables, CellTables, Corner, Header, PinTables, Vector
+
+GENERATED_NOTE = "Generated file: do not edit; snapccs/liberty.py writes it"
+CCS_TEMPLATE = "ccs_1_1"                # vectors carry one slew, one load and their own times
+DRIVER_WAVEFORM_TEMPLATE = "driver_waveform_template"
+NORMALIZED_VOLTAGES = (0.0, 0.5, 1.0)
+REFERENCE_TIME_TOL_NS = 1e-6            # vectors of one slew share one reference time (1 fs)
+NLDM_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+RECEIVER_TABLES = ("receiver_capacitance1_rise", "receiver_capacitance1_fall",
+                   "receiver_capacitance2_rise", "receiver_capacitance2_fall")
+IND = "    "
+
+
+# ---------------------------------------------------------------- formatting
+
+def num(x) -> str:
+    """Shortest decimal that reads back to the same float64."""
+    v = float(x)
+    if not math.isfinite(v):
+        raise ValueError(f"not a finite number: {x!r}")
+    return repr(v)
+
+
+def qstr(s) -> str:
+    s = str(s)
+    if '"' in s or "\n" in s or "\\" in s:
+        raise ValueError(f"cannot quote {s!r} in Liberty")
+    return f'"{s}"'
+
+
+def row(values) -> str:
+    return '"' + ", ".join(num(v) for v in values) + '"'
+
+
+def values_lines(rows, depth: int) -> list[str]:
+    """`values("r0", \\ "r1");` with one row a line, as the kit writes them."""
+    pad = IND * depth
+    if len(rows) == 1:
+        return [f"{pad}values({row(rows[0])});"]
+    out = [f"{pad}values({row(rows[0])}, \\"]
+    for r in rows[1:-1]:
+        out.append(f"{pad}{IND}{row(r)}, \\")
+    out.append(f"{pad}{IND}{row(rows[-1])});")
+    return out
+
+
+# ---------------------------------------------------------------- checks
+
+def _where(cell: str, what: str) -> str:
+    return f"{cell}: {what}"
+
+
+def _axis(values, cell: str, what: str) -> np.ndarray:
+    if values is None:
+        raise ValueError(_where(cell, f"{what} is missing"))
+    a = np.asarray(values, dtype=float)
+    if a.ndim != 1 or a.size == 0:
+        raise ValueError(_where(cell, f"{what} is not a non-empty list"))
+    if not np.all(np.isfinite(a)):
+        raise ValueError(_where(cell, f"{what} has a value that is not finite"))
+    if a.size > 1 and not np.all(np.diff(a) > 0):
+        raise ValueError(_where(cell, f"{what} is not strictly increasing"))
+    return a
+
+
+def _table(values, shape, cell: str, what: str) -> np.ndarray:
+    if values is None:
+        raise ValueError(_where(cell, f"{what} is missing"))
+    try:
+        a = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(_where(cell, f"{what} is garbled (rows of unequal length?)")) from None
+    if a.shape != tuple(shape):
+        raise ValueError(_where(cell, f"{what} has shape {a.shape}, its indices give {tuple(shape)}"))
+    if not np.all(np.isfinite(a)):
+        raise ValueError(_where(cell, f"{what} has a value that is not finite"))
+    return a
+
+
+def _index_of(value: float, axis: np.ndarray) -> int | None:
+    hits = np.flatnonzero(np.isclose(axis, value, rtol=1e-9, atol=0.0))
+    return int(hits[0]) if hits.size == 1 else None
+
+
+def check_vectors(vectors, index_1, index_2, cell: str, what: str) -> None:
+    """Vectors in index order, on the arc's grid, filling the product of their slews and
+    loads, with increasing times, one current a time and one reference time a slew."""
+    if not vectors:
+        raise ValueError(_where(cell, f"{what} has no vector"))
+    pairs = []
+    for k, v in enumerate(vectors):
+        name = f"{what} vector {k} (slew {v.slew!r}, load {v.load!r})"
+        if not isinstance(v, Vector):
+            raise ValueError(_where(cell, f"{what} vector {k} is not a Vector"))
+        i, j = _index_of(v.slew, index_1), _index_of(v.load, index_2)
+        if i is None or j is None:
+            raise ValueError(_where(cell, f"{name} is not on the arc's index_1 x index_2 grid"))
+        t = _axis(v.times, cell, f"{name} times")
+        if t.size < 2:
+            raise ValueError(_where(cell, f"{name} times have fewer than 2 points"))
+        _table(v.currents, (t.size,), cell, f"{name} currents")
+        if not math.isfinite(float(v.reference_time)):
+            raise ValueError(_where(cell, f"{name} reference_time is not finite"))
+        pairs.append((i, j))
+    if len(set(pairs)) != len(pairs):
+        raise ValueError(_where(cell, f"{what} has two vectors at one (slew, load)"))
+    if pairs != sorted(pairs):
+        raise ValueError(_where(cell, f"{what} vectors are not in index order (slew, then load)"))
+    slews, loads = sorted({p[0] for p in pairs}), sorted({p[1] for p in pairs})
+    if len(pairs) != len(slews) * len(loads):
+        raise ValueError(_where(cell, f"{what} vectors do not fill the product of their "
+                                      f"{len(slews)} slews and {len(loads)} loads"))
+    for i in slews:
+        refs = [float(v.reference_time) for v, p in zip(vectors, pairs) if p[0] == i]
+        if max(refs) - min(refs) > REFERENCE_TIME_TOL_NS:
+            raise ValueError(_where(cell, f"{what} vectors at slew {float(index_1[i])!r} have "
+                                          f"reference times {min(refs)!r} .. {max(refs)!r}"))
+
+
+def check_arc(at: ArcTables, cell: str) -> tuple[np.ndarray, np.ndarray]:
+    arc = f"{at.arc.related_pin}->{at.arc.pin}"
+    i1 = _axis(at.index_1, cell, f"{arc} index_1")
+    i2 = _axis(at.index_2, cell, f"{arc} index_2")
+    for name in NLDM_TABLES:
+        _table(getattr(at, name), (i1.size, i2.size), cell, f"{arc} {name}")
+    for name in ("output_current_rise", "output_current_fall"):
+        check_vectors(getattr(at, name), i1, i2, cell, f"{arc} {name}")
+    return i1, i2
+
+
+def check_pin(pt: PinTables, cell: str) -> np.ndarray:
+    for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        v = getattr(pt, name)
+        if v is None or not math.isfinite(float(v)):
+            raise ValueError(_where(cell, f"pin {pt.pin} {name} is missing or not finite"))
+    i1 = _axis(pt.index_1, cell, f"pin {pt.pin} receiver index_1")
+    for name in RECEIVER_TABLES:
+        _table(getattr(pt, name), (i1.size,), cell, f"pin {pt.pin} {name}")
+    return i1
+
+
+# ---------------------------------------------------------------- header
+
+def library_name(header: Header, corner: Corner) -> str:
+    if "__" not in header.library:
+        raise ValueError(f"header library {header.library!r} has no '<kit>__<corner>' form")
+    return header.library.split("__", 1)[0] + "__" + corner.name
+
+
+def driver_waveform_rows(header: Header) -> list[list[float]]:
+    """Time at each normalized voltage of a straight 0-100 % ramp whose measured slew
+    (slew_lower to slew_upper threshold, times slew_derate_from_library) is the index."""
+    spans = {round(header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise, 9),
+             round(header.slew_upper_threshold_pct_fall - header.slew_lower_threshold_pct_fall, 9)}
+    if len(spans) != 1 or spans.pop() <= 0:
+        raise ValueError("header slew thresholds differ between rise and fall or are not ordered")
+    span = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0
+    full = span * header.slew_derate_from_library
+    slews = _axis(header.driver_waveform_index_1, header.library, "driver_waveform_index_1")
+    return [[v * s / full for v in NORMALIZED_VOLTAGES] for s in slews]
+
+
+def placeholder(n: int) -> str:
+    return '"' + ", ".join(str(k) for k in range(1, n + 1)) + '"'
+
+
+def header_lines(header: Header, corner: Corner, cells: list[CellTables], generator: str) -> list[str]:
+    if "\n" in generator or "*/" in generator:
+        raise ValueError("generator note must be one line without '*/'")
+    cap_scale, cap_unit = header.capacitive_load_unit
+    L = [f"/* {GENERATED_NOTE}.",
+         f"   {generator} */",
+         f"library ({qstr(library_name(header, corner))}) {{",
+         f"{IND}define(driver_model, library, string);",
+         f"{IND}technology({qstr('cmos')});",
+         f"{IND}delay_model : {qstr(header.delay_model)};",
+         f"{IND}time_unit : {qstr(header.time_unit)};",
+         f"{IND}voltage_unit : {qstr(header.voltage_unit)};",
+         f"{IND}current_unit : {qstr(header.current_unit)};",
+         f"{IND}leakage_power_unit : {qstr(header.leakage_power_unit)};",
+         f"{IND}pulling_resistance_unit : {qstr(header.pulling_resistance_unit)};",
+         f"{IND}capacitive_load_unit({num(cap_scale)}, {qstr(cap_unit)});"]
+    for edge in ("rise", "fall"):
+        for kind in ("input_threshold_pct", "output_threshold_pct",
+                     "slew_lower_threshold_pct", "slew_upper_threshold_pct"):
+            L.append(f"{IND}{kind}_{edge} : {num(getattr(header, f'{kind}_{edge}'))};")
+    L += [f"{IND}slew_derate_from_library : {num(header.slew_derate_from_library)};",
+          f"{IND}nom_process : 1;",
+          f"{IND}nom_voltage : {num(corner.vdd)};",
+          f"{IND}nom_temperature : {num(corner.temp)};",
+          f"{IND}operating_conditions ({qstr(corner.name)}) {{",
+          f"{IND*2}voltage : {num(corner.vdd)};",
+          f"{IND*2}process : 1;",
+          f"{IND*2}temperature : {num(corner.temp)};",
+          f"{IND*2}tree_type : {qstr('balanced_tree')};",
+          f"{IND}}}",
+          f"{IND}default_operating_conditions : {qstr(corner.name)};"]
+    for name, kind in header.voltage_map:
+        if kind not in ("vdd", "gnd"):
+            raise ValueError(f"voltage_map {name!r} has kind {kind!r}, not vdd or gnd")
+        L.append(f"{IND}voltage_map({qstr(name)}, {num(corner.vdd if kind == 'vdd' else 0.0)});")
+
+    # Templates in the kit's naming style, one per index size used.
+    sizes = sorted({(len(at.index_1), len(at.index_2)) for ct in cells for at in ct.arcs})
+    for n1, n2 in sizes:
+        L += [f"{IND}lu_table_template ({qstr(header.template_style.format(n1=n1, n2=n2))}) {{",
+              f"{IND*2}variable_1 : input_net_transition;",
+              f"{IND*2}variable_2 : total_output_net_capacitance;",
+              f"{IND*2}index_1({placeholder(n1)});",
+              f"{IND*2}index_2({placeholder(n2)});",
+              f"{IND}}}"]
+    for n in sorted({len(pt.index_1) for ct in cells for pt in ct.pins}):
+        L += [f"{IND}lu_table_template ({qstr(receiver_template(n))}) {{",
+              f"{IND*2}variable_1 : input_net_transition;",
+              f"{IND*2}index_1({placeholder(n)});",
+              f"{IND}}}"]
+    L += [f"{IND}output_current_template ({qstr(CCS_TEMPLATE)}) {{",
+          f"{IND*2}variable_1 : input_net_transition;",
+          f"{IND*2}variable_2 : total_output_net_capacitance;",
+          f"{IND*2}variable_3 : time;",
+          f"{IND}}}",
+          f"{IND}lu_table_template ({qstr(DRIVER_WAVEFORM_TEMPLATE)}) {{",
+          f"{IND*2}variable_1 : input_net_transition;",
+          f"{IND*2}variable_2 : normalized_voltage;",
+          f"{IND*2}index_1({placeholder(2)});",
+          f"{IND*2}index_2({placeholder(2)});",
+          f"{IND}}}",
+          f"{IND}normalized_driver_waveform ({qstr(DRIVER_WAVEFORM_TEMPLATE)}) {{",
+          f"{IND*2}driver_waveform_name : {qstr(header.driver_waveform_name)};",
+          f"{IND*2}index_1({row(header.driver_waveform_index_1)});",
+          f"{IND*2}index_2({row(NORMALIZED_VOLTAGES)});"]
+    L += values_lines(driver_waveform_rows(header), 2)
+    L += [f"{IND}}}",
+          f"{IND}driver_model : {qstr(header.driver_waveform_name)};"]
+    return L
+
+
+def receiver_template(n: int) -> str:
+    return f"rcv_1_{n}"
+
+
+# ---------------------------------------------------------------- cells
+
+def table_lines(name: str, template: str, index_1, index_2, values, depth: int) -> list[str]:
+    pad = IND * depth
+    L = [f"{pad}{name} ({qstr(template)}) {{",
+         f"{pad}{IND}index_1({row(index_1)});"]
+    if index_2 is not None:
+        L.append(f"{pad}{IND}index_2({row(index_2)});")
+        L += values_lines([list(r) for r in values], depth + 1)
+    else:
+        L += values_lines([list(values)], depth + 1)
+    L.append(f"{pad}}}")
+    return L
+
+
+def receiver_lines(pt: PinTables, depth: int) -> list[str]:
+    L = []
+    for name in RECEIVER_TABLES:
+        L += table_lines(name, receiver_template(len(pt.index_1)), pt.index_1, None,
+                         getattr(pt, name), depth)
+    return L
+
+
+def vector_lines(v: Vector, depth: int) -> list[str]:
+    pad = IND * depth
+    return [f"{pad}vector ({qstr(CCS_TEMPLATE)}) {{",
+            f"{pad}{IND}reference_time : {num(v.reference_time)};",
+            f"{pad}{IND}index_1({row([v.slew])});",
+            f"{pad}{IND}index_2({row([v.load])});",
+            f"{pad}{IND}index_3({row(v.times)});",
+            f"{pad}{IND}values({row(v.currents)});",
+            f"{pad}}}"]
+
+
+def timing_lines(at: ArcTables, header: Header, receiver: PinTables | None, depth: int) -> list[str]:
+    pad = IND * depth
+    template = header.template_style.format(n1=len(at.index_1), n2=len(at.index_2))
+    L = [f"{pad}timing () {{",
+         f"{pad}{IND}related_pin : {qstr(at.arc.related_pin)};",
+         f"{pad}{IND}timing_sense : {qstr(at.arc.timing_sense)};",
+         f"{pad}{IND}timing_type : {qstr(at.arc.timing_type)};"]
+    for name in NLDM_TABLES:
+        L += table_lines(name, template, at.index_1, at.index_2, getattr(at, name), depth + 1)
+    if receiver is not None:
+        L += receiver_lines(receiver, depth + 1)
+    for name in ("output_current_rise", "output_current_fall"):
+        L.append(f"{pad}{IND}{name} () {{")
+        for v in getattr(at, name):
+            L += vector_lines(v, depth + 2)
+        L.append(f"{pad}{IND}}}")
+    L.append(f"{pad}}}")
+    return L
+
+
+def cell_lines(ct: CellTables, header: Header, receiver_in_timing: bool) -> list[str]:
+    cell = ct.cell
+    name = cell.name
+    if not math.isfinite(float(cell.area)):
+        raise ValueError(_where(name, "area is not finite"))
+    pins = {p.name: p for p in cell.pins}
+    if len(pins) != len(cell.pins):
+        raise ValueError(_where(name, "two pins share a name"))
+    inputs = [p.name for p in cell.pins if p.direction == "input"]
+    outputs = [p.name for p in cell.pins if p.direction == "output"]
+    if len(inputs) + len(outputs) != len(cell.pins):
+        raise ValueError(_where(name, "a pin is neither input nor output"))
+
+    pin_tables = {}
+    for pt in ct.pins:
+        if pt.pin not in inputs:
+            raise ValueError(_where(name, f"receiver tables for {pt.pin}, which is no input pin"))
+        if pt.pin in pin_tables:
+            raise ValueError(_where(name, f"two receiver tables for pin {pt.pin}"))
+        check_pin(pt, name)
+        pin_tables[pt.pin] = pt
+    for p in inputs:
+        if p not in pin_tables:
+            raise ValueError(_where(name, f"pin {p} capacitance and receiver_capacitance are missing"))
+
+    arcs_by_pin = {p: [] for p in outputs}
+    seen = set()
+    for at in ct.arcs:
+        a = at.arc
+        key = (a.related_pin, a.pin, a.timing_type, a.timing_sense)
+        if a.pin not in arcs_by_pin or a.related_pin not in inputs:
+            raise ValueError(_where(name, f"timing {a.related_pin}->{a.pin} does not join an input "
+                                          f"to an output pin"))
+        if key in seen:
+            raise ValueError(_where(name, f"timing {a.related_pin}->{a.pin} is given twice"))
+        seen.add(key)
+        check_arc(at, name)
+        arcs_by_pin[a.pin].append(at)
+    for p, arcs in arcs_by_pin.items():
+        if not arcs:
+            raise ValueError(_where(name, f"output pin {p} has no timing (cell_rise ... missing)"))
+        if not pins[p].function:
+            raise ValueError(_where(name, f"output pin {p} function is missing"))
+
+    L = [f"{IND}cell ({qstr(name)}) {{",
+         f"{IND*2}area : {num(cell.area)};"]
+    if cell.footprint:
+        L.append(f"{IND*2}cell_footprint : {qstr(cell.footprint)};")
+    L += [f"{IND*2}driver_waveform_fall : {qstr(header.driver_waveform_name)};",
+          f"{IND*2}driver_waveform_rise : {qstr(header.driver_waveform_name)};"]
+    for pg in cell.pg_pins:
+        L += [f"{IND*2}pg_pin ({qstr(pg.name)}) {{",
+              f"{IND*3}pg_type : {qstr(pg.pg_type)};",
+              f"{IND*3}voltage_name : {qstr(pg.voltage_name)};"]
+        if pg.related_bias_pin:
+            L.append(f"{IND*3}related_bias_pin : {qstr(pg.related_bias_pin)};")
+        if pg.physical_connection:
+            L.append(f"{IND*3}physical_connection : {qstr(pg.physical_connection)};")
+        L.append(f"{IND*2}}}")
+    for p in cell.pins:
+        L += [f"{IND*2}pin ({qstr(p.name)}) {{",
+              f"{IND*3}direction : {qstr(p.direction)};"]
+        if p.related_power_pin:
+            L.append(f"{IND*3}related_power_pin : {qstr(p.related_power_pin)};")
+        if p.related_ground_pin:
+            L.append(f"{IND*3}related_ground_pin : {qstr(p.related_ground_pin)};")
+        if p.direction == "input":
+            pt = pin_tables[p.name]
+            L += [f"{IND*3}capacitance : {num(pt.capacitance)};",
+                  f"{IND*3}rise_capacitance : {num(pt.rise_capacitance)};",
+                  f"{IND*3}fall_capacitance : {num(pt.fall_capacitance)};",
+                  f"{IND*3}receiver_capacitance () {{"]
+            L += receiver_lines(pt, 4)
+            L.append(f"{IND*3}}}")
+        else:
+            arcs = arcs_by_pin[p.name]
+            max_cap = max(max(at.index_2) for at in arcs)
+            L += [f"{IND*3}function : {qstr(p.function)};",
+                  f"{IND*3}max_capacitance : {num(max_cap)};"]
+            for at in arcs:
+                rcv = pin_tables[at.arc.related_pin] if receiver_in_timing else None
+                L += timing_lines(at, header, rcv, 3)
+        L.append(f"{IND*2}}}")
+    L.append(f"{IND}}}")
+    return L
+
+
+# ---------------------------------------------------------------- API
+
+def render_library(header: Header, corner: Corner, cells: list[CellTables], generator: str,
+                   *, receiver_in_timing: bool = True) -> str:
+    names = [ct.cell.name for ct in cells]
+    if len(set(names)) != len(names):
+        raise ValueError("two cells share a name")
+    body = []
+    for ct in cells:
+        body += cell_lines(ct, header, receiver_in_timing)
+    lines = header_lines(header, corner, cells, generator) + body + ["}"]
+    return "\n".join(lines) + "\n"
+
+
+def write_library(path, header: Header, corner: Corner, cells: list[CellTables], generator: str,
+                  *, receiver_in_timing: bool = True) -> str:
+    """Write one Liberty file (one corner) and return its text. Nothing is written if a
+    table is missing or misshapen: ValueError names the cell and the table."""
+    text = render_library(header, corner, cells, generator, receiver_in_timing=receiver_in_timing)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return text
+
+
+def read_back(path):
+    """Parse a written file with liberty-parser; returns the library Group."""
+    from liberty.parser import parse_liberty
+    return parse_liberty(Path(path).read_text())

@@ -1,0 +1,257 @@
+"""Measurements on sampled waveforms: crossings, delay, slew, charge, settling, receiver capacitance.
+
+numpy only, no ngspice. Every function is unit-agnostic; the characteriser passes time in ns,
+voltage in V, current in mA and capacitance in pF, so a charge comes out in pC (mA * ns).
+Thresholds are percentages of vdd, as the Liberty header gives them.
+
+Every measurement calls `check` first and raises `MeasureError` on a missing, non-monotonic or
+garbled input; nothing is defaulted.
+"""
+from __future__ import annotations
+
+import numpy as np
+
+DIRECTIONS = ("rise", "fall")
+
+# Rounding allowance on a limit: a value exactly on the limit (0.999 of 1.8 V against 1e-3 * 1.8 V)
+# must pass, and floating-point products put it a few ulp either side.
+_ULP_ALLOWANCE = 1e-9
+
+
+class MeasureError(ValueError):
+    """A waveform that cannot be measured, or a measurement that fails its own check."""
+
+
+def check(t, *ys):
+    """Validate a time axis and the waveforms sampled on it; return them as float arrays.
+
+    Raises MeasureError on fewer than 2 samples, a length mismatch, a non-1-D array, a
+    non-finite value, or time that is not strictly increasing.
+    """
+    try:
+        t = np.asarray(t, dtype=float)
+        ys = tuple(np.asarray(y, dtype=float) for y in ys)
+    except (TypeError, ValueError) as exc:
+        raise MeasureError(f"waveform is not numeric: {exc}") from None
+    if t.ndim != 1:
+        raise MeasureError(f"time must be 1-D, got shape {t.shape}")
+    if t.size < 2:
+        raise MeasureError(f"need at least 2 samples, got {t.size}")
+    if not np.all(np.isfinite(t)):
+        raise MeasureError("time has a non-finite value")
+    steps = np.diff(t)
+    if not np.all(steps > 0):
+        k = int(np.argmax(steps <= 0))
+        raise MeasureError(f"time is not strictly increasing at sample {k + 1}: "
+                           f"{t[k]!r} then {t[k + 1]!r}")
+    for n, y in enumerate(ys):
+        if y.shape != t.shape:
+            raise MeasureError(f"waveform {n} has shape {y.shape}, time has {t.shape}")
+        if not np.all(np.isfinite(y)):
+            raise MeasureError(f"waveform {n} has a non-finite value")
+    return (t, *ys)
+
+
+def _direction(direction):
+    if direction not in DIRECTIONS:
+        raise MeasureError(f"direction must be 'rise' or 'fall', got {direction!r}")
+    return 1.0 if direction == "rise" else -1.0
+
+
+def _finite(name, x):
+    x = float(x)
+    if not np.isfinite(x):
+        raise MeasureError(f"{name} is not finite: {x!r}")
+    return x
+
+
+def crossings(t, y, level, direction):
+    """Times where y reaches `level` in `direction`, by linear interpolation between samples.
+
+    A rise is a segment with y[k] < level <= y[k+1]; a fall one with y[k] > level >= y[k+1].
+    A sample exactly on the level therefore counts once (at that sample's time).
+    """
+    t, y = check(t, y)
+    level = _finite("level", level)
+    _direction(direction)
+    d = y - level
+    if direction == "rise":
+        k = np.nonzero((d[:-1] < 0) & (d[1:] >= 0))[0]
+    else:
+        k = np.nonzero((d[:-1] > 0) & (d[1:] <= 0))[0]
+    # d[k] and d[k+1] differ strictly in sign here, so the division is safe.
+    return t[k] + (t[k + 1] - t[k]) * (-d[k]) / (d[k + 1] - d[k])
+
+
+def _in_window(t, y, level, direction, t_from, t_to):
+    x = crossings(t, y, level, direction)
+    lo = -np.inf if t_from is None else _finite("t_from", t_from)
+    hi = np.inf if t_to is None else _finite("t_to", t_to)
+    x = x[(x >= lo) & (x <= hi)]
+    if x.size == 0:
+        raise MeasureError(f"no {direction} crossing of {level:g} between "
+                           f"{lo:g} and {hi:g}")
+    return x
+
+
+def first_crossing(t, y, level, direction, t_from=None, t_to=None):
+    """Earliest `direction` crossing of `level` in [t_from, t_to]; raises if there is none."""
+    return float(_in_window(t, y, level, direction, t_from, t_to)[0])
+
+
+def last_crossing(t, y, level, direction, t_from=None, t_to=None):
+    """Latest `direction` crossing of `level` in [t_from, t_to]; raises if there is none."""
+    return float(_in_window(t, y, level, direction, t_from, t_to)[-1])
+
+
+def _window(window):
+    if window is None:
+        return None, None
+    t0, t1 = window
+    return t0, t1
+
+
+def delay(t, vin, vout, vdd, in_dir, out_dir, in_pct=50.0, out_pct=50.0, window=None):
+    """Last output crossing of out_pct * vdd minus last input crossing of in_pct * vdd.
+
+    Both crossings are the last ones inside `window` = (t0, t1) (whole record if None), so a
+    glitch before the settled transition is not measured.
+    """
+    t, vin, vout = check(t, vin, vout)
+    t0, t1 = _window(window)
+    t_in = last_crossing(t, vin, in_pct / 100.0 * vdd, in_dir, t0, t1)
+    t_out = last_crossing(t, vout, out_pct / 100.0 * vdd, out_dir, t0, t1)
+    return t_out - t_in
+
+
+def slew(t, v, vdd, direction, lower_pct=20.0, upper_pct=80.0, derate=1.0, window=None):
+    """Transition time as the Liberty tables hold it: (threshold-to-threshold time) / derate.
+
+    Rise: last crossing of upper_pct minus last crossing of lower_pct; fall: last crossing of
+    lower_pct minus last crossing of upper_pct (all inside `window`).
+
+    slew_derate_from_library (Liberty Reference Manual, version 2007.03, section 1.6.29
+    "slew_derate_from_library Simple Attribute", library group): "how the transition times found
+    in the library need to be derated to match the transition times between the characterization
+    trip points", a value between 0.0 and 1.0. So table value * derate = time between the slew
+    thresholds, and the characteriser writes measured / derate (30-70 % trip points with derate 0.5
+    give a table value twice the 30-70 % time, the 10-90 % extrapolation). The kit's derate is 1.0.
+    """
+    t, v = check(t, v)
+    derate = _finite("derate", derate)
+    if not 0.0 < derate <= 1.0:
+        raise MeasureError(f"slew_derate_from_library must be in (0, 1], got {derate!r}")
+    if not 0.0 <= lower_pct < upper_pct <= 100.0:
+        raise MeasureError(f"slew thresholds must satisfy 0 <= lower < upper <= 100, "
+                           f"got {lower_pct!r}, {upper_pct!r}")
+    t0, t1 = _window(window)
+    t_lo = last_crossing(t, v, lower_pct / 100.0 * vdd, direction, t0, t1)
+    t_hi = last_crossing(t, v, upper_pct / 100.0 * vdd, direction, t0, t1)
+    measured = t_hi - t_lo if direction == "rise" else t_lo - t_hi
+    if not measured > 0.0:
+        raise MeasureError(f"{direction} slew {lower_pct:g}-{upper_pct:g} % is not positive: "
+                           f"{measured:g}")
+    return measured / derate
+
+
+def _trapz(x, y):
+    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(x)))
+
+
+def _segment(t, y, t0, t1):
+    """Samples of y on [t0, t1] with both ends interpolated (t0 < t1 within the data)."""
+    t0 = _finite("t0", t0)
+    t1 = _finite("t1", t1)
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError(f"interval [{t0:g}, {t1:g}] is not an increasing interval inside "
+                           f"the data [{t[0]:g}, {t[-1]:g}]")
+    inner = (t > t0) & (t < t1)
+    ts = np.concatenate(([t0], t[inner], [t1]))
+    ys = np.concatenate(([np.interp(t0, t, y)], y[inner], [np.interp(t1, t, y)]))
+    return ts, ys
+
+
+def charge(t, i, t0, t1):
+    """Trapezoidal integral of i from t0 to t1, both ends interpolated (t0 < t1 within the data)."""
+    t, i = check(t, i)
+    ts, is_ = _segment(t, i, t0, t1)
+    return _trapz(ts, is_)
+
+
+def cumulative_charge(t, i, t0):
+    """q at every sample: trapezoidal integral of i from t0 (interpolated) to t; 0 before t0.
+
+    Consistent with `charge`: q at a sample t_k > t0 equals charge(t, i, t0, t_k).
+    """
+    t, i = check(t, i)
+    t0 = _finite("t0", t0)
+    if not (t[0] <= t0 <= t[-1]):
+        raise MeasureError(f"t0 = {t0:g} lies outside the data [{t[0]:g}, {t[-1]:g}]")
+    i0 = np.interp(t0, t, i)
+    q = np.zeros_like(t)
+    after = np.nonzero(t > t0)[0]
+    if after.size:
+        k = after[0]
+        seg = np.concatenate(([t0], t[k:]))
+        cur = np.concatenate(([i0], i[k:]))
+        q[k:] = np.cumsum(0.5 * (cur[1:] + cur[:-1]) * np.diff(seg))
+    return q
+
+
+def _residual(t, v, target, t_end):
+    t, v = check(t, v)
+    if t_end is None:
+        v_end = v[-1]
+    else:
+        t_end = _finite("t_end", t_end)
+        if not t[0] <= t_end <= t[-1]:
+            raise MeasureError(f"t_end = {t_end:g} lies outside the data [{t[0]:g}, {t[-1]:g}]")
+        v_end = np.interp(t_end, t, v)
+    return float(v_end - _finite("target", target))
+
+
+def settled(t, v, target, vdd, tol=1e-3, t_end=None):
+    """True when |v(t_end) - target| <= tol * vdd (t_end defaults to the last sample)."""
+    limit = tol * vdd
+    return abs(_residual(t, v, target, t_end)) <= limit * (1.0 + _ULP_ALLOWANCE)
+
+
+def require_settled(t, v, target, vdd, tol=1e-3, t_end=None):
+    """As `settled`, but raise MeasureError naming the residual; return the residual."""
+    r = _residual(t, v, target, t_end)
+    limit = tol * vdd
+    if not abs(r) <= limit * (1.0 + _ULP_ALLOWANCE):
+        raise MeasureError(f"not settled: v - target = {r:.6g} at the end, limit "
+                           f"{limit:.6g} ({tol:g} of {vdd:g})")
+    return r
+
+
+def receiver_caps(t, vin, iin, vdd, direction, t_start, t_end, delay_pct=50.0, far_pct=None):
+    """CCS receiver capacitances of one input edge from the current INTO the pin.
+
+    c1 = charge from t_start (the ramp start) to the input's delay-threshold crossing, divided by
+         the voltage swing to that threshold (delay_pct % of vdd rising, 100 - delay_pct % falling:
+         0.5 vdd at 50 %);
+    c2 = charge from that crossing to the far slew threshold crossing (far_pct: 80 % rising, 20 %
+         falling by default), divided by |far_pct - delay_pct| % of vdd (0.3 vdd);
+    c_edge = charge from t_start to t_end / vdd (pin rise_capacitance / fall_capacitance).
+    The crossings are the last ones in [t_start, t_end]. A falling edge draws charge out of the
+    pin (negative); the capacitances come out positive on both edges.
+    """
+    t, vin, iin = check(t, vin, iin)
+    sign = _direction(direction)
+    if far_pct is None:
+        far_pct = 80.0 if direction == "rise" else 20.0
+    if not 0.0 < delay_pct < 100.0 or not 0.0 < far_pct < 100.0:
+        raise MeasureError(f"thresholds must lie inside (0, 100) %, got {delay_pct!r}, {far_pct!r}")
+    if sign * (far_pct - delay_pct) <= 0:
+        raise MeasureError(f"far threshold {far_pct:g} % is not past the delay threshold "
+                           f"{delay_pct:g} % on a {direction} edge")
+    t_d = last_crossing(t, vin, delay_pct / 100.0 * vdd, direction, t_start, t_end)
+    t_f = last_crossing(t, vin, far_pct / 100.0 * vdd, direction, t_start, t_end)
+    swing1 = (delay_pct if direction == "rise" else 100.0 - delay_pct) / 100.0 * vdd
+    swing2 = abs(far_pct - delay_pct) / 100.0 * vdd
+    c1 = sign * charge(t, iin, t_start, t_d) / swing1
+    c2 = sign * charge(t, iin, t_d, t_f) / swing2
+    c_edge = sign * charge(t, iin, t_start, t_end) / vdd
+    return {"c1": c1, "c2": c2, "c_edge": c_edge}

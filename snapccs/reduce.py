@@ -1,0 +1,72 @@
+"""Reduce one transient's waveforms to the figures that are cached (never the waveform itself).
+
+One transient holds two edges: the input rises at td (first edge) and falls after tw (second edge).
+Per edge: delay and slew by the library's thresholds, the compressed output charge waveform, the
+charge-exact output_current vector, and the input pin's receiver capacitances.
+Units: ngspice writes s, V, A; everything here is ns, V, mA, pF (so charge is pC).
+"""
+from __future__ import annotations
+
+import numpy as np
+
+from . import ccs, measure
+
+TD = 0.02          # ns, ramp start of the first edge (the deck's td)
+MEAS_AGREE_NS = 1e-5   # ngspice's meas and measure.delay interpolate the same samples
+
+
+def edges(slew: float, tw: float, tstop: float):
+    """(ramp start, window end) of the two input edges."""
+    tr = slew / 0.6
+    t2 = TD + tr + tw
+    return [(TD, t2), (t2, tstop)]
+
+
+def reduce_point(deck, pt, t, vin, vout, iload, isrc, meas, thresholds: dict):
+    t = np.asarray(t) * 1e9
+    iload = np.asarray(iload) * 1e3
+    iin = -np.asarray(isrc) * 1e3          # i(vin) flows into the source's + node: the pin takes -i(vin)
+    vdd = deck.vdd
+    th = thresholds
+    out_dirs = [deck.out_first, "rise" if deck.out_first == "fall" else "fall"]
+    in_dirs = ["rise", "fall"]
+    result = {"edges": [], "trantime": meas.get("trantime", 0.0)}
+    windows = edges(pt.slew, pt.tw, pt.tstop)
+    if abs(t[-1] - pt.tstop) > 1e-6 * pt.tstop:
+        raise measure.MeasureError(f"the transient ended at {t[-1]:.6g} ns, not at tstop {pt.tstop:.6g} ns")
+    windows[-1] = (windows[-1][0], float(t[-1]))      # the last sample is tstop, up to rounding
+    for k, ((t0, t1), in_dir, out_dir) in enumerate(zip(windows, in_dirs, out_dirs)):
+        target = vdd if out_dir == "rise" else 0.0
+        measure.require_settled(t, vout, target, vdd, tol=1e-3, t_end=t1)
+        in_pct = th[f"input_threshold_pct_{in_dir}"]
+        out_pct = th[f"output_threshold_pct_{out_dir}"]
+        d = measure.delay(t, vin, vout, vdd, in_dir, out_dir, in_pct=in_pct, out_pct=out_pct, window=(t0, t1))
+        s = measure.slew(t, vout, vdd, out_dir, lower_pct=th[f"slew_lower_threshold_pct_{out_dir}"],
+                         upper_pct=th[f"slew_upper_threshold_pct_{out_dir}"],
+                         derate=th["slew_derate_from_library"], window=(t0, t1))
+        name = "m_first" if k == 0 else "m_second"
+        if name not in meas:
+            raise measure.MeasureError(f"ngspice meas {name} found no crossing")
+        if abs(meas[name] * 1e9 - d) > MEAS_AGREE_NS:
+            raise measure.MeasureError(f"delay {d:.6g} ns differs from ngspice meas {meas[name] * 1e9:.6g} ns")
+        t_in = measure.last_crossing(t, vin, in_pct / 100 * vdd, in_dir, t_from=t0, t_to=t1)
+        edge = {"in": in_dir, "out": out_dir, "delay": d, "slew": s, "reference_time": t_in - t0}
+        if pt.kind == "arc":
+            comp = ccs.compress(t, iload, pt.load, vdd, out_dir, t0, t1)
+            times, currents = ccs.vector(t, iload, comp, t0, t1, t0)
+            rcv = measure.receiver_caps(t, vin, iin, vdd, in_dir, t0, t1,
+                                        delay_pct=in_pct,
+                                        far_pct=th[f"slew_upper_threshold_pct_rise"] if in_dir == "rise"
+                                        else th[f"slew_lower_threshold_pct_fall"])
+            edge.update({
+                "q_net": float(comp["q_net"]),
+                "fractions": [float(x - t0) for x in comp["times"]],
+                "bump": None if comp["bump"] is None else
+                {k2: float(v - t0) if k2 != "b" else float(v) for k2, v in comp["bump"].items()},
+                "times": [float(x) for x in times],
+                "currents": [float(x) for x in currents],
+                "c1": float(rcv["c1"]), "c2": float(rcv["c2"]), "c_edge": float(rcv["c_edge"]),
+            })
+        result["edges"].append({k2: (float(v) if isinstance(v, (np.floating, float)) else v)
+                                for k2, v in edge.items()})
+    return result

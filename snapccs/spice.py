@@ -1,0 +1,284 @@
+"""ngspice sessions: deck rendering, one batch process per chunk of points, and the cache.
+
+A session renders snapccs/decks/arc.sp once (models loaded once), then runs each point of the chunk
+in its .control block: alterparam, reset, tran, meas, wrdata, destroy all. The Python side reads each
+point's wrdata file, reduces it (snapccs/reduce.py), caches the figures and deletes the file.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+import re
+import resource
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+DECKS = Path(__file__).resolve().parent / "decks"
+PACKAGE = Path(__file__).resolve().parent
+MAX_CHUNK = 40          # points a session, architecture section 3
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"   # the kit's combined/spinit settings
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run failed: the message names the deck, cell and point."""
+
+
+@dataclass(frozen=True)
+class Point:
+    """One transient: the input rises at td and falls after tw; both output edges are measured."""
+    slew: float            # ns, 20-80 % input transition (ramp 0-100 % in slew/0.6)
+    load: float            # pF
+    tw: float              # ns, time the input is held high
+    tstop: float           # ns
+    tmax: float            # ns, maximum step (tstep = tmax)
+    kind: str = "arc"      # arc, or calib (coarse step, generous window)
+
+    def lines(self) -> list[str]:
+        """The point's .control lines, without the wrdata path (that is not part of the key)."""
+        return [
+            f"alterparam slew={self.slew:.6g}n",
+            f"alterparam cl={self.load:.6g}p",
+            f"alterparam tw={self.tw:.6g}n",
+            "reset",
+            f"tran {self.tmax:.6g}n {self.tstop:.6g}n 0 {self.tmax:.6g}n",
+        ]
+
+
+@dataclass
+class Deck:
+    """A cell's base deck for one arc and side state, rendered from arc.sp."""
+    cell: str
+    flavour: str
+    corner: str
+    text: str              # with the model file written as $PDK_ROOT/..., project paths relative
+    inp: str               # input pin node
+    out: str               # output pin node
+    in_dir: str            # first input edge: always rise
+    out_first: str         # rise or fall: the output edge of the input's rise
+    vdd: float
+    meta: dict = field(default_factory=dict)
+
+
+def render_arc_deck(*, cell: str, flavour: str, corner, models_ref: str, netlist_text: str,
+                    ports: list[str], inp: str, out: str, sense: str, side: dict[str, float],
+                    supplies: dict[str, str]) -> Deck:
+    """Fill arc.sp. supplies maps a port to 'vdd' or 'vss'; side maps other inputs to a level in V."""
+    if sense not in ("positive_unate", "negative_unate"):
+        raise SpiceError(f"{cell}: timing_sense {sense!r} is not built")
+    nodes = []
+    for p in ports:
+        if p in supplies:
+            nodes.append(supplies[p])
+        elif p == inp:
+            nodes.append("a_in")
+        elif p == out:
+            nodes.append("y_out")
+        elif p in side:
+            nodes.append(f"s_{p.lower()}")
+        else:
+            raise SpiceError(f"{cell}: port {p} is neither supply, input, output nor side input")
+    input_source = ("vin a_in 0 pwl(0 0 {td} 0 {td+tr} {vdd} {td+tr+tw} {vdd} "
+                    "{td+2*tr+tw} 0)")
+    side_sources = "\n".join(f"vside_{p.lower()} s_{p.lower()} 0 {lvl:.6g}" for p, lvl in sorted(side.items()))
+    template = (DECKS / "arc.sp").read_text()
+    text = template.format(
+        cell=cell, flavour=flavour, corner=corner.name, models=models_ref, process=corner.process,
+        temp=f"{corner.temp:g}", netlist=netlist_text.strip(), vdd=f"{corner.vdd:g}", slew0="0.1n",
+        tw0="1n", cl0="1f", input_source=input_source, side_sources=side_sources,
+        ports=" ".join(nodes), out="y_out",
+        saves="v(a_in) v(y_out) i(vload) i(vin)")
+    out_first = "rise" if sense == "positive_unate" else "fall"
+    return Deck(cell=cell, flavour=flavour, corner=corner.name, text=text, inp="a_in", out="y_out",
+                in_dir="rise", out_first=out_first, vdd=corner.vdd)
+
+
+def ngspice_version() -> str:
+    try:
+        r = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as e:
+        raise SpiceError(f"ngspice not runnable: {e}") from e
+    m = re.search(r"ngspice-(\S+)", r.stdout)
+    if not m:
+        raise SpiceError(f"ngspice --version printed no version: {r.stdout[:200]!r}")
+    return m.group(0)
+
+
+def code_version() -> str:
+    """Hash of the modules that turn waveforms into cached figures, and of the deck template."""
+    h = hashlib.sha256()
+    for name in ("measure.py", "ccs.py", "reduce.py", "decks/arc.sp"):
+        h.update(name.encode())
+        h.update((PACKAGE / name).read_bytes())
+    return h.hexdigest()[:16]
+
+
+_INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)(\s+(\S+))?", re.I | re.M)
+
+
+def model_files(path: Path, section: str | None) -> list[Path]:
+    """Every file that `.lib path section` reads: the section's includes, followed recursively."""
+    seen: list[Path] = []
+
+    def visit(p: Path, sec: str | None):
+        p = p.resolve()
+        key = (p, sec)
+        if key in visited:
+            return
+        visited.add(key)
+        if not p.is_file():
+            raise SpiceError(f"model file {p} (included by the device models) does not exist")
+        if p not in seen:
+            seen.append(p)
+        text = p.read_text(errors="replace")
+        if sec is not None:
+            m = re.search(rf"^\s*\.lib\s+{re.escape(sec)}\s*$(.*?)^\s*\.endl", text, re.I | re.M | re.S)
+            if not m:
+                raise SpiceError(f"model file {p} has no section {sec}")
+            text = m.group(1)
+        for m in _INCLUDE.finditer(text):
+            kind, arg, sub = m.group(1).lower(), m.group(2).strip("\"'"), m.group(4)
+            if kind == "lib" and sub is None:
+                continue            # a section header inside the file, not a reference
+            visit(p.parent / arg, sub if kind == "lib" else None)
+
+    visited: set = set()
+    visit(path, section)
+    return seen
+
+
+def models_hash(path: Path, section: str) -> str:
+    """Content hash of the device models and every file they include (issue: kit updates in place)."""
+    h = hashlib.sha256()
+    for f in model_files(path, section):
+        h.update(f.name.encode())
+        h.update(f.read_bytes())
+    return h.hexdigest()[:16]
+
+
+class Cache:
+    """build/cache/<sha256>.json: the key is the point's deck text plus tool and code versions."""
+
+    def __init__(self, root: Path, versions: dict[str, str]):
+        self.dir = Path(root)
+        self.dir.mkdir(parents=True, exist_ok=True)
+        self.versions = versions
+
+    def key(self, deck: Deck, point: Point) -> str:
+        h = hashlib.sha256()
+        h.update(deck.text.encode())
+        h.update("\n".join(point.lines()).encode())
+        h.update(point.kind.encode())
+        h.update(json.dumps(self.versions, sort_keys=True).encode())
+        return h.hexdigest()
+
+    def get(self, key: str):
+        p = self.dir / f"{key}.json"
+        if not p.is_file():
+            return None
+        try:
+            return json.loads(p.read_text())
+        except json.JSONDecodeError as e:
+            raise SpiceError(f"cache entry {p} is garbled: {e}") from e
+
+    def put(self, key: str, value: dict):
+        p = self.dir / f"{key}.json"
+        tmp = p.with_suffix(".tmp")
+        tmp.write_text(json.dumps(value, separators=(",", ":")))
+        tmp.replace(p)
+
+
+def read_wrdata(path: Path, ncols: int):
+    """wrdata writes (time, value) pairs per vector; returns time and the vectors as numpy arrays."""
+    import numpy as np
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as e:
+        raise SpiceError(f"{path}: unreadable wrdata output: {e}") from e
+    if data.shape[1] != 2 * ncols or data.shape[0] < 2:
+        raise SpiceError(f"{path}: expected {2 * ncols} columns, got shape {data.shape}")
+    t = data[:, 0]
+    return t, [data[:, 2 * k + 1] for k in range(ncols)]
+
+
+@dataclass
+class SessionResult:
+    results: list            # per point: the reduced figures (dict)
+    transients: int
+    tran_seconds: float      # ngspice's own analysis time, summed over the points
+    wall_seconds: float
+    maxrss_kb: int           # peak resident memory of the ngspice child
+
+
+def run_session(deck: Deck, points: list[Point], run_dir: Path, reduce_fn, label: str,
+                root: Path | None = None) -> SessionResult:
+    """Run one chunk of points in one ngspice batch process in run_dir; reduce each point."""
+    if not points:
+        raise SpiceError(f"{label}: empty chunk")
+    if len(points) > MAX_CHUNK:
+        raise SpiceError(f"{label}: {len(points)} points exceed the chunk limit {MAX_CHUNK}")
+    run_dir = Path(run_dir)
+    tmp = run_dir / "tmp"
+    tmp.mkdir(parents=True, exist_ok=True)
+    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    body = [deck.text.rstrip("\n")]
+    vth = 0.5 * deck.vdd
+    out2 = "rise" if deck.out_first == "fall" else "fall"
+    for k, pt in enumerate(points):
+        body += pt.lines()
+        body += [
+            f"meas tran m_first trig v(a_in) val={vth:g} rise=1 targ v(y_out) val={vth:g} {deck.out_first}=1",
+            f"meas tran m_second trig v(a_in) val={vth:g} fall=1 targ v(y_out) val={vth:g} {out2}=1",
+            "rusage trantime",
+            f"wrdata tmp/p{k}.txt v(a_in) v(y_out) i(vload) i(vin)",
+            f"echo snapccs_point {k} done",
+            "destroy all",
+        ]
+    body += ["quit", ".endc", ".end", ""]
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SpiceError("PDK_ROOT is not set: the device models are read through it")
+    text = "\n".join(body).replace("$PDK_ROOT", pdk)
+    deck_path = run_dir / "session.sp"
+    deck_path.write_text(text)
+    for f in tmp.glob("p*.txt"):
+        f.unlink()
+    t0 = time.monotonic()
+    ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    proc = subprocess.run(["ngspice", "-b", "session.sp"], cwd=run_dir, capture_output=True, text=True)
+    ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    wall = time.monotonic() - t0
+    log = proc.stdout + proc.stderr
+    (run_dir / "session.log").write_text(log)
+    errors = [ln for ln in log.splitlines()
+              if re.search(r"\berror\b", ln, re.I) and "no such vector" not in ln.lower()]
+    if proc.returncode != 0 or errors:
+        raise SpiceError(f"{label}: ngspice failed (exit {proc.returncode}) on {run_dir / 'session.sp'}: "
+                         + "; ".join(errors[:3]))
+    blocks = re.split(r"snapccs_point (\d+) done", log)
+    meas: dict[int, dict] = {}
+    prev = blocks[0]
+    for j in range(1, len(blocks), 2):
+        k = int(blocks[j])
+        meas[k] = {m.group(1): float(m.group(2))
+                   for m in re.finditer(r"^(m_first|m_second)\s*=\s*([0-9.eE+-]+)", prev, re.M)}
+        tt = re.findall(r"Transient analysis time = ([0-9.eE+-]+)", prev)
+        if len(tt) != 1:
+            raise SpiceError(f"{label}: point {k}: no transient time in the log of {run_dir / 'session.sp'}")
+        meas[k]["trantime"] = float(tt[0])
+        prev = blocks[j + 1]
+    results = []
+    for k, pt in enumerate(points):
+        f = tmp / f"p{k}.txt"
+        if k not in meas or not f.is_file():
+            raise SpiceError(f"{label}: point {k} ({pt}) produced no output; see {run_dir / 'session.log'}")
+        t, (vin, vout, iload, isrc) = read_wrdata(f, 4)
+        try:
+            results.append(reduce_fn(deck, pt, t, vin, vout, iload, isrc, meas[k]))
+        except Exception as e:   # the reduction names what failed; nothing is cached for this chunk
+            raise SpiceError(f"{label}: point {k} (slew {pt.slew} ns, load {pt.load} pF): {e}") from e
+        f.unlink()
+    return SessionResult(results=results, transients=len(points), tran_seconds=sum(meas[k]["trantime"] for k in range(len(points))),
+                         wall_seconds=wall, maxrss_kb=max(ru1.ru_maxrss, ru0.ru_maxrss))

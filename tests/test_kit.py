@@ -1,0 +1,263 @@
+"""Kit reader: the real sky130A kit under $PDK_ROOT, and made-up files in tests/cases/kit/."""
+import re
+from pathlib import Path
+
+import pytest
+
+from snapccs import kit as kitmod
+from snapccs.kit import Kit, KitError, parse_corner, pdk_root
+from snapccs.model import Arc, Corner, PgPin, Pin
+
+SKY130 = {
+    "name": "sky130A",
+    "library": "sky130_fd_sc_hd",
+    "models": "libs.tech/combined/sky130.lib.spice",
+    "netlist": "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+    "liberty_dir": "libs.ref/sky130_fd_sc_hd/lib",
+    "header_corner": "tt_025C_1v80",
+}
+CASES = Path(__file__).parent / "cases" / "kit"
+TT = "tt_025C_1v80"
+
+
+def fixture_kit(case: str) -> Kit:
+    """Made-up kit at tests/cases/kit/sky130A with its Liberty folder <case>/."""
+    return Kit({**SKY130, "liberty_dir": case, "netlist": "madeup.spice"}, root=CASES)
+
+
+# ---------------------------------------------------------------- real kit
+
+@pytest.fixture(scope="module")
+def kit():
+    pdk_root()  # unset PDK_ROOT fails here: the real-kit tests cannot pass without the kit
+    return Kit(SKY130)
+
+
+@pytest.fixture(scope="module")
+def cells(kit):
+    return {n: kit.cell(TT, f"sky130_fd_sc_hd__{n}") for n in ("clkbuf_1", "clkinv_4")}
+
+
+def test_paths(kit):
+    assert kit.root == pdk_root() / "sky130A"
+    assert kit.models_path.is_file() and kit.netlist_path.is_file() and kit.liberty_dir.is_dir()
+    assert kit.models_ref == "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+def test_shipped_corners(kit):
+    corners = kit.shipped_corners()
+    names = [c.name for c in corners]
+    assert names == sorted(names)
+    assert Corner(TT, "tt", 1.80, 25.0) in corners
+    assert Corner("ff_n40C_1v95", "ff", 1.95, -40.0) in corners
+    assert not any("ccsnoise" in n for n in names)
+    assert "ff_n40C_1v95_ccsnoise" in kit.corner_variants()
+    assert all(v.endswith("_ccsnoise") for v in kit.corner_variants())
+
+
+def test_header_tt(kit):
+    h = kit.header(TT)
+    assert h.library == "sky130_fd_sc_hd__tt_025C_1v80"
+    assert (h.input_threshold_pct_rise, h.input_threshold_pct_fall,
+            h.output_threshold_pct_rise, h.output_threshold_pct_fall) == (50, 50, 50, 50)
+    assert (h.slew_lower_threshold_pct_rise, h.slew_lower_threshold_pct_fall) == (20, 20)
+    assert (h.slew_upper_threshold_pct_rise, h.slew_upper_threshold_pct_fall) == (80, 80)
+    assert h.slew_derate_from_library == 1.0
+    assert (h.time_unit, h.capacitive_load_unit, h.current_unit, h.voltage_unit) == \
+        ("1ns", (1.0, "pf"), "1mA", "1V")
+    assert h.driver_waveform_name == "ramp" and len(h.driver_waveform_index_1) > 2
+    assert ("VPWR", "vdd") in h.voltage_map and ("VGND", "gnd") in h.voltage_map
+
+
+def test_clkbuf_1(cells):
+    c = cells["clkbuf_1"]
+    assert c.area > 0 and c.footprint == "sky130_fd_sc_hd__clkbuf"
+    assert [(p.name, p.direction, p.function) for p in c.pins] == [("A", "input", None), ("X", "output", "(A)")]
+    assert sorted((p.name, p.pg_type) for p in c.pg_pins) == [
+        ("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")]
+    [arc] = c.arcs
+    assert (arc.related_pin, arc.pin, arc.timing_sense, arc.timing_type) == \
+        ("A", "X", "positive_unate", "combinational")
+    assert (len(arc.index_1), len(arc.index_2)) == (7, 7)
+    assert arc.index_1 == sorted(arc.index_1) and arc.index_2 == sorted(arc.index_2)
+
+
+def test_clkinv_4(cells):
+    assert [(a.related_pin, a.pin, a.timing_sense) for a in cells["clkinv_4"].arcs] == [("A", "Y", "negative_unate")]
+
+
+def test_cell_parses_its_own_group_only(kit, monkeypatch):
+    sizes = []
+    real = kitmod.parse_liberty
+    monkeypatch.setattr(kitmod, "parse_liberty", lambda text: sizes.append(len(text)) or real(text))
+    kit.cell(TT, "sky130_fd_sc_hd__clkbuf_1")
+    whole = kit.liberty_path(TT).stat().st_size
+    assert len(sizes) == 1 and sizes[0] < whole / 100
+
+
+def test_netlist_clkbuf_1(kit):
+    ports, text = kit.netlist("sky130_fd_sc_hd__clkbuf_1")
+    assert ports == ["A", "VGND", "VNB", "VPB", "VPWR", "X"]
+    assert text.startswith(".subckt sky130_fd_sc_hd__clkbuf_1 ") and text.rstrip().endswith(".ends")
+    assert text in kit.netlist_path.read_text()
+
+
+def test_cell_missing(kit):
+    with pytest.raises(KitError, match=r"sky130_fd_sc_hd__nocell_1.*sky130_fd_sc_hd__tt_025C_1v80\.lib"):
+        kit.cell(TT, "sky130_fd_sc_hd__nocell_1")
+    with pytest.raises(KitError, match=r"sky130_fd_sc_hd__nocell_1.*sky130_fd_sc_hd\.spice"):
+        kit.netlist("sky130_fd_sc_hd__nocell_1")
+
+
+# ---------------------------------------------------------------- environment and names
+
+def test_nokit():
+    with pytest.raises(KitError, match=re.escape(str(pdk_root() / "nokit"))):
+        Kit({**SKY130, "name": "nokit"})
+
+
+def test_pdk_root_unset(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError, match="PDK_ROOT"):
+        pdk_root()
+    with pytest.raises(KitError, match="PDK_ROOT"):
+        Kit(SKY130)
+
+
+def test_pdk_root_not_a_folder(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(CASES / "sky130A" / "madeup.spice"))
+    with pytest.raises(KitError, match="not a directory"):
+        pdk_root()
+
+
+def test_config_key_missing():
+    with pytest.raises(KitError, match="liberty_dir"):
+        Kit({k: v for k, v in SKY130.items() if k != "liberty_dir"}, root=CASES)
+
+
+@pytest.mark.parametrize("name, corner", [
+    ("tt_025C_1v80", Corner("tt_025C_1v80", "tt", 1.80, 25.0)),
+    ("ff_n40C_1v95", Corner("ff_n40C_1v95", "ff", 1.95, -40.0)),
+    ("ss_100C_1v40", Corner("ss_100C_1v40", "ss", 1.40, 100.0)),
+])
+def test_parse_corner(name, corner):
+    assert parse_corner(name) == corner
+
+
+@pytest.mark.parametrize("name", ["tt_025C_1v80_ccsnoise", "tt_25_1v80", "tt_025C", ""])
+def test_parse_corner_refuses(name):
+    with pytest.raises(KitError):
+        parse_corner(name)
+
+
+def test_no_lib():
+    with pytest.raises(KitError, match=r"nolib.*no sky130_fd_sc_hd__\*\.lib"):
+        fixture_kit("nolib").shipped_corners()
+
+
+def test_lib_name_not_a_corner(tmp_path):
+    (tmp_path / "sky130A" / "lib").mkdir(parents=True)
+    (tmp_path / "sky130A" / "lib" / "sky130_fd_sc_hd__typical.lib").write_text("")
+    with pytest.raises(KitError, match=r"sky130_fd_sc_hd__typical\.lib"):
+        Kit({**SKY130, "liberty_dir": "lib"}, root=tmp_path).shipped_corners()
+
+
+def test_liberty_missing():
+    with pytest.raises(KitError, match=r"good/sky130_fd_sc_hd__ss_n40C_1v60\.lib"):
+        fixture_kit("good").header("ss_n40C_1v60")
+
+
+# ---------------------------------------------------------------- made-up Liberty
+
+def test_fixture_header():
+    k = fixture_kit("good")
+    assert k.shipped_corners() == [Corner(TT, "tt", 1.80, 25.0)] and k.corner_variants() == []
+    h = k.header()
+    assert h.driver_waveform_index_1 == [0.02, 0.2, 2.0]
+    assert h.voltage_map == [("VGND", "gnd"), ("VPWR", "vdd")]
+    assert h.pulling_resistance_unit == "1kohm" and h.leakage_power_unit == "1nW"
+
+
+def test_fixture_cell():
+    c = fixture_kit("good").cell(TT, "sky130_fd_sc_hd__madeup_1")
+    assert (c.name, c.area, c.footprint) == ("sky130_fd_sc_hd__madeup_1", 1.25, "sky130_fd_sc_hd__madeup")
+    assert c.pg_pins == [PgPin("VGND", "primary_ground", "VGND", related_bias_pin="VNB"),
+                         PgPin("VNB", "pwell", "VNB", physical_connection="device_layer")]
+    assert c.pins == [Pin("S", "input", None, "VPWR", "VGND"), Pin("R", "input"),
+                      Pin("X", "output", "(S)", "VPWR", "VGND")]
+    # file order kept (positive before negative); indices of cell_rise, of cell_fall for a clear arc
+    assert c.arcs == [
+        Arc("S", "X", "positive_unate", "combinational", [0.02, 0.2, 2.0], [0.001, 0.01]),
+        Arc("S", "X", "negative_unate", "combinational", [0.02, 0.2, 2.0], [0.001, 0.01]),
+        Arc("R", "X", "positive_unate", "clear", [0.05, 0.5, 5.0], [0.002, 0.02]),
+    ]
+
+
+def test_fixture_arc_without_index():
+    with pytest.raises(KitError, match=r"madeup_2.*index_1 missing"):
+        fixture_kit("good").cell(TT, "sky130_fd_sc_hd__madeup_2")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("braces", r"braces/sky130_fd_sc_hd__tt_025C_1v80\.lib: Liberty does not parse"),
+    ("nonnumeric", r"input_threshold_pct_rise: expected a number"),
+    ("noslew", r"noslew/sky130_fd_sc_hd__tt_025C_1v80\.lib: attribute slew_upper_threshold_pct_rise missing"),
+])
+def test_fixture_garbled_header(case, message):
+    with pytest.raises(KitError, match=message):
+        fixture_kit(case).header()
+
+
+GOOD = (CASES / "sky130A" / "good" / "sky130_fd_sc_hd__tt_025C_1v80.lib").read_text()
+
+
+@pytest.mark.parametrize("old, new, attribute", [
+    ('time_unit : "1ns"', 'time_unit : "1ps"', "time_unit"),
+    ('(1.0000000000, "pf")', '(1.0000000000, "ff")', "capacitive_load_unit"),
+    ('(1.0000000000, "pf")', '(1.0000000000)', "capacitive_load_unit"),
+    ('current_unit : "1mA"', 'current_unit : "1uA"', "current_unit"),
+    ('voltage_unit : "1V"', 'voltage_unit : "1mV"', "voltage_unit"),
+    ('leakage_power_unit : "1nW"', 'leakage_power_unit : "1pW"', "leakage_power_unit"),
+    ('delay_model : "table_lookup"', 'delay_model : "polynomial"', "delay_model"),
+    ("input_threshold_pct_fall : 50.000000000", "input_threshold_pct_fall : 50.01", "input_threshold_pct_fall"),
+    ("input_threshold_pct_fall : 50.000000000", "input_threshold_pct_fall : 49.99", "input_threshold_pct_fall"),
+    ("output_threshold_pct_rise : 50.000000000;", "", "output_threshold_pct_rise missing"),
+    ("slew_lower_threshold_pct_fall : 20.000000000", "slew_lower_threshold_pct_fall : 10", "slew_lower_threshold_pct_fall"),
+    ("slew_upper_threshold_pct_fall :  80.00000000", "slew_upper_threshold_pct_fall : 90", "slew_upper_threshold_pct_fall"),
+    ("slew_derate_from_library : 1.0000000000;", "", "slew_derate_from_library missing"),
+    ("slew_derate_from_library : 1.0000000000", "slew_derate_from_library : 1.01", "slew_derate_from_library"),
+    ('driver_waveform_name : "ramp";', "", "driver_waveform_name missing"),
+    ('voltage_map("VPWR", 1.7000000000)', 'voltage_map("VPWR", high)', "voltage_map VPWR"),
+    ('library ("sky130_fd_sc_hd__tt_025C_1v80")', 'library ("sky130_fd_sc_hd__ss_n40C_1v60")', "library is named"),
+    ("slew_derate_from_library : 1.0000000000;", "slew_derate_from_library : 1.0; slew_derate_from_library : 1.0;",
+     "slew_derate_from_library given 2 times"),
+])
+def test_header_refuses(tmp_path, old, new, attribute):
+    lib = tmp_path / "sky130A" / "lib"
+    lib.mkdir(parents=True)
+    assert GOOD.count(old) == 1
+    (lib / "sky130_fd_sc_hd__tt_025C_1v80.lib").write_text(GOOD.replace(old, new))
+    with pytest.raises(KitError, match=rf"sky130_fd_sc_hd__tt_025C_1v80\.lib: .*{attribute}"):
+        Kit({**SKY130, "liberty_dir": "lib"}, root=tmp_path).header()
+
+
+def test_header_reads_to_first_cell_only(tmp_path):
+    lib = tmp_path / "sky130A" / "lib"
+    lib.mkdir(parents=True)
+    cut = GOOD.index('    cell ("sky130_fd_sc_hd__madeup_1")')
+    (lib / "sky130_fd_sc_hd__tt_025C_1v80.lib").write_text(GOOD[:cut] + '    cell ("broken_1") {\n  area : ((( \n')
+    k = Kit({**SKY130, "liberty_dir": "lib"}, root=tmp_path)
+    assert k.header().library == "sky130_fd_sc_hd__tt_025C_1v80"
+    with pytest.raises(KitError, match=r"broken_1: unbalanced braces"):
+        k.cell(TT, "broken_1")
+
+
+def test_fixture_netlist():
+    k = fixture_kit("good")
+    ports, text = k.netlist("sky130_fd_sc_hd__madeup_1")
+    assert ports == ["S", "R", "VGND", "VNB", "VPB", "VPWR", "X"]
+    assert text.splitlines()[0] == ".subckt sky130_fd_sc_hd__madeup_1 S R VGND VNB VPB VPWR"
+    assert text.endswith(".ends\n") and text in k.netlist_path.read_text()
+    with pytest.raises(KitError, match=r"madeup_2 has no \.ends"):
+        k.netlist("sky130_fd_sc_hd__madeup_2")
+    assert k.netlist("sky130_fd_sc_hd__madeup_3")[0] == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]

@@ -1,0 +1,51 @@
+# snapccs
+
+snapccs characterises sky130_fd_sc_hd standard cells in ngspice and writes Liberty that OpenSTA and
+Yosys read: NLDM tables (`cell_rise/fall`, `rise/fall_transition`) and CCS driver and receiver models
+(`output_current_rise/fall`, `receiver_capacitance1/2_rise/fall`) for the same arcs. The kit
+(`$PDK_ROOT/sky130A`) is read at run time; nothing of it is committed, and no number of a shipped table is copied. The
+models are then played back in ngspice and held to the transistors.
+
+## Set-up on a fresh machine
+
+    make lib      # installs into .venv, characterises configs/sky130_hd.toml and writes
+                  # build/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib
+    make check    # the tests and sign-off: the test command CI runs (.ci/run)
+
+`make check` runs, in order: pytest, the characterisation, `signoff run signoff/hd_plain.toml`, and the
+printout of `signoff/pending`, which fails when a row names an accuracy gate.
+
+## Requirements
+
+- Python 3.11 (the Python packages are installed into `.venv` from `pyproject.toml`)
+- ngspice 45, in batch mode
+- `$PDK_ROOT` with `sky130A`
+- OpenSTA (`sta`) and Yosys
+- signoff: signoff is a tool the project needs (`signoff help models`); only a last line SIGNOFF PASS is
+  signed off. SIGNOFF OPEN means all that failed is on signoff/pending.
+
+## Other targets
+
+    make plan      # transients and ngspice sessions per configuration
+    make bench     # benchmark, recorded in reports/performance.md
+    make release   # signoff run --release; refused while signoff/pending holds a row
+    make test      # pytest only
+    make pending   # prints signoff/pending and judges its rows
+    make clean     # removes build/
+
+## Layout
+
+    snapccs/          the package: kit, spice, measure, characterise, ccs, liberty, plan, cli and the rest
+    snapccs/decks/    SPICE templates and the Magic Tcl script
+    snapccs/bench/    the commands signoff runs as [[bench]]
+    configs/          what to characterise: kit, cells, corners, grids (TOML)
+    signoff/          <name>.toml, <name>.limits.toml (locked copies), pending
+    sta/              OpenSTA Tcl
+    yosys/            the mapping script
+    tests/            pytest; tests/cases/ own inputs, tests/fixtures/ files from elsewhere, tests/faults/ patches
+    reports/          short committed reports and small plots, each naming the command and commit that made it
+    lib/              small committed Liberty samples
+
+## Status
+
+See signoff/pending for what is not built yet.
