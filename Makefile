@@ -11,7 +11,7 @@ SIGNOFF_CONFIG = signoff/hd_plain.toml
 # signoff runs `python3 -m snapccs.bench.<name>`: the venv's python comes first.
 VENV_PATH = PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: install lib plan test signoff pending check bench release clean require-signoff
+.PHONY: install lib plan test signoff pending check bench release clean require-signoff sample
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -44,11 +44,17 @@ signoff: require-signoff $(VENV)/.installed
 pending: $(VENV)/.installed
 	$(VENV)/bin/python -m snapccs.pending signoff/pending
 
+# The library is built first: the tests read it and its cache (a copy rebuilt at another root, B4).
 check: require-signoff
-	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory lib
+	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory pending
+
+# The committed sample: clkbuf_1 only, from the cache of `make lib`; its header names this command.
+sample: $(VENV)/.installed
+	$(VENV)/bin/snapccs characterise --config $(CONFIG) --cells sky130_fd_sc_hd__clkbuf_1 \
+	  --lib-out lib/sky130_fd_sc_hd__clkbuf_1__tt_025C_1v80.lib
 
 bench: $(VENV)/.installed
 	$(VENV)/bin/snapccs bench --config $(CONFIG) --out reports/performance.md

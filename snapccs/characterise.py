@@ -412,9 +412,10 @@ def check_caps(p: dict, transients: int, sessions: int) -> None:
         raise SystemExit(f"snapccs plan: {p['sessions']} sessions exceed the cap {sessions}")
 
 
-def write_summary(st, stats: Stats, wall: float, path: Path) -> dict:
+def write_summary(st, runner: "Runner", wall: float, path: Path) -> dict:
     """build/summary.json: widening per arc and the run's counts (read by perf.py and the docs)."""
     import json
+    stats = runner.stats
     arcs = []
     for j in st.jobs:
         err, where = j.widening.residual()
@@ -425,7 +426,7 @@ def write_summary(st, stats: Stats, wall: float, path: Path) -> dict:
     summary = {"arcs": arcs, "transients": stats.transients, "sessions": stats.sessions,
                "cached": stats.cached, "tran_seconds": stats.tran_seconds,
                "session_seconds": stats.session_seconds, "wall_seconds": wall,
-               "ngspice_maxrss_kb": stats.maxrss_kb, "workers": st.workers if hasattr(st, "workers") else None}
+               "ngspice_maxrss_kb": stats.maxrss_kb, "workers": runner.workers}
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(summary, indent=1))
     return summary

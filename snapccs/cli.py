@@ -111,17 +111,27 @@ class Setup:
         return {"ngspice": spice.ngspice_version(), "code": spice.code_version(),
                 "models": spice.models_hash(self.kit.models_path, self.corner.process)}
 
-    def out_path(self) -> Path:
-        return self.root / self.cfg["library"]["out"].format(flavour=self.flavour, corner=self.corner.name)
+    def out_path(self, build: Path) -> Path:
+        rel = Path(self.cfg["library"]["out"].format(flavour=self.flavour, corner=self.corner.name))
+        if rel.parts[0] != "build":
+            raise SystemExit(f"snapccs: [library] out = {rel} must lie under build/")
+        return build.joinpath(*rel.parts[1:])
 
 
 def cmd_characterise(args) -> int:
+    from . import pool
     root = project_root()
     cfg = load_config(root / args.config)
+    if args.cells:
+        unknown = [c for c in args.cells if c not in cfg["library"]["cells"]]
+        if unknown:
+            raise SystemExit(f"snapccs: {', '.join(unknown)} not in [library] cells of {args.config}")
+        cfg["library"]["cells"] = list(args.cells)
+    build = root / args.build
     t0 = time.monotonic()
     st = Setup(cfg, root)
-    cache = spice.Cache(root / "build" / "cache", st.versions())
-    runner = ch.Runner(cache, root / "build" / "runs", args.workers or __import__("snapccs.pool").pool.workers_default(),
+    cache = spice.Cache(build / "cache", st.versions())
+    runner = ch.Runner(cache, build / "runs", args.workers or pool.workers_default(),
                        int(cfg["grid"]["chunk_points"]), st.thresholds())
     try:
         ch.characterise(st.jobs, runner)
@@ -130,12 +140,12 @@ def cmd_characterise(args) -> int:
         return 1
     tables = ch.build_tables(st)
     from . import liberty
-    out = st.out_path()
+    out = root / args.lib_out if args.lib_out else st.out_path(build)
     out.parent.mkdir(parents=True, exist_ok=True)
-    generator = (f"snapccs characterise --config {args.config} (make lib) at commit {git_commit(root)}; "
-                 f"ngspice {cache.versions['ngspice']}")
+    generator = (f"{args.command_name} at commit {git_commit(root)}; {cache.versions['ngspice']}")
     liberty.write_library(out, st.header, st.corner, tables, generator)
-    ch.write_summary(st, runner.stats, time.monotonic() - t0, root / "build" / "summary.json")
+    if not (args.cells or args.lib_out):       # the summary describes the whole configuration
+        ch.write_summary(st, runner, time.monotonic() - t0, build / "summary.json")
     s = runner.stats
     print(f"wrote {out.relative_to(root)}: {len(tables)} cells; {s.transients} transients in {s.sessions} sessions, "
           f"{s.cached} points from the cache, {time.monotonic() - t0:.1f} s")
@@ -168,10 +178,16 @@ def main(argv=None) -> int:
     for name in ("characterise", "plan", "bench"):
         p = sub.add_parser(name)
         p.add_argument("--config", type=Path, default=Path("configs/sky130_hd.toml"))
-        p.add_argument("--workers", type=int, default=0)
+        p.add_argument("--workers", type=int, default=0, help="ngspice processes at once (default: cores)")
+        p.add_argument("--build", type=Path, default=Path("build"),
+                       help="build folder, relative to the project root (cache, runs, lib, summary)")
+        if name == "characterise":
+            p.add_argument("--cells", nargs="+", help="a subset of the configuration's cells")
+            p.add_argument("--lib-out", type=Path, help="write the Liberty here instead (a committed sample)")
         if name == "bench":
             p.add_argument("--out", type=Path, default=Path("reports/performance.md"))
     args = ap.parse_args(argv)
+    args.command_name = "snapccs " + " ".join(argv if argv is not None else sys.argv[1:])
     return {"characterise": cmd_characterise, "plan": cmd_plan, "bench": cmd_bench}[args.cmd](args)
 
 
