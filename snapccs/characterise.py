@@ -200,6 +200,7 @@ class WorkItem:
     points: list
     keys: list
     thresholds: dict
+    cache: spice.Cache
 
     @property
     def npoints(self):
@@ -215,7 +216,8 @@ def _reduce_with(thresholds):
 def run_item(item: WorkItem, run_dir: Path):
     """Worker side: one ngspice session; returns the reduced points and the session's figures."""
     res = spice.run_session(item.deck, item.points, run_dir, _reduce_with(item.thresholds),
-                            label=f"{item.cell} ({item.deck.flavour})")
+                            label=f"{item.cell} ({item.deck.flavour})",
+                            store=lambda k, r: item.cache.put(item.keys[k], r))
     return res
 
 
@@ -282,7 +284,7 @@ class Runner:
         items = []
         for (cell, _), (deck, pts, ks) in missing.items():
             for cp, ck in chunk(pts, ks, self.chunk_points):
-                items.append(WorkItem(cell, deck, cp, ck, self.thresholds))
+                items.append(WorkItem(cell, deck, cp, ck, self.thresholds, self.cache))
         if items:
             print(f"ngspice: {sum(i.npoints for i in items)} transients in {len(items)} sessions "
                   f"on {min(self.workers, len(items))} workers", file=self.out, flush=True)
@@ -290,7 +292,6 @@ class Runner:
                               label=lambda it: f"{it.cell} {it.npoints} points", out=self.out)
         for item, res in zip(items, outs):
             for key, r in zip(item.keys, res.results):
-                self.cache.put(key, r)
                 results[key] = r
             self.stats.transients += res.transients
             self.stats.sessions += 1

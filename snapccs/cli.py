@@ -107,9 +107,9 @@ class Setup:
         return th
 
     def versions(self) -> dict:
-        k = self.cfg["kit"]
         return {"ngspice": spice.ngspice_version(), "code": spice.code_version(),
-                "models": spice.models_hash(self.kit.models_path, self.corner.process)}
+                "models": spice.models_hash(self.kit.models_path, self.corner.process),
+                "thresholds": self.thresholds()}
 
     def out_path(self, build: Path) -> Path:
         rel = Path(self.cfg["library"]["out"].format(flavour=self.flavour, corner=self.corner.name))

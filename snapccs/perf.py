@@ -70,6 +70,7 @@ def main(args) -> int:
     if args.workers:
         cmd += ["--workers", str(args.workers)]
     r = subprocess.run(cmd, cwd=root)
+    shutil.rmtree(root / bench / "runs", ignore_errors=True)
     if r.returncode != 0:
         print("snapccs bench: the cold characterisation failed", file=sys.stderr)
         return 1
@@ -80,6 +81,5 @@ def main(args) -> int:
     out = root / args.out
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
-    shutil.rmtree(root / bench / "runs", ignore_errors=True)
     print(text)
     return 0

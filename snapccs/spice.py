@@ -10,7 +10,6 @@ import hashlib
 import json
 import os
 import re
-import resource
 import subprocess
 import time
 from dataclasses import dataclass, field
@@ -170,6 +169,8 @@ class Cache:
         h = hashlib.sha256()
         h.update(deck.text.encode())
         h.update("\n".join(point.lines()).encode())
+        h.update("\n".join(POINT_TAIL).encode())
+        h.update(SPICEINIT.encode())
         h.update(point.kind.encode())
         h.update(json.dumps(self.versions, sort_keys=True).encode())
         return h.hexdigest()
@@ -212,73 +213,109 @@ class SessionResult:
     maxrss_kb: int           # peak resident memory of the ngspice child
 
 
+# The lines each point runs after its tran; part of every cache key (they shape the figures).
+POINT_TAIL = (
+    "meas tran m_first trig v(a_in) val={vth:g} rise=1 targ v(y_out) val={vth:g} {out1}=1",
+    "meas tran m_second trig v(a_in) val={vth:g} fall=1 targ v(y_out) val={vth:g} {out2}=1",
+    "rusage trantime",
+    "wrdata tmp/p{k}.txt v(a_in) v(y_out) i(vload) i(vin)",
+    "echo snapccs_point {k} done",
+    "destroy all",
+)
+ERROR = re.compile(r"\berror\b", re.I)
+
+
+def session_text(deck: Deck, points: list[Point]) -> str:
+    vth = 0.5 * deck.vdd
+    out2 = "rise" if deck.out_first == "fall" else "fall"
+    body = [deck.text.rstrip("\n")]
+    for k, pt in enumerate(points):
+        body += pt.lines()
+        body += [ln.format(vth=vth, out1=deck.out_first, out2=out2, k=k) for ln in POINT_TAIL]
+    body += ["quit", ".endc", ".end", ""]
+    return "\n".join(body)
+
+
+def _run_ngspice(run_dir: Path, deck_name: str, log_path: Path):
+    """ngspice -b in run_dir; returns (exit status, wall s, this process's peak memory in kB)."""
+    t0 = time.monotonic()
+    with open(log_path, "w") as log:
+        proc = subprocess.Popen(["ngspice", "-b", deck_name], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL)
+        _, status, ru = os.wait4(proc.pid, 0)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    return proc.returncode, time.monotonic() - t0, ru.ru_maxrss
+
+
 def run_session(deck: Deck, points: list[Point], run_dir: Path, reduce_fn, label: str,
-                root: Path | None = None) -> SessionResult:
-    """Run one chunk of points in one ngspice batch process in run_dir; reduce each point."""
+                store=None) -> SessionResult:
+    """Run one chunk of points in one ngspice batch process in run_dir; reduce each point.
+
+    store(k, result), if given, caches point k's figures; its wrdata file is deleted after that.
+    A point that fails raises naming it: it is neither stored nor defaulted (points before it stay
+    stored). Every wrdata file is deleted, whatever happens.
+    """
     if not points:
         raise SpiceError(f"{label}: empty chunk")
     if len(points) > MAX_CHUNK:
         raise SpiceError(f"{label}: {len(points)} points exceed the chunk limit {MAX_CHUNK}")
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SpiceError("PDK_ROOT is not set: the device models are read through it")
     run_dir = Path(run_dir)
     tmp = run_dir / "tmp"
     tmp.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text(SPICEINIT)
-    body = [deck.text.rstrip("\n")]
-    vth = 0.5 * deck.vdd
-    out2 = "rise" if deck.out_first == "fall" else "fall"
-    for k, pt in enumerate(points):
-        body += pt.lines()
-        body += [
-            f"meas tran m_first trig v(a_in) val={vth:g} rise=1 targ v(y_out) val={vth:g} {deck.out_first}=1",
-            f"meas tran m_second trig v(a_in) val={vth:g} fall=1 targ v(y_out) val={vth:g} {out2}=1",
-            "rusage trantime",
-            f"wrdata tmp/p{k}.txt v(a_in) v(y_out) i(vload) i(vin)",
-            f"echo snapccs_point {k} done",
-            "destroy all",
-        ]
-    body += ["quit", ".endc", ".end", ""]
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise SpiceError("PDK_ROOT is not set: the device models are read through it")
-    text = "\n".join(body).replace("$PDK_ROOT", pdk)
     deck_path = run_dir / "session.sp"
-    deck_path.write_text(text)
-    for f in tmp.glob("p*.txt"):
-        f.unlink()
-    t0 = time.monotonic()
-    ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    proc = subprocess.run(["ngspice", "-b", "session.sp"], cwd=run_dir, capture_output=True, text=True)
-    ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    wall = time.monotonic() - t0
-    log = proc.stdout + proc.stderr
-    (run_dir / "session.log").write_text(log)
-    errors = [ln for ln in log.splitlines()
-              if re.search(r"\berror\b", ln, re.I) and "no such vector" not in ln.lower()]
-    if proc.returncode != 0 or errors:
-        raise SpiceError(f"{label}: ngspice failed (exit {proc.returncode}) on {run_dir / 'session.sp'}: "
-                         + "; ".join(errors[:3]))
-    blocks = re.split(r"snapccs_point (\d+) done", log)
-    meas: dict[int, dict] = {}
-    prev = blocks[0]
-    for j in range(1, len(blocks), 2):
-        k = int(blocks[j])
-        meas[k] = {m.group(1): float(m.group(2))
-                   for m in re.finditer(r"^(m_first|m_second)\s*=\s*([0-9.eE+-]+)", prev, re.M)}
-        tt = re.findall(r"Transient analysis time = ([0-9.eE+-]+)", prev)
-        if len(tt) != 1:
-            raise SpiceError(f"{label}: point {k}: no transient time in the log of {run_dir / 'session.sp'}")
-        meas[k]["trantime"] = float(tt[0])
-        prev = blocks[j + 1]
-    results = []
-    for k, pt in enumerate(points):
-        f = tmp / f"p{k}.txt"
-        if k not in meas or not f.is_file():
-            raise SpiceError(f"{label}: point {k} ({pt}) produced no output; see {run_dir / 'session.log'}")
-        t, (vin, vout, iload, isrc) = read_wrdata(f, 4)
-        try:
-            results.append(reduce_fn(deck, pt, t, vin, vout, iload, isrc, meas[k]))
-        except Exception as e:   # the reduction names what failed; nothing is cached for this chunk
-            raise SpiceError(f"{label}: point {k} (slew {pt.slew} ns, load {pt.load} pF): {e}") from e
-        f.unlink()
-    return SessionResult(results=results, transients=len(points), tran_seconds=sum(meas[k]["trantime"] for k in range(len(points))),
-                         wall_seconds=wall, maxrss_kb=max(ru1.ru_maxrss, ru0.ru_maxrss))
+    deck_path.write_text(session_text(deck, points).replace("$PDK_ROOT", pdk))
+    log_path = run_dir / "session.log"
+    try:
+        for f in tmp.glob("p*.txt"):
+            f.unlink()
+        code, wall, maxrss = _run_ngspice(run_dir, deck_path.name, log_path)
+        log = log_path.read_text(errors="replace")
+        blocks = re.split(r"^snapccs_point (\d+) done$", log, flags=re.M)
+        def where(k):
+            pt = points[k]
+            return f"{label}: point {k} (slew {pt.slew:g} ns, load {pt.load:g} pF) of {deck_path}"
+        meas: dict[int, dict] = {}
+        for j in range(1, len(blocks), 2):
+            k = int(blocks[j])
+            text = blocks[j - 1]
+            errs = [ln.strip() for ln in text.splitlines() if ERROR.search(ln)]
+            if errs:                 # a load error shows here too, at point 0, with its own lines
+                raise SpiceError(f"{where(k)}: ngspice: " + "; ".join(errs[:3]))
+            meas[k] = {m.group(1): float(m.group(2))
+                       for m in re.finditer(r"^(m_first|m_second)\s*=\s*([0-9.eE+-]+)", text, re.M)}
+            tt = re.findall(r"Transient analysis time = ([0-9.eE+-]+)", text)
+            if len(tt) != 1:
+                raise SpiceError(f"{where(k)}: no transient time in {log_path}")
+            meas[k]["trantime"] = float(tt[0])
+        tail_errs = [ln.strip() for ln in blocks[-1].splitlines() if ERROR.search(ln)]
+        if code != 0 or (tail_errs and len(meas) < len(points)) or len(blocks) == 1:
+            errs = tail_errs or [ln.strip() for ln in log.splitlines() if ERROR.search(ln)]
+            k = len(meas)
+            at = where(k) if k < len(points) else f"{label}: {deck_path}"
+            raise SpiceError(f"{at}: ngspice failed (exit {code}): " + "; ".join(errs[:3]))
+        if tail_errs:
+            raise SpiceError(f"{label}: ngspice reported after the last point of {deck_path}: "
+                             + "; ".join(tail_errs[:3]))
+        results = []
+        for k, pt in enumerate(points):
+            f = tmp / f"p{k}.txt"
+            if k not in meas or not f.is_file():
+                raise SpiceError(f"{where(k)}: produced no output; see {log_path}")
+            t, (vin, vout, iload, isrc) = read_wrdata(f, 4)
+            try:
+                results.append(reduce_fn(deck, pt, t, vin, vout, iload, isrc, meas[k]))
+            except Exception as e:   # the reduction names what failed; this point is not stored
+                raise SpiceError(f"{where(k)}: {e}") from e
+            if store is not None:
+                store(k, results[-1])
+            f.unlink()
+    finally:
+        for f in tmp.glob("p*.txt"):
+            f.unlink()
+    return SessionResult(results=results, transients=len(points),
+                         tran_seconds=sum(meas[k]["trantime"] for k in range(len(points))),
+                         wall_seconds=wall, maxrss_kb=maxrss)

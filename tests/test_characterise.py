@@ -1,0 +1,282 @@
+"""snapccs.characterise, the cache and the command line, without ngspice: interpolation, widening,
+chunks, the plan against the configuration's caps, model hashing, cache keys, configuration errors."""
+from __future__ import annotations
+
+import os
+from pathlib import Path
+
+import pytest
+
+from snapccs import characterise as ch
+from snapccs import cli, spice
+from snapccs.model import Corner
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "configs" / "sky130_hd.toml"
+
+# ---------------------------------------------------------------- bilinear
+
+XS = [1.0, 2.0, 4.0]
+YS = [10.0, 20.0, 50.0, 100.0]
+TAB = [[1.0, 2.0, 4.0, 8.0],          # every entry differs, so do the four corners (1, 8, 9, 17)
+       [3.0, 7.0, 5.0, 6.0],
+       [9.0, 11.0, 13.0, 17.0]]
+
+
+def test_bilinear_off_grid_in_both_axes():
+    # x = 1.25: u = 0.25 in [1, 2]; y = 26: v = (26 - 20) / 30 = 0.2 in [20, 50].
+    # 0.75 * 0.8 * 2 + 0.25 * 0.8 * 7 + 0.75 * 0.2 * 4 + 0.25 * 0.2 * 5 = 1.2 + 1.4 + 0.6 + 0.25 = 3.45
+    assert ch.bilinear(XS, YS, TAB, 1.25, 26.0) == pytest.approx(3.45, rel=1e-12)
+
+
+def test_bilinear_last_interval_of_both_axes():
+    # x = 3: u = 0.5 in [2, 4]; y = 90: v = 0.8 in [50, 100].
+    # 0.5 * 0.2 * 5 + 0.5 * 0.2 * 13 + 0.5 * 0.8 * 6 + 0.5 * 0.8 * 17 = 0.5 + 1.3 + 2.4 + 6.8 = 11.0
+    assert ch.bilinear(XS, YS, TAB, 3.0, 90.0) == pytest.approx(11.0, rel=1e-12)
+
+
+def test_bilinear_at_grid_points():
+    for i, x in enumerate(XS):
+        for j, y in enumerate(YS):
+            assert ch.bilinear(XS, YS, TAB, x, y) == pytest.approx(TAB[i][j], rel=1e-12), (x, y)
+
+
+@pytest.mark.parametrize("x, y", [(0.99, 20.0), (4.01, 20.0), (2.0, 9.9), (2.0, 100.1)])
+def test_bilinear_outside_raises(x, y):
+    with pytest.raises(ValueError, match="outside the grid"):
+        ch.bilinear(XS, YS, TAB, x, y)
+
+
+def test_bilinear_wrong_shape_raises():
+    transposed = [list(col) for col in zip(*TAB)]
+    with pytest.raises(ValueError, match="does not match"):
+        ch.bilinear(XS, YS, transposed, 2.0, 20.0)
+
+
+# ---------------------------------------------------------------- widening
+
+
+def values(grid: float, mids: dict):
+    """A made-up value function: every quantity is `grid` at a grid slew, mids[slew] at a midpoint."""
+    def value(s, c):
+        v = mids.get(s, grid)
+        return {q: v for q in ch.QUANTITIES}
+    return value
+
+
+def one_interval(sim_mid: float, grid: float) -> tuple[ch.Widening, int]:
+    w = ch.Widening(slews=[0.1, 0.4], loads=[0.01], widen_pct=1.0, max_points=13)
+    return w, w.update(values(grid, {ch.gmid(0.1, 0.4): sim_mid}))
+
+
+def test_widening_adds_a_midpoint_just_past_the_target():
+    # interp = 1.0 + 0.01 * (1 + 1e-6) against sim 1.0: miss() = 1.0 + 1e-6
+    grid = 1.0 + 0.01 * (1 + 1e-6)
+    assert ch.miss(grid, 1.0, 1.0) == pytest.approx(1.0 + 1e-6, abs=1e-9)
+    w, added = one_interval(1.0, grid)
+    assert added == 1 and not w.done
+    assert w.slews == [0.1, ch.gmid(0.1, 0.4), 0.4]
+
+
+def test_widening_keeps_the_grid_just_inside_the_target():
+    grid = 1.0 + 0.01 * (1 - 1e-6)
+    assert ch.miss(grid, 1.0, 1.0) == pytest.approx(1.0 - 1e-6, abs=1e-9)
+    w, added = one_interval(1.0, grid)
+    assert added == 0 and w.done
+    assert w.slews == [0.1, 0.4]
+
+
+@pytest.mark.parametrize("off, split", [(0.00039, False), (0.00041, True)])
+def test_widening_floor_near_zero_delay(off, split):
+    # sim 0.0001 ns: 1 % of it is 1e-6 ns, so the floor 0.0004 ns (0.4 ps) is the target.
+    w, added = one_interval(0.0001, 0.0001 + off)
+    assert added == (1 if split else 0)
+
+
+@pytest.mark.parametrize("worse, chosen", [("low", (0.1, 0.4)), ("high", (0.4, 1.6))])
+def test_widening_adds_the_worst_first_when_room_is_short(worse, chosen):
+    # Both intervals fail; one point of room (max_points 4 against 3 slews): the worse one gets it.
+    lo, hi = ch.gmid(0.1, 0.4), ch.gmid(0.4, 1.6)
+    mids = {lo: 1.05, hi: 1.03} if worse == "low" else {lo: 1.03, hi: 1.05}
+    w = ch.Widening(slews=[0.1, 0.4, 1.6], loads=[0.01], widen_pct=1.0, max_points=4)
+    assert w.update(values(1.0, mids)) == 1
+    assert sorted(e for e in w.checked.values()) == pytest.approx(sorted([0.03 / 0.0103, 0.05 / 0.0105]))
+    assert w.slews == sorted([0.1, 0.4, 1.6, ch.gmid(*chosen)])
+
+
+@pytest.mark.parametrize("worse", ["low", "high"])
+def test_residual_is_the_worst_interval(worse):
+    lo, hi = ch.gmid(0.1, 0.4), ch.gmid(0.4, 1.6)
+    mids = {lo: 1.008, hi: 1.005} if worse == "low" else {lo: 1.005, hi: 1.008}
+    w = ch.Widening(slews=[0.1, 0.4, 1.6], loads=[0.01], widen_pct=1.0, max_points=13)
+    assert w.update(values(1.0, mids)) == 0
+    err, where = w.residual()
+    assert err == pytest.approx(0.008 / 0.01008)
+    assert where == (("slew", 0.1, 0.4, 0.01) if worse == "low" else ("slew", 0.4, 1.6, 0.01))
+
+
+def test_residual_of_a_planned_widening_raises():
+    w = ch.Widening(slews=[0.1, 0.4], loads=[0.01, 0.02], widen_pct=1.0, max_points=13)
+    w.update(None)
+    with pytest.raises(ValueError, match="planned"):
+        w.residual()
+
+
+# ---------------------------------------------------------------- chunks
+
+
+def points(n: int) -> tuple[list, list]:
+    pts = [spice.Point(slew=0.01 * (k + 1), load=0.001 * (k % 5 + 1), tw=1.0, tstop=2.0 + 0.37 * (k % 11),
+                       tmax=0.001 * (1 + k % 7)) for k in range(n)]
+    return pts, [f"key{k}" for k in range(n)]
+
+
+def test_chunk_40_points_is_one_chunk():
+    pts, keys = points(40)
+    out = ch.chunk(pts, keys, 40)
+    assert len(out) == 1
+    assert sorted(out[0][1]) == sorted(keys)
+
+
+def test_chunk_41_points_is_two_balanced_chunks():
+    pts, keys = points(41)
+    out = ch.chunk(pts, keys, 40)
+    assert len(out) == 2
+    assert all(len(p) <= 40 for p, _ in out)
+    got = [k for _, ks in out for k in ks]
+    assert sorted(got) == sorted(keys) and len(got) == 41
+    by_key = dict(zip(keys, pts))
+    for p, ks in out:
+        assert p == [by_key[k] for k in ks]
+    weights = [sum(ch.steps(x) for x in p) for p, _ in out]
+    assert abs(weights[0] - weights[1]) <= max(ch.steps(x) for x in pts)
+    assert ch.chunk(pts, keys, 40) == out
+
+
+# ---------------------------------------------------------------- plan and caps
+
+
+@pytest.fixture(scope="module")
+def kit_setup():
+    return cli.Setup(cli.load_config(CONFIG), ROOT)
+
+
+def test_plan_stays_within_the_budget(kit_setup):
+    p = ch.plan(kit_setup.jobs, int(kit_setup.cfg["grid"]["chunk_points"]))
+    budget = kit_setup.cfg["budget"]
+    assert p["transients"] <= budget["transients"]
+    assert p["sessions"] <= budget["sessions"]
+
+
+def test_check_caps_just_past_each_cap(kit_setup):
+    p = ch.plan(kit_setup.jobs, int(kit_setup.cfg["grid"]["chunk_points"]))
+    ch.check_caps(p, p["transients"], p["sessions"])
+    with pytest.raises(SystemExit, match="transients exceed"):
+        ch.check_caps(p, p["transients"] - 1, p["sessions"])
+    with pytest.raises(SystemExit, match="sessions exceed"):
+        ch.check_caps(p, p["transients"], p["sessions"] - 1)
+
+
+# ---------------------------------------------------------------- models hash and cache
+
+
+@pytest.fixture
+def models(tmp_path):
+    """A made-up model tree: section tt reads a.spice, which reads sub/b.spice; section ss reads s.spice."""
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "top.lib").write_text(
+        "* made-up device models\n.lib tt\n.include \"a.spice\"\n.endl tt\n"
+        ".lib ss\n.include \"s.spice\"\n.endl ss\n")
+    (tmp_path / "a.spice").write_text(".include \"sub/b.spice\"\n.param made_a=1\n")
+    (tmp_path / "sub" / "b.spice").write_text(".param made_b=1\n")
+    (tmp_path / "s.spice").write_text(".param made_s=1\n")
+    return tmp_path
+
+
+def test_models_hash_follows_the_section_includes(models):
+    top = models / "top.lib"
+    h_tt, h_ss = spice.models_hash(top, "tt"), spice.models_hash(top, "ss")
+    (models / "sub" / "b.spice").write_text(".param made_b=2\n")
+    h_tt2 = spice.models_hash(top, "tt")
+    assert h_tt2 != h_tt
+    (models / "s.spice").write_text(".param made_s=2\n")
+    assert spice.models_hash(top, "tt") == h_tt2
+    assert spice.models_hash(top, "ss") != h_ss
+
+
+def test_models_hash_missing_include_raises(models):
+    b = models / "sub" / "b.spice"
+    b.unlink()
+    with pytest.raises(spice.SpiceError) as e:
+        spice.models_hash(models / "top.lib", "tt")
+    assert str(b.resolve()) in str(e.value)
+
+
+def made_deck() -> spice.Deck:
+    return spice.render_arc_deck(
+        cell="capdut", flavour="plain", corner=Corner("tt_025C_1v80", "tt", 1.8, 25.0),
+        models_ref="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice",
+        netlist_text=(ROOT / "tests" / "cases" / "capdut.spice").read_text(),
+        ports=["A", "VGND", "VNB", "VPB", "VPWR", "X"], inp="A", out="X", sense="positive_unate", side={},
+        supplies={"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"})
+
+
+POINT = spice.Point(slew=0.1, load=0.005, tw=1.0, tstop=3.0, tmax=0.002)
+
+
+def test_cache_key_changes_with_the_models_only(tmp_path):
+    # A kit updated in place changes only the models hash: the key must change (architecture, section 3).
+    v = {"ngspice": "ngspice-made", "code": "c0de", "models": "0000"}
+    a = spice.Cache(tmp_path / "a", v)
+    same = spice.Cache(tmp_path / "same", dict(v))
+    b = spice.Cache(tmp_path / "b", {**v, "models": "0001"})
+    d = made_deck()
+    assert a.key(d, POINT) == same.key(d, POINT)
+    assert a.key(d, POINT) != b.key(d, POINT)
+
+
+def test_garbled_cache_entry_raises_naming_the_file(tmp_path):
+    cache = spice.Cache(tmp_path, {"ngspice": "ngspice-made", "code": "c0de", "models": "0000"})
+    key = cache.key(made_deck(), POINT)
+    cache.put(key, {"edges": []})
+    assert cache.get(key) == {"edges": []}
+    path = tmp_path / f"{key}.json"
+    path.write_text('{"edges": [')
+    with pytest.raises(spice.SpiceError) as e:
+        cache.get(key)
+    assert str(path) in str(e.value)
+
+
+# ---------------------------------------------------------------- configuration errors
+
+
+def config_with(tmp_path: Path, old: str, new: str) -> Path:
+    text = CONFIG.read_text()
+    assert old in text
+    p = tmp_path / "made.toml"
+    p.write_text(text.replace(old, new, 1))
+    return p
+
+
+def plan_exit(monkeypatch, config: Path) -> str:
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(SystemExit) as e:
+        cli.main(["plan", "--config", str(config)])
+    assert isinstance(e.value.code, str), e.value.code
+    return e.value.code
+
+
+def test_cli_unknown_kit_names_the_path(tmp_path, monkeypatch):
+    msg = plan_exit(monkeypatch, config_with(tmp_path, 'name = "sky130A"', 'name = "nokit"'))
+    assert str(Path(os.environ["PDK_ROOT"]) / "nokit") in msg
+
+
+def test_cli_unknown_cell_names_the_cell(tmp_path, monkeypatch):
+    msg = plan_exit(monkeypatch, config_with(tmp_path, '"sky130_fd_sc_hd__clkinv_4"', '"sky130_fd_sc_hd__madeup_1"'))
+    assert "sky130_fd_sc_hd__madeup_1" in msg
+
+
+def test_cli_garbled_toml_names_the_file(tmp_path, monkeypatch):
+    p = config_with(tmp_path, "[grid]", "[grid")
+    msg = plan_exit(monkeypatch, p)
+    assert str(p) in msg and "garbled" in msg
