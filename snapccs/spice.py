@@ -114,7 +114,7 @@ def code_version() -> str:
     return h.hexdigest()[:16]
 
 
-_INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)(\s+(\S+))?", re.I | re.M)
+_INCLUDE = re.compile(r"^[ \t]*\.(include|inc|lib)[ \t]+(\"[^\"]+\"|'[^']+'|\S+)([ \t]+(\S+))?", re.I | re.M)
 
 
 def model_files(path: Path, section: str | None) -> list[Path]:

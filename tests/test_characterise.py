@@ -280,3 +280,49 @@ def test_cli_garbled_toml_names_the_file(tmp_path, monkeypatch):
     p = config_with(tmp_path, "[grid]", "[grid")
     msg = plan_exit(monkeypatch, p)
     assert str(p) in msg and "garbled" in msg
+
+
+def test_models_hash_follows_consecutive_includes(tmp_path):
+    # Two .include lines in a row: a pattern that ran across the line end once took the second
+    # line for the first one's section and never read the second file.
+    (tmp_path / "top.lib").write_text('.lib tt\n.include "a.spice"\n.include "b.spice"\n.endl tt\n')
+    (tmp_path / "a.spice").write_text(".param made_a=1\n")
+    (tmp_path / "b.spice").write_text(".param made_b=1\n")
+    files = spice.model_files(tmp_path / "top.lib", "tt")
+    assert [f.name for f in files] == ["top.lib", "a.spice", "b.spice"]
+    h = spice.models_hash(tmp_path / "top.lib", "tt")
+    (tmp_path / "b.spice").write_text(".param made_b=2\n")
+    assert spice.models_hash(tmp_path / "top.lib", "tt") != h
+
+
+def test_kit_revised_in_place_misses_the_cache(tmp_path, monkeypatch):
+    """Second review of the plan, case 2: a transistor model revised in a file that sky130.lib.spice
+    includes must force new transients. The kit is copied (device models) or linked (the rest) to
+    tmp_path; one included file gets one more line; the same point's key then misses the cache."""
+    import os
+    import shutil
+    import tomllib
+    from snapccs import cli
+    real = Path(os.environ["PDK_ROOT"]) / "sky130A"
+    kit = tmp_path / "pdk" / "sky130A"
+    (kit / "libs.tech").mkdir(parents=True)
+    shutil.copytree(real / "libs.tech" / "combined", kit / "libs.tech" / "combined", symlinks=True)
+    (kit / "libs.ref").symlink_to(real / "libs.ref")
+    cfg = tomllib.loads((ROOT / "configs" / "sky130_hd.toml").read_text())
+    cfg["library"]["cells"] = ["sky130_fd_sc_hd__clkbuf_1"]
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    before = cli.Setup(cfg, ROOT)
+    v0 = before.versions()
+    included = kit / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
+    assert included in [f for f in spice.model_files(before.kit.models_path, "tt")]
+    with open(included, "a") as f:
+        f.write("* revised in place\n")
+    after = cli.Setup(cfg, ROOT)
+    v1 = after.versions()
+    assert v1["models"] != v0["models"] and {**v1, "models": v0["models"]} == v0
+    cache = spice.Cache(tmp_path / "cache", v0)
+    deck, point = before.jobs[0].deck, spice.Point(slew=0.1, load=0.005, tw=1.0, tstop=3.0, tmax=0.002)
+    cache.put(cache.key(deck, point), {"edges": []})
+    assert spice.Cache(tmp_path / "cache", v0).get(cache.key(deck, point)) is not None
+    revised = spice.Cache(tmp_path / "cache", v1)
+    assert revised.get(revised.key(after.jobs[0].deck, point)) is None
