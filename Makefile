@@ -11,7 +11,7 @@ SIGNOFF_CONFIG = signoff/hd_plain.toml
 # signoff runs `python3 -m snapccs.bench.<name>`: the venv's python comes first.
 VENV_PATH = PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: install lib plan test signoff pending check bench release clean require-signoff sample
+.PHONY: install lib plan test signoff pending check bench release clean require-signoff sample report
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -22,6 +22,8 @@ install: $(VENV)/.installed
 
 lib: $(VENV)/.installed
 	$(VENV)/bin/snapccs characterise --config $(CONFIG)
+	$(VENV)/bin/snapccs characterise --config $(CONFIG) --cells sky130_fd_sc_hd__clkbuf_1 \
+	  --lib-out build/lib/sample/sky130_fd_sc_hd__clkbuf_1__tt_025C_1v80.lib
 
 plan: $(VENV)/.installed
 	$(VENV)/bin/snapccs plan --config $(CONFIG)
@@ -55,6 +57,12 @@ check: require-signoff
 sample: $(VENV)/.installed
 	$(VENV)/bin/snapccs characterise --config $(CONFIG) --cells sky130_fd_sc_hd__clkbuf_1 \
 	  --lib-out lib/sky130_fd_sc_hd__clkbuf_1__tt_025C_1v80.lib
+
+# Histograms per cell and arc of the reference errors, from the last `make signoff` (R1.2).
+report: $(VENV)/.installed
+	$(VENV)/bin/python -m snapccs.report --csv build/signoff/hd_plain/models/reference.tt_025C_1v80.csv \
+	  --report-json build/signoff/hd_plain/report.json --out reports/reference_hd_plain.md \
+	  --plots reports/reference_hd_plain/
 
 bench: $(VENV)/.installed
 	$(VENV)/bin/snapccs bench --config $(CONFIG) --out reports/performance.md

@@ -262,12 +262,13 @@ class Runner:
         self.thresholds = thresholds
         self.stats = Stats()
         self.out = out
+        self.memo: dict = {}        # results of this run by key: a point asked for again is not a cache hit
 
     def run(self, requests: list[tuple[str, spice.Deck, spice.Point]]) -> list[dict]:
         """requests: (cell, deck, point). Returns the reduced result of each, from cache or ngspice."""
         from . import pool
         keys = [self.cache.key(d, p) for _, d, p in requests]
-        results = {}
+        results = self.memo
         missing: dict[tuple, list] = {}
         for (cell, deck, pt), key in zip(requests, keys):
             if key in results:

@@ -148,7 +148,7 @@ def cmd_characterise(args) -> int:
         ch.write_summary(st, runner, time.monotonic() - t0, build / "summary.json")
     s = runner.stats
     print(f"wrote {out.relative_to(root)}: {len(tables)} cells; {s.transients} transients in {s.sessions} sessions, "
-          f"{s.cached} points from the cache, {time.monotonic() - t0:.1f} s")
+          f"{s.cached} points from the cache of earlier runs, {time.monotonic() - t0:.1f} s")
     return 0
 
 

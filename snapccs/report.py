@@ -1,0 +1,232 @@
+"""`make report`: NLDM error against the kit's shipped tables, per cell, arc and table (architecture R1.2).
+
+Reads signoff's per-entry rows (build/signoff/NAME/models/reference.CORNER.csv: cell, arc, timing_type,
+table, index, own_ps, kit_ps) and its gate figure (report.json, figures.kit_median_error_CORNER_KIND_pct),
+and writes a Markdown report with one histogram per cell and arc.
+
+The error of one entry is (own - kit) / kit in %. signoff's gate figure is the median of its magnitude
+over all delay and slew entries of the corner (`signoff help models`, reference: "the median error of
+delays and slews against the kit's tables"; the help gives no formula, and report.json's item reads
+"the median of N entries"). The median of |(own - kit) / kit| over the rows of the CSV reproduces that
+figure to 1e-4 percentage points (the CSV's numbers are rounded); the relative error over own, over the
+mean of both and the signed median do not. So the summary's median |error| is the one compared with the
+gate; the signed figures show the bias.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+import pandas as pd  # noqa: E402
+
+COLUMNS = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
+TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+AGREE_PCT = 0.01          # the report's median against the gate's, percentage points
+BIN_PCT = 2.0             # histogram bin width
+STATS = ["n", "median_abs_pct", "median_pct", "p10_pct", "p90_pct", "min_pct", "max_pct"]
+
+
+def load(path: str | Path) -> pd.DataFrame:
+    """The CSV as text, indexed by its line number (the header is line 1)."""
+    df = pd.read_csv(path, dtype=str, keep_default_na=False)
+    df.index = pd.RangeIndex(2, len(df) + 2, name="line")
+    return df
+
+
+def _row(df: pd.DataFrame, i) -> str:
+    r = df.loc[i]
+    where = " ".join(f"{c}={r[c]!r}" for c in ("cell", "arc", "table", "index") if c in df.columns)
+    return f"row {i} ({where})"
+
+
+def errors(df: pd.DataFrame) -> pd.DataFrame:
+    """Per row, error_pct = (own - kit) / kit * 100, own_ps and kit_ps as numbers.
+    A missing column, a missing or garbled number, a kit value <= 0 or a table other than the four
+    delay and slew tables raise ValueError naming the row."""
+    missing = [c for c in COLUMNS if c not in df.columns]
+    if missing:
+        raise ValueError(f"reference rows lack column(s) {', '.join(missing)}")
+    if df.empty:
+        raise ValueError("reference rows: none")
+    out = df[COLUMNS].copy()
+    for c in ("own_ps", "kit_ps"):
+        out[c] = pd.to_numeric(df[c].astype(str).str.strip(), errors="coerce").astype(float)
+        for i in out.index[~np.isfinite(out[c])]:
+            raise ValueError(f"{_row(df, i)}: {c} {df.at[i, c]!r} is not a number")
+    for i in out.index[out["kit_ps"] <= 0]:
+        raise ValueError(f"{_row(df, i)}: kit_ps {df.at[i, 'kit_ps']!r} is not positive")
+    for i in out.index[~out["table"].isin(TABLES) | (out["cell"] == "") | (out["arc"] == "")]:
+        raise ValueError(f"{_row(df, i)}: not a delay or slew table of a named cell and arc "
+                         f"({', '.join(TABLES)})")
+    out["error_pct"] = (out["own_ps"] - out["kit_ps"]) / out["kit_ps"] * 100.0
+    return out
+
+
+def _stats(e: np.ndarray) -> dict:
+    return {"n": len(e), "median_abs_pct": float(np.median(np.abs(e))), "median_pct": float(np.median(e)),
+            "p10_pct": float(np.percentile(e, 10)), "p90_pct": float(np.percentile(e, 90)),
+            "min_pct": float(e.min()), "max_pct": float(e.max())}
+
+
+def summary(df: pd.DataFrame) -> pd.DataFrame:
+    """Rows per cell, arc, timing_type and table; per cell and arc over all its tables (timing_type and
+    table 'all'); and one overall row (all four 'all'), whose median_abs_pct is signoff's gate figure."""
+    e = errors(df)
+    rows = []
+    for (cell, arc), g in e.groupby(["cell", "arc"], sort=True):
+        for (tt, table), t in g.groupby(["timing_type", "table"], sort=False):
+            rows.append({"cell": cell, "arc": arc, "timing_type": tt, "table": table,
+                         **_stats(t["error_pct"].to_numpy())})
+        rows.append({"cell": cell, "arc": arc, "timing_type": "all", "table": "all",
+                     **_stats(g["error_pct"].to_numpy())})
+    rows.append({"cell": "all", "arc": "all", "timing_type": "all", "table": "all",
+                 **_stats(e["error_pct"].to_numpy())})
+    s = pd.DataFrame(rows, columns=["cell", "arc", "timing_type", "table", *STATS])
+    order = {t: k for k, t in enumerate(TABLES + ["all"])}
+    s["_o"] = s["table"].map(order)
+    s["_c"] = s["cell"] == "all"
+    s = s.sort_values(["_c", "cell", "arc", "_o", "timing_type"], kind="stable")
+    return s.drop(columns=["_o", "_c"]).reset_index(drop=True)
+
+
+def png_name(cell: str, arc: str) -> str:
+    if "/" in cell + arc:
+        raise ValueError(f"cell {cell!r} or arc {arc!r} holds '/', no file name")
+    return f"{cell}__{arc}.png"
+
+
+def histograms(df: pd.DataFrame, outdir: str | Path) -> list[Path]:
+    """One PNG per cell and arc: the signed error of its four tables stacked, 2 % bins, the median
+    signed error marked. Returns the files written."""
+    e = errors(df)
+    outdir = Path(outdir)
+    outdir.mkdir(parents=True, exist_ok=True)
+    written = []
+    for (cell, arc), g in e.groupby(["cell", "arc"], sort=True):
+        v = g["error_pct"].to_numpy()
+        lo = math.floor(v.min() / BIN_PCT) * BIN_PCT
+        hi = (math.floor(v.max() / BIN_PCT) + 1) * BIN_PCT
+        bins = np.arange(lo, hi + BIN_PCT / 2, BIN_PCT)
+        parts = [(t, g.loc[g["table"] == t, "error_pct"].to_numpy()) for t in TABLES]
+        parts = [(t, x) for t, x in parts if len(x)]
+        fig, ax = plt.subplots(figsize=(4.8, 2.8), dpi=80)
+        ax.hist([x for _, x in parts], bins=bins, stacked=True, label=[t for t, _ in parts])
+        med = float(np.median(v))
+        ax.axvline(med, color="k", lw=1, ls="--", label=f"median {med:+.1f} %")
+        ax.set_title(f"{cell} {arc}: median |error| {np.median(np.abs(v)):.1f} %, n={len(v)}", fontsize=7)
+        ax.set_xlabel("(own - kit) / kit, % (2 % bins)", fontsize=7)
+        ax.set_ylabel("entries", fontsize=7)
+        ax.tick_params(labelsize=6)
+        ax.legend(fontsize=6, frameon=False)
+        fig.tight_layout()
+        path = outdir / png_name(cell, arc)
+        fig.savefig(path)
+        plt.close(fig)
+        written.append(path)
+    return written
+
+
+def gate_median(report: dict, corner: str) -> tuple[str, float]:
+    """signoff's figure kit_median_error_CORNER_(plain|extracted)_pct from report.json."""
+    pat = re.compile(rf"kit_median_error_{re.escape(corner)}_(plain|extracted)_pct")
+    keys = [k for k in report.get("figures", {}) if pat.fullmatch(k)]
+    if len(keys) != 1:
+        raise KeyError(f"figures holds {len(keys)} of kit_median_error_{corner}_(plain|extracted)_pct")
+    v = report["figures"][keys[0]]
+    return keys[0], float(v["value"] if isinstance(v, dict) else v)
+
+
+def _shown(p: Path) -> str:
+    try:
+        return str(p.resolve().relative_to(Path.cwd().resolve()))
+    except ValueError:
+        return str(p)
+
+
+def markdown(s: pd.DataFrame, pngs: list[Path], out: Path, csv: Path, run: str, corner: str,
+             commit: str, key: str, gate: float) -> str:
+    overall = s.iloc[-1]
+    lines = [
+        f"Generated by `make report` (snapccs/report.py) at commit {commit}, from the signoff run "
+        f"`{run}` ({_shown(csv)} and the report.json of that run).",
+        "",
+        f"# NLDM error against the kit's tables: {run}, {corner}",
+        "",
+        "Error of an entry: (own - kit) / kit, in %. signoff's gate is the median of its magnitude over "
+        "every delay and slew entry (`signoff help models`, reference).",
+        "",
+        "| median \\|error\\| | % |",
+        "| --- | --- |",
+        f"| this report, {overall['n']} entries | {overall['median_abs_pct']:.3f} |",
+        f"| signoff, figures.{key} | {gate:.3f} |",
+        "",
+        "Per cell, arc and table; p10 and p90 of the signed error:",
+        "",
+        "| cell | arc | timing_type | table | n | median \\|error\\| % | median error % | p10 % | p90 % "
+        "| min % | max % |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    for _, r in s.iterrows():
+        lines.append(f"| {r['cell']} | {r['arc']} | {r['timing_type']} | {r['table']} | {r['n']} | "
+                     f"{r['median_abs_pct']:.2f} | {r['median_pct']:+.2f} | {r['p10_pct']:+.2f} | "
+                     f"{r['p90_pct']:+.2f} | {r['min_pct']:+.2f} | {r['max_pct']:+.2f} |")
+    lines += ["", "Histograms of the signed error (2 % bins, four tables stacked, median dashed):", ""]
+    for p in pngs:
+        rel = Path(os.path.relpath(p.resolve(), out.resolve().parent)).as_posix()
+        lines.append(f"- [{p.name}]({rel})")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m snapccs.report", description=__doc__.splitlines()[0])
+    ap.add_argument("--csv", type=Path, required=True, help="build/signoff/NAME/models/reference.CORNER.csv")
+    ap.add_argument("--report-json", type=Path, required=True, help="build/signoff/NAME/report.json")
+    ap.add_argument("--out", type=Path, required=True, help="Markdown report")
+    ap.add_argument("--plots", type=Path, required=True, help="folder of the PNGs")
+    a = ap.parse_args(argv)
+    for f in (a.csv, a.report_json):
+        if not f.is_file():
+            print(f"snapccs report: {f} does not exist", file=sys.stderr)
+            return 2
+    m = re.fullmatch(r"reference\.(.+)\.csv", a.csv.name)
+    if not m or a.csv.parent.name != "models":
+        print(f"snapccs report: {a.csv} is not NAME/models/reference.CORNER.csv", file=sys.stderr)
+        return 2
+    run, corner = a.csv.parent.parent.name, m.group(1)
+    try:
+        key, gate = gate_median(json.loads(a.report_json.read_text()), corner)
+    except (ValueError, KeyError, TypeError, AttributeError) as e:
+        print(f"snapccs report: {a.report_json}: {e.args[0]}", file=sys.stderr)
+        return 2
+    try:
+        df = load(a.csv)
+        s = summary(df)
+    except (ValueError, pd.errors.ParserError) as e:
+        print(f"snapccs report: {a.csv}: {e}", file=sys.stderr)
+        return 2
+    own = float(s.iloc[-1]["median_abs_pct"])
+    if abs(own - gate) > AGREE_PCT:
+        print(f"snapccs report: median |error| {own:.4f} % from {a.csv} differs from signoff's {key} "
+              f"{gate:.4f} % by more than {AGREE_PCT} points", file=sys.stderr)
+        return 1
+    from .cli import git_commit, project_root
+    pngs = histograms(df, a.plots)
+    a.out.parent.mkdir(parents=True, exist_ok=True)
+    a.out.write_text(markdown(s, pngs, a.out, a.csv, run, corner, git_commit(project_root()), key, gate))
+    print(f"snapccs report: {a.out}, {len(pngs)} histograms in {a.plots}; median |error| {own:.3f} % "
+          f"(signoff {gate:.3f} %)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
