@@ -1,0 +1,36 @@
+"""Probe: the transient's maximum step, output transition / 50 against min(slew, output transition) / 50.
+
+Run from the project root with the venv active: python reports/probes/tmax_rule.py
+For clkbuf_1 and clkinv_4 (tt, 1.80 V, 25 C, plain netlists) at the four corners of the kit's grid,
+the same point is simulated with both steps (window from the project's calibration); prints delay
+and slew of both output edges and ngspice's transient time for each.
+"""
+import sys
+import tomllib
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from snapccs import characterise as ch, cli, spice  # noqa: E402
+
+cfg = tomllib.loads(Path("configs/sky130_hd.toml").read_text())
+st = cli.Setup(cfg, Path.cwd())
+red = ch._reduce_with(st.thresholds())
+for job in st.jobs:
+    arc = job.arc
+    res = spice.run_session(job.deck, ch.calib_points(arc), Path("build/runs/probe"), red, "calibration")
+    for p, r in zip(ch.calib_points(arc), res.results):
+        job.calib[(p.slew, p.load)] = r
+    points = []
+    for s in (arc.index_1[0], arc.index_1[-1]):
+        for c in (arc.index_2[0], arc.index_2[-1]):
+            p = job.point(s, c)
+            out = min(e["slew"] for e in job.estimate(s, c))
+            points += [p, spice.Point(p.slew, p.load, p.tw, p.tstop, ch.round_sig(min(s, out) / 50))]
+    res = spice.run_session(job.deck, points, Path("build/runs/probe"), red, "tmax")
+    print(f"{job.cell} {arc.related_pin}->{arc.pin}")
+    for p, r in zip(points, res.results):
+        e = r["edges"]
+        print(f"  slew {p.slew:g} ns load {p.load:g} pF tmax {p.tmax * 1e3:.3g} ps: "
+              f"{e[0]['out']} delay {e[0]['delay'] * 1e3:.2f} ps slew {e[0]['slew'] * 1e3:.2f} ps, "
+              f"{e[1]['out']} delay {e[1]['delay'] * 1e3:.2f} ps slew {e[1]['slew'] * 1e3:.2f} ps, "
+              f"transient {r['trantime']:.2f} s")
