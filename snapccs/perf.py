@@ -43,7 +43,8 @@ def report(summary: dict, command: str, commit: str, cores: int, date: str) -> s
         f"| workers | {workers} | |",
         f"| summed ngspice transient time | {tran:.1f} s | |",
         f"| summed session time (model loading, transients, output) | {summary['session_seconds']:.1f} s | |",
-        f"| time a session spends outside its transients, mean | {per_session:.1f} s | |",
+        f"| ngspice time outside transients a session (model loading, reset, wrdata), mean "
+        f"| {per_session:.1f} s | |",
         f"| overhead ratio: wall / (transient time / workers) | {ratio:.2f} | {OVERHEAD_BUDGET} "
         f"({'met' if ratio <= OVERHEAD_BUDGET else 'missed'}) |",
         f"| peak ngspice memory of one process (rusage maxrss) | {mem_mb:.0f} MB | {MEMORY_BUDGET_MB} MB "

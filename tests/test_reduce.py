@@ -1,0 +1,81 @@
+"""reduce_point on made-up waveforms: the ngspice meas agreement, settling and the window checks."""
+import numpy as np
+import pytest
+
+from snapccs import measure, reduce, spice
+from snapccs.model import Corner
+
+TH = {f"{a}_{d}": v for a, v in (("input_threshold_pct", 50.0), ("output_threshold_pct", 50.0),
+                                  ("slew_lower_threshold_pct", 20.0), ("slew_upper_threshold_pct", 80.0))
+      for d in ("rise", "fall")}
+TH["slew_derate_from_library"] = 1.0
+VDD = 1.8
+DECK = spice.Deck(cell="madebuf", flavour="plain", corner="tt_025C_1v80", text="", inp="a_in", out="y_out",
+                  in_dir="rise", out_first="rise", vdd=VDD)
+PT = spice.Point(slew=0.06, load=0.002, tw=1.0, tstop=2.2, tmax=0.001, kind="calib")
+
+
+def ramp(t, t0, dur, up):
+    x = np.clip((t - t0) / dur, 0.0, 1.0)
+    return VDD * (x if up else 1.0 - x)
+
+
+def waves(delay=0.05):
+    """Input ramps of 0.1 ns (slew 0.06 ns); the output is the input delayed by `delay` (an ideal buffer)."""
+    t = np.linspace(0.0, 2.2, 22001) * 1e-9            # ngspice's units: s, V, A
+    tn = t * 1e9
+    tr = PT.slew / 0.6
+    t2 = reduce.TD + tr + PT.tw
+    vin = np.where(tn < t2, ramp(tn, reduce.TD, tr, True), ramp(tn, t2, tr, False))
+    vout = np.where(tn < t2 + delay, ramp(tn, reduce.TD + delay, tr, True), ramp(tn, t2 + delay, tr, False))
+    zero = np.zeros_like(t)
+    return t, vin, vout, zero, zero
+
+
+def test_calibration_point_gives_delay_and_slew_of_an_ideal_buffer():
+    t, vin, vout, il, isrc = waves()
+    r = reduce.reduce_point(DECK, PT, t, vin, vout, il, isrc, {"m_first": 0.05e-9, "m_second": 0.05e-9}, TH)
+    (e1, e2) = r["edges"]
+    assert (e1["in"], e1["out"], e2["in"], e2["out"]) == ("rise", "rise", "fall", "fall")
+    assert e1["delay"] == pytest.approx(0.05, abs=1e-9) and e2["delay"] == pytest.approx(0.05, abs=1e-9)
+    assert e1["slew"] == pytest.approx(0.06, abs=1e-9)          # 20-80 % of a 0.1 ns ramp
+    assert e1["reference_time"] == pytest.approx(0.05, abs=1e-9)  # the input's 50 % after its ramp start
+
+
+@pytest.mark.parametrize("off, ok", [(0.9e-5, True), (1.1e-5, False)])
+def test_ngspice_meas_must_agree_just_past_the_limit(off, ok):
+    t, vin, vout, il, isrc = waves()
+    meas = {"m_first": (0.05 + off) * 1e-9, "m_second": 0.05e-9}
+    if ok:
+        reduce.reduce_point(DECK, PT, t, vin, vout, il, isrc, meas, TH)
+    else:
+        with pytest.raises(measure.MeasureError, match="differs from ngspice meas"):
+            reduce.reduce_point(DECK, PT, t, vin, vout, il, isrc, meas, TH)
+
+
+def test_missing_meas_raises():
+    t, vin, vout, il, isrc = waves()
+    with pytest.raises(measure.MeasureError, match="m_second"):
+        reduce.reduce_point(DECK, PT, t, vin, vout, il, isrc, {"m_first": 0.05e-9}, TH)
+
+
+def test_unsettled_output_raises():
+    t, vin, vout, il, isrc = waves()
+    vout = vout.copy()
+    vout[-1] = 0.0011 * VDD                          # 0.11 % off the rail at the stop time: just past 0.1 %
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        reduce.reduce_point(DECK, PT, t, vin, vout, il, isrc, {"m_first": 0.05e-9, "m_second": 0.05e-9}, TH)
+
+
+def test_transient_that_stopped_early_raises():
+    t, vin, vout, il, isrc = waves()
+    keep = t < 2.0e-9
+    with pytest.raises(measure.MeasureError, match="not at tstop"):
+        reduce.reduce_point(DECK, PT, t[keep], vin[keep], vout[keep], il[keep], isrc[keep],
+                            {"m_first": 0.05e-9, "m_second": 0.05e-9}, TH)
+
+
+def test_edges_are_the_two_input_ramps():
+    (a0, a1), (b0, b1) = reduce.edges(0.06, 1.0, 2.2)
+    assert (a0, b1) == (reduce.TD, 2.2)
+    assert a1 == b0 == pytest.approx(reduce.TD + 0.1 + 1.0)

@@ -12,8 +12,9 @@ models are then played back in ngspice and held to the transistors.
                   # build/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib
     make check    # the tests and sign-off: the test command CI runs (.ci/run)
 
-`make check` runs, in order: pytest, the characterisation, `signoff run signoff/hd_plain.toml`, and the
-printout of `signoff/pending`, which fails when a row names an accuracy gate.
+`make check` runs, in order: the characterisation (`make lib`; the tests read its library and cache),
+pytest, `signoff run signoff/hd_plain.toml`, and the printout of `signoff/pending`, which fails when a
+row names an accuracy gate.
 
 ## Requirements
 
@@ -26,7 +27,9 @@ printout of `signoff/pending`, which fails when a row names an accuracy gate.
 
 ## Other targets
 
-    make plan      # transients and ngspice sessions per configuration
+    make plan      # at most how many transients and ngspice sessions the configuration takes
+    make sample    # the committed sample lib/ (clkbuf_1), from the cache
+    make report    # histograms per cell and arc of the error against the kit, after make signoff
     make bench     # benchmark, recorded in reports/performance.md
     make release   # signoff run --release; refused while signoff/pending holds a row
     make test      # pytest only
@@ -35,7 +38,8 @@ printout of `signoff/pending`, which fails when a row names an accuracy gate.
 
 ## Layout
 
-    snapccs/          the package: kit, spice, measure, characterise, ccs, liberty, plan, cli and the rest
+    snapccs/          the package: kit, spice, reduce, measure, ccs, characterise, liberty, pool, cli, perf,
+                      report, pending
     snapccs/decks/    SPICE templates and the Magic Tcl script
     snapccs/bench/    the commands signoff runs as [[bench]]
     configs/          what to characterise: kit, cells, corners, grids (TOML)
@@ -43,9 +47,17 @@ printout of `signoff/pending`, which fails when a row names an accuracy gate.
     sta/              OpenSTA Tcl
     yosys/            the mapping script
     tests/            pytest; tests/cases/ own inputs, tests/fixtures/ files from elsewhere, tests/faults/ patches
-    reports/          short committed reports and small plots, each naming the command and commit that made it
+    reports/          short committed reports and small plots, each naming the command and commit that made it;
+                      reports/probes/ the probe scripts that docs/method.md cites
+    docs/             review.md (the design review's findings and what holds each), method.md
+    doc/              design_review.rst (cases of the second review of the plan)
     lib/              small committed Liberty samples
 
 ## Status
 
-See signoff/pending for what is not built yet.
+Built: sky130_fd_sc_hd__clkbuf_1 (A->X) and __clkinv_4 (A->Y) at tt_025C_1v80 from the kit's plain
+netlists: cell_rise/fall, rise/fall_transition, output_current_rise/fall, receiver_capacitance1/2 and
+the pin capacitances. Sign-off, the kit median and its histograms: `reports/reference_hd_plain.md`;
+counts, times and memory of a cold run: `reports/performance.md`; how the method departs from the
+architecture's wording, with the probes that decided it: `docs/method.md`. Everything of the brief not
+built yet is a row of `signoff/pending`.
