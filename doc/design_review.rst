@@ -26,7 +26,8 @@ The key held the model file only by its ``$PDK_ROOT`` path, so a model revised i
 results. Fixed: the key carries a hash of the model file's section and of every file it includes,
 followed recursively (``snapccs/spice.py``, ``models_hash``), computed once a run. Counting the files it
 hashed showed a second fault: the include pattern ran across the line end and read every other ``.include``
-of a file as the previous one's section; it hashed 25 files where the ``tt`` section reads 119. Both are
+of a file as the previous one's section: ``spice.model_files`` on the kit's ``sky130.lib.spice``,
+section ``tt``, listed 25 files at commit 5f74ac9 and lists 119 since the fix (commit e11263d). Both are
 held by ``tests/test_characterise.py``: ``test_models_hash_follows_consecutive_includes`` and
 ``test_kit_revised_in_place_misses_the_cache`` (a copy of the kit whose ``models_fet.spice`` gains one
 line: the same point's key misses the cache, so the run simulates it again).
@@ -45,9 +46,9 @@ resistor is sized per pin so that a 10 % capacitance error exceeds the delay bou
 4. A slowest-state model compared with every side state
 -------------------------------------------------------
 
-Run: sky130_fd_sc_hd__a21oi_2, B1 falling (Y rising), slew 0.1 ns, load 0.128 pF (the kit's largest
-for that arc), tt, 1.80 V, 25 C, plain netlist, one ngspice session per side state with the project's
-deck ``snapccs/decks/arc.sp``. Delay from B1 to Y at 50 %: 773 ps with A1,A2 = 00, 1038 ps with 01,
+Run: ``python reports/probes/a21oi_2_b1_states.py`` at commit 875e080: sky130_fd_sc_hd__a21oi_2, B1
+falling (Y rising), slew 0.1 ns, load 0.128 pF (the kit's largest for that arc), tt, 1.80 V, 25 C,
+plain netlist, one ngspice session per side state with the project's deck ``snapccs/decks/arc.sp``. Delay from B1 to Y at 50 %: 773 ps with A1,A2 = 00, 1038 ps with 01,
 1057 ps with 10. The slowest state is 37 % slower than state 00, so a correct slowest-state vector
 compared with state 00 would use about 7 times its bound.
 

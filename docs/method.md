@@ -8,9 +8,9 @@ says, and the run that decided it. Probe scripts are committed under `reports/pr
 The architecture asks for a maximum step "about slew / 50 and expected output transition / 50". The
 build uses the expected output transition / 50 alone (`snapccs/characterise.py`, `ArcJob.point`): the
 input is an ideal ramp whose corners are ngspice breakpoints, and the measured figures are crossings
-of the output. Run `python reports/probes/tmax_rule.py` (commit 958a1e8, tt, plain) at the four corners
+of the output. Run `python reports/probes/tmax_rule.py` (at commit 875e080, tt, plain) at the four corners
 of the kit's grid: the largest difference between the two steps was 0.53 ps on a 973 ps delay (clkinv_4,
-0.01 ns, 0.78 pF, rising output), for 0.08 s against 10.7 s of transient time; the other differences
+0.01 ns, 0.78 pF, rising output), for 0.09 s against 10.1 s of transient time; the other differences
 were at most 0.30 ps, and where both rules give the same step the figures are the same. The windows come from four calibration transients per
 arc (the grid's corners, 10 ps step, 20 ns hold) and hold twice the estimated settling time
 (delay + 5 output slews after the ramp); every point then checks that its output settled within 0.1 %
@@ -41,7 +41,7 @@ neighbouring points misses that interval's charge by more than 0.2 % of the edge
 interval's midpoint (`snapccs/ccs.py`, `refine`). Without it, in a development run (uncommitted
 code), clkinv_4 at 1.5 ns and 0.5 fF needed a scale factor of 0.62 to become charge-exact: the output's
 onset after a slow input and a small kink at the end of the input ramp fall between compressed points.
-The 598 vectors of `make lib` at commit 958a1e8 hold 30 to 54 points.
+The 598 vectors that `make lib` wrote at commit 875e080 hold 30 to 54 points.
 
 ## Receiver capacitance in the written Liberty (section 5)
 
@@ -57,8 +57,9 @@ slew and middle load.
 
 Each session loads the kit's device models once (`.lib .../combined/sky130.lib.spice tt`) with the
 kit's `combined/spinit` settings (`set ngbehavior=hsa`, `set ng_nomodcheck`) in the run folder's
-`.spiceinit`. Loading takes about 6 to 7 s a session and sets the overhead ratio of
-`reports/performance.md`. A probe on this machine (timings kept in a scratch folder, not committed;
+`.spiceinit`. In `make bench` at commit 875e080 each session spent 9.3 s in ngspice outside its
+transients, on average; loading alone takes about 6 to 7 s, and it sets the overhead ratio of
+`reports/performance.md` (4.06 against the architecture's 1.2; a `budget:` row of `signoff/pending`). A probe on this machine (timings kept in a scratch folder, not committed;
 ngspice's `rusage all`, strace, and ngspice's source `src/frontend/inpcom.c`, functions `read_a_lib` and
 `inp_read`) found why: ngspice reads every `.include` of all 19 sections of `sky130.lib.spice` before it
 keeps section `tt` (`models_fet.spice` is opened 19 times, about 38 MB of the 55 MB read), and no
