@@ -269,53 +269,50 @@ def run_session(deck: Deck, points: list[Point], run_dir: Path, reduce_fn, label
     deck_path = run_dir / "session.sp"
     deck_path.write_text(session_text(deck, points).replace("$PDK_ROOT", pdk))
     log_path = run_dir / "session.log"
+    results: list = []
+    trantime = 0.0
     try:
         for f in tmp.glob("p*.txt"):
             f.unlink()
         code, wall, maxrss = _run_ngspice(run_dir, deck_path.name, log_path)
         log = log_path.read_text(errors="replace")
-        blocks = re.split(r"^snapccs_point (\d+) done$", log, flags=re.M)
-        def where(k):
-            pt = points[k]
-            return f"{label}: point {k} (slew {pt.slew:g} ns, load {pt.load:g} pF) of {deck_path}"
-        meas: dict[int, dict] = {}
-        for j in range(1, len(blocks), 2):
-            k = int(blocks[j])
-            text = blocks[j - 1]
+        # block k: the log up to "snapccs_point k done" (block 0 holds the model loading too)
+        parts = re.split(r"^snapccs_point (\d+) done$", log, flags=re.M)
+        blocks = {int(parts[j]): parts[j - 1] for j in range(1, len(parts), 2)}
+        tail = parts[-1]
+        for k, pt in enumerate(points):
+            where = f"{label}: point {k} (slew {pt.slew:g} ns, load {pt.load:g} pF) of {deck_path}"
+            text = blocks.get(k)
+            if text is None:      # ngspice stopped before this point ended
+                errs = [ln.strip() for ln in tail.splitlines() if ERROR.search(ln)]
+                raise SpiceError(f"{where}: ngspice stopped (exit {code}): " + "; ".join(errs[:3]))
             errs = [ln.strip() for ln in text.splitlines() if ERROR.search(ln)]
-            if errs:                 # a load error shows here too, at point 0, with its own lines
-                raise SpiceError(f"{where(k)}: ngspice: " + "; ".join(errs[:3]))
-            meas[k] = {m.group(1): float(m.group(2))
-                       for m in re.finditer(r"^(m_first|m_second)\s*=\s*([0-9.eE+-]+)", text, re.M)}
+            if errs:
+                raise SpiceError(f"{where}: ngspice: " + "; ".join(errs[:3]))
+            meas = {m.group(1): float(m.group(2))
+                    for m in re.finditer(r"^(m_first|m_second)\s*=\s*([0-9.eE+-]+)", text, re.M)}
             tt = re.findall(r"Transient analysis time = ([0-9.eE+-]+)", text)
             if len(tt) != 1:
-                raise SpiceError(f"{where(k)}: no transient time in {log_path}")
-            meas[k]["trantime"] = float(tt[0])
-        tail_errs = [ln.strip() for ln in blocks[-1].splitlines() if ERROR.search(ln)]
-        if code != 0 or (tail_errs and len(meas) < len(points)) or len(blocks) == 1:
-            errs = tail_errs or [ln.strip() for ln in log.splitlines() if ERROR.search(ln)]
-            k = len(meas)
-            at = where(k) if k < len(points) else f"{label}: {deck_path}"
-            raise SpiceError(f"{at}: ngspice failed (exit {code}): " + "; ".join(errs[:3]))
-        if tail_errs:
-            raise SpiceError(f"{label}: ngspice reported after the last point of {deck_path}: "
-                             + "; ".join(tail_errs[:3]))
-        results = []
-        for k, pt in enumerate(points):
+                raise SpiceError(f"{where}: no transient time in {log_path}")
+            meas["trantime"] = float(tt[0])
             f = tmp / f"p{k}.txt"
-            if k not in meas or not f.is_file():
-                raise SpiceError(f"{where(k)}: produced no output; see {log_path}")
+            if not f.is_file():
+                raise SpiceError(f"{where}: produced no output; see {log_path}")
             t, (vin, vout, iload, isrc) = read_wrdata(f, 4)
             try:
-                results.append(reduce_fn(deck, pt, t, vin, vout, iload, isrc, meas[k]))
+                results.append(reduce_fn(deck, pt, t, vin, vout, iload, isrc, meas))
             except Exception as e:   # the reduction names what failed; this point is not stored
-                raise SpiceError(f"{where(k)}: {e}") from e
+                raise SpiceError(f"{where}: {e}") from e
             if store is not None:
                 store(k, results[-1])
             f.unlink()
+            trantime += meas["trantime"]
+        errs = [ln.strip() for ln in tail.splitlines() if ERROR.search(ln)]
+        if code != 0 or errs:
+            raise SpiceError(f"{label}: ngspice failed (exit {code}) after the last point of {deck_path}: "
+                             + "; ".join(errs[:3]))
     finally:
         for f in tmp.glob("p*.txt"):
             f.unlink()
-    return SessionResult(results=results, transients=len(points),
-                         tran_seconds=sum(meas[k]["trantime"] for k in range(len(points))),
+    return SessionResult(results=results, transients=len(points), tran_seconds=trantime,
                          wall_seconds=wall, maxrss_kb=maxrss)

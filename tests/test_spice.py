@@ -1,5 +1,5 @@
 """snapccs.spice with ngspice: an ideal capacitor as the device under test, against a hand calculation,
-and the ways a session fails. Three ngspice sessions in all (about 7 s of model loading each)."""
+and the ways a session fails. Four ngspice sessions in all (about 7 s of model loading each)."""
 from __future__ import annotations
 
 import functools
@@ -118,3 +118,16 @@ def test_pdk_root_unset_raises(tmp_path, no_ngspice, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(spice.SpiceError, match="PDK_ROOT"):
         spice.run_session(deck("capdut"), [SLOW], tmp_path, functools.partial(reduce_point, thresholds=TH), "capdut")
+
+
+def test_a_failing_point_stores_the_points_before_it_and_leaves_no_waveform(tmp_path):
+    # The second point stops while its falling input ramp is still half-way: its output has not
+    # settled, so it fails; the first point is stored, the second is not, and no wrdata file stays.
+    cut = spice.Point(slew=0.5, load=LOAD, tw=1.0, tstop=2.3, tmax=0.01)
+    stored = {}
+    with pytest.raises(spice.SpiceError) as e:
+        spice.run_session(deck("capdut"), [FAST, cut], tmp_path, functools.partial(reduce_point, thresholds=TH),
+                          label="capdut (plain)", store=lambda k, r: stored.setdefault(k, r))
+    assert "point 1 (slew 0.5 ns, load 0.005 pF)" in str(e.value) and "not settled" in str(e.value)
+    assert list(stored) == [0]
+    assert not list((tmp_path / "tmp").glob("p*.txt"))
