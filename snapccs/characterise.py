@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
-from .model import ArcTables, CellTables, Corner, PinTables, Vector
+from .model import ArcTables, CellTables, PinTables, Vector
 from .reduce import reduce_point
 
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -60,7 +60,7 @@ def bilinear(xs, ys, table, x, y):
             + (1 - u) * v * tab[i, j + 1] + u * v * tab[i + 1, j + 1])
 
 
-def quantities(res: dict, sense: str) -> dict:
+def quantities(res: dict) -> dict:
     """NLDM figures of one reduced transient, keyed by Liberty table name."""
     q = {}
     for e in res["edges"]:
@@ -76,7 +76,7 @@ class Widening:
     loads: list
     widen_pct: float
     max_points: int
-    checked: dict = field(default_factory=dict)    # (axis, lo, hi, other) -> worst error, %
+    checked: dict = field(default_factory=dict)    # (axis, lo, hi, other) -> worst miss (1.0 = target)
     done: bool = False
 
     def pairs(self):
@@ -153,6 +153,7 @@ class ArcJob:
     deck: spice.Deck
     widening: Widening
     calib: dict = field(default_factory=dict)   # (slew, load) -> reduced calibration result
+    results: dict = field(default_factory=dict)  # (slew, load) -> reduced result of every point run
 
     def estimate(self, slew, load):
         """Bilinear estimate of (delay, output slew) per edge from the four calibration corners."""
@@ -172,7 +173,7 @@ class ArcJob:
         tr = slew / 0.6
         settle = [tr + max(e["delay"], 0.0) + SETTLE_SLEWS * e["slew"] for e in est]
         tw = WINDOW_MARGIN * settle[0] + 0.05
-        tstop = 0.02 + tr + tw + WINDOW_MARGIN * settle[1] + 0.05
+        tstop = spice.TD + tr + tw + WINDOW_MARGIN * settle[1] + 0.05
         tmax = min(e["slew"] for e in est) / STEPS_PER_EDGE
         return spice.Point(slew=slew, load=load, tw=round_sig(tw), tstop=round_sig(tstop),
                            tmax=round_sig(tmax), kind="arc")
@@ -187,7 +188,7 @@ def calib_points(arc) -> list[spice.Point]:
     for s in (arc.index_1[0], arc.index_1[-1]):
         for c in (arc.index_2[0], arc.index_2[-1]):
             tr = s / 0.6
-            pts.append(spice.Point(slew=s, load=c, tw=CALIB_TW, tstop=round_sig(0.02 + 2 * tr + 2 * CALIB_TW),
+            pts.append(spice.Point(slew=s, load=c, tw=CALIB_TW, tstop=round_sig(spice.TD + 2 * tr + 2 * CALIB_TW),
                                    tmax=CALIB_TMAX, kind="calib"))
     return pts
 
@@ -324,8 +325,8 @@ def characterise(jobs: list[ArcJob], runner: Runner, out=sys.stdout) -> None:
             values.setdefault(id(j), {})[(p.slew, p.load)] = r
         for j in active:
             table = values[id(j)]
-            j.results = {**getattr(j, "results", {}), **table}
-            added = j.widening.update(lambda s, c, t=table: quantities(t[(s, c)], j.arc.timing_sense))
+            j.results.update(table)
+            added = j.widening.update(lambda s, c, t=table: quantities(t[(s, c)]))
             print(f"round {rnd}: {j.cell} {j.arc.related_pin}->{j.arc.pin}: "
                   f"{len(j.widening.slews)} x {len(j.widening.loads)} grid, {added} midpoints added",
                   file=out, flush=True)
@@ -339,7 +340,7 @@ def arc_tables(job: ArcJob) -> ArcTables:
     for i, s in enumerate(w.slews):
         for k, c in enumerate(w.loads):
             r = res[(s, c)]
-            for q, v in quantities(r, job.arc.timing_sense).items():
+            for q, v in quantities(r).items():
                 tab[q][i][k] = v
             for e in r["edges"]:
                 vec[e["out"]].append(Vector(slew=s, load=c, reference_time=e["reference_time"],

@@ -10,8 +10,8 @@ from __future__ import annotations
 import numpy as np
 
 from . import ccs, measure
+from .spice import TD
 
-TD = 0.02          # ns, ramp start of the first edge (the deck's td)
 MEAS_AGREE_NS = 1e-5   # ngspice's meas and measure.delay interpolate the same samples
 
 

@@ -18,6 +18,7 @@ from pathlib import Path
 DECKS = Path(__file__).resolve().parent / "decks"
 PACKAGE = Path(__file__).resolve().parent
 MAX_CHUNK = 40          # points a session, architecture section 3
+TD = 0.02               # ns, the first input ramp starts here (the deck's td)
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"   # the kit's combined/spinit settings
 
 
@@ -85,7 +86,7 @@ def render_arc_deck(*, cell: str, flavour: str, corner, models_ref: str, netlist
     template = (DECKS / "arc.sp").read_text()
     text = template.format(
         cell=cell, flavour=flavour, corner=corner.name, models=models_ref, process=corner.process,
-        temp=f"{corner.temp:g}", netlist=netlist_text.strip(), vdd=f"{corner.vdd:g}", slew0="0.1n",
+        temp=f"{corner.temp:g}", td=f"{TD:g}", netlist=netlist_text.strip(), vdd=f"{corner.vdd:g}", slew0="0.1n",
         tw0="1n", cl0="1f", input_source=input_source, side_sources=side_sources,
         ports=" ".join(nodes), out="y_out",
         saves="v(a_in) v(y_out) i(vload) i(vin)")
@@ -214,6 +215,7 @@ class SessionResult:
 
 
 # The lines each point runs after its tran; part of every cache key (they shape the figures).
+# The meas lines cross-check reduce.py's delays at 50 % of vdd; the kit reader refuses other thresholds.
 POINT_TAIL = (
     "meas tran m_first trig v(a_in) val={vth:g} rise=1 targ v(y_out) val={vth:g} {out1}=1",
     "meas tran m_second trig v(a_in) val={vth:g} fall=1 targ v(y_out) val={vth:g} {out2}=1",

@@ -5,7 +5,7 @@
 .temp {temp}
 .options method=trap
 {netlist}
-.param vdd={vdd} slew={slew0} tw={tw0} cl={cl0} td=0.02n
+.param vdd={vdd} slew={slew0} tw={tw0} cl={cl0} td={td}n
 .param tr={{slew/0.6}}
 vvdd vdd 0 {vdd}
 vvss vss 0 0
