@@ -11,7 +11,7 @@ SIGNOFF_CONFIG = signoff/hd_plain.toml
 # signoff runs `python3 -m snapccs.bench.<name>`: the venv's python comes first.
 VENV_PATH = PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: install lib plan test signoff pending check bench release clean require-signoff sample report
+.PHONY: install lib plan test signoff pending check bench release clean require-signoff sample report paths
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -43,12 +43,19 @@ signoff: require-signoff $(VENV)/.installed
 	@tail -n 1 build/signoff-hd_plain.out | grep -Eq '^SIGNOFF (PASS|OPEN)([^A-Z]|$$)' || { \
 	  echo "make signoff: the last line is not SIGNOFF PASS or SIGNOFF OPEN" >&2; exit 1; }
 
+# OpenSTA times the committed short paths with every delay calculator against one ngspice run of them;
+# fails on any error, warning or crash and on an arrival more than 10 % off under dmp_ceff_elmore or ccs_ceff.
+PATHS_OUT ?= build/sta_paths.md
+paths: $(VENV)/.installed
+	$(VENV)/bin/snapccs paths --config $(CONFIG) --out $(PATHS_OUT)
+
 pending: $(VENV)/.installed
 	$(VENV)/bin/python -m snapccs.pending signoff/pending
 
 # The library is built first: the tests read it and its cache (a copy rebuilt at another root, B4).
 check: require-signoff
 	$(MAKE) --no-print-directory lib
+	$(MAKE) --no-print-directory paths
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory pending
@@ -58,11 +65,13 @@ sample: $(VENV)/.installed
 	$(VENV)/bin/snapccs characterise --config $(CONFIG) --cells sky130_fd_sc_hd__clkbuf_1 \
 	  --lib-out lib/sky130_fd_sc_hd__clkbuf_1__tt_025C_1v80.lib
 
-# Histograms per cell and arc of the reference errors, from the last `make signoff` (R1.2).
+# Histograms per cell and arc of the reference errors, from the last `make signoff` (R1.2), and the
+# timed paths.
 report: $(VENV)/.installed
 	$(VENV)/bin/python -m snapccs.report --csv build/signoff/hd_plain/models/reference.tt_025C_1v80.csv \
 	  --report-json build/signoff/hd_plain/report.json --out reports/reference_hd_plain.md \
 	  --plots reports/reference_hd_plain/
+	$(MAKE) --no-print-directory paths PATHS_OUT=reports/sta_paths.md
 
 bench: $(VENV)/.installed
 	$(VENV)/bin/snapccs bench --config $(CONFIG) --out reports/performance.md

@@ -1,57 +1,348 @@
-Cases from the second review of the plan that held
-==================================================
+snapccs: review findings and what holds them
+============================================
 
-The second review of the plan (issue 4) read the architecture and the locked specification and
-raised four cases. Each is entered here with what was run to show it and where it stands. All four
-held for the plan.
+This is the project's record of every review finding, with what holds it in the project now: a test, a
+run, or the step of the architecture's order of work (section 11) that will build it.
 
-1. No bound on the CCS driver and receiver figures
---------------------------------------------------
+The findings come from three reviews. The first review of the plan is the document "snapccs: design
+review of the architecture", sections "Ordinary operation", "Limits, errors and mode changes" and
+"Budgets" (O1 to O5, L1 to L5, B1 to B5). The second review of the plan read the architecture and the
+locked specification and raised four cases. The review of the changes after the first landing is the
+section "Review of the changes after the first landing (commit 72f5d07)" of the same document (C1 to
+C4), and the same review found the further rows marked 72f5d07. Tests are named by their pytest node
+ids, and ``make check`` is the project's test command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - O1, charge origin of the CCS vectors
+     - clkbuf_8 A to X, 0.01 ns, 0.26 pF. The output dips 12.3 mV (3.2 fC) before it rises, so
+       fractions counted only after the bump leave the vector 3.2 fC short of C * Vdd and a correct
+       model fails the 2 fC row.
+     - high
+     - Charge is counted from the stimulus start with the bump included. Each fraction is taken at
+       its last crossing, and the values are scaled to the measured charge.
+     - ``tests/test_ccs.py::test_bumped_edge``,
+       ``tests/test_ccs.py::test_bumped_vector_starts_where_the_charge_returns_to_zero``,
+       ``tests/test_library.py::test_every_written_vector_holds_its_charge`` (every written vector
+       within 0.5 fC of C * Vdd, positive for rise and negative for fall),
+       ``tests/test_ccs.py::test_check_vector_charge_at_a_large_load`` (0.51 fC fails). Built for clkbuf_1 and clkinv_4. The review's own case waits for clkbuf_8 (step 2).
+   * - O2, two extractions
+     - With ``parasitics = "c"`` signoff simulates its own Magic extraction while the project
+       characterises another, so the arcs check and every bench judge the tables against a different
+       netlist.
+     - high
+     - ``hd_extracted`` names the project's file (``netlist = "build/extracted/{cell}.spice"``). F3
+       is planted in ``hd_plain``, where signoff simulates the kit's unaltered SPICE.
+     - Not built yet (step 3).
+   * - O3, a missed predicted corner fails CI
+     - automotive_hot misses and loses its Liberty, and the per-corner playback rows then fail for
+       want of it.
+     - high
+     - Predicted corners get their own configuration ``hd_corners``, judged by liberty, arcs and a
+       ``no_corners`` heldout bench. Playback, receiver and stage rows run at tt.
+     - Not built yet (step 5).
+   * - O4, automatic leave-out hides planted faults
+     - With F1 planted, a build that drops cells failing their own checks drops clkbuf_8. signoff
+       then sees a missing cell and never the named row.
+     - high
+     - The build writes all it characterised. ``snapccs/cli.py`` leaves a part out only when
+       ``[exclude] parts`` of the configuration names it, and the writer raises rather than drop a
+       table.
+     - ``tests/test_liberty.py::test_missing_table_raises_naming_cell_and_table`` and the other
+       cases that raise, ``tests/test_pending.py`` (an unreadable pending list fails ``make check``).
+       No fault is planted yet (step 4).
+   * - O5, F4 and F5 planted where both sides read them
+     - Reversing T in the map shared by fit and prediction changes no prediction. L = 0 in
+       ``wire.py`` zeroes the ladder and the reference line alike.
+     - high
+     - F4 reverses only the temperatures paired with training runs, and held-out points sit off the
+       temperature midpoint. The stage bench computes its reference line's L with its own code,
+       ``pushout_pct`` has a minimum of 5 %, and the line comparison is held on the RLC stage delay
+       (``ladder_vs_line_pct`` at most 5).
+     - Not built yet (steps 5 and 6).
+   * - L1, the Miller bump at fast slew and small load
+     - clkinv_4, 0.01 ns, 0.5 fF. The falling output first rises to 2.23 V, so a vector ending at
+       C * Vdd stops at 76 % of the swing.
+     - medium
+     - As O1. The bump's own points and charge are kept in the compressed waveform as release 2
+       targets.
+     - ``tests/test_library.py::test_clkinv_4_fast_slew_small_loads_reach_the_rail`` (clkinv_4 at
+       0.01 ns, every grid load from 0.5 to 5.8 fF, both edges),
+       ``tests/test_ccs.py::test_vector_short_of_its_charge_misses_the_rail``. The bump kept in the
+       compressed waveform is held by
+       ``tests/test_ccs.py::test_bumped_vector_starts_where_the_charge_returns_to_zero``. Release 2's
+       crossings at the fractions 0.2, 0.5 and 0.8 are not built yet (step 5).
+   * - L2, the 2 fC bound at both ends of the load axis
+     - clkbuf_8 at 1.5 ns and 0.909 pF (1636 fC): a 26-point vector integrated piecewise-linearly is
+       9.5 to 11.8 fC over. At 0.5 fF (0.9 fC) an all-zero vector passes.
+     - high
+     - Charge-exact vectors, tail fractions 0.98 to 0.999 spaced in log(1 - q), and refinement of
+       intervals whose trapezoid misses their charge. The project adds its own bound of 1 % of
+       C * Vdd beside the 2 fC.
+     - ``tests/test_ccs.py::test_refine_adds_points_where_a_trapezoid_misses_its_charge``,
+       ``tests/test_ccs.py::test_check_vector_charge_at_a_large_load``, and the written vectors at the
+       largest load as for O1. The 2 fC and 1 % rows belong to the playback bench, not built yet
+       (step 4).
+   * - L3, F4 invisible
+     - At degree 3 and alpha 1e-3 to 1 the predictions are unchanged to 0.0, and a stationary
+       Gaussian-process kernel is equally blind.
+     - high
+     - As O5, plus a unit test showing that the reflection in the shared map changes nothing.
+     - Not built yet (step 5).
+   * - L4, targets on the hull edge, held-out points inside
+     - automotive_hot and cold_fast lie on the 125 C and -40 C edges, where the prediction variance is
+       about twice that at the interior held-out points, and their CCS tables are never compared with
+       a direct run.
+     - high
+     - Held-out points on both temperature edges and one inside. The heldout bench also compares
+       every written target corner with direct runs on a 3 x 3 sample.
+     - Not built yet (step 5).
+   * - L5, planted faults become crashes
+     - F1's negative rise current never crosses 0.9 V, the measurement raises and the bench exits
+       non-zero. signoff counts the crash as no catch.
+     - high
+     - A model-side miss prints its error as a known lower bound and exits 0. Only ngspice or
+       transistor-side failures exit non-zero. The written corners are a committed list.
+     - Not built yet (step 4).
+   * - B1, a cold CI overruns
+     - All configurations from an empty cache count to 168 to 225 CPU-minutes against a 60-minute
+       budget and CI's 120.
+     - medium
+     - The economies B2 to B5, with the counts as the limits (recounted at 70 to 83 CPU-minutes).
+     - ``tests/test_characterise.py::test_plan_stays_within_the_budget`` and
+       ``tests/test_characterise.py::test_check_caps_just_past_each_cap`` (1000 transients and 30
+       sessions), and the cold run of ``make bench`` in ``reports/performance.md``. Built for this
+       configuration.
+   * - B2, benches re-characterise at every corner
+     - Unseen points at every load midpoint, 13 slews and 5 corner runs come to 5,850 transistor runs
+       plus as many playbacks.
+     - medium
+     - A fixed 3 x 3 unseen sample per arc and side state (135 a corner). Playback, receiver and stage
+       at tt.
+     - Not built yet (step 4).
+   * - B3, model loading per cell and corner
+     - 54 release 2 processes load models for 486 s against 920 s of transients, and mux2_1 alone
+       sets the tail on 8 cores.
+     - medium
+     - Chunks of at most 40 points balanced by estimated steps. A release 2 session loops over
+       (V, T) points with ``alterparam`` and ``reset``, the temperature through
+       ``.options temp={tval}``.
+     - ``tests/test_characterise.py::test_chunk_*``,
+       ``tests/test_spice.py::test_41_points_raise_before_ngspice``. The (V, T) loop and its test
+       against ``.temp`` are not built yet (step 5).
+   * - B4, fault runs re-check the library and miss the cache
+     - Absolute paths in the decks make every cache key miss in signoff's copy, so each fault build
+       becomes a cold characterisation past its time-out.
+     - medium
+     - Cache keys hold no project path. The deck inlines the kit's subcircuit text and names the model
+       file as ``$PDK_ROOT/...``.
+     - ``tests/test_library.py::test_copy_at_another_root_rebuilds_from_the_cache`` (zero transients,
+       equal Liberty). Narrowing each fault's ``fails`` to its cell waits for the faults (step 4).
+   * - B5, kept plots and waveform files
+     - Without ``destroy`` a mux2_1 session keeps about 1.8 GB, and ``wrdata`` leaves about 5 GB
+       under ``build/``, past signoff's 3 GB copy rule.
+     - medium
+     - The session saves only ``v(a_in)``, ``v(y_out)``, ``i(vload)`` and ``i(vin)``, ends each
+       point with ``destroy all`` and writes ``wrdata`` into the worker's ``tmp/``. Each file is
+       deleted once its point is cached, or on any failure (``snapccs/spice.py``).
+     - ``tests/test_library.py::test_build_holds_no_large_file_but_liberty``, and the peak ngspice
+       memory per process in ``reports/performance.md``.
+   * - Second review, case 1: no bound on the CCS figures
+     - A driver model that plays back 30 % late can end in SIGNOFF PASS.
+     - high
+     - With the benches, ``signoff/hd_plain.toml`` gets ``[[spec]]`` rows at the architecture's bounds
+       (section 6) and F1 and F2 name them. The specification's owner is asked to lock them.
+     - Not built yet (step 4). Pending row ``brief:spec:hd_plain-bench-rows``.
+   * - Second review, case 2: cache key and device models
+     - The key held the model file only by its ``$PDK_ROOT`` path, so a model revised in place
+       returned old results.
+     - high
+     - The key carries a hash of the model file's section and of every file it includes, followed
+       recursively and computed once a run (``snapccs/spice.py``, ``models_hash``). The include
+       pattern no longer runs across the line end.
+     - ``tests/test_characterise.py::test_models_hash_follows_consecutive_includes``,
+       ``tests/test_characterise.py::test_kit_revised_in_place_misses_the_cache``.
+   * - Second review, case 3: receiver capacitance off by a factor of two
+     - A pin of about 2 fF written as 4 fF passes the receiver bench.
+     - high
+     - ``rcap_err_pct`` gets a maximum, and the bench sizes its resistor per pin so that a 10 %
+       capacitance error exceeds the delay bound.
+     - Not built yet (step 4). Pending row ``brief:bench:receiver-rcap-err-max``.
+   * - Second review, case 4: slowest side state
+     - A correct slowest-state vector of a21oi_2 compared with side state 00 uses about 7 times its
+       bound.
+     - high
+     - A timing group with no ``when`` is compared, at each slew and load, with the slowest side state
+       there, as signoff does for NLDM. Every state is still simulated.
+     - Not built yet (a21oi_2 is step 2, playback step 4). Pending row
+       ``brief:bench:playback-slowest-state``.
+   * - C1, side states against the timed-path gate
+     - a21oi_2 B1 to Y rising is 158 ps at 10 fF with A1,A2 = 10 (the slowest state, which the
+       library carries) and 116 ps with 00. A path that holds 00 gets 238 ps from OpenSTA against
+       196 ps from ngspice, 21 % apart on an exact model.
+     - high
+     - Paths and playback hold the side inputs at the state each written entry came from, and report
+       the spread of the other states without gating it.
+     - Not built yet. Side states come with mux2_1 and a21oi_2 (step 2). The timed paths built so far
+       hold only clkbuf_1 and clkinv_4, which have no side inputs.
+   * - C2, the overhead budget with pipe mode
+     - A ``reset`` after each ``alterparam`` costs 0.034 to 0.061 s against 0.25 to 0.30 s a
+       transient (14 %, and 44 % at 0.08 s transients). Large decks handed out largest first leave
+       392 base points on one of 2 workers and 343 on the other (ratio 1.43).
+     - medium
+     - Load, stimulus and side levels change by ``alter`` where that needs no ``reset``, decks stay
+       small enough to balance (one per arc and side state), and the ratio is measured on 2 and 8
+       cores. The budget stands.
+     - Not built yet. The issue "Model loading once per deck" builds the pipe-mode sessions. The
+       pending row ``brief:budget:overhead-ratio`` stands.
+   * - C3, the cut tried is not the cut the plan names
+     - clkbuf_1 at 0.5 fF and 10 ps, rising. The output rises to +22 mV, dips to -279 mV at
+       127.3 ps, and the charge is zero again at 133.4 ps, where the current is 84 % of its peak. A cut
+       at the last non-positive current (127.3 ps) carries 1.155 C * Vdd.
+     - medium
+     - Fixed. Each written vector starts at the last zero of charge before the last crossing of the
+       1 % fraction (``snapccs/ccs.py``, field ``t_zero`` of ``compress``, and ``vector``).
+     - ``tests/test_ccs.py::test_bumped_vector_starts_where_the_charge_returns_to_zero``,
+       ``tests/test_ccs.py::test_cut_at_the_bump_extremum_would_carry_the_bump_twice``,
+       ``tests/test_library.py::test_c3_case_starts_at_the_charge_zero``. The OpenSTA run of the abort
+       case on the written vectors is the ``snapccs paths`` step of ``make check``, reported in
+       ``reports/sta_paths.md``.
+   * - C4, predicted times can lose their order
+     - In the case of C3 the charge-zero time and the 1 %, 2 % and 5 % times lie 0.22, 0.22 and
+       0.63 ps apart. One swapped pair makes OpenSTA warn (1178, non-increasing index) and integrate
+       a negative step.
+     - medium (high for release 2, as the review grades it)
+     - Fixed for release 1. Every written ``index_3`` increases strictly at the six significant
+       digits written, and ``snapccs/liberty.py`` raises otherwise. Release 2 regresses the start time
+       and the logarithms of the gaps.
+     - ``tests/test_library.py::test_every_written_index_3_increases_strictly``,
+       ``tests/test_liberty.py::test_vector_times_that_merge_at_six_digits_raise``. The regression
+       of the gaps is not built yet (step 5).
+   * - 72f5d07, VDD not defined
+     - OpenSTA's ``ccs_ceff`` and ``prima`` stop with messages 1700 and 1720 because the library does
+       not define VDD.
+     - high
+     - Fixed. The header carries ``voltage_map("VDD", <vdd of the corner>)``.
+     - ``tests/test_liberty.py::test_vdd_is_mapped_once_at_the_corner_voltage``, and the
+       ``snapccs paths`` run.
+   * - 72f5d07, ``ccs_ceff`` aborts
+     - OpenSTA's ``ccs_ceff`` aborts on clkbuf_1 at input slews of 334 and 454 ps (a
+       ``std::vector`` index assertion, exit -6).
+     - high
+     - Fixed. OpenSTA pins a vector's last voltage to vdd and divides by the last step, which was zero
+       in single precision on nine clkbuf_1 vectors with a flat tail. Each vector now ends where its
+       last interval carries at least 1e-4 of the charge, and starts at the charge zero of C3. Cause
+       and runs: "snapccs: method notes", section "Output current vectors".
+     - ``tests/test_ccs.py::test_vector_tail_leaves_a_last_step_clear_of_zero``,
+       ``tests/test_library.py::test_every_written_vector_ends_on_a_step_clear_of_zero``, and the
+       ``snapccs paths`` run in ``make check`` (paths ``in3`` and ``in4`` at 0.334 and 0.454 ns, both
+       edges).
+   * - 72f5d07, ``prima`` off ngspice
+     - OpenSTA's ``prima`` differs from ngspice by 25 to 246 %.
+     - medium
+     - Reported, not gated. The cause lay in the vectors' start as OpenSTA reads them: prima's source
+       depends on voltage only, so a bump at 0 V stalls it, and OpenSTA then reports stale threshold
+       times instead of an error. With the start at the charge zero prima is within 8.4 % on every
+       pin. Runs: "snapccs: method notes", section "Timed paths in OpenSTA".
+     - The ``snapccs paths`` run, reported in ``reports/sta_paths.md``.
+   * - 72f5d07, ``report_dcalc`` segfault
+     - ``report_dcalc`` with ``ccs_ceff`` and no parasitics ends in a segmentation fault in
+       OpenSTA 3.1.
+     - medium
+     - None. It is a fault of OpenSTA, and the project's scripts do not use that command.
+     - None.
+   * - 72f5d07, 17 significant digits
+     - Values and indices of the Liberty were written with 17 significant digits.
+     - medium
+     - Fixed. Six significant digits are written. The committed sample was regenerated.
+     - ``tests/test_liberty.py::test_numbers_carry_six_significant_digits``,
+       ``tests/test_liberty.py::test_every_written_number_has_at_most_six_significant_digits``,
+       and signoff's ``[[rebuilt]]`` check of the sample.
+   * - 72f5d07, no test on the vectors' time axis
+     - ``t_ref0`` was moved and all 52 tests still passed.
+     - high
+     - Fixed by two tests.
+     - ``tests/test_spice.py::test_capdut_vectors_start_at_the_ramp_and_hold_half_charge_at_the_reference``
+       (both edges of the ideal-buffer case),
+       ``tests/test_library.py::test_vector_half_charge_time_matches_the_delay_table`` (every written
+       vector against ``cell_rise`` or ``cell_fall`` within 5 % or 2 ps).
+   * - 72f5d07, the charge test built its own vector
+     - The library's currents multiplied by -2 passed.
+     - high
+     - Fixed. The check runs on the written vectors.
+     - ``tests/test_library.py::test_every_written_vector_holds_its_charge`` (``check_vector_charge``
+       on every written vector).
+
+The first review gave no severities, and neither did the second review or the rows marked 72f5d07.
+Those severities are ours: high where the finding makes a correct model fail or lets a fault pass,
+medium otherwise. C1 to C4 carry the grades of their review.
+
+The first review also lists points seen but not worked to a failing case. The one the project holds
+now is the code version in the cache key. The key carries a hash of ``measure.py``, ``ccs.py``,
+``reduce.py`` and the deck template, and since the second review's case 2 a hash of the device models
+as well (``tests/test_characterise.py::test_kit_revised_in_place_misses_the_cache``).
+
+Evidence
+--------
+
+Second review, case 1
+~~~~~~~~~~~~~~~~~~~~~
 
 The locked ``hd_plain`` limits hold the reference and arc limits and one corner, and no ``[[spec]]``
 row (read from ``signoff/hd_plain.limits.toml``). signoff does not simulate ``output_current`` or
-``receiver_capacitance`` (its arcs check says so in a note on every run), so a driver model that plays
-back 30 % late could end in SIGNOFF PASS.
+``receiver_capacitance``, and its arcs check says so in a note on every run. The bounds the rows will
+carry are ``delay_bound_used`` and ``slew_bound_used`` at most 1, ``charge_err_fc`` at most 2,
+``charge_err_pct`` at most 1, and the receiver figures.
 
-Status: not built yet. The playback and receiver benches are step 4 of the architecture's order of
-work. When they are built, ``signoff/hd_plain.toml`` carries ``[[spec]]`` rows with the architecture's
-bounds (section 6: ``delay_bound_used`` and ``slew_bound_used`` at most 1, ``charge_err_fc`` at most 2,
-``charge_err_pct`` at most 1, the receiver figures) and faults F1 and F2 name them; the specification's
-owner is asked to lock them. Listed as ``brief:spec:hd_plain-bench-rows`` in ``signoff/pending``.
+Second review, case 2
+~~~~~~~~~~~~~~~~~~~~~
 
-2. The cache key did not follow the device models' contents
-------------------------------------------------------------
+Counting the files that the hash covered showed a second fault. The include pattern ran across the
+line end and read every other ``.include`` of a file as part of the previous one's section.
+``spice.model_files`` on the kit's ``sky130.lib.spice``, section ``tt``, listed 25 files at commit
+5f74ac9 and lists 119 since the fix (commit e11263d). In
+``test_kit_revised_in_place_misses_the_cache`` a copy of the kit gains one line in
+``models_fet.spice``, and the same point's key then misses the cache, so the run simulates it again.
 
-The key held the model file only by its ``$PDK_ROOT`` path, so a model revised in place returned old
-results. Fixed: the key carries a hash of the model file's section and of every file it includes,
-followed recursively (``snapccs/spice.py``, ``models_hash``), computed once a run. Counting the files it
-hashed showed a second fault: the include pattern ran across the line end and read every other ``.include``
-of a file as the previous one's section: ``spice.model_files`` on the kit's ``sky130.lib.spice``,
-section ``tt``, listed 25 files at commit 5f74ac9 and lists 119 since the fix (commit e11263d). Both are
-held by ``tests/test_characterise.py``: ``test_models_hash_follows_consecutive_includes`` and
-``test_kit_revised_in_place_misses_the_cache`` (a copy of the kit whose ``models_fet.spice`` gains one
-line: the same point's key misses the cache, so the run simulates it again).
+Second review, case 3
+~~~~~~~~~~~~~~~~~~~~~
 
-3. A receiver capacitance wrong by a factor of two passes the receiver bench
-----------------------------------------------------------------------------
+This case was worked by hand, because the receiver bench does not exist yet and no simulation was run.
+A clkbuf_1 pin of about 2 fF is driven through 500 ohm. Writing 4 fF moves the pin's delay by about
+0.69 * 500 ohm * 2 fF = 0.7 ps, which is inside the 2 ps floor, so the bound used stays well below 1.
 
-By hand: a pin of about 2 fF (clkbuf_1) driven through 500 ohm; writing 4 fF moves the pin's delay by
-about 0.69 * 500 ohm * 2 fF = 0.7 ps, inside the 2 ps floor, so the bound used is well below 1. No
-simulation was run: the receiver bench does not exist yet.
+Second review, case 4
+~~~~~~~~~~~~~~~~~~~~~
 
-Status: not built yet (step 4). The rule for the bench: ``rcap_err_pct`` gets a maximum, and the
-resistor is sized per pin so that a 10 % capacitance error exceeds the delay bound. Listed as
-``brief:bench:receiver-rcap-err-max``.
+``python reports/probes/a21oi_2_b1_states.py`` was run at commit 875e080 on sky130_fd_sc_hd__a21oi_2,
+B1 falling (Y rising), slew 0.1 ns, load 0.128 pF (the kit's largest for that arc), tt, 1.80 V, 25 C,
+plain netlist. It runs one ngspice session per side state with the project's deck
+``snapccs/decks/arc.sp``. The delays from B1 to Y at 50 %:
 
-4. A slowest-state model compared with every side state
--------------------------------------------------------
+.. list-table::
+   :header-rows: 1
 
-Run: ``python reports/probes/a21oi_2_b1_states.py`` at commit 875e080: sky130_fd_sc_hd__a21oi_2, B1
-falling (Y rising), slew 0.1 ns, load 0.128 pF (the kit's largest for that arc), tt, 1.80 V, 25 C,
-plain netlist, one ngspice session per side state with the project's deck ``snapccs/decks/arc.sp``. Delay from B1 to Y at 50 %: 773 ps with A1,A2 = 00, 1038 ps with 01,
-1057 ps with 10. The slowest state is 37 % slower than state 00, so a correct slowest-state vector
-compared with state 00 would use about 7 times its bound.
+   * - A1,A2
+     - Delay (ps)
+   * - 00
+     - 773
+   * - 01
+     - 1038
+   * - 10
+     - 1057
 
-Status: not built yet (a21oi_2 is step 2, playback step 4). The rule for the bench: a timing group
-with no ``when`` is compared, at each slew and load, with the slowest side state there, as signoff
-does for NLDM; every state is still simulated. Listed as ``brief:bench:playback-slowest-state``.
+The slowest state is 37 % slower than state 00.
+
+``report_dcalc`` in OpenSTA 3.1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The review at commit 72f5d07 gave this evidence: in OpenSTA 3.1, ``report_dcalc`` with the
+``ccs_ceff`` delay calculator and no parasitics read ends in a segmentation fault. The project's
+scripts do not call ``report_dcalc``, and the fault is recorded here as OpenSTA's.

@@ -1,12 +1,3 @@
-"""CCS driver waveforms: compression to fixed charge fractions and charge-exact Liberty vectors.
-
-Charge into the load is counted from the stimulus start, the Miller bump included, so that
-q(t) = C_load * (V_out(t) - V_out(t_start)) by KCL. A fraction is that charge over C_load * Vdd,
-taken with the edge's sign (s rises from 0 to about 1 on both edges). Each fraction's time is its
-last upward crossing, so a bump or a glitch before the edge does not move it.
-
-Unit-agnostic like `measure`; the characteriser uses ns, V, mA, pF (charge in pC).
-"""
 from __future__ import annotations
 
 import numpy as np
@@ -26,6 +17,9 @@ REFINE_REL = 2e-3        # an interval whose trapezoid misses its charge by more
                          # |q_net| gets a point at its middle (raw samples between the compressed points)
 MAX_POINTS = 96          # a vector needing more points than this is an error, not a longer vector
 RAIL_TOL = 1e-3          # playback must end within 0.1 % of the rail
+SIGNIFICANT = 6          # digits of a written time or current
+TAIL_MIN = 1e-4          # share of |q_net| the last interval of a vector must carry
+TAIL_END = 1e-5          # a vector ends where less than this share of |q_net| is still to come
 
 
 def _edge_samples(t, i, t_start, t_end):
@@ -43,12 +37,17 @@ def _edge_samples(t, i, t_start, t_end):
 
 
 def compress(t, i_load, c_load, vdd, direction, t_start, t_end):
-    """Reduce one output edge to its times at FRACTIONS and its bump.
+    """Reduce one output edge to its times at FRACTIONS, its bump and its charge zero.
 
-    i_load is the current into the load capacitor (positive charges it). Returns a dict:
-      q_net      charge from t_start to t_end (= c_load * (V(t_end) - V(t_start)));
+    i_load is the current into the load capacitor (positive charges it), in any consistent units
+    (the characteriser uses ns, V, mA, pF, so charge is pC). Charge is counted from t_start, the
+    stimulus start, bump included, so q(t) = c_load * (V(t) - V(t_start)). Returns a dict:
+      q_net      charge from t_start to t_end;
       times      last time in [t_start, t_end] the signed fraction s = +-q / (c_load * vdd)
-                 crosses each fraction upward (one per FRACTIONS entry);
+                 crosses each fraction upward (one per FRACTIONS entry), so a glitch before the
+                 edge does not move it;
+      t_zero     last upward zero of s at or before times[0], or t_start when s never goes
+                 below 0 there: the written vector starts here;
       bump       None when min s before times[0] is > -BUMP_MIN, else dict(start, down, extremum,
                  up, end, b) with b = s_min * c_load * vdd (negative: against the edge; a dip
                  below 0 on a rising output, a rise above the rail on a falling one);
@@ -85,7 +84,10 @@ def compress(t, i_load, c_load, vdd, direction, t_start, t_end):
             "end": last_crossing(tw, s, 0.0, "rise", t_x, times[0]),
             "b": s_min * c_load * vdd,
         }
-    return {"q_net": float(q[-1]), "times": times, "bump": bump,
+    zeros = crossings(tw, s, 0.0, "rise")
+    zeros = zeros[zeros <= times[0]]
+    t_zero = float(zeros[-1]) if zeros.size else float(tw[0])
+    return {"q_net": float(q[-1]), "times": times, "bump": bump, "t_zero": t_zero,
             "direction": direction, "c_load": c_load, "vdd": vdd}
 
 
@@ -120,41 +122,75 @@ def refine(t, i_load, pts, tol):
                        f"{tol:.3g} an interval")
 
 
-def vector(t, i_load, comp, t_start, t_end, t_ref0):
+def significant(x, digits=SIGNIFICANT):
+    """x rounded to the significant digits the Liberty carries."""
+    return np.array([float(f"{v:.{digits}g}") for v in np.atleast_1d(np.asarray(x, dtype=float))])
+
+
+def trim_tail(pts, left, share=TAIL_MIN):
+    """pts without its last points until the last interval carries `share`; left[k] is the share of
+    the charge still to come at pts[k]."""
+    n = len(pts)
+    while n > 2 and left[n - 2] - left[n - 1] < share:
+        n -= 1
+    return pts[:n]
+
+
+def vector(t, i_load, comp, t_end, t_ref0):
     """One Liberty output_current vector (index_3 times, values) from a compressed edge.
 
-    Points: t_start, the bump's points, each fraction's time, t_end (the settled time); sorted,
-    duplicates within DUP_REL dropped; shifted so that t_ref0 (the stimulus start) is 0.
-    Currents: i_load interpolated there, times one factor so that the vector's trapezoidal
-    integral equals comp["q_net"] (charge-exact). Raises when the factor is outside SCALE_RANGE
-    (the points do not represent the waveform) or the unscaled integral is about 0.
+    Points: the last zero of charge before the 1 % fraction (comp["t_zero"]), each fraction's time
+    and the vector's end, where the charge still to come falls below TAIL_END of the edge's charge
+    (the output within 0.001 % of its final value), refined where a trapezoid misses its charge;
+    then trimmed from the end until the last interval carries TAIL_MIN of the charge.
+    Times are taken from t_ref0 and rounded to SIGNIFICANT digits before the currents are read, so
+    the written numbers are the ones that hold the charge. Currents are scaled so that the
+    vector's trapezoidal integral equals comp["q_net"], the charge from the stimulus start to t_end
+    (the settled stop time): the charge before t_zero is zero by construction. Raises when the
+    factor is outside SCALE_RANGE or the unscaled integral is about 0.
     """
     t, i_load = check(t, i_load)
-    t_start = _finite("t_start", t_start)
+    t_zero = _finite("t_zero", comp["t_zero"])
     t_end = _finite("t_end", t_end)
     t_ref0 = _finite("t_ref0", t_ref0)
     q_net = _finite("q_net", comp["q_net"])
-    if not (t[0] <= t_start < t_end <= t[-1]):
-        raise MeasureError(f"edge [{t_start:g}, {t_end:g}] is not an increasing interval inside "
+    if not (t[0] <= t_zero < t_end <= t[-1]):
+        raise MeasureError(f"edge [{t_zero:g}, {t_end:g}] is not an increasing interval inside "
                            f"the data [{t[0]:g}, {t[-1]:g}]")
-    pts = [t_start, *comp["times"], t_end]
-    if comp["bump"] is not None:
-        b = comp["bump"]
-        pts += [b["start"], b["down"], b["extremum"], b["up"], b["end"]]
-    pts = np.sort(np.asarray(pts, dtype=float))
-    if pts[0] < t_start or pts[-1] > t_end:
-        raise MeasureError(f"vector point outside the edge [{t_start:g}, {t_end:g}]: "
-                           f"{pts[0]:g} .. {pts[-1]:g}")
-    tol = DUP_REL * max(abs(t_start), abs(t_end), t_end - t_start)
+    if q_net == 0.0:
+        raise MeasureError("the edge carries no charge")
+    fractions = np.asarray(comp["times"], dtype=float)
+    if fractions.size == 0 or fractions[0] < t_zero or fractions[-1] >= t_end:
+        raise MeasureError(f"fraction times outside the edge [{t_zero:g}, {t_end:g}]")
+
+    # Charge still to come, as a share of the edge's charge.
+    q = cumulative_charge(t, i_load, t[0])
+    remaining = (np.interp(t_end, t, q) - q) / q_net
+    t_last = first_crossing(t, remaining, TAIL_END, "fall", fractions[-1], t_end)
+
+    pts = np.sort(np.asarray([t_zero, *fractions, t_last], dtype=float))
+    tol = DUP_REL * max(abs(t_zero), abs(t_last), t_last - t_zero)
     keep = np.concatenate(([True], np.diff(pts) > tol))
     pts = pts[keep]
-    if pts[-1] < t_end:              # a dropped duplicate of t_end: keep the settled time itself
-        pts[-1] = t_end
+    if pts[-1] < t_last:             # a dropped duplicate of the end: keep the end itself
+        pts[-1] = t_last
     pts = refine(t, i_load, pts, abs(q_net) * REFINE_REL)
-    cur = np.interp(pts, t, i_load)
-    times = pts - t_ref0
+
+    # Trim the end until the last interval carries TAIL_MIN of the charge. OpenSTA 3.1 integrates
+    # a vector in float, pins its last voltage to vdd and divides by the last step's voltage
+    # change: a step of about zero gives a NaN and ccs_ceff aborts. The 0.999 fraction's interval
+    # carries 0.4 %, so the trim never passes it.
+    pts = trim_tail(pts, np.interp(pts, t, remaining))
+
+    # Round before the currents are read: points closer than the last written digit merge.
+    times = significant(pts - t_ref0)
+    times = times[np.concatenate(([True], np.diff(times) > 0))]
+    if times.size < 2:
+        raise MeasureError(f"vector of {pts.size} points has fewer than 2 distinct times at "
+                           f"{SIGNIFICANT} significant digits")
+    cur = np.interp(times + t_ref0, t, i_load)
     q_raw = integral(times, cur)
-    scale_ref = float(np.max(np.abs(cur))) * (t_end - t_start)
+    scale_ref = float(np.max(np.abs(cur))) * (t_last - t_zero)
     if scale_ref == 0.0 or abs(q_raw) <= 1e-12 * scale_ref:
         raise MeasureError(f"unscaled vector integrates to about 0 ({q_raw:g}); cannot scale "
                            f"to q_net = {q_net:g}")
@@ -164,7 +200,7 @@ def vector(t, i_load, comp, t_start, t_end, t_ref0):
         raise MeasureError(f"charge scale factor {factor:.6g} outside [{lo:g}, {hi:g}]: the "
                            f"vector's points do not represent the waveform (q_raw {q_raw:.6g}, "
                            f"q_net {q_net:.6g})")
-    return times, cur * factor
+    return times, significant(cur * factor)
 
 
 def check_vector_charge(times, currents, c_load, vdd, direction, tol_pc=0.0005):

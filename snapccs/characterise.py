@@ -1,12 +1,6 @@
-"""Characterisation: calibration, grid widening, tables for NLDM, CCS driver and CCS receiver.
-
-Per arc: four calibration transients at the grid's corners give rough delay and slew for each point's
-window and step; then rounds of grid points and check points (geometric midpoints of grid intervals)
-run until bilinear interpolation between grid points agrees with ngspice within widen_pct, or an axis
-holds max_points. Only points missing from the cache are simulated.
-"""
 from __future__ import annotations
 
+import functools
 import math
 import sys
 from dataclasses import dataclass, field
@@ -16,7 +10,7 @@ import numpy as np
 
 from . import spice
 from .model import ArcTables, CellTables, PinTables, Vector
-from .reduce import reduce_point
+from .reduce import reduce_arc
 
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # A delay that crosses zero (a slow input into a small load) has no meaningful relative error, so the
@@ -30,7 +24,7 @@ SETTLE_SLEWS = 5.0     # settling time estimate: delay + 5 output slews after th
 STEPS_PER_EDGE = 50    # tmax = transition / 50 (architecture section 3)
 
 
-def gmid(a: float, b: float) -> float:
+def geometric_midpoint(a: float, b: float) -> float:
     return math.sqrt(a * b)
 
 
@@ -94,7 +88,7 @@ class Widening:
         for axis, a, b, o in self.pairs():
             if (axis, a, b, o) in self.checked:
                 continue
-            pts.append((gmid(a, b), o) if axis == "slew" else (o, gmid(a, b)))
+            pts.append((geometric_midpoint(a, b), o) if axis == "slew" else (o, geometric_midpoint(a, b)))
         return list(dict.fromkeys(pts))
 
     def update(self, value) -> int:
@@ -105,7 +99,7 @@ class Widening:
             key = (axis, a, b, o)
             if key in self.checked:
                 continue
-            m = gmid(a, b)
+            m = geometric_midpoint(a, b)
             if value is None:
                 self.checked[key] = math.inf
                 fails[axis][(a, b)] = math.inf
@@ -125,7 +119,7 @@ class Widening:
             room = self.max_points - len(axis_vals)
             worst = sorted(fails[axis].items(), key=lambda kv: (-kv[1], kv[0]))[:max(room, 0)]
             if worst:
-                setattr(self, attr, sorted(axis_vals + [gmid(a, b) for (a, b), _ in worst]))
+                setattr(self, attr, sorted(axis_vals + [geometric_midpoint(a, b) for (a, b), _ in worst]))
                 added += len(worst)
         if added == 0:
             self.done = True
@@ -202,21 +196,17 @@ class WorkItem:
     keys: list
     thresholds: dict
     cache: spice.Cache
+    reducer: object = reduce_arc   # a module-level function, so the spawned worker can load it
 
     @property
     def npoints(self):
         return len(self.points)
 
 
-def _reduce_with(thresholds):
-    def fn(deck, pt, t, vin, vout, iload, isrc, meas):
-        return reduce_point(deck, pt, t, vin, vout, iload, isrc, meas, thresholds)
-    return fn
-
-
 def run_item(item: WorkItem, run_dir: Path):
     """Worker side: one ngspice session; returns the reduced points and the session's figures."""
-    res = spice.run_session(item.deck, item.points, run_dir, _reduce_with(item.thresholds),
+    res = spice.run_session(item.deck, item.points, run_dir,
+                            functools.partial(item.reducer, thresholds=item.thresholds),
                             label=f"{item.cell} ({item.deck.flavour})",
                             store=lambda k, r: item.cache.put(item.keys[k], r))
     return res
@@ -255,7 +245,8 @@ class Runner:
     """Runs what the cache lacks, in balanced chunks over a process pool."""
 
     def __init__(self, cache: spice.Cache, runs: Path, workers: int, chunk_points: int, thresholds: dict,
-                 out=sys.stdout):
+                 out=sys.stdout, reducer=reduce_arc):
+        self.reducer = reducer
         self.cache = cache
         self.runs = runs
         self.workers = workers
@@ -286,7 +277,7 @@ class Runner:
         items = []
         for (cell, _), (deck, pts, ks) in missing.items():
             for cp, ck in chunk(pts, ks, self.chunk_points):
-                items.append(WorkItem(cell, deck, cp, ck, self.thresholds, self.cache))
+                items.append(WorkItem(cell, deck, cp, ck, self.thresholds, self.cache, self.reducer))
         if items:
             print(f"ngspice: {sum(i.npoints for i in items)} transients in {len(items)} sessions "
                   f"on {min(self.workers, len(items))} workers", file=self.out, flush=True)
@@ -351,8 +342,21 @@ def arc_tables(job: ArcJob) -> ArcTables:
                      output_current_rise=vec["rise"], output_current_fall=vec["fall"])
 
 
-def pin_tables(pin: str, job: ArcJob) -> PinTables:
-    """Receiver tables of an input pin from its arc's transients at the kit's middle load."""
+def far_swings(thresholds: dict, direction: str) -> tuple[float, float]:
+    """Swings (share of vdd) of the receiver's two regions: edge start to the delay threshold, then
+    to the far slew threshold (80 % rising, 20 % falling with the kit's thresholds)."""
+    delay = thresholds[f"input_threshold_pct_{direction}"] / 100
+    if direction == "rise":
+        return delay, thresholds["slew_upper_threshold_pct_rise"] / 100 - delay
+    return 1 - delay, delay - thresholds["slew_lower_threshold_pct_fall"] / 100
+
+
+def pin_tables(pin: str, job: ArcJob, thresholds: dict) -> PinTables:
+    """Receiver tables of an input pin from its arc's transients at the kit's middle load.
+
+    Pin rise_capacitance and fall_capacitance are the charge from the edge's start to the far slew
+    threshold over that swing, at the kit's middle slew: (c1 * s1 + c2 * s2) / (s1 + s2).
+    """
     w = job.widening
     mid_load = job.arc.index_2[len(job.arc.index_2) // 2]
     mid_slew = job.arc.index_1[len(job.arc.index_1) // 2]
@@ -362,9 +366,12 @@ def pin_tables(pin: str, job: ArcJob) -> PinTables:
         for e in r["edges"]:
             rc[("c1", e["in"])].append(e["c1"])
             rc[("c2", e["in"])].append(e["c2"])
-    mid = {e["in"]: e["c_edge"] for e in job.results[(mid_slew, mid_load)]["edges"]}
-    return PinTables(pin=pin, capacitance=0.5 * (mid["rise"] + mid["fall"]),
-                     rise_capacitance=mid["rise"], fall_capacitance=mid["fall"], index_1=list(w.slews),
+    pin_cap = {}
+    for e in job.results[(mid_slew, mid_load)]["edges"]:
+        s1, s2 = far_swings(thresholds, e["in"])
+        pin_cap[e["in"]] = (e["c1"] * s1 + e["c2"] * s2) / (s1 + s2)
+    return PinTables(pin=pin, capacitance=0.5 * (pin_cap["rise"] + pin_cap["fall"]),
+                     rise_capacitance=pin_cap["rise"], fall_capacitance=pin_cap["fall"], index_1=list(w.slews),
                      receiver_capacitance1_rise=rc[("c1", "rise")], receiver_capacitance1_fall=rc[("c1", "fall")],
                      receiver_capacitance2_rise=rc[("c2", "rise")], receiver_capacitance2_fall=rc[("c2", "fall")])
 
@@ -382,7 +389,7 @@ def build_tables(st) -> list[CellTables]:
             job = next((j for j in jobs if j.arc.related_pin == p.name), None)
             if job is None:
                 raise ValueError(f"{cell.name}: input pin {p.name} has no characterised arc")
-            pins.append(pin_tables(p.name, job))
+            pins.append(pin_tables(p.name, job, st.thresholds()))
         out.append(CellTables(cell=cell, arcs=arcs, pins=pins))
     return out
 

@@ -1,4 +1,3 @@
-"""Command line: snapccs characterise|plan|bench --config configs/sky130_hd.toml."""
 from __future__ import annotations
 
 import argparse
@@ -167,6 +166,11 @@ def cmd_plan(args) -> int:
     return 0
 
 
+def cmd_paths(args) -> int:
+    from . import paths
+    return paths.main(args)
+
+
 def cmd_bench(args) -> int:
     from . import perf
     return perf.main(args)
@@ -175,7 +179,7 @@ def cmd_bench(args) -> int:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="snapccs")
     sub = ap.add_subparsers(dest="cmd", required=True)
-    for name in ("characterise", "plan", "bench"):
+    for name in ("characterise", "plan", "bench", "paths"):
         p = sub.add_parser(name)
         p.add_argument("--config", type=Path, default=Path("configs/sky130_hd.toml"))
         p.add_argument("--workers", type=int, default=0, help="ngspice processes at once (default: cores)")
@@ -186,9 +190,13 @@ def main(argv=None) -> int:
             p.add_argument("--lib-out", type=Path, help="write the Liberty here instead (a committed sample)")
         if name == "bench":
             p.add_argument("--out", type=Path, default=Path("reports/performance.md"))
+        if name == "paths":
+            from . import paths
+            paths.add_arguments(p)
     args = ap.parse_args(argv)
     args.command_name = "snapccs " + " ".join(argv if argv is not None else sys.argv[1:])
-    return {"characterise": cmd_characterise, "plan": cmd_plan, "bench": cmd_bench}[args.cmd](args)
+    return {"characterise": cmd_characterise, "plan": cmd_plan, "bench": cmd_bench,
+            "paths": cmd_paths}[args.cmd](args)
 
 
 if __name__ == "__main__":

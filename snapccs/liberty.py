@@ -1,26 +1,3 @@
-"""Liberty writer: NLDM tables and CCS driver and receiver models of characterised cells.
-
-The header is re-emitted from the parsed kit values in `Header` (units, thresholds, derate,
-template names in the kit's style, the ramp driver waveform) with the corner's operating
-conditions; every table value comes from `CellTables`. Numbers are written with Python's
-shortest round-trip form, so a reader that parses float64 gets back the very value written.
-
-Groups and where OpenSTA reads them (liberty/LibertyReader.cc of OpenSTA, the reader of the
-`sta` 3.x on PATH):
-- `output_current_rise/fall` inside `timing`: one `vector` per (slew, load), each with
-  `reference_time`, index_1 one slew, index_2 one load, index_3 the times, `values` one row of
-  currents, on an `output_current_template` whose variables are input_net_transition,
-  total_output_net_capacitance, time. OpenSTA keeps one reference time per slew and expects the
-  vectors to fill the product of their slews and loads; both are checked here.
-- `receiver_capacitance1_rise` ... `receiver_capacitance2_fall`: read by OpenSTA 3.x only inside
-  a `timing` group (the receiver model of the arc's related pin); the pin-level
-  `receiver_capacitance` group of the Liberty reference is read by OpenSTA 2.x and ignored
-  without a message by 3.x. Both are written (the timing-level copy can be turned off with
-  `receiver_in_timing=False`).
-
-Nothing here judges a value (current signs, magnitudes): a wrong table must reach the check
-that catches it. Shapes, orders and missing parts raise ValueError naming cell and table.
-"""
 from __future__ import annotations
 
 import math
@@ -35,20 +12,21 @@ CCS_TEMPLATE = "ccs_1_1"                # vectors carry one slew, one load and t
 DRIVER_WAVEFORM_TEMPLATE = "driver_waveform_template"
 NORMALIZED_VOLTAGES = (0.0, 0.5, 1.0)
 REFERENCE_TIME_TOL_NS = 1e-6            # vectors of one slew share one reference time (1 fs)
+SIGNIFICANT = 6                         # digits of every value and index written
+SUPPLY = "VDD"                          # the voltage name OpenSTA's CCS calculators look up
 NLDM_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 RECEIVER_TABLES = ("receiver_capacitance1_rise", "receiver_capacitance1_fall",
                    "receiver_capacitance2_rise", "receiver_capacitance2_fall")
 IND = "    "
 
 
-# ---------------------------------------------------------------- formatting
+# FORMATTING
 
 def num(x) -> str:
-    """Shortest decimal that reads back to the same float64."""
     v = float(x)
     if not math.isfinite(v):
         raise ValueError(f"not a finite number: {x!r}")
-    return repr(v)
+    return f"{v:.{SIGNIFICANT}g}"
 
 
 def qstr(s) -> str:
@@ -74,7 +52,7 @@ def values_lines(rows, depth: int) -> list[str]:
     return out
 
 
-# ---------------------------------------------------------------- checks
+# CHECKS
 
 def _where(cell: str, what: str) -> str:
     return f"{cell}: {what}"
@@ -90,6 +68,9 @@ def _axis(values, cell: str, what: str) -> np.ndarray:
         raise ValueError(_where(cell, f"{what} has a value that is not finite"))
     if a.size > 1 and not np.all(np.diff(a) > 0):
         raise ValueError(_where(cell, f"{what} is not strictly increasing"))
+    written = np.array([float(num(v)) for v in a])
+    if a.size > 1 and not np.all(np.diff(written) > 0):
+        raise ValueError(_where(cell, f"{what} is not strictly increasing at {SIGNIFICANT} significant digits"))
     return a
 
 
@@ -169,7 +150,7 @@ def check_pin(pt: PinTables, cell: str) -> np.ndarray:
     return i1
 
 
-# ---------------------------------------------------------------- header
+# HEADER
 
 def library_name(header: Header, corner: Corner) -> str:
     if "__" not in header.library:
@@ -225,10 +206,14 @@ def header_lines(header: Header, corner: Corner, cells: list[CellTables], genera
           f"{IND*2}tree_type : {qstr('balanced_tree')};",
           f"{IND}}}",
           f"{IND}default_operating_conditions : {qstr(corner.name)};"]
+    names = []
     for name, kind in header.voltage_map:
         if kind not in ("vdd", "gnd"):
             raise ValueError(f"voltage_map {name!r} has kind {kind!r}, not vdd or gnd")
+        names.append(name)
         L.append(f"{IND}voltage_map({qstr(name)}, {num(corner.vdd if kind == 'vdd' else 0.0)});")
+    if SUPPLY not in names:
+        L.append(f"{IND}voltage_map({qstr(SUPPLY)}, {num(corner.vdd)});")
 
     # Templates in the kit's naming style, one per index size used.
     sizes = sorted({(len(at.index_1), len(at.index_2)) for ct in cells for at in ct.arcs})
@@ -269,7 +254,7 @@ def receiver_template(n: int) -> str:
     return f"rcv_1_{n}"
 
 
-# ---------------------------------------------------------------- cells
+# CELLS
 
 def table_lines(name: str, template: str, index_1, index_2, values, depth: int) -> list[str]:
     pad = IND * depth
@@ -410,7 +395,7 @@ def cell_lines(ct: CellTables, header: Header, receiver_in_timing: bool) -> list
     return L
 
 
-# ---------------------------------------------------------------- API
+# API
 
 def render_library(header: Header, corner: Corner, cells: list[CellTables], generator: str,
                    *, receiver_in_timing: bool = True) -> str:

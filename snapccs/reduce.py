@@ -1,10 +1,3 @@
-"""Reduce one transient's waveforms to the figures that are cached (never the waveform itself).
-
-One transient holds two edges: the input rises at td (first edge) and falls after tw (second edge).
-Per edge: delay and slew by the library's thresholds, the compressed output charge waveform, the
-charge-exact output_current vector, and the input pin's receiver capacitances.
-Units: ngspice writes s, V, A; everything here is ns, V, mA, pF (so charge is pC).
-"""
 from __future__ import annotations
 
 import numpy as np
@@ -23,6 +16,12 @@ def edges(slew: float, tw: float, tstop: float):
 
 
 def reduce_point(deck, pt, t, vin, vout, iload, isrc, meas, thresholds: dict):
+    """Figures of one transient of an arc deck (ngspice units in, ns, V, mA, pF out).
+
+    Two edges: the input rises at TD and falls after tw. Per edge: delay and slew by the library's
+    thresholds, the compressed output charge waveform, the output_current vector (times from the
+    edge's ramp start, as reference_time) and the input pin's receiver capacitances.
+    """
     t = np.asarray(t) * 1e9
     iload = np.asarray(iload) * 1e3
     iin = -np.asarray(isrc) * 1e3          # i(vin) flows into the source's + node: the pin takes -i(vin)
@@ -53,7 +52,7 @@ def reduce_point(deck, pt, t, vin, vout, iload, isrc, meas, thresholds: dict):
         edge = {"in": in_dir, "out": out_dir, "delay": d, "slew": s, "reference_time": t_in - t0}
         if pt.kind == "arc":
             comp = ccs.compress(t, iload, pt.load, vdd, out_dir, t0, t1)
-            times, currents = ccs.vector(t, iload, comp, t0, t1, t0)
+            times, currents = ccs.vector(t, iload, comp, t1, t0)
             rcv = measure.receiver_caps(t, vin, iin, vdd, in_dir, t0, t1,
                                         delay_pct=in_pct,
                                         far_pct=th[f"slew_upper_threshold_pct_rise"] if in_dir == "rise"
@@ -61,6 +60,7 @@ def reduce_point(deck, pt, t, vin, vout, iload, isrc, meas, thresholds: dict):
             edge.update({
                 "q_net": float(comp["q_net"]),
                 "fractions": [float(x - t0) for x in comp["times"]],
+                "t_zero": float(comp["t_zero"] - t0),
                 "bump": None if comp["bump"] is None else
                 {k2: float(v - t0) if k2 != "b" else float(v) for k2, v in comp["bump"].items()},
                 "times": [float(x) for x in times],
@@ -70,3 +70,9 @@ def reduce_point(deck, pt, t, vin, vout, iload, isrc, meas, thresholds: dict):
         result["edges"].append({k2: (float(v) if isinstance(v, (np.floating, float)) else v)
                                 for k2, v in edge.items()})
     return result
+
+
+def reduce_arc(deck, pt, t, vectors, meas, thresholds: dict):
+    """The session runner's call: the arc deck's wrdata columns in the order of deck.saves."""
+    vin, vout, iload, isrc = vectors
+    return reduce_point(deck, pt, t, vin, vout, iload, isrc, meas, thresholds)

@@ -1,9 +1,3 @@
-"""ngspice sessions: deck rendering, one batch process per chunk of points, and the cache.
-
-A session renders snapccs/decks/arc.sp once (models loaded once), then runs each point of the chunk
-in its .control block: alterparam, reset, tran, meas, wrdata, destroy all. The Python side reads each
-point's wrdata file, reduces it (snapccs/reduce.py), caches the figures and deletes the file.
-"""
 from __future__ import annotations
 
 import hashlib
@@ -17,7 +11,7 @@ from pathlib import Path
 
 DECKS = Path(__file__).resolve().parent / "decks"
 PACKAGE = Path(__file__).resolve().parent
-MAX_CHUNK = 40          # points a session, architecture section 3
+MAX_CHUNK = 40          # points per session
 TD = 0.02               # ns, the first input ramp starts here (the deck's td)
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"   # the kit's combined/spinit settings
 
@@ -34,17 +28,25 @@ class Point:
     tw: float              # ns, time the input is held high
     tstop: float           # ns
     tmax: float            # ns, maximum step (tstep = tmax)
-    kind: str = "arc"      # arc, or calib (coarse step, generous window)
+    kind: str = "arc"      # arc, calib (coarse step, generous window) or paths (a timed-path deck)
 
     def lines(self) -> list[str]:
         """The point's .control lines, without the wrdata path (that is not part of the key)."""
+        tran = f"tran {self.tmax:.6g}n {self.tstop:.6g}n 0 {self.tmax:.6g}n"
+        if self.kind == "paths":
+            return [f"alterparam slew={self.slew:.6g}n", f"alterparam tw={self.tw:.6g}n", "reset", tran]
         return [
             f"alterparam slew={self.slew:.6g}n",
             f"alterparam cl={self.load:.6g}p",
             f"alterparam tw={self.tw:.6g}n",
             "reset",
-            f"tran {self.tmax:.6g}n {self.tstop:.6g}n 0 {self.tmax:.6g}n",
+            tran,
         ]
+
+    def describe(self) -> str:
+        if self.kind == "paths":
+            return f"path, input slew {self.slew:g} ns"
+        return f"slew {self.slew:g} ns, load {self.load:g} pF"
 
 
 @dataclass
@@ -59,6 +61,8 @@ class Deck:
     in_dir: str            # first input edge: always rise
     out_first: str         # rise or fall: the output edge of the input's rise
     vdd: float
+    saves: tuple = ("v(a_in)", "v(y_out)", "i(vload)", "i(vin)")   # the wrdata columns, in order
+    meas: tuple = ()       # meas lines run after each tran; their results reach the reducer
     meta: dict = field(default_factory=dict)
 
 
@@ -91,8 +95,13 @@ def render_arc_deck(*, cell: str, flavour: str, corner, models_ref: str, netlist
         ports=" ".join(nodes), out="y_out",
         saves="v(a_in) v(y_out) i(vload) i(vin)")
     out_first = "rise" if sense == "positive_unate" else "fall"
+    out_second = "rise" if out_first == "fall" else "fall"
+    vth = 0.5 * corner.vdd
+    # ngspice's meas cross-checks reduce.py's delays at 50 % of vdd; the kit reader refuses other thresholds.
+    meas = (f"meas tran m_first trig v(a_in) val={vth:g} rise=1 targ v(y_out) val={vth:g} {out_first}=1",
+            f"meas tran m_second trig v(a_in) val={vth:g} fall=1 targ v(y_out) val={vth:g} {out_second}=1")
     return Deck(cell=cell, flavour=flavour, corner=corner.name, text=text, inp="a_in", out="y_out",
-                in_dir="rise", out_first=out_first, vdd=corner.vdd)
+                in_dir="rise", out_first=out_first, vdd=corner.vdd, meas=meas)
 
 
 def ngspice_version() -> str:
@@ -106,10 +115,13 @@ def ngspice_version() -> str:
     return m.group(0)
 
 
-def code_version() -> str:
+ARC_CODE = ("measure.py", "ccs.py", "reduce.py", "decks/arc.sp")
+
+
+def code_version(files=ARC_CODE) -> str:
     """Hash of the modules that turn waveforms into cached figures, and of the deck template."""
     h = hashlib.sha256()
-    for name in ("measure.py", "ccs.py", "reduce.py", "decks/arc.sp"):
+    for name in files:
         h.update(name.encode())
         h.update((PACKAGE / name).read_bytes())
     return h.hexdigest()[:16]
@@ -170,7 +182,7 @@ class Cache:
         h = hashlib.sha256()
         h.update(deck.text.encode())
         h.update("\n".join(point.lines()).encode())
-        h.update("\n".join(POINT_TAIL).encode())
+        h.update("\n".join(tail_lines(deck, "k")).encode())
         h.update(SPICEINIT.encode())
         h.update(point.kind.encode())
         h.update(json.dumps(self.versions, sort_keys=True).encode())
@@ -214,26 +226,24 @@ class SessionResult:
     maxrss_kb: int           # peak resident memory of the ngspice child
 
 
-# The lines each point runs after its tran; part of every cache key (they shape the figures).
-# The meas lines cross-check reduce.py's delays at 50 % of vdd; the kit reader refuses other thresholds.
-POINT_TAIL = (
-    "meas tran m_first trig v(a_in) val={vth:g} rise=1 targ v(y_out) val={vth:g} {out1}=1",
-    "meas tran m_second trig v(a_in) val={vth:g} fall=1 targ v(y_out) val={vth:g} {out2}=1",
-    "rusage trantime",
-    "wrdata tmp/p{k}.txt v(a_in) v(y_out) i(vload) i(vin)",
-    "echo snapccs_point {k} done",
-    "destroy all",
-)
 ERROR = re.compile(r"\berror\b", re.I)
+MEAS_NAME = re.compile(r"^meas\s+\w+\s+(\w+)", re.I)
+
+
+def tail_lines(deck: Deck, k) -> list[str]:
+    """The lines point k runs after its tran; part of every cache key (they shape the figures)."""
+    return [*deck.meas,
+            "rusage trantime",
+            f"wrdata tmp/p{k}.txt {' '.join(deck.saves)}",
+            f"echo snapccs_point {k} done",
+            "destroy all"]
 
 
 def session_text(deck: Deck, points: list[Point]) -> str:
-    vth = 0.5 * deck.vdd
-    out2 = "rise" if deck.out_first == "fall" else "fall"
     body = [deck.text.rstrip("\n")]
     for k, pt in enumerate(points):
         body += pt.lines()
-        body += [ln.format(vth=vth, out1=deck.out_first, out2=out2, k=k) for ln in POINT_TAIL]
+        body += tail_lines(deck, k)
     body += ["quit", ".endc", ".end", ""]
     return "\n".join(body)
 
@@ -283,7 +293,7 @@ def run_session(deck: Deck, points: list[Point], run_dir: Path, reduce_fn, label
         blocks = {int(parts[j]): parts[j - 1] for j in range(1, len(parts), 2)}
         tail = parts[-1]
         for k, pt in enumerate(points):
-            where = f"{label}: point {k} (slew {pt.slew:g} ns, load {pt.load:g} pF) of {deck_path}"
+            where = f"{label}: point {k} ({pt.describe()}) of {deck_path}"
             text = blocks.get(k)
             if text is None:      # ngspice stopped before this point ended
                 errs = [ln.strip() for ln in tail.splitlines() if ERROR.search(ln)]
@@ -291,8 +301,11 @@ def run_session(deck: Deck, points: list[Point], run_dir: Path, reduce_fn, label
             errs = [ln.strip() for ln in text.splitlines() if ERROR.search(ln)]
             if errs:
                 raise SpiceError(f"{where}: ngspice: " + "; ".join(errs[:3]))
-            meas = {m.group(1): float(m.group(2))
-                    for m in re.finditer(r"^(m_first|m_second)\s*=\s*([0-9.eE+-]+)", text, re.M)}
+            names = [MEAS_NAME.match(ln).group(1) for ln in deck.meas]
+            meas = {}
+            if names:
+                pattern = rf"^({'|'.join(map(re.escape, names))})\s*=\s*([0-9.eE+-]+)"
+                meas = {m.group(1): float(m.group(2)) for m in re.finditer(pattern, text, re.M)}
             tt = re.findall(r"Transient analysis time = ([0-9.eE+-]+)", text)
             if len(tt) != 1:
                 raise SpiceError(f"{where}: no transient time in {log_path}")
@@ -300,9 +313,9 @@ def run_session(deck: Deck, points: list[Point], run_dir: Path, reduce_fn, label
             f = tmp / f"p{k}.txt"
             if not f.is_file():
                 raise SpiceError(f"{where}: produced no output; see {log_path}")
-            t, (vin, vout, iload, isrc) = read_wrdata(f, 4)
+            t, vectors = read_wrdata(f, len(deck.saves))
             try:
-                results.append(reduce_fn(deck, pt, t, vin, vout, iload, isrc, meas))
+                results.append(reduce_fn(deck, pt, t, vectors, meas))
             except Exception as e:   # the reduction names what failed; this point is not stored
                 raise SpiceError(f"{where}: {e}") from e
             if store is not None:

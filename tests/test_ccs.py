@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from snapccs.ccs import (refine, FRACTIONS, check_vector_charge, compress, integral, reaches_rail,
-                         vector)
-from snapccs.measure import MeasureError
+from snapccs.ccs import (refine, FRACTIONS, TAIL_END, TAIL_MIN, check_vector_charge, compress,
+                         integral, reaches_rail, significant, trim_tail, vector)
+from snapccs.measure import MeasureError, charge
 
 VDD = 1.8
 C = 0.05          # pF
@@ -41,7 +41,7 @@ def test_fractions():
     assert np.allclose(np.diff(FRACTIONS[3:-4]), 0.05)
 
 
-# ---- compress ---------------------------------------------------------------------------
+# COMPRESS
 
 def test_rc_edge_fraction_times():
     t, v, i = edge([], 0.0, 1.0)
@@ -115,54 +115,120 @@ def test_compress_garbled_input_raises():
         compress(t, np.ones_like(t), C, VDD, "rise", 0.5, 0.2)
 
 
-# ---- vector -----------------------------------------------------------------------------
+# VECTOR
 
 @pytest.mark.parametrize("direction", ["rise", "fall"])
 def test_vector_is_charge_exact_and_signed(direction):
     sign = 1 if direction == "rise" else -1
     t, v, i = edge([], 0.0, 1.0)
     comp = compress(t, sign * i, C, VDD, direction, 0.0, 1.0)
-    times, cur = vector(t, sign * i, comp, 0.0, 1.0, t_ref0=-0.1)   # stimulus 0.1 before
+    assert comp["t_zero"] == 0.0                                   # no dip: the stimulus start
+    times, cur = vector(t, sign * i, comp, 1.0, t_ref0=-0.1)      # stimulus 0.1 before
     assert times[0] == pytest.approx(0.1, abs=1e-15)
-    assert times[-1] == pytest.approx(1.1, abs=1e-15)
+    # the end: 1e-5 of the edge's charge still to come, exp(-t / TAU) = 1e-5 (1 - exp(-10)) + exp(-10)
+    t_last = -TAU * np.log(TAIL_END * (1 - np.exp(-10)) + np.exp(-10))
+    assert t_last == pytest.approx(0.98, abs=0.001)
+    assert times[-1] == pytest.approx(t_last + 0.1, abs=2e-5)
     assert np.all(np.diff(times) > 0)
-    # t_start, every fraction time and t_end are points; refinement may add interval midpoints
-    assert np.all(np.isin(np.round(np.array([0.0, *comp["times"], 1.0]) + 0.1, 12), np.round(times, 12)))
-    assert integral(times, cur) == pytest.approx(comp["q_net"], rel=1e-12)
+    # every fraction time is a point, at six significant digits; refinement may add midpoints
+    assert np.all(np.isin(significant(np.array(comp["times"]) + 0.1), times))
+    assert integral(times, cur) == pytest.approx(comp["q_net"], rel=1e-6)
     assert np.all(sign * cur > 0)
+
+
+def float_voltages(times, currents, c_load, sign):
+    """The vector integrated as OpenSTA 3.1 does it: float, from 0 at the first point, falls negated."""
+    times = np.asarray(times, dtype=np.float32)
+    cur = sign * np.asarray(currents, dtype=np.float32)
+    steps = (0.5 * (cur[1:] + cur[:-1]) * np.diff(times) / np.float32(c_load)).astype(np.float32)
+    return np.concatenate(([np.float32(0.0)], np.cumsum(steps, dtype=np.float32)))
+
+
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+def test_vector_tail_leaves_a_last_step_clear_of_zero(direction):
+    # settled after about 1.2 ns, stop time at 6 ns: the long flat tail draws refinement points
+    sign = 1 if direction == "rise" else -1
+    t, v, i = edge([], 0.0, 6.0)
+    comp = compress(t, sign * i, C, VDD, direction, 0.0, 6.0)
+    times, cur = vector(t, sign * i, comp, 6.0, t_ref0=0.0)
+    last = integral(times[-2:], cur[-2:]) / comp["q_net"]
+    assert TAIL_MIN <= last <= 0.01
+    volts = float_voltages(times, cur, C, sign)
+    assert volts[-2] < np.float32(VDD) * (1 - TAIL_MIN / 2)
+    assert np.all(np.diff(volts) > 0)
+    assert integral(times, cur) == pytest.approx(comp["q_net"], rel=1e-6)
+
+
+@pytest.mark.parametrize("last, kept", [(1.01e-4, 5), (0.99e-4, 4)])
+def test_trim_tail_just_past_the_share(last, kept):
+    pts = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    left = np.array([1.0, 0.5, 1e-3, last, 0.0])
+    assert list(trim_tail(pts, left)) == list(pts[:kept])
+
+
+def test_trim_tail_stops_at_two_points():
+    assert list(trim_tail(np.array([0.0, 1.0, 2.0]), np.array([1e-5, 1e-6, 0.0]))) == [0.0, 1.0]
 
 
 def test_vector_drops_duplicate_times():
     t, v, i = edge([], 0.0, 1.0)
     comp = compress(t, i, C, VDD, "rise", 0.0, 1.0)
     comp["times"][3] = comp["times"][2] * (1 + 1e-12)
-    times, cur = vector(t, i, comp, 0.0, 1.0, t_ref0=0.0)
+    times, cur = vector(t, i, comp, 1.0, t_ref0=0.0)
     assert np.sum(np.abs(times - comp["times"][2]) < 1e-9) == 1   # the near-duplicate is one point
-    assert integral(times, cur) == pytest.approx(comp["q_net"], rel=1e-12)
+    assert integral(times, cur) == pytest.approx(comp["q_net"], rel=1e-6)
 
 
-def test_bumped_vector_reaches_the_rail():
+def test_vector_times_are_distinct_at_six_digits_far_from_the_origin():
+    t, v, i = edge([], 12.0, 13.0)
+    comp = compress(t, i, C, VDD, "rise", 11.9, 13.0)
+    comp["times"][3] = comp["times"][2] + 2e-6                    # merges with its neighbour at 1e-4 ns
+    times, cur = vector(t, i, comp, 13.0, t_ref0=0.0)
+    assert np.all(np.diff(times) > 0)
+    assert np.array_equal(times, significant(times))
+    assert np.sum(np.abs(times - comp["times"][2]) < 1e-4) == 1
+    assert integral(times, cur) == pytest.approx(comp["q_net"], rel=1e-6)
+
+
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+def test_bumped_vector_starts_where_the_charge_returns_to_zero(direction):
+    sign = 1 if direction == "rise" else -1
+    t, v, i = edge(BUMPED, T1, T1 + 1.0)
+    comp = compress(t, sign * i, C, VDD, direction, 0.0, T1 + 1.0)
+    assert comp["bump"]["b"] == pytest.approx(-0.10 * C * VDD, rel=1e-4)   # kept for release 2
+    assert comp["t_zero"] == pytest.approx(T1, abs=2e-5) == comp["bump"]["end"]
+    times, cur = vector(t, sign * i, comp, T1 + 1.0, t_ref0=0.0)
+    assert times[0] == significant(comp["t_zero"])[0]
+    assert np.all(sign * cur >= 0)                                # nothing of the bump is left
+    assert integral(times, cur) == pytest.approx(comp["q_net"], rel=1e-6)
+    v_end, ok = reaches_rail(times, cur, C, VDD, direction, v0=0.0 if sign > 0 else VDD)
+    assert ok and v_end == pytest.approx(VDD if sign > 0 else 0.0, abs=1e-3 * VDD)
+
+
+def test_cut_at_the_bump_extremum_would_carry_the_bump_twice():
+    # design review C3: from the extremum on, the edge carries its net charge plus the bump's depth
     t, v, i = edge(BUMPED, T1, T1 + 1.0)
     comp = compress(t, i, C, VDD, "rise", 0.0, T1 + 1.0)
-    times, cur = vector(t, i, comp, 0.0, T1 + 1.0, t_ref0=0.0)
-    for k in ("start", "down", "extremum", "up", "end"):  # the bump's own points are kept
-        assert np.min(np.abs(times - comp["bump"][k])) < 1e-12
-    assert np.any(cur < 0)                           # the dip's current is kept
-    assert integral(times, cur) == pytest.approx(comp["q_net"], rel=1e-12)
-    v_end, ok = reaches_rail(times, cur, C, VDD, "rise", v0=0.0)
-    assert ok and v_end == pytest.approx(VDD, abs=1e-3 * VDD)
-    # falling mirror, played back from the rail
-    fall = compress(t, -i, C, VDD, "fall", 0.0, T1 + 1.0)
-    ft, fc = vector(t, -i, fall, 0.0, T1 + 1.0, t_ref0=0.0)
-    v_end, ok = reaches_rail(ft, fc, C, VDD, "fall", v0=VDD)
-    assert ok and v_end == pytest.approx(0.0, abs=1e-3 * VDD)
+    from_extremum = charge(t, i, comp["bump"]["extremum"], T1 + 1.0)
+    assert from_extremum == pytest.approx(comp["q_net"] + 0.10 * C * VDD, rel=1e-3)
+    times, cur = vector(t, i, comp, T1 + 1.0, t_ref0=0.0)
+    assert integral(times, cur) == pytest.approx(comp["q_net"], rel=1e-6)
 
 
-def test_vector_counting_charge_only_after_the_bump_misses_the_rail():
-    # design review L1: a vector short of the bump's charge stops short of the swing
+@pytest.mark.parametrize("depth", [-0.0009, -0.0011])
+def test_a_dip_below_the_bump_threshold_still_moves_the_start(depth):
+    t, v, i = edge([(0.0, 0.04, depth)], 0.04, 1.04)
+    comp = compress(t, i, C, VDD, "rise", 0.0, 1.04)
+    assert comp["t_zero"] == pytest.approx(0.04, abs=2e-5)
+    times, cur = vector(t, i, comp, 1.04, t_ref0=0.0)
+    assert times[0] == pytest.approx(0.04, abs=2e-5)
+
+
+def test_vector_short_of_its_charge_misses_the_rail():
+    # design review L1: a vector short of the edge's charge stops short of the swing
     t, v, i = edge(BUMPED, T1, T1 + 1.0)
     comp = compress(t, i, C, VDD, "rise", 0.0, T1 + 1.0)
-    times, cur = vector(t, i, comp, 0.0, T1 + 1.0, t_ref0=0.0)
+    times, cur = vector(t, i, comp, T1 + 1.0, t_ref0=0.0)
     v_end, ok = reaches_rail(times, cur * 0.9, C, VDD, "rise", v0=0.0)
     assert not ok and v_end == pytest.approx(0.9 * VDD, rel=1e-3)
     v_end, ok = reaches_rail(times, cur * 1.01, C, VDD, "rise", v0=0.0)
@@ -173,25 +239,25 @@ def test_vector_counting_charge_only_after_the_bump_misses_the_rail():
 def test_vector_scale_factor_range(k, ok):
     t, v, i = edge([], 0.0, 1.0)
     comp = compress(t, i, C, VDD, "rise", 0.0, 1.0)
-    times, _ = vector(t, i, comp, 0.0, 1.0, t_ref0=0.0)
+    times, _ = vector(t, i, comp, 1.0, t_ref0=0.0)
     q_raw = integral(times, np.interp(times, t, i))
     comp["q_net"] = k * q_raw
     if ok:
-        times, cur = vector(t, i, comp, 0.0, 1.0, t_ref0=0.0)
-        assert integral(times, cur) == pytest.approx(k * q_raw, rel=1e-12)
+        times, cur = vector(t, i, comp, 1.0, t_ref0=0.0)
+        assert integral(times, cur) == pytest.approx(k * q_raw, rel=1e-6)
     else:
         with pytest.raises(MeasureError, match="scale factor"):
-            vector(t, i, comp, 0.0, 1.0, t_ref0=0.0)
+            vector(t, i, comp, 1.0, t_ref0=0.0)
 
 
 def test_vector_of_zero_current_raises():
     t, v, i = edge([], 0.0, 1.0)
     comp = compress(t, i, C, VDD, "rise", 0.0, 1.0)
-    with pytest.raises(MeasureError, match="about 0"):
-        vector(t, np.zeros_like(t), comp, 0.0, 1.0, t_ref0=0.0)
+    with pytest.raises(MeasureError, match="no fall crossing of 1e-05"):
+        vector(t, np.zeros_like(t), comp, 1.0, t_ref0=0.0)
 
 
-# ---- check_vector_charge ----------------------------------------------------------------
+# CHECK_VECTOR_CHARGE
 
 @pytest.mark.parametrize("direction", ["rise", "fall"])
 @pytest.mark.parametrize("off_fc, ok", [(0.49, True), (0.51, False), (-0.49, True), (-0.51, False)])

@@ -1,5 +1,3 @@
-"""snapccs.characterise, the cache and the command line, without ngspice: interpolation, widening,
-chunks, the plan against the configuration's caps, model hashing, cache keys, configuration errors."""
 from __future__ import annotations
 
 import os
@@ -14,7 +12,7 @@ from snapccs.model import Corner
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "configs" / "sky130_hd.toml"
 
-# ---------------------------------------------------------------- bilinear
+# BILINEAR
 
 XS = [1.0, 2.0, 4.0]
 YS = [10.0, 20.0, 50.0, 100.0]
@@ -53,7 +51,7 @@ def test_bilinear_wrong_shape_raises():
         ch.bilinear(XS, YS, transposed, 2.0, 20.0)
 
 
-# ---------------------------------------------------------------- widening
+# WIDENING
 
 
 def values(grid: float, mids: dict):
@@ -66,7 +64,7 @@ def values(grid: float, mids: dict):
 
 def one_interval(sim_mid: float, grid: float) -> tuple[ch.Widening, int]:
     w = ch.Widening(slews=[0.1, 0.4], loads=[0.01], widen_pct=1.0, max_points=13)
-    return w, w.update(values(grid, {ch.gmid(0.1, 0.4): sim_mid}))
+    return w, w.update(values(grid, {ch.geometric_midpoint(0.1, 0.4): sim_mid}))
 
 
 def test_widening_adds_a_midpoint_just_past_the_target():
@@ -75,7 +73,7 @@ def test_widening_adds_a_midpoint_just_past_the_target():
     assert ch.miss(grid, 1.0, 1.0) == pytest.approx(1.0 + 1e-6, abs=1e-9)
     w, added = one_interval(1.0, grid)
     assert added == 1 and not w.done
-    assert w.slews == [0.1, ch.gmid(0.1, 0.4), 0.4]
+    assert w.slews == [0.1, ch.geometric_midpoint(0.1, 0.4), 0.4]
 
 
 def test_widening_keeps_the_grid_just_inside_the_target():
@@ -96,17 +94,17 @@ def test_widening_floor_near_zero_delay(off, split):
 @pytest.mark.parametrize("worse, chosen", [("low", (0.1, 0.4)), ("high", (0.4, 1.6))])
 def test_widening_adds_the_worst_first_when_room_is_short(worse, chosen):
     # Both intervals fail; one point of room (max_points 4 against 3 slews): the worse one gets it.
-    lo, hi = ch.gmid(0.1, 0.4), ch.gmid(0.4, 1.6)
+    lo, hi = ch.geometric_midpoint(0.1, 0.4), ch.geometric_midpoint(0.4, 1.6)
     mids = {lo: 1.05, hi: 1.03} if worse == "low" else {lo: 1.03, hi: 1.05}
     w = ch.Widening(slews=[0.1, 0.4, 1.6], loads=[0.01], widen_pct=1.0, max_points=4)
     assert w.update(values(1.0, mids)) == 1
     assert sorted(e for e in w.checked.values()) == pytest.approx(sorted([0.03 / 0.0103, 0.05 / 0.0105]))
-    assert w.slews == sorted([0.1, 0.4, 1.6, ch.gmid(*chosen)])
+    assert w.slews == sorted([0.1, 0.4, 1.6, ch.geometric_midpoint(*chosen)])
 
 
 @pytest.mark.parametrize("worse", ["low", "high"])
 def test_residual_is_the_worst_interval(worse):
-    lo, hi = ch.gmid(0.1, 0.4), ch.gmid(0.4, 1.6)
+    lo, hi = ch.geometric_midpoint(0.1, 0.4), ch.geometric_midpoint(0.4, 1.6)
     mids = {lo: 1.008, hi: 1.005} if worse == "low" else {lo: 1.005, hi: 1.008}
     w = ch.Widening(slews=[0.1, 0.4, 1.6], loads=[0.01], widen_pct=1.0, max_points=13)
     assert w.update(values(1.0, mids)) == 0
@@ -122,7 +120,57 @@ def test_residual_of_a_planned_widening_raises():
         w.residual()
 
 
-# ---------------------------------------------------------------- chunks
+# RECEIVER AND PIN TABLES
+
+TH = {f"{name}_{d}": pct
+      for name, pct in (("input_threshold_pct", 50.0), ("output_threshold_pct", 50.0),
+                        ("slew_lower_threshold_pct", 20.0), ("slew_upper_threshold_pct", 80.0))
+      for d in ("rise", "fall")}
+
+
+def receiver_job() -> ch.ArcJob:
+    """Three slews, the kit's middle load 0.02 and one other; every C1, C2 and c_edge distinct."""
+    from snapccs.model import Arc
+    slews, loads = [0.01, 0.1, 1.0], [0.001, 0.02, 0.4]
+    arc = Arc("A", "X", "positive_unate", "combinational", index_1=slews, index_2=loads)
+    job = ch.ArcJob(cell="madebuf", arc=arc, deck=None,
+                    widening=ch.Widening(slews=list(slews), loads=list(loads), widen_pct=1.0, max_points=13))
+    for i, s in enumerate(slews):
+        for j, c in enumerate(loads):
+            base = 1e-3 * (1 + i) + 1e-5 * j          # pF; the other loads must not leak in
+            job.results[(s, c)] = {"edges": [
+                {"in": "rise", "c1": base + 1e-4, "c2": base + 2e-4, "c_edge": base + 3e-4},
+                {"in": "fall", "c1": base + 4e-4, "c2": base + 5e-4, "c_edge": base + 6e-4}]}
+    return job
+
+
+def test_pin_tables_write_every_field_from_the_middle_load():
+    pt = ch.pin_tables("A", receiver_job(), TH)
+    mid = [1e-3 * (1 + i) + 1e-5 for i in range(3)]        # load index 1 of every slew
+    assert pt.pin == "A" and pt.index_1 == [0.01, 0.1, 1.0]
+    assert pt.receiver_capacitance1_rise == pytest.approx([m + 1e-4 for m in mid], abs=1e-15)
+    assert pt.receiver_capacitance2_rise == pytest.approx([m + 2e-4 for m in mid], abs=1e-15)
+    assert pt.receiver_capacitance1_fall == pytest.approx([m + 4e-4 for m in mid], abs=1e-15)
+    assert pt.receiver_capacitance2_fall == pytest.approx([m + 5e-4 for m in mid], abs=1e-15)
+    # Hand calculation at the middle slew (base 2.01e-3 pF): charge to the far threshold over its swing,
+    # (0.5 * c1 + 0.3 * c2) / 0.8 on both edges (50 % delay threshold, 80 % and 20 % slew thresholds).
+    rise = (0.5 * 2.11e-3 + 0.3 * 2.21e-3) / 0.8
+    fall = (0.5 * 2.41e-3 + 0.3 * 2.51e-3) / 0.8
+    assert (rise, fall) == pytest.approx((2.1475e-3, 2.4475e-3), abs=1e-15)
+    assert pt.rise_capacitance == pytest.approx(rise, abs=1e-15)
+    assert pt.fall_capacitance == pytest.approx(fall, abs=1e-15)
+    assert pt.capacitance == pytest.approx(0.5 * (rise + fall), abs=1e-15)
+
+
+@pytest.mark.parametrize("direction, swings", [("rise", (0.5, 0.3)), ("fall", (0.5, 0.3))])
+def test_far_swings_follow_the_thresholds(direction, swings):
+    assert ch.far_swings(TH, direction) == pytest.approx(swings)
+    skewed = dict(TH, input_threshold_pct_rise=40.0, input_threshold_pct_fall=60.0,
+                  slew_upper_threshold_pct_rise=90.0, slew_lower_threshold_pct_fall=10.0)
+    assert ch.far_swings(skewed, direction) == pytest.approx((0.4, 0.5))
+
+
+# CHUNKS
 
 
 def points(n: int) -> tuple[list, list]:
@@ -153,7 +201,7 @@ def test_chunk_41_points_is_two_balanced_chunks():
     assert ch.chunk(pts, keys, 40) == out
 
 
-# ---------------------------------------------------------------- plan and caps
+# PLAN AND CAPS
 
 
 @pytest.fixture(scope="module")
@@ -177,7 +225,7 @@ def test_check_caps_just_past_each_cap(kit_setup):
         ch.check_caps(p, p["transients"], p["sessions"] - 1)
 
 
-# ---------------------------------------------------------------- models hash and cache
+# MODELS HASH AND CACHE
 
 
 @pytest.fixture
@@ -247,7 +295,7 @@ def test_garbled_cache_entry_raises_naming_the_file(tmp_path):
     assert str(path) in str(e.value)
 
 
-# ---------------------------------------------------------------- configuration errors
+# CONFIGURATION ERRORS
 
 
 def config_with(tmp_path: Path, old: str, new: str) -> Path:

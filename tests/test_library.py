@@ -1,5 +1,3 @@
-"""The written Liberty of configs/sky130_hd.toml (fixture `built`): charge of the CCS vectors, the Miller
-bump of design review L1, the size of build/ (B5), a rebuild at another root (B4), table shapes and indices."""
 from __future__ import annotations
 
 import json
@@ -17,11 +15,10 @@ import pytest
 from snapccs import ccs, cli
 from snapccs.kit import Kit
 from snapccs.liberty import read_back
-from snapccs.measure import MeasureError
 
 LIB = Path("build/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib")
 CONFIG = Path("configs/sky130_hd.toml")
-TOL_PC = 0.0005           # 0.5 fC in the library's units (mA * ns = pC)
+C3_START_NS = 0.0334       # after the ramp start; the review gave 133.4 ps in its own deck's time base
 LIMIT_BYTES = 100_000     # B5: no file under build/ other than Liberty exceeds 100 kB
 
 
@@ -52,54 +49,78 @@ def vectors(timing, direction):
     return out
 
 
-def corner_vector(timing, direction):
-    """The vector at the slowest slew and the largest load, with its load."""
-    vs = vectors(timing, direction)
-    slew, load = max(s for s, _ in vs), max(c for _, c in vs)
-    return vs[(slew, load)], load
+# CHARGE AND TIME AXIS OF THE VECTORS
+
+def all_vectors(lib):
+    """(cell, timing, direction, slew, load, vector group) of every written vector."""
+    for cell, t in timings(lib):
+        for d in ("rise", "fall"):
+            for (slew, load), v in vectors(t, d).items():
+                yield cell, t, d, slew, load, v
 
 
-SIGN = {"rise": 1.0, "fall": -1.0}
+def half_charge_time(times, currents):
+    """Time at which the vector's trapezoidal integral reaches half of its total."""
+    q = np.concatenate(([0.0], np.cumsum(0.5 * (currents[1:] + currents[:-1]) * np.diff(times))))
+    s = q / q[-1]
+    k = int(np.argmax(s >= 0.5))
+    return float(times[k - 1] + (0.5 - s[k - 1]) * (times[k] - times[k - 1]) / (s[k] - s[k - 1]))
 
 
-# ---------------------------------------------------------------- charge of the vectors
-
-
-def test_vectors_at_the_corner_integrate_to_c_vdd(lib):
+def test_every_written_vector_holds_its_charge(lib):
     vdd = float(lib["nom_voltage"])
     assert vdd == 1.8
     checked = 0
-    for cell, t in timings(lib):
-        for d in ("rise", "fall"):
-            v, load = corner_vector(t, d)
-            q = ccs.integral(arr(v, "index_3")[0], arr(v, "values")[0])
-            assert abs(q - SIGN[d] * load * vdd) <= TOL_PC, (cell, d, load, q)
-            checked += 1
-    assert checked
+    for cell, t, d, slew, load, v in all_vectors(lib):
+        ccs.check_vector_charge(arr(v, "index_3")[0], arr(v, "values")[0], load, vdd, d)
+        checked += 1
+    assert checked > 500
 
 
-@pytest.mark.parametrize("off_pc, passes", [(0.00049, True), (-0.00049, True), (0.00051, False), (-0.00051, False)])
-def test_vector_charge_check_just_past_the_limit(lib, off_pc, passes):
-    vdd = float(lib["nom_voltage"])
-    for cell, t in timings(lib):
-        for d in ("rise", "fall"):
-            v, load = corner_vector(t, d)
-            times, cur = arr(v, "index_3")[0], arr(v, "values")[0]
-            target = SIGN[d] * load * vdd
-            # A constant added to every value moves the integral by that constant times the span.
-            changed = cur + (target + off_pc - ccs.integral(times, cur)) / (times[-1] - times[0])
-            assert ccs.integral(times, changed) - target == pytest.approx(off_pc, abs=1e-9)
-            if passes:
-                ccs.check_vector_charge(times, changed, load, vdd, d)
-            else:
-                with pytest.raises(MeasureError):
-                    ccs.check_vector_charge(times, changed, load, vdd, d)
+def test_every_written_index_3_increases_strictly(lib):
+    for cell, t, d, slew, load, v in all_vectors(lib):
+        times = arr(v, "index_3")[0]
+        assert times.size >= len(ccs.FRACTIONS) and np.all(np.diff(times) > 0), (cell, d, slew, load)
 
 
-# ---------------------------------------------------------------- design review L1
+def test_every_written_vector_ends_on_a_step_clear_of_zero(lib):
+    # OpenSTA 3.1 pins the last voltage to vdd and divides by the last step: it must not vanish.
+    for cell, t, d, slew, load, v in all_vectors(lib):
+        times, cur = arr(v, "index_3")[0], arr(v, "values")[0]
+        share = ccs.integral(times[-2:], cur[-2:]) / ccs.integral(times, cur)
+        assert share >= 0.999 * ccs.TAIL_MIN, (cell, d, slew, load, share)
+
+
+def test_vector_half_charge_time_matches_the_delay_table(lib):
+    # Into a lumped load the output crosses 50 % when half the charge is in: the vector's half-charge
+    # time after reference_time is the delay, on the edge of the same name.
+    worst = 0.0
+    for cell, t, d, slew, load, v in all_vectors(lib):
+        table = t.get_group(f"cell_{d}")
+        i = list(arr(table, "index_1")[0]).index(slew)
+        j = list(arr(table, "index_2")[0]).index(load)
+        delay = arr(table, "values")[i][j]
+        got = half_charge_time(arr(v, "index_3")[0], arr(v, "values")[0]) - float(v["reference_time"])
+        bound = max(0.05 * abs(delay), 0.002)
+        assert abs(got - delay) <= bound, (cell, d, slew, load, got, delay)
+        worst = max(worst, abs(got - delay) / bound)
+    assert worst > 0.0
+
+
+def test_c3_case_starts_at_the_charge_zero(lib):
+    # design review C3: clkbuf_1 rising at 10 ps into 0.5 fF dips below 0 V before it rises; the
+    # vector starts where the charge is zero again, about 84 % of the peak current.
+    (t,) = [t for cell, t in timings(lib) if cell == "sky130_fd_sc_hd__clkbuf_1"]
+    v = vectors(t, "rise")[(0.01, 0.0005)]
+    times, cur = arr(v, "index_3")[0], arr(v, "values")[0]
+    assert times[0] == pytest.approx(C3_START_NS, abs=0.001)
+    assert 0.7 <= cur[0] / cur.max() <= 0.95
+    assert np.all(cur > 0)
+    ccs.check_vector_charge(times, cur, 0.0005, 1.8, "rise")
 
 
 def test_clkinv_4_fast_slew_small_loads_reach_the_rail(lib):
+    # design review L1
     vdd = float(lib["nom_voltage"])
     (t,) = [t for cell, t in timings(lib) if cell == "sky130_fd_sc_hd__clkinv_4"]
     for d, v0 in (("rise", 0.0), ("fall", vdd)):
@@ -110,13 +131,13 @@ def test_clkinv_4_fast_slew_small_loads_reach_the_rail(lib):
             v = vs[(0.01, c)]
             v_end, ok = ccs.reaches_rail(arr(v, "index_3")[0], arr(v, "values")[0], c, vdd, d, v0)
             assert ok, (d, c, v_end)
-    # The Miller bump: at 0.5 fF the falling output first rises above the rail, so current flows into
-    # the load (positive) before the fall.
-    bump = arr(vectors(t, "fall")[(0.01, 0.0005)], "values")[0]
-    assert (bump > 0).any()
+    # The falling output first rises above the rail; the written vector starts after that bump,
+    # with current already out of the load.
+    bumped = vectors(t, "fall")[(0.01, 0.0005)]
+    assert arr(bumped, "index_3")[0][0] > 0.0 and arr(bumped, "values")[0][0] < 0
 
 
-# ---------------------------------------------------------------- design review B5
+# DESIGN REVIEW B5
 
 
 def test_build_holds_no_large_file_but_liberty(built):
@@ -125,7 +146,7 @@ def test_build_holds_no_large_file_but_liberty(built):
     assert not big, "files over 100 kB under build/: " + ", ".join(big)
 
 
-# ---------------------------------------------------------------- design review B4
+# DESIGN REVIEW B4
 
 
 def strip_comments(text: str) -> str:
@@ -153,7 +174,7 @@ def test_copy_at_another_root_rebuilds_from_the_cache(built, tmp_path):
     assert strip_comments((copy / LIB).read_text()) == strip_comments((built / LIB).read_text())
 
 
-# ---------------------------------------------------------------- shapes and indices
+# SHAPES AND INDICES
 
 
 @pytest.fixture(scope="module")
@@ -167,7 +188,8 @@ def kit_arcs(built):
 def widened_by_midpoints(index, kit_index):
     """Every point not in the kit's index is the geometric midpoint of two other points of the index."""
     extra = [x for x in index if not any(math.isclose(x, k, rel_tol=1e-12) for k in kit_index)]
-    return all(any(math.isclose(math.sqrt(p * q), x, rel_tol=1e-9) for p in index if p < x for q in index if q > x)
+    # indices are written with six significant digits, so a midpoint is within 5e-6 of sqrt(p * q)
+    return all(any(math.isclose(math.sqrt(p * q), x, rel_tol=5e-6) for p in index if p < x for q in index if q > x)
                for x in extra)
 
 

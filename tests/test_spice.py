@@ -1,5 +1,3 @@
-"""snapccs.spice with ngspice: an ideal capacitor as the device under test, against a hand calculation,
-and the ways a session fails. Four ngspice sessions in all (about 7 s of model loading each)."""
 from __future__ import annotations
 
 import functools
@@ -7,12 +5,13 @@ import io
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from snapccs import ccs, spice
 from snapccs.characterise import Runner
 from snapccs.model import Corner
-from snapccs.reduce import reduce_point
+from snapccs.reduce import reduce_arc
 
 CASES = Path(__file__).resolve().parent / "cases"
 CORNER = Corner(name="tt_025C_1v80", process="tt", vdd=1.8, temp=25.0)
@@ -43,7 +42,7 @@ def deck(name: str) -> spice.Deck:
 def capdut(tmp_path_factory):
     """One session of two points on the ideal capacitor."""
     run = tmp_path_factory.mktemp("capdut")
-    return spice.run_session(deck("capdut"), [FAST, SLOW], run, functools.partial(reduce_point, thresholds=TH),
+    return spice.run_session(deck("capdut"), [FAST, SLOW], run, functools.partial(reduce_arc, thresholds=TH),
                              label="capdut (plain)")
 
 
@@ -71,6 +70,24 @@ def test_capdut_output_vectors_integrate_to_c_vdd(capdut):
         edges = {e["out"]: e for e in res["edges"]}
         assert abs(ccs.integral(edges["rise"]["times"], edges["rise"]["currents"]) - q) <= 0.0005
         assert abs(ccs.integral(edges["fall"]["times"], edges["fall"]["currents"]) + q) <= 0.0005
+
+
+@pytest.mark.parametrize("point", [0, 1])
+def test_capdut_vectors_start_at_the_ramp_and_hold_half_charge_at_the_reference(capdut, point):
+    # The output follows the input exactly (an ideal buffer): on both edges the charge starts with the
+    # ramp, so the vector starts at the edge's ramp start (its stated t_zero, 0), and half the charge is
+    # in when the input crosses 50 %, at reference_time. Both within one transient step.
+    step = (FAST, SLOW)[point].tmax
+    res = capdut.results[point]
+    assert [e["out"] for e in res["edges"]] == ["rise", "fall"]
+    for e in res["edges"]:
+        times, cur = np.array(e["times"]), np.array(e["currents"])
+        assert times[0] == pytest.approx(e["t_zero"], abs=1e-12)
+        assert abs(e["t_zero"]) <= step
+        q = np.concatenate(([0.0], np.cumsum(0.5 * (cur[1:] + cur[:-1]) * np.diff(times))))
+        half = np.interp(0.5, q / q[-1], times)
+        assert abs(half - e["reference_time"]) <= step, (e["out"], half, e["reference_time"])
+        assert e["reference_time"] == pytest.approx(0.5 * (FAST, SLOW)[point].slew / 0.6, abs=1e-6)
 
 
 def runner(tmp_path) -> tuple[Runner, spice.Cache]:
@@ -106,18 +123,18 @@ def no_ngspice(monkeypatch):
 def test_41_points_raise_before_ngspice(tmp_path, no_ngspice):
     pts = [spice.Point(slew=0.01 * (k + 1), load=LOAD, tw=1.0, tstop=3.0, tmax=0.01) for k in range(41)]
     with pytest.raises(spice.SpiceError, match="41 points exceed the chunk limit 40"):
-        spice.run_session(deck("capdut"), pts, tmp_path, functools.partial(reduce_point, thresholds=TH), "capdut")
+        spice.run_session(deck("capdut"), pts, tmp_path, functools.partial(reduce_arc, thresholds=TH), "capdut")
 
 
 def test_empty_chunk_raises(tmp_path, no_ngspice):
     with pytest.raises(spice.SpiceError, match="empty chunk"):
-        spice.run_session(deck("capdut"), [], tmp_path, functools.partial(reduce_point, thresholds=TH), "capdut")
+        spice.run_session(deck("capdut"), [], tmp_path, functools.partial(reduce_arc, thresholds=TH), "capdut")
 
 
 def test_pdk_root_unset_raises(tmp_path, no_ngspice, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(spice.SpiceError, match="PDK_ROOT"):
-        spice.run_session(deck("capdut"), [SLOW], tmp_path, functools.partial(reduce_point, thresholds=TH), "capdut")
+        spice.run_session(deck("capdut"), [SLOW], tmp_path, functools.partial(reduce_arc, thresholds=TH), "capdut")
 
 
 def test_a_failing_point_stores_the_points_before_it_and_leaves_no_waveform(tmp_path):
@@ -126,7 +143,7 @@ def test_a_failing_point_stores_the_points_before_it_and_leaves_no_waveform(tmp_
     cut = spice.Point(slew=0.5, load=LOAD, tw=1.0, tstop=2.3, tmax=0.01)
     stored = {}
     with pytest.raises(spice.SpiceError) as e:
-        spice.run_session(deck("capdut"), [FAST, cut], tmp_path, functools.partial(reduce_point, thresholds=TH),
+        spice.run_session(deck("capdut"), [FAST, cut], tmp_path, functools.partial(reduce_arc, thresholds=TH),
                           label="capdut (plain)", store=lambda k, r: stored.setdefault(k, r))
     assert "point 1 (slew 0.5 ns, load 0.005 pF)" in str(e.value) and "not settled" in str(e.value)
     assert list(stored) == [0]

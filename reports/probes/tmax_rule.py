@@ -5,16 +5,18 @@ For clkbuf_1 and clkinv_4 (tt, 1.80 V, 25 C, plain netlists) at the four corners
 the same point is simulated with both steps (window from the project's calibration); prints delay
 and slew of both output edges and ngspice's transient time for each.
 """
+import functools
 import sys
 import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from snapccs import characterise as ch, cli, spice  # noqa: E402
+from snapccs.reduce import reduce_arc  # noqa: E402
 
 cfg = tomllib.loads(Path("configs/sky130_hd.toml").read_text())
 st = cli.Setup(cfg, Path.cwd())
-red = ch._reduce_with(st.thresholds())
+red = functools.partial(reduce_arc, thresholds=st.thresholds())
 for job in st.jobs:
     arc = job.arc
     res = spice.run_session(job.deck, ch.calib_points(arc), Path("build/runs/probe"), red, "calibration")

@@ -1,0 +1,211 @@
+snapccs: method notes
+=====================
+
+Every arc is characterised in ngspice with an ideal ramp on its input and a lumped capacitor as its
+load. The NLDM tables come from the output's crossings, and the CCS vectors and receiver tables come
+from the load current and the input pin current of the same transients. Where the build departs from,
+or adds to, the wording of "snapccs: architecture", we note here what the code does and the run that
+decided it. The probe scripts are committed under ``reports/probes/``.
+
+Transient step
+--------------
+
+Section 3 of the architecture ("Transient control") asks for a maximum step of about slew / 50 and
+expected output transition / 50. We use the expected output transition / 50 alone
+(``snapccs/characterise.py``, ``ArcJob.point``). The input is an ideal ramp whose corners are ngspice
+breakpoints, and every measured figure is a crossing of the output, so the input slew does not need to
+set the step.
+
+``python reports/probes/tmax_rule.py`` was run at commit 875e080 (tt, plain) at the four corners of the
+kit's grid:
+
+* The largest difference between the two rules was 0.53 ps on a 973 ps delay (clkinv_4, 0.01 ns,
+  0.78 pF, rising output), for 0.09 s of transient time against 10.1 s with both rules.
+* Every other difference was at most 0.30 ps.
+* Where both rules give the same step, the figures are the same.
+
+The stop times come from four calibration transients per arc at the grid's corners (10 ps step, 20 ns
+hold). A window holds twice the estimated settling time, which is the delay plus five output slews
+after the end of the ramp. Every point then checks that its output has settled to within 0.1 % of the
+swing at the end of its window.
+
+Integration method
+------------------
+
+The deck template sets ``.options method=trap``. ngspice's trapezoidal companion model of the load
+capacitor is the same sum as the trapezoidal integral of the load current over the saved samples, so
+that integral equals C * (V(t) - V(0)) exactly. The CCS charge fractions rest on this identity
+(architecture, section 3, "CCS driver").
+
+With ``method=gear`` the two differ. In a development run (uncommitted code, not repeated since) the
+0.999 fraction was not reached at clkinv_4, 0.01 ns, 19.8 fF, where the largest fraction was 0.99893.
+The point failed, as the rules require, and nothing was cached.
+
+Widening target
+---------------
+
+A geometric midpoint is added to the grid (architecture, section 3, "Grid") where bilinear
+interpolation misses ngspice by more than 1 % or 0.4 ps, whichever is larger. This is signoff's own
+bound of 5 % or 2 ps divided by five.
+
+The floor is needed because a delay near zero has no meaningful relative error (clkinv_4's falling
+output at 1.5 ns and 0.5 fF has a delay of -18.7 ps). In a development run with a pure 1 % target
+(uncommitted code), the clkinv_4 grid filled to 13 x 13 and still reported a 27 % miss next to such a
+point. The worst remaining miss of each arc is listed in ``reports/performance.md``.
+
+Output current vectors
+----------------------
+
+A vector (architecture, section 3, "CCS driver") starts at the last zero of charge before the last
+crossing of the 1 % fraction, so the Miller bump is not in it and its integral is still the edge's
+whole charge. The compressed waveform keeps the bump's points and charge for release 2. The other
+points are the times of the 25 charge fractions and the vector's end. Where a trapezoid over two
+neighbouring points misses the charge of that interval by more than 0.2 % of the edge's net charge,
+the midpoint of the interval is added (``snapccs/ccs.py``, ``refine``). Times and currents are rounded
+to six significant digits before the currents are scaled to the charge, so the written numbers are
+the charge-exact ones and a time that would merge with its neighbour at six digits is dropped.
+
+Without the refinement, in a development run (uncommitted code), clkinv_4 at 1.5 ns and 0.5 fF needed
+a scale factor of 0.62 to become charge-exact. The onset of the output after a slow input and a small
+kink at the end of the input ramp both fall between the compressed points.
+
+The vector does not end at the stop time of the transient, as the architecture words it. It ends
+where less than 1e-5 of the edge's charge is still to come, and its last points are then dropped
+until the last interval carries at least 1e-4 of the charge (never past the 0.999 fraction, whose
+interval carries 0.4 %). The scale factor takes up the charge left out, at most 0.1 %. The reason is
+in OpenSTA 3.1's reading of a vector (``liberty/TableModel.cc``, ``OutputWaveforms``, read in the
+search tool's copy of the OpenSTA repository and checked against the ``sta`` 3.1.0 on this machine):
+
+* The currents are integrated in single precision from 0 V at the first point, falling vectors
+  negated, and the last voltage is then set to vdd whatever the charge was.
+* ``voltageTime`` finds a time by linear interpolation within the segment that holds the voltage.
+  Where the next-to-last voltage already equals vdd in single precision, the last segment has no
+  voltage step and the time at vdd is 0/0.
+* ``ccs_ceff`` carries that NaN into its effective capacitance, and its next table lookup takes index
+  -1 of the capacitance axis. This is the std::vector index assertion (exit status -6, SIGABRT).
+
+At commit 72f5d07 refinement points in the settled tail gave nine vectors of clkbuf_1 such a flat end,
+among them the rising vectors at 0.2823 and 0.6507 ns into 20.4 fF, which the calculator interpolates
+between at the input slews of 0.334 and 0.454 ns where the review saw the abort.
+
+The vectors written now hold 27 to 39 points (598 vectors, ``make lib``, and every one starts after
+its ramp start). The abort case was run again on them, on both edges: the paths ``in3`` (0.334 ns) and
+``in4`` (0.454 ns) of ``reports/sta_paths.md`` drive RC trees with clkbuf_1, and ``ccs_ceff`` runs
+clean on every path. Run at commit 72f5d07's library with ``voltage_map("VDD")`` added (a scratch
+copy), the same command stops ``ccs_ceff`` with the assertion. In further scratch copies of that
+library, trimming only the flat tails let ``ccs_ceff`` run, and cutting only the start at the charge
+zero did so too.
+
+Receiver capacitance in the written Liberty
+-------------------------------------------
+
+The receiver tables are written in the pin's ``receiver_capacitance`` group, as the requirements of the
+architecture (section 1) place them, and again in every timing group whose ``related_pin`` is that pin.
+OpenSTA 3.1 (the ``sta`` on this machine) reads ``receiver_capacitance1_rise`` and the other three
+tables only inside timing groups, and it ignores the pin-level group without a message (its source
+``liberty/LibertyReader.cc``).
+
+The values come from the arc's transients at the kit's middle load (the 4th of 7), one per slew of the
+widened axis.
+
+Pin capacitance
+---------------
+
+Pin ``rise_capacitance`` and ``fall_capacitance`` are the charge into the pin from the start of its
+edge to the far slew threshold (80 % rising, 20 % falling), over that swing, at the kit's middle slew
+and middle load. From the receiver tables this is (0.5 C1 + 0.3 C2) / 0.8 (``snapccs/characterise.py``,
+``pin_tables``). Pin ``capacitance`` is their mean.
+
+The architecture (section 3, "CCS receiver") takes the whole edge's charge over Vdd. That charge
+includes the Miller charge that flows when the receiver's own output switches, after its input has
+passed the thresholds, and OpenSTA's calculators (``ccs_ceff`` as well, which folds the pin
+capacitance into its pi model and does not read the receiver tables) then see too much load.
+clkinv_4's input falling is the clear case: C1 6.5 fF, C2 9.0 fF, the whole edge 9.0 fF. On the
+committed short paths (``snapccs paths``, uncommitted code on commit 72f5d07) the whole-edge
+definition put the arrival at ``d1/X`` falling (clkbuf_1 at 0.02 ns into 5 fF of wire and one clkinv_4)
+10.4 % late under ``dmp_ceff_elmore`` and 10.8 % late under ``ccs_ceff``, past the 10 % of the timed
+paths. C1 alone gave a worst arrival of -3.7 % but slews up to 17.9 % fast. The charge to the far
+threshold gives a worst arrival of +4.4 % and a worst slew of -14.6 % (``reports/sta_paths.md``).
+signoff's arcs check holds the pin capacitance to its own charge over swing within a factor of 1.35,
+and passes.
+
+Timed paths in OpenSTA
+----------------------
+
+``snapccs paths`` (``make check``) reads ``tests/cases/paths/``: a gate netlist, its SPEF and its
+constraints, written by ``snapccs paths --write-cases`` from ``paths.toml``. Each input ramps into
+clkbuf_1 or clkinv_4, which drives 1 to 4 pi segments of 5 to 45 fF and one or two receivers with
+lumped loads on their outputs. ``sta/paths.tcl`` times the design with one delay calculator a process
+and prints arrival and slew at every cell pin. The ngspice deck of each path (``snapccs/decks/paths.sp``)
+is built from the same three files and the kit's plain netlists and runs through the session runner
+and cache. The check fails on any error, warning, crash or unread line, and on an arrival more than
+10 % off ngspice under ``dmp_ceff_elmore`` or ``ccs_ceff``. The other calculators and every slew are
+reported.
+
+OpenSTA 3.1 faults seen while building it:
+
+* ``get_property`` of a pin's arrival before the first timing update ends ``sta`` with a
+  segmentation fault (exit status 139). The script runs ``report_checks`` first.
+* ``report_dcalc`` with ``ccs_ceff`` and no parasitics crashed in the review at commit 72f5d07. A
+  probe on this machine (scratch files, not committed) saw it crash with parasitics too, and with
+  every ``output_current`` group removed, so it does not depend on the vectors. The project's scripts
+  do not call it.
+
+``prima`` was off ngspice by a median of 74 % in the review. Its cause lay in the vectors as OpenSTA
+reads them. ``PrimaDelayCalc`` drives the net with a current that depends on the driver's voltage only
+and starts from the vector's first point. A vector that starts with the Miller bump has no current, or
+current against the edge, at 0 V, so the driver stalls and no threshold is crossed. In the source
+as read, the threshold times are not reset between calls, so a stalled run reports an earlier call's
+crossings or minus the reference time instead of an error. That part is OpenSTA's fault, and it made
+the miss look like a delay. On the committed paths with commit 72f5d07's library and ``voltage_map("VDD")`` added (scratch
+copies, ``snapccs paths --lib``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - vectors
+     - prima, median arrival error
+     - worst
+     - driver pins with equal rise and fall arrival
+   * - as written at 72f5d07
+     - 115.5 %
+     - -184.9 %
+     - 4 of 8
+   * - flat tails trimmed only
+     - 92.4 %
+     - -182.1 %
+     - 1 of 8
+   * - start cut at the charge zero only
+     - 2.0 %
+     - +11.0 %
+     - 0 of 8
+
+With the vectors written now, ``prima`` is within 8.4 % on every pin (``reports/sta_paths.md``).
+
+Slews are not gated. The worst is clkinv_4's rising output in path ``in1`` (14.6 % fast under
+``dmp_ceff_elmore``). Its input, the falling net of clkbuf_1, is 8.4 to 8.8 % fast, because one pin
+capacitance per edge cannot hold both the charge to 50 % (C1) and the charge between 80 % and 20 %.
+
+Model loading
+-------------
+
+Each session loads the kit's device models once (``.lib .../combined/sky130.lib.spice tt``), with the
+settings of the kit's ``combined/spinit`` (``set ngbehavior=hsa``, ``set ng_nomodcheck``) in the
+``.spiceinit`` of the run folder.
+
+In ``make bench`` at commit 875e080 a session spent 9.3 s in ngspice outside its transients, on
+average. Loading alone takes about 6 to 7 s, and it sets the overhead ratio in
+``reports/performance.md`` (4.06 against the architecture's 1.2). That ratio is a budget row of
+``signoff/pending`` (``brief:budget:overhead-ratio``).
+
+A probe on this machine found the cause. Its timings were kept in a scratch folder and are not
+committed. It used ngspice's ``rusage all``, strace, and the ngspice source
+``src/frontend/inpcom.c`` (functions ``read_a_lib`` and ``inp_read``). The findings:
+
+* ngspice reads every ``.include`` of all 19 sections of ``sky130.lib.spice`` before it keeps section
+  ``tt``. ``models_fet.spice`` is opened 19 times, which is about 38 MB of the 55 MB read.
+* No ngspice variable, option or flag changes this.
+* The files of the ``tt`` section alone load in about 0.2 s.
+
+The only speed-up seen with identical waveforms came from tuning glibc's allocator in the environment
+(about 20 %, on a shared machine). It is not used.

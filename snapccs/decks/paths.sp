@@ -1,0 +1,19 @@
+* snapccs paths deck: {name} at {corner}
+* Template fields in braces are filled by snapccs/paths.py from the committed netlist, SPEF and
+* constraints; the .control lines of each point follow it.
+* The input ramps 0-100 % in slew/0.6 (the kit's driver waveform "ramp"), up at td, down after tw.
+.lib "{models}" {process}
+.temp {temp}
+.options method=trap
+{netlists}
+.param vdd={vdd} slew={slew0} tw={tw0} td={td}n
+.param tr={{slew/0.6}}
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+vin {input} 0 pwl(0 0 {{td}} 0 {{td+tr}} {{vdd}} {{td+tr+tw}} {{vdd}} {{td+2*tr+tw}} 0)
+{instances}
+{parasitics}
+{loads}
+.control
+set num_threads=1
+save {saves}

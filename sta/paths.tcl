@@ -1,0 +1,37 @@
+# Time the committed short paths with one delay calculator; arrival and slew at every cell pin.
+# SNAPCCS_LIB=build/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib SNAPCCS_CASES=tests/cases/paths \
+#   SNAPCCS_CALC=ccs_ceff sta -no_init -no_splash -exit sta/paths.tcl
+# snapccs/paths.py reads the output and fails on any line it does not know.
+
+foreach var {SNAPCCS_LIB SNAPCCS_CASES SNAPCCS_CALC} {
+  if {![info exists ::env($var)] || $::env($var) eq ""} {
+    puts "Error: $var is not set"
+    exit 1
+  }
+}
+set cases $::env(SNAPCCS_CASES)
+set calculator $::env(SNAPCCS_CALC)
+
+read_liberty $::env(SNAPCCS_LIB)
+read_verilog $cases/paths.v
+link_design paths
+read_spef $cases/paths.spef
+read_sdc $cases/paths.sdc
+set_delay_calculator $calculator
+puts "calculator $calculator"
+
+# Time the design before any get_property: OpenSTA 3.1 crashes on a pin's arrival before the
+# first timing update.
+report_checks -format end > /dev/null
+
+set names {}
+foreach p [get_pins */*] {
+  lappend names [get_full_name $p]
+}
+foreach name [lsort $names] {
+  set p [get_pins $name]
+  puts "pin $name [get_property $p arrival_max_rise] [get_property $p arrival_max_fall]\
+ [get_property $p slew_max_rise] [get_property $p slew_max_fall]"
+}
+puts "done $calculator"
+exit 0

@@ -13,8 +13,8 @@ models are then played back in ngspice and held to the transistors.
     make check    # the tests and sign-off: the test command CI runs (.ci/run)
 
 `make check` runs, in order: the characterisation (`make lib`; the tests read its library and cache),
-pytest, `signoff run signoff/hd_plain.toml`, and the printout of `signoff/pending`, which fails when a
-row names an accuracy gate.
+the timed paths (`make paths`), pytest, `signoff run signoff/hd_plain.toml`, and the printout of
+`signoff/pending`, which fails when a row names an accuracy gate.
 
 ## Requirements
 
@@ -28,8 +28,12 @@ row names an accuracy gate.
 ## Other targets
 
     make plan      # at most how many transients and ngspice sessions the configuration takes
+    make paths     # OpenSTA times tests/cases/paths/ with every delay calculator against ngspice;
+                   # fails on an error, warning or crash, or an arrival 10 % off under
+                   # dmp_ceff_elmore or ccs_ceff (build/sta_paths.md)
     make sample    # the committed sample lib/ (clkbuf_1), from the cache
-    make report    # histograms per cell and arc of the error against the kit, after make signoff
+    make report    # histograms per cell and arc of the error against the kit, after make signoff,
+                   # and reports/sta_paths.md
     make bench     # benchmark, recorded in reports/performance.md
     make release   # signoff run --release; refused while signoff/pending holds a row
     make test      # pytest only
@@ -38,26 +42,33 @@ row names an accuracy gate.
 
 ## Layout
 
-    snapccs/          the package: kit, spice, reduce, measure, ccs, characterise, liberty, pool, cli, perf,
-                      report, pending
+    snapccs/          the package: kit, spice, reduce, measure, ccs, characterise, liberty, paths, pool, cli,
+                      perf, report, pending
     snapccs/decks/    SPICE templates and the Magic Tcl script
     snapccs/bench/    the commands signoff runs as [[bench]]
     configs/          what to characterise: kit, cells, corners, grids (TOML)
     signoff/          <name>.toml, <name>.limits.toml (locked copies), pending
-    sta/              OpenSTA Tcl
+    sta/              OpenSTA Tcl (read_lib.tcl, paths.tcl)
     yosys/            the mapping script
     tests/            pytest; tests/cases/ own inputs, tests/fixtures/ files from elsewhere, tests/faults/ patches
     reports/          short committed reports and small plots, each naming the command and commit that made it;
-                      reports/probes/ the probe scripts that docs/method.md cites
-    docs/             review.md (the design review's findings and what holds each), method.md
-    doc/              design_review.rst (cases of the second review of the plan)
+                      reports/probes/ the probe scripts that the method notes cite
+    doc/              design_review.rst (every review finding and what holds it), method.rst (method notes)
     lib/              small committed Liberty samples
 
 ## Status
 
 Built: sky130_fd_sc_hd__clkbuf_1 (A->X) and __clkinv_4 (A->Y) at tt_025C_1v80 from the kit's plain
 netlists: cell_rise/fall, rise/fall_transition, output_current_rise/fall, receiver_capacitance1/2 and
-the pin capacitances. Sign-off, the kit median and its histograms: `reports/reference_hd_plain.md`;
-counts, times and memory of a cold run: `reports/performance.md`; how the method departs from the
-architecture's wording, with the probes that decided it: `docs/method.md`. Everything of the brief not
-built yet is a row of `signoff/pending`.
+the pin capacitances, read by OpenSTA's CCS calculators (`voltage_map("VDD")`). Short RC paths through
+both cells are timed by OpenSTA with every delay calculator and held to ngspice.
+
+| what | where |
+| --- | --- |
+| sign-off, the kit median and its histograms | `reports/reference_hd_plain.md` |
+| timed paths, every calculator against ngspice | `reports/sta_paths.md` |
+| counts, times and memory of a cold run | `reports/performance.md` |
+| where the method departs from the architecture, with the runs that decided it | `doc/method.rst` |
+| every review finding and what holds it | `doc/design_review.rst` |
+
+Everything of the brief not built yet is a row of `signoff/pending`.
