@@ -566,7 +566,8 @@ def main(args) -> int:
         outcomes.append(o)
 
     made_by = (f"snapccs paths --lib {args.lib} --out {args.out}, at commit {cli.git_commit(root)}; "
-               f"{versions['ngspice']}, {runner.stats.transients} transients")
+               f"{versions['ngspice']}; {runner.stats.transients} path transients run, "
+               f"{runner.stats.cached} from the cache")
     out = root / args.out
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(report(specs, design, spice_figures, judged, outcomes, made_by))
