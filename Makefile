@@ -65,13 +65,13 @@ sample: $(VENV)/.installed
 	$(VENV)/bin/snapccs characterise --config $(CONFIG) --cells sky130_fd_sc_hd__clkbuf_1 \
 	  --lib-out lib/sky130_fd_sc_hd__clkbuf_1__tt_025C_1v80.lib
 
-# Histograms per cell and arc of the reference errors, from the last `make signoff` (R1.2), and the
-# timed paths.
+# The timed paths, and histograms per cell and arc of the reference errors from the last
+# `make signoff` (R1.2).
 report: $(VENV)/.installed
+	$(MAKE) --no-print-directory paths PATHS_OUT=reports/sta_paths.md
 	$(VENV)/bin/python -m snapccs.report --csv build/signoff/hd_plain/models/reference.tt_025C_1v80.csv \
 	  --report-json build/signoff/hd_plain/report.json --out reports/reference_hd_plain.md \
 	  --plots reports/reference_hd_plain/
-	$(MAKE) --no-print-directory paths PATHS_OUT=reports/sta_paths.md
 
 bench: $(VENV)/.installed
 	$(VENV)/bin/snapccs bench --config $(CONFIG) --out reports/performance.md

@@ -498,6 +498,11 @@ def report(specs, design, spice_figures, judged, outcomes, made_by: str) -> str:
                                                      abs(q.sta_arrival - r.sta_arrival) < 1e-6 for q in drivers)})
         negative = sorted({f"{r.pin} {r.edge}" for r in prima.rows if r.sta_arrival < 0})
         out += ["", "## prima", "",
+                "The review at commit 72f5d07 found prima off ngspice by a median of 74 %. The cause lay in "
+                "the vectors as OpenSTA 3.1 reads them: prima's driver current depends on voltage only, "
+                "so a vector that starts with the Miller bump stalls it at 0 V, and OpenSTA then reports "
+                "stale threshold times instead of an error. The runs are in \"snapccs: method notes\", "
+                "section \"Timed paths in OpenSTA\". The symptoms of a stall, counted on this run:", "",
                 f"Driver output pins where prima gives the same arrival on both edges (within 1 fs): "
                 f"{len(same)} of {len({r.pin for r in drivers})} ({', '.join(same) or 'none'}). "
                 f"Negative arrivals: {len(negative)} ({', '.join(negative) or 'none'}).", ""]
