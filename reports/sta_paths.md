@@ -2,7 +2,7 @@
 
 Each path is an input ramp into a driver cell, an RC tree of 1 to 4 pi segments from the committed SPEF, and receiver cells whose outputs drive lumped loads. OpenSTA 3.1 times the committed netlist (`tests/cases/paths/`) with every delay calculator it offers, using the written library. One ngspice transient per path runs the same cells from the kit's plain netlists with the same wires and loads. Arrival is the time from the input's 50 % crossing to the pin's 50 % crossing, slew the 20-80 % time, both edges. `dmp_ceff_elmore` and `ccs_ceff` must hold every arrival within 10 % of ngspice, and no calculator may print an error or a warning. Driver input pins are the reference (arrival 0 on both sides) and are not judged.
 
-Made by `snapccs paths --lib build/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib --out reports/sta_paths.md, at commit 6a555aa838b6; ngspice-45; 0 path transients run, 8 from the cache`.
+Made by `snapccs paths --lib build/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib --out reports/sta_paths.md, at commit c3d8dd5005cf; ngspice-45; 7 path transients run, 1 from the cache`.
 
 ## Paths
 
@@ -100,5 +100,7 @@ ngspice in ps; each calculator as its error against ngspice in %.
 | r8_2/X | fall | 376.0 | +1.1 | +1.0 | +3.0 | +0.5 | -4.4 | -1.2 |
 
 ## prima
+
+The review at commit 72f5d07 found prima off ngspice by a median of 74 %. The cause lay in the vectors as OpenSTA 3.1 reads them: prima's driver current depends on voltage only, so a vector that starts with the Miller bump stalls it at 0 V, and OpenSTA then reports stale threshold times instead of an error. The runs are in "snapccs: method notes", section "Timed paths in OpenSTA". The symptoms of a stall, counted on this run:
 
 Driver output pins where prima gives the same arrival on both edges (within 1 fs): 0 of 8 (none). Negative arrivals: 0 (none).
