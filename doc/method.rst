@@ -88,8 +88,8 @@ At commit 72f5d07 refinement points in the settled tail gave nine vectors of clk
 among them the rising vectors at 0.2823 and 0.6507 ns into 20.4 fF, which the calculator interpolates
 between at the input slews of 0.334 and 0.454 ns where the review saw the abort.
 
-The vectors written now hold 27 to 39 points (598 vectors, ``make lib``, and every one starts after
-its ramp start). The abort case was run again on them, on both edges: the paths ``in3`` (0.334 ns) and
+The vectors written by ``make lib`` at commit 310b6ac hold 27 to 39 points (598 vectors, every one
+starting after its ramp start, the smallest last interval 1.4e-4 of its charge). The abort case was run again on them, on both edges: the paths ``in3`` (0.334 ns) and
 ``in4`` (0.454 ns) of ``reports/sta_paths.md`` drive RC trees with clkbuf_1, and ``ccs_ceff`` runs
 clean on every path. Run at commit 72f5d07's library with ``voltage_map("VDD")`` added (a scratch
 copy), the same command stops ``ccs_ceff`` with the assertion. In further scratch copies of that
