@@ -211,6 +211,7 @@ class PinInfo:
     node: str
     inverted: bool             # edge at the pin opposite to the input port's
     output: bool
+    net: str
 
 
 def spef_node(name: str) -> str:
@@ -246,8 +247,9 @@ def path_deck(design: Design, port: str, kit, header_corner: str, corner, flavou
             seen.add(inst)
             out_net = conns[rcv_out]
             flips = sense == "negative_unate"
-            pins.append(PinInfo(f"{inst}/{rcv_in}", node_of(inst, rcv_in, net), inverted, False))
-            pins.append(PinInfo(f"{inst}/{rcv_out}", node_of(inst, rcv_out, out_net), inverted != flips, True))
+            pins.append(PinInfo(f"{inst}/{rcv_in}", node_of(inst, rcv_in, net), inverted, False, net))
+            pins.append(PinInfo(f"{inst}/{rcv_out}", node_of(inst, rcv_out, out_net), inverted != flips, True,
+                                out_net))
             ports, _ = netlists[cell_name]
             supplies = {pg.name: "vdd" if pg.pg_type in ("primary_power", "nwell") else "vss" for pg in cell.pg_pins}
             nodes = []
@@ -264,8 +266,7 @@ def path_deck(design: Design, port: str, kit, header_corner: str, corner, flavou
         raise PathsError(f"input {port} drives no cell")
 
     parasitics, loads = [], []
-    nets = {design.instances[p.name.split("/")[0]][1][p.name.split("/")[1]] for p in pins}
-    for net in sorted(nets):
+    for net in sorted({p.net for p in pins}):
         entry = design.parasitics.get(net)
         if entry is None:
             continue
@@ -274,9 +275,8 @@ def path_deck(design: Design, port: str, kit, header_corner: str, corner, flavou
         for k, (a, b, ohm) in enumerate(entry["res"], start=1):
             parasitics.append(f"r{net.lower()}_{k} {spef_node(a)} {spef_node(b)} {ohm:g}")
     for p in pins:
-        net = design.instances[p.name.split("/")[0]][1][p.name.split("/")[1]]
-        if p.output and net in design.loads:
-            loads.append(f"cload_{net.lower()} {p.node} 0 {design.loads[net]:g}p")
+        if p.output and p.net in design.loads:
+            loads.append(f"cload_{p.net.lower()} {p.node} 0 {design.loads[p.net]:g}p")
 
     saves = tuple(dict.fromkeys(f"v({p.node})" for p in pins))
     template = (spice.DECKS / "paths.sp").read_text()

@@ -273,7 +273,7 @@ POINT = spice.Point(slew=0.1, load=0.005, tw=1.0, tstop=3.0, tmax=0.002)
 
 
 def test_cache_key_changes_with_the_models_only(tmp_path):
-    # A kit updated in place changes only the models hash: the key must change (architecture, section 3).
+    # a kit updated in place changes only the models hash
     v = {"ngspice": "ngspice-made", "code": "c0de", "models": "0000"}
     a = spice.Cache(tmp_path / "a", v)
     same = spice.Cache(tmp_path / "same", dict(v))
@@ -344,9 +344,8 @@ def test_models_hash_follows_consecutive_includes(tmp_path):
 
 
 def test_kit_revised_in_place_misses_the_cache(tmp_path, monkeypatch):
-    """Second review of the plan, case 2: a transistor model revised in a file that sky130.lib.spice
-    includes must force new transients. The kit is copied (device models) or linked (the rest) to
-    tmp_path; one included file gets one more line; the same point's key then misses the cache."""
+    # A transistor model revised in a file that sky130.lib.spice includes must force new transients.
+    # The kit is copied (device models) or linked (the rest); one included file gets one more line.
     import os
     import shutil
     import tomllib

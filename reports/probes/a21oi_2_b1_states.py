@@ -1,4 +1,4 @@
-"""Probe for the second review of the plan, case 4: a21oi_2 B1->Y delay in each side state.
+"""a21oi_2 B1->Y delay in each side state.
 
 Run from the project root with the venv active: python reports/probes/a21oi_2_b1_states.py
 One ngspice session a side state (A1, A2 in 00, 01, 10) with snapccs/decks/arc.sp, tt, 1.80 V, 25 C,
