@@ -10,7 +10,8 @@ import numpy as np
 
 from . import spice
 from .model import ArcTables, CellTables, PinTables, Vector
-from .reduce import reduce_arc
+from .measure import receiver_swings
+from .reduce import reduce_arc, receiver_thresholds
 
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # A delay that crosses zero (a slow input into a small load) has no meaningful relative error, so the
@@ -342,15 +343,6 @@ def arc_tables(job: ArcJob) -> ArcTables:
                      output_current_rise=vec["rise"], output_current_fall=vec["fall"])
 
 
-def far_swings(thresholds: dict, direction: str) -> tuple[float, float]:
-    """Swings (share of vdd) of the receiver's two regions: edge start to the delay threshold, then
-    to the far slew threshold (80 % rising, 20 % falling with the kit's thresholds)."""
-    delay = thresholds[f"input_threshold_pct_{direction}"] / 100
-    if direction == "rise":
-        return delay, thresholds["slew_upper_threshold_pct_rise"] / 100 - delay
-    return 1 - delay, delay - thresholds["slew_lower_threshold_pct_fall"] / 100
-
-
 def pin_tables(pin: str, job: ArcJob, thresholds: dict) -> PinTables:
     """Receiver tables of an input pin from its arc's transients at the kit's middle load.
 
@@ -368,7 +360,7 @@ def pin_tables(pin: str, job: ArcJob, thresholds: dict) -> PinTables:
             rc[("c2", e["in"])].append(e["c2"])
     pin_cap = {}
     for e in job.results[(mid_slew, mid_load)]["edges"]:
-        s1, s2 = far_swings(thresholds, e["in"])
+        s1, s2 = receiver_swings(e["in"], *receiver_thresholds(thresholds, e["in"]))
         pin_cap[e["in"]] = (e["c1"] * s1 + e["c2"] * s2) / (s1 + s2)
     return PinTables(pin=pin, capacitance=0.5 * (pin_cap["rise"] + pin_cap["fall"]),
                      rise_capacitance=pin_cap["rise"], fall_capacitance=pin_cap["fall"], index_1=list(w.slews),

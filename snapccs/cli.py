@@ -78,9 +78,7 @@ class Setup:
         self.jobs = []
         for cell in self.cells:
             ports, text = self.netlists[cell.name]
-            supplies = {}
-            for pg in cell.pg_pins:
-                supplies[pg.name] = "vdd" if pg.pg_type in ("primary_power", "nwell") else "vss"
+            supplies = spice.supply_nodes(cell)
             for arc in cell.arcs:
                 part = f"{cell.name}/{arc.related_pin}->{arc.pin}/{arc.timing_sense}"
                 if part in excluded:

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from snapccs.ccs import SIGNIFICANT    # the vectors are rounded to the digits written here
 from snapccs.model import ArcTables, CellTables, Corner, Header, PinTables, Vector
 
 GENERATED_NOTE = "Generated file: do not edit; snapccs/liberty.py writes it"
@@ -12,7 +13,6 @@ CCS_TEMPLATE = "ccs_1_1"                # vectors carry one slew, one load and t
 DRIVER_WAVEFORM_TEMPLATE = "driver_waveform_template"
 NORMALIZED_VOLTAGES = (0.0, 0.5, 1.0)
 REFERENCE_TIME_TOL_NS = 1e-6            # vectors of one slew share one reference time (1 fs)
-SIGNIFICANT = 6                         # digits of every value and index written
 SUPPLY = "VDD"                          # the voltage name OpenSTA's CCS calculators look up
 NLDM_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 RECEIVER_TABLES = ("receiver_capacitance1_rise", "receiver_capacitance1_fall",

@@ -226,6 +226,12 @@ def require_settled(t, v, target, vdd, tol=1e-3, t_end=None):
     return r
 
 
+def receiver_swings(direction, delay_pct, far_pct):
+    """Shares of vdd of the receiver's two regions: edge start to the delay threshold, then on to the
+    far threshold."""
+    return (delay_pct if direction == "rise" else 100.0 - delay_pct) / 100.0, abs(far_pct - delay_pct) / 100.0
+
+
 def receiver_caps(t, vin, iin, vdd, direction, t_start, t_end, delay_pct=50.0, far_pct=None):
     """CCS receiver capacitances of one input edge from the current INTO the pin.
 
@@ -249,8 +255,8 @@ def receiver_caps(t, vin, iin, vdd, direction, t_start, t_end, delay_pct=50.0, f
                            f"{delay_pct:g} % on a {direction} edge")
     t_d = last_crossing(t, vin, delay_pct / 100.0 * vdd, direction, t_start, t_end)
     t_f = last_crossing(t, vin, far_pct / 100.0 * vdd, direction, t_start, t_end)
-    swing1 = (delay_pct if direction == "rise" else 100.0 - delay_pct) / 100.0 * vdd
-    swing2 = abs(far_pct - delay_pct) / 100.0 * vdd
+    share1, share2 = receiver_swings(direction, delay_pct, far_pct)
+    swing1, swing2 = share1 * vdd, share2 * vdd
     c1 = sign * charge(t, iin, t_start, t_d) / swing1
     c2 = sign * charge(t, iin, t_d, t_f) / swing2
     c_edge = sign * charge(t, iin, t_start, t_end) / vdd

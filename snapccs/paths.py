@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, spice
-from .reduce import edges
+from .reduce import windows
 
 CALCULATORS = ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi", "ccs_ceff", "prima", "lumped_cap")
 GATED = ("dmp_ceff_elmore", "ccs_ceff")
@@ -251,7 +251,7 @@ def path_deck(design: Design, port: str, kit, header_corner: str, corner, flavou
             pins.append(PinInfo(f"{inst}/{rcv_out}", node_of(inst, rcv_out, out_net), inverted != flips, True,
                                 out_net))
             ports, _ = netlists[cell_name]
-            supplies = {pg.name: "vdd" if pg.pg_type in ("primary_power", "nwell") else "vss" for pg in cell.pg_pins}
+            supplies = spice.supply_nodes(cell)
             nodes = []
             for p in ports:
                 if p in supplies:
@@ -303,16 +303,12 @@ def path_point(slew: float) -> spice.Point:
 def reduce_path(deck, pt, t, vectors, meas, thresholds: dict) -> dict:
     """Arrival and slew at every pin of one path, for both input edges, keyed by the pin's own edge."""
     t = np.asarray(t) * 1e9
-    if abs(t[-1] - pt.tstop) > 1e-6 * pt.tstop:
-        raise measure.MeasureError(f"the transient ended at {t[-1]:.6g} ns, not at tstop {pt.tstop:.6g} ns")
     volts = dict(zip(deck.saves, vectors))
     vdd = deck.vdd
     th = thresholds
-    windows = edges(pt.slew, pt.tw, pt.tstop)
-    windows[-1] = (windows[-1][0], float(t[-1]))
     vin = volts[f"v({deck.inp})"]
     figures: dict = {}
-    for (t0, t1), in_dir in zip(windows, ("rise", "fall")):
+    for (t0, t1), in_dir in zip(windows(pt, t), ("rise", "fall")):
         t_in = measure.last_crossing(t, vin, th[f"input_threshold_pct_{in_dir}"] / 100 * vdd, in_dir, t0, t1)
         for name, node, inverted, output in deck.meta["pins"]:
             edge = in_dir if not inverted else ("fall" if in_dir == "rise" else "rise")
@@ -442,7 +438,7 @@ def _pct(x: float) -> str:
     return f"{x:+.1f}"
 
 
-def report(specs, design, spice_figures, judged, outcomes, made_by: str) -> str:
+def report(specs, spice_figures, judged, outcomes, made_by: str) -> str:
     by_calc = {o.calculator: o for o in outcomes}
     out = ["# Short RC paths: OpenSTA against ngspice", "",
            "Each path is an input ramp into a driver cell, an RC tree of 1 to 4 pi segments from the committed "
@@ -575,7 +571,7 @@ def main(args) -> int:
                f"{runner.stats.cached} from the cache")
     out = root / args.out
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(report(specs, design, spice_figures, judged, outcomes, made_by))
+    out.write_text(report(specs, spice_figures, judged, outcomes, made_by))
     reasons = verdicts(outcomes)
     for r in reasons:
         print(f"snapccs paths: {r}", file=sys.stderr)

@@ -15,6 +15,21 @@ def edges(slew: float, tw: float, tstop: float):
     return [(TD, t2), (t2, tstop)]
 
 
+def windows(pt, t) -> list[tuple[float, float]]:
+    """The two edges' windows of a finished transient (t in ns); raises when it stopped early."""
+    if abs(t[-1] - pt.tstop) > 1e-6 * pt.tstop:
+        raise measure.MeasureError(f"the transient ended at {t[-1]:.6g} ns, not at tstop {pt.tstop:.6g} ns")
+    spans = edges(pt.slew, pt.tw, pt.tstop)
+    spans[-1] = (spans[-1][0], float(t[-1]))          # the last sample is tstop, up to rounding
+    return spans
+
+
+def receiver_thresholds(thresholds: dict, direction: str) -> tuple[float, float]:
+    """(delay, far) thresholds in % of an input edge: the far one is 80 % rising, 20 % falling."""
+    far = "slew_upper_threshold_pct_rise" if direction == "rise" else "slew_lower_threshold_pct_fall"
+    return thresholds[f"input_threshold_pct_{direction}"], thresholds[far]
+
+
 def reduce_point(deck, pt, t, vin, vout, iload, isrc, meas, thresholds: dict):
     """Figures of one transient of an arc deck (ngspice units in, ns, V, mA, pF out).
 
@@ -30,11 +45,7 @@ def reduce_point(deck, pt, t, vin, vout, iload, isrc, meas, thresholds: dict):
     out_dirs = [deck.out_first, "rise" if deck.out_first == "fall" else "fall"]
     in_dirs = ["rise", "fall"]
     result = {"edges": [], "trantime": meas.get("trantime", 0.0)}
-    windows = edges(pt.slew, pt.tw, pt.tstop)
-    if abs(t[-1] - pt.tstop) > 1e-6 * pt.tstop:
-        raise measure.MeasureError(f"the transient ended at {t[-1]:.6g} ns, not at tstop {pt.tstop:.6g} ns")
-    windows[-1] = (windows[-1][0], float(t[-1]))      # the last sample is tstop, up to rounding
-    for k, ((t0, t1), in_dir, out_dir) in enumerate(zip(windows, in_dirs, out_dirs)):
+    for k, ((t0, t1), in_dir, out_dir) in enumerate(zip(windows(pt, t), in_dirs, out_dirs)):
         target = vdd if out_dir == "rise" else 0.0
         measure.require_settled(t, vout, target, vdd, tol=1e-3, t_end=t1)
         in_pct = th[f"input_threshold_pct_{in_dir}"]
@@ -53,10 +64,8 @@ def reduce_point(deck, pt, t, vin, vout, iload, isrc, meas, thresholds: dict):
         if pt.kind == "arc":
             comp = ccs.compress(t, iload, pt.load, vdd, out_dir, t0, t1)
             times, currents = ccs.vector(t, iload, comp, t1, t0)
-            rcv = measure.receiver_caps(t, vin, iin, vdd, in_dir, t0, t1,
-                                        delay_pct=in_pct,
-                                        far_pct=th[f"slew_upper_threshold_pct_rise"] if in_dir == "rise"
-                                        else th[f"slew_lower_threshold_pct_fall"])
+            delay_pct, far_pct = receiver_thresholds(th, in_dir)
+            rcv = measure.receiver_caps(t, vin, iin, vdd, in_dir, t0, t1, delay_pct=delay_pct, far_pct=far_pct)
             edge.update({
                 "q_net": float(comp["q_net"]),
                 "fractions": [float(x - t0) for x in comp["times"]],

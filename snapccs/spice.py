@@ -66,6 +66,11 @@ class Deck:
     meta: dict = field(default_factory=dict)
 
 
+def supply_nodes(cell) -> dict[str, str]:
+    """Each pg_pin of a kit cell on the deck's vdd or vss node."""
+    return {pg.name: "vdd" if pg.pg_type in ("primary_power", "nwell") else "vss" for pg in cell.pg_pins}
+
+
 def render_arc_deck(*, cell: str, flavour: str, corner, models_ref: str, netlist_text: str,
                     ports: list[str], inp: str, out: str, sense: str, side: dict[str, float],
                     supplies: dict[str, str]) -> Deck:

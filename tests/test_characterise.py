@@ -7,7 +7,9 @@ import pytest
 
 from snapccs import characterise as ch
 from snapccs import cli, spice
+from snapccs.measure import receiver_swings
 from snapccs.model import Corner
+from snapccs.reduce import receiver_thresholds
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "configs" / "sky130_hd.toml"
@@ -163,11 +165,13 @@ def test_pin_tables_write_every_field_from_the_middle_load():
 
 
 @pytest.mark.parametrize("direction, swings", [("rise", (0.5, 0.3)), ("fall", (0.5, 0.3))])
-def test_far_swings_follow_the_thresholds(direction, swings):
-    assert ch.far_swings(TH, direction) == pytest.approx(swings)
+def test_receiver_swings_follow_the_thresholds(direction, swings):
+    def far_swings(th, d):
+        return receiver_swings(d, *receiver_thresholds(th, d))
+    assert far_swings(TH, direction) == pytest.approx(swings)
     skewed = dict(TH, input_threshold_pct_rise=40.0, input_threshold_pct_fall=60.0,
                   slew_upper_threshold_pct_rise=90.0, slew_lower_threshold_pct_fall=10.0)
-    assert ch.far_swings(skewed, direction) == pytest.approx((0.4, 0.5))
+    assert far_swings(skewed, direction) == pytest.approx((0.4, 0.5))
 
 
 # CHUNKS

@@ -225,7 +225,7 @@ def test_a_calculator_that_failed_fails_the_check_and_the_report_says_so():
     assert paths.verdicts([failed]) == ["arnoldi: OpenSTA with arnoldi: output is cut short"]
     specs = paths.load_description(CASES / "paths.toml")[:1]
     figures = {"d1/X": {"rise": {"arrival": 0.2, "slew": 0.1}, "fall": {"arrival": 0.1, "slew": 0.05}}}
-    text = paths.report(specs, None, figures, ["d1/X"], [failed, paths.Outcome("prima", rows=rows(0.2))], "test")
+    text = paths.report(specs, figures, ["d1/X"], [failed, paths.Outcome("prima", rows=rows(0.2))], "test")
     assert "| arnoldi | no | failed: OpenSTA with arnoldi: output is cut short |" in text
     assert "| ccs_ceff | yes | failed: not run |" in text
 

@@ -1,10 +1,6 @@
-"""a21oi_2 B1->Y delay in each side state.
-
-Run from the project root with the venv active: python reports/probes/a21oi_2_b1_states.py
-One ngspice session a side state (A1, A2 in 00, 01, 10) with snapccs/decks/arc.sp, tt, 1.80 V, 25 C,
-the kit's plain netlist; slew 0.1 ns into the kit's largest load of the arc and into its 4th load.
-Prints the 50 % delays of both output edges (ngspice meas), in ps.
-"""
+# Run from the project root with the venv active: python reports/probes/a21oi_2_b1_states.py
+# One ngspice session a side state (A1, A2 in 00, 01, 10), slew 0.1 ns into the arc's largest and 4th
+# load; prints the 50 % delays of both output edges (ngspice meas) in ps.
 import sys
 import tomllib
 from pathlib import Path

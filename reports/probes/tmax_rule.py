@@ -1,10 +1,6 @@
-"""Probe: the transient's maximum step, output transition / 50 against min(slew, output transition) / 50.
-
-Run from the project root with the venv active: python reports/probes/tmax_rule.py
-For clkbuf_1 and clkinv_4 (tt, 1.80 V, 25 C, plain netlists) at the four corners of the kit's grid,
-the same point is simulated with both steps (window from the project's calibration); prints delay
-and slew of both output edges and ngspice's transient time for each.
-"""
+# Run from the project root with the venv active: python reports/probes/tmax_rule.py
+# Each corner of the kit's grid of clkbuf_1 and clkinv_4 (tt, plain) with both maximum-step rules;
+# prints delay, slew and transient time of both output edges.
 import functools
 import sys
 import tomllib
