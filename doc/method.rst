@@ -29,6 +29,20 @@ hold). A window holds twice the estimated settling time, which is the delay plus
 after the end of the ramp. Every point then checks that its output has settled to within 0.1 % of the
 swing at the end of its window.
 
+Slew derate
+-----------
+
+The deck templates ramp the input from 0 to 100 % in slew / 0.6, and the edge windows in
+``snapccs/reduce.py`` are cut from the same ramp. A table slew is therefore taken as the 20-80 % time
+itself, which holds only for a ``slew_derate_from_library`` of 1.0. The kit reader refuses any other
+value (``snapccs/kit.py``, ``Kit.header``), as it refuses slew thresholds other than 20 and 80 %.
+Every corner Liberty of sky130_fd_sc_hd in the kit gives 1.0.
+
+The written ``normalized_driver_waveform`` follows the Liberty meaning of the derate: a table slew
+multiplied by the derate is the time between the slew thresholds. The ramp of an index slew therefore
+reaches the normalized voltage v at v * slew * derate / 0.6 (``snapccs/liberty.py``,
+``driver_waveform_rows``).
+
 Integration method
 ------------------
 

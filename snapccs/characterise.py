@@ -1,6 +1,5 @@
 from __future__ import annotations
 
-import functools
 import math
 import sys
 from dataclasses import dataclass, field
@@ -188,70 +187,59 @@ def calib_points(arc) -> list[spice.Point]:
     return pts
 
 
-@dataclass
-class WorkItem:
-    """A chunk of at most MAX_CHUNK points of one cell, arc deck and flavour."""
-    cell: str
-    deck: spice.Deck
-    points: list
-    keys: list
-    thresholds: dict
-    cache: spice.Cache
-    reducer: object = reduce_arc   # a module-level function, so the spawned worker can load it
-
-    @property
-    def npoints(self):
-        return len(self.points)
-
-
-def run_item(item: WorkItem, run_dir: Path):
-    """Worker side: one ngspice session; returns the reduced points and the session's figures."""
-    res = spice.run_session(item.deck, item.points, run_dir,
-                            functools.partial(item.reducer, thresholds=item.thresholds),
-                            label=f"{item.cell} ({item.deck.flavour})",
-                            store=lambda k, r: item.cache.put(item.keys[k], r))
-    return res
-
-
 def steps(pt: spice.Point) -> float:
     return pt.tstop / pt.tmax
 
 
-def chunk(points: list, keys: list, limit: int) -> list[tuple[list, list]]:
-    """Split into ceil(n / limit) chunks balanced by estimated step count (longest first)."""
-    n = len(points)
-    if n == 0:
-        return []
-    k = math.ceil(n / limit)
-    bins = [([], [], 0.0) for _ in range(k)]
-    order = sorted(range(n), key=lambda i: (-steps(points[i]), i))
-    for i in order:
-        b = min((b for b in range(k) if len(bins[b][0]) < limit), key=lambda b: (bins[b][2], b))
-        pts, ks, w = bins[b]
-        bins[b] = (pts + [points[i]], ks + [keys[i]], w + steps(points[i]))
-    return [(p, ks) for p, ks, _ in bins if p]
+# SCHEDULING
+
+BATCH_POINTS = 8       # points a task at most
+STEAL_POINTS = 24      # queued points per process before one more process loads the deck
+MAX_LIVE = 3           # ngspice processes alive in one worker (about 80 MB each)
 
 
 @dataclass
 class Stats:
     transients: int = 0
-    sessions: int = 0
     tran_seconds: float = 0.0
-    session_seconds: float = 0.0
+    processes: int = 0         # ngspice processes started, one model load each
+    load_seconds: float = 0.0
+    reduce_seconds: float = 0.0
+    busy_seconds: float = 0.0  # workers' time inside tasks
     maxrss_kb: int = 0
     cached: int = 0
+    tasks: int = 0
+    max_live: int = 0          # most ngspice processes alive at once in one worker
+
+
+@dataclass
+class DeckState:
+    deck: spice.Deck
+    label: str
+    weight: float
+    queue: list = field(default_factory=list)       # (point, key) not handed out yet, longest first
+    users: int = 0                                   # programs that asked for points of this deck and run on
+    finished: bool = False
 
 
 class Runner:
-    """Runs what the cache lacks, in balanced chunks over a process pool."""
+    """Runs what the cache lacks on a pool of workers, each keeping one ngspice process per deck.
 
-    def __init__(self, cache: spice.Cache, runs: Path, workers: int, chunk_points: int, thresholds: dict,
-                 out=sys.stdout, reducer=reduce_arc):
+    Work is a set of programs (generators): each yields a list of (cell, deck, point) and is sent
+    their figures when all are in, from the cache or from ngspice. A deck's queued points go to the
+    workers that hold a process of it; an idle worker takes a deck nobody holds (the largest first),
+    or loads one more process of a deck with a long queue, up to processes_per_deck.
+    """
+
+    def __init__(self, cache: spice.Cache, runs: Path, workers: int, thresholds: dict,
+                 processes_per_deck: int, out=sys.stdout, reducer=reduce_arc):
+        if workers < 1 or processes_per_deck < 1:
+            raise ValueError(f"{workers} workers and {processes_per_deck} processes a deck: both must be 1 or more")
         self.reducer = reducer
         self.cache = cache
         self.runs = runs
         self.workers = workers
-        self.chunk_points = chunk_points
+        self.per_deck = processes_per_deck
         self.thresholds = thresholds
         self.stats = Stats()
         self.out = out
@@ -259,69 +247,199 @@ class Runner:
 
     def run(self, requests: list[tuple[str, spice.Deck, spice.Point]]) -> list[dict]:
         """requests: (cell, deck, point). Returns the reduced result of each, from cache or ngspice."""
+        box = {}
+
+        def program():
+            box["results"] = yield requests
+
+        self.drive([program()])
+        return box["results"]
+
+    def drive(self, programs: list, expected: dict | None = None) -> None:
+        """Run the programs to their end. expected maps a deck id to the points it will likely run,
+        which sets how many processes a deck gets while others wait for work."""
         from . import pool
-        keys = [self.cache.key(d, p) for _, d, p in requests]
-        results = self.memo
-        missing: dict[tuple, list] = {}
-        for (cell, deck, pt), key in zip(requests, keys):
-            if key in results:
-                continue
-            hit = self.cache.get(key)
-            if hit is not None:
-                results[key] = hit
-                self.stats.cached += 1
-                continue
-            group = missing.setdefault((cell, id(deck)), [deck, [], []])
-            if key not in group[2]:
-                group[1].append(pt)
-                group[2].append(key)
-        items = []
-        for (cell, _), (deck, pts, ks) in missing.items():
-            for cp, ck in chunk(pts, ks, self.chunk_points):
-                items.append(WorkItem(cell, deck, cp, ck, self.thresholds, self.cache, self.reducer))
-        if items:
-            print(f"ngspice: {sum(i.npoints for i in items)} transients in {len(items)} sessions "
-                  f"on {min(self.workers, len(items))} workers", file=self.out, flush=True)
-        outs = pool.run_items(run_item, items, self.runs, self.workers,
-                              label=lambda it: f"{it.cell} {it.npoints} points", out=self.out)
-        for item, res in zip(items, outs):
-            for key, r in zip(item.keys, res.results):
-                results[key] = r
-            self.stats.transients += res.transients
-            self.stats.sessions += 1
-            self.stats.tran_seconds += res.tran_seconds
-            self.stats.session_seconds += res.wall_seconds
-            self.stats.maxrss_kb = max(self.stats.maxrss_kb, res.maxrss_kb)
-        return [results[k] for k in keys]
+        expected = expected or {}
+        decks: dict[str, DeckState] = {}
+        queued: set = set()
+        waiting: list = []                  # [program, keys, deck ids]
+        failures: list[str] = []
+        live: list[set] = [set() for _ in range(self.workers)]
+        inflight: dict[int, tuple] = {}
+        to_close: list[set] = [set() for _ in range(self.workers)]
+        workers = None
+
+        def advance(prog, value, used):
+            try:
+                requests = prog.send(value)
+            except StopIteration:
+                for d in used:
+                    decks[d].users -= 1
+                    if decks[d].users == 0 and not decks[d].queue:
+                        decks[d].finished = True
+                        for k in range(self.workers):
+                            if d in live[k]:
+                                to_close[k].add(d)
+                return
+            keys = []
+            for cell, deck, pt in requests:
+                key = self.cache.key(deck, pt)
+                keys.append(key)
+                d = spice.deck_id(deck)
+                if d not in decks:
+                    decks[d] = DeckState(deck, f"{cell} ({deck.flavour})", expected.get(d, 1.0))
+                if d not in used:
+                    used.add(d)
+                    decks[d].users += 1
+                if key in self.memo or key in queued:
+                    continue
+                hit = self.cache.get(key)
+                if hit is not None:
+                    self.memo[key] = hit
+                    self.stats.cached += 1
+                    continue
+                decks[d].queue.append((pt, key))
+                queued.add(key)
+            for state in decks.values():
+                state.queue.sort(key=lambda item: -steps(item[0]))
+            waiting.append([prog, keys, used])
+
+        def holders(d):
+            return [k for k in range(self.workers) if d in live[k]]
+
+        def share(d):
+            """Processes deck d gets while every deck has work: its part of the workers by weight."""
+            total = sum(st.weight for st in decks.values() if not st.finished)
+            return min(self.per_deck, max(1, int(self.workers * decks[d].weight / total)))
+
+        def choose(k):
+            """The deck worker k serves next and how many points it takes (0: load only), or None."""
+            mine = [d for d in live[k] if decks[d].queue]
+            if mine:
+                d = max(mine, key=lambda d: (len(decks[d].queue), d))
+                return d, math.ceil(len(decks[d].queue) / (2 * len(holders(d))))
+            open_decks = [d for d, st in decks.items() if not st.finished and len(holders(d)) < self.per_deck
+                          and d not in live[k]]
+
+            # a deck nobody holds, the largest first; its first points are spread over its share
+            unheld = [d for d in open_decks if decks[d].queue and not holders(d)]
+            full = len([d for d in live[k] if not decks[d].finished]) >= MAX_LIVE
+            if unheld and full:
+                # Close a process whose deck waits on nothing, so that a deck nobody holds is not left waiting.
+                running = {d for d, _ in inflight.values()}
+                idle = sorted(d for d in live[k] if not decks[d].finished and d not in running)
+                if not idle:
+                    return None
+                live[k].discard(idle[0])
+                to_close[k].add(idle[0])
+                full = False
+            if unheld:
+                d = max(unheld, key=lambda d: (decks[d].weight, len(decks[d].queue), d))
+                return d, math.ceil(len(decks[d].queue) / share(d))
+            if full:
+                return None
+
+            # one more process for a long queue
+            long = [d for d in open_decks if decks[d].queue and len(decks[d].queue) >= STEAL_POINTS * len(holders(d))]
+            if long:
+                d = max(long, key=lambda d: (len(decks[d].queue) / len(holders(d)), d))
+                return d, math.ceil(len(decks[d].queue) / (len(holders(d)) + 1))
+
+            # a load ahead of the work, up to the deck's share
+            short = [d for d in open_decks if len(holders(d)) < share(d)]
+            if short:
+                return max(short, key=lambda d: (decks[d].weight, d)), 0
+            return None
+
+        def dispatch(k):
+            pick = choose(k)
+            if pick is None:
+                return
+            d, n = pick
+            state = decks[d]
+            n = min(n, BATCH_POINTS, len(state.queue))
+            batch, state.queue = state.queue[:n], state.queue[n:]
+            live[k].add(d)
+            self.stats.max_live = max(self.stats.max_live, len(live[k] - to_close[k]))
+            task = spice.Task(deck=state.deck, points=[pt for pt, _ in batch], keys=[key for _, key in batch],
+                              reducer=self.reducer, thresholds=self.thresholds, cache=self.cache,
+                              label=state.label, close=sorted(to_close[k]))
+            live[k] -= to_close[k]
+            to_close[k] = set()
+            inflight[k] = (d, task.keys)
+            workers.submit(k, task)
+            self.stats.tasks += 1
+
+        for prog in programs:
+            advance(prog, None, set())
+        try:
+            while True:
+                ready = [w for w in waiting if all(key in self.memo for key in w[1])]
+                while ready:
+                    for w in ready:
+                        waiting.remove(w)
+                        advance(w[0], [self.memo[key] for key in w[1]], w[2])
+                    ready = [w for w in waiting if all(key in self.memo for key in w[1])]
+                if not failures and any(st.queue for st in decks.values()):
+                    if workers is None:
+                        n = sum(len(st.queue) for st in decks.values())
+                        print(f"ngspice: {n} transients queued on {self.workers} workers", file=self.out,
+                              flush=True)
+                        workers = pool.Pool(self.runs, self.workers)
+                    for k in range(self.workers):
+                        if k not in inflight:
+                            dispatch(k)
+                if not inflight:
+                    if waiting and not failures:
+                        raise RuntimeError("the scheduler stalled: programs wait for points no worker takes")
+                    break
+                k, result = workers.next_result()
+                d, keys = inflight.pop(k)
+                live[k] = set(result.live)
+                self.stats.transients += result.transients
+                self.stats.tran_seconds += result.tran_seconds
+                self.stats.processes += result.loads
+                self.stats.load_seconds += result.load_seconds
+                self.stats.reduce_seconds += result.reduce_seconds
+                self.stats.busy_seconds += result.busy_seconds
+                for key, figures in zip(keys, result.results):
+                    queued.discard(key)
+                    if figures is not None:
+                        self.memo[key] = figures
+                failures += [message for _, message in result.errors]
+        finally:
+            if workers is not None:
+                for report in workers.close():
+                    if report is not None:
+                        self.stats.maxrss_kb = max(self.stats.maxrss_kb, report["maxrss_kb"])
+        if failures:
+            more = f" (and {len(failures) - 3} more)" if len(failures) > 3 else ""
+            raise spice.SpiceError("; ".join(failures[:3]) + more)
+
+
+def job_program(job: ArcJob, out=sys.stdout):
+    """The transients of one arc: calibration, then widening rounds until the grid holds."""
+    calib = calib_points(job.arc)
+    results = yield [(job.cell, job.deck, p) for p in calib]
+    for p, r in zip(calib, results):
+        job.calib[(p.slew, p.load)] = r
+    round_number = 0
+    while not job.widening.done:
+        round_number += 1
+        points = [job.point(s, c) for s, c in job.widening.needed()]
+        results = yield [(job.cell, job.deck, p) for p in points]
+        table = {(p.slew, p.load): r for p, r in zip(points, results)}
+        job.results.update(table)
+        added = job.widening.update(lambda s, c: quantities(table[(s, c)]))
+        print(f"round {round_number}: {job.cell} {job.arc.related_pin}->{job.arc.pin}: "
+              f"{len(job.widening.slews)} x {len(job.widening.loads)} grid, {added} midpoints added",
+              file=out, flush=True)
 
 
 def characterise(jobs: list[ArcJob], runner: Runner, out=sys.stdout) -> None:
-    """Calibrate every arc, then widen every arc's grid in rounds until all are done."""
-    reqs = [(j.cell, j.deck, p) for j in jobs for p in calib_points(j.arc)]
-    res = runner.run(reqs)
-    for (cell, deck, p), r in zip(reqs, res):
-        job = next(j for j in jobs if j.deck is deck)
-        job.calib[(p.slew, p.load)] = r
-    rnd = 0
-    while not all(j.widening.done for j in jobs):
-        rnd += 1
-        active = [j for j in jobs if not j.widening.done]
-        reqs, owners = [], []
-        for j in active:
-            for s, c in j.widening.needed():
-                reqs.append((j.cell, j.deck, j.point(s, c)))
-                owners.append(j)
-        res = runner.run(reqs)
-        values: dict = {}
-        for j, (cell, deck, p), r in zip(owners, reqs, res):
-            values.setdefault(id(j), {})[(p.slew, p.load)] = r
-        for j in active:
-            table = values[id(j)]
-            j.results.update(table)
-            added = j.widening.update(lambda s, c, t=table: quantities(t[(s, c)]))
-            print(f"round {rnd}: {j.cell} {j.arc.related_pin}->{j.arc.pin}: "
-                  f"{len(j.widening.slews)} x {len(j.widening.loads)} grid, {added} midpoints added",
-                  file=out, flush=True)
+    """Calibrate every arc and widen its grid until it holds; each arc goes on at its own pace."""
+    expected = {spice.deck_id(j.deck): 4 + len(j.widening.needed()) for j in jobs}
+    runner.drive([job_program(j, out) for j in jobs], expected)
 
 
 def arc_tables(job: ArcJob) -> ArcTables:
@@ -386,32 +504,30 @@ def build_tables(st) -> list[CellTables]:
     return out
 
 
-def plan(jobs: list[ArcJob], chunk_points: int) -> dict:
-    """Upper bound on transients and sessions: every check fails until each axis holds max_points."""
+def plan(jobs: list[ArcJob], processes_per_deck: int) -> dict:
+    """Upper bound on transients and ngspice processes: every check fails until each axis holds
+    max_points, and every deck is loaded by processes_per_deck processes."""
     rows = []
     for j in jobs:
         w = Widening(slews=list(j.widening.slews), loads=list(j.widening.loads),
                      widen_pct=j.widening.widen_pct, max_points=j.widening.max_points)
         seen: set = set()
-        sessions = math.ceil(4 / chunk_points)
         while not w.done:
-            new = [p for p in w.needed() if p not in seen]
-            seen.update(new)
-            sessions += math.ceil(len(new) / chunk_points)
+            seen.update(w.needed())
             w.update(None)
         rows.append({"cell": j.cell, "arc": f"{j.arc.related_pin}->{j.arc.pin}", "calib": 4,
-                     "transients": 4 + len(seen), "sessions": sessions,
+                     "transients": 4 + len(seen), "processes": processes_per_deck,
                      "max_grid": f"{len(w.slews)} x {len(w.loads)}"})
     return {"rows": rows, "transients": sum(r["transients"] for r in rows),
-            "sessions": sum(r["sessions"] for r in rows)}
+            "processes": sum(r["processes"] for r in rows)}
 
 
-def check_caps(p: dict, transients: int, sessions: int) -> None:
+def check_caps(p: dict, transients: int, processes: int) -> None:
     """The configuration's counts are its limits: the plan must stay within the stated caps."""
     if p["transients"] > transients:
         raise SystemExit(f"snapccs plan: {p['transients']} transients exceed the cap {transients}")
-    if p["sessions"] > sessions:
-        raise SystemExit(f"snapccs plan: {p['sessions']} sessions exceed the cap {sessions}")
+    if p["processes"] > processes:
+        raise SystemExit(f"snapccs plan: {p['processes']} ngspice processes exceed the cap {processes}")
 
 
 def write_summary(st, runner: "Runner", wall: float, path: Path) -> dict:
@@ -425,9 +541,10 @@ def write_summary(st, runner: "Runner", wall: float, path: Path) -> dict:
                      "slews": len(j.widening.slews), "loads": len(j.widening.loads),
                      "residual_of_target": err, "residual_at": list(where) if where else None,
                      "checks": len(j.widening.checked)})
-    summary = {"arcs": arcs, "transients": stats.transients, "sessions": stats.sessions,
-               "cached": stats.cached, "tran_seconds": stats.tran_seconds,
-               "session_seconds": stats.session_seconds, "wall_seconds": wall,
+    summary = {"arcs": arcs, "transients": stats.transients, "processes": stats.processes,
+               "cached": stats.cached, "tran_seconds": stats.tran_seconds, "load_seconds": stats.load_seconds,
+               "reduce_seconds": stats.reduce_seconds, "busy_seconds": stats.busy_seconds,
+               "tasks": stats.tasks, "decks": len(st.jobs), "max_live": stats.max_live, "wall_seconds": wall,
                "ngspice_maxrss_kb": stats.maxrss_kb, "workers": runner.workers}
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(summary, indent=1))

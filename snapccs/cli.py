@@ -128,8 +128,8 @@ def cmd_characterise(args) -> int:
     t0 = time.monotonic()
     st = Setup(cfg, root)
     cache = spice.Cache(build / "cache", st.versions())
-    runner = ch.Runner(cache, build / "runs", args.workers or pool.workers_default(),
-                       int(cfg["grid"]["chunk_points"]), st.thresholds())
+    runner = ch.Runner(cache, build / "runs", args.workers or pool.workers_default(), st.thresholds(),
+                       int(cfg["budget"]["processes_per_deck"]))
     try:
         ch.characterise(st.jobs, runner)
     except (spice.SpiceError, ValueError) as e:
@@ -144,7 +144,8 @@ def cmd_characterise(args) -> int:
     if not (args.cells or args.lib_out):       # the summary describes the whole configuration
         ch.write_summary(st, runner, time.monotonic() - t0, build / "summary.json")
     s = runner.stats
-    print(f"wrote {out.relative_to(root)}: {len(tables)} cells; {s.transients} transients in {s.sessions} sessions, "
+    shown = out.relative_to(root) if out.is_relative_to(root) else out
+    print(f"wrote {shown}: {len(tables)} cells; {s.transients} transients in {s.processes} ngspice processes, "
           f"{s.cached} points from the cache of earlier runs, {time.monotonic() - t0:.1f} s")
     return 0
 
@@ -153,14 +154,15 @@ def cmd_plan(args) -> int:
     root = project_root()
     cfg = load_config(root / args.config)
     st = Setup(cfg, root)
-    p = ch.plan(st.jobs, int(cfg["grid"]["chunk_points"]))
+    budget = cfg["budget"]
+    p = ch.plan(st.jobs, int(budget["processes_per_deck"]))
     for row in p["rows"]:
         print(f"{row['cell']} {row['arc']}: at most {row['transients']} transients in at most "
-              f"{row['sessions']} sessions (calibration {row['calib']}, grid up to "
+              f"{row['processes']} ngspice processes (calibration {row['calib']}, grid up to "
               f"{row['max_grid']} points)")
-    print(f"total: at most {p['transients']} transients, at most {p['sessions']} sessions "
-          f"(caps {cfg['budget']['transients']} and {cfg['budget']['sessions']})")
-    ch.check_caps(p, int(cfg["budget"]["transients"]), int(cfg["budget"]["sessions"]))
+    print(f"total: at most {p['transients']} transients, at most {p['processes']} ngspice processes "
+          f"(caps {budget['transients']} and {budget['processes']})")
+    ch.check_caps(p, int(budget["transients"]), int(budget["processes"]))
     return 0
 
 

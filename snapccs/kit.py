@@ -286,9 +286,11 @@ class Kit:
             thresholds[attr] = number(attr)
             if abs(thresholds[attr] - want) > 1e-9:
                 raise KitError(f"{where}: {attr} is {thresholds[attr]:g}, the project assumes {want:g}")
+        # The deck ramps and the measurement windows take a table slew as the 20-80 % time.
         derate = number("slew_derate_from_library")
-        if not 0.0 < derate <= 1.0:
-            raise KitError(f"{where}: slew_derate_from_library {derate:g} outside (0, 1]")
+        if derate != 1.0:
+            raise KitError(f"{where}: slew_derate_from_library is {derate!r}, the project's decks "
+                           f"and windows assume 1.0")
 
         waves = lib.get_groups("normalized_driver_waveform")
         if len(waves) != 1:

@@ -159,16 +159,18 @@ def library_name(header: Header, corner: Corner) -> str:
 
 
 def driver_waveform_rows(header: Header) -> list[list[float]]:
-    """Time at each normalized voltage of a straight 0-100 % ramp whose measured slew
-    (slew_lower to slew_upper threshold, times slew_derate_from_library) is the index."""
+    """Time at each normalized voltage of a straight 0-100 % ramp for each index slew.
+
+    A table slew times slew_derate_from_library is the time between the slew thresholds, so the
+    ramp reaches normalized voltage v at v * slew * derate / span (span 0.6 for 20-80 %)."""
     spans = {round(header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise, 9),
              round(header.slew_upper_threshold_pct_fall - header.slew_lower_threshold_pct_fall, 9)}
     if len(spans) != 1 or spans.pop() <= 0:
         raise ValueError("header slew thresholds differ between rise and fall or are not ordered")
     span = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0
-    full = span * header.slew_derate_from_library
+    derate = header.slew_derate_from_library
     slews = _axis(header.driver_waveform_index_1, header.library, "driver_waveform_index_1")
-    return [[v * s / full for v in NORMALIZED_VOLTAGES] for s in slews]
+    return [[v * s * derate / span for v in NORMALIZED_VOLTAGES] for s in slews]
 
 
 def placeholder(n: int) -> str:

@@ -283,7 +283,7 @@ def path_deck(design: Design, port: str, kit, header_corner: str, corner, flavou
     text = template.format(
         name=f"input {port}", corner=corner.name, models=kit.models_ref, process=corner.process,
         temp=f"{corner.temp:g}", netlists="\n".join(netlists[c][1].strip() for c in sorted(netlists)),
-        vdd=f"{corner.vdd:g}", slew0="0.1n", tw0="1n", td=f"{spice.TD:g}", input=port.lower(),
+        vdd=f"{corner.vdd:g}", slew0="0.1n", tw0="1n", td=f"{spice.TD:g}", input=port.lower(), ramp=spice.RAMP,
         instances="\n".join(lines), parasitics="\n".join(parasitics), loads="\n".join(loads),
         saves=" ".join(saves))
     first = pins[1]
@@ -517,7 +517,7 @@ def path_runner(st, build: Path, workers: int, out=sys.stdout):
     from . import characterise as ch
     versions = {"ngspice": spice.ngspice_version(), "code": spice.code_version(CODE),
                 "models": spice.models_hash(st.kit.models_path, st.corner.process), "thresholds": st.thresholds()}
-    return ch.Runner(spice.Cache(build / "cache", versions), build / "runs", workers, 1, st.thresholds(),
+    return ch.Runner(spice.Cache(build / "cache", versions), build / "runs", workers, st.thresholds(), 1,
                      out=out, reducer=reduce_path)
 
 

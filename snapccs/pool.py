@@ -1,57 +1,95 @@
-"""Thin job control: a process pool over work items, one run folder a worker, progress per item."""
 from __future__ import annotations
 
 import multiprocessing as mp
 import os
-import sys
-import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
+import traceback
+from multiprocessing.connection import wait
 from pathlib import Path
-
-_worker_dir: Path | None = None
-
-
-def _init(queue, runs: str):
-    global _worker_dir
-    wid = queue.get()
-    _worker_dir = Path(runs) / f"w{wid}"
-    _worker_dir.mkdir(parents=True, exist_ok=True)
-
-
-def _call(fn, item):
-    return fn(item, _worker_dir)
 
 
 def workers_default() -> int:
     return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
 
 
-def run_items(fn, items: list, runs: Path, workers: int, label=lambda item: str(item), out=sys.stdout):
-    """Run fn(item, run_dir) for each item; returns results in item order. The first failure stops all."""
-    if not items:
-        return []
-    workers = max(1, min(workers, len(items)))
-    ctx = mp.get_context("spawn")
-    queue = ctx.Manager().Queue()
-    for w in range(workers):
-        queue.put(w)
-    results = [None] * len(items)
-    t0 = time.monotonic()
-    done_points = 0
-    total_points = sum(getattr(it, "npoints", 1) for it in items)
-    with ProcessPoolExecutor(max_workers=workers, mp_context=ctx, initializer=_init,
-                             initargs=(queue, str(runs))) as ex:
-        futs = {ex.submit(_call, fn, it): k for k, it in enumerate(items)}
+def _worker_main(conn, run_dir: str):
+    from .spice import Worker
+    worker = Worker(Path(run_dir))
+    try:
+        while True:
+            task = conn.recv()
+            if task is None:
+                break
+            conn.send(("done", worker.serve(task)))
+    except BaseException:
+        conn.send(("crash", traceback.format_exc()))
+    finally:
+        worker.close()
+        conn.send(("closed", {"maxrss_kb": worker.maxrss_kb, "processes": worker.processes}))
+
+
+class PoolError(RuntimeError):
+    """A worker process crashed; the message holds its traceback."""
+
+
+class Pool:
+    """Worker processes, each with its own run folder build/runs/w<k>, kept for the whole run so that
+    their ngspice processes outlive a task."""
+
+    def __init__(self, runs: Path, workers: int):
+        ctx = mp.get_context("spawn")
+        self.conns = []
+        self.procs = []
+        for k in range(workers):
+            run_dir = Path(runs) / f"w{k}"
+            run_dir.mkdir(parents=True, exist_ok=True)
+            ours, theirs = ctx.Pipe()
+            proc = ctx.Process(target=_worker_main, args=(theirs, str(run_dir)), daemon=True)
+            proc.start()
+            theirs.close()
+            self.conns.append(ours)
+            self.procs.append(proc)
+        self.reports: list | None = None
+
+    def __len__(self):
+        return len(self.conns)
+
+    def submit(self, worker: int, task) -> None:
+        self.conns[worker].send(task)
+
+    def next_result(self):
+        """(worker, result) of the next task to finish; waits as long as that takes."""
+        ready = wait(self.conns)
+        k = self.conns.index(ready[0])
         try:
-            for f in as_completed(futs):
-                k = futs[f]
-                results[k] = f.result()
-                done_points += getattr(items[k], "npoints", 1)
-                rate = done_points / max(time.monotonic() - t0, 1e-9)
-                print(f"  {label(items[k])}: {done_points}/{total_points} points, "
-                      f"{rate:.1f} transients/s", file=out, flush=True)
-        except BaseException:
-            for g in futs:
-                g.cancel()
-            raise
-    return results
+            kind, value = self.conns[k].recv()
+        except EOFError:
+            raise PoolError(f"worker {k} ended without a word (exit {self.procs[k].exitcode})")
+        if kind != "done":
+            raise PoolError(f"worker {k} crashed:\n{value}")
+        return k, value
+
+    def close(self) -> list[dict]:
+        """Stop every worker; returns what each reported of its ngspice processes."""
+        if self.reports is not None:
+            return self.reports
+        reports = []
+        for k, conn in enumerate(self.conns):
+            try:
+                conn.send(None)
+                while True:
+                    kind, value = conn.recv()
+                    if kind == "closed":
+                        reports.append(value)
+                        break
+            except (EOFError, OSError, BrokenPipeError):
+                reports.append(None)
+        for proc in self.procs:
+            proc.join()
+        self.reports = reports
+        return reports
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()

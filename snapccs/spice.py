@@ -4,6 +4,7 @@ import hashlib
 import json
 import os
 import re
+import signal
 import subprocess
 import time
 from dataclasses import dataclass, field
@@ -11,9 +12,9 @@ from pathlib import Path
 
 DECKS = Path(__file__).resolve().parent / "decks"
 PACKAGE = Path(__file__).resolve().parent
-MAX_CHUNK = 40          # points per session
 TD = 0.02               # ns, the first input ramp starts here (the deck's td)
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"   # the kit's combined/spinit settings
+RAMP = "pwl(0 0 {td} 0 {td+tr} {vdd} {td+tr+tw} {vdd} {td+2*tr+tw} 0)"   # the input source of every deck
 
 
 class SpiceError(RuntimeError):
@@ -42,6 +43,26 @@ class Point:
             "reset",
             tran,
         ]
+
+    def pipe_lines(self, deck: "Deck") -> list[str]:
+        """The same transient for a live process: the element values that lines() gives, set by alter.
+
+        numparam reads each number of lines() exactly, scales it by its suffix, evaluates RAMP and
+        writes every result back as "% 23.15e" text for the element parser. alter with a bracketed
+        vector goes through that parser too, so the values are computed here in numparam's order and
+        formatted the same way: the circuit is then bit for bit the one a reset would build.
+        """
+        td = float(f"{TD:g}") * 1e-9
+        vdd = float(f"{deck.vdd:g}")
+        slew = float(f"{self.slew:.6g}") * 1e-9
+        tw = float(f"{self.tw:.6g}") * 1e-9
+        tr = slew / 0.6
+        ramp = [0.0, 0.0, td, 0.0, td + tr, vdd, td + tr + tw, vdd, td + 2 * tr + tw, 0.0]
+        out = [f"alter @vin[pwl] = [ {' '.join(f'{v:.15e}' for v in ramp)} ]"]
+        if self.kind != "paths":
+            out.append(f"alter @cload[capacitance] = [ {float(f'{self.load:.6g}') * 1e-12:.15e} ]")
+        out.append(f"tran {self.tmax:.6g}n {self.tstop:.6g}n 0 {self.tmax:.6g}n")
+        return out
 
     def describe(self) -> str:
         if self.kind == "paths":
@@ -89,8 +110,7 @@ def render_arc_deck(*, cell: str, flavour: str, corner, models_ref: str, netlist
             nodes.append(f"s_{p.lower()}")
         else:
             raise SpiceError(f"{cell}: port {p} is neither supply, input, output nor side input")
-    input_source = ("vin a_in 0 pwl(0 0 {td} 0 {td+tr} {vdd} {td+tr+tw} {vdd} "
-                    "{td+2*tr+tw} 0)")
+    input_source = f"vin a_in 0 {RAMP}"
     side_sources = "\n".join(f"vside_{p.lower()} s_{p.lower()} 0 {lvl:.6g}" for p, lvl in sorted(side.items()))
     template = (DECKS / "arc.sp").read_text()
     text = template.format(
@@ -222,16 +242,9 @@ def read_wrdata(path: Path, ncols: int):
     return t, [data[:, 2 * k + 1] for k in range(ncols)]
 
 
-@dataclass
-class SessionResult:
-    results: list            # per point: the reduced figures (dict)
-    transients: int
-    tran_seconds: float      # ngspice's own analysis time, summed over the points
-    wall_seconds: float
-    maxrss_kb: int           # peak resident memory of the ngspice child
+# OUTPUT OF A POINT
 
-
-ERROR = re.compile(r"\berror\b", re.I)
+FAULT = re.compile(r"\berror\b|no such command|simulation\(s\) aborted|timestep too small", re.I)
 MEAS_NAME = re.compile(r"^meas\s+\w+\s+(\w+)", re.I)
 
 
@@ -244,7 +257,40 @@ def tail_lines(deck: Deck, k) -> list[str]:
             "destroy all"]
 
 
+def faults(text: str) -> list[str]:
+    """The lines of ngspice output that report an error."""
+    return [ln.strip() for ln in text.splitlines() if FAULT.search(ln)]
+
+
+def parse_block(deck: Deck, text: str) -> dict:
+    """The meas results and the transient time that one point's output holds.
+
+    A meas with no result is left out, so the reducer names it. A missing or repeated transient time
+    means the output is not one point's, and raises.
+    """
+    names = [MEAS_NAME.match(ln).group(1) for ln in deck.meas]
+    meas = {}
+    if names:
+        pattern = rf"^({'|'.join(map(re.escape, names))})\s*=\s*([0-9.eE+-]+)\s"
+        for m in re.finditer(pattern, text + "\n", re.M):
+            try:
+                meas[m.group(1)] = float(m.group(2))
+            except ValueError as e:
+                raise SpiceError(f"garbled meas result {m.group(0).strip()!r}") from e
+    times = re.findall(r"^Transient analysis time = (\S+)\s*$", text, re.M)
+    if len(times) != 1:
+        raise SpiceError(f"{len(times)} transient times in one point's output, expected 1")
+    try:
+        meas["trantime"] = float(times[0])
+    except ValueError as e:
+        raise SpiceError(f"garbled transient time {times[0]!r}") from e
+    return meas
+
+
+# BATCH MODE
+
 def session_text(deck: Deck, points: list[Point]) -> str:
+    """A stand-alone batch deck of the points, as the cache keys describe them."""
     body = [deck.text.rstrip("\n")]
     for k, pt in enumerate(points):
         body += pt.lines()
@@ -253,86 +299,331 @@ def session_text(deck: Deck, points: list[Point]) -> str:
     return "\n".join(body)
 
 
-def _run_ngspice(run_dir: Path, deck_name: str, log_path: Path):
-    """ngspice -b in run_dir; returns (exit status, wall s, this process's peak memory in kB)."""
-    t0 = time.monotonic()
-    with open(log_path, "w") as log:
-        proc = subprocess.Popen(["ngspice", "-b", deck_name], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL)
-        _, status, ru = os.wait4(proc.pid, 0)
-    proc.returncode = os.waitstatus_to_exitcode(status)
-    return proc.returncode, time.monotonic() - t0, ru.ru_maxrss
-
-
-def run_session(deck: Deck, points: list[Point], run_dir: Path, reduce_fn, label: str,
-                store=None) -> SessionResult:
-    """Run one chunk of points in one ngspice batch process in run_dir; reduce each point.
-
-    store(k, result), if given, caches point k's figures; its wrdata file is deleted after that.
-    A point that fails raises naming it: it is neither stored nor defaulted (points before it stay
-    stored). Every wrdata file is deleted, whatever happens.
-    """
-    if not points:
-        raise SpiceError(f"{label}: empty chunk")
-    if len(points) > MAX_CHUNK:
-        raise SpiceError(f"{label}: {len(points)} points exceed the chunk limit {MAX_CHUNK}")
+def pdk_text(text: str) -> str:
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise SpiceError("PDK_ROOT is not set: the device models are read through it")
+    return text.replace("$PDK_ROOT", pdk)
+
+
+def run_batch(deck: Deck, points: list[Point], run_dir: Path, reduce_fn, label: str) -> list[dict]:
+    """The points in one `ngspice -b` process, with alterparam and reset: the reference for pipe mode.
+
+    Raises at the first point that fails, naming it.
+    """
+    if not points:
+        raise SpiceError(f"{label}: no points")
     run_dir = Path(run_dir)
     tmp = run_dir / "tmp"
     tmp.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text(SPICEINIT)
-    deck_path = run_dir / "session.sp"
-    deck_path.write_text(session_text(deck, points).replace("$PDK_ROOT", pdk))
-    log_path = run_dir / "session.log"
-    results: list = []
-    trantime = 0.0
+    deck_path = run_dir / "batch.sp"
+    deck_path.write_text(pdk_text(session_text(deck, points)))
+    proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=run_dir, capture_output=True, text=True,
+                          errors="replace", stdin=subprocess.DEVNULL)
+    parts = re.split(r"^snapccs_point (\d+) done$", proc.stdout + proc.stderr, flags=re.M)
+    blocks = {int(parts[j]): parts[j - 1] for j in range(1, len(parts), 2)}
+    results = []
     try:
-        for f in tmp.glob("p*.txt"):
-            f.unlink()
-        code, wall, maxrss = _run_ngspice(run_dir, deck_path.name, log_path)
-        log = log_path.read_text(errors="replace")
-        # block k: the log up to "snapccs_point k done" (block 0 holds the model loading too)
-        parts = re.split(r"^snapccs_point (\d+) done$", log, flags=re.M)
-        blocks = {int(parts[j]): parts[j - 1] for j in range(1, len(parts), 2)}
-        tail = parts[-1]
         for k, pt in enumerate(points):
             where = f"{label}: point {k} ({pt.describe()}) of {deck_path}"
             text = blocks.get(k)
-            if text is None:      # ngspice stopped before this point ended
-                errs = [ln.strip() for ln in tail.splitlines() if ERROR.search(ln)]
-                raise SpiceError(f"{where}: ngspice stopped (exit {code}): " + "; ".join(errs[:3]))
-            errs = [ln.strip() for ln in text.splitlines() if ERROR.search(ln)]
-            if errs:
-                raise SpiceError(f"{where}: ngspice: " + "; ".join(errs[:3]))
-            names = [MEAS_NAME.match(ln).group(1) for ln in deck.meas]
-            meas = {}
-            if names:
-                pattern = rf"^({'|'.join(map(re.escape, names))})\s*=\s*([0-9.eE+-]+)"
-                meas = {m.group(1): float(m.group(2)) for m in re.finditer(pattern, text, re.M)}
-            tt = re.findall(r"Transient analysis time = ([0-9.eE+-]+)", text)
-            if len(tt) != 1:
-                raise SpiceError(f"{where}: no transient time in {log_path}")
-            meas["trantime"] = float(tt[0])
-            f = tmp / f"p{k}.txt"
-            if not f.is_file():
-                raise SpiceError(f"{where}: produced no output; see {log_path}")
-            t, vectors = read_wrdata(f, len(deck.saves))
+            if text is None:
+                raise SpiceError(f"{where}: ngspice stopped (exit {proc.returncode}): "
+                                 + "; ".join(faults(parts[-1])[:3]))
+            if faults(text):
+                raise SpiceError(f"{where}: ngspice: " + "; ".join(faults(text)[:3]))
             try:
+                meas = parse_block(deck, text)
+                t, vectors = read_wrdata(tmp / f"p{k}.txt", len(deck.saves))
                 results.append(reduce_fn(deck, pt, t, vectors, meas))
-            except Exception as e:   # the reduction names what failed; this point is not stored
+            except Exception as e:
                 raise SpiceError(f"{where}: {e}") from e
-            if store is not None:
-                store(k, results[-1])
-            f.unlink()
-            trantime += meas["trantime"]
-        errs = [ln.strip() for ln in tail.splitlines() if ERROR.search(ln)]
-        if code != 0 or errs:
-            raise SpiceError(f"{label}: ngspice failed (exit {code}) after the last point of {deck_path}: "
-                             + "; ".join(errs[:3]))
     finally:
         for f in tmp.glob("p*.txt"):
             f.unlink()
-    return SessionResult(results=results, transients=len(points), tran_seconds=trantime,
-                         wall_seconds=wall, maxrss_kb=maxrss)
+    return results
+
+
+# PIPE MODE
+
+class ProcessFault(SpiceError):
+    """The ngspice process can't go on: it printed an error, ended, or wrote output that can't be
+    read. index is the point it was running (None while the models loaded)."""
+
+    def __init__(self, index, message):
+        super().__init__(message)
+        self.index = index
+
+
+class PipeSession:
+    """One `ngspice -p` process on one deck: the models load once, then points run one by one.
+
+    Each point's commands go to its standard input and end with an echo marker that the reader waits
+    for. There is no clock: a transient whose step becomes too small ends with an error, which the
+    marker loop reads.
+    """
+
+    def __init__(self, deck: Deck, run_dir: Path, name: str):
+        self.deck = deck
+        self.dir = Path(run_dir)
+        self.name = name
+        self.tmp = self.dir / "tmp"
+        self.tmp.mkdir(parents=True, exist_ok=True)
+        (self.dir / ".spiceinit").write_text(SPICEINIT)
+        self.deck_path = self.dir / f"{name}.sp"
+        self.deck_path.write_text(pdk_text(deck.text.rstrip("\n") + "\n.endc\n.end\n"))
+        self.serial = 0
+        self.transients = 0
+        self.tran_seconds = 0.0
+        self.reduce_seconds = 0.0
+        self.maxrss_kb = 0
+        self.reaped = False
+        start = time.monotonic()
+        self.proc = subprocess.Popen(["ngspice", "-p", self.deck_path.name], cwd=self.dir, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        try:
+            text = self.command([])
+        except ProcessFault as e:
+            self.kill()
+            raise ProcessFault(None, f"{self.deck_path}: the deck did not load: {e}") from e
+        if faults(text):
+            self.kill()
+            raise ProcessFault(None, f"{self.deck_path}: the deck did not load: " + "; ".join(faults(text)[:3]))
+        self.load_seconds = time.monotonic() - start
+
+    def send(self, lines: list[str]) -> None:
+        try:
+            self.proc.stdin.write(("\n".join(lines) + "\n").encode())
+            self.proc.stdin.flush()
+        except (BrokenPipeError, ValueError) as e:
+            self.reap()
+            raise ProcessFault(None, f"ngspice ended (exit {self.proc.returncode}) and reads no more input") from e
+
+    def read_until(self, marker: str) -> str:
+        lines = []
+        while True:
+            raw = self.proc.stdout.readline()
+            if not raw:
+                self.reap()
+                tail = "; ".join(faults("".join(lines))[:3]) or "".join(lines[-3:]).strip()
+                raise ProcessFault(None, f"ngspice ended (exit {self.proc.returncode}) before {marker!r}: {tail}")
+            line = raw.decode(errors="replace")
+            lines.append(line)
+            if line.rstrip("\r\n") == marker:
+                return "".join(lines)
+
+    def command(self, lines: list[str]) -> str:
+        """Send lines and an echo marker; returns everything printed up to the marker."""
+        marker = f"snapccs_command_{self.serial}"
+        self.serial += 1
+        self.send([*lines, f"echo {marker}"])
+        return self.read_until(marker)
+
+    def run(self, points: list[Point], reduce_fn, on_result, on_error) -> None:
+        """Run the points in order: on_result(j, figures) for each, or on_error(j, message) when its
+        figures can't be measured, and the process goes on. Raises ProcessFault naming the point at
+        which the process can't go on; later points are not run.
+
+        The next point's commands are sent before a point's output is reduced, so that ngspice is not
+        left waiting; at most two points are in flight, far less than a pipe holds.
+        """
+        def submit(j):
+            k = f"{self.name}_{self.serial}"
+            self.serial += 1
+            self.send(points[j].pipe_lines(self.deck) + tail_lines(self.deck, k))
+            return k
+
+        ahead = [submit(0)] if points else []
+        for j, pt in enumerate(points):
+            try:
+                if j + 1 < len(points):
+                    ahead.append(submit(j + 1))
+                k = ahead.pop(0)
+                text = self.read_until(f"snapccs_point {k} done")
+                if faults(text):
+                    raise ProcessFault(j, "ngspice: " + "; ".join(faults(text)[:3]))
+                meas = parse_block(self.deck, text)
+                # Without a reset ngspice sums its analysis time over the process: keep the difference.
+                total, meas["trantime"] = meas["trantime"], meas["trantime"] - self.tran_seconds
+                if meas["trantime"] < 0:
+                    raise SpiceError(f"the summed transient time fell from {self.tran_seconds:g} to {total:g} s")
+                wrdata = self.tmp / f"p{k}.txt"
+                try:
+                    t, vectors = read_wrdata(wrdata, len(self.deck.saves))
+                finally:
+                    wrdata.unlink(missing_ok=True)
+            except ProcessFault as e:
+                raise ProcessFault(j, str(e)) from e
+            except SpiceError as e:
+                raise ProcessFault(j, f"unreadable output: {e}") from e
+            self.transients += 1
+            self.tran_seconds = total
+            start = time.monotonic()
+            try:
+                figures = reduce_fn(self.deck, pt, t, vectors, meas)
+            except Exception as e:      # the reduction names what failed; this point is not stored
+                on_error(j, str(e))
+                continue
+            finally:
+                self.reduce_seconds += time.monotonic() - start
+            on_result(j, figures)
+
+    def reap(self) -> None:
+        """Wait for the process to end and keep its peak memory (Popen.wait would lose it)."""
+        if self.reaped:
+            return
+        _, status, usage = os.wait4(self.proc.pid, 0)
+        self.proc.returncode = os.waitstatus_to_exitcode(status)
+        self.maxrss_kb = max(self.maxrss_kb, usage.ru_maxrss)
+        self.reaped = True
+
+    def close(self) -> None:
+        """Quit the process and reap it; its wrdata files go too."""
+        try:
+            self.proc.stdin.write(b"quit\n")
+            self.proc.stdin.close()
+        except (BrokenPipeError, ValueError, OSError):
+            pass
+        self.reap()
+        self.proc.stdout.close()
+        for f in self.tmp.glob(f"p{self.name}_*.txt"):
+            f.unlink()
+
+    def kill(self) -> None:
+        if not self.reaped:
+            try:
+                os.kill(self.proc.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+        self.close()
+
+
+def deck_id(deck: Deck) -> str:
+    """Names a deck across processes: its text and the lines each point runs after its tran."""
+    h = hashlib.sha256(deck.text.encode())
+    h.update("\n".join(tail_lines(deck, "k")).encode())
+    return h.hexdigest()[:12]
+
+
+@dataclass
+class Task:
+    """Points of one deck for one worker; close lists decks whose processes are no longer needed."""
+    deck: Deck
+    points: list
+    keys: list
+    reducer: object          # a module-level function(deck, pt, t, vectors, meas, thresholds=...)
+    thresholds: dict
+    cache: Cache
+    label: str
+    close: list = field(default_factory=list)
+
+
+@dataclass
+class TaskResult:
+    results: list            # per point: the reduced figures, or None where the point failed
+    errors: list             # (index, message) of every failed point
+    transients: int
+    tran_seconds: float
+    loads: int               # processes started (one model load each)
+    load_seconds: float
+    reduce_seconds: float    # reading and reducing the output
+    busy_seconds: float      # the task from start to end
+    live: list               # deck ids with a process alive in this worker after the task
+
+
+class Worker:
+    """A worker's ngspice processes, one per deck, alive from task to task."""
+
+    def __init__(self, run_dir: Path):
+        self.dir = Path(run_dir)
+        self.sessions: dict[str, PipeSession] = {}
+        self.maxrss_kb = 0
+        self.processes = 0
+
+    def drop(self, key: str, kill=False) -> None:
+        session = self.sessions.pop(key, None)
+        if session is not None:
+            session.kill() if kill else session.close()
+            self.maxrss_kb = max(self.maxrss_kb, session.maxrss_kb)
+
+    def serve(self, task: Task) -> TaskResult:
+        """Run the task's points, storing each point's figures in the cache as it is measured.
+
+        A point whose figures can't be measured fails alone. When the process can't go on, the point
+        it was running fails and the rest go to one fresh process; if that one fails too, the point it
+        was running and all after it fail.
+        """
+        for key in task.close:
+            self.drop(key)
+        key = deck_id(task.deck)
+        results = [None] * len(task.points)
+        errors = []
+        start = time.monotonic()
+        stats = {"transients": 0, "tran_seconds": 0.0, "loads": 0, "load_seconds": 0.0, "reduce_seconds": 0.0}
+
+        def where(j):
+            return f"{task.label}: point ({task.points[j].describe()})"
+
+        def on_result(j, figures):
+            task.cache.put(task.keys[j], figures)
+            results[j] = figures
+
+        pending = list(range(len(task.points)))
+        retried = False
+        reduce_fn = _bind(task.reducer, task.thresholds)
+        load = key not in self.sessions
+        while pending or load:
+            try:
+                session = self.sessions.get(key)
+                if session is None:
+                    session = PipeSession(task.deck, self.dir, key)
+                    self.sessions[key] = session
+                    self.processes += 1
+                    stats["loads"] += 1
+                    stats["load_seconds"] += session.load_seconds
+                load = False
+                before = (session.transients, session.tran_seconds, session.reduce_seconds)
+                try:
+                    session.run([task.points[j] for j in pending], reduce_fn,
+                                lambda i, figures: on_result(pending[i], figures),
+                                lambda i, message: errors.append((pending[i], f"{where(pending[i])}: {message}")))
+                finally:
+                    stats["transients"] += session.transients - before[0]
+                    stats["tran_seconds"] += session.tran_seconds - before[1]
+                    stats["reduce_seconds"] += session.reduce_seconds - before[2]
+                pending = []
+            except ProcessFault as fault:
+                self.drop(key, kill=True)
+                rest = pending
+                if fault.index is not None:
+                    j = pending[fault.index]
+                    errors.append((j, f"{where(j)}: {fault} (stand-alone deck: {self.reproduce(task, j)})"))
+                    rest = pending[fault.index + 1:]
+                if retried:
+                    errors += [(j, f"{where(j)}: not run, the fresh process failed too: {fault}") for j in rest]
+                    if load and not rest:
+                        errors.append((None, f"{task.label}: {fault}"))
+                    rest = []
+                    load = False
+                retried = True
+                pending = rest
+        errors.sort(key=lambda e: (e[0] is None, e[0] or 0))
+        return TaskResult(results=results, errors=errors, live=list(self.sessions),
+                          busy_seconds=time.monotonic() - start, **stats)
+
+    def reproduce(self, task: Task, j: int) -> Path:
+        """A batch deck of one failed point, to run by hand."""
+        path = self.dir / f"failed_{deck_id(task.deck)}_{j}.sp"
+        path.write_text(pdk_text(session_text(task.deck, [task.points[j]])))
+        return path
+
+    def close(self) -> None:
+        for key in list(self.sessions):
+            self.drop(key)
+
+
+def _bind(reducer, thresholds):
+    def reduce_fn(deck, pt, t, vectors, meas):
+        return reducer(deck, pt, t, vectors, meas, thresholds=thresholds)
+    return reduce_fn

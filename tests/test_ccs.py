@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from snapccs.ccs import (refine, FRACTIONS, TAIL_END, TAIL_MIN, check_vector_charge, compress,
-                         integral, reaches_rail, significant, trim_tail, vector)
+from snapccs.ccs import (refine, FRACTIONS, MAX_POINTS, TAIL_END, TAIL_MIN, check_vector_charge,
+                         compress, integral, reaches_rail, significant, trim_tail, vector)
 from snapccs.measure import MeasureError, charge
 
 VDD = 1.8
@@ -235,6 +235,18 @@ def test_vector_short_of_its_charge_misses_the_rail():
     assert not ok                                    # overshoots the rail by 1 %
 
 
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+@pytest.mark.parametrize("share, ok", [(1.0009, True), (0.9991, True), (1.0011, False), (0.9989, False)])
+def test_reaches_rail_just_inside_and_past_its_tolerance(direction, share, ok):
+    # trapezoid 0, a, a, 0 at 0, 1, 2, 3 ns holds 2a: points at 0, 25, 75, 100 % of share * Vdd
+    sign = 1 if direction == "rise" else -1
+    a = sign * share * C * VDD / 2
+    v0 = 0.0 if sign > 0 else VDD
+    v_end, passed = reaches_rail([0.0, 1.0, 2.0, 3.0], [0.0, a, a, 0.0], C, VDD, direction, v0=v0)
+    assert passed == ok
+    assert v_end == pytest.approx(v0 + sign * share * VDD, abs=1e-12)
+
+
 @pytest.mark.parametrize("k, ok", [(0.79, False), (0.81, True), (1.24, True), (1.26, False)])
 def test_vector_scale_factor_range(k, ok):
     t, v, i = edge([], 0.0, 1.0)
@@ -281,6 +293,8 @@ def test_check_vector_charge_garbled_raises():
         check_vector_charge([0.0, 1.0], [1.0, np.nan], 0.9, VDD, "rise")
 
 
+# REFINE
+
 def test_refine_adds_points_where_a_trapezoid_misses_its_charge():
     # the current rises as exp(t / 0.05) over [0, 1]: one trapezoid over it is far off
     t = np.linspace(0.0, 1.0, 20001)
@@ -296,3 +310,26 @@ def test_refine_leaves_a_linear_current_alone():
     t = np.linspace(0.0, 1.0, 101)
     i = 2.0 * t
     assert list(refine(t, i, np.array([0.0, 1.0]), 1e-9)) == [0.0, 1.0]
+
+
+KINK_T = np.arange(2049) / 1024                   # ns: every midpoint down to 1/1024 ns is a sample
+KINK_I = np.maximum(0.0, KINK_T - 341 / 1024)     # linear on both sides of a kink near 1/3 ns
+KINK_TOL = 2e-4
+
+
+def test_refine_halves_only_the_interval_holding_the_kink():
+    # a trapezoid over [a, b] across the kink misses (b - kink) * (kink - a) / 2:
+    # 0.111, 0.0278, 0.00693, 0.00174, 0.000431 are past the tolerance, 0.000110 is inside it
+    pts = refine(KINK_T, KINK_I, np.array([0.0, 1.0]), KINK_TOL)
+    assert list(pts) == [0.0, 0.25, 0.3125, 0.34375, 0.375, 0.5, 1.0]
+
+
+@pytest.mark.parametrize("count, ok", [(MAX_POINTS, True), (MAX_POINTS + 1, False)])
+def test_refine_point_limit(count, ok):
+    # 0 ns and points 1/128 ns apart on the linear stretch from 1 ns, plus the kink's 5
+    pts = np.concatenate(([0.0], 1.0 + np.arange(count - 6) / 128))
+    if ok:
+        assert len(refine(KINK_T, KINK_I, pts, KINK_TOL)) == MAX_POINTS
+    else:
+        with pytest.raises(MeasureError, match=rf"more than {MAX_POINTS} points"):
+            refine(KINK_T, KINK_I, pts, KINK_TOL)

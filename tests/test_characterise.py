@@ -115,6 +115,23 @@ def test_residual_is_the_worst_interval(worse):
     assert where == (("slew", 0.1, 0.4, 0.01) if worse == "low" else ("slew", 0.4, 1.6, 0.01))
 
 
+def test_widening_splits_the_load_interval_where_only_fall_transition_misses():
+    # Every table is linear in slew and load, so interpolation is exact, except fall_transition, which
+    # carries 6 * (c - 0.03) * (0.09 - c) ns on loads 0.03 to 0.09 pF: zero at every grid load and
+    # 6 * 0.02196 * 0.03804 = 0.0050 ns at that interval's midpoint, five times the 1 % target of 0.001 ns.
+    def value(s, c):
+        bump = 6.0 * (c - 0.03) * (0.09 - c) if 0.03 < c < 0.09 else 0.0
+        return {"cell_rise": 0.05 + 0.3 * s + 2.0 * c, "cell_fall": 0.04 + 0.2 * s + 1.5 * c,
+                "rise_transition": 0.03 + 0.1 * s + 3.0 * c, "fall_transition": 0.02 + 0.15 * s + 2.5 * c + bump}
+
+    w = ch.Widening(slews=[0.1, 0.4], loads=[0.01, 0.03, 0.09], widen_pct=1.0, max_points=13)
+    assert w.update(value) == 1
+    assert w.slews == [0.1, 0.4]
+    assert w.loads == [0.01, 0.03, ch.geometric_midpoint(0.03, 0.09), 0.09]
+    failed = sorted(key for key, err in w.checked.items() if err > 1.0)
+    assert failed == [("load", 0.03, 0.09, 0.1), ("load", 0.03, 0.09, 0.4)]
+
+
 def test_residual_of_a_planned_widening_raises():
     w = ch.Widening(slews=[0.1, 0.4], loads=[0.01, 0.02], widen_pct=1.0, max_points=13)
     w.update(None)
@@ -177,34 +194,6 @@ def test_receiver_swings_follow_the_thresholds(direction, swings):
 # CHUNKS
 
 
-def points(n: int) -> tuple[list, list]:
-    pts = [spice.Point(slew=0.01 * (k + 1), load=0.001 * (k % 5 + 1), tw=1.0, tstop=2.0 + 0.37 * (k % 11),
-                       tmax=0.001 * (1 + k % 7)) for k in range(n)]
-    return pts, [f"key{k}" for k in range(n)]
-
-
-def test_chunk_40_points_is_one_chunk():
-    pts, keys = points(40)
-    out = ch.chunk(pts, keys, 40)
-    assert len(out) == 1
-    assert sorted(out[0][1]) == sorted(keys)
-
-
-def test_chunk_41_points_is_two_balanced_chunks():
-    pts, keys = points(41)
-    out = ch.chunk(pts, keys, 40)
-    assert len(out) == 2
-    assert all(len(p) <= 40 for p, _ in out)
-    got = [k for _, ks in out for k in ks]
-    assert sorted(got) == sorted(keys) and len(got) == 41
-    by_key = dict(zip(keys, pts))
-    for p, ks in out:
-        assert p == [by_key[k] for k in ks]
-    weights = [sum(ch.steps(x) for x in p) for p, _ in out]
-    assert abs(weights[0] - weights[1]) <= max(ch.steps(x) for x in pts)
-    assert ch.chunk(pts, keys, 40) == out
-
-
 # PLAN AND CAPS
 
 
@@ -214,19 +203,20 @@ def kit_setup():
 
 
 def test_plan_stays_within_the_budget(kit_setup):
-    p = ch.plan(kit_setup.jobs, int(kit_setup.cfg["grid"]["chunk_points"]))
     budget = kit_setup.cfg["budget"]
+    p = ch.plan(kit_setup.jobs, int(budget["processes_per_deck"]))
     assert p["transients"] <= budget["transients"]
-    assert p["sessions"] <= budget["sessions"]
+    assert p["processes"] <= budget["processes"]
+    assert p["processes"] == len(kit_setup.jobs) * budget["processes_per_deck"]
 
 
 def test_check_caps_just_past_each_cap(kit_setup):
-    p = ch.plan(kit_setup.jobs, int(kit_setup.cfg["grid"]["chunk_points"]))
-    ch.check_caps(p, p["transients"], p["sessions"])
+    p = ch.plan(kit_setup.jobs, int(kit_setup.cfg["budget"]["processes_per_deck"]))
+    ch.check_caps(p, p["transients"], p["processes"])
     with pytest.raises(SystemExit, match="transients exceed"):
-        ch.check_caps(p, p["transients"] - 1, p["sessions"])
-    with pytest.raises(SystemExit, match="sessions exceed"):
-        ch.check_caps(p, p["transients"], p["sessions"] - 1)
+        ch.check_caps(p, p["transients"] - 1, p["processes"])
+    with pytest.raises(SystemExit, match="processes exceed"):
+        ch.check_caps(p, p["transients"], p["processes"] - 1)
 
 
 # MODELS HASH AND CACHE

@@ -211,6 +211,15 @@ def test_fixture_garbled_header(case, message):
 GOOD = (CASES / "sky130A" / "good" / "sky130_fd_sc_hd__tt_025C_1v80.lib").read_text()
 
 
+def edited_kit(tmp_path, old: str, new: str) -> Kit:
+    """Kit under tmp_path whose tt Liberty is the good case with `old` replaced by `new`."""
+    lib = tmp_path / "sky130A" / "lib"
+    lib.mkdir(parents=True)
+    assert GOOD.count(old) == 1
+    (lib / "sky130_fd_sc_hd__tt_025C_1v80.lib").write_text(GOOD.replace(old, new))
+    return Kit({**SKY130, "liberty_dir": "lib"}, root=tmp_path)
+
+
 @pytest.mark.parametrize("old, new, attribute", [
     ('time_unit : "1ns"', 'time_unit : "1ps"', "time_unit"),
     ('(1.0000000000, "pf")', '(1.0000000000, "ff")', "capacitive_load_unit"),
@@ -233,12 +242,24 @@ GOOD = (CASES / "sky130A" / "good" / "sky130_fd_sc_hd__tt_025C_1v80.lib").read_t
      "slew_derate_from_library given 2 times"),
 ])
 def test_header_refuses(tmp_path, old, new, attribute):
-    lib = tmp_path / "sky130A" / "lib"
-    lib.mkdir(parents=True)
-    assert GOOD.count(old) == 1
-    (lib / "sky130_fd_sc_hd__tt_025C_1v80.lib").write_text(GOOD.replace(old, new))
     with pytest.raises(KitError, match=rf"sky130_fd_sc_hd__tt_025C_1v80\.lib: .*{attribute}"):
-        Kit({**SKY130, "liberty_dir": "lib"}, root=tmp_path).header()
+        edited_kit(tmp_path, old, new).header()
+
+
+DERATE = "slew_derate_from_library : 1.0000000000"
+
+
+@pytest.mark.parametrize("derate", ["0.5", "0.999"])
+def test_header_refuses_a_derate_below_one(tmp_path, derate):
+    k = edited_kit(tmp_path, DERATE, f"slew_derate_from_library : {derate}")
+    path = re.escape(str(k.liberty_path(TT)))
+    with pytest.raises(KitError, match=rf"{path}: slew_derate_from_library is {derate}, .* assume 1\.0"):
+        k.header()
+
+
+def test_header_accepts_a_derate_of_one(tmp_path):
+    k = edited_kit(tmp_path, DERATE, "slew_derate_from_library : 1.0")
+    assert k.header().slew_derate_from_library == 1.0
 
 
 def test_header_reads_to_first_cell_only(tmp_path):

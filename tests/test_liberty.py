@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from snapccs.liberty import (REFERENCE_TIME_TOL_NS, num, read_back, render_library, write_library)
+from snapccs.liberty import (REFERENCE_TIME_TOL_NS, driver_waveform_rows, num, read_back,
+                              render_library, write_library)
 from snapccs.model import (Arc, ArcTables, Cell, CellTables, Corner, Header, PgPin, Pin,
                            PinTables, Vector)
 
@@ -208,6 +209,15 @@ def test_driver_waveform_is_the_ramp_computed_from_the_slews(tmp_path):
     assert np.array_equal(wf.get_array("values"), six(want))
     cell = lib.get_group("cell", "madebuf_1")
     assert cell["driver_waveform_rise"].value == "ramp" == cell["driver_waveform_fall"].value
+
+
+@pytest.mark.parametrize("derate, times", [
+    (0.5, [0.0, 0.041667, 0.083333]),     # 0.1 ns * 0.5 / 0.6 = 0.083333 ns from 0 to 100 %
+    (1.0, [0.0, 0.083333, 0.166667]),     # 0.1 ns * 1.0 / 0.6 = 0.166667 ns from 0 to 100 %
+])
+def test_driver_waveform_multiplies_the_slew_by_the_derate(derate, times):
+    header = make_header(slew_derate_from_library=derate, driver_waveform_index_1=[0.1])
+    assert driver_waveform_rows(header) == [pytest.approx(times, abs=1e-6)]
 
 
 def test_receiver_tables_on_the_pin_and_in_the_timing_group(tmp_path):

@@ -170,7 +170,7 @@ def test_copy_at_another_root_rebuilds_from_the_cache(built, tmp_path):
                        env=env, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout[-3000:] + r.stderr[-3000:]
     summary = json.loads((copy / "build" / "summary.json").read_text())
-    assert summary["transients"] == 0 and summary["sessions"] == 0, summary
+    assert summary["transients"] == 0 and summary["processes"] == 0, summary
     assert strip_comments((copy / LIB).read_text()) == strip_comments((built / LIB).read_text())
 
 

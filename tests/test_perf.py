@@ -1,10 +1,14 @@
-"""The benchmark report: the overhead ratio by hand and the budgets just past their limits."""
 import pytest
 
 from snapccs import perf
 
-SUMMARY = {"wall_seconds": 30.0, "tran_seconds": 200.0, "workers": 8, "transients": 10, "sessions": 2,
-           "session_seconds": 220.0, "ngspice_maxrss_kb": 100 * 1024, "arcs": []}
+SUMMARY = {"wall_seconds": 30.0, "tran_seconds": 200.0, "workers": 8, "transients": 10, "processes": 2,
+           "decks": 2, "tasks": 4, "load_seconds": 12.0, "reduce_seconds": 5.0, "busy_seconds": 230.0,
+           "max_live": 2, "ngspice_maxrss_kb": 100 * 1024, "arcs": []}
+
+
+def text(**changes) -> str:
+    return perf.report([("8 cores", {**SUMMARY, **changes})], "make bench", "abc", "2026-01-01")
 
 
 def test_overhead_ratio_by_hand():
@@ -18,18 +22,26 @@ def test_overhead_ratio_without_transients_or_workers_raises(tran, workers):
         perf.overhead_ratio(30.0, tran, workers)
 
 
-@pytest.mark.parametrize("wall, verdict", [(30.0, "1.2 (met)"), (30.3, "1.2 (missed)")])
+@pytest.mark.parametrize("wall, verdict", [(30.0, "1.20 (met)"), (30.3, "1.21 (missed)")])
 def test_overhead_budget_just_past_the_limit(wall, verdict):
-    text = perf.report({**SUMMARY, "wall_seconds": wall}, "make bench", "abc", 8, "2026-01-01")
-    assert verdict in text
+    assert verdict in text(wall_seconds=wall)
 
 
-@pytest.mark.parametrize("mb, verdict", [(299, "300 MB (met)"), (300, "300 MB (missed)")])
-def test_memory_budget_just_past_the_limit(mb, verdict):
-    text = perf.report({**SUMMARY, "ngspice_maxrss_kb": mb * 1024}, "make bench", "abc", 8, "2026-01-01")
-    assert verdict in text
+@pytest.mark.parametrize("mb, verdict", [(149, "2 x 149 = 298 MB (met)"), (150, "2 x 150 = 300 MB (missed)")])
+def test_memory_budget_per_worker_just_past_the_limit(mb, verdict):
+    assert verdict in text(ngspice_maxrss_kb=mb * 1024)
 
 
-def test_report_names_command_and_commit():
-    text = perf.report(SUMMARY, "make bench", "abc123", 8, "2026-01-01")
-    assert "`make bench`" in text and "commit abc123" in text
+def test_time_split_by_hand():
+    # 230 s busy = 200 transients + 12 loading + 5 reduction + 13 other; idle = 8 * 30 - 230 = 10 s
+    rows = perf.rows(SUMMARY)
+    assert rows["summed other time in tasks (alter, meas, wrdata)"] == "13.0 s"
+    assert rows["summed worker time outside tasks"] == "10.0 s"
+
+
+def test_report_has_a_column_per_run_and_names_command_and_commit():
+    out = perf.report([("8 cores", SUMMARY), ("2 cores (CPUs 0 and 1)", {**SUMMARY, "workers": 2})],
+                      "make bench", "abc123", "2026-01-01")
+    assert "`make bench`" in out and "commit abc123" in out
+    assert "| figure | 8 cores | 2 cores (CPUs 0 and 1) |" in out
+    assert "| workers | 8 | 2 |" in out

@@ -2,13 +2,17 @@ from __future__ import annotations
 
 import functools
 import io
+import os
 import re
+import signal
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from snapccs import ccs, spice
+from snapccs import ccs, cli, spice
+from snapccs import characterise as ch
 from snapccs.characterise import Runner
 from snapccs.model import Corner
 from snapccs.reduce import reduce_arc
@@ -32,18 +36,34 @@ FAST = spice.Point(slew=0.01, load=LOAD, tw=1.0, tstop=2.1, tmax=0.0002)
 SLOW = spice.Point(slew=0.5, load=LOAD, tw=2.0, tstop=6.0, tmax=0.01)
 
 
-def deck(name: str) -> spice.Deck:
-    return spice.render_arc_deck(cell=name, flavour="plain", corner=CORNER, models_ref=MODELS_REF,
+STUB_MODELS = str(CASES / "stub_models.lib")
+
+
+def deck(name: str, models_ref: str = MODELS_REF) -> spice.Deck:
+    return spice.render_arc_deck(cell=name, flavour="plain", corner=CORNER, models_ref=models_ref,
                                  netlist_text=(CASES / f"{name}.spice").read_text(), ports=PORTS,
                                  inp="A", out="X", sense="positive_unate", side={}, supplies=SUPPLIES)
 
 
+def task(the_deck: spice.Deck, points: list, tmp_path: Path, reducer=reduce_arc) -> spice.Task:
+    cache = spice.Cache(tmp_path / "cache", {"ngspice": "made-up", "code": "made-up", "models": "made-up"})
+    return spice.Task(deck=the_deck, points=points, keys=[f"key{k}" for k in range(len(points))],
+                      reducer=reducer, thresholds=TH, cache=cache, label=f"{the_deck.cell} (plain)")
+
+
+def cached(t: spice.Task) -> list[str]:
+    return sorted(f.stem for f in t.cache.dir.glob("*.json"))
+
+
 @pytest.fixture(scope="module")
 def capdut(tmp_path_factory):
-    """One session of two points on the ideal capacitor."""
+    """Two points on the ideal capacitor, in one pipe-mode process."""
     run = tmp_path_factory.mktemp("capdut")
-    return spice.run_session(deck("capdut"), [FAST, SLOW], run, functools.partial(reduce_arc, thresholds=TH),
-                             label="capdut (plain)")
+    worker = spice.Worker(run / "w")
+    result = worker.serve(task(deck("capdut"), [FAST, SLOW], run))
+    worker.close()
+    assert result.errors == [] and result.loads == 1
+    return result
 
 
 def test_capdut_receiver_capacitance(capdut):
@@ -90,9 +110,9 @@ def test_capdut_vectors_start_at_the_ramp_and_hold_half_charge_at_the_reference(
         assert e["reference_time"] == pytest.approx(0.5 * (FAST, SLOW)[point].slew / 0.6, abs=1e-6)
 
 
-def runner(tmp_path) -> tuple[Runner, spice.Cache]:
+def runner(tmp_path, workers=1, per_deck=1) -> tuple[Runner, spice.Cache]:
     cache = spice.Cache(tmp_path / "cache", {"ngspice": "made-up", "code": "made-up", "models": "made-up"})
-    return Runner(cache, tmp_path / "runs", workers=1, chunk_points=40, thresholds=TH, out=io.StringIO()), cache
+    return Runner(cache, tmp_path / "runs", workers, TH, per_deck, out=io.StringIO()), cache
 
 
 def test_missing_model_fails_and_caches_nothing(tmp_path):
@@ -100,14 +120,14 @@ def test_missing_model_fails_and_caches_nothing(tmp_path):
     with pytest.raises(spice.SpiceError) as e:
         r.run([("nomodel", deck("nomodel"), SLOW)])
     msg = str(e.value)
-    assert "session.sp" in msg and "nomodel (plain)" in msg, msg
+    assert "did not load" in msg and "nomodel (plain)" in msg, msg
     assert list(cache.dir.iterdir()) == []
 
 
 def test_no_crossing_names_the_point_and_caches_nothing(tmp_path):
     r, cache = runner(tmp_path)
     with pytest.raises(spice.SpiceError) as e:
-        r.run([("capdut_stuck", deck("capdut_stuck"), SLOW)])
+        r.run([("capdut_stuck", deck("capdut_stuck", STUB_MODELS), SLOW)])
     msg = str(e.value)
     assert re.search(r"slew\W+0\.5\b", msg) and re.search(r"load\W+0\.005\b", msg), msg
     assert list(cache.dir.iterdir()) == []
@@ -118,33 +138,200 @@ def no_ngspice(monkeypatch):
     def refuse(*a, **kw):
         raise AssertionError(f"ngspice started: {a!r}")
     monkeypatch.setattr(spice.subprocess, "run", refuse)
-
-
-def test_41_points_raise_before_ngspice(tmp_path, no_ngspice):
-    pts = [spice.Point(slew=0.01 * (k + 1), load=LOAD, tw=1.0, tstop=3.0, tmax=0.01) for k in range(41)]
-    with pytest.raises(spice.SpiceError, match="41 points exceed the chunk limit 40"):
-        spice.run_session(deck("capdut"), pts, tmp_path, functools.partial(reduce_arc, thresholds=TH), "capdut")
-
-
-def test_empty_chunk_raises(tmp_path, no_ngspice):
-    with pytest.raises(spice.SpiceError, match="empty chunk"):
-        spice.run_session(deck("capdut"), [], tmp_path, functools.partial(reduce_arc, thresholds=TH), "capdut")
+    monkeypatch.setattr(spice.subprocess, "Popen", refuse)
 
 
 def test_pdk_root_unset_raises(tmp_path, no_ngspice, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(spice.SpiceError, match="PDK_ROOT"):
-        spice.run_session(deck("capdut"), [SLOW], tmp_path, functools.partial(reduce_arc, thresholds=TH), "capdut")
+        spice.PipeSession(deck("capdut"), tmp_path, "capdut")
+    with pytest.raises(spice.SpiceError, match="PDK_ROOT"):
+        spice.run_batch(deck("capdut"), [SLOW], tmp_path, functools.partial(reduce_arc, thresholds=TH), "capdut")
 
 
-def test_a_failing_point_stores_the_points_before_it_and_leaves_no_waveform(tmp_path):
-    # The second point stops while its falling input ramp is still half-way: its output has not
-    # settled, so it fails; the first point is stored, the second is not, and no wrdata file stays.
-    cut = spice.Point(slew=0.5, load=LOAD, tw=1.0, tstop=2.3, tmax=0.01)
-    stored = {}
-    with pytest.raises(spice.SpiceError) as e:
-        spice.run_session(deck("capdut"), [FAST, cut], tmp_path, functools.partial(reduce_arc, thresholds=TH),
-                          label="capdut (plain)", store=lambda k, r: stored.setdefault(k, r))
-    assert "point 1 (slew 0.5 ns, load 0.005 pF)" in str(e.value) and "not settled" in str(e.value)
-    assert list(stored) == [0]
-    assert not list((tmp_path / "tmp").glob("p*.txt"))
+def test_batch_without_points_raises(tmp_path, no_ngspice):
+    with pytest.raises(spice.SpiceError, match="no points"):
+        spice.run_batch(deck("capdut"), [], tmp_path, functools.partial(reduce_arc, thresholds=TH), "capdut")
+
+
+# PIPE MODE AGAINST BATCH MODE
+
+@pytest.fixture(scope="module")
+def clkbuf_1():
+    root = Path(__file__).resolve().parents[1]
+    st = cli.Setup(cli.load_config(root / "configs/sky130_hd.toml"), root)
+    return next(j.deck for j in st.jobs if j.cell == "sky130_fd_sc_hd__clkbuf_1")
+
+
+def without_time(figures: dict) -> dict:
+    return {k: v for k, v in figures.items() if k != "trantime"}
+
+
+def test_batch_and_pipe_mode_give_identical_figures(clkbuf_1, tmp_path):
+    # clkbuf_1 at a fast and a slow point: every figure equal to the last bit, except ngspice's own timing
+    points = [spice.Point(slew=0.01, load=0.0005, tw=1.0, tstop=2.1, tmax=0.0002),
+              spice.Point(slew=1.5, load=0.13, tw=8.0, tstop=18.0, tmax=0.004)]
+    batch = spice.run_batch(clkbuf_1, points, tmp_path / "batch", functools.partial(reduce_arc, thresholds=TH),
+                            "clkbuf_1")
+    worker = spice.Worker(tmp_path / "pipe")
+    pipe = worker.serve(task(clkbuf_1, points, tmp_path))
+    worker.close()
+    assert pipe.errors == [] and pipe.loads == 1
+    for b, p in zip(batch, pipe.results):
+        assert without_time(b) == without_time(p)
+
+
+def printed(text: str, name: str) -> list[str]:
+    found = re.findall(rf"^@{re.escape(name)} = (\(.*?\)|\S+)", text, re.M | re.S)
+    assert len(found) == 1, text[-2000:]
+    return found[0].strip("()").split()
+
+
+def test_alter_sets_the_values_that_alterparam_and_reset_set(tmp_path):
+    # Consecutive points differ, so an alter that left the last values in place would show.
+    rng = np.random.default_rng(7)
+    points = [FAST, SLOW, spice.Point(slew=0.0230506, load=0.00182, tw=0.1234, tstop=1.0, tmax=0.001)]
+    points += [spice.Point(slew=float(f"{rng.uniform(0.005, 1.5):.6g}"), load=float(f"{rng.uniform(5e-4, 0.5):.6g}"),
+                           tw=float(f"{rng.uniform(0.1, 20):.4g}"), tstop=30.0, tmax=0.01) for _ in range(40)]
+    points += [spice.Point(slew=0.3, load=0.0, tw=3.5, tstop=8.0, tmax=0.0005, kind="paths")]
+    the_deck = deck("capdut", STUB_MODELS)
+    session = spice.PipeSession(the_deck, tmp_path, "values")
+    session.command(["set numdgt=17"])
+    shows = ["print @vin[pwl]", "print @cload[capacitance]"]
+    by_reset = [session.command([*pt.lines()[:-1], *shows]) for pt in points]
+    by_alter = [session.command([*pt.pipe_lines(the_deck)[:-1], *shows]) for pt in points]
+    session.close()
+    for pt, reset, alter in zip(points, by_reset, by_alter):
+        assert printed(alter, "vin[pwl]") == printed(reset, "vin[pwl]"), pt
+        if pt.kind != "paths":
+            assert printed(alter, "cload[capacitance]") == printed(reset, "cload[capacitance]"), pt
+    assert all(printed(a, "vin[pwl]") != printed(b, "vin[pwl]") for a, b in zip(by_alter, by_alter[1:]))
+
+
+# FAILURES IN PIPE MODE
+
+@dataclass(frozen=True)
+class BadCommand(spice.Point):
+    def pipe_lines(self, the_deck):
+        return ["frobnicate 1 2", *super().pipe_lines(the_deck)]
+
+
+@dataclass(frozen=True)
+class TwoTimes(spice.Point):
+    def pipe_lines(self, the_deck):
+        return [*super().pipe_lines(the_deck), "echo Transient analysis time = 0.5"]
+
+
+MID = spice.Point(slew=0.2, load=LOAD, tw=1.5, tstop=4.0, tmax=0.004)
+CUT = spice.Point(slew=0.5, load=LOAD, tw=1.0, tstop=2.3, tmax=0.01)   # stops half-way down the falling ramp
+
+
+def test_a_point_that_can_not_be_measured_fails_alone(tmp_path):
+    t = task(deck("capdut", STUB_MODELS), [FAST, CUT, SLOW], tmp_path)
+    worker = spice.Worker(tmp_path / "w")
+    result = worker.serve(t)
+    worker.close()
+    assert [k for k, _ in result.errors] == [1] and "not settled" in result.errors[0][1]
+    assert "slew 0.5 ns, load 0.005 pF" in result.errors[0][1]
+    assert result.results[1] is None and result.loads == 1
+    assert cached(t) == ["key0", "key2"]
+    assert not list((tmp_path / "w" / "tmp").glob("p*.txt"))
+
+
+def test_a_bad_command_fails_its_point_and_a_fresh_process_runs_the_rest_once(tmp_path):
+    points = [FAST, BadCommand(**vars(MID)), SLOW, BadCommand(**vars(FAST)), MID]
+    t = task(deck("capdut", STUB_MODELS), points, tmp_path)
+    worker = spice.Worker(tmp_path / "w")
+    result = worker.serve(t)
+    worker.close()
+    assert [k for k, _ in result.errors] == [1, 3, 4]
+    assert "no such command" in result.errors[0][1] and "stand-alone deck" in result.errors[0][1]
+    assert "no such command" in result.errors[1][1]
+    assert "not run, the fresh process failed too" in result.errors[2][1]
+    assert result.loads == 2
+    assert cached(t) == ["key0", "key2"]
+    assert [r is not None for r in result.results] == [True, False, True, False, False]
+
+
+def test_a_killed_process_fails_its_point_and_the_retry_runs_the_rest(tmp_path):
+    long = spice.Point(slew=0.5, load=LOAD, tw=2.0, tstop=6.0, tmax=0.00002)
+    worker = spice.Worker(tmp_path / "w")
+    the_deck = deck("capdut", STUB_MODELS)
+
+    def reducer(d, pt, t, vectors, meas, thresholds):
+        if pt == FAST:      # the long point's commands are in: kill the process while it runs them
+            os.kill(worker.sessions[spice.deck_id(d)].proc.pid, signal.SIGKILL)
+        return reduce_arc(d, pt, t, vectors, meas, thresholds=thresholds)
+
+    t = task(the_deck, [FAST, long, SLOW], tmp_path, reducer)
+    result = worker.serve(t)
+    worker.close()
+    assert [k for k, _ in result.errors] == [1]
+    assert "ngspice ended (exit -9)" in result.errors[0][1]
+    assert result.loads == 2
+    assert cached(t) == ["key0", "key2"]
+
+
+def test_garbled_output_fails_its_point(tmp_path):
+    t = task(deck("capdut", STUB_MODELS), [FAST, TwoTimes(**vars(MID)), SLOW], tmp_path)
+    worker = spice.Worker(tmp_path / "w")
+    result = worker.serve(t)
+    worker.close()
+    assert [k for k, _ in result.errors] == [1] and "2 transient times" in result.errors[0][1]
+    assert cached(t) == ["key0", "key2"] and result.loads == 2
+
+
+@pytest.mark.parametrize("text, message", [
+    ("m_first = 1.0e-10 targ= 2\nm_second = 2.0e-10\n", "0 transient times"),
+    ("Transient analysis time = 0.1\nTransient analysis time = 0.2\n", "2 transient times"),
+    ("Transient analysis time = fast\n", "garbled transient time"),
+    ("m_first = 1.2.3 targ= 2\nTransient analysis time = 0.1\n", "garbled meas result"),
+])
+def test_parse_block_refuses_garbled_output(text, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.parse_block(deck("capdut"), text)
+
+
+def test_parse_block_reads_meas_and_time():
+    text = "m_first             =  1.5e-10 targ=  2e-10 trig=  5e-11\nTransient analysis time = 0.25\n"
+    assert spice.parse_block(deck("capdut"), text) == {"m_first": 1.5e-10, "trantime": 0.25}
+
+
+# SCHEDULING
+
+def round_program(the_deck, cell, rounds, seen):
+    for points in rounds:
+        results = yield [(cell, the_deck, p) for p in points]
+        seen.append((cell, [r["edges"][0]["slew"] for r in results]))
+
+
+def renamed_capduts(names) -> dict:
+    """capdut under other names: one deck each."""
+    return {name: spice.render_arc_deck(cell=name, flavour="plain", corner=CORNER, models_ref=STUB_MODELS,
+                                        netlist_text=(CASES / "capdut.spice").read_text().replace("capdut", name),
+                                        ports=PORTS, inp="A", out="X", sense="positive_unate", side={},
+                                        supplies=SUPPLIES) for name in names}
+
+
+def test_programs_on_two_decks_run_every_point_once_in_one_process_a_deck(tmp_path):
+    # The second round of each program asks for a point of its first again.
+    r, cache = runner(tmp_path, workers=2, per_deck=1)
+    decks = renamed_capduts(["capdut_a", "capdut_b"])
+    seen = []
+    r.drive([round_program(decks[n], n, [[FAST, MID], [SLOW, FAST]], seen) for n in decks])
+    assert sorted(cell for cell, _ in seen) == ["capdut_a", "capdut_a", "capdut_b", "capdut_b"]
+    assert r.stats.transients == 6 and r.stats.processes == 2 and r.stats.cached == 0
+    assert len(list(cache.dir.glob("*.json"))) == 6
+    again, _ = runner(tmp_path, workers=2, per_deck=1)
+    again.drive([round_program(decks[n], n, [[FAST, MID], [SLOW, FAST]], []) for n in decks])
+    assert again.stats.transients == 0 and again.stats.processes == 0 and again.stats.cached == 6
+
+
+def test_one_worker_serves_a_program_on_more_decks_than_it_keeps_alive(tmp_path):
+    # One program waits on four decks at once; a worker keeps three processes, so one is closed.
+    assert ch.MAX_LIVE == 3
+    r, cache = runner(tmp_path, workers=1, per_deck=1)
+    decks = renamed_capduts([f"capdut_{k}" for k in range(4)])
+    results = r.run([(name, d, FAST) for name, d in decks.items()])
+    assert len(results) == 4 and r.stats.transients == 4 and r.stats.processes == 4
+    assert r.stats.max_live == 3

@@ -22,7 +22,7 @@ for state in ((0, 0), (0, 1), (1, 0)):
                                  netlist_text=net, ports=ports, inp="B1", out="Y", sense="negative_unate",
                                  side={"A1": 1.8 * state[0], "A2": 1.8 * state[1]}, supplies=supplies)
     points = [spice.Point(0.1, arc.index_2[-1], 10, 22, 0.005), spice.Point(0.1, arc.index_2[3], 3, 6.5, 0.001)]
-    res = spice.run_session(deck, points, Path("build/runs/probe"), lambda d, p, t, vectors, m: m, "probe")
-    for p, r in zip(points, res.results):
+    res = spice.run_batch(deck, points, Path("build/runs/probe"), lambda d, p, t, vectors, m: m, "probe")
+    for p, r in zip(points, res):
         print(f"A1,A2={state[0]}{state[1]} load {p.load:g} pF: B1 rise -> Y fall {r['m_first'] * 1e12:.1f} ps, "
               f"B1 fall -> Y rise {r['m_second'] * 1e12:.1f} ps")

@@ -10,7 +10,7 @@
 .param tr={{slew/0.6}}
 vvdd vdd 0 {vdd}
 vvss vss 0 0
-vin {input} 0 pwl(0 0 {{td}} 0 {{td+tr}} {{vdd}} {{td+tr+tw}} {{vdd}} {{td+2*tr+tw}} 0)
+vin {input} 0 {ramp}
 {instances}
 {parasitics}
 {loads}

@@ -1,0 +1,3 @@
+* stub_models: an empty tt section, for test decks whose device under test uses no device model.
+.lib tt
+.endl tt
