@@ -118,8 +118,8 @@ ids, and ``make check`` is the project's test command.
      - The economies B2 to B5, with the counts as the limits (recounted at 70 to 83 CPU-minutes).
      - ``tests/test_characterise.py::test_plan_stays_within_the_budget`` and
        ``tests/test_characterise.py::test_check_caps_just_past_each_cap`` (1000 transients and 30
-       sessions), and the cold run of ``make bench`` in ``reports/performance.md``. Built for this
-       configuration.
+       ngspice processes), and the cold runs of ``make bench`` on 8 and 2 cores in
+       ``reports/performance.md``. Built for this configuration.
    * - B2, benches re-characterise at every corner
      - Unseen points at every load midpoint, 13 slews and 5 corner runs come to 5,850 transistor runs
        plus as many playbacks.
@@ -131,12 +131,12 @@ ids, and ``make check`` is the project's test command.
      - 54 release 2 processes load models for 486 s against 920 s of transients, and mux2_1 alone
        sets the tail on 8 cores.
      - medium
-     - Chunks of at most 40 points balanced by estimated steps. A release 2 session loops over
-       (V, T) points with ``alterparam`` and ``reset``, the temperature through
-       ``.options temp={tval}``.
-     - ``tests/test_characterise.py::test_chunk_*``,
-       ``tests/test_spice.py::test_41_points_raise_before_ngspice``. The (V, T) loop and its test
-       against ``.temp`` are not built yet (step 5).
+     - One pipe-mode process per deck and worker, fed every point of its deck, with decks handed out
+       largest first. A release 2 session loops over (V, T) points with ``alterparam`` and
+       ``reset``, the temperature through ``.options temp={tval}``.
+     - ``tests/test_spice.py::test_programs_on_two_decks_run_every_point_once_in_one_process_a_deck``,
+       ``tests/test_spice.py::test_one_worker_serves_a_program_on_more_decks_than_it_keeps_alive``.
+       The (V, T) loop and its test against ``.temp`` are not built yet (step 5).
    * - B4, fault runs re-check the library and miss the cache
      - Absolute paths in the decks make every cache key miss in signoff's copy, so each fault build
        becomes a cold characterisation past its time-out.
@@ -200,8 +200,12 @@ ids, and ``make check`` is the project's test command.
      - Load, stimulus and side levels change by ``alter`` where that needs no ``reset``, decks stay
        small enough to balance (one per arc and side state), and the ratio is measured on 2 and 8
        cores. The budget stands.
-     - Not built yet. The issue "Model loading once per deck" builds the pipe-mode sessions. The
-       pending row ``brief:budget:overhead-ratio`` stands.
+     - Built: pipe mode with ``alter`` (bit for bit the values a ``reset`` gives), one deck per arc,
+       largest first. ``tests/test_spice.py::test_alter_sets_the_values_that_alterparam_and_reset_set``,
+       ``tests/test_spice.py::test_batch_and_pipe_mode_give_identical_figures``. ``make bench`` at
+       commit 9269535 measured 1.70 on 8 cores and 1.26 on 2, so the pending row
+       ``brief:budget:overhead-ratio`` stands with its cause ("snapccs: method notes", section "Model
+       loading and pipe mode"). Side levels come with the cells of step 2.
    * - C3, the cut tried is not the cut the plan names
      - clkbuf_1 at 0.5 fF and 10 ps, rising. The output rises to +22 mV, dips to -279 mV at
        127.3 ps, and the charge is zero again at 133.4 ps, where the current is 84 % of its peak. A cut

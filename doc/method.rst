@@ -200,26 +200,91 @@ Slews are not gated. The worst is clkinv_4's rising output in path ``in1`` (14.6
 ``dmp_ceff_elmore``). Its input, the falling net of clkbuf_1, is 8.4 to 8.8 % fast, because one pin
 capacitance per edge cannot hold both the charge to 50 % (C1) and the charge between 80 % and 20 %.
 
-Model loading
--------------
+Model loading and pipe mode
+---------------------------
 
-Each session loads the kit's device models once (``.lib .../combined/sky130.lib.spice tt``), with the
-settings of the kit's ``combined/spinit`` (``set ngbehavior=hsa``, ``set ng_nomodcheck``) in the
-``.spiceinit`` of the run folder.
+Every ngspice process loads the kit's device models once (``.lib .../combined/sky130.lib.spice tt``),
+with the settings of the kit's ``combined/spinit`` (``set ngbehavior=hsa``, ``set ng_nomodcheck``) in
+the ``.spiceinit`` of the run folder. A load takes 6 to 7 s, because ngspice reads every ``.include``
+of all 19 sections of ``sky130.lib.spice`` before it keeps section ``tt`` (``models_fet.spice`` is
+opened 19 times, about 38 MB of the 55 MB read). No ngspice variable, option or flag changes this. The
+files of the ``tt`` section alone load in about 0.3 s, but the deck keeps the kit's ``.lib`` line.
 
-In ``make bench`` at commit 875e080 a session spent 9.3 s in ngspice outside its transients, on
-average. Loading alone takes about 6 to 7 s, and it sets the overhead ratio in
-``reports/performance.md`` (4.06 against the architecture's 1.2). That ratio is a budget row of
-``signoff/pending`` (``brief:budget:overhead-ratio``).
+A worker therefore keeps one ``ngspice -p`` process per deck (one deck per arc) and writes each point's
+commands to its standard input (``snapccs/spice.py``, ``PipeSession``). A point ends with an ``echo``
+marker, and the next point's commands are written before a point's output is reduced, so ngspice does
+not wait for Python. Nothing reads a clock. A transient whose step becomes too small ends with an
+error, which the marker loop reads like any other.
 
-A probe on this machine found the cause. Its timings were kept in a scratch folder and are not
-committed. It used ngspice's ``rusage all``, strace, and the ngspice source
-``src/frontend/inpcom.c`` (functions ``read_a_lib`` and ``inp_read``). The findings:
+* **Load, slew and hold time** are set with ``alter`` of the input source's ``pwl`` vector and of the
+  load capacitor, not with ``alterparam`` and ``reset``. numparam reads each number of the
+  ``alterparam`` form exactly, multiplies it by its suffix, evaluates the ramp expression and writes
+  every result back as ``% 23.15e`` text for the element parser. ``alter`` with a bracketed vector
+  goes through the same parser, so ``Point.pipe_lines`` computes the values in numparam's order and
+  formats them the same way. ``alter @cload[capacitance] = value`` without brackets goes through the
+  front end's own number reader and gave a different last bit in 190 of 403 probe values.
+* **Cache keys** are still made of the ``alterparam`` form (``Point.lines``), so a cache filled in batch
+  mode is hit in pipe mode. At commit 9269535 the batch-filled cache of commit 27c9c5b rebuilt the
+  library with zero transients, and a cold pipe-mode run wrote 856 cache entries equal to the batch
+  mode's in every figure but ngspice's own timing, and the same Liberty.
+* **Transient time** is summed by ngspice over the process when there is no ``reset``, so each point
+  keeps the difference.
+* **Failures.** A point whose figures can't be measured fails alone, and the process goes on. When
+  the process prints an error, ends, or writes output that can't be read, the point it was running
+  fails and the rest of the task go to one fresh process. If that one fails too, the point it was
+  running and every point after it fail. Nothing is defaulted or cached, and each failed point leaves
+  a stand-alone batch deck (``failed_<deck>_<k>.sp``) in the run folder.
 
-* ngspice reads every ``.include`` of all 19 sections of ``sky130.lib.spice`` before it keeps section
-  ``tt``. ``models_fet.spice`` is opened 19 times, which is about 38 MB of the 55 MB read.
-* No ngspice variable, option or flag changes this.
-* The files of the ``tt`` section alone load in about 0.2 s.
+The scheduler (``snapccs/characterise.py``, ``Runner.drive``) runs each arc as a program of rounds:
+calibration, the base grid with its midpoint checks, and each widening round. An arc starts its next
+round as soon as its own results are in. An idle worker takes, in this order:
 
-The only speed-up seen with identical waveforms came from tuning glibc's allocator in the environment
-(about 20 %, on a shared machine). It is not used.
+#. more points of a deck it already holds (at most 8 a task, and at most half of its share of the
+   queue, longest first)
+#. a deck no worker holds, the largest first
+#. one more process of a deck whose queue holds 24 points or more per process (a load costs about as
+   much as 24 transients)
+#. a load ahead of the work, while a deck has fewer processes than its share of the workers
+
+A deck gets at most ``processes_per_deck`` processes (4) and a worker keeps at most 3 alive, so it stays
+under 300 MB. A worker at that limit closes a process whose deck waits on nothing when a deck no
+worker holds has points queued.
+
+``make bench`` at commit 9269535 (``reports/performance.md``), cold cache, 856 transients:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - wall
+     - processes
+     - transients
+     - model loading
+     - reduction
+     - workers idle
+     - overhead ratio
+   * - 8 cores, 8 workers
+     - 30.5 s
+     - 8
+     - 143.3 s
+     - 38.8 s
+     - 12.0 s
+     - 44.1 s
+     - 1.70
+   * - 2 cores, 2 workers
+     - 82.8 s
+     - 3
+     - 131.3 s
+     - 14.2 s
+     - 11.4 s
+     - 2.9 s
+     - 1.26
+
+Both miss the budget of 1.2, which stays a row of ``signoff/pending`` (``brief:budget:overhead-ratio``).
+The batch mode of commit 875e080 gave 4.06 on 8 cores. With two decks on 8 workers a model load
+(about 5 s a process in that run) is more than a quarter of each worker's 18 s of transients, and the
+two decks differ in size. clkinv_4's deck holds 1.40 times the transient time of clkbuf_1's (75.7 s in
+485 points against 54.0 s in 371, a cold run at commit 9269535), so its 4 processes run on while
+clkbuf_1's 4 wait. On 2 cores one deck is done first and its worker loads the other (the third
+process). The reading and reduction of each point's output in Python (``snapccs/reduce.py``,
+``snapccs/measure.py``, about 14 ms a point) is 8 to 9 % of the transient time on either machine.

@@ -19,7 +19,7 @@ the timed paths (`make paths`), pytest, `signoff run signoff/hd_plain.toml`, and
 ## Requirements
 
 - Python 3.11 (the Python packages are installed into `.venv` from `pyproject.toml`)
-- ngspice 45, in batch mode
+- ngspice 45, in pipe mode (`ngspice -p`, one process per deck and worker)
 - `$PDK_ROOT` with `sky130A`
 - OpenSTA (`sta`) and Yosys
 - signoff: signoff is a tool the project needs (`signoff help models`); only a last line SIGNOFF PASS is
@@ -27,14 +27,14 @@ the timed paths (`make paths`), pytest, `signoff run signoff/hd_plain.toml`, and
 
 ## Other targets
 
-    make plan      # at most how many transients and ngspice sessions the configuration takes
+    make plan      # at most how many transients and ngspice processes the configuration takes
     make paths     # OpenSTA times tests/cases/paths/ with every delay calculator against ngspice;
                    # fails on an error, warning or crash, or an arrival 10 % off under
                    # dmp_ceff_elmore or ccs_ceff (build/sta_paths.md)
     make sample    # the committed sample lib/ (clkbuf_1), from the cache
     make report    # histograms per cell and arc of the error against the kit, after make signoff,
                    # and reports/sta_paths.md
-    make bench     # benchmark, recorded in reports/performance.md
+    make bench     # cold characterisation on all cores and on CPUs 0 and 1, in reports/performance.md
     make release   # signoff run --release; refused while signoff/pending holds a row
     make test      # pytest only
     make pending   # prints signoff/pending and judges its rows
