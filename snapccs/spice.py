@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import functools
 import hashlib
 import json
 import os
@@ -543,9 +544,13 @@ class Worker:
 
     def drop(self, key: str, kill=False) -> None:
         session = self.sessions.pop(key, None)
-        if session is not None:
-            session.kill() if kill else session.close()
-            self.maxrss_kb = max(self.maxrss_kb, session.maxrss_kb)
+        if session is None:
+            return
+        if kill:
+            session.kill()
+        else:
+            session.close()
+        self.maxrss_kb = max(self.maxrss_kb, session.maxrss_kb)
 
     def serve(self, task: Task) -> TaskResult:
         """Run the task's points, storing each point's figures in the cache as it is measured.
@@ -571,7 +576,7 @@ class Worker:
 
         pending = list(range(len(task.points)))
         retried = False
-        reduce_fn = _bind(task.reducer, task.thresholds)
+        reduce_fn = functools.partial(task.reducer, thresholds=task.thresholds)
         load = key not in self.sessions
         while pending or load:
             try:
@@ -622,8 +627,3 @@ class Worker:
         for key in list(self.sessions):
             self.drop(key)
 
-
-def _bind(reducer, thresholds):
-    def reduce_fn(deck, pt, t, vectors, meas):
-        return reducer(deck, pt, t, vectors, meas, thresholds=thresholds)
-    return reduce_fn
