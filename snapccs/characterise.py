@@ -300,8 +300,8 @@ class Runner:
                     continue
                 decks[d].queue.append((pt, key))
                 queued.add(key)
-            for state in decks.values():
-                state.queue.sort(key=lambda item: -steps(item[0]))
+            for d in used:
+                decks[d].queue.sort(key=lambda item: -steps(item[0]))
             waiting.append([prog, keys, used])
 
         def holders(d):
@@ -324,10 +324,11 @@ class Runner:
             # a deck nobody holds, the largest first; its first points are spread over its share
             unheld = [d for d in open_decks if decks[d].queue and not holders(d)]
             full = len([d for d in live[k] if not decks[d].finished]) >= MAX_LIVE
-            if unheld and full:
+            if unheld and full and not inflight:
                 # Close a process whose deck waits on nothing, so that a deck nobody holds is not left waiting.
-                running = {d for d, _ in inflight.values()}
-                idle = sorted(d for d in live[k] if not decks[d].finished and d not in running)
+                # Only a program on several decks gets here, and only when no task runs, so an arc's
+                # deck is never loaded twice by one worker.
+                idle = sorted(d for d in live[k] if not decks[d].finished)
                 if not idle:
                     return None
                 live[k].discard(idle[0])

@@ -300,6 +300,14 @@ def session_text(deck: Deck, points: list[Point]) -> str:
     return "\n".join(body)
 
 
+def prepare_run_dir(run_dir: Path) -> Path:
+    """The run folder's .spiceinit and its tmp/ for wrdata; returns tmp/."""
+    tmp = Path(run_dir) / "tmp"
+    tmp.mkdir(parents=True, exist_ok=True)
+    (Path(run_dir) / ".spiceinit").write_text(SPICEINIT)
+    return tmp
+
+
 def pdk_text(text: str) -> str:
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
@@ -315,9 +323,7 @@ def run_batch(deck: Deck, points: list[Point], run_dir: Path, reduce_fn, label: 
     if not points:
         raise SpiceError(f"{label}: no points")
     run_dir = Path(run_dir)
-    tmp = run_dir / "tmp"
-    tmp.mkdir(parents=True, exist_ok=True)
-    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    tmp = prepare_run_dir(run_dir)
     deck_path = run_dir / "batch.sp"
     deck_path.write_text(pdk_text(session_text(deck, points)))
     proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=run_dir, capture_output=True, text=True,
@@ -369,9 +375,7 @@ class PipeSession:
         self.deck = deck
         self.dir = Path(run_dir)
         self.name = name
-        self.tmp = self.dir / "tmp"
-        self.tmp.mkdir(parents=True, exist_ok=True)
-        (self.dir / ".spiceinit").write_text(SPICEINIT)
+        self.tmp = prepare_run_dir(self.dir)
         self.deck_path = self.dir / f"{name}.sp"
         self.deck_path.write_text(pdk_text(deck.text.rstrip("\n") + "\n.endc\n.end\n"))
         self.serial = 0
@@ -450,10 +454,12 @@ class PipeSession:
                 if meas["trantime"] < 0:
                     raise SpiceError(f"the summed transient time fell from {self.tran_seconds:g} to {total:g} s")
                 wrdata = self.tmp / f"p{k}.txt"
+                start = time.monotonic()
                 try:
                     t, vectors = read_wrdata(wrdata, len(self.deck.saves))
                 finally:
                     wrdata.unlink(missing_ok=True)
+                    self.reduce_seconds += time.monotonic() - start
             except ProcessFault as e:
                 raise ProcessFault(j, str(e)) from e
             except SpiceError as e:
