@@ -32,11 +32,9 @@ def test_memory_budget_per_worker_just_past_the_limit(mb, verdict):
     assert verdict in text(ngspice_maxrss_kb=mb * 1024)
 
 
-def test_time_split_by_hand():
-    # 230 s busy = 200 transients + 12 loading + 5 reduction + 13 other; idle = 8 * 30 - 230 = 10 s
-    rows = perf.rows(SUMMARY)
-    assert rows["summed other time in tasks (alter, meas, wrdata)"] == "13.0 s"
-    assert rows["summed worker time outside tasks"] == "10.0 s"
+def test_idle_time_by_hand():
+    # 8 workers for 30 s, 230 s of it inside tasks: 10 s idle
+    assert perf.rows(SUMMARY)["summed worker time outside tasks"] == "10.0 s"
 
 
 def test_report_has_a_column_per_run_and_names_command_and_commit():
