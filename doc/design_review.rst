@@ -203,7 +203,7 @@ ids, and ``make check`` is the project's test command.
      - Built: pipe mode with ``alter`` (bit for bit the values a ``reset`` gives), one deck per arc,
        largest first. ``tests/test_spice.py::test_alter_sets_the_values_that_alterparam_and_reset_set``,
        ``tests/test_spice.py::test_batch_and_pipe_mode_give_identical_figures``. ``make bench`` at
-       commit 9269535 measured 1.70 on 8 cores and 1.26 on 2, so the pending row
+       commit 67a008e measured 1.71 on 8 cores and 1.31 on 2, so the pending row
        ``brief:budget:overhead-ratio`` stands with its cause ("snapccs: method notes", section "Model
        loading and pipe mode"). Side levels come with the cells of step 2.
    * - C3, the cut tried is not the cut the plan names

@@ -247,10 +247,11 @@ round as soon as its own results are in. An idle worker takes, in this order:
 #. a load ahead of the work, while a deck has fewer processes than its share of the workers
 
 A deck gets at most ``processes_per_deck`` processes (4) and a worker keeps at most 3 alive, so it stays
-under 300 MB. A worker at that limit closes a process whose deck waits on nothing when a deck no
-worker holds has points queued.
+under 300 MB. When no task runs, a worker at that limit closes one of its processes so that a deck no
+worker holds can start. Only a program on several decks (the timed paths) can get there, so an arc's
+deck is never loaded twice by one worker, and ``snapccs plan`` counts at most 4 processes a deck.
 
-``make bench`` at commit 9269535 (``reports/performance.md``), cold cache, 856 transients:
+``make bench`` at commit 67a008e (``reports/performance.md``), cold cache, 856 transients:
 
 .. list-table::
    :header-rows: 1
@@ -260,31 +261,33 @@ worker holds has points queued.
      - processes
      - transients
      - model loading
-     - reduction
+     - reading and reduction
      - workers idle
      - overhead ratio
    * - 8 cores, 8 workers
-     - 30.5 s
+     - 32.0 s
      - 8
-     - 143.3 s
-     - 38.8 s
-     - 12.0 s
-     - 44.1 s
-     - 1.70
+     - 149.2 s
+     - 39.4 s
+     - 19.9 s
+     - 48.8 s
+     - 1.71
    * - 2 cores, 2 workers
-     - 82.8 s
+     - 83.2 s
      - 3
-     - 131.3 s
-     - 14.2 s
-     - 11.4 s
-     - 2.9 s
-     - 1.26
+     - 127.3 s
+     - 19.3 s
+     - 16.6 s
+     - 3.1 s
+     - 1.31
 
 Both miss the budget of 1.2, which stays a row of ``signoff/pending`` (``brief:budget:overhead-ratio``).
-The batch mode of commit 875e080 gave 4.06 on 8 cores. With two decks on 8 workers a model load
-(about 5 s a process in that run) is more than a quarter of each worker's 18 s of transients, and the
+The same command at commit 9269535 gave 1.70 and 1.26, so the 2-core figure moves by a few hundredths
+from run to run. The batch mode of commit 875e080 gave 4.06 on 8 cores. With two decks on 8 workers
+a model load (about 5 s a process) is more than a quarter of each worker's 19 s of transients, and the
 two decks differ in size. clkinv_4's deck holds 1.40 times the transient time of clkbuf_1's (75.7 s in
 485 points against 54.0 s in 371, a cold run at commit 9269535), so its 4 processes run on while
 clkbuf_1's 4 wait. On 2 cores one deck is done first and its worker loads the other (the third
-process). The reading and reduction of each point's output in Python (``snapccs/reduce.py``,
-``snapccs/measure.py``, about 14 ms a point) is 8 to 9 % of the transient time on either machine.
+process). Reading and reducing each point's output in Python (``snapccs/reduce.py``,
+``snapccs/measure.py``, about 20 ms a point) runs while ngspice runs the next point, so on a loaded
+machine it takes cores from the transients (13 % of the transient time on either machine).
