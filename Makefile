@@ -11,7 +11,7 @@ SIGNOFF_CONFIG = signoff/hd_plain.toml
 # signoff runs `python3 -m snapccs.bench.<name>`: the venv's python comes first.
 VENV_PATH = PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: install lib plan test signoff pending check bench release clean require-signoff sample report paths
+.PHONY: install lib plan test signoff pending check bench release clean require-signoff sample report paths map
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -49,6 +49,13 @@ PATHS_OUT ?= build/sta_paths.md
 paths: $(VENV)/.installed
 	$(VENV)/bin/snapccs paths --config $(CONFIG) --out $(PATHS_OUT)
 
+# Yosys maps tests/cases/yosys/adder_select.v onto the Liberty with abc -liberty; fails on an error,
+# a warning other than ABC's note on combinational networks, or a cell that the Liberty does not define.
+MAP_LIB ?= build/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib
+MAP_OUT ?= build/yosys/plain
+map: $(VENV)/.installed
+	$(VENV)/bin/python -m snapccs.mapping --lib $(MAP_LIB) --out $(MAP_OUT)
+
 pending: $(VENV)/.installed
 	$(VENV)/bin/python -m snapccs.pending signoff/pending
 
@@ -56,6 +63,7 @@ pending: $(VENV)/.installed
 check: require-signoff
 	$(MAKE) --no-print-directory lib
 	$(MAKE) --no-print-directory paths
+	$(MAKE) --no-print-directory map
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory pending
@@ -70,7 +78,8 @@ sample: $(VENV)/.installed
 report: $(VENV)/.installed
 	$(MAKE) --no-print-directory paths PATHS_OUT=reports/sta_paths.md
 	$(VENV)/bin/python -m snapccs.report --csv build/signoff/hd_plain/models/reference.tt_025C_1v80.csv \
-	  --report-json build/signoff/hd_plain/report.json --out reports/reference_hd_plain.md \
+	  --report-json build/signoff/hd_plain/report.json --lib build/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib \
+	  --out reports/reference_hd_plain.md \
 	  --plots reports/reference_hd_plain/
 
 bench: $(VENV)/.installed

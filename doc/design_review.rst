@@ -117,9 +117,9 @@ ids, and ``make check`` is the project's test command.
      - medium
      - The economies B2 to B5, with the counts as the limits (recounted at 70 to 83 CPU-minutes).
      - ``tests/test_characterise.py::test_plan_stays_within_the_budget`` and
-       ``tests/test_characterise.py::test_check_caps_just_past_each_cap`` (1000 transients and 30
-       ngspice processes), and the cold runs of ``make bench`` on 8 and 2 cores in
-       ``reports/performance.md``. Built for this configuration.
+       ``tests/test_characterise.py::test_check_caps_just_past_each_cap`` (8245 transients and 68
+       ngspice processes for seven cells and their side states), and the cold runs of ``make bench``
+       on 8 and 2 cores in ``reports/performance.md``. Built for this configuration.
    * - B2, benches re-characterise at every corner
      - Unseen points at every load midpoint, 13 slews and 5 corner runs come to 5,850 transistor runs
        plus as many playbacks.
@@ -153,7 +153,8 @@ ids, and ``make check`` is the project's test command.
        point with ``destroy all`` and writes ``wrdata`` into the worker's ``tmp/``. Each file is
        deleted once its point is cached, or on any failure (``snapccs/spice.py``).
      - ``tests/test_library.py::test_build_holds_no_large_file_but_liberty``, and the peak ngspice
-       memory per process in ``reports/performance.md``.
+       memory per process in ``reports/performance.md``. The test leaves out ``build/signoff/``,
+       signoff's own report folder, whose reference CSV and logic logs pass 100 kB with seven cells.
    * - Second review, case 1: no bound on the CCS figures
      - A driver model that plays back 30 % late can end in SIGNOFF PASS.
      - high
@@ -181,7 +182,8 @@ ids, and ``make check`` is the project's test command.
      - high
      - A timing group with no ``when`` is compared, at each slew and load, with the slowest side state
        there, as signoff does for NLDM. Every state is still simulated.
-     - Not built yet (a21oi_2 is step 2, playback step 4). Pending row
+     - Not built yet. The side states and the state of each written entry are built
+       (``<library>.states.json``); playback is step 4. Pending row
        ``brief:bench:playback-slowest-state``.
    * - C1, side states against the timed-path gate
      - a21oi_2 B1 to Y rising is 158 ps at 10 fF with A1,A2 = 10 (the slowest state, which the
@@ -190,8 +192,12 @@ ids, and ``make check`` is the project's test command.
      - high
      - Paths and playback hold the side inputs at the state each written entry came from, and report
        the spread of the other states without gating it.
-     - Not built yet. Side states come with mux2_1 and a21oi_2 (step 2). The timed paths built so far
-       hold only clkbuf_1 and clkinv_4, which have no side inputs.
+     - Built for the timed paths. ``tests/test_paths.py::test_gate_takes_the_run_of_the_written_state``,
+       ``tests/test_paths.py::test_written_state_is_the_nearest_entry_in_both_axes`` and
+       ``make paths``: on the committed path ``in9`` (a21oi_2 B1 into 10 fF) the written state is
+       A1,A2 = 10, and OpenSTA is 3.1 % (``ccs_ceff``) and 3.3 % (``dmp_ceff_elmore``) off the run in
+       that state, where the run with 00 would put it 11 % off (``reports/sta_paths.md``). Playback is
+       not built yet (pending row ``brief:bench:playback-slowest-state``).
    * - C2, the overhead budget with pipe mode
      - A ``reset`` after each ``alterparam`` costs 0.034 to 0.061 s against 0.25 to 0.30 s a
        transient (14 %, and 44 % at 0.08 s transients). Large decks handed out largest first leave

@@ -110,17 +110,30 @@ copy), the same command stops ``ccs_ceff`` with the assertion. In further scratc
 library, trimming only the flat tails let ``ccs_ceff`` run, and cutting only the start at the charge
 zero did so too.
 
+The vector also ends where its current first turns against its edge after the last crossing of the
+0.999 fraction, where that comes before the 1e-5 point, and the trim measures the last interval by
+the vector's own trapezoid as written, not by the waveform's charge. An output that rings past its
+rail (clkbuf_8 rising at 0.4286 ns into 6.1 fF) otherwise left currents of the wrong sign in the last
+one to three points, so the voltage OpenSTA builds turned back at the end, and a last trapezoid of
+the wrong sign passed the old trim. The library written before this change held 65 such vectors of
+3666, and 17 whose last trapezoid carried less than 1e-4 of the charge
+(``tests/test_library.py::test_every_written_current_has_the_sign_of_its_edge``,
+``tests/test_ccs.py::test_vector_ends_where_a_ringing_tail_turns_against_the_edge``).
+
 Receiver capacitance in the written Liberty
 -------------------------------------------
 
 The receiver tables are written in the pin's ``receiver_capacitance`` group, as the requirements of the
-architecture (section 1) place them, and again in every timing group whose ``related_pin`` is that pin.
+architecture (section 1) place them, and in every timing group whose ``related_pin`` is that pin.
 OpenSTA 3.1 (the ``sta`` on this machine) reads ``receiver_capacitance1_rise`` and the other three
 tables only inside timing groups, and it ignores the pin-level group without a message (its source
 ``liberty/LibertyReader.cc``).
 
-The values come from the arc's transients at the kit's middle load (the 4th of 7), one per slew of the
-widened axis.
+The values come from the arc's transients at the kit's middle load (the 4th of 7). A timing group's
+tables hold one value per slew of its widened axis, each from the group's slowest side state at that
+slew (the state whose output edge, caused by that input edge, has the largest delay). The pin-level
+tables take the largest value over every timing group of the pin and every side state, on the slews
+that every one of those groups ran (the kit's seven at least; all of a one-group pin's slews).
 
 Pin capacitance
 ---------------
@@ -128,7 +141,10 @@ Pin capacitance
 Pin ``rise_capacitance`` and ``fall_capacitance`` are the charge into the pin from the start of its
 edge to the far slew threshold (80 % rising, 20 % falling), over that swing, at the kit's middle slew
 and middle load. From the receiver tables this is (0.5 C1 + 0.3 C2) / 0.8 (``snapccs/characterise.py``,
-``pin_tables``). Pin ``capacitance`` is their mean.
+``edge_capacitance``). Pin ``capacitance`` is their mean. Each of the three is the largest over the
+pin's timing groups and side states. signoff holds them within a factor of 1.35 of its own charge
+over swing, which it gives as a range over the states (mux2_1 A1: 0.684 to 1.09 fF, written
+0.931 fF).
 
 The architecture (section 3, "CCS receiver") takes the whole edge's charge over Vdd. That charge
 includes the Miller charge that flows when the receiver's own output switches, after its input has
@@ -143,18 +159,78 @@ threshold gives a worst arrival of +4.4 % and a worst slew of -14.6 % (``reports
 signoff's arcs check holds the pin capacitance to its own charge over swing within a factor of 1.35,
 and passes.
 
+Side states
+-----------
+
+The side states of an arc are the levels of the cell's other inputs for which its output follows the
+related pin with the group's sense, read from the Liberty ``function`` (``snapccs/logic.py``, and
+narrowed by a ``when`` where the kit has one; none of the kit's groups of these cells has one). Each
+arc and state has its own deck, with every side input on its own DC source, so the cache key of a
+point carries its state, and the cache record names it (field ``side``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - timing group
+     - side states
+   * - mux2_1 A0->X positive_unate
+     - S=0 with A1=0 and A1=1
+   * - mux2_1 A1->X positive_unate
+     - S=1 with A0=0 and A0=1
+   * - mux2_1 S->X positive_unate, negative_unate
+     - A0=0, A1=1 and A0=1, A1=0
+   * - a21oi_2 A1->Y, A2->Y negative_unate
+     - A2=1, B1=0 and A1=1, B1=0
+   * - a21oi_2 B1->Y negative_unate
+     - (A1, A2) = 00, 01, 10
+   * - nand2_1 A->Y, B->Y negative_unate
+     - B=1 and A=1
+
+A group with no ``when`` carries, at each slew and load and for each output edge, the state with the
+largest delay. Its transition and its ``output_current`` vector come from that same state, so the
+vector's half-charge time stays the written delay. Widening judges the written entries, so a midpoint
+is added where the interpolated slowest state misses the slowest state at the midpoint. The state of
+every written entry goes to ``<library>.states.json`` beside the Liberty, which the timed paths read.
+signoff's arcs check compares a delay with the slowest state that the group allows and passed on every
+group.
+
+On the grids of ``make lib`` at the commit that added side states, the slowest state is the same for every entry of
+a21oi_2 B1 (A1,A2 = 10, both edges) and of the falling output of mux2_1 A0 (A1=1) and A1 (A0=1).
+On the rising output of mux2_1 A0 it is A1=1 for 108 of 169 entries and A1=0 for 61, and on A1 it is
+A0=1 for 109 and A0=0 for 60. The case of the second review of the plan (a21oi_2 B1 falling, 0.1 ns,
+0.128 pF: 773, 1038 and 1057 ps) is
+``tests/test_characterise.py::test_a21oi_2_b1_falling_writes_the_slowest_of_three_states``, and
+``tests/test_library.py::test_every_written_entry_is_the_slowest_state`` holds the written library to
+the cache records.
+
 Timed paths in OpenSTA
 ----------------------
 
 ``snapccs paths`` (``make check``) reads ``tests/cases/paths/``: a gate netlist, its SPEF and its
-constraints, written by ``snapccs paths --write-cases`` from ``paths.toml``. Each input ramps into
-clkbuf_1 or clkinv_4, which drives 1 to 4 pi segments of 5 to 45 fF and one or two receivers with
-lumped loads on their outputs. ``sta/paths.tcl`` times the design with one delay calculator a process
+constraints, written by ``snapccs paths --write-cases`` from ``paths.toml``. Each input ramps into a
+driver cell, which drives 1 to 4 pi segments and one or two receivers with lumped loads on their
+outputs. Every cell of the library is a driver of at least one path, and mux2_1 (through A0 and A1)
+and a21oi_2 (through B1, A1 and A2) are receivers too. mux2_1 S is left out of the paths, because
+its two timing groups from one pin would each be timed by OpenSTA while ngspice, in one side state,
+switches only one of them. ``sta/paths.tcl`` times the design with one delay calculator a process
 and prints arrival and slew at every cell pin. The ngspice deck of each path (``snapccs/decks/paths.sp``)
 is built from the same three files and the kit's plain netlists and runs through the session runner
 and cache. The check fails on any error, warning, crash or unread line, and on an arrival more than
 10 % off ngspice under ``dmp_ceff_elmore`` or ``ccs_ceff``. The other calculators and every slew are
 reported.
+
+A multi-input instance has its side inputs on ports of their own. For OpenSTA they are held with
+``set_case_analysis`` at one sensitizing state, and every arc from a side pin to the output is also
+disabled with ``set_disable_timing``. OpenSTA 3.1.0 merges into the output the slew of arcs that
+``set_case_analysis`` disables as constant (the upstream OpenSTA pull request #401, "dcalc: no slew
+merge for constant disabled arcs"). On path ``in22`` (a21oi_2 driven through B1 at 0.03 ns) that
+put the fall slew at ``d22/Y`` at 194.9 ps, the slew of A1->Y with a 0 ns input, against 118.0 ps
+in ngspice, and ``r22_1/Y`` rising 10.3 % late under ``ccs_ceff``. With the side arcs disabled it is
+0.1 % off. ngspice runs every sensitizing side state of the instance, and each pin and edge after it
+is judged on the run whose state is the one the written entry came from, at the entry nearest the
+instance's operating point (``<library>.states.json``). The other states' arrivals are reported, not
+gated. On the C1 path (``in9``, a21oi_2 B1 into 10 fF) the written state is A1,A2 = 10, and judged
+against the run with 00 the rising output would be 11 % off.
 
 OpenSTA 3.1 faults seen while building it:
 
@@ -200,6 +276,18 @@ Slews are not gated. The worst is clkinv_4's rising output in path ``in1`` (14.6
 ``dmp_ceff_elmore``). Its input, the falling net of clkbuf_1, is 8.4 to 8.8 % fast, because one pin
 capacitance per edge cannot hold both the charge to 50 % (C1) and the charge between 80 % and 20 %.
 
+Mapping with Yosys
+------------------
+
+``make map`` (``snapccs/mapping.py``, ``yosys/map.ys``) maps a full adder bit and a 2:1 selector
+(``tests/cases/yosys/adder_select.v``) onto the written library with ``abc -liberty`` and fails on an
+error, a warning other than ABC's note on combinational networks, a Yosys internal cell, or a cell
+that the library does not define. The six cells of the brief are not enough for ABC. Its mapper
+needs a two-input AND, NAND, OR or NOR gate ("genlib library reader cannot detect the AND2, NAND2,
+OR2, and NOR2 gate", then an assertion in ``Nf_ManCutMatch``), and mux2_1 and a21oi_2 are not
+taken as such. The library therefore holds nand2_1 as a seventh cell, characterised and signed off
+like the others. The mapped design holds 5 clkinv_4, 1 mux2_1 and 7 nand2_1.
+
 Model loading and pipe mode
 ---------------------------
 
@@ -234,6 +322,17 @@ error, which the marker loop reads like any other.
   fails and the rest of the task go to one fresh process. If that one fails too, the point it was
   running and every point after it fail. Nothing is defaulted or cached, and each failed point leaves
   a stand-alone batch deck (``failed_<deck>_<k>.sp``) in the run folder.
+
+* **Stalled transients.** ngspice 45 ends a transient with "Timestep too small" when its fixed steps
+  over the flat stretch before a ramp corner land on that corner within rounding, and the step after
+  the corner is then cut below its minimum. nand2_1 A->Y at 0.4286 ns, 0.81 fF and a hold of 1.97 ns
+  did so at the start of the second input edge (2.70436 ns), in batch mode too, while holds from 1.95
+  to 1.99 ns in 1 ps steps all ran; ``.options`` ``minbreak``, ``delmin``, ``itl4``, ``chgtol`` and
+  ``rshunt`` did not help. Such a point is cached as a stall record (``{"stalled": time}``), and the arc
+  asks once more with the hold and the stop time tmax / 2 longer, which moves the corner off the
+  lattice of steps (``held_longer``). A stall anywhere else, or a second stall, fails the run.
+  ``snapccs plan`` counts each point once, so a stalled point costs one transient and one process
+  more than it counts.
 
 The scheduler (``snapccs/characterise.py``, ``Runner.drive``) runs each arc as a program of rounds:
 calibration, the base grid with its midpoint checks, and each widening round. An arc starts its next

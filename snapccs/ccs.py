@@ -127,13 +127,19 @@ def significant(x, digits=SIGNIFICANT):
     return np.array([float(f"{v:.{digits}g}") for v in np.atleast_1d(np.asarray(x, dtype=float))])
 
 
-def trim_tail(pts, left, share=TAIL_MIN):
-    """pts without its last points until the last interval carries `share`; left[k] is the share of
-    the charge still to come at pts[k]."""
-    n = len(pts)
-    while n > 2 and left[n - 2] - left[n - 1] < share:
+def trim_tail(times, currents, share=TAIL_MIN):
+    """Length of the vector (times, currents) without its last points until the trapezoid of its last
+    interval carries `share` of the whole trapezoidal integral, with the integral's sign."""
+    times = np.asarray(times, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    n = len(times)
+    while n > 2:
+        whole = integral(times[:n], currents[:n])
+        last = 0.5 * (currents[n - 2] + currents[n - 1]) * (times[n - 1] - times[n - 2])
+        if whole != 0.0 and last / whole >= share:
+            break
         n -= 1
-    return pts[:n]
+    return n
 
 
 def vector(t, i_load, comp, t_end, t_ref0):
@@ -141,8 +147,9 @@ def vector(t, i_load, comp, t_end, t_ref0):
 
     Points: the last zero of charge before the 1 % fraction (comp["t_zero"]), each fraction's time
     and the vector's end, where the charge still to come falls below TAIL_END of the edge's charge
-    (the output within 0.001 % of its final value), refined where a trapezoid misses its charge;
-    then trimmed from the end until the last interval carries TAIL_MIN of the charge.
+    (the output within 0.001 % of its final value) or, if earlier, where the current first turns
+    against the edge after the last fraction; refined where a trapezoid misses its charge; then
+    trimmed from the end until the trapezoid of the last interval carries TAIL_MIN of the charge.
     Times are taken from t_ref0 and rounded to SIGNIFICANT digits before the currents are read, so
     the written numbers are the ones that hold the charge. Currents are scaled so that the
     vector's trapezoidal integral equals comp["q_net"], the charge from the stimulus start to t_end
@@ -168,6 +175,16 @@ def vector(t, i_load, comp, t_end, t_ref0):
     remaining = (np.interp(t_end, t, q) - q) / q_net
     t_last = first_crossing(t, remaining, TAIL_END, "fall", fractions[-1], t_end)
 
+    # End where the current first turns against the edge after the last fraction, if that comes
+    # first: an output that rings past its rail would otherwise leave currents of the wrong sign in
+    # the tail, and OpenSTA's voltage would turn back.
+    sign = 1.0 if q_net > 0 else -1.0
+    turns = crossings(t, sign * i_load, 0.0, "fall")
+    turns = turns[(turns > fractions[-1]) & (turns < t_last)]
+    turned = bool(turns.size)
+    if turned:
+        t_last = float(turns[0])
+
     pts = np.sort(np.asarray([t_zero, *fractions, t_last], dtype=float))
     tol = DUP_REL * max(abs(t_zero), abs(t_last), t_last - t_zero)
     keep = np.concatenate(([True], np.diff(pts) > tol))
@@ -176,12 +193,6 @@ def vector(t, i_load, comp, t_end, t_ref0):
         pts[-1] = t_last
     pts = refine(t, i_load, pts, abs(q_net) * REFINE_REL)
 
-    # Trim the end until the last interval carries TAIL_MIN of the charge. OpenSTA 3.1 integrates
-    # a vector in float, pins its last voltage to vdd and divides by the last step's voltage
-    # change: a step of about zero gives a NaN and ccs_ceff aborts. The 0.999 fraction's interval
-    # carries 0.4 %, so the trim never passes it.
-    pts = trim_tail(pts, np.interp(pts, t, remaining))
-
     # Round before the currents are read: points closer than the last written digit merge.
     times = significant(pts - t_ref0)
     times = times[np.concatenate(([True], np.diff(times) > 0))]
@@ -189,6 +200,15 @@ def vector(t, i_load, comp, t_end, t_ref0):
         raise MeasureError(f"vector of {pts.size} points has fewer than 2 distinct times at "
                            f"{SIGNIFICANT} significant digits")
     cur = np.interp(times + t_ref0, t, i_load)
+
+    # Trim the end until the trapezoid of the last interval, as written, carries TAIL_MIN of the
+    # charge. OpenSTA 3.1 integrates a vector in float, pins its last voltage to vdd and divides by
+    # the last step's voltage change: a step of about zero gives a NaN and ccs_ceff aborts. The
+    # 0.999 fraction's interval carries 0.4 %, so the trim never passes it.
+    if turned and sign * cur[-1] < 0:
+        cur[-1] = 0.0            # the turn itself, rounded a little past the zero of current
+    n = trim_tail(times, cur)
+    times, cur = times[:n], cur[:n]
     q_raw = integral(times, cur)
     scale_ref = float(np.max(np.abs(cur))) * (t_last - t_zero)
     if scale_ref == 0.0 or abs(q_raw) <= 1e-12 * scale_ref:

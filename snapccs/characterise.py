@@ -144,21 +144,26 @@ class Widening:
 class ArcJob:
     cell: str
     arc: object                    # model.Arc
-    deck: spice.Deck
+    decks: list                    # [spice.Deck], one per side state
+    states: list                   # [{side input: 0 or 1}], in the decks' order
     widening: Widening
-    calib: dict = field(default_factory=dict)   # (slew, load) -> reduced calibration result
-    results: dict = field(default_factory=dict)  # (slew, load) -> reduced result of every point run
+    calib: dict = field(default_factory=dict)   # (slew, load) -> [reduced calibration result per state]
+    results: dict = field(default_factory=dict)  # (slew, load) -> [reduced result per state] of every point run
 
     def estimate(self, slew, load):
-        """Bilinear estimate of (delay, output slew) per edge from the four calibration corners."""
+        """Bilinear estimate of (delay, output slew) per edge from the four calibration corners, the
+        largest over the side states."""
         s0, s1 = self.arc.index_1[0], self.arc.index_1[-1]
         c0, c1 = self.arc.index_2[0], self.arc.index_2[-1]
         out = []
         for k in range(2):
             vals = {}
             for name in ("delay", "slew"):
-                tab = [[self.calib[(s, c)]["edges"][k][name] for c in (c0, c1)] for s in (s0, s1)]
-                vals[name] = bilinear([s0, s1], [c0, c1], tab, slew, load)
+                vals[name] = max(
+                    bilinear([s0, s1], [c0, c1],
+                             [[self.calib[(s, c)][m]["edges"][k][name] for c in (c0, c1)] for s in (s0, s1)],
+                             slew, load)
+                    for m in range(len(self.states)))
             out.append(vals)
         return out
 
@@ -171,6 +176,35 @@ class ArcJob:
         tmax = min(e["slew"] for e in est) / STEPS_PER_EDGE
         return spice.Point(slew=slew, load=load, tw=round_sig(tw), tstop=round_sig(tstop),
                            tmax=round_sig(tmax), kind="arc")
+
+
+# SIDE STATES
+
+def output_edge(result: dict, out: str) -> dict:
+    """The edge record of one reduced transient whose output moves in direction out."""
+    found = [e for e in result["edges"] if e["out"] == out]
+    if len(found) != 1:
+        raise ValueError(f"a reduced transient has {len(found)} output {out} edges, expected 1")
+    return found[0]
+
+
+def slowest(results: list[dict], out: str) -> int:
+    """Index of the side state with the largest delay on output edge out; the first of equal ones."""
+    if not results:
+        raise ValueError("no side state to choose from")
+    delays = [output_edge(r, out)["delay"] for r in results]
+    return max(range(len(delays)), key=lambda m: (delays[m], -m))
+
+
+def written_quantities(results: list[dict]) -> dict:
+    """The NLDM entries a group with no when carries at one point: per output edge, delay and
+    transition of the slowest side state."""
+    q = {}
+    for out in ("rise", "fall"):
+        e = output_edge(results[slowest(results, out)], out)
+        q["cell_" + out] = e["delay"]
+        q[out + "_transition"] = e["slew"]
+    return q
 
 
 def round_sig(x: float, sig: int = 4) -> float:
@@ -192,6 +226,24 @@ def steps(pt: spice.Point) -> float:
 
 
 # SCHEDULING
+
+def hold_runs(runs: Path):
+    """An exclusive lock on the run folders, held while workers run; refuses a second run.
+
+    Two runs on one build folder use the same worker folders, deck names and point numbers, so
+    each would read the other's output files.
+    """
+    import fcntl
+    runs.mkdir(parents=True, exist_ok=True)
+    handle = open(runs / "lock", "w")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.close()
+        raise spice.SpiceError(f"{runs} is in use by another run; two runs on one build folder would read "
+                               "each other's output") from None
+    return handle
+
 
 BATCH_POINTS = 8       # points a task at most
 STEAL_POINTS = 24      # queued points per process before one more process loads the deck
@@ -232,10 +284,11 @@ class Runner:
     """
 
     def __init__(self, cache: spice.Cache, runs: Path, workers: int, thresholds: dict,
-                 processes_per_deck: int, out=sys.stdout, reducer=reduce_arc):
+                 processes_per_deck: int, out=sys.stdout, reducer=reduce_arc, keep_stalls=False):
         if workers < 1 or processes_per_deck < 1:
             raise ValueError(f"{workers} workers and {processes_per_deck} processes a deck: both must be 1 or more")
         self.reducer = reducer
+        self.keep_stalls = keep_stalls      # a stalled transient goes back to its program as a record
         self.cache = cache
         self.runs = runs
         self.workers = workers
@@ -268,6 +321,7 @@ class Runner:
         inflight: dict[int, tuple] = {}
         to_close: list[set] = [set() for _ in range(self.workers)]
         workers = None
+        lock = None
 
         def advance(prog, value, used):
             try:
@@ -386,6 +440,7 @@ class Runner:
                         n = sum(len(st.queue) for st in decks.values())
                         print(f"ngspice: {n} transients queued on {self.workers} workers", file=self.out,
                               flush=True)
+                        lock = hold_runs(self.runs)
                         workers = pool.Pool(self.runs, self.workers)
                     for k in range(self.workers):
                         if k not in inflight:
@@ -407,82 +462,186 @@ class Runner:
                     queued.discard(key)
                     if figures is not None:
                         self.memo[key] = figures
-                failures += [message for _, message in result.errors]
+                failures += self.take_errors(keys, result.errors)
         finally:
             if workers is not None:
                 for report in workers.close():
                     if report is not None:
                         self.stats.maxrss_kb = max(self.stats.maxrss_kb, report["maxrss_kb"])
+            if lock is not None:
+                lock.close()
         if failures:
             more = f" (and {len(failures) - 3} more)" if len(failures) > 3 else ""
             raise spice.SpiceError("; ".join(failures[:3]) + more)
 
 
+    def take_errors(self, keys: list[str], errors: list) -> list[str]:
+        """The messages that fail the run. With keep_stalls, a point that ngspice ended with "Timestep
+        too small" is cached and returned to its program as {"stalled": time in ns}, because that is
+        a fact of this deck and ngspice build, which the program can answer with another point."""
+        failures = []
+        for index, message in errors:
+            at = spice.stall_time(message) if self.keep_stalls and index is not None else None
+            if at is None:
+                failures.append(message)
+                continue
+            record = {"stalled": at}
+            self.cache.put(keys[index], record)
+            self.memo[keys[index]] = record
+        return failures
+
+
+def held_longer(pt: spice.Point, stalled_at: float) -> spice.Point:
+    """The point again with its input held high tmax / 2 longer, for a transient that stalled at the
+    start of its second input edge.
+
+    ngspice 45 ends a transient with "Timestep too small" when its fixed tmax steps over the flat
+    stretch before a ramp corner land on that corner within rounding (nand2_1, 0.4286 ns, 0.81 fF,
+    tw 1.97 ns). Half a step more hold moves the corner off that lattice. A stall anywhere else is an
+    error of the run.
+    """
+    corner = spice.TD + pt.slew / 0.6 + pt.tw
+    if abs(stalled_at - corner) > 1e-5 * corner:
+        raise spice.SpiceError(f"the transient at slew {pt.slew:g} ns, load {pt.load:g} pF stalled at "
+                               f"{stalled_at:.6g} ns, not at the start of the second input edge "
+                               f"({corner:.6g} ns)")
+    return spice.Point(slew=pt.slew, load=pt.load, tw=float(f"{pt.tw + pt.tmax / 2:.6g}"),
+                       tstop=float(f"{pt.tstop + pt.tmax / 2:.6g}"), tmax=pt.tmax, kind=pt.kind)
+
+
+def ask(requests: list):
+    """Yield the requests, ask once more for each point that stalled, and return every result."""
+    results = list((yield requests))
+    stalled = [k for k, r in enumerate(results) if "stalled" in r]
+    if stalled:
+        again = [(requests[k][0], requests[k][1], held_longer(requests[k][2], results[k]["stalled"]))
+                 for k in stalled]
+        redone = yield again
+        for k, (cell, _, pt), r in zip(stalled, again, redone):
+            if "stalled" in r:
+                raise spice.SpiceError(f"{cell}: the transient at slew {pt.slew:g} ns, load {pt.load:g} pF "
+                                       f"stalled again at {r['stalled']:.6g} ns with the longer hold")
+            results[k] = r
+    return results
+
+
 def job_program(job: ArcJob, out=sys.stdout):
-    """The transients of one arc: calibration, then widening rounds until the grid holds."""
+    """The transients of one arc in every side state: calibration, then widening rounds until the
+    written (slowest-state) grid holds."""
+    n = len(job.decks)
     calib = calib_points(job.arc)
-    results = yield [(job.cell, job.deck, p) for p in calib]
-    for p, r in zip(calib, results):
-        job.calib[(p.slew, p.load)] = r
+    results = yield from ask([(job.cell, d, p) for p in calib for d in job.decks])
+    for k, p in enumerate(calib):
+        job.calib[(p.slew, p.load)] = results[k * n:(k + 1) * n]
     round_number = 0
     while not job.widening.done:
         round_number += 1
         points = [job.point(s, c) for s, c in job.widening.needed()]
-        results = yield [(job.cell, job.deck, p) for p in points]
-        table = {(p.slew, p.load): r for p, r in zip(points, results)}
+        results = yield from ask([(job.cell, d, p) for p in points for d in job.decks])
+        table = {(p.slew, p.load): results[k * n:(k + 1) * n] for k, p in enumerate(points)}
         job.results.update(table)
-        added = job.widening.update(lambda s, c: quantities(table[(s, c)]))
-        print(f"round {round_number}: {job.cell} {job.arc.related_pin}->{job.arc.pin}: "
+        added = job.widening.update(lambda s, c: written_quantities(table[(s, c)]))
+        print(f"round {round_number}: {job.cell} {job.arc.related_pin}->{job.arc.pin} ({n} side states): "
               f"{len(job.widening.slews)} x {len(job.widening.loads)} grid, {added} midpoints added",
               file=out, flush=True)
 
 
 def characterise(jobs: list[ArcJob], runner: Runner, out=sys.stdout) -> None:
     """Calibrate every arc and widen its grid until it holds; each arc goes on at its own pace."""
-    expected = {spice.deck_id(j.deck): 4 + len(j.widening.needed()) for j in jobs}
+    expected = {spice.deck_id(d): 4 + len(j.widening.needed()) for j in jobs for d in j.decks}
     runner.drive([job_program(j, out) for j in jobs], expected)
 
 
-def arc_tables(job: ArcJob) -> ArcTables:
+def arc_tables(job: ArcJob, thresholds: dict) -> ArcTables:
+    """The group's tables: each NLDM entry and CCS vector from the slowest side state at its slew and
+    load, and receiver tables from the slowest state at the kit's middle load."""
     w = job.widening
-    res = job.results
     tab = {q: [[None] * len(w.loads) for _ in w.slews] for q in QUANTITIES}
+    chosen = {"rise": [[None] * len(w.loads) for _ in w.slews], "fall": [[None] * len(w.loads) for _ in w.slews]}
     vec = {"rise": [], "fall": []}
     for i, s in enumerate(w.slews):
         for k, c in enumerate(w.loads):
-            r = res[(s, c)]
-            for q, v in quantities(r).items():
-                tab[q][i][k] = v
-            for e in r["edges"]:
-                vec[e["out"]].append(Vector(slew=s, load=c, reference_time=e["reference_time"],
-                                            times=e["times"], currents=e["currents"]))
+            results = job.results[(s, c)]
+            for out in ("rise", "fall"):
+                m = slowest(results, out)
+                e = output_edge(results[m], out)
+                chosen[out][i][k] = m
+                tab["cell_" + out][i][k] = e["delay"]
+                tab[out + "_transition"][i][k] = e["slew"]
+                vec[out].append(Vector(slew=s, load=c, reference_time=e["reference_time"],
+                                       times=e["times"], currents=e["currents"]))
     return ArcTables(arc=job.arc, index_1=list(w.slews), index_2=list(w.loads),
                      cell_rise=tab["cell_rise"], cell_fall=tab["cell_fall"],
                      rise_transition=tab["rise_transition"], fall_transition=tab["fall_transition"],
-                     output_current_rise=vec["rise"], output_current_fall=vec["fall"])
+                     output_current_rise=vec["rise"], output_current_fall=vec["fall"],
+                     states=list(job.states), chosen=chosen, receiver=group_receiver(job, thresholds))
 
 
-def pin_tables(pin: str, job: ArcJob, thresholds: dict) -> PinTables:
-    """Receiver tables of an input pin from its arc's transients at the kit's middle load.
+def input_edge(result: dict, direction: str) -> dict:
+    found = [e for e in result["edges"] if e["in"] == direction]
+    if len(found) != 1:
+        raise ValueError(f"a reduced transient has {len(found)} input {direction} edges, expected 1")
+    return found[0]
+
+
+def edge_capacitance(edge: dict, thresholds: dict) -> float:
+    """Charge from the edge's start to the far slew threshold over that swing: (c1 s1 + c2 s2) / (s1 + s2)."""
+    s1, s2 = receiver_swings(edge["in"], *receiver_thresholds(thresholds, edge["in"]))
+    return (edge["c1"] * s1 + edge["c2"] * s2) / (s1 + s2)
+
+
+def middle(job: ArcJob) -> tuple[float, float]:
+    """The kit's middle slew and middle load of the arc."""
+    return job.arc.index_1[len(job.arc.index_1) // 2], job.arc.index_2[len(job.arc.index_2) // 2]
+
+
+def slowest_input_edge(results: list[dict], direction: str) -> dict:
+    """The input edge record of the state slowest on the output edge that this input edge causes."""
+    out = input_edge(results[0], direction)["out"]
+    return input_edge(results[slowest(results, out)], direction)
+
+
+def group_receiver(job: ArcJob, thresholds: dict) -> PinTables:
+    """Receiver tables of one timing group: at each slew of its grid and the kit's middle load, the
+    slowest side state of the output edge that each input edge causes."""
+    mid_slew, mid_load = middle(job)
+    rc = {(n, d): [] for n in ("c1", "c2") for d in ("rise", "fall")}
+    for s in job.widening.slews:
+        for d in ("rise", "fall"):
+            e = slowest_input_edge(job.results[(s, mid_load)], d)
+            rc[("c1", d)].append(e["c1"])
+            rc[("c2", d)].append(e["c2"])
+    cap = {d: edge_capacitance(slowest_input_edge(job.results[(mid_slew, mid_load)], d), thresholds)
+           for d in ("rise", "fall")}
+    return PinTables(pin=job.arc.related_pin, capacitance=0.5 * (cap["rise"] + cap["fall"]),
+                     rise_capacitance=cap["rise"], fall_capacitance=cap["fall"], index_1=list(job.widening.slews),
+                     receiver_capacitance1_rise=rc[("c1", "rise")], receiver_capacitance1_fall=rc[("c1", "fall")],
+                     receiver_capacitance2_rise=rc[("c2", "rise")], receiver_capacitance2_fall=rc[("c2", "fall")])
+
+
+def pin_tables(pin: str, jobs: list[ArcJob], thresholds: dict) -> PinTables:
+    """Pin-level receiver tables and pin capacitances: the largest over the pin's arcs and side states,
+    at the kit's middle load, on the slews that every one of those arcs ran.
 
     Pin rise_capacitance and fall_capacitance are the charge from the edge's start to the far slew
-    threshold over that swing, at the kit's middle slew: (c1 * s1 + c2 * s2) / (s1 + s2).
+    threshold over that swing, at the kit's middle slew; capacitance is their mean.
     """
-    w = job.widening
-    mid_load = job.arc.index_2[len(job.arc.index_2) // 2]
-    mid_slew = job.arc.index_1[len(job.arc.index_1) // 2]
+    if not jobs:
+        raise ValueError(f"input pin {pin} has no characterised arc")
+    slews = sorted(set.intersection(*(set(j.widening.slews) for j in jobs)))
     rc = {(n, d): [] for n in ("c1", "c2") for d in ("rise", "fall")}
-    for s in w.slews:
-        r = job.results[(s, mid_load)]
-        for e in r["edges"]:
-            rc[("c1", e["in"])].append(e["c1"])
-            rc[("c2", e["in"])].append(e["c2"])
-    pin_cap = {}
-    for e in job.results[(mid_slew, mid_load)]["edges"]:
-        s1, s2 = receiver_swings(e["in"], *receiver_thresholds(thresholds, e["in"]))
-        pin_cap[e["in"]] = (e["c1"] * s1 + e["c2"] * s2) / (s1 + s2)
-    return PinTables(pin=pin, capacitance=0.5 * (pin_cap["rise"] + pin_cap["fall"]),
-                     rise_capacitance=pin_cap["rise"], fall_capacitance=pin_cap["fall"], index_1=list(w.slews),
+    for s in slews:
+        for d in ("rise", "fall"):
+            edges = [input_edge(r, d) for j in jobs for r in j.results[(s, middle(j)[1])]]
+            rc[("c1", d)].append(max(e["c1"] for e in edges))
+            rc[("c2", d)].append(max(e["c2"] for e in edges))
+    caps = []
+    for j in jobs:
+        for r in j.results[middle(j)]:
+            rise, fall = (edge_capacitance(input_edge(r, d), thresholds) for d in ("rise", "fall"))
+            caps.append((0.5 * (rise + fall), rise, fall))
+    return PinTables(pin=pin, capacitance=max(c[0] for c in caps), rise_capacitance=max(c[1] for c in caps),
+                     fall_capacitance=max(c[2] for c in caps), index_1=slews,
                      receiver_capacitance1_rise=rc[("c1", "rise")], receiver_capacitance1_fall=rc[("c1", "fall")],
                      receiver_capacitance2_rise=rc[("c2", "rise")], receiver_capacitance2_fall=rc[("c2", "fall")])
 
@@ -490,19 +649,28 @@ def pin_tables(pin: str, job: ArcJob, thresholds: dict) -> PinTables:
 def build_tables(st) -> list[CellTables]:
     """CellTables of every configured cell, in the configuration's order."""
     out = []
+    th = st.thresholds()
     for cell in st.cells:
         jobs = [j for j in st.jobs if j.cell == cell.name]
-        arcs = [arc_tables(j) for j in jobs]
-        pins = []
-        for p in cell.pins:
-            if p.direction != "input":
-                continue
-            job = next((j for j in jobs if j.arc.related_pin == p.name), None)
-            if job is None:
-                raise ValueError(f"{cell.name}: input pin {p.name} has no characterised arc")
-            pins.append(pin_tables(p.name, job, st.thresholds()))
+        arcs = [arc_tables(j, th) for j in jobs]
+        pins = [pin_tables(p.name, [j for j in jobs if j.arc.related_pin == p.name], th)
+                for p in cell.pins if p.direction == "input"]
         out.append(CellTables(cell=cell, arcs=arcs, pins=pins))
     return out
+
+
+def states_record(tables: list[CellTables], generator: str) -> dict:
+    """The side state each written entry came from, per cell and timing group (read by the timed paths)."""
+    from .logic import state_label
+    cells = {}
+    for ct in tables:
+        groups = []
+        for at in ct.arcs:
+            groups.append({"related_pin": at.arc.related_pin, "pin": at.arc.pin, "timing_sense": at.arc.timing_sense,
+                           "states": [state_label(s) for s in at.states], "index_1": at.index_1,
+                           "index_2": at.index_2, "rise": at.chosen["rise"], "fall": at.chosen["fall"]})
+        cells[ct.cell.name] = groups
+    return {"generator": generator, "cells": cells}
 
 
 def plan(jobs: list[ArcJob], processes_per_deck: int) -> dict:
@@ -516,9 +684,10 @@ def plan(jobs: list[ArcJob], processes_per_deck: int) -> dict:
         while not w.done:
             seen.update(w.needed())
             w.update(None)
-        rows.append({"cell": j.cell, "arc": f"{j.arc.related_pin}->{j.arc.pin}", "calib": 4,
-                     "transients": 4 + len(seen), "processes": processes_per_deck,
-                     "max_grid": f"{len(w.slews)} x {len(w.loads)}"})
+        n = len(j.decks)
+        rows.append({"cell": j.cell, "arc": f"{j.arc.related_pin}->{j.arc.pin}", "sense": j.arc.timing_sense,
+                     "states": n, "calib": 4 * n, "transients": (4 + len(seen)) * n,
+                     "processes": processes_per_deck * n, "max_grid": f"{len(w.slews)} x {len(w.loads)}"})
     return {"rows": rows, "transients": sum(r["transients"] for r in rows),
             "processes": sum(r["processes"] for r in rows)}
 
@@ -539,13 +708,13 @@ def write_summary(st, runner: "Runner", wall: float, path: Path) -> dict:
     for j in st.jobs:
         err, where = j.widening.residual()
         arcs.append({"cell": j.cell, "arc": f"{j.arc.related_pin}->{j.arc.pin}", "sense": j.arc.timing_sense,
-                     "slews": len(j.widening.slews), "loads": len(j.widening.loads),
+                     "states": len(j.decks), "slews": len(j.widening.slews), "loads": len(j.widening.loads),
                      "residual_of_target": err, "residual_at": list(where) if where else None,
                      "checks": len(j.widening.checked)})
     summary = {"arcs": arcs, "transients": stats.transients, "processes": stats.processes,
                "cached": stats.cached, "tran_seconds": stats.tran_seconds, "load_seconds": stats.load_seconds,
                "reduce_seconds": stats.reduce_seconds, "busy_seconds": stats.busy_seconds,
-               "tasks": stats.tasks, "decks": len(st.jobs), "max_live": stats.max_live, "wall_seconds": wall,
+               "tasks": stats.tasks, "decks": sum(len(j.decks) for j in st.jobs), "max_live": stats.max_live, "wall_seconds": wall,
                "ngspice_maxrss_kb": stats.maxrss_kb, "workers": runner.workers}
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(summary, indent=1))

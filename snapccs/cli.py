@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import argparse
+import json
 import subprocess
 import sys
 import time
@@ -9,6 +10,7 @@ from pathlib import Path
 
 from . import characterise as ch
 from . import kit as kitmod
+from . import logic
 from . import spice
 from .model import Corner
 
@@ -83,17 +85,25 @@ class Setup:
                 part = f"{cell.name}/{arc.related_pin}->{arc.pin}/{arc.timing_sense}"
                 if part in excluded:
                     continue
-                side = {p.name: 0.0 for p in cell.pins if p.direction == "input" and p.name != arc.related_pin}
-                if side:
-                    raise SystemExit(f"snapccs: {part}: side inputs are not built yet (architecture section 11, "
-                                     "step 2)")
-                deck = spice.render_arc_deck(cell=cell.name, flavour=self.flavour, corner=self.corner,
-                                             models_ref=self.kit.models_ref, netlist_text=text, ports=ports,
-                                             inp=arc.related_pin, out=arc.pin, sense=arc.timing_sense,
-                                             side=side, supplies=supplies)
+                inputs = [p.name for p in cell.pins if p.direction == "input"]
+                function = next((p.function for p in cell.pins if p.name == arc.pin), None)
+                if not function:
+                    raise SystemExit(f"snapccs: {part}: output pin {arc.pin} has no function")
+                try:
+                    states = logic.sensitizing_states(function, inputs, arc.related_pin, arc.timing_sense,
+                                                      arc.when)
+                except logic.FunctionError as e:
+                    raise SystemExit(f"snapccs: {part}: {e}")
+                if not states:
+                    raise SystemExit(f"snapccs: {part}: no side state sensitizes the arc")
+                decks = [spice.render_arc_deck(cell=cell.name, flavour=self.flavour, corner=self.corner,
+                                               models_ref=self.kit.models_ref, netlist_text=text, ports=ports,
+                                               inp=arc.related_pin, out=arc.pin, sense=arc.timing_sense,
+                                               side=side, supplies=supplies)
+                         for side in states]
                 w = ch.Widening(slews=list(arc.index_1), loads=list(arc.index_2),
                                 widen_pct=float(g["widen_pct"]), max_points=int(g["max_points"]))
-                self.jobs.append(ch.ArcJob(cell=cell.name, arc=arc, deck=deck, widening=w))
+                self.jobs.append(ch.ArcJob(cell=cell.name, arc=arc, decks=decks, states=states, widening=w))
 
     def thresholds(self) -> dict:
         h = self.header
@@ -129,7 +139,7 @@ def cmd_characterise(args) -> int:
     st = Setup(cfg, root)
     cache = spice.Cache(build / "cache", st.versions())
     runner = ch.Runner(cache, build / "runs", args.workers or pool.workers_default(), st.thresholds(),
-                       int(cfg["budget"]["processes_per_deck"]))
+                       int(cfg["budget"]["processes_per_deck"]), keep_stalls=True)
     try:
         ch.characterise(st.jobs, runner)
     except (spice.SpiceError, ValueError) as e:
@@ -141,6 +151,7 @@ def cmd_characterise(args) -> int:
     out.parent.mkdir(parents=True, exist_ok=True)
     generator = (f"{args.command_name} at commit {git_commit(root)}; {cache.versions['ngspice']}")
     liberty.write_library(out, st.header, st.corner, tables, generator)
+    out.with_suffix(".states.json").write_text(json.dumps(ch.states_record(tables, generator), indent=None))
     if not (args.cells or args.lib_out):       # the summary describes the whole configuration
         ch.write_summary(st, runner, time.monotonic() - t0, build / "summary.json")
     s = runner.stats
@@ -157,9 +168,9 @@ def cmd_plan(args) -> int:
     budget = cfg["budget"]
     p = ch.plan(st.jobs, int(budget["processes_per_deck"]))
     for row in p["rows"]:
-        print(f"{row['cell']} {row['arc']}: at most {row['transients']} transients in at most "
-              f"{row['processes']} ngspice processes (calibration {row['calib']}, grid up to "
-              f"{row['max_grid']} points)")
+        print(f"{row['cell']} {row['arc']} {row['sense']}, {row['states']} side states: at most "
+              f"{row['transients']} transients in at most {row['processes']} ngspice processes "
+              f"(calibration {row['calib']}, grid up to {row['max_grid']} points)")
     print(f"total: at most {p['transients']} transients, at most {p['processes']} ngspice processes "
           f"(caps {budget['transients']} and {budget['processes']})")
     ch.check_caps(p, int(budget["transients"]), int(budget["processes"]))

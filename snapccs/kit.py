@@ -370,6 +370,7 @@ class Kit:
                 tw = f"{w} timing from {related}"
                 sense = _attr(t, "timing_sense", tw, required=False)
                 ttype = _attr(t, "timing_type", tw, required=False)
+                when = _attr(t, "when", tw, required=False)
                 # A clear or preset arc has only cell_fall (or cell_rise): its indices come from that.
                 table = "cell_rise" if t.get_groups("cell_rise") else "cell_fall"
                 tables = t.get_groups(table)
@@ -383,6 +384,7 @@ class Kit:
                     timing_type="combinational" if ttype is None else _text(ttype, f"{tw} timing_type"),
                     index_1=_floats(_attr(tab, "index_1", tw), f"{tw} index_1"),
                     index_2=_floats(_attr(tab, "index_2", tw), f"{tw} index_2"),
+                    when=None if when is None else _text(when, f"{tw} when"),
                 ))
 
         area = _number(_attr(g, "area", where), f"{where} area")

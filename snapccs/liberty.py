@@ -297,6 +297,8 @@ def timing_lines(at: ArcTables, header: Header, receiver: PinTables | None, dept
          f"{pad}{IND}related_pin : {qstr(at.arc.related_pin)};",
          f"{pad}{IND}timing_sense : {qstr(at.arc.timing_sense)};",
          f"{pad}{IND}timing_type : {qstr(at.arc.timing_type)};"]
+    if at.arc.when:
+        L.append(f"{pad}{IND}when : {qstr(at.arc.when)};")
     for name in NLDM_TABLES:
         L += table_lines(name, template, at.index_1, at.index_2, getattr(at, name), depth + 1)
     if receiver is not None:
@@ -347,6 +349,11 @@ def cell_lines(ct: CellTables, header: Header, receiver_in_timing: bool) -> list
             raise ValueError(_where(name, f"timing {a.related_pin}->{a.pin} is given twice"))
         seen.add(key)
         check_arc(at, name)
+        if at.receiver is not None:
+            if at.receiver.pin != a.related_pin:
+                raise ValueError(_where(name, f"timing {a.related_pin}->{a.pin} carries receiver tables "
+                                              f"of pin {at.receiver.pin}"))
+            check_pin(at.receiver, name)
         arcs_by_pin[a.pin].append(at)
     for p, arcs in arcs_by_pin.items():
         if not arcs:
@@ -390,7 +397,7 @@ def cell_lines(ct: CellTables, header: Header, receiver_in_timing: bool) -> list
             L += [f"{IND*3}function : {qstr(p.function)};",
                   f"{IND*3}max_capacitance : {num(max_cap)};"]
             for at in arcs:
-                rcv = pin_tables[at.arc.related_pin] if receiver_in_timing else None
+                rcv = (at.receiver or pin_tables[at.arc.related_pin]) if receiver_in_timing else None
                 L += timing_lines(at, header, rcv, 3)
         L.append(f"{IND*2}}}")
     L.append(f"{IND}}}")

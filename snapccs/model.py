@@ -61,6 +61,7 @@ class Arc:
     timing_type: str                  # combinational
     index_1: list                     # kit's input_net_transition index, ns
     index_2: list                     # kit's total_output_net_capacitance index, pF
+    when: str | None = None           # the kit's condition on the side inputs, if any
 
 
 @dataclass
@@ -104,6 +105,9 @@ class ArcTables:
     fall_transition: list
     output_current_rise: list         # [Vector], one per (slew, load) in index order
     output_current_fall: list
+    states: list = field(default_factory=lambda: [{}])   # side states simulated, {pin: 0 or 1}
+    chosen: dict | None = None        # output edge -> [i_slew][j_load] index into states of each entry
+    receiver: "PinTables | None" = None   # the group's own receiver tables, from its slowest state
 
 
 @dataclass

@@ -33,7 +33,7 @@ def rows(summary: dict) -> dict[str, str]:
     idle = workers * wall - summary["busy_seconds"]
     return {
         "workers": f"{workers}",
-        "decks (one per arc)": f"{summary['decks']}",
+        "decks (one per arc and side state)": f"{summary['decks']}",
         "transients": f"{summary['transients']}",
         "ngspice processes (one model load each)": f"{summary['processes']}",
         "tasks handed to workers": f"{summary['tasks']}",
@@ -67,10 +67,11 @@ def report(runs: list[tuple[str, dict]], command: str, commit: str, date: str) -
     for name in tables[0]:
         lines.append(f"| {name} | " + " | ".join(t[name] for t in tables) + " |")
     lines += ["", f"Per arc, the grid after widening ({runs[0][0]}):", "",
-              "| cell | arc | slews | loads | worst interpolation miss (1.0 = 1 % or 0.4 ps) |",
-              "| --- | --- | --- | --- | --- |"]
+              "| cell | arc | sense | side states | slews | loads | worst interpolation miss (1.0 = 1 % or 0.4 ps) |",
+              "| --- | --- | --- | --- | --- | --- | --- |"]
     for a in runs[0][1]["arcs"]:
-        lines.append(f"| {a['cell']} | {a['arc']} | {a['slews']} | {a['loads']} | {a['residual_of_target']:.2f} |")
+        lines.append(f"| {a['cell']} | {a['arc']} | {a['sense']} | {a['states']} | {a['slews']} | {a['loads']} | "
+                     f"{a['residual_of_target']:.2f} |")
     return "\n".join(lines) + "\n"
 
 

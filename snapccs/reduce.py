@@ -44,7 +44,9 @@ def reduce_point(deck, pt, t, vin, vout, iload, isrc, meas, thresholds: dict):
     th = thresholds
     out_dirs = [deck.out_first, "rise" if deck.out_first == "fall" else "fall"]
     in_dirs = ["rise", "fall"]
-    result = {"edges": [], "trantime": meas.get("trantime", 0.0)}
+    if "side" not in deck.meta:
+        raise measure.MeasureError(f"{deck.cell}: the deck names no side state")
+    result = {"edges": [], "side": dict(deck.meta["side"]), "trantime": meas.get("trantime", 0.0)}
     for k, ((t0, t1), in_dir, out_dir) in enumerate(zip(windows(pt, t), in_dirs, out_dirs)):
         target = vdd if out_dir == "rise" else 0.0
         measure.require_settled(t, vout, target, vdd, tol=1e-3, t_end=t1)

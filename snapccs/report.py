@@ -1,17 +1,3 @@
-"""`make report`: NLDM error against the kit's shipped tables, per cell, arc and table (architecture R1.2).
-
-Reads signoff's per-entry rows (build/signoff/NAME/models/reference.CORNER.csv: cell, arc, timing_type,
-table, index, own_ps, kit_ps) and its gate figure (report.json, figures.kit_median_error_CORNER_KIND_pct),
-and writes a Markdown report with one histogram per cell and arc.
-
-The error of one entry is (own - kit) / kit in %. signoff's gate figure is the median of its magnitude
-over all delay and slew entries of the corner (`signoff help models`, reference: "the median error of
-delays and slews against the kit's tables"; the help gives no formula, and report.json's item reads
-"the median of N entries"). The median of |(own - kit) / kit| over the rows of the CSV reproduces that
-figure to 1e-4 percentage points (the CSV's numbers are rounded); the relative error over own, over the
-mean of both and the signed median do not. So the summary's median |error| is the one compared with the
-gate; the signed figures show the bias.
-"""
 from __future__ import annotations
 
 import argparse
@@ -31,7 +17,12 @@ import pandas as pd  # noqa: E402
 
 COLUMNS = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
 TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+# signoff's gate is the median of |(own - kit) / kit| over every delay and slew entry of the corner. The
+# CSV's rows reproduce it to 1e-4 percentage points (its numbers are rounded), so a larger difference
+# means the rows are not the ones the gate saw.
 AGREE_PCT = 0.01          # the report's median against the gate's, percentage points
+MATCH_PS = 1e-3           # a CSV entry against the written Liberty, plus MATCH_REL of the value
+MATCH_REL = 1e-5
 BIN_PCT = 2.0             # histogram bin width
 STATS = ["n", "median_abs_pct", "median_pct", "p10_pct", "p90_pct", "min_pct", "max_pct"]
 
@@ -50,8 +41,9 @@ def _row(df: pd.DataFrame, i) -> str:
 
 
 def errors(df: pd.DataFrame) -> pd.DataFrame:
-    """Per row, error_pct = (own - kit) / kit * 100, own_ps and kit_ps as numbers.
-    A missing column, a missing or garbled number, a kit value <= 0 or a table other than the four
+    """Per row, error_pct = (own - kit) / |kit| * 100, own_ps and kit_ps as numbers. A kit delay can be
+    negative (a slow input into a small load), and signoff's median is reproduced with |kit| below.
+    A missing column, a missing or garbled number, a kit value of 0 or a table other than the four
     delay and slew tables raise ValueError naming the row."""
     missing = [c for c in COLUMNS if c not in df.columns]
     if missing:
@@ -63,12 +55,12 @@ def errors(df: pd.DataFrame) -> pd.DataFrame:
         out[c] = pd.to_numeric(df[c].astype(str).str.strip(), errors="coerce").astype(float)
         for i in out.index[~np.isfinite(out[c])]:
             raise ValueError(f"{_row(df, i)}: {c} {df.at[i, c]!r} is not a number")
-    for i in out.index[out["kit_ps"] <= 0]:
-        raise ValueError(f"{_row(df, i)}: kit_ps {df.at[i, 'kit_ps']!r} is not positive")
+    for i in out.index[out["kit_ps"] == 0]:
+        raise ValueError(f"{_row(df, i)}: kit_ps {df.at[i, 'kit_ps']!r} is zero")
     for i in out.index[~out["table"].isin(TABLES) | (out["cell"] == "") | (out["arc"] == "")]:
         raise ValueError(f"{_row(df, i)}: not a delay or slew table of a named cell and arc "
                          f"({', '.join(TABLES)})")
-    out["error_pct"] = (out["own_ps"] - out["kit_ps"]) / out["kit_ps"] * 100.0
+    out["error_pct"] = (out["own_ps"] - out["kit_ps"]) / out["kit_ps"].abs() * 100.0
     return out
 
 
@@ -78,41 +70,105 @@ def _stats(e: np.ndarray) -> dict:
             "min_pct": float(e.min()), "max_pct": float(e.max())}
 
 
-def summary(df: pd.DataFrame) -> pd.DataFrame:
-    """Rows per cell, arc, timing_type and table; per cell and arc over all its tables (timing_type and
-    table 'all'); and one overall row (all four 'all'), whose median_abs_pct is signoff's gate figure."""
-    e = errors(df)
+# TIMING GROUPS
+
+def written_groups(lib: str | Path) -> dict:
+    """{(cell, "A-X"): [(timing_sense, {(table, "i j"): ps})]} of a written Liberty, groups in file order."""
+    from liberty.parser import parse_liberty
+    try:
+        library = parse_liberty(Path(lib).read_text())
+    except Exception as e:  # liberty-parser raises several unrelated types
+        raise ValueError(f"{lib}: Liberty does not parse: {e}") from None
+    groups: dict = {}
+    for cell in library.get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                arc = f"{str(timing['related_pin']).strip(chr(34))}-{str(pin.args[0]).strip(chr(34))}"
+                values = {}
+                for table in TABLES:
+                    found = timing.get_groups(table)
+                    if len(found) != 1:
+                        raise ValueError(f"{lib}: {name} {arc} has {len(found)} {table} tables")
+                    array = found[0].get_array("values")
+                    for i, row in enumerate(array):
+                        for j, v in enumerate(row):
+                            values[(table, f"{i} {j}")] = float(v) * 1000.0
+                sense = str(timing["timing_sense"]).strip('"')
+                groups.setdefault((name, arc), []).append((sense, values))
+    return groups
+
+
+def label_groups(e: pd.DataFrame, groups: dict) -> pd.DataFrame:
+    """A timing_sense column for the rows of errors(): signoff's CSV names the arc ("S-X") but not the
+    sense, so the rows of each cell and arc are cut into blocks where a (table, index) comes again,
+    and block k is the k-th timing group of that arc in the written Liberty. Every entry must equal
+    the written one, so a block in another order fails."""
+    out = e.copy()
+    out["timing_sense"] = ""
+    for (cell, arc), g in out.groupby(["cell", "arc"], sort=False):
+        written = groups.get((cell, arc))
+        if not written:
+            raise ValueError(f"{cell} {arc}: no timing group in the written Liberty")
+        block, seen = 0, set()
+        for i in g.index:
+            key = (out.at[i, "table"], out.at[i, "index"])
+            if key in seen:
+                block, seen = block + 1, set()
+            seen.add(key)
+            if block >= len(written):
+                raise ValueError(f"{_row(out, i)}: more blocks than the {len(written)} timing groups written")
+            sense, values = written[block]
+            want = values.get(key)
+            got = out.at[i, "own_ps"]
+            if want is None or abs(got - want) > MATCH_PS + MATCH_REL * abs(want):
+                raise ValueError(f"{_row(out, i)}: own_ps {got:g} is not the written {sense} entry "
+                                 f"({'none' if want is None else f'{want:g}'})")
+            out.at[i, "timing_sense"] = sense
+        if block + 1 != len(written):
+            raise ValueError(f"{cell} {arc}: {block + 1} blocks of rows for {len(written)} timing groups")
+    return out
+
+
+# SUMMARY
+
+GROUP = ["cell", "arc", "timing_sense"]
+
+
+def summary(e: pd.DataFrame) -> pd.DataFrame:
+    """Rows per timing group (cell, arc, sense) and table; per group over all its tables (table 'all');
+    and one overall row (all 'all'), whose median_abs_pct is signoff's gate figure. e holds the
+    labelled errors."""
     rows = []
-    for (cell, arc), g in e.groupby(["cell", "arc"], sort=True):
-        for (tt, table), t in g.groupby(["timing_type", "table"], sort=False):
-            rows.append({"cell": cell, "arc": arc, "timing_type": tt, "table": table,
+    for (cell, arc, sense), g in e.groupby(GROUP, sort=True):
+        for table, t in g.groupby("table", sort=False):
+            rows.append({"cell": cell, "arc": arc, "timing_sense": sense, "table": table,
                          **_stats(t["error_pct"].to_numpy())})
-        rows.append({"cell": cell, "arc": arc, "timing_type": "all", "table": "all",
+        rows.append({"cell": cell, "arc": arc, "timing_sense": sense, "table": "all",
                      **_stats(g["error_pct"].to_numpy())})
-    rows.append({"cell": "all", "arc": "all", "timing_type": "all", "table": "all",
+    rows.append({"cell": "all", "arc": "all", "timing_sense": "all", "table": "all",
                  **_stats(e["error_pct"].to_numpy())})
-    s = pd.DataFrame(rows, columns=["cell", "arc", "timing_type", "table", *STATS])
+    s = pd.DataFrame(rows, columns=[*GROUP, "table", *STATS])
     order = {t: k for k, t in enumerate(TABLES + ["all"])}
     s["_o"] = s["table"].map(order)
     s["_c"] = s["cell"] == "all"
-    s = s.sort_values(["_c", "cell", "arc", "_o", "timing_type"], kind="stable")
+    s = s.sort_values(["_c", *GROUP, "_o"], kind="stable")
     return s.drop(columns=["_o", "_c"]).reset_index(drop=True)
 
 
-def png_name(cell: str, arc: str) -> str:
-    if "/" in cell + arc:
-        raise ValueError(f"cell {cell!r} or arc {arc!r} holds '/', no file name")
-    return f"{cell}__{arc}.png"
+def png_name(cell: str, arc: str, sense: str) -> str:
+    if "/" in cell + arc + sense:
+        raise ValueError(f"cell {cell!r}, arc {arc!r} or sense {sense!r} holds '/', no file name")
+    return f"{cell}__{arc}__{sense}.png"
 
 
-def histograms(df: pd.DataFrame, outdir: str | Path) -> list[Path]:
-    """One PNG per cell and arc: the signed error of its four tables stacked, 2 % bins, the median
+def histograms(e: pd.DataFrame, outdir: str | Path) -> list[Path]:
+    """One PNG per timing group: the signed error of its four tables stacked, 2 % bins, the median
     signed error marked. Returns the files written."""
-    e = errors(df)
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
     written = []
-    for (cell, arc), g in e.groupby(["cell", "arc"], sort=True):
+    for (cell, arc, sense), g in e.groupby(GROUP, sort=True):
         v = g["error_pct"].to_numpy()
         lo = math.floor(v.min() / BIN_PCT) * BIN_PCT
         hi = (math.floor(v.max() / BIN_PCT) + 1) * BIN_PCT
@@ -123,13 +179,14 @@ def histograms(df: pd.DataFrame, outdir: str | Path) -> list[Path]:
         ax.hist([x for _, x in parts], bins=bins, stacked=True, label=[t for t, _ in parts])
         med = float(np.median(v))
         ax.axvline(med, color="k", lw=1, ls="--", label=f"median {med:+.1f} %")
-        ax.set_title(f"{cell} {arc}: median |error| {np.median(np.abs(v)):.1f} %, n={len(v)}", fontsize=7)
-        ax.set_xlabel("(own - kit) / kit, % (2 % bins)", fontsize=7)
+        ax.set_title(f"{cell} {arc} {sense}: median |error| {np.median(np.abs(v)):.1f} %, n={len(v)}",
+                     fontsize=7)
+        ax.set_xlabel("(own - kit) / |kit|, % (2 % bins)", fontsize=7)
         ax.set_ylabel("entries", fontsize=7)
         ax.tick_params(labelsize=6)
         ax.legend(fontsize=6, frameon=False)
         fig.tight_layout()
-        path = outdir / png_name(cell, arc)
+        path = outdir / png_name(cell, arc, sense)
         fig.savefig(path)
         plt.close(fig)
         written.append(path)
@@ -153,31 +210,34 @@ def _shown(p: Path) -> str:
         return str(p)
 
 
-def markdown(s: pd.DataFrame, pngs: list[Path], out: Path, csv: Path, run: str, corner: str,
+def markdown(s: pd.DataFrame, pngs: list[Path], out: Path, csv: Path, lib: Path, run: str, corner: str,
              commit: str, key: str, gate: float) -> str:
     overall = s.iloc[-1]
     lines = [
         f"Generated by `make report` (snapccs/report.py) at commit {commit}, from the signoff run "
-        f"`{run}` ({_shown(csv)} and the report.json of that run).",
+        f"`{run}` ({_shown(csv)}, the report.json of that run and {_shown(lib)}).",
         "",
         f"# NLDM error against the kit's tables: {run}, {corner}",
         "",
-        "Error of an entry: (own - kit) / kit, in %. signoff's gate is the median of its magnitude over "
-        "every delay and slew entry (`signoff help models`, reference).",
+        "Error of an entry: (own - kit) / |kit|, in %. signoff's gate is the median of its magnitude over "
+        "every delay and slew entry (`signoff help models`, reference). A kit delay can be negative (a "
+        "slow input into a small load), hence |kit|.",
         "",
         "| median \\|error\\| | % |",
         "| --- | --- |",
         f"| this report, {overall['n']} entries | {overall['median_abs_pct']:.3f} |",
         f"| signoff, figures.{key} | {gate:.3f} |",
         "",
-        "Per cell, arc and table; p10 and p90 of the signed error:",
+        "Per timing group and table; p10 and p90 of the signed error. signoff's rows name the arc but not "
+        "its sense, so the two groups of mux2_1 S-X are told apart by matching every entry with the "
+        "written Liberty.",
         "",
-        "| cell | arc | timing_type | table | n | median \\|error\\| % | median error % | p10 % | p90 % "
+        "| cell | arc | timing_sense | table | n | median \\|error\\| % | median error % | p10 % | p90 % "
         "| min % | max % |",
         "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
     ]
     for _, r in s.iterrows():
-        lines.append(f"| {r['cell']} | {r['arc']} | {r['timing_type']} | {r['table']} | {r['n']} | "
+        lines.append(f"| {r['cell']} | {r['arc']} | {r['timing_sense']} | {r['table']} | {r['n']} | "
                      f"{r['median_abs_pct']:.2f} | {r['median_pct']:+.2f} | {r['p10_pct']:+.2f} | "
                      f"{r['p90_pct']:+.2f} | {r['min_pct']:+.2f} | {r['max_pct']:+.2f} |")
     lines += ["", "Histograms of the signed error (2 % bins, four tables stacked, median dashed):", ""]
@@ -188,13 +248,15 @@ def markdown(s: pd.DataFrame, pngs: list[Path], out: Path, csv: Path, run: str, 
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m snapccs.report", description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(prog="python -m snapccs.report",
+                                 description="NLDM error against the kit's tables, per timing group and table")
     ap.add_argument("--csv", type=Path, required=True, help="build/signoff/NAME/models/reference.CORNER.csv")
     ap.add_argument("--report-json", type=Path, required=True, help="build/signoff/NAME/report.json")
+    ap.add_argument("--lib", type=Path, required=True, help="the written Liberty that signoff judged")
     ap.add_argument("--out", type=Path, required=True, help="Markdown report")
     ap.add_argument("--plots", type=Path, required=True, help="folder of the PNGs")
     a = ap.parse_args(argv)
-    for f in (a.csv, a.report_json):
+    for f in (a.csv, a.report_json, a.lib):
         if not f.is_file():
             print(f"snapccs report: {f} does not exist", file=sys.stderr)
             return 2
@@ -209,8 +271,8 @@ def main(argv: list[str] | None = None) -> int:
         print(f"snapccs report: {a.report_json}: {e.args[0]}", file=sys.stderr)
         return 2
     try:
-        df = load(a.csv)
-        s = summary(df)
+        labelled = label_groups(errors(load(a.csv)), written_groups(a.lib))
+        s = summary(labelled)
     except (ValueError, pd.errors.ParserError) as e:
         print(f"snapccs report: {a.csv}: {e}", file=sys.stderr)
         return 2
@@ -220,9 +282,11 @@ def main(argv: list[str] | None = None) -> int:
               f"{gate:.4f} % by more than {AGREE_PCT} points", file=sys.stderr)
         return 1
     from .cli import git_commit, project_root
-    pngs = histograms(df, a.plots)
+    for old in a.plots.glob("*.png") if a.plots.is_dir() else []:
+        old.unlink()
+    pngs = histograms(labelled, a.plots)
     a.out.parent.mkdir(parents=True, exist_ok=True)
-    a.out.write_text(markdown(s, pngs, a.out, a.csv, run, corner, git_commit(project_root()), key, gate))
+    a.out.write_text(markdown(s, pngs, a.out, a.csv, a.lib, run, corner, git_commit(project_root()), key, gate))
     print(f"snapccs report: {a.out}, {len(pngs)} histograms in {a.plots}; median |error| {own:.3f} % "
           f"(signoff {gate:.3f} %)")
     return 0

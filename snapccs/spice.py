@@ -94,9 +94,9 @@ def supply_nodes(cell) -> dict[str, str]:
 
 
 def render_arc_deck(*, cell: str, flavour: str, corner, models_ref: str, netlist_text: str,
-                    ports: list[str], inp: str, out: str, sense: str, side: dict[str, float],
+                    ports: list[str], inp: str, out: str, sense: str, side: dict[str, int],
                     supplies: dict[str, str]) -> Deck:
-    """Fill arc.sp. supplies maps a port to 'vdd' or 'vss'; side maps other inputs to a level in V."""
+    """Fill arc.sp. supplies maps a port to 'vdd' or 'vss'; side maps every other input to 0 or 1."""
     if sense not in ("positive_unate", "negative_unate"):
         raise SpiceError(f"{cell}: timing_sense {sense!r} is not built")
     nodes = []
@@ -112,7 +112,10 @@ def render_arc_deck(*, cell: str, flavour: str, corner, models_ref: str, netlist
         else:
             raise SpiceError(f"{cell}: port {p} is neither supply, input, output nor side input")
     input_source = f"vin a_in 0 {RAMP}"
-    side_sources = "\n".join(f"vside_{p.lower()} s_{p.lower()} 0 {lvl:.6g}" for p, lvl in sorted(side.items()))
+    if any(level not in (0, 1) for level in side.values()):
+        raise SpiceError(f"{cell}: side levels {side} must be 0 or 1")
+    side_sources = "\n".join(f"vside_{p.lower()} s_{p.lower()} 0 {level * corner.vdd:.6g}"
+                             for p, level in sorted(side.items()))
     template = (DECKS / "arc.sp").read_text()
     text = template.format(
         cell=cell, flavour=flavour, corner=corner.name, models=models_ref, process=corner.process,
@@ -127,7 +130,7 @@ def render_arc_deck(*, cell: str, flavour: str, corner, models_ref: str, netlist
     meas = (f"meas tran m_first trig v(a_in) val={vth:g} rise=1 targ v(y_out) val={vth:g} {out_first}=1",
             f"meas tran m_second trig v(a_in) val={vth:g} fall=1 targ v(y_out) val={vth:g} {out_second}=1")
     return Deck(cell=cell, flavour=flavour, corner=corner.name, text=text, inp="a_in", out="y_out",
-                in_dir="rise", out_first=out_first, vdd=corner.vdd, meas=meas)
+                in_dir="rise", out_first=out_first, vdd=corner.vdd, meas=meas, meta={"side": dict(side)})
 
 
 def ngspice_version() -> str:
@@ -256,6 +259,20 @@ def tail_lines(deck: Deck, k) -> list[str]:
             f"wrdata tmp/p{k}.txt {' '.join(deck.saves)}",
             f"echo snapccs_point {k} done",
             "destroy all"]
+
+
+STALL = re.compile(r"Timestep too small; time = ([-+0-9.eE]+),")
+
+
+def stall_time(message: str) -> float | None:
+    """The time in ns at which ngspice ended a transient with "Timestep too small", or None."""
+    m = STALL.search(message)
+    if m is None:
+        return None
+    try:
+        return float(m.group(1)) * 1e9
+    except ValueError:
+        return None
 
 
 def faults(text: str) -> list[str]:
@@ -470,7 +487,8 @@ class PipeSession:
             try:
                 figures = reduce_fn(self.deck, pt, t, vectors, meas)
             except Exception as e:      # the reduction names what failed; this point is not stored
-                on_error(j, str(e))
+                (self.dir / f"failed_{self.name}_{k}.txt").write_text(text)
+                on_error(j, f"{e} (ngspice printed {self.dir / f'failed_{self.name}_{k}.txt'})")
                 continue
             finally:
                 self.reduce_seconds += time.monotonic() - start

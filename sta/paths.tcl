@@ -1,4 +1,5 @@
-# Time the committed short paths with one delay calculator; arrival and slew at every cell pin.
+# Time the committed short paths with one delay calculator; arrival and slew at every cell pin, and
+# the state of every cell arc.
 # SNAPCCS_LIB=build/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib SNAPCCS_CASES=tests/cases/paths \
 #   SNAPCCS_CALC=ccs_ceff sta -no_init -no_splash -exit sta/paths.tcl
 # snapccs/paths.py reads the output and fails on any line it does not know.
@@ -32,6 +33,26 @@ foreach name [lsort $names] {
   set p [get_pins $name]
   puts "pin $name [get_property $p arrival_max_rise] [get_property $p arrival_max_fall]\
  [get_property $p slew_max_rise] [get_property $p slew_max_fall]"
+}
+
+# Every cell arc, enabled or disabled with its reasons. A side arc must be disabled both by its constant
+# (set_case_analysis) and by the user (set_disable_timing), and the path's own arc must stay enabled.
+# get_timing_edges returns its edges as one list element.
+set instances {}
+foreach c [get_cells *] {
+  lappend instances [get_full_name $c]
+}
+foreach inst [lsort $instances] {
+  foreach edge [join [get_timing_edges -of_objects [get_cells $inst]]] {
+    set reasons {}
+    foreach reason {constant constraint loop cond_default bidirect_inst_path preset_clear} {
+      if {[$edge is_disabled_$reason]} {
+        lappend reasons $reason
+      }
+    }
+    set state [expr {$reasons eq {} ? "enabled" : "disabled [join $reasons ,]"}]
+    puts "arc [get_full_name [[$edge from] pin]] [get_full_name [[$edge to] pin]] [$edge sense] $state"
+  }
 }
 puts "done $calculator"
 exit 0

@@ -136,6 +136,20 @@ def test_vector_is_charge_exact_and_signed(direction):
     assert np.all(sign * cur > 0)
 
 
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+def test_vector_ends_where_a_ringing_tail_turns_against_the_edge(direction):
+    # a dip of 0.02 % of vdd at 0.75 ns, after the 0.999 fraction (0.69 ns): the current turns
+    # against the edge near 0.76 ns, long before the 1e-5 end of the plain edge (0.98 ns)
+    sign = 1 if direction == "rise" else -1
+    t, v, i = edge([(0.75, 0.1, -0.0002)], 0.0, 1.0)
+    comp = compress(t, sign * i, C, VDD, direction, 0.0, 1.0)
+    assert comp["times"][-1] < 0.75
+    times, cur = vector(t, sign * i, comp, 1.0, t_ref0=0.0)
+    assert 0.75 < times[-1] < 0.77
+    assert np.all(sign * cur >= 0)
+    assert integral(times, cur) == pytest.approx(comp["q_net"], rel=1e-6)
+
+
 def float_voltages(times, currents, c_load, sign):
     """The vector integrated as OpenSTA 3.1 does it: float, from 0 at the first point, falls negated."""
     times = np.asarray(times, dtype=np.float32)
@@ -159,15 +173,22 @@ def test_vector_tail_leaves_a_last_step_clear_of_zero(direction):
     assert integral(times, cur) == pytest.approx(comp["q_net"], rel=1e-6)
 
 
-@pytest.mark.parametrize("last, kept", [(1.01e-4, 5), (0.99e-4, 4)])
-def test_trim_tail_just_past_the_share(last, kept):
-    pts = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
-    left = np.array([1.0, 0.5, 1e-3, last, 0.0])
-    assert list(trim_tail(pts, left)) == list(pts[:kept])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+@pytest.mark.parametrize("last, kept", [(1.01e-4, 4), (0.99e-4, 3)])
+def test_trim_tail_just_past_the_share(last, kept, sign):
+    # unit steps: the first two intervals carry 1 each, the last x / 2 = 2 last / (1 - last) of it
+    x = 4 * last / (1 - last)
+    assert trim_tail(np.arange(4.0), sign * np.array([0.0, 2.0, 0.0, x])) == kept
+
+
+def test_trim_tail_drops_a_last_step_against_the_edge():
+    assert trim_tail(np.arange(4.0), np.array([0.0, 2.0, 0.0, -0.1])) == 3
+    assert trim_tail(np.arange(4.0), -np.array([0.0, 2.0, 0.0, -0.1])) == 3
 
 
 def test_trim_tail_stops_at_two_points():
-    assert list(trim_tail(np.array([0.0, 1.0, 2.0]), np.array([1e-5, 1e-6, 0.0]))) == [0.0, 1.0]
+    assert trim_tail(np.arange(3.0), np.array([1.0, 0.0, 0.0])) == 2
+    assert trim_tail(np.arange(3.0), np.zeros(3)) == 2
 
 
 def test_vector_drops_duplicate_times():

@@ -8,7 +8,7 @@ import pytest
 from snapccs import characterise as ch
 from snapccs import cli, spice
 from snapccs.measure import receiver_swings
-from snapccs.model import Corner
+from snapccs.model import Cell, CellTables, Corner
 from snapccs.reduce import receiver_thresholds
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -147,24 +147,32 @@ TH = {f"{name}_{d}": pct
       for d in ("rise", "fall")}
 
 
+def edge(d_in: str, d_out: str, delay: float, slew: float = 0.05, c1: float = 1e-3, c2: float = 1e-3) -> dict:
+    return {"in": d_in, "out": d_out, "delay": delay, "slew": slew, "reference_time": 0.1,
+            "times": [0.1, 0.2, delay], "currents": [0.0, 1.0, 0.0], "c1": c1, "c2": c2}
+
+
+def made_job(slews, loads, states, sense="positive_unate") -> ch.ArcJob:
+    from snapccs.model import Arc
+    arc = Arc("A", "X", sense, "combinational", index_1=list(slews), index_2=list(loads))
+    return ch.ArcJob(cell="madebuf", arc=arc, decks=[None] * len(states), states=states,
+                     widening=ch.Widening(slews=list(slews), loads=list(loads), widen_pct=1.0, max_points=13))
+
+
 def receiver_job() -> ch.ArcJob:
     """Three slews, the kit's middle load 0.02 and one other; every C1, C2 and c_edge distinct."""
-    from snapccs.model import Arc
     slews, loads = [0.01, 0.1, 1.0], [0.001, 0.02, 0.4]
-    arc = Arc("A", "X", "positive_unate", "combinational", index_1=slews, index_2=loads)
-    job = ch.ArcJob(cell="madebuf", arc=arc, deck=None,
-                    widening=ch.Widening(slews=list(slews), loads=list(loads), widen_pct=1.0, max_points=13))
+    job = made_job(slews, loads, [{}])
     for i, s in enumerate(slews):
         for j, c in enumerate(loads):
             base = 1e-3 * (1 + i) + 1e-5 * j          # pF; the other loads must not leak in
-            job.results[(s, c)] = {"edges": [
-                {"in": "rise", "c1": base + 1e-4, "c2": base + 2e-4, "c_edge": base + 3e-4},
-                {"in": "fall", "c1": base + 4e-4, "c2": base + 5e-4, "c_edge": base + 6e-4}]}
+            job.results[(s, c)] = [{"edges": [edge("rise", "rise", 0.1, c1=base + 1e-4, c2=base + 2e-4),
+                                              edge("fall", "fall", 0.1, c1=base + 4e-4, c2=base + 5e-4)]}]
     return job
 
 
 def test_pin_tables_write_every_field_from_the_middle_load():
-    pt = ch.pin_tables("A", receiver_job(), TH)
+    pt = ch.pin_tables("A", [receiver_job()], TH)
     mid = [1e-3 * (1 + i) + 1e-5 for i in range(3)]        # load index 1 of every slew
     assert pt.pin == "A" and pt.index_1 == [0.01, 0.1, 1.0]
     assert pt.receiver_capacitance1_rise == pytest.approx([m + 1e-4 for m in mid], abs=1e-15)
@@ -179,6 +187,74 @@ def test_pin_tables_write_every_field_from_the_middle_load():
     assert pt.rise_capacitance == pytest.approx(rise, abs=1e-15)
     assert pt.fall_capacitance == pytest.approx(fall, abs=1e-15)
     assert pt.capacitance == pytest.approx(0.5 * (rise + fall), abs=1e-15)
+    group = ch.group_receiver(receiver_job(), TH)
+    assert group.receiver_capacitance1_rise == pt.receiver_capacitance1_rise
+    assert (group.rise_capacitance, group.fall_capacitance) == (pt.rise_capacitance, pt.fall_capacitance)
+
+
+# SIDE STATES
+
+def two_states(first: float, second: float, out: str = "rise") -> list[dict]:
+    other = "fall" if out == "rise" else "rise"
+    return [{"edges": [edge("rise", out, d), edge("fall", other, 0.3)]} for d in (first, second)]
+
+
+@pytest.mark.parametrize("first, second, expected", [(0.2, 0.3, 1), (0.3, 0.2, 0), (0.25, 0.25, 0)])
+def test_slowest_state_is_the_largest_delay_in_either_order(first, second, expected):
+    assert ch.slowest(two_states(first, second), "rise") == expected
+    assert ch.slowest(two_states(first, second, out="fall"), "fall") == expected
+
+
+def test_slowest_refuses_no_state_and_a_missing_edge():
+    with pytest.raises(ValueError, match="no side state"):
+        ch.slowest([], "rise")
+    with pytest.raises(ValueError, match="0 output rise edges"):
+        ch.slowest([{"edges": [edge("rise", "fall", 0.1)]}], "rise")
+
+
+def test_slowest_state_differs_between_two_grid_points():
+    # state 0 is slower at the first slew, state 1 at the second; both edges, tables, vectors and
+    # receiver tables follow the state each entry came from
+    slews, loads = [0.01, 0.1], [0.001, 0.02, 0.4]
+    job = made_job(slews, loads, [{"B": 0}, {"B": 1}])
+    for s in slews:
+        for c in loads:
+            fast, slow = (0.20, 0.25) if s == 0.1 else (0.25, 0.20)
+            job.results[(s, c)] = [
+                {"edges": [edge("rise", "rise", d, slew=d / 2, c1=d * 1e-2, c2=d * 2e-2),
+                           edge("fall", "fall", d + 0.01, slew=d / 3, c1=d * 3e-2, c2=d * 4e-2)]}
+                for d in (fast, slow)]
+    at = ch.arc_tables(job, TH)
+    assert at.chosen == {"rise": [[0, 0, 0], [1, 1, 1]], "fall": [[0, 0, 0], [1, 1, 1]]}
+    assert at.cell_rise == [[0.25] * 3, [0.25] * 3]
+    assert at.cell_fall == [[0.26] * 3, [0.26] * 3]
+    assert at.rise_transition == [[0.125] * 3, [0.125] * 3]
+    assert at.fall_transition == [[0.25 / 3] * 3, [0.25 / 3] * 3]
+    assert [v.times[-1] for v in at.output_current_rise] == [0.25] * 6
+    assert at.receiver.receiver_capacitance1_rise == pytest.approx([0.25e-2, 0.25e-2])
+    assert at.receiver.receiver_capacitance2_fall == pytest.approx([1e-2, 1e-2])
+    # the pin level takes the largest over states, which here is the slowest state too
+    pin = ch.pin_tables("A", [job], TH)
+    assert pin.receiver_capacitance1_rise == pytest.approx([0.25e-2, 0.25e-2])
+
+
+def test_a21oi_2_b1_falling_writes_the_slowest_of_three_states():
+    # B1 falling, 0.1 ns, 0.128 pF: Y rises in 773, 1038 and 1057 ps with A1,A2 = 00, 01 and 10
+    # (second review of the plan); the written cell_rise is the slowest, 1057 ps from state 10.
+    states = [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]
+    job = made_job([0.01, 0.1], [0.0005, 0.128], states, sense="negative_unate")
+    fall_delays = [0.30, 0.20, 0.10]      # B1 rising: here state 00 is the slowest
+    for s in job.widening.slews:
+        for c in job.widening.loads:
+            job.results[(s, c)] = [{"edges": [edge("rise", "fall", f), edge("fall", "rise", r)]}
+                                   for f, r in zip(fall_delays, (0.773, 1.038, 1.057))]
+    at = ch.arc_tables(job, TH)
+    assert at.cell_rise[1][1] == 1.057 and at.chosen["rise"][1][1] == 2
+    assert at.cell_fall[1][1] == 0.30 and at.chosen["fall"][1][1] == 0
+    cell = Cell(name="sky130_fd_sc_hd__a21oi_2", area=1.0, footprint=None, pg_pins=[], pins=[], arcs=[job.arc])
+    group = ch.states_record([CellTables(cell=cell, arcs=[at], pins=[])], "test")["cells"][cell.name][0]
+    assert group["states"] == ["A1=0 A2=0", "A1=0 A2=1", "A1=1 A2=0"]
+    assert group["rise"][1][1] == 2 and group["fall"][1][1] == 0
 
 
 @pytest.mark.parametrize("direction, swings", [("rise", (0.5, 0.3)), ("fall", (0.5, 0.3))])
@@ -207,7 +283,18 @@ def test_plan_stays_within_the_budget(kit_setup):
     p = ch.plan(kit_setup.jobs, int(budget["processes_per_deck"]))
     assert p["transients"] <= budget["transients"]
     assert p["processes"] <= budget["processes"]
-    assert p["processes"] == len(kit_setup.jobs) * budget["processes_per_deck"]
+    assert p["processes"] == sum(len(j.decks) for j in kit_setup.jobs) * budget["processes_per_deck"]
+
+
+def test_plan_counts_every_side_state(kit_setup):
+    rows = {(r["cell"].removeprefix("sky130_fd_sc_hd__"), r["arc"], r["sense"]): r
+            for r in ch.plan(kit_setup.jobs, 4)["rows"]}
+    one = rows[("clkbuf_1", "A->X", "positive_unate")]
+    assert (one["states"], one["processes"]) == (1, 4)
+    for key, states in ((("mux2_1", "A0->X", "positive_unate"), 2), (("mux2_1", "S->X", "negative_unate"), 1),
+                        (("a21oi_2", "B1->Y", "negative_unate"), 3)):
+        assert (rows[key]["states"], rows[key]["transients"]) == (states, states * one["transients"])
+        assert rows[key]["processes"] == 4 * states
 
 
 def test_check_caps_just_past_each_cap(kit_setup):
@@ -362,8 +449,77 @@ def test_kit_revised_in_place_misses_the_cache(tmp_path, monkeypatch):
     v1 = after.versions()
     assert v1["models"] != v0["models"] and {**v1, "models": v0["models"]} == v0
     cache = spice.Cache(tmp_path / "cache", v0)
-    deck, point = before.jobs[0].deck, spice.Point(slew=0.1, load=0.005, tw=1.0, tstop=3.0, tmax=0.002)
+    deck, point = before.jobs[0].decks[0], spice.Point(slew=0.1, load=0.005, tw=1.0, tstop=3.0, tmax=0.002)
     cache.put(cache.key(deck, point), {"edges": []})
     assert spice.Cache(tmp_path / "cache", v0).get(cache.key(deck, point)) is not None
     revised = spice.Cache(tmp_path / "cache", v1)
-    assert revised.get(revised.key(after.jobs[0].deck, point)) is None
+    assert revised.get(revised.key(after.jobs[0].decks[0], point)) is None
+
+
+# STALLED TRANSIENTS
+
+STALL = ("sky130_fd_sc_hd__nand2_1 (plain): point (slew 0.428616 ns, load 0.000811341 pF): ngspice: doAnalyses: "
+         "TRAN:  Timestep too small; time = 2.70436e-09, timestep = 1.201e-24: trouble with node \"vside_b#branch\"")
+STALLED = spice.Point(slew=0.428616, load=0.000811341, tw=1.97, tstop=4.92, tmax=0.0009608)
+
+
+def test_stall_time_reads_the_ngspice_message():
+    assert spice.stall_time(STALL) == pytest.approx(2.70436)
+    assert spice.stall_time("Error: measure m_second trig(TRIG) : out of interval") is None
+    assert spice.stall_time("Timestep too small; time = 2.7e-09x, timestep") is None
+
+
+def test_held_longer_adds_half_a_step_to_the_hold_and_the_stop():
+    # second input edge starts at 0.02 + 0.428616 / 0.6 + 1.97 = 2.70436 ns
+    again = ch.held_longer(STALLED, 2.70436)
+    assert (again.tw, again.tstop) == (1.97048, 4.92048)
+    assert (again.slew, again.load, again.tmax, again.kind) == (STALLED.slew, STALLED.load, STALLED.tmax, "arc")
+
+
+@pytest.mark.parametrize("at", [0.73436, 2.70440, 3.41872])
+def test_held_longer_refuses_a_stall_elsewhere(at):
+    # the end of the first ramp, just past the second edge's start, the end of the second ramp
+    with pytest.raises(spice.SpiceError, match="not at the start of the second input edge"):
+        ch.held_longer(STALLED, at)
+
+
+def test_ask_retries_only_the_stalled_point_once():
+    good = {"edges": []}
+    requests = [("c", "deck0", STALLED), ("c", "deck1", STALLED)]
+    program = ch.ask(requests)
+    assert next(program) == requests
+    again = program.send([{"stalled": 2.70436}, good])
+    assert again == [("c", "deck0", ch.held_longer(STALLED, 2.70436))]
+    with pytest.raises(StopIteration) as done:
+        program.send([{"edges": ["redone"]}])
+    assert done.value.value == [{"edges": ["redone"]}, good]
+
+
+def test_ask_fails_when_the_longer_hold_stalls_too():
+    program = ch.ask([("c", "deck0", STALLED)])
+    next(program)
+    program.send([{"stalled": 2.70436}])
+    with pytest.raises(spice.SpiceError, match="stalled again"):
+        program.send([{"stalled": 2.70484}])
+
+
+@pytest.mark.parametrize("keep", [True, False])
+def test_take_errors_keeps_a_stall_only_when_asked(tmp_path, keep):
+    cache = spice.Cache(tmp_path / "cache", {"v": "1"})
+    r = ch.Runner(cache, tmp_path / "runs", 1, TH, 1, keep_stalls=keep)
+    other = "madebuf (plain): point (slew 0.1 ns, load 0.005 pF): Error: measure m_first failed"
+    failures = r.take_errors(["k0", "k1", "k2"], [(0, STALL), (1, other), (None, STALL)])
+    if keep:
+        assert failures == [other, STALL]
+        assert cache.get("k0") == r.memo["k0"] == {"stalled": pytest.approx(2.70436)}
+    else:
+        assert failures == [STALL, other, STALL]
+        assert cache.get("k0") is None and r.memo == {}
+
+
+def test_a_second_run_on_the_same_run_folders_is_refused(tmp_path):
+    first = ch.hold_runs(tmp_path / "runs")
+    with pytest.raises(spice.SpiceError, match="in use by another run"):
+        ch.hold_runs(tmp_path / "runs")
+    first.close()
+    ch.hold_runs(tmp_path / "runs").close()

@@ -86,6 +86,26 @@ def test_clkinv_4(cells):
     assert [(a.related_pin, a.pin, a.timing_sense) for a in cells["clkinv_4"].arcs] == [("A", "Y", "negative_unate")]
 
 
+# The kit's 11 timing groups of the six cells of C1 as this reader sees them; none has a when.
+C1_GROUPS = {
+    "clkbuf_1": [("A", "X", "positive_unate")],
+    "clkinv_4": [("A", "Y", "negative_unate")],
+    "clkbuf_8": [("A", "X", "positive_unate")],
+    "buf_2": [("A", "X", "positive_unate")],
+    "mux2_1": [("A0", "X", "positive_unate"), ("A1", "X", "positive_unate"), ("S", "X", "positive_unate"),
+               ("S", "X", "negative_unate")],
+    "a21oi_2": [("A1", "Y", "negative_unate"), ("A2", "Y", "negative_unate"), ("B1", "Y", "negative_unate")],
+}
+
+
+@pytest.mark.parametrize("name", sorted(C1_GROUPS))
+def test_timing_groups_of_the_six_cells(kit, name):
+    c = kit.cell(TT, f"sky130_fd_sc_hd__{name}")
+    assert [(a.related_pin, a.pin, a.timing_sense) for a in c.arcs] == C1_GROUPS[name]
+    assert all(a.timing_type == "combinational" and a.when is None for a in c.arcs)
+    assert all((len(a.index_1), len(a.index_2)) == (7, 7) for a in c.arcs)
+
+
 def test_cell_parses_its_own_group_only(kit, monkeypatch):
     sizes = []
     real = kitmod.parse_liberty
@@ -191,6 +211,13 @@ def test_fixture_cell():
         Arc("S", "X", "negative_unate", "combinational", [0.02, 0.2, 2.0], [0.001, 0.01]),
         Arc("R", "X", "positive_unate", "clear", [0.05, 0.5, 5.0], [0.002, 0.02]),
     ]
+
+
+def test_fixture_when_is_read(tmp_path):
+    old = 'related_pin : "S";\n                timing_sense : "negative_unate";'
+    k = edited_kit(tmp_path, old, old + '\n                when : "!R";')
+    arcs = k.cell(TT, "sky130_fd_sc_hd__madeup_1").arcs
+    assert [a.when for a in arcs] == [None, "!R", None]
 
 
 def test_fixture_arc_without_index():

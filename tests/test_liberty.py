@@ -238,6 +238,36 @@ def test_receiver_tables_on_the_pin_and_in_the_timing_group(tmp_path):
                 if g.group_name.startswith("receiver_capacitance")]
 
 
+def test_group_receiver_tables_in_their_timing_group_and_the_pin_level_apart(tmp_path):
+    # a group's own tables (its slowest state) go in its timing group; the pin keeps the largest
+    ct = made_and2(LOADS, LOADS)
+    own = dataclasses.replace(pin_tables("A", 0.0031), index_1=list(RCV_SLEWS))
+    ct.arcs[0] = dataclasses.replace(ct.arcs[0], receiver=own)
+    lib = read_back(write(tmp_path, [ct]))
+    group = timing(lib, "madeand2_1", "A").get_group("receiver_capacitance1_rise")
+    assert np.array_equal(group.get_array("values")[0], six(own.receiver_capacitance1_rise))
+    pin = lib.get_group("cell", "madeand2_1").get_group("pin", "A").get_group("receiver_capacitance")
+    assert np.array_equal(pin.get_group("receiver_capacitance1_rise").get_array("values")[0],
+                          six(ct.pins[0].receiver_capacitance1_rise))
+    other = timing(lib, "madeand2_1", "B").get_group("receiver_capacitance1_rise")
+    assert np.array_equal(other.get_array("values")[0], six(ct.pins[1].receiver_capacitance1_rise))
+
+
+def test_group_receiver_tables_of_another_pin_raise(tmp_path):
+    ct = made_and2(LOADS, LOADS)
+    ct.arcs[0] = dataclasses.replace(ct.arcs[0], receiver=pin_tables("B", 0.0031))
+    with pytest.raises(ValueError, match="madeand2_1.*timing A->X carries receiver tables of pin B"):
+        write(tmp_path, [ct])
+
+
+def test_when_is_written_only_where_the_kit_has_one(tmp_path):
+    ct = made_and2(LOADS, LOADS)
+    ct.arcs[1] = dataclasses.replace(ct.arcs[1], arc=dataclasses.replace(ct.arcs[1].arc, when="A"))
+    lib = read_back(write(tmp_path, [ct]))
+    assert timing(lib, "madeand2_1", "B")["when"].value == "A"
+    assert "when" not in [a.name for a in timing(lib, "madeand2_1", "A").attributes]
+
+
 @pytest.mark.parametrize("value, text", [(0.0013450010527578562, "0.001345"), (1234567.89, "1.23457e+06"),
                                          (-0.018712345, "-0.0187123"), (0.1 + 0.2, "0.3")])
 def test_numbers_carry_six_significant_digits(value, text):

@@ -77,6 +77,13 @@ def test_every_written_vector_holds_its_charge(lib):
     assert checked > 500
 
 
+def test_every_written_current_has_the_sign_of_its_edge(lib):
+    # a vector ends before an output that rings past its rail turns back
+    for cell, t, d, slew, load, v in all_vectors(lib):
+        sign = 1.0 if d == "rise" else -1.0
+        assert np.all(sign * arr(v, "values")[0] >= 0), (cell, d, slew, load)
+
+
 def test_every_written_index_3_increases_strictly(lib):
     for cell, t, d, slew, load, v in all_vectors(lib):
         times = arr(v, "index_3")[0]
@@ -141,8 +148,12 @@ def test_clkinv_4_fast_slew_small_loads_reach_the_rail(lib):
 
 
 def test_build_holds_no_large_file_but_liberty(built):
+    # build/signoff/ is signoff's own report folder, which every signoff run empties and fills; its
+    # reference CSV and logic logs of seven cells pass 100 kB, and none of it is the project's output.
+    signoff = built / "build" / "signoff"
     big = sorted(f"{p.relative_to(built)} ({p.stat().st_size} bytes)" for p in (built / "build").rglob("*")
-                 if p.is_file() and p.suffix != ".lib" and p.stat().st_size > LIMIT_BYTES)
+                 if p.is_file() and p.suffix != ".lib" and p.stat().st_size > LIMIT_BYTES
+                 and not p.is_relative_to(signoff))
     assert not big, "files over 100 kB under build/: " + ", ".join(big)
 
 
@@ -195,6 +206,7 @@ def widened_by_midpoints(index, kit_index):
 
 def test_tables_have_the_kit_index_widened_by_midpoints(lib, kit_arcs):
     seen = set()
+    pin_slews: dict = {}
     for c in lib.get_groups("cell"):
         cell = str(c.args[0]).strip('"')
         rcv_pins = {str(p.args[0]).strip('"'): p for p in c.get_groups("pin")}
@@ -222,10 +234,74 @@ def test_tables_have_the_kit_index_widened_by_midpoints(lib, kit_arcs):
                     assert set(vs) == {(s, ld) for s in i1 for ld in i2}, (key, d)
                     for v in vs.values():
                         assert arr(v, "index_3").shape == arr(v, "values").shape
-                for holder in (t, rcv_pins[related].get_group("receiver_capacitance")):
-                    for n in (1, 2):
-                        for d in ("rise", "fall"):
-                            g = holder.get_group(f"receiver_capacitance{n}_{d}")
-                            assert list(arr(g, "index_1")[0]) == i1
-                            assert arr(g, "values").shape == (1, len(i1))
+                pin_slews.setdefault((cell, related), []).append(set(i1))
+                for n in (1, 2):
+                    for d in ("rise", "fall"):
+                        g = t.get_group(f"receiver_capacitance{n}_{d}")
+                        assert list(arr(g, "index_1")[0]) == i1
+                        assert arr(g, "values").shape == (1, len(i1))
+        # pin level: the slews every timing group of the pin ran
+        for pin, holder in rcv_pins.items():
+            if (cell, pin) not in pin_slews:
+                continue
+            common = sorted(set.intersection(*pin_slews[(cell, pin)]))
+            for n in (1, 2):
+                for d in ("rise", "fall"):
+                    g = holder.get_group("receiver_capacitance").get_group(f"receiver_capacitance{n}_{d}")
+                    assert list(arr(g, "index_1")[0]) == common, (cell, pin)
     assert seen == set(kit_arcs)
+
+
+# SIDE STATES
+
+
+@pytest.fixture(scope="module")
+def state_jobs(built):
+    """The arc jobs of the configuration, run again from the cache: every state's figures per point."""
+    from snapccs import characterise as ch, spice
+    st = cli.Setup(cli.load_config(built / CONFIG), built)
+    runner = ch.Runner(spice.Cache(built / "build" / "cache", st.versions()), built / "build" / "runs", 1,
+                       st.thresholds(), 1, out=open(os.devnull, "w"), keep_stalls=True)
+    ch.characterise(st.jobs, runner, out=open(os.devnull, "w"))
+    assert runner.stats.transients == 0
+    return {(j.cell.removeprefix("sky130_fd_sc_hd__"), j.arc.related_pin, j.arc.timing_sense): j for j in st.jobs}
+
+
+def written_group(lib, cell, related, sense):
+    (t,) = [t for name, t in timings(lib) if name == f"sky130_fd_sc_hd__{cell}"
+            and str(t["related_pin"]).strip('"') == related and str(t["timing_sense"]).strip('"') == sense]
+    return t
+
+
+@pytest.mark.parametrize("cell, related, sense, states", [
+    ("mux2_1", "A0", "positive_unate", 2), ("mux2_1", "A1", "positive_unate", 2),
+    ("a21oi_2", "B1", "negative_unate", 3)])
+def test_every_written_entry_is_the_slowest_state(lib, state_jobs, cell, related, sense, states):
+    job = state_jobs[(cell, related, sense)]
+    t = written_group(lib, cell, related, sense)
+    chosen = set()
+    for out in ("rise", "fall"):
+        delay, slew = arr(t.get_group(f"cell_{out}"), "values"), arr(t.get_group(f"{out}_transition"), "values")
+        for i, s in enumerate(job.widening.slews):
+            for k, c in enumerate(job.widening.loads):
+                records = job.results[(s, c)]
+                assert len(records) == states and [r["side"] for r in records] == job.states
+                edges = [next(e for e in r["edges"] if e["out"] == out) for r in records]
+                m = max(range(states), key=lambda n: (edges[n]["delay"], -n))
+                assert delay[i][k] == pytest.approx(edges[m]["delay"], rel=1e-5, abs=1e-9)
+                assert slew[i][k] == pytest.approx(edges[m]["slew"], rel=1e-5, abs=1e-9)
+                chosen.add((out, m))
+    # the states differ in which is slowest somewhere on the grid, except where one state always is
+    assert len(chosen) >= 2
+
+
+def test_a21oi_2_b1_falling_takes_state_10(lib, state_jobs):
+    # B1 falling, Y rising: with A1,A2 = 10 the slowest of the three states everywhere on this grid
+    job = state_jobs[("a21oi_2", "B1", "negative_unate")]
+    assert job.states == [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]
+    s, c = 0.122474, job.widening.loads[-1]
+    rise = [next(e for e in r["edges"] if e["out"] == "rise")["delay"] for r in job.results[(s, c)]]
+    assert rise[2] == max(rise) and rise[0] < rise[1] < rise[2]
+    t = written_group(lib, "a21oi_2", "B1", "negative_unate")
+    i = list(arr(t.get_group("cell_rise"), "index_1")[0]).index(s)
+    assert arr(t.get_group("cell_rise"), "values")[i][-1] == pytest.approx(rise[2], rel=1e-5)

@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import io
+import json
 import shutil
 from pathlib import Path
 
@@ -49,16 +50,22 @@ def test_committed_cases_are_what_the_description_writes(kit, tmp_path):
 def test_cases_hold_the_paths_the_brief_asks_for(design):
     specs = paths.load_description(CASES / "paths.toml")
     assert len(specs) >= 6
-    drivers = {s.driver.removeprefix("sky130_fd_sc_hd__") for s in specs}
-    assert drivers == {"clkbuf_1", "clkinv_4"}
+    drivers = {(s.driver.removeprefix("sky130_fd_sc_hd__"), s.driver_pin) for s in specs}
+    assert {("clkbuf_1", None), ("clkinv_4", None), ("clkbuf_8", None), ("buf_2", None),
+            ("a21oi_2", "B1")} <= drivers
+    assert {("mux2_1", "A0"), ("mux2_1", "A1")} & drivers
     for s in specs:
         assert 1 <= len(s.segments) <= 4
-        assert 5.0 <= sum(c for _, _, c in s.segments) <= 45.0
+        # clkbuf_8 is also given a heavier net, up to 4 segments of 50 fF
+        limit = 200.0 if s.driver.endswith("clkbuf_8") else 45.0
+        assert 5.0 <= sum(c for _, _, c in s.segments) <= limit
         assert 0.02 <= s.slew <= 0.6
     assert {0.334, 0.454} <= {s.slew for s in specs if s.driver.endswith("clkbuf_1")}
-    for port, spec in zip(design.inputs, specs):
-        net = design.instances[f"d{port[2:]}"][1]
-        total = sum(ff for _, ff in design.parasitics[next(iter(set(net.values()) - {port}))]["caps"])
+    assert len(design.ports) == len(specs)
+    for port, spec in zip(design.ports, specs):
+        conns = design.instances[f"d{port[2:]}"][1]
+        (net,) = {n for n in conns.values() if n != port and n not in design.cases}
+        total = sum(ff for _, ff in design.parasitics[net]["caps"])
         assert total == pytest.approx(sum(c for _, _, c in spec.segments))
 
 
@@ -257,3 +264,326 @@ def test_path_one_driver_matches_the_arc_tables(built, design, kit):
                         table.get_array("values"), 0.02, load)
         got = result["pins"]["d1/X"][edge]["arrival"]
         assert abs(got - want) <= max(0.05 * want, 0.002), (edge, got, want)
+
+
+# MULTI-INPUT CELLS
+
+def write_description(path, body):
+    path.write_text(body)
+    return path
+
+
+A21OI = "sky130_fd_sc_hd__a21oi_2"
+MUX = "sky130_fd_sc_hd__mux2_1"
+BUF = "sky130_fd_sc_hd__clkbuf_1"
+
+
+def test_cases_pass_through_every_cell(design):
+    specs = paths.load_description(CASES / "paths.toml")
+    used = {cell for k, s in enumerate(specs, start=1) for _, cell, _ in s.instances(k)}
+    assert {c.removeprefix("sky130_fd_sc_hd__") for c in used} == \
+        {"clkbuf_1", "clkinv_4", "clkbuf_8", "buf_2", "mux2_1", "a21oi_2"}
+    entered = {(cell, pin) for k, s in enumerate(specs, start=1) for _, cell, pin in s.instances(k) if pin}
+    assert (A21OI, "B1") in entered and {(MUX, "A0"), (MUX, "A1")} & entered and (MUX, "S") not in entered
+    assert any(r[1:] == [A21OI, 10.0] and pin == "B1" for s in specs for r, pin in zip(s.receivers, s.receiver_pins))
+    assert design.cases["in9_A1"] == 0 and design.cases["in11_S"] == 1
+    assert "in9_A1" in design.inputs and "in9_A1" not in design.ports and "in9" in design.ports
+
+
+@pytest.mark.parametrize("receivers, words", [
+    (f'[[1, "{A21OI}", 5.0, "B1"], [1, "{MUX}", 5.0, "A0"]]', "2 multi-input instances .r1_1, r1_2."),
+    (f'[[1, "{A21OI}", 5.0, "C1"]]', "r1_1: sky130_fd_sc_hd__a21oi_2 has no input C1"),
+    (f'[[1, "{A21OI}", 5.0]]', "r1_1: .* has inputs A1, A2, B1: name the related pin"),
+    (f'[[1, "{MUX}", 5.0, "S"]]', "S->X has 2 timing groups"),
+])
+def test_loader_refuses_bad_related_pins(kit, tmp_path, receivers, words):
+    k, corner = kit
+    bad = write_description(tmp_path / "paths.toml", f'[[path]]\ndriver = "{BUF}"\nslew = 0.1\n'
+                                                     f'segments = [[0, 10.0, 5.0]]\nreceivers = {receivers}\n')
+    with pytest.raises(paths.PathsError, match=words):
+        paths.load_description(bad, lambda name: k.cell(corner, name))
+
+
+def test_loader_refuses_a_multi_input_driver_beside_a_multi_input_receiver(kit, tmp_path):
+    k, corner = kit
+    bad = write_description(tmp_path / "paths.toml", f'[[path]]\ndriver = "{A21OI}"\ndriver_pin = "B1"\n'
+                                                     f'slew = 0.1\nsegments = [[0, 10.0, 5.0]]\n'
+                                                     f'receivers = [[1, "{MUX}", 5.0, "A1"]]\n')
+    with pytest.raises(paths.PathsError, match=r"path 1 has 2 multi-input instances \(d1, r1_1\)"):
+        paths.load_description(bad, lambda name: k.cell(corner, name))
+
+
+def test_multi_input_driver_gets_side_ports_and_one_deck_a_state(kit, tmp_path):
+    k, corner = kit
+    text = (f'[[path]]\ndriver = "{A21OI}"\ndriver_pin = "B1"\nslew = 0.1\nsegments = [[0, 10.0, 5.0]]\n'
+            f'receivers = [[1, "{BUF}", 2.0]]\n')
+    specs = paths.load_description(write_description(tmp_path / "paths.toml", text), lambda n: k.cell(corner, n))
+    paths.write_cases(specs, {n: k.cell(corner, n) for n in (A21OI, BUF)}, tmp_path)
+    assert f"  {A21OI} d1 (.A1(in1_A1), .A2(in1_A2), .B1(in1), .Y(n1));" in (tmp_path / "paths.v").read_text()
+    sdc = (tmp_path / "paths.sdc").read_text()
+    assert ("set_input_transition 0.1 [get_ports in1]\n"
+            "set_case_analysis 0 [get_ports in1_A1]\nset_case_analysis 0 [get_ports in1_A2]\n"
+            "set_disable_timing -from A1 -to Y [get_cells d1]\nset_disable_timing -from A2 -to Y [get_cells d1]\n"
+            "set_load 0.002 [get_ports out1_1]\n") in sdc
+    design = paths.read_cases(tmp_path)
+    assert design.ports == ["in1"] and design.cases == {"in1_A1": 0, "in1_A2": 0}
+    assert design.disabled == {"d1": {"A1": "Y", "A2": "Y"}}
+    decks = paths.path_decks(design, "in1", k, corner, CORNER)
+    assert [d.meta["side"]["state"] for d in decks] == ["A1=0 A2=0", "A1=0 A2=1", "A1=1 A2=0"]
+    assert "vside_in1_a1 in1_a1 0 0\nvside_in1_a2 in1_a2 0 1.8\n" in decks[1].text
+    assert len({spice.deck_id(d) for d in decks}) == 3
+    assert decks[0].meta["side"]["downstream"] == ["d1/Y", "r1_1/A", "r1_1/X"]
+    assert decks[0].meta["side_pins"] == ["d1/A1", "d1/A2"]
+    assert decks[0].meta["arcs"] == [("d1/B1", "d1/Y"), ("r1_1/A", "r1_1/X")]
+    assert decks[0].meta["side_arcs"] == [("d1/A1", "d1/Y"), ("d1/A2", "d1/Y")]
+
+
+def test_committed_mux_driver_runs_a_deck_a_state_with_the_net_behind_it(design, kit):
+    k, corner = kit
+    decks = paths.path_decks(design, "in20", k, corner, CORNER)
+    assert [d.meta["side"]["state"] for d in decks] == ["A0=0 S=1", "A0=1 S=1"]
+    assert design.cases["in20_A0"] == 0 and design.cases["in20_S"] == 1
+    assert f"xd20 in20_a0 in20 in20_s vss vss vdd vdd d20_x {MUX}" in decks[0].text
+    assert "vside_in20_a0 in20_a0 0 1.8\nvside_in20_s in20_s 0 1.8\n" in decks[1].text
+    assert "rn20_1 d20_x n20_1 120" in decks[0].text and "rn20_5 n20_3 r20_2_a 1" in decks[0].text
+    side = decks[0].meta["side"]
+    assert (side["instance"], side["related"], side["net"], side["inverted"]) == ("d20", "A1", "n20", False)
+    assert side["downstream"] == ["d20/X", "r20_1/A", "r20_1/Y", "r20_2/A", "r20_2/X"]
+    assert decks[0].meta["side_pins"] == ["d20/A0", "d20/S"]
+    assert decks[0].meta["side_arcs"] == [("d20/A0", "d20/X"), ("d20/S", "d20/X")]
+    assert paths.judged_pins(decks) == side["downstream"]
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("set_case_analysis 0 [get_ports in9_A1]", "set_case_analysis 2 [get_ports in9_A1]", "case value 2 is not 0 or 1"),
+    ("set_case_analysis 0 [get_ports in9_A1]", "set_case_analysis 0 [get_ports in9_A1", "unparsed line"),
+    ("set_case_analysis 0 [get_ports in9_A1]\n", "", "no input transition or load for in9_A1"),
+    ("set_case_analysis 0 [get_ports in9_A1]\n", "set_case_analysis 0 [get_ports in9_A1]\n"
+     "set_case_analysis 0 [get_ports out9_1]\n", "set_case_analysis on out9_1, which is not an input port"),
+    ("set_case_analysis 0 [get_ports in9_A1]\n", "set_case_analysis 0 [get_ports in9_A1]\n"
+     "set_case_analysis 0 [get_ports in9]\n", "set_case_analysis on in9, which has an input transition"),
+])
+def test_garbled_case_analysis_fails(tmp_path, old, new, words):
+    copy = tmp_path / "cases"
+    shutil.copytree(CASES, copy)
+    text = (copy / "paths.sdc").read_text()
+    assert old in text
+    (copy / "paths.sdc").write_text(text.replace(old, new, 1))
+    with pytest.raises(paths.PathsError, match=words):
+        paths.read_cases(copy)
+
+
+def test_committed_cases_disable_every_held_pin(design):
+    assert design.disabled["r9_2"] == {"A1": "Y", "A2": "Y"}
+    assert design.disabled["d20"] == {"A0": "X", "S": "X"}
+    held = {(inst, pin) for inst, (_, conns) in design.instances.items() for pin, net in conns.items()
+            if net in design.cases}
+    assert held == {(inst, pin) for inst, sides in design.disabled.items() for pin in sides}
+
+
+DISABLE = "set_disable_timing -from A1 -to Y [get_cells r9_2]\n"
+
+
+@pytest.mark.parametrize("new, words", [
+    ("set_disable_timing -from A1 -to Y [get_cells r9_2\n", "unparsed line"),
+    ("set_disable_timing -from A1 Y [get_cells r9_2]\n", "unparsed line"),
+    ("set_disable_timing -from A1 -to Y [get_pins r9_2]\n", "unparsed line"),
+    ("set_disable_timing -from A1 -to Y [get_cells r9_9]\n", "no instance r9_9"),
+    ("set_disable_timing -from C1 -to Y [get_cells r9_2]\n", "r9_2 has no pin C1"),
+    ("set_disable_timing -from A1 -to Z [get_cells r9_2]\n", "r9_2 has no pin Z"),
+    ("", "no set_disable_timing from the held pin r9_2/A1"),
+    (DISABLE + DISABLE, "r9_2/A1 is disabled twice"),
+    (DISABLE + "set_disable_timing -from B1 -to Y [get_cells r9_2]\n",
+     "set_disable_timing from r9_2/B1, which set_case_analysis does not hold"),
+])
+def test_garbled_disable_timing_fails(tmp_path, new, words):
+    copy = tmp_path / "cases"
+    shutil.copytree(CASES, copy)
+    text = (copy / "paths.sdc").read_text()
+    assert DISABLE in text
+    (copy / "paths.sdc").write_text(text.replace(DISABLE, new, 1))
+    with pytest.raises(paths.PathsError, match=words):
+        paths.read_cases(copy)
+
+
+def test_side_pin_disabled_to_another_pin_fails(tmp_path, kit):
+    k, corner = kit
+    copy = tmp_path / "cases"
+    shutil.copytree(CASES, copy)
+    text = (copy / "paths.sdc").read_text()
+    (copy / "paths.sdc").write_text(text.replace(DISABLE, "set_disable_timing -from A1 -to B1 [get_cells r9_2]\n"))
+    design = paths.read_cases(copy)
+    with pytest.raises(paths.PathsError, match="r9_2: no set_disable_timing -from A1 -to Y"):
+        paths.path_deck(design, "in9", k, corner, CORNER)
+
+
+# SIDE STATES
+
+STATES = ["A1=0 A2=0", "A1=0 A2=1", "A1=1 A2=0"]
+GROUP = {"related_pin": "B1", "pin": "Y", "timing_sense": "negative_unate", "states": STATES,
+         "index_1": [0.01, 0.1, 1.0], "index_2": [0.001, 0.01, 0.1],
+         "rise": [[0, 1, 1], [1, 0, 1], [2, 2, 2]],
+         "fall": [[2, 2, 2], [2, 2, 2], [2, 2, 2]]}
+
+
+@pytest.mark.parametrize("value, index", [(0.03, 0), (0.04, 1), (0.3, 1), (0.33, 2), (0.001, 0), (5.0, 2)])
+def test_nearest_is_nearest_in_log_scale(value, index):
+    # 0.04 is nearer 0.01 on a linear axis; the geometric midpoints are 0.0316 and 0.316
+    assert paths.nearest([0.01, 0.1, 1.0], value) == index
+
+
+@pytest.mark.parametrize("slew, load, state", [
+    (0.03, 0.003, "A1=0 A2=0"),       # entry (0, 0)
+    (0.03, 0.004, "A1=0 A2=1"),       # (0, 1)
+    (0.04, 0.003, "A1=0 A2=1"),       # (1, 0)
+    (0.04, 0.004, "A1=0 A2=0"),       # (1, 1)
+])
+def test_written_state_is_the_nearest_entry_in_both_axes(slew, load, state):
+    choice = paths.written_state(GROUP, slew, load, "rise")
+    assert choice.state == state
+    assert choice.around == ["A1=0 A2=0", "A1=0 A2=1"]
+    assert paths.written_state(GROUP, slew, load, "fall").state == "A1=1 A2=0"
+
+
+def test_states_around_a_point_differ_on_one_edge_and_agree_on_the_other():
+    choice = paths.written_state(GROUP, 0.5, 0.02, "rise")
+    assert (choice.entry, choice.state, choice.around) == ((2, 1), "A1=1 A2=0", STATES)
+    assert paths.written_state(GROUP, 0.5, 0.02, "fall").around == ["A1=1 A2=0"]
+
+
+def write_states(path, group=None, text=None):
+    data = {"generator": "test", "cells": {A21OI: [group or GROUP]}}
+    path.write_text(text if text is not None else json.dumps(data))
+    return path
+
+
+def test_states_file_is_read(tmp_path):
+    data = paths.load_states(write_states(tmp_path / "s.json"))
+    assert paths.group_of(data, A21OI, "B1", "Y", "negative_unate")["states"] == STATES
+    with pytest.raises(paths.PathsError, match="lists 0 groups A1->Y"):
+        paths.group_of(data, A21OI, "A1", "Y", "negative_unate")
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"rise": [[0, 1, 1], [1, 0, 1]]}, "rise: not 3 x 3"),
+    ({"fall": [[2, 2, 2], [2, 2, 2], [2, 2, 3]]}, "fall: a state index out of range"),
+    ({"fall": [[2, 2, 2], [2, 2, 2], [2, 2, 1.0]]}, "fall: a state index out of range"),
+    ({"index_2": [0.001, 0.1, 0.01]}, "an index is not positive and rising"),
+    ({"states": []}, "no states"),
+])
+def test_garbled_states_file_fails(tmp_path, change, words):
+    path = write_states(tmp_path / "s.json", GROUP | change)
+    with pytest.raises(paths.PathsError, match=f"s.json is garbled: .*{words}"):
+        paths.load_states(path)
+
+
+@pytest.mark.parametrize("text, words", [("{", "s.json: Expecting"), ('{"cells": {}}', "garbled: KeyError"),
+                                         ('{"generator": "x", "cells": []}', "garbled")])
+def test_unreadable_or_missing_states_file_fails(tmp_path, text, words):
+    with pytest.raises(paths.PathsError, match=words):
+        paths.load_states(write_states(tmp_path / "s.json", text=text))
+    with pytest.raises(paths.PathsError, match="absent.json"):
+        paths.load_states(tmp_path / "absent.json")
+
+
+def test_operating_load_adds_wire_port_and_pin_capacitance(design):
+    pins = {BUF: {"A": 0.0017, "X": None}, A21OI: {"A1": 0.004, "A2": 0.0045, "B1": 0.0025, "Y": None}}
+    assert paths.operating_load(design, "out9_2", pins) == pytest.approx(0.01)
+    assert paths.operating_load(design, "n9", pins) == pytest.approx(0.012 + 0.0017 + 0.0025)
+    with pytest.raises(paths.PathsError, match="r9_2/B1: .* has no pin B1"):
+        paths.operating_load(design, "n9", {BUF: {"A": 0.0017, "X": None}, A21OI: {"Y": None}})
+
+
+# made-up runs of path 9: Y of a21oi_2 falls 42 ps later in state 10 than in state 00
+RUNS = {"A1=0 A2=0": {"r9_2/B1": {"rise": {"arrival": 0.1, "slew": 0.1}, "fall": {"arrival": 0.09, "slew": 0.1}},
+                      "r9_2/Y": {"rise": {"arrival": 0.15, "slew": 0.1}, "fall": {"arrival": 0.196, "slew": 0.1}}},
+        "A1=1 A2=0": {"r9_2/B1": {"rise": {"arrival": 0.101, "slew": 0.1}, "fall": {"arrival": 0.091, "slew": 0.1}},
+                      "r9_2/Y": {"rise": {"arrival": 0.16, "slew": 0.1}, "fall": {"arrival": 0.238, "slew": 0.1}}}}
+PINS_9 = [("r9_2/B1", False), ("r9_2/Y", True)]
+
+
+@pytest.mark.parametrize("sta_fall, written, missed", [
+    (0.236, "A1=1 A2=0", False), (0.236, "A1=0 A2=0", True),
+    (0.200, "A1=0 A2=0", False), (0.200, "A1=1 A2=0", True),
+])
+def test_gate_takes_the_run_of_the_written_state(sta_fall, written, missed):
+    other = next(s for s in RUNS if s != written)
+    figures = paths.gate_figures(PINS_9, True, RUNS, {"fall": written, "rise": other})
+    assert figures["r9_2/Y"]["fall"] == RUNS[written]["r9_2/Y"]["fall"]
+    assert figures["r9_2/Y"]["rise"] == RUNS[other]["r9_2/Y"]["rise"]
+    assert figures["r9_2/B1"]["rise"] == RUNS[written]["r9_2/B1"]["rise"]      # B1 rises as Y falls
+    sta = {"r9_2/Y": {"rise": figures["r9_2/Y"]["rise"], "fall": {"arrival": sta_fall, "slew": 0.1}}}
+    rows = paths.compare(figures, sta, ["r9_2/Y"])
+    assert [r.edge for r in paths.misses(rows)] == (["fall"] if missed else [])
+
+
+SIDE_GOOD = ("calculator ccs_ceff\npin r9_2/A1 -INF -INF 0.000000 0.000000\n"
+             "pin r9_2/B1 0.225 0.180 0.226 0.109\npin r9_2/Y 0.353 0.301 0.157 0.070\n"
+             "arc r9_2/A1 r9_2/Y negative_unate disabled constant,constraint\n"
+             "arc r9_2/B1 r9_2/Y negative_unate enabled\ndone ccs_ceff\n")
+SIDE_ARC = "arc r9_2/A1 r9_2/Y negative_unate disabled constant,constraint\n"
+
+
+def sta_of_path_9(text):
+    return paths.parse_sta("ccs_ceff", 0, text, ["r9_2/Y"], ["r9_2/A1"], [("r9_2/B1", "r9_2/Y")],
+                           [("r9_2/A1", "r9_2/Y")])
+
+
+def test_parse_sta_takes_untimed_side_pins_an_enabled_arc_and_disabled_side_arcs():
+    got = sta_of_path_9(SIDE_GOOD)
+    assert "r9_2/A1" not in got and got["r9_2/Y"]["fall"]["arrival"] == 0.301
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("pin r9_2/A1 -INF -INF", "pin r9_2/A1 0.1 -INF", "side pin r9_2/A1 is timed"),
+    ("pin r9_2/A1 -INF -INF 0.000000 0.000000\n", "", "no figures for r9_2/A1"),
+    ("r9_2/Y negative_unate enabled", "r9_2/Y negative_unate disabled constraint",
+     "arc r9_2/B1 -> r9_2/Y is disabled by constraint; the path needs it"),
+    ("r9_2/Y negative_unate enabled", "r9_2/Y negative_unate disabled constant",
+     "arc r9_2/B1 -> r9_2/Y is disabled by constant; the path needs it"),
+    ("arc r9_2/B1 r9_2/Y negative_unate enabled\n", "", "arc r9_2/B1 -> r9_2/Y is not listed"),
+    ("arc r9_2/B1 r9_2/Y negative_unate enabled\n",
+     "arc r9_2/B1 r9_2/Y negative_unate enabled\narc r9_2/B1 r9_2/Y positive_unate enabled\n",
+     "is enabled; enabled"),
+    ("pin r9_2/Y 0.353 0.301 0.157 0.070", "pin r9_2/Y 0.353 -INF 0.157 0.070", "not finite"),
+    (SIDE_ARC, SIDE_ARC.replace("constant,constraint", "constant"), "side arc r9_2/A1 -> r9_2/Y is disabled by "
+     "constant;"),
+    (SIDE_ARC, SIDE_ARC.replace("constant,constraint", "constraint"), "side arc r9_2/A1 -> r9_2/Y is disabled by "
+     "constraint;"),
+    (SIDE_ARC, SIDE_ARC.replace("disabled constant,constraint", "enabled"), "side arc r9_2/A1 -> r9_2/Y is enabled;"),
+    (SIDE_ARC, SIDE_ARC + SIDE_ARC.replace("disabled constant,constraint", "enabled"),
+     "side arc r9_2/A1 -> r9_2/Y is disabled by constant,constraint; enabled;"),
+    (SIDE_ARC, "", "side arc r9_2/A1 -> r9_2/Y is not listed"),
+    (SIDE_ARC, SIDE_ARC.replace("disabled constant,constraint", "disabled"), "unparsed line"),
+    (SIDE_ARC, SIDE_ARC.replace("constant,constraint", "constant, constraint"), "unparsed line"),
+])
+def test_parse_sta_fails_on_a_timed_side_pin_or_a_wrong_arc(old, new, words):
+    assert old in SIDE_GOOD
+    with pytest.raises(paths.PathsError, match=words):
+        sta_of_path_9(SIDE_GOOD.replace(old, new, 1))
+
+
+def test_choose_states_reads_the_operating_point_and_takes_each_edge_from_its_state(design, kit):
+    k, corner = kit
+    decks = paths.path_decks(design, "in9", k, corner, CORNER)
+    assert [d.meta["side"]["state"] for d in decks] == STATES
+
+    def run(n):
+        # B1 falls at 0.04 ns and rises at 0.03 ns in the first run; Y's arrival names the run
+        slews = {"rise": 0.04, "fall": 0.03} if n == 0 else {"rise": 0.5, "fall": 0.5}
+        figures = {name: {e: {"arrival": 0.1 + n, "slew": 0.1} for e in paths.EDGES}
+                   for name, _, _, _ in decks[0].meta["pins"]}
+        figures["r9_2/B1"] = {e: {"arrival": 0.1 + n, "slew": slews[e]} for e in paths.EDGES}
+        return {"pins": figures}
+
+    group = GROUP | {"rise": [[0, 1, 0], [0, 0, 0], [0, 0, 0]], "fall": [[0, 0, 0], [0, 2, 0], [0, 0, 0]]}
+    pins = {BUF: {"A": 0.0017, "X": None}, A21OI: {"A1": 0.004, "A2": 0.0045, "B1": 0.0025, "Y": None}}
+    states = {"generator": "test", "cells": {A21OI: [group]}}
+    figures, (record,) = paths.choose_states(design, decks, [run(n) for n in range(3)], states, pins)
+    # Y rises as B1 falls: slew 0.03 and load 0.01 give entry (0, 1), state 1; Y falls: entry (1, 1), state 2
+    assert (record.choices["rise"].entry, record.choices["fall"].entry) == ((0, 1), (1, 1))
+    assert figures["r9_2/Y"]["rise"]["arrival"] == 1.1 and figures["r9_2/Y"]["fall"]["arrival"] == 2.1
+    assert figures["r9_2/B1"]["fall"]["arrival"] == 1.1 and figures["d9/X"]["rise"]["arrival"] == 2.1
+    with pytest.raises(paths.PathsError, match="states.json lists A1=0 A2=0; the paths ran"):
+        paths.choose_states(design, decks, [run(n) for n in range(3)],
+                            {"generator": "test", "cells": {A21OI: [group | {"states": ["A1=0 A2=0"]}]}}, pins)

@@ -43,3 +43,9 @@ def test_report_has_a_column_per_run_and_names_command_and_commit():
     assert "`make bench`" in out and "commit abc123" in out
     assert "| figure | 8 cores | 2 cores (CPUs 0 and 1) |" in out
     assert "| workers | 8 | 2 |" in out
+
+
+def test_arc_rows_name_the_sense_and_the_side_states():
+    arcs = [{"cell": "sky130_fd_sc_hd__a21oi_2", "arc": "B1->Y", "sense": "negative_unate", "states": 3,
+             "slews": 12, "loads": 13, "residual_of_target": 0.987}]
+    assert "| sky130_fd_sc_hd__a21oi_2 | B1->Y | negative_unate | 3 | 12 | 13 | 0.99 |" in text(arcs=arcs)

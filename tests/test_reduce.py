@@ -1,4 +1,3 @@
-"""reduce_point on made-up waveforms: the ngspice meas agreement, settling and the window checks."""
 import numpy as np
 import pytest
 
@@ -11,7 +10,7 @@ TH = {f"{a}_{d}": v for a, v in (("input_threshold_pct", 50.0), ("output_thresho
 TH["slew_derate_from_library"] = 1.0
 VDD = 1.8
 DECK = spice.Deck(cell="madebuf", flavour="plain", corner="tt_025C_1v80", text="", inp="a_in", out="y_out",
-                  in_dir="rise", out_first="rise", vdd=VDD)
+                  in_dir="rise", out_first="rise", vdd=VDD, meta={"side": {"B": 1}})
 PT = spice.Point(slew=0.06, load=0.002, tw=1.0, tstop=2.2, tmax=0.001, kind="calib")
 
 
@@ -36,6 +35,7 @@ def test_calibration_point_gives_delay_and_slew_of_an_ideal_buffer():
     t, vin, vout, il, isrc = waves()
     r = reduce.reduce_point(DECK, PT, t, vin, vout, il, isrc, {"m_first": 0.05e-9, "m_second": 0.05e-9}, TH)
     (e1, e2) = r["edges"]
+    assert r["side"] == {"B": 1}
     assert (e1["in"], e1["out"], e2["in"], e2["out"]) == ("rise", "rise", "fall", "fall")
     assert e1["delay"] == pytest.approx(0.05, abs=1e-9) and e2["delay"] == pytest.approx(0.05, abs=1e-9)
     assert e1["slew"] == pytest.approx(0.06, abs=1e-9)          # 20-80 % of a 0.1 ns ramp
@@ -79,3 +79,11 @@ def test_edges_are_the_two_input_ramps():
     (a0, a1), (b0, b1) = reduce.edges(0.06, 1.0, 2.2)
     assert (a0, b1) == (reduce.TD, 2.2)
     assert a1 == b0 == pytest.approx(reduce.TD + 0.1 + 1.0)
+
+
+def test_a_deck_that_names_no_side_state_is_refused():
+    t, vin, vout, il, isrc = waves()
+    bare = spice.Deck(cell="madebuf", flavour="plain", corner="tt_025C_1v80", text="", inp="a_in", out="y_out",
+                      in_dir="rise", out_first="rise", vdd=VDD)
+    with pytest.raises(measure.MeasureError, match="names no side state"):
+        reduce.reduce_point(bare, PT, t, vin, vout, il, isrc, {"m_first": 0.05e-9, "m_second": 0.05e-9}, TH)

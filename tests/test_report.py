@@ -5,14 +5,19 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from snapccs.report import errors, histograms, load, main, summary
+from snapccs.report import errors, histograms, label_groups, load, main, summary, written_groups
 
 ROOT = Path(__file__).resolve().parents[1]
 SMALL = ROOT / "tests" / "cases" / "reference_small.csv"
+SMALL_LIB = ROOT / "tests" / "cases" / "reference_small.lib"
 BUF, INV = "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1"
 # (own - kit) / kit in %, row by row, worked by hand from reference_small.csv
 HAND = [10, -5, -4, 20, 5, 0, -10, 10,           # buf_1 A-X
         10, -10, 5, -25, 4, -25, 5, 8]           # inv_1 A-Y
+
+
+def labelled(df=None):
+    return label_groups(errors(load(SMALL) if df is None else df), written_groups(SMALL_LIB))
 
 
 def stat(s, cell, arc, table, col):
@@ -28,7 +33,7 @@ def test_errors_by_hand():
 
 
 def test_summary_medians_by_hand():
-    s = summary(load(SMALL))
+    s = summary(labelled())
     # even counts: the mean of the two middle values
     assert stat(s, BUF, "A-X", "cell_rise", "median_abs_pct") == pytest.approx(7.5)    # 10, 5
     assert stat(s, BUF, "A-X", "cell_rise", "median_pct") == pytest.approx(2.5)        # 10, -5
@@ -41,7 +46,7 @@ def test_summary_medians_by_hand():
     assert stat(s, INV, "A-Y", "fall_transition", "p10_pct") == pytest.approx(-19.0)
     assert stat(s, INV, "A-Y", "fall_transition", "p90_pct") == pytest.approx(7.4)
     overall = s.iloc[-1]
-    assert (overall.cell, overall.arc, overall.table, overall.n) == ("all", "all", "all", 16)
+    assert (overall.cell, overall.arc, overall.timing_sense, overall.table, overall.n) == ("all", "all", "all", "all", 16)
     assert overall.median_abs_pct == pytest.approx(9.0)     # 8th and 9th of 16: 8 and 10
     assert overall.median_pct == pytest.approx(4.5)         # 4 and 5
     assert (overall.min_pct, overall.max_pct) == pytest.approx((-25.0, 20.0))
@@ -49,13 +54,12 @@ def test_summary_medians_by_hand():
 
 
 def test_summary_same_in_both_row_orders():
-    df = load(SMALL)
-    pd.testing.assert_frame_equal(summary(df), summary(df.iloc[::-1]))
+    e = labelled()
+    pd.testing.assert_frame_equal(summary(e), summary(e.iloc[::-1]))
 
 
 @pytest.mark.parametrize("col,value,words", [
-    ("kit_ps", "0", "kit_ps '0' is not positive"),
-    ("kit_ps", "-3", "kit_ps '-3' is not positive"),
+    ("kit_ps", "0", "kit_ps '0' is zero"),
     ("kit_ps", "", "kit_ps '' is not a number"),
     ("own_ps", "4x.1", "own_ps '4x.1' is not a number"),
     ("own_ps", "nan", "own_ps 'nan' is not a number"),
@@ -73,9 +77,53 @@ def test_missing_column_raises():
         errors(load(SMALL).drop(columns="kit_ps"))
 
 
-def test_one_small_png_per_cell_and_arc(tmp_path):
-    written = histograms(load(SMALL), tmp_path)
-    assert sorted(p.name for p in tmp_path.iterdir()) == [f"{BUF}__A-X.png", f"{INV}__A-Y.png"]
+def test_negative_kit_delay_takes_its_magnitude():
+    # a slow input into a small load: kit -8.8 ps, own -20.4 ps, error (-20.4 + 8.8) / 8.8 = -131.8 %
+    df = load(SMALL)
+    df.at[2, "own_ps"], df.at[2, "kit_ps"] = "-20.4", "-8.8"
+    assert errors(df).at[2, "error_pct"] == pytest.approx(-131.818181818, abs=1e-6)
+
+
+def two_groups(first_sense="positive_unate"):
+    # mux2_1 S-X: two groups, rows of the first then of the second; signoff's arc names no sense
+    rows = [("cell_rise", "0 0", 100), ("cell_rise", "0 1", 110), ("cell_fall", "0 0", 50),
+            ("cell_rise", "0 0", 200), ("cell_rise", "0 1", 220), ("cell_fall", "0 0", 70)]
+    df = pd.DataFrame([{"cell": "mux", "arc": "S-X", "timing_type": "combinational", "table": t, "index": i,
+                        "own_ps": str(v), "kit_ps": "100"} for t, i, v in rows])
+    df.index = pd.RangeIndex(2, len(df) + 2, name="line")
+    positive = {("cell_rise", "0 0"): 100.0, ("cell_rise", "0 1"): 110.0, ("cell_fall", "0 0"): 50.0}
+    negative = {("cell_rise", "0 0"): 200.0, ("cell_rise", "0 1"): 220.0, ("cell_fall", "0 0"): 70.0}
+    groups = [("positive_unate", positive), ("negative_unate", negative)]
+    return errors(df), {("mux", "S-X"): groups if first_sense == "positive_unate" else groups[::-1]}
+
+
+def test_label_groups_cuts_blocks_where_an_entry_comes_again():
+    e, groups = two_groups()
+    assert list(label_groups(e, groups)["timing_sense"]) == ["positive_unate"] * 3 + ["negative_unate"] * 3
+    s = summary(label_groups(e, groups))
+    assert list(s[s.table == "all"].timing_sense) == ["negative_unate", "positive_unate", "all"]
+
+
+def test_label_groups_fails_on_blocks_in_another_order():
+    e, groups = two_groups(first_sense="negative_unate")
+    with pytest.raises(ValueError, match=r"row 2 .*own_ps 100 is not the written negative_unate entry \(200\)"):
+        label_groups(e, groups)
+
+
+def test_label_groups_fails_on_a_block_count_that_differs():
+    e, groups = two_groups()
+    with pytest.raises(ValueError, match="more blocks than the 1 timing groups"):
+        label_groups(e, {("mux", "S-X"): groups[("mux", "S-X")][:1]})
+    with pytest.raises(ValueError, match="1 blocks of rows for 2 timing groups"):
+        label_groups(e.iloc[:3], groups)
+    with pytest.raises(ValueError, match="no timing group"):
+        label_groups(e, {})
+
+
+def test_one_small_png_per_timing_group(tmp_path):
+    written = histograms(labelled(), tmp_path)
+    assert sorted(p.name for p in tmp_path.iterdir()) == [f"{BUF}__A-X__positive_unate.png",
+                                                          f"{INV}__A-Y__negative_unate.png"]
     assert sorted(written) == sorted(tmp_path.iterdir())
     for p in written:
         assert p.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
@@ -93,7 +141,8 @@ def run(tmp_path, monkeypatch, gate, csv=True, js=True):
         (d / "report.json").write_text(json.dumps({"figures": figures}))
     out = tmp_path / "reports" / "reference_small.md"
     rc = main(["--csv", str(d / "models" / "reference.tt_025C_1v80.csv"), "--report-json",
-               str(d / "report.json"), "--out", str(out), "--plots", str(tmp_path / "reports" / "small")])
+               str(d / "report.json"), "--lib", str(SMALL_LIB), "--out", str(out),
+               "--plots", str(tmp_path / "reports" / "small")])
     return rc, out
 
 
@@ -106,8 +155,9 @@ def test_main_writes_report_when_gate_agrees(tmp_path, monkeypatch, gate):
     assert first.startswith("Generated by `make report` (snapccs/report.py) at commit ")
     assert "signoff run `small`" in first
     assert "| this report, 16 entries | 9.000 |" in text
-    assert f"](small/{BUF}__A-X.png)" in text and f"](small/{INV}__A-Y.png)" in text
-    assert (out.parent / "small" / f"{INV}__A-Y.png").is_file()
+    assert f"](small/{BUF}__A-X__positive_unate.png)" in text
+    assert f"](small/{INV}__A-Y__negative_unate.png)" in text
+    assert (out.parent / "small" / f"{INV}__A-Y__negative_unate.png").is_file()
 
 
 @pytest.mark.parametrize("gate", [8.989, 9.011])
@@ -140,9 +190,18 @@ def test_main_exits_2_naming_garbled_row(tmp_path, monkeypatch, capsys):
     lines[4] = lines[4].replace(",50", ",0")                  # line 5: cell_fall 0 1, kit 0
     (tmp_path / "build/signoff/small/models/reference.tt_025C_1v80.csv").write_text("\n".join(lines) + "\n")
     rc = main(["--csv", str(tmp_path / "build/signoff/small/models/reference.tt_025C_1v80.csv"),
-               "--report-json", str(tmp_path / "build/signoff/small/report.json"),
+               "--report-json", str(tmp_path / "build/signoff/small/report.json"), "--lib", str(SMALL_LIB),
                "--out", str(out), "--plots", str(tmp_path / "p")])
     assert rc == 2
     assert "row 5 (cell='sky130_fd_sc_hd__buf_1' arc='A-X' table='cell_fall' index='0 1'): kit_ps '0'" \
         in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_main_exits_2_without_the_written_liberty(tmp_path, monkeypatch, capsys):
+    rc, out = run(tmp_path, monkeypatch, 9.0)
+    d = tmp_path / "build" / "signoff" / "small"
+    rc = main(["--csv", str(d / "models" / "reference.tt_025C_1v80.csv"), "--report-json", str(d / "report.json"),
+               "--lib", str(tmp_path / "none.lib"), "--out", str(tmp_path / "other.md"), "--plots", str(tmp_path / "p")])
+    assert rc == 2 and "none.lib does not exist" in capsys.readouterr().err
+    assert not (tmp_path / "other.md").exists()

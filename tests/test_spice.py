@@ -160,7 +160,7 @@ def test_batch_without_points_raises(tmp_path, no_ngspice):
 def clkbuf_1():
     root = Path(__file__).resolve().parents[1]
     st = cli.Setup(cli.load_config(root / "configs/sky130_hd.toml"), root)
-    return next(j.deck for j in st.jobs if j.cell == "sky130_fd_sc_hd__clkbuf_1")
+    return next(j.decks[0] for j in st.jobs if j.cell == "sky130_fd_sc_hd__clkbuf_1")
 
 
 def without_time(figures: dict) -> dict:

@@ -20,7 +20,7 @@ corner = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
 for state in ((0, 0), (0, 1), (1, 0)):
     deck = spice.render_arc_deck(cell=name, flavour="plain", corner=corner, models_ref=kit.models_ref,
                                  netlist_text=net, ports=ports, inp="B1", out="Y", sense="negative_unate",
-                                 side={"A1": 1.8 * state[0], "A2": 1.8 * state[1]}, supplies=supplies)
+                                 side={"A1": state[0], "A2": state[1]}, supplies=supplies)
     points = [spice.Point(0.1, arc.index_2[-1], 10, 22, 0.005), spice.Point(0.1, arc.index_2[3], 3, 6.5, 0.001)]
     res = spice.run_batch(deck, points, Path("build/runs/probe"), lambda d, p, t, vectors, m: m, "probe")
     for p, r in zip(points, res):

@@ -15,16 +15,16 @@ st = cli.Setup(cfg, Path.cwd())
 red = functools.partial(reduce_arc, thresholds=st.thresholds())
 for job in st.jobs:
     arc = job.arc
-    res = spice.run_batch(job.deck, ch.calib_points(arc), Path("build/runs/probe"), red, "calibration")
+    res = spice.run_batch(job.decks[0], ch.calib_points(arc), Path("build/runs/probe"), red, "calibration")
     for p, r in zip(ch.calib_points(arc), res):
-        job.calib[(p.slew, p.load)] = r
+        job.calib[(p.slew, p.load)] = [r]
     points = []
     for s in (arc.index_1[0], arc.index_1[-1]):
         for c in (arc.index_2[0], arc.index_2[-1]):
             p = job.point(s, c)
             out = min(e["slew"] for e in job.estimate(s, c))
             points += [p, spice.Point(p.slew, p.load, p.tw, p.tstop, ch.round_sig(min(s, out) / 50))]
-    res = spice.run_batch(job.deck, points, Path("build/runs/probe"), red, "tmax")
+    res = spice.run_batch(job.decks[0], points, Path("build/runs/probe"), red, "tmax")
     print(f"{job.cell} {arc.related_pin}->{arc.pin}")
     for p, r in zip(points, res):
         e = r["edges"]

@@ -2,6 +2,7 @@
 * Template fields in braces are filled by snapccs/paths.py from the committed netlist, SPEF and
 * constraints; the .control lines of each point follow it.
 * The input ramps 0-100 % in slew/0.6 (the kit's driver waveform "ramp"), up at td, down after tw.
+* Side inputs of a multi-input cell are DC sources at 0 or vdd, one deck per side state.
 .lib "{models}" {process}
 .temp {temp}
 .options method=trap
@@ -11,6 +12,7 @@
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vin {input} 0 {ramp}
+{sides}
 {instances}
 {parasitics}
 {loads}

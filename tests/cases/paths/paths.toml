@@ -3,7 +3,11 @@
 # lumped loads. `snapccs paths --write-cases` writes paths.v, paths.spef and paths.sdc from this file.
 #   segments   [from node, R in ohm, C in fF]: segment k runs from an earlier node to node k
 #              (node 0 is the driver's output pin), with C/2 at each end
-#   receivers  [node, cell, load on the receiver's output in fF]
+#   receivers  [node, cell, load on the receiver's output in fF], and the related pin as a fourth item
+#              where the cell has several inputs
+#   driver_pin the related pin of a driver with several inputs
+# The other inputs of a multi-input cell become input ports in<k>_<pin>, held by set_case_analysis.
+# A path holds one multi-input cell at most.
 
 [[path]]
 driver = "sky130_fd_sc_hd__clkbuf_1"
@@ -52,3 +56,93 @@ driver = "sky130_fd_sc_hd__clkinv_4"
 slew = 0.6
 segments = [[0, 200.0, 10.0], [1, 200.0, 12.0], [1, 200.0, 12.0], [3, 200.0, 11.0]]
 receivers = [[2, "sky130_fd_sc_hd__clkinv_4", 8.0], [4, "sky130_fd_sc_hd__clkbuf_1", 2.5]]
+
+# a21oi_2 entered at B1, about 10 fF on Y: three side states (A1, A2 in 00, 01, 10)
+[[path]]
+driver = "sky130_fd_sc_hd__clkbuf_1"
+slew = 0.1
+segments = [[0, 100.0, 6.0], [1, 100.0, 6.0]]
+receivers = [[1, "sky130_fd_sc_hd__clkbuf_1", 3.0], [2, "sky130_fd_sc_hd__a21oi_2", 10.0, "B1"]]
+
+[[path]]
+driver = "sky130_fd_sc_hd__clkinv_4"
+slew = 0.2
+segments = [[0, 80.0, 10.0], [1, 80.0, 10.0]]
+receivers = [[1, "sky130_fd_sc_hd__clkbuf_8", 12.0], [2, "sky130_fd_sc_hd__mux2_1", 5.0, "A0"]]
+
+[[path]]
+driver = "sky130_fd_sc_hd__clkbuf_1"
+slew = 0.05
+segments = [[0, 60.0, 8.0]]
+receivers = [[1, "sky130_fd_sc_hd__buf_2", 6.0], [1, "sky130_fd_sc_hd__mux2_1", 3.0, "A1"]]
+
+[[path]]
+driver = "sky130_fd_sc_hd__clkinv_4"
+slew = 0.4
+segments = [[0, 150.0, 10.0], [1, 150.0, 10.0], [1, 120.0, 8.0]]
+receivers = [[2, "sky130_fd_sc_hd__a21oi_2", 4.0, "A2"], [3, "sky130_fd_sc_hd__clkbuf_8", 20.0]]
+
+[[path]]
+driver = "sky130_fd_sc_hd__clkbuf_1"
+slew = 0.3
+segments = [[0, 50.0, 12.0]]
+receivers = [[1, "sky130_fd_sc_hd__buf_2", 15.0], [1, "sky130_fd_sc_hd__clkbuf_8", 30.0]]
+
+[[path]]
+driver = "sky130_fd_sc_hd__clkinv_4"
+slew = 0.02
+segments = [[0, 100.0, 10.0], [1, 100.0, 10.0], [2, 100.0, 10.0]]
+receivers = [[3, "sky130_fd_sc_hd__a21oi_2", 8.0, "A1"]]
+
+# clkbuf_8, buf_2, mux2_1 and a21oi_2 as drivers, clkbuf_8 also on a heavier net
+[[path]]
+driver = "sky130_fd_sc_hd__clkbuf_8"
+slew = 0.15
+segments = [[0, 150.0, 30.0], [1, 200.0, 40.0], [2, 120.0, 25.0], [3, 180.0, 45.0]]
+receivers = [[2, "sky130_fd_sc_hd__clkinv_4", 60.0], [4, "sky130_fd_sc_hd__buf_2", 25.0]]
+
+[[path]]
+driver = "sky130_fd_sc_hd__clkbuf_8"
+slew = 0.6
+segments = [[0, 30.0, 20.0]]
+receivers = [[1, "sky130_fd_sc_hd__clkbuf_1", 5.0]]
+
+[[path]]
+driver = "sky130_fd_sc_hd__buf_2"
+slew = 0.03
+segments = [[0, 90.0, 12.0], [1, 110.0, 14.0], [1, 70.0, 9.0]]
+receivers = [[2, "sky130_fd_sc_hd__clkbuf_1", 5.0], [3, "sky130_fd_sc_hd__clkinv_4", 7.0]]
+
+[[path]]
+driver = "sky130_fd_sc_hd__buf_2"
+slew = 0.5
+segments = [[0, 200.0, 10.0], [1, 200.0, 10.0], [2, 200.0, 10.0], [3, 200.0, 10.0]]
+receivers = [[4, "sky130_fd_sc_hd__clkinv_4", 3.0]]
+
+[[path]]
+driver = "sky130_fd_sc_hd__mux2_1"
+driver_pin = "A0"
+slew = 0.08
+segments = [[0, 60.0, 10.0], [1, 60.0, 10.0]]
+receivers = [[2, "sky130_fd_sc_hd__clkbuf_1", 4.0]]
+
+[[path]]
+driver = "sky130_fd_sc_hd__mux2_1"
+driver_pin = "A1"
+slew = 0.35
+segments = [[0, 120.0, 15.0], [1, 150.0, 15.0], [2, 100.0, 10.0]]
+receivers = [[1, "sky130_fd_sc_hd__clkinv_4", 3.0], [3, "sky130_fd_sc_hd__clkbuf_1", 6.0]]
+
+[[path]]
+driver = "sky130_fd_sc_hd__a21oi_2"
+driver_pin = "B1"
+slew = 0.25
+segments = [[0, 80.0, 8.0], [1, 80.0, 8.0]]
+receivers = [[2, "sky130_fd_sc_hd__clkbuf_1", 4.0]]
+
+[[path]]
+driver = "sky130_fd_sc_hd__a21oi_2"
+driver_pin = "B1"
+slew = 0.03
+segments = [[0, 40.0, 6.0], [1, 180.0, 14.0], [2, 180.0, 14.0], [1, 60.0, 8.0]]
+receivers = [[3, "sky130_fd_sc_hd__clkinv_4", 5.0], [4, "sky130_fd_sc_hd__buf_2", 10.0]]

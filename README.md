@@ -13,8 +13,9 @@ models are then played back in ngspice and held to the transistors.
     make check    # the tests and sign-off: the test command CI runs (.ci/run)
 
 `make check` runs, in order: the characterisation (`make lib`; the tests read its library and cache),
-the timed paths (`make paths`), pytest, `signoff run signoff/hd_plain.toml`, and the printout of
-`signoff/pending`, which fails when a row names an accuracy gate.
+the timed paths (`make paths`), the Yosys mapping (`make map`), pytest, `signoff run
+signoff/hd_plain.toml`, and the printout of `signoff/pending`, which fails when a row names an
+accuracy gate.
 
 ## Requirements
 
@@ -31,8 +32,10 @@ the timed paths (`make paths`), pytest, `signoff run signoff/hd_plain.toml`, and
     make paths     # OpenSTA times tests/cases/paths/ with every delay calculator against ngspice;
                    # fails on an error, warning or crash, or an arrival 10 % off under
                    # dmp_ceff_elmore or ccs_ceff (build/sta_paths.md)
+    make map       # Yosys maps tests/cases/yosys/adder_select.v onto the Liberty with abc -liberty
+                   # (build/yosys/plain/); fails on an error, a warning or a cell outside the Liberty
     make sample    # the committed sample lib/ (clkbuf_1), from the cache
-    make report    # histograms per cell and arc of the error against the kit, after make signoff,
+    make report    # histograms per timing group of the error against the kit, after make signoff,
                    # and reports/sta_paths.md
     make bench     # cold characterisation on all cores and on CPUs 0 and 1, in reports/performance.md
     make release   # signoff run --release; refused while signoff/pending holds a row
@@ -42,8 +45,8 @@ the timed paths (`make paths`), pytest, `signoff run signoff/hd_plain.toml`, and
 
 ## Layout
 
-    snapccs/          the package: kit, spice, reduce, measure, ccs, characterise, liberty, paths, pool, cli,
-                      perf, report, pending
+    snapccs/          the package: kit, logic, spice, reduce, measure, ccs, characterise, liberty, paths,
+                      mapping, pool, cli, perf, report, pending
     snapccs/decks/    SPICE templates and the Magic Tcl script
     snapccs/bench/    the commands signoff runs as [[bench]]
     configs/          what to characterise: kit, cells, corners, grids (TOML)
@@ -58,10 +61,13 @@ the timed paths (`make paths`), pytest, `signoff run signoff/hd_plain.toml`, and
 
 ## Status
 
-Built: sky130_fd_sc_hd__clkbuf_1 (A->X) and __clkinv_4 (A->Y) at tt_025C_1v80 from the kit's plain
-netlists: cell_rise/fall, rise/fall_transition, output_current_rise/fall, receiver_capacitance1/2 and
-the pin capacitances, read by OpenSTA's CCS calculators (`voltage_map("VDD")`). Short RC paths through
-both cells are timed by OpenSTA with every delay calculator and held to ngspice.
+Built at tt_025C_1v80 from the kit's plain netlists: the six cells of the brief (clkbuf_1, clkinv_4,
+clkbuf_8, buf_2, mux2_1, a21oi_2, with their 11 timing groups) and nand2_1, which Yosys's ABC needs as
+a two-input gate. Each group has cell_rise/fall, rise/fall_transition, output_current_rise/fall and
+receiver_capacitance1/2, and each input pin its capacitances. A group with several sensitizing side
+states carries the slowest of them, entry by entry. OpenSTA's CCS calculators read the library
+(`voltage_map("VDD")`), short RC paths through every cell are timed by OpenSTA with every delay
+calculator and held to ngspice, and Yosys maps a small design onto it.
 
 | what | where |
 | --- | --- |
