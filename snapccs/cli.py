@@ -151,7 +151,8 @@ def cmd_characterise(args) -> int:
     out.parent.mkdir(parents=True, exist_ok=True)
     generator = (f"{args.command_name} at commit {git_commit(root)}; {cache.versions['ngspice']}")
     liberty.write_library(out, st.header, st.corner, tables, generator)
-    out.with_suffix(".states.json").write_text(json.dumps(ch.states_record(tables, generator), indent=None))
+    if not args.lib_out:                        # a committed sample goes without its states
+        out.with_suffix(".states.json").write_text(json.dumps(ch.states_record(tables, generator)))
     if not (args.cells or args.lib_out):       # the summary describes the whole configuration
         ch.write_summary(st, runner, time.monotonic() - t0, build / "summary.json")
     s = runner.stats
