@@ -1,10 +1,14 @@
 # Short RC paths: OpenSTA against ngspice
 
-Each path is an input ramp into a driver cell, an RC tree of 1 to 4 pi segments from the committed SPEF, and receiver cells whose outputs drive lumped loads. OpenSTA 3.1 times the committed netlist (`tests/cases/paths/`) with every delay calculator it offers, using the written library. One ngspice transient per path runs the same cells from the kit's plain netlists with the same wires and loads. Arrival is the time from the input's 50 % crossing to the pin's 50 % crossing, slew the 20-80 % time, both edges. `dmp_ceff_elmore` and `ccs_ceff` must hold every arrival within 10 % of ngspice, and no calculator may print an error or a warning. Driver input pins are the reference (arrival 0 on both sides) and are not judged.
+Each path is an input ramp into a driver cell, an RC tree of 1 to 4 pi segments from the committed SPEF, and receiver cells whose outputs drive lumped loads. OpenSTA 3.1 times the committed netlist (`tests/cases/paths/`) with every delay calculator it offers, using the written library. One ngspice transient per path runs the same cells from the kit's plain netlists with the same wires and loads, and a path through a multi-input cell is run once per sensitizing side state of that cell. Arrival is the time from the input's 50 % crossing to the pin's 50 % crossing, slew the 20-80 % time, both edges. `dmp_ceff_elmore` and `ccs_ceff` must hold every arrival within 10 % of ngspice, and no calculator may print an error or a warning. Driver input pins are the reference (arrival 0 on both sides) and are not judged.
 
-Made by `snapccs paths --lib build/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib --out reports/sta_paths.md, at commit c3d8dd5005cf; ngspice-45; 7 path transients run, 1 from the cache`.
+The side inputs of a multi-input cell are input ports held by `set_case_analysis`, and their arcs to the output are also disabled with `set_disable_timing`. OpenSTA 3.1.0 merges the slew of an arc disabled by a constant into the output slew (fixed upstream in OpenSTA pull request #401, "dcalc: no slew merge for constant disabled arcs"). With `set_case_analysis` alone, the held A1 and A2 arcs of d22 (a21oi_2 entered at B1) set the fall slew at d22/Y to 194.9 ps against 118.0 ps in ngspice, and r22_1/Y rise arrived 10.3 % late under `ccs_ceff`.
+
+Made by `snapccs paths --lib build/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib --out reports/sta_paths.md, at commit c6d1227416a3; ngspice-45; 0 path transients run, 32 from the cache`.
 
 ## Paths
+
+A receiver or driver with a pin named is a multi-input cell entered at that pin.
 
 | input | driver | input slew (ns) | segments | wire R (ohm) | wire C (fF) | receivers (output load fF) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -16,17 +20,31 @@ Made by `snapccs paths --lib build/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib -
 | in6 | clkinv_4 | 0.02 | 1 | 50 | 15 | clkbuf_1 (3) |
 | in7 | clkinv_4 | 0.2 | 3 | 240 | 30 | clkbuf_1 (4), clkinv_4 (6) |
 | in8 | clkinv_4 | 0.6 | 4 | 800 | 45 | clkinv_4 (8), clkbuf_1 (2.5) |
+| in9 | clkbuf_1 | 0.1 | 2 | 200 | 12 | clkbuf_1 (3), a21oi_2 B1 (10) |
+| in10 | clkinv_4 | 0.2 | 2 | 160 | 20 | clkbuf_8 (12), mux2_1 A0 (5) |
+| in11 | clkbuf_1 | 0.05 | 1 | 60 | 8 | buf_2 (6), mux2_1 A1 (3) |
+| in12 | clkinv_4 | 0.4 | 3 | 420 | 28 | a21oi_2 A2 (4), clkbuf_8 (20) |
+| in13 | clkbuf_1 | 0.3 | 1 | 50 | 12 | buf_2 (15), clkbuf_8 (30) |
+| in14 | clkinv_4 | 0.02 | 3 | 300 | 30 | a21oi_2 A1 (8) |
+| in15 | clkbuf_8 | 0.15 | 4 | 650 | 140 | clkinv_4 (60), buf_2 (25) |
+| in16 | clkbuf_8 | 0.6 | 1 | 30 | 20 | clkbuf_1 (5) |
+| in17 | buf_2 | 0.03 | 3 | 270 | 35 | clkbuf_1 (5), clkinv_4 (7) |
+| in18 | buf_2 | 0.5 | 4 | 800 | 40 | clkinv_4 (3) |
+| in19 | mux2_1 A0 | 0.08 | 2 | 120 | 20 | clkbuf_1 (4) |
+| in20 | mux2_1 A1 | 0.35 | 3 | 370 | 40 | clkinv_4 (3), clkbuf_1 (6) |
+| in21 | a21oi_2 B1 | 0.25 | 2 | 160 | 16 | clkbuf_1 (4) |
+| in22 | a21oi_2 B1 | 0.03 | 4 | 460 | 42 | clkinv_4 (5), buf_2 (10) |
 
 ## Calculators
 
 | calculator | gated | run | median arrival error (%) | worst arrival error (%) | at | median slew error (%) | worst slew error (%) | at |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| dmp_ceff_elmore | yes | clean | 1.1 | +4.0 | d1/X fall | 2.7 | -14.6 | r1_1/Y rise |
-| dmp_ceff_two_pole | no | clean | 1.0 | +4.0 | d1/X fall | 2.7 | -14.6 | r1_1/Y rise |
-| arnoldi | no | clean | 1.8 | +4.2 | d1/X fall | 2.3 | -14.4 | r1_1/Y rise |
-| ccs_ceff | yes | clean | 1.0 | +4.4 | d1/X fall | 1.9 | -14.2 | r1_1/Y rise |
-| prima | no | clean | 2.0 | -8.4 | d8/Y fall | 2.2 | -14.8 | r1_1/Y rise |
-| lumped_cap | no | clean | 1.5 | +4.3 | d1/X fall | 2.7 | -14.7 | r1_1/Y rise |
+| dmp_ceff_elmore | yes | clean | 0.8 | -5.7 | r22_2/X fall | 2.6 | -16.5 | r15_1/Y rise |
+| dmp_ceff_two_pole | no | clean | 0.7 | -6.0 | r15_1/Y rise | 2.7 | -17.8 | r15_1/Y fall |
+| arnoldi | no | clean | 1.1 | +6.5 | r15_1/A fall | 1.7 | +18.9 | d15/X fall |
+| ccs_ceff | yes | clean | 0.8 | -5.4 | r22_2/X fall | 1.3 | -16.3 | r15_1/Y rise |
+| prima | no | clean | 1.3 | -8.4 | d8/Y fall | 1.4 | -16.7 | r15_1/Y rise |
+| lumped_cap | no | clean | 1.4 | +12.7 | d15/X fall | 2.3 | -18.3 | r15_1/Y fall |
 
 ## Arrival at every judged pin
 
@@ -98,9 +116,201 @@ ngspice in ps; each calculator as its error against ngspice in %.
 | r8_2/A | fall | 248.9 | -0.4 | -0.4 | +1.6 | -0.8 | -7.9 | -2.9 |
 | r8_2/X | rise | 410.4 | -0.6 | -0.6 | +0.8 | -0.7 | -3.1 | -2.4 |
 | r8_2/X | fall | 376.0 | +1.1 | +1.0 | +3.0 | +0.5 | -4.4 | -1.2 |
+| d9/X | rise | 218.6 | +1.0 | +1.0 | +0.8 | +1.4 | +1.5 | +1.5 |
+| d9/X | fall | 156.2 | +0.5 | +0.5 | +1.0 | +0.8 | +0.9 | +1.3 |
+| r9_1/A | rise | 220.2 | +0.9 | +0.9 | +0.8 | +1.4 | +1.4 | +0.7 |
+| r9_1/A | fall | 157.6 | +0.5 | +0.5 | +0.9 | +0.7 | +0.9 | +0.3 |
+| r9_1/X | rise | 321.2 | +0.1 | +0.1 | +0.1 | +0.6 | +0.6 | +0.0 |
+| r9_1/X | fall | 259.1 | -1.3 | -1.3 | -0.9 | -1.1 | -1.1 | -1.5 |
+| r9_2/B1 | rise | 221.1 | +0.8 | +0.8 | +0.7 | +1.4 | +1.4 | +0.4 |
+| r9_2/B1 | fall | 158.3 | +0.5 | +0.5 | +0.9 | +0.7 | +0.9 | -0.1 |
+| r9_2/Y | rise | 326.8 | -3.3 | -3.3 | -3.0 | -3.1 | -3.2 | -3.7 |
+| r9_2/Y | fall | 301.8 | -0.5 | -0.5 | -0.5 | +0.1 | +0.0 | -0.8 |
+| d10/Y | rise | 121.5 | -0.9 | -0.9 | -0.9 | -0.7 | -0.8 | -0.2 |
+| d10/Y | fall | 100.9 | -0.6 | -0.6 | -0.2 | -0.5 | -2.2 | +0.3 |
+| r10_1/A | rise | 123.0 | -0.9 | -0.9 | -0.9 | -0.8 | -0.8 | -1.5 |
+| r10_1/A | fall | 102.5 | -0.6 | -0.6 | -0.2 | -0.6 | -2.2 | -1.2 |
+| r10_1/X | rise | 229.3 | -1.4 | -1.4 | -0.6 | -0.9 | -0.8 | -1.5 |
+| r10_1/X | fall | 233.5 | -1.0 | -1.0 | -0.3 | -0.7 | -1.3 | -1.1 |
+| r10_2/A0 | rise | 123.5 | -0.9 | -0.9 | -0.9 | -0.9 | -0.8 | -1.9 |
+| r10_2/A0 | fall | 102.9 | -0.6 | -0.6 | -0.2 | -0.7 | -2.2 | -1.7 |
+| r10_2/X | rise | 246.9 | -0.4 | -0.4 | +0.3 | +0.0 | +0.1 | -0.7 |
+| r10_2/X | fall | 335.4 | -0.7 | -0.7 | -0.3 | -0.5 | -1.0 | -0.9 |
+| d11/X | rise | 140.8 | +0.5 | +0.5 | +0.5 | +1.0 | +1.3 | +0.6 |
+| d11/X | fall | 107.2 | +0.3 | +0.3 | +0.4 | +0.5 | +1.2 | +0.4 |
+| r11_1/A | rise | 141.2 | +0.5 | +0.5 | +0.5 | +1.0 | +1.3 | +0.3 |
+| r11_1/A | fall | 107.6 | +0.3 | +0.3 | +0.4 | +0.5 | +1.1 | +0.1 |
+| r11_1/X | rise | 264.0 | -1.4 | -1.4 | -1.3 | -0.8 | -0.7 | -1.4 |
+| r11_1/X | fall | 235.1 | -3.1 | -3.1 | -3.0 | -2.8 | -2.7 | -3.2 |
+| r11_2/A1 | rise | 141.2 | +0.5 | +0.5 | +0.5 | +1.0 | +1.3 | +0.3 |
+| r11_2/A1 | fall | 107.6 | +0.3 | +0.3 | +0.4 | +0.5 | +1.1 | +0.1 |
+| r11_2/X | rise | 272.8 | -1.4 | -1.4 | -1.3 | -0.8 | -0.7 | -1.4 |
+| r11_2/X | fall | 327.8 | -2.3 | -2.3 | -2.2 | -2.1 | -2.0 | -2.4 |
+| d12/Y | rise | 204.8 | -0.5 | -0.5 | +0.4 | -0.3 | -3.3 | +1.2 |
+| d12/Y | fall | 159.0 | -0.2 | -0.2 | +1.1 | +0.0 | -6.5 | +2.0 |
+| r12_1/A2 | rise | 210.9 | -0.7 | -0.7 | +0.3 | -0.7 | -3.4 | -1.8 |
+| r12_1/A2 | fall | 164.7 | -0.3 | -0.2 | +1.1 | -0.4 | -6.3 | -1.5 |
+| r12_1/Y | rise | 301.6 | +0.3 | +0.2 | +1.1 | -0.2 | -3.7 | -1.1 |
+| r12_1/Y | fall | 273.6 | +0.9 | +0.9 | +1.8 | +0.8 | -1.4 | -0.2 |
+| r12_2/A | rise | 210.4 | -0.6 | -0.6 | +0.4 | -0.7 | -3.3 | -1.5 |
+| r12_2/A | fall | 164.3 | -0.2 | -0.2 | +1.1 | -0.3 | -6.3 | -1.2 |
+| r12_2/X | rise | 342.7 | +0.4 | +0.3 | +1.2 | +0.2 | -1.6 | -0.6 |
+| r12_2/X | fall | 328.3 | +0.4 | +0.3 | +1.2 | -0.1 | -3.3 | -0.8 |
+| d13/X | rise | 232.4 | -0.6 | -0.6 | -0.6 | -0.1 | +0.9 | -0.5 |
+| d13/X | fall | 219.6 | +0.4 | +0.4 | +0.5 | +0.6 | +1.6 | +0.5 |
+| r13_1/A | rise | 233.0 | -0.6 | -0.6 | -0.6 | -0.1 | +0.8 | -0.7 |
+| r13_1/A | fall | 220.1 | +0.4 | +0.4 | +0.5 | +0.6 | +1.6 | +0.3 |
+| r13_1/X | rise | 407.6 | -1.2 | -1.2 | -1.1 | -0.7 | -0.2 | -1.2 |
+| r13_1/X | fall | 387.8 | -2.7 | -2.7 | -2.7 | -2.5 | -2.1 | -2.8 |
+| r13_2/A | rise | 233.0 | -0.6 | -0.6 | -0.6 | -0.1 | +0.8 | -0.7 |
+| r13_2/A | fall | 220.1 | +0.4 | +0.4 | +0.5 | +0.6 | +1.6 | +0.3 |
+| r13_2/X | rise | 412.3 | -2.1 | -2.1 | -2.0 | -1.5 | -1.0 | -2.0 |
+| r13_2/X | fall | 388.2 | -2.8 | -2.8 | -2.8 | -2.6 | -2.2 | -2.9 |
+| d14/Y | rise | 55.6 | +0.4 | +0.4 | -0.7 | -0.1 | -0.3 | +5.2 |
+| d14/Y | fall | 56.9 | +1.1 | +1.1 | +3.9 | +0.9 | +0.4 | +6.4 |
+| r14_1/A1 | rise | 61.3 | +0.0 | +0.2 | -0.4 | +0.4 | -0.3 | -4.6 |
+| r14_1/A1 | fall | 62.6 | +0.7 | +0.8 | +3.8 | +0.9 | +0.2 | -3.2 |
+| r14_1/Y | rise | 194.8 | -4.0 | -4.1 | -2.3 | -3.7 | -4.2 | -5.6 |
+| r14_1/Y | fall | 129.5 | -4.9 | -5.0 | -4.1 | -3.5 | -4.4 | -7.1 |
+| d15/X | rise | 236.2 | +0.4 | +0.4 | -2.6 | -1.7 | -0.8 | +11.9 |
+| d15/X | fall | 235.0 | +0.5 | +0.5 | +4.4 | +0.1 | -1.7 | +12.7 |
+| r15_1/A | rise | 278.6 | -1.0 | -0.5 | -0.8 | -0.4 | -0.8 | -5.1 |
+| r15_1/A | fall | 275.2 | -0.6 | -0.1 | +6.5 | -0.4 | -1.2 | -3.8 |
+| r15_1/Y | rise | 449.4 | -4.9 | -6.0 | +2.5 | -4.5 | -5.5 | -9.0 |
+| r15_1/Y | fall | 462.7 | -4.4 | -4.9 | -2.3 | -2.7 | -3.5 | -7.9 |
+| r15_2/A | rise | 290.1 | -1.5 | -0.6 | -0.8 | -0.6 | -0.8 | -8.9 |
+| r15_2/A | fall | 286.6 | -1.0 | -0.1 | +6.3 | -1.2 | -1.2 | -7.6 |
+| r15_2/X | rise | 502.1 | -1.5 | -1.7 | -0.3 | -0.1 | -1.0 | -6.5 |
+| r15_2/X | fall | 508.6 | -3.3 | -5.2 | +2.6 | -2.4 | -4.5 | -9.8 |
+| d16/X | rise | 228.7 | -0.2 | -0.2 | -0.2 | -0.2 | +1.0 | -0.2 |
+| d16/X | fall | 341.6 | -0.3 | -0.3 | -0.3 | -0.2 | +0.1 | -0.3 |
+| r16_1/A | rise | 229.1 | -0.2 | -0.2 | -0.2 | -0.2 | +1.0 | -0.4 |
+| r16_1/A | fall | 342.0 | -0.3 | -0.3 | -0.3 | -0.3 | +0.1 | -0.4 |
+| r16_1/X | rise | 321.8 | -0.1 | -0.1 | +0.1 | +0.2 | +0.9 | -0.0 |
+| r16_1/X | fall | 426.0 | -0.3 | -0.3 | -0.1 | -0.1 | +0.2 | -0.2 |
+| d17/X | rise | 229.5 | -0.7 | -0.7 | -1.0 | -0.4 | -0.4 | +0.4 |
+| d17/X | fall | 173.9 | +1.1 | +1.1 | +1.9 | +1.1 | +1.3 | +2.6 |
+| r17_1/A | rise | 234.4 | -0.9 | -0.8 | -1.1 | -0.4 | -0.5 | -1.6 |
+| r17_1/A | fall | 178.3 | +1.0 | +1.0 | +1.9 | +1.0 | +1.2 | +0.0 |
+| r17_1/X | rise | 354.6 | -1.0 | -1.0 | -1.0 | -0.5 | -0.6 | -1.5 |
+| r17_1/X | fall | 293.3 | -1.2 | -1.2 | -0.1 | -1.0 | -1.0 | -1.9 |
+| r17_2/A | rise | 234.5 | -0.9 | -0.9 | -1.1 | -0.4 | -0.6 | -1.7 |
+| r17_2/A | fall | 178.2 | +1.0 | +1.0 | +1.8 | +1.0 | +1.2 | +0.1 |
+| r17_2/Y | rise | 236.0 | -0.1 | -0.1 | +1.0 | +0.1 | +0.1 | -0.9 |
+| r17_2/Y | fall | 297.1 | -1.3 | -1.3 | -1.3 | -0.7 | -0.9 | -1.9 |
+| d18/X | rise | 324.2 | -0.7 | -0.7 | -1.5 | -1.0 | -0.7 | +3.0 |
+| d18/X | fall | 361.9 | +0.2 | +0.2 | +1.4 | -0.3 | -1.6 | +3.3 |
+| r18_1/A | rise | 349.7 | -1.4 | -1.3 | -1.8 | -1.1 | -1.3 | -4.5 |
+| r18_1/A | fall | 384.0 | -0.1 | +0.1 | +1.8 | -0.4 | -1.6 | -2.7 |
+| r18_1/Y | rise | 433.4 | -0.0 | -0.1 | +2.2 | -0.2 | -1.5 | -2.8 |
+| r18_1/Y | fall | 394.4 | -1.5 | -1.4 | -1.7 | -1.0 | -1.3 | -4.2 |
+| d19/X | rise | 250.0 | +0.4 | +0.4 | +0.3 | +0.9 | +1.9 | +0.7 |
+| d19/X | fall | 305.6 | +0.0 | +0.0 | +0.1 | +0.2 | +1.2 | +0.2 |
+| r19_1/A | rise | 251.5 | +0.4 | +0.4 | +0.3 | +0.9 | +1.8 | +0.1 |
+| r19_1/A | fall | 307.0 | +0.0 | +0.0 | +0.1 | +0.1 | +1.2 | -0.2 |
+| r19_1/X | rise | 360.8 | -0.0 | -0.0 | +0.0 | +0.5 | +1.1 | -0.2 |
+| r19_1/X | fall | 417.9 | -0.1 | -0.1 | +0.1 | +0.1 | +0.9 | -0.3 |
+| d20/X | rise | 521.7 | -1.5 | -1.5 | -1.7 | -1.1 | -0.0 | -0.7 |
+| d20/X | fall | 508.3 | +0.6 | +0.6 | +1.1 | +0.7 | +1.3 | +1.4 |
+| r20_1/A | rise | 527.4 | -1.6 | -1.6 | -1.8 | -1.1 | -0.1 | -1.8 |
+| r20_1/A | fall | 513.4 | +0.6 | +0.6 | +1.1 | +0.6 | +1.2 | +0.4 |
+| r20_1/Y | rise | 582.3 | +0.3 | +0.3 | +0.9 | +0.4 | +0.9 | +0.1 |
+| r20_1/Y | fall | 573.8 | -1.7 | -1.7 | -1.9 | -1.2 | -0.3 | -1.8 |
+| r20_2/A | rise | 531.2 | -1.6 | -1.6 | -1.8 | -1.1 | -0.2 | -2.5 |
+| r20_2/A | fall | 516.9 | +0.6 | +0.6 | +1.1 | +0.6 | +1.2 | -0.2 |
+| r20_2/X | rise | 674.1 | -1.7 | -1.7 | -1.8 | -1.2 | -0.5 | -2.4 |
+| r20_2/X | fall | 679.6 | -0.5 | -0.5 | +0.1 | -0.3 | -0.0 | -1.2 |
+| d21/Y | rise | 278.6 | +0.4 | +0.4 | +0.4 | +0.7 | +3.7 | +0.7 |
+| d21/Y | fall | 105.0 | -0.7 | -0.7 | -0.4 | -0.5 | -1.3 | -0.1 |
+| r21_1/A | rise | 280.2 | +0.4 | +0.4 | +0.4 | +0.7 | +3.6 | +0.1 |
+| r21_1/A | fall | 106.5 | -0.7 | -0.7 | -0.4 | -0.6 | -1.3 | -1.5 |
+| r21_1/X | rise | 387.4 | +0.3 | +0.3 | +0.4 | +0.7 | +2.9 | +0.2 |
+| r21_1/X | fall | 205.0 | -0.7 | -0.7 | -0.1 | -0.3 | -0.7 | -0.9 |
+| d22/Y | rise | 454.6 | -1.5 | -1.5 | -1.7 | -0.9 | -1.0 | -0.5 |
+| d22/Y | fall | 93.7 | +2.2 | +2.2 | +0.5 | +2.1 | +1.9 | +6.8 |
+| r22_1/A | rise | 465.9 | -1.7 | -1.7 | -1.9 | -1.1 | -1.2 | -2.9 |
+| r22_1/A | fall | 103.7 | +1.5 | +1.6 | +0.4 | +2.3 | +1.4 | -3.5 |
+| r22_1/Y | rise | 160.9 | -0.8 | -0.9 | -0.7 | +0.1 | -1.2 | -4.5 |
+| r22_1/Y | fall | 527.3 | -1.7 | -1.7 | -1.9 | -1.2 | -1.3 | -2.8 |
+| r22_2/A | rise | 457.0 | -1.5 | -1.5 | -1.7 | -0.9 | -1.0 | -1.0 |
+| r22_2/A | fall | 96.0 | +2.0 | +2.0 | +0.5 | +2.2 | +1.8 | +4.2 |
+| r22_2/X | rise | 657.5 | -1.7 | -1.7 | -1.7 | -1.1 | -1.2 | -1.3 |
+| r22_2/X | fall | 268.7 | -5.7 | -5.7 | -5.3 | -5.4 | -5.9 | -5.1 |
+
+## Side states
+
+A path through a multi-input cell is run in ngspice in every sensitizing state of that cell's timing group, its side inputs held by DC sources. The written Liberty has no `when`, so each entry comes from the slowest state at its slew and load, and states.json names that state. The gate takes, for each output edge, the run in the state of the written entry nearest the instance's operating point (in log slew and log load). The slew is the ngspice slew at the related pin in the first state's run. The load is the net's SPEF capacitance, the set_load of an output port and the Liberty `capacitance` of the input pins on the net. OpenSTA holds the side inputs at the first state with `set_case_analysis` and disables their arcs with `set_disable_timing`. Holding the side inputs leaves the delay of the path's own arc as written, because the groups carry no `when`, but it does not keep the side arcs out of the output slew in OpenSTA 3.1.0, which merges the slew of arcs disabled by a constant (described at the top). The other states are reported here and not gated.
+
+| instance | cell | arc | output edge | slew (ns) | load (pF) | nearest entry (ns, pF) | written state | states of the four entries around |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| r9_2 | a21oi_2 | B1->Y | rise | 0.09758 | 0.01 | entry (4, 6) | A1=1 A2=0 | A1=1 A2=0 |
+| r9_2 | a21oi_2 | B1->Y | fall | 0.2518 | 0.01 | entry (7, 6) | A1=1 A2=0 | A1=1 A2=0 |
+| r10_2 | mux2_1 | A0->X | rise | 0.07444 | 0.005 | entry (3, 4) | A1=1 S=0 | A1=1 S=0 |
+| r10_2 | mux2_1 | A0->X | fall | 0.07535 | 0.005 | entry (3, 4) | A1=1 S=0 | A1=1 S=0 |
+| r11_2 | mux2_1 | A1->X | rise | 0.1447 | 0.003 | entry (5, 3) | A0=0 S=1 | A0=0 S=1 |
+| r11_2 | mux2_1 | A1->X | fall | 0.05989 | 0.003 | entry (2, 3) | A0=1 S=1 | A0=1 S=1 |
+| r12_1 | a21oi_2 | A2->Y | rise | 0.1322 | 0.004 | entry (4, 2) | A1=1 B1=0 | A1=1 B1=0 |
+| r12_1 | a21oi_2 | A2->Y | fall | 0.1305 | 0.004 | entry (4, 2) | A1=1 B1=0 | A1=1 B1=0 |
+| r14_1 | a21oi_2 | A1->Y | rise | 0.06243 | 0.008 | entry (3, 5) | A2=1 B1=0 | A2=1 B1=0 |
+| r14_1 | a21oi_2 | A1->Y | fall | 0.06561 | 0.008 | entry (4, 5) | A2=1 B1=0 | A2=1 B1=0 |
+| d19 | mux2_1 | A0->X | rise | 0.08 | 0.02158 | entry (3, 9) | A1=1 S=0 | A1=1 S=0 |
+| d19 | mux2_1 | A0->X | fall | 0.08 | 0.02158 | entry (3, 9) | A1=1 S=0 | A1=1 S=0 |
+| d20 | mux2_1 | A1->X | rise | 0.35 | 0.04972 | entry (8, 10) | A0=1 S=1 | A0=1 S=1 |
+| d20 | mux2_1 | A1->X | fall | 0.35 | 0.04972 | entry (8, 10) | A0=1 S=1 | A0=1 S=1 |
+| d21 | a21oi_2 | B1->Y | rise | 0.25 | 0.01758 | entry (7, 8) | A1=1 A2=0 | A1=1 A2=0 |
+| d21 | a21oi_2 | B1->Y | fall | 0.25 | 0.01758 | entry (7, 8) | A1=1 A2=0 | A1=1 A2=0 |
+| d22 | a21oi_2 | B1->Y | rise | 0.03 | 0.05134 | entry (2, 10) | A1=1 A2=0 | A1=1 A2=0 |
+| d22 | a21oi_2 | B1->Y | fall | 0.03 | 0.05134 | entry (2, 10) | A1=1 A2=0 | A1=1 A2=0 |
+
+Arrival downstream of each multi-input instance, in ps. The gate takes the state in the third column.
+
+| pin | edge | state used | ngspice in each state | dmp_ceff_elmore | ccs_ceff |
+| --- | --- | --- | --- | --- | --- |
+| r9_2/Y | rise | A1=1 A2=0 | A1=0 A2=0: 284.3; A1=0 A2=1: 307.2; A1=1 A2=0: 326.8 | 315.9 (-3.3 %) | 316.5 (-3.1 %) |
+| r9_2/Y | fall | A1=1 A2=0 | A1=0 A2=0: 300.7; A1=0 A2=1: 301.2; A1=1 A2=0: 301.8 | 300.2 (-0.5 %) | 302.0 (+0.1 %) |
+| r10_2/X | rise | A1=1 S=0 | A1=0 S=0: 247.1; A1=1 S=0: 246.9 | 245.9 (-0.4 %) | 247.0 (+0.0 %) |
+| r10_2/X | fall | A1=1 S=0 | A1=0 S=0: 308.6; A1=1 S=0: 335.4 | 333.0 (-0.7 %) | 333.6 (-0.5 %) |
+| r11_2/X | rise | A0=0 S=1 | A0=0 S=1: 272.8; A0=1 S=1: 272.2 | 268.9 (-1.4 %) | 270.5 (-0.8 %) |
+| r11_2/X | fall | A0=1 S=1 | A0=0 S=1: 298.4; A0=1 S=1: 327.8 | 320.2 (-2.3 %) | 320.7 (-2.1 %) |
+| r12_1/Y | rise | A1=1 B1=0 | A1=1 B1=0: 301.6 | 302.4 (+0.3 %) | 301.0 (-0.2 %) |
+| r12_1/Y | fall | A1=1 B1=0 | A1=1 B1=0: 273.6 | 276.0 (+0.9 %) | 275.8 (+0.8 %) |
+| r14_1/Y | rise | A2=1 B1=0 | A2=1 B1=0: 194.8 | 187.1 (-4.0 %) | 187.7 (-3.7 %) |
+| r14_1/Y | fall | A2=1 B1=0 | A2=1 B1=0: 129.5 | 123.2 (-4.9 %) | 124.9 (-3.5 %) |
+| d19/X | rise | A1=1 S=0 | A1=0 S=0: 249.2; A1=1 S=0: 250.0 | 251.0 (+0.4 %) | 252.2 (+0.9 %) |
+| d19/X | fall | A1=1 S=0 | A1=0 S=0: 286.3; A1=1 S=0: 305.6 | 305.7 (+0.0 %) | 306.1 (+0.2 %) |
+| r19_1/A | rise | A1=1 S=0 | A1=0 S=0: 250.6; A1=1 S=0: 251.5 | 252.4 (+0.4 %) | 253.7 (+0.9 %) |
+| r19_1/A | fall | A1=1 S=0 | A1=0 S=0: 287.7; A1=1 S=0: 307.0 | 307.0 (+0.0 %) | 307.4 (+0.1 %) |
+| r19_1/X | rise | A1=1 S=0 | A1=0 S=0: 360.0; A1=1 S=0: 360.8 | 360.8 (-0.0 %) | 362.5 (+0.5 %) |
+| r19_1/X | fall | A1=1 S=0 | A1=0 S=0: 400.8; A1=1 S=0: 417.9 | 417.4 (-0.1 %) | 418.2 (+0.1 %) |
+| d20/X | rise | A0=1 S=1 | A0=0 S=1: 521.6; A0=1 S=1: 521.7 | 513.8 (-1.5 %) | 516.1 (-1.1 %) |
+| d20/X | fall | A0=1 S=1 | A0=0 S=1: 493.8; A0=1 S=1: 508.3 | 511.5 (+0.6 %) | 511.7 (+0.7 %) |
+| r20_1/A | rise | A0=1 S=1 | A0=0 S=1: 527.2; A0=1 S=1: 527.4 | 519.0 (-1.6 %) | 521.5 (-1.1 %) |
+| r20_1/A | fall | A0=1 S=1 | A0=0 S=1: 498.9; A0=1 S=1: 513.4 | 516.5 (+0.6 %) | 516.7 (+0.6 %) |
+| r20_1/Y | rise | A0=1 S=1 | A0=0 S=1: 568.6; A0=1 S=1: 582.3 | 584.0 (+0.3 %) | 584.6 (+0.4 %) |
+| r20_1/Y | fall | A0=1 S=1 | A0=0 S=1: 573.6; A0=1 S=1: 573.8 | 564.2 (-1.7 %) | 566.7 (-1.2 %) |
+| r20_2/A | rise | A0=1 S=1 | A0=0 S=1: 531.0; A0=1 S=1: 531.2 | 522.5 (-1.6 %) | 525.3 (-1.1 %) |
+| r20_2/A | fall | A0=1 S=1 | A0=0 S=1: 502.4; A0=1 S=1: 516.9 | 519.9 (+0.6 %) | 520.2 (+0.6 %) |
+| r20_2/X | rise | A0=1 S=1 | A0=0 S=1: 673.9; A0=1 S=1: 674.1 | 662.7 (-1.7 %) | 665.7 (-1.2 %) |
+| r20_2/X | fall | A0=1 S=1 | A0=0 S=1: 666.4; A0=1 S=1: 679.6 | 676.1 (-0.5 %) | 677.4 (-0.3 %) |
+| d21/Y | rise | A1=1 A2=0 | A1=0 A2=0: 224.4; A1=0 A2=1: 259.6; A1=1 A2=0: 278.6 | 279.8 (+0.4 %) | 280.7 (+0.7 %) |
+| d21/Y | fall | A1=1 A2=0 | A1=0 A2=0: 104.0; A1=0 A2=1: 104.5; A1=1 A2=0: 105.0 | 104.2 (-0.7 %) | 104.4 (-0.5 %) |
+| r21_1/A | rise | A1=1 A2=0 | A1=0 A2=0: 226.0; A1=0 A2=1: 261.2; A1=1 A2=0: 280.2 | 281.3 (+0.4 %) | 282.2 (+0.7 %) |
+| r21_1/A | fall | A1=1 A2=0 | A1=0 A2=0: 105.6; A1=0 A2=1: 106.0; A1=1 A2=0: 106.5 | 105.7 (-0.7 %) | 105.9 (-0.6 %) |
+| r21_1/X | rise | A1=1 A2=0 | A1=0 A2=0: 327.1; A1=0 A2=1: 367.8; A1=1 A2=0: 387.4 | 388.6 (+0.3 %) | 390.2 (+0.7 %) |
+| r21_1/X | fall | A1=1 A2=0 | A1=0 A2=0: 199.5; A1=0 A2=1: 199.9; A1=1 A2=0: 205.0 | 203.6 (-0.7 %) | 204.4 (-0.3 %) |
+| d22/Y | rise | A1=1 A2=0 | A1=0 A2=0: 320.9; A1=0 A2=1: 435.2; A1=1 A2=0: 454.6 | 448.0 (-1.5 %) | 450.4 (-0.9 %) |
+| d22/Y | fall | A1=1 A2=0 | A1=0 A2=0: 93.1; A1=0 A2=1: 93.3; A1=1 A2=0: 93.7 | 95.7 (+2.2 %) | 95.7 (+2.1 %) |
+| r22_1/A | rise | A1=1 A2=0 | A1=0 A2=0: 332.4; A1=0 A2=1: 446.5; A1=1 A2=0: 465.9 | 458.1 (-1.7 %) | 460.9 (-1.1 %) |
+| r22_1/A | fall | A1=1 A2=0 | A1=0 A2=0: 103.0; A1=0 A2=1: 103.3; A1=1 A2=0: 103.7 | 105.2 (+1.5 %) | 106.1 (+2.3 %) |
+| r22_1/Y | rise | A1=1 A2=0 | A1=0 A2=0: 158.1; A1=0 A2=1: 158.3; A1=1 A2=0: 160.9 | 159.5 (-0.8 %) | 160.9 (+0.1 %) |
+| r22_1/Y | fall | A1=1 A2=0 | A1=0 A2=0: 392.1; A1=0 A2=1: 508.0; A1=1 A2=0: 527.3 | 518.3 (-1.7 %) | 521.1 (-1.2 %) |
+| r22_2/A | rise | A1=1 A2=0 | A1=0 A2=0: 323.4; A1=0 A2=1: 437.6; A1=1 A2=0: 457.0 | 450.3 (-1.5 %) | 452.7 (-0.9 %) |
+| r22_2/A | fall | A1=1 A2=0 | A1=0 A2=0: 95.4; A1=0 A2=1: 95.6; A1=1 A2=0: 96.0 | 97.9 (+2.0 %) | 98.1 (+2.2 %) |
+| r22_2/X | rise | A1=1 A2=0 | A1=0 A2=0: 508.2; A1=0 A2=1: 637.2; A1=1 A2=0: 657.5 | 646.3 (-1.7 %) | 650.1 (-1.1 %) |
+| r22_2/X | fall | A1=1 A2=0 | A1=0 A2=0: 264.6; A1=0 A2=1: 264.8; A1=1 A2=0: 268.7 | 253.4 (-5.7 %) | 254.0 (-5.4 %) |
 
 ## prima
 
 The review at commit 72f5d07 found prima off ngspice by a median of 74 %. The cause lay in the vectors as OpenSTA 3.1 reads them: prima's driver current depends on voltage only, so a vector that starts with the Miller bump stalls it at 0 V, and OpenSTA then reports stale threshold times instead of an error. The runs are in "snapccs: method notes", section "Timed paths in OpenSTA". The symptoms of a stall, counted on this run:
 
-Driver output pins where prima gives the same arrival on both edges (within 1 fs): 0 of 8 (none). Negative arrivals: 0 (none).
+Driver output pins where prima gives the same arrival on both edges (within 1 fs): 0 of 22 (none). Negative arrivals: 0 (none).
