@@ -388,11 +388,11 @@ class Runner:
                 live[k].discard(idle[0])
                 to_close[k].add(idle[0])
                 full = False
+            if full:
+                return None
             if unheld:
                 d = max(unheld, key=lambda d: (decks[d].weight, len(decks[d].queue), d))
                 return d, math.ceil(len(decks[d].queue) / share(d))
-            if full:
-                return None
 
             # one more process for a long queue
             long = [d for d in open_decks if decks[d].queue and len(decks[d].queue) >= STEAL_POINTS * len(holders(d))]
@@ -415,7 +415,11 @@ class Runner:
             n = min(n, BATCH_POINTS, len(state.queue))
             batch, state.queue = state.queue[:n], state.queue[n:]
             live[k].add(d)
-            self.stats.max_live = max(self.stats.max_live, len(live[k] - to_close[k]))
+            alive = len(live[k] - to_close[k])
+            if alive > MAX_LIVE:
+                raise RuntimeError(f"the scheduler would keep {alive} processes alive in worker {k}, "
+                                   f"more than {MAX_LIVE}")
+            self.stats.max_live = max(self.stats.max_live, alive)
             task = spice.Task(deck=state.deck, points=[pt for pt, _ in batch], keys=[key for _, key in batch],
                               reducer=self.reducer, thresholds=self.thresholds, cache=self.cache,
                               label=state.label, close=sorted(to_close[k]))

@@ -238,9 +238,32 @@ def test_slowest_state_differs_between_two_grid_points():
     assert pin.receiver_capacitance1_rise == pytest.approx([0.25e-2, 0.25e-2])
 
 
+def pin_job(sense, delays, c1s):
+    # one slew, the kit's middle load; state m has delay delays[m] and C1 c1s[m] on both edges
+    job = made_job([0.1], [0.001, 0.02, 0.4], [{"B": 0}, {"B": 1}], sense=sense)
+    out = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
+    for c in job.widening.loads:
+        job.results[(0.1, c)] = [{"edges": [edge("rise", out[0], d, c1=c1, c2=c1 / 2),
+                                            edge("fall", out[1], d, c1=c1, c2=c1 / 2)]}
+                                 for d, c1 in zip(delays, c1s)]
+    return job
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pin_level_takes_the_largest_over_groups_and_states_group_level_the_slowest(order):
+    # the slowest state holds the smaller C1 in each group, and the largest C1 sits in the second group
+    positive = pin_job("positive_unate", (0.30, 0.20), (1.0e-3, 2.0e-3))
+    negative = pin_job("negative_unate", (0.10, 0.40), (3.0e-3, 1.5e-3))
+    pin = ch.pin_tables("A", [positive, negative][::order], TH)
+    assert pin.receiver_capacitance1_rise == [3.0e-3] and pin.receiver_capacitance2_fall == [1.5e-3]
+    assert pin.rise_capacitance == pytest.approx((0.5 * 3.0e-3 + 0.3 * 1.5e-3) / 0.8)
+    assert ch.group_receiver(positive, TH).receiver_capacitance1_rise == [1.0e-3]
+    assert ch.group_receiver(negative, TH).receiver_capacitance1_fall == [1.5e-3]
+
+
 def test_a21oi_2_b1_falling_writes_the_slowest_of_three_states():
-    # B1 falling, 0.1 ns, 0.128 pF: Y rises in 773, 1038 and 1057 ps with A1,A2 = 00, 01 and 10
-    # (second review of the plan); the written cell_rise is the slowest, 1057 ps from state 10.
+    # B1 falling, 0.1 ns, 0.128 pF: Y rises in 773, 1038 and 1057 ps with A1,A2 = 00, 01 and 10, and
+    # the written cell_rise is the slowest, 1057 ps from state 10.
     states = [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]
     job = made_job([0.01, 0.1], [0.0005, 0.128], states, sense="negative_unate")
     fall_delays = [0.30, 0.20, 0.10]      # B1 rising: here state 00 is the slowest

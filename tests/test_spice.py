@@ -335,3 +335,23 @@ def test_one_worker_serves_a_program_on_more_decks_than_it_keeps_alive(tmp_path)
     results = r.run([(name, d, FAST) for name, d in decks.items()])
     assert len(results) == 4 and r.stats.transients == 4 and r.stats.processes == 4
     assert r.stats.max_live == 3
+
+
+LONG = spice.Point(slew=0.5, load=LOAD, tw=2.0, tstop=6.0, tmax=0.00001)   # about 600 000 steps
+
+
+def test_two_workers_never_keep_more_than_three_processes_alive(tmp_path):
+    # Worker 0 takes the long point's deck (the heaviest); worker 1 meets five decks that one program
+    # waits on, holds three, and must wait rather than load a fourth while worker 0 is busy.
+    r, cache = runner(tmp_path, workers=2, per_deck=1)
+    decks = renamed_capduts([f"capdut_{k}" for k in range(6)])
+    names = sorted(decks)
+    box = {}
+
+    def wide():
+        box["results"] = yield [(n, decks[n], FAST) for n in names[:5]]
+
+    r.drive([round_program(decks[names[5]], names[5], [[LONG]], []), wide()],
+            expected={spice.deck_id(decks[names[5]]): 1000.0})
+    assert len(box["results"]) == 5 and r.stats.transients == 6
+    assert r.stats.max_live == ch.MAX_LIVE
