@@ -206,12 +206,12 @@ ids, and ``make check`` is the project's test command.
      - Load, stimulus and side levels change by ``alter`` where that needs no ``reset``, decks stay
        small enough to balance (one per arc and side state), and the ratio is measured on 2 and 8
        cores. The budget stands.
-     - Built: pipe mode with ``alter`` (bit for bit the values a ``reset`` gives), one deck per arc,
-       largest first. ``tests/test_spice.py::test_alter_sets_the_values_that_alterparam_and_reset_set``,
+     - Built: pipe mode with ``alter`` (bit for bit the values a ``reset`` gives), one deck per arc
+       and side state, each side level on its own DC source in the deck, largest first. ``tests/test_spice.py::test_alter_sets_the_values_that_alterparam_and_reset_set``,
        ``tests/test_spice.py::test_batch_and_pipe_mode_give_identical_figures``. ``make bench`` at
-       commit 67a008e measured 1.71 on 8 cores and 1.31 on 2, so the pending row
+       commit 88f5841 (seven cells, 17 decks) measured 1.22 on 8 cores and 1.19 on 2, so the pending row
        ``brief:budget:overhead-ratio`` stands with its cause ("snapccs: method notes", section "Model
-       loading and pipe mode"). Side levels come with the cells of step 2.
+       loading and pipe mode").
    * - C3, the cut tried is not the cut the plan names
      - clkbuf_1 at 0.5 fF and 10 ps, rising. The output rises to +22 mV, dips to -279 mV at
        127.3 ps, and the charge is zero again at 133.4 ps, where the current is 84 % of its peak. A cut

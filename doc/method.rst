@@ -197,7 +197,16 @@ group.
 On the grids of ``make lib`` at the commit that added side states, the slowest state is the same for every entry of
 a21oi_2 B1 (A1,A2 = 10, both edges) and of the falling output of mux2_1 A0 (A1=1) and A1 (A0=1).
 On the rising output of mux2_1 A0 it is A1=1 for 108 of 169 entries and A1=0 for 61, and on A1 it is
-A0=1 for 109 and A0=0 for 60. The case of the second review of the plan (a21oi_2 B1 falling, 0.1 ns,
+A0=1 for 109 and A0=0 for 60. Where the slowest state changes, a transition table steps. On mux2_1 A0->X at 1.5 ns the two states
+rise in 220.6 and 219.4 ps into 4.48 fF and in 231.3 and 231.7 ps into 5.71 fF, with output slews of
+73.9 and 85.2 ps, and 83.8 and 94.4 ps. The written rise_transition therefore jumps between those
+loads, and bilinear interpolation at the geometric midpoint misses the slowest state there by 6.4
+times the widening target (about 6 %), with the load axis already at 13 points (``reports/
+performance.md``, mux2_1 A0 and A1). signoff's between-point check passed at the points it chose.
+Taking each table's own largest value would smooth the table, but the transition and the vector
+would then come from different states.
+
+The case of the second review of the plan (a21oi_2 B1 falling, 0.1 ns,
 0.128 pF: 773, 1038 and 1057 ps) is
 ``tests/test_characterise.py::test_a21oi_2_b1_falling_writes_the_slowest_of_three_states``, and
 ``tests/test_library.py::test_every_written_entry_is_the_slowest_state`` holds the written library to
@@ -350,7 +359,8 @@ under 300 MB. When no task runs, a worker at that limit closes one of its proces
 worker holds can start. Only a program on several decks (the timed paths) can get there, so an arc's
 deck is never loaded twice by one worker, and ``snapccs plan`` counts at most 4 processes a deck.
 
-``make bench`` at commit 67a008e (``reports/performance.md``), cold cache, 856 transients:
+``make bench`` at commit 88f5841 (``reports/performance.md``), cold cache, seven cells, 17 decks,
+7184 transients:
 
 .. list-table::
    :header-rows: 1
@@ -363,30 +373,32 @@ deck is never loaded twice by one worker, and ``snapccs plan`` counts at most 4 
      - reading and reduction
      - workers idle
      - overhead ratio
+     - peak memory a worker
    * - 8 cores, 8 workers
-     - 32.0 s
-     - 8
-     - 149.2 s
-     - 39.4 s
-     - 19.9 s
-     - 48.8 s
-     - 1.71
+     - 206.7 s
+     - 36
+     - 1354.3 s
+     - 124.4 s
+     - 113.5 s
+     - 56.0 s
+     - 1.22
+     - 3 x 80 MB
    * - 2 cores, 2 workers
-     - 83.2 s
-     - 3
-     - 127.3 s
-     - 19.3 s
-     - 16.6 s
-     - 3.1 s
-     - 1.31
+     - 796.9 s
+     - 19
+     - 1344.3 s
+     - 66.2 s
+     - 112.5 s
+     - 63.0 s
+     - 1.19
+     - 3 x 81 MB
 
-Both miss the budget of 1.2, which stays a row of ``signoff/pending`` (``brief:budget:overhead-ratio``).
-The same command at commit 9269535 gave 1.70 and 1.26, so the 2-core figure moves by a few hundredths
-from run to run. The batch mode of commit 875e080 gave 4.06 on 8 cores. With two decks on 8 workers
-a model load (about 5 s a process) is more than a quarter of each worker's 19 s of transients, and the
-two decks differ in size. clkinv_4's deck holds 1.40 times the transient time of clkbuf_1's (75.7 s in
-485 points against 54.0 s in 371, a cold run at commit 9269535), so its 4 processes run on while
-clkbuf_1's 4 wait. On 2 cores one deck is done first and its worker loads the other (the third
-process). Reading and reducing each point's output in Python (``snapccs/reduce.py``,
-``snapccs/measure.py``, about 20 ms a point) runs while ngspice runs the next point, so on a loaded
-machine it takes cores from the transients (13 % of the transient time on either machine).
+The 2-core run meets the budget of 1.2 and the 8-core run misses it by 0.02, so the row
+``brief:budget:overhead-ratio`` of ``signoff/pending`` stays with these figures. With two cells
+(commit 67a008e, 856 transients) the same command gave 1.71 and 1.31, because each of 8 workers spent
+a quarter of its time loading models for two decks. With 17 decks a load is amortised over about 200
+transients. On 8 cores the rest is model loading (124 s over 8 workers, 7.5 % of the wall) and the
+reading and reduction of each point's output in Python (``snapccs/reduce.py``, ``snapccs/measure.py``,
+about 16 ms a point), which runs while ngspice runs the next point and takes cores from the
+transients (8 %). An earlier run at commit c2f263c gave 1.21 and 1.15, but its scheduler let a worker
+keep 4 processes alive (322 MB), which the count at each dispatch now refuses.
