@@ -73,11 +73,14 @@ def run_yosys(yosys: str, script: Path, lib: Path, design: Path, out: Path) -> s
     tmp = out / TMP
     shutil.rmtree(tmp, ignore_errors=True)
     tmp.mkdir()
-    env = dict(os.environ, TMPDIR=str(tmp.resolve()))
+    # Set TERM for Yosys and ABC. With TERM unset or dumb and a work folder path of about 60 characters
+    # or more (pytest's temporary folders in CI's empty environment), ABC stops answering Yosys and
+    # both wait for ever; with TERM=xterm the same run ends in under a second.
+    env = dict(os.environ, TMPDIR=str(tmp.resolve()), TERM="xterm")
 
     try:
         run = subprocess.run([exe, "-q", "-l", LOG, "-s", str(Path(script).resolve())], cwd=out, env=env,
-                             capture_output=True, text=True)
+                             stdin=subprocess.DEVNULL, capture_output=True, text=True)
     except OSError as e:
         raise MappingError(f"yosys could not be started: {e}") from e
     finally:

@@ -111,6 +111,14 @@ def test_committed_design_maps(tmp_path, capsys):
     assert "sky130_fd_sc_hd__mux2_1" in summary
 
 
+def test_committed_design_maps_without_term_in_a_long_folder(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("TERM", raising=False)
+    deep = tmp_path / ("folder" * 15)
+    deep.mkdir()
+    assert main(["--lib", str(MADEUP), "--out", str(deep / "out")]) == 0
+    assert capsys.readouterr().out.splitlines()[-1].startswith("map: PASS adder_select on ")
+
+
 def test_library_without_two_input_gate_fails(tmp_path, capsys):
     assert run(tmp_path, "--lib", str(MADEUP)) == 0
     text = MADEUP.read_text()
