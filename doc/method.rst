@@ -297,6 +297,11 @@ OR2, and NOR2 gate", then an assertion in ``Nf_ManCutMatch``), and mux2_1 and a2
 taken as such. The library therefore holds nand2_1 as a seventh cell, characterised and signed off
 like the others. The mapped design holds 5 clkinv_4, 1 mux2_1 and 7 nand2_1.
 
+Yosys runs with ``TERM=xterm``. In the clean-clone CI at commit 7b1e3de, with its empty environment,
+the run on pytest's temporary folder never ended, Yosys waiting on ABC's output and ABC on its input.
+By hand it hung with TERM unset or ``dumb`` and a work folder path of about 60 characters or more,
+and ended normally with ``TERM=xterm`` (``tests/test_mapping.py::test_committed_design_maps_without_term_in_a_long_folder``).
+
 Model loading and pipe mode
 ---------------------------
 
