@@ -5,7 +5,8 @@ Every arc is characterised in ngspice with an ideal ramp on its input and a lump
 load. The NLDM tables come from the output's crossings, and the CCS vectors and receiver tables come
 from the load current and the input pin current of the same transients. Where the build departs from,
 or adds to, the wording of "snapccs: architecture", we note here what the code does and the run that
-decided it. The probe scripts are committed under ``reports/probes/``.
+decided it. The probe scripts are committed under ``reports/probes/`` and run from the project root
+with the venv active (``python reports/probes/<name>.py``).
 
 Transient step
 --------------
@@ -205,6 +206,10 @@ times the widening target (about 6 %), with the load axis already at 13 points (
 performance.md``, mux2_1 A0 and A1). signoff's between-point check passed at the points it chose.
 Taking each table's own largest value would smooth the table, but the transition and the vector
 would then come from different states.
+
+``reports/probes/a21oi_2_b1_states.py`` prints the 50 % delays of a21oi_2 B1->Y on both output
+edges in each of the three states, at 0.1 ns into the arc's largest and 4th load. Run during the
+second read of this change, it gave 772.8, 1037.7 and 1056.9 ps for Y rising into 0.128 pF.
 
 The case of the second review of the plan (a21oi_2 B1 falling, 0.1 ns,
 0.128 pF: 773, 1038 and 1057 ps) is

@@ -54,15 +54,6 @@ def bilinear(xs, ys, table, x, y):
             + (1 - u) * v * tab[i, j + 1] + u * v * tab[i + 1, j + 1])
 
 
-def quantities(res: dict) -> dict:
-    """NLDM figures of one reduced transient, keyed by Liberty table name."""
-    q = {}
-    for e in res["edges"]:
-        q["cell_" + e["out"]] = e["delay"]
-        q[e["out"] + "_transition"] = e["slew"]
-    return q
-
-
 @dataclass
 class Widening:
     """Grid widening of one arc by geometric midpoints (architecture section 3)."""
@@ -180,11 +171,13 @@ class ArcJob:
 
 # SIDE STATES
 
-def output_edge(result: dict, out: str) -> dict:
-    """The edge record of one reduced transient whose output moves in direction out."""
-    found = [e for e in result["edges"] if e["out"] == out]
+def edge_of(result: dict, end: str, direction: str) -> dict:
+    """The edge record of one reduced transient whose input (end "in") or output (end "out") moves in
+    direction."""
+    found = [e for e in result["edges"] if e[end] == direction]
     if len(found) != 1:
-        raise ValueError(f"a reduced transient has {len(found)} output {out} edges, expected 1")
+        raise ValueError(f"a reduced transient has {len(found)} {'input' if end == 'in' else 'output'} "
+                         f"{direction} edges, expected 1")
     return found[0]
 
 
@@ -192,16 +185,21 @@ def slowest(results: list[dict], out: str) -> int:
     """Index of the side state with the largest delay on output edge out; the first of equal ones."""
     if not results:
         raise ValueError("no side state to choose from")
-    delays = [output_edge(r, out)["delay"] for r in results]
+    delays = [edge_of(r, "out", out)["delay"] for r in results]
     return max(range(len(delays)), key=lambda m: (delays[m], -m))
 
 
+def written_edge(results: list[dict], out: str) -> tuple[int, dict]:
+    """The state a group with no when carries at one point on output edge out, and its edge record."""
+    m = slowest(results, out)
+    return m, edge_of(results[m], "out", out)
+
+
 def written_quantities(results: list[dict]) -> dict:
-    """The NLDM entries a group with no when carries at one point: per output edge, delay and
-    transition of the slowest side state."""
+    """The NLDM entries at one point: per output edge, delay and transition of the slowest state."""
     q = {}
     for out in ("rise", "fall"):
-        e = output_edge(results[slowest(results, out)], out)
+        _, e = written_edge(results, out)
         q["cell_" + out] = e["delay"]
         q[out + "_transition"] = e["slew"]
     return q
@@ -565,10 +563,8 @@ def arc_tables(job: ArcJob, thresholds: dict) -> ArcTables:
     vec = {"rise": [], "fall": []}
     for i, s in enumerate(w.slews):
         for k, c in enumerate(w.loads):
-            results = job.results[(s, c)]
             for out in ("rise", "fall"):
-                m = slowest(results, out)
-                e = output_edge(results[m], out)
+                m, e = written_edge(job.results[(s, c)], out)
                 chosen[out][i][k] = m
                 tab["cell_" + out][i][k] = e["delay"]
                 tab[out + "_transition"][i][k] = e["slew"]
@@ -579,13 +575,6 @@ def arc_tables(job: ArcJob, thresholds: dict) -> ArcTables:
                      rise_transition=tab["rise_transition"], fall_transition=tab["fall_transition"],
                      output_current_rise=vec["rise"], output_current_fall=vec["fall"],
                      states=list(job.states), chosen=chosen, receiver=group_receiver(job, thresholds))
-
-
-def input_edge(result: dict, direction: str) -> dict:
-    found = [e for e in result["edges"] if e["in"] == direction]
-    if len(found) != 1:
-        raise ValueError(f"a reduced transient has {len(found)} input {direction} edges, expected 1")
-    return found[0]
 
 
 def edge_capacitance(edge: dict, thresholds: dict) -> float:
@@ -601,8 +590,8 @@ def middle(job: ArcJob) -> tuple[float, float]:
 
 def slowest_input_edge(results: list[dict], direction: str) -> dict:
     """The input edge record of the state slowest on the output edge that this input edge causes."""
-    out = input_edge(results[0], direction)["out"]
-    return input_edge(results[slowest(results, out)], direction)
+    out = edge_of(results[0], "in", direction)["out"]
+    return edge_of(results[slowest(results, out)], "in", direction)
 
 
 def group_receiver(job: ArcJob, thresholds: dict) -> PinTables:
@@ -636,13 +625,13 @@ def pin_tables(pin: str, jobs: list[ArcJob], thresholds: dict) -> PinTables:
     rc = {(n, d): [] for n in ("c1", "c2") for d in ("rise", "fall")}
     for s in slews:
         for d in ("rise", "fall"):
-            edges = [input_edge(r, d) for j in jobs for r in j.results[(s, middle(j)[1])]]
+            edges = [edge_of(r, "in", d) for j in jobs for r in j.results[(s, middle(j)[1])]]
             rc[("c1", d)].append(max(e["c1"] for e in edges))
             rc[("c2", d)].append(max(e["c2"] for e in edges))
     caps = []
     for j in jobs:
         for r in j.results[middle(j)]:
-            rise, fall = (edge_capacitance(input_edge(r, d), thresholds) for d in ("rise", "fall"))
+            rise, fall = (edge_capacitance(edge_of(r, "in", d), thresholds) for d in ("rise", "fall"))
             caps.append((0.5 * (rise + fall), rise, fall))
     return PinTables(pin=pin, capacitance=max(c[0] for c in caps), rise_capacitance=max(c[1] for c in caps),
                      fall_capacitance=max(c[2] for c in caps), index_1=slews,

@@ -433,3 +433,17 @@ def read_back(path):
     """Parse a written file with liberty-parser; returns the library Group."""
     from liberty.parser import parse_liberty
     return parse_liberty(Path(path).read_text())
+
+
+def name_of(group) -> str:
+    return str(group.args[0]).strip('"')
+
+
+def timing_groups(library):
+    """(cell, output pin, related pin, timing_sense, timing group) of every timing group of a library read
+    by read_back, in file order."""
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                yield (name_of(cell), name_of(pin), str(timing["related_pin"]).strip('"'),
+                       str(timing["timing_sense"]).strip('"'), timing)

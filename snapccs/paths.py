@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from . import logic, measure, spice
+from .liberty import timing_groups
 from .reduce import windows
 
 CALCULATORS = ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi", "ccs_ceff", "prima", "lumped_cap")
@@ -710,13 +711,10 @@ def liberty_pins(lib) -> dict:
 
 def liberty_index(lib, cell: str, related: str, pin: str, sense: str) -> tuple[list, list]:
     """index_1 and index_2 of the written group's cell_rise."""
-    for c in lib.get_groups("cell"):
-        if str(c.args[0]).strip('"') != cell:
-            continue
-        for t in c.get_group("pin", pin).get_groups("timing"):
-            if (str(t["related_pin"]).strip('"'), str(t["timing_sense"]).strip('"')) == (related, sense):
-                table = t.get_group("cell_rise")
-                return list(table.get_array("index_1")[0]), list(table.get_array("index_2")[0])
+    for group in timing_groups(lib):
+        if group[:4] == (cell, pin, related, sense):
+            table = group[4].get_group("cell_rise")
+            return list(table.get_array("index_1")[0]), list(table.get_array("index_2")[0])
     raise PathsError(f"the written Liberty has no group {related}->{pin} {sense} in {cell}")
 
 

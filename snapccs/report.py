@@ -74,28 +74,23 @@ def _stats(e: np.ndarray) -> dict:
 
 def written_groups(lib: str | Path) -> dict:
     """{(cell, "A-X"): [(timing_sense, {(table, "i j"): ps})]} of a written Liberty, groups in file order."""
-    from liberty.parser import parse_liberty
+    from .liberty import read_back, timing_groups
     try:
-        library = parse_liberty(Path(lib).read_text())
+        library = read_back(lib)
     except Exception as e:  # liberty-parser raises several unrelated types
         raise ValueError(f"{lib}: Liberty does not parse: {e}") from None
     groups: dict = {}
-    for cell in library.get_groups("cell"):
-        name = str(cell.args[0]).strip('"')
-        for pin in cell.get_groups("pin"):
-            for timing in pin.get_groups("timing"):
-                arc = f"{str(timing['related_pin']).strip(chr(34))}-{str(pin.args[0]).strip(chr(34))}"
-                values = {}
-                for table in TABLES:
-                    found = timing.get_groups(table)
-                    if len(found) != 1:
-                        raise ValueError(f"{lib}: {name} {arc} has {len(found)} {table} tables")
-                    array = found[0].get_array("values")
-                    for i, row in enumerate(array):
-                        for j, v in enumerate(row):
-                            values[(table, f"{i} {j}")] = float(v) * 1000.0
-                sense = str(timing["timing_sense"]).strip('"')
-                groups.setdefault((name, arc), []).append((sense, values))
+    for cell, pin, related, sense, timing in timing_groups(library):
+        arc = f"{related}-{pin}"
+        values = {}
+        for table in TABLES:
+            found = timing.get_groups(table)
+            if len(found) != 1:
+                raise ValueError(f"{lib}: {cell} {arc} has {len(found)} {table} tables")
+            for i, row in enumerate(found[0].get_array("values")):
+                for j, v in enumerate(row):
+                    values[(table, f"{i} {j}")] = float(v) * 1000.0
+        groups.setdefault((cell, arc), []).append((sense, values))
     return groups
 
 

@@ -56,9 +56,7 @@ def test_cases_hold_the_paths_the_brief_asks_for(design):
     assert {("mux2_1", "A0"), ("mux2_1", "A1")} & drivers
     for s in specs:
         assert 1 <= len(s.segments) <= 4
-        # clkbuf_8 is also given a heavier net, up to 4 segments of 50 fF
-        limit = 200.0 if s.driver.endswith("clkbuf_8") else 45.0
-        assert 5.0 <= sum(c for _, _, c in s.segments) <= limit
+        assert 5.0 <= sum(c for _, _, c in s.segments) <= 45.0
         assert 0.02 <= s.slew <= 0.6
     assert {0.334, 0.454} <= {s.slew for s in specs if s.driver.endswith("clkbuf_1")}
     assert len(design.ports) == len(specs)
@@ -77,10 +75,33 @@ def test_spef_of_path_one_by_hand(design):
     assert design.slews["in1"] == 0.02 and design.loads["out1_1"] == 0.004
 
 
+CASE = "set_case_analysis 0 [get_ports in9_A1]"
+DISABLE = "set_disable_timing -from A1 -to Y [get_cells r9_2]\n"
+
+
 @pytest.mark.parametrize("name, old, new, words", [
     ("paths.spef", "2 n1:1 2.5", "2 n1:1 2.5 extra", "unparsed line"),
     ("paths.sdc", "set_load 0.004 [get_ports out1_1]", "set_loadd 0.004 [get_ports out1_1]", "unparsed line"),
     ("paths.sdc", "set_load 0.004 [get_ports out1_1]\n", "", "no input transition or load for out1_1"),
+    # held side inputs
+    ("paths.sdc", CASE, "set_case_analysis 2 [get_ports in9_A1]", "case value 2 is not 0 or 1"),
+    ("paths.sdc", CASE, "set_case_analysis 0 [get_ports in9_A1", "unparsed line"),
+    ("paths.sdc", CASE + "\n", "", "no input transition or load for in9_A1"),
+    ("paths.sdc", CASE + "\n", CASE + "\nset_case_analysis 0 [get_ports out9_1]\n",
+     "set_case_analysis on out9_1, which is not an input port"),
+    ("paths.sdc", CASE + "\n", CASE + "\nset_case_analysis 0 [get_ports in9]\n",
+     "set_case_analysis on in9, which has an input transition"),
+    # their arcs cut
+    ("paths.sdc", DISABLE, "set_disable_timing -from A1 -to Y [get_cells r9_2\n", "unparsed line"),
+    ("paths.sdc", DISABLE, "set_disable_timing -from A1 Y [get_cells r9_2]\n", "unparsed line"),
+    ("paths.sdc", DISABLE, "set_disable_timing -from A1 -to Y [get_pins r9_2]\n", "unparsed line"),
+    ("paths.sdc", DISABLE, "set_disable_timing -from A1 -to Y [get_cells r9_9]\n", "no instance r9_9"),
+    ("paths.sdc", DISABLE, "set_disable_timing -from C1 -to Y [get_cells r9_2]\n", "r9_2 has no pin C1"),
+    ("paths.sdc", DISABLE, "set_disable_timing -from A1 -to Z [get_cells r9_2]\n", "r9_2 has no pin Z"),
+    ("paths.sdc", DISABLE, "", "no set_disable_timing from the held pin r9_2/A1"),
+    ("paths.sdc", DISABLE, DISABLE + DISABLE, "r9_2/A1 is disabled twice"),
+    ("paths.sdc", DISABLE, DISABLE + "set_disable_timing -from B1 -to Y [get_cells r9_2]\n",
+     "set_disable_timing from r9_2/B1, which set_case_analysis does not hold"),
 ])
 def test_garbled_case_files_fail(tmp_path, name, old, new, words):
     copy = tmp_path / "cases"
@@ -354,56 +375,12 @@ def test_committed_mux_driver_runs_a_deck_a_state_with_the_net_behind_it(design,
     assert paths.judged_pins(decks) == side["downstream"]
 
 
-@pytest.mark.parametrize("old, new, words", [
-    ("set_case_analysis 0 [get_ports in9_A1]", "set_case_analysis 2 [get_ports in9_A1]", "case value 2 is not 0 or 1"),
-    ("set_case_analysis 0 [get_ports in9_A1]", "set_case_analysis 0 [get_ports in9_A1", "unparsed line"),
-    ("set_case_analysis 0 [get_ports in9_A1]\n", "", "no input transition or load for in9_A1"),
-    ("set_case_analysis 0 [get_ports in9_A1]\n", "set_case_analysis 0 [get_ports in9_A1]\n"
-     "set_case_analysis 0 [get_ports out9_1]\n", "set_case_analysis on out9_1, which is not an input port"),
-    ("set_case_analysis 0 [get_ports in9_A1]\n", "set_case_analysis 0 [get_ports in9_A1]\n"
-     "set_case_analysis 0 [get_ports in9]\n", "set_case_analysis on in9, which has an input transition"),
-])
-def test_garbled_case_analysis_fails(tmp_path, old, new, words):
-    copy = tmp_path / "cases"
-    shutil.copytree(CASES, copy)
-    text = (copy / "paths.sdc").read_text()
-    assert old in text
-    (copy / "paths.sdc").write_text(text.replace(old, new, 1))
-    with pytest.raises(paths.PathsError, match=words):
-        paths.read_cases(copy)
-
-
 def test_committed_cases_disable_every_held_pin(design):
     assert design.disabled["r9_2"] == {"A1": "Y", "A2": "Y"}
     assert design.disabled["d20"] == {"A0": "X", "S": "X"}
     held = {(inst, pin) for inst, (_, conns) in design.instances.items() for pin, net in conns.items()
             if net in design.cases}
     assert held == {(inst, pin) for inst, sides in design.disabled.items() for pin in sides}
-
-
-DISABLE = "set_disable_timing -from A1 -to Y [get_cells r9_2]\n"
-
-
-@pytest.mark.parametrize("new, words", [
-    ("set_disable_timing -from A1 -to Y [get_cells r9_2\n", "unparsed line"),
-    ("set_disable_timing -from A1 Y [get_cells r9_2]\n", "unparsed line"),
-    ("set_disable_timing -from A1 -to Y [get_pins r9_2]\n", "unparsed line"),
-    ("set_disable_timing -from A1 -to Y [get_cells r9_9]\n", "no instance r9_9"),
-    ("set_disable_timing -from C1 -to Y [get_cells r9_2]\n", "r9_2 has no pin C1"),
-    ("set_disable_timing -from A1 -to Z [get_cells r9_2]\n", "r9_2 has no pin Z"),
-    ("", "no set_disable_timing from the held pin r9_2/A1"),
-    (DISABLE + DISABLE, "r9_2/A1 is disabled twice"),
-    (DISABLE + "set_disable_timing -from B1 -to Y [get_cells r9_2]\n",
-     "set_disable_timing from r9_2/B1, which set_case_analysis does not hold"),
-])
-def test_garbled_disable_timing_fails(tmp_path, new, words):
-    copy = tmp_path / "cases"
-    shutil.copytree(CASES, copy)
-    text = (copy / "paths.sdc").read_text()
-    assert DISABLE in text
-    (copy / "paths.sdc").write_text(text.replace(DISABLE, new, 1))
-    with pytest.raises(paths.PathsError, match=words):
-        paths.read_cases(copy)
 
 
 def test_side_pin_disabled_to_another_pin_fails(tmp_path, kit):

@@ -1,6 +1,3 @@
-# Run from the project root with the venv active: python reports/probes/a21oi_2_b1_states.py
-# One ngspice session a side state (A1, A2 in 00, 01, 10), slew 0.1 ns into the arc's largest and 4th
-# load; prints the 50 % delays of both output edges (ngspice meas) in ps.
 import sys
 import tomllib
 from pathlib import Path

@@ -1,6 +1,3 @@
-# Run from the project root with the venv active: python reports/probes/tmax_rule.py
-# Each corner of the kit's grid of clkbuf_1 and clkinv_4 (tt, plain) with both maximum-step rules;
-# prints delay, slew and transient time of both output edges.
 import functools
 import sys
 import tomllib
@@ -14,6 +11,8 @@ cfg = tomllib.loads(Path("configs/sky130_hd.toml").read_text())
 st = cli.Setup(cfg, Path.cwd())
 red = functools.partial(reduce_arc, thresholds=st.thresholds())
 for job in st.jobs:
+    if job.cell not in ("sky130_fd_sc_hd__clkbuf_1", "sky130_fd_sc_hd__clkinv_4"):
+        continue
     arc = job.arc
     res = spice.run_batch(job.decks[0], ch.calib_points(arc), Path("build/runs/probe"), red, "calibration")
     for p, r in zip(ch.calib_points(arc), res):

@@ -94,11 +94,11 @@ slew = 0.02
 segments = [[0, 100.0, 10.0], [1, 100.0, 10.0], [2, 100.0, 10.0]]
 receivers = [[3, "sky130_fd_sc_hd__a21oi_2", 8.0, "A1"]]
 
-# clkbuf_8, buf_2, mux2_1 and a21oi_2 as drivers, clkbuf_8 also on a heavier net
+# clkbuf_8, buf_2, mux2_1 and a21oi_2 as drivers
 [[path]]
 driver = "sky130_fd_sc_hd__clkbuf_8"
 slew = 0.15
-segments = [[0, 150.0, 30.0], [1, 200.0, 40.0], [2, 120.0, 25.0], [3, 180.0, 45.0]]
+segments = [[0, 150.0, 10.0], [1, 200.0, 12.0], [2, 120.0, 10.0], [3, 180.0, 12.0]]
 receivers = [[2, "sky130_fd_sc_hd__clkinv_4", 60.0], [4, "sky130_fd_sc_hd__buf_2", 25.0]]
 
 [[path]]
