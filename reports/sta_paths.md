@@ -4,7 +4,7 @@ Each path is an input ramp into a driver cell, an RC tree of 1 to 4 pi segments 
 
 The side inputs of a multi-input cell are input ports held by `set_case_analysis`, and their arcs to the output are also disabled with `set_disable_timing`. OpenSTA 3.1.0 merges the slew of an arc disabled by a constant into the output slew (fixed upstream in OpenSTA pull request #401, "dcalc: no slew merge for constant disabled arcs"). With `set_case_analysis` alone, the held A1 and A2 arcs of d22 (a21oi_2 entered at B1) set the fall slew at d22/Y to 194.9 ps against 118.0 ps in ngspice, and r22_1/Y rise arrived 10.3 % late under `ccs_ceff`.
 
-Made by `snapccs paths --lib build/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib --out reports/sta_paths.md, at commit c6d1227416a3; ngspice-45; 0 path transients run, 32 from the cache`.
+Made by `snapccs paths --lib build/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib --out reports/sta_paths.md, at commit 7d845a7ec068; ngspice-45; 0 path transients run, 32 from the cache`.
 
 ## Paths
 
@@ -26,7 +26,7 @@ A receiver or driver with a pin named is a multi-input cell entered at that pin.
 | in12 | clkinv_4 | 0.4 | 3 | 420 | 28 | a21oi_2 A2 (4), clkbuf_8 (20) |
 | in13 | clkbuf_1 | 0.3 | 1 | 50 | 12 | buf_2 (15), clkbuf_8 (30) |
 | in14 | clkinv_4 | 0.02 | 3 | 300 | 30 | a21oi_2 A1 (8) |
-| in15 | clkbuf_8 | 0.15 | 4 | 650 | 140 | clkinv_4 (60), buf_2 (25) |
+| in15 | clkbuf_8 | 0.15 | 4 | 650 | 44 | clkinv_4 (60), buf_2 (25) |
 | in16 | clkbuf_8 | 0.6 | 1 | 30 | 20 | clkbuf_1 (5) |
 | in17 | buf_2 | 0.03 | 3 | 270 | 35 | clkbuf_1 (5), clkinv_4 (7) |
 | in18 | buf_2 | 0.5 | 4 | 800 | 40 | clkinv_4 (3) |
@@ -39,12 +39,12 @@ A receiver or driver with a pin named is a multi-input cell entered at that pin.
 
 | calculator | gated | run | median arrival error (%) | worst arrival error (%) | at | median slew error (%) | worst slew error (%) | at |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| dmp_ceff_elmore | yes | clean | 0.8 | -5.7 | r22_2/X fall | 2.6 | -16.5 | r15_1/Y rise |
-| dmp_ceff_two_pole | no | clean | 0.7 | -6.0 | r15_1/Y rise | 2.7 | -17.8 | r15_1/Y fall |
-| arnoldi | no | clean | 1.1 | +6.5 | r15_1/A fall | 1.7 | +18.9 | d15/X fall |
-| ccs_ceff | yes | clean | 0.8 | -5.4 | r22_2/X fall | 1.3 | -16.3 | r15_1/Y rise |
-| prima | no | clean | 1.3 | -8.4 | d8/Y fall | 1.4 | -16.7 | r15_1/Y rise |
-| lumped_cap | no | clean | 1.4 | +12.7 | d15/X fall | 2.3 | -18.3 | r15_1/Y fall |
+| dmp_ceff_elmore | yes | clean | 0.7 | -5.7 | r22_2/X fall | 2.5 | -14.6 | r1_1/Y rise |
+| dmp_ceff_two_pole | no | clean | 0.7 | -5.7 | r22_2/X fall | 2.7 | -14.6 | r1_1/Y rise |
+| arnoldi | no | clean | 1.0 | -5.3 | r22_2/X fall | 1.7 | +21.2 | d15/X fall |
+| ccs_ceff | yes | clean | 0.8 | -5.4 | r22_2/X fall | 1.3 | -14.2 | r1_1/Y rise |
+| prima | no | clean | 1.4 | -8.4 | d8/Y fall | 1.4 | -14.8 | r1_1/Y rise |
+| lumped_cap | no | clean | 1.4 | -7.1 | r14_1/Y fall | 2.3 | -14.7 | r1_1/Y rise |
 
 ## Arrival at every judged pin
 
@@ -172,16 +172,16 @@ ngspice in ps; each calculator as its error against ngspice in %.
 | r14_1/A1 | fall | 62.6 | +0.7 | +0.8 | +3.8 | +0.9 | +0.2 | -3.2 |
 | r14_1/Y | rise | 194.8 | -4.0 | -4.1 | -2.3 | -3.7 | -4.2 | -5.6 |
 | r14_1/Y | fall | 129.5 | -4.9 | -5.0 | -4.1 | -3.5 | -4.4 | -7.1 |
-| d15/X | rise | 236.2 | +0.4 | +0.4 | -2.6 | -1.7 | -0.8 | +11.9 |
-| d15/X | fall | 235.0 | +0.5 | +0.5 | +4.4 | +0.1 | -1.7 | +12.7 |
-| r15_1/A | rise | 278.6 | -1.0 | -0.5 | -0.8 | -0.4 | -0.8 | -5.1 |
-| r15_1/A | fall | 275.2 | -0.6 | -0.1 | +6.5 | -0.4 | -1.2 | -3.8 |
-| r15_1/Y | rise | 449.4 | -4.9 | -6.0 | +2.5 | -4.5 | -5.5 | -9.0 |
-| r15_1/Y | fall | 462.7 | -4.4 | -4.9 | -2.3 | -2.7 | -3.5 | -7.9 |
-| r15_2/A | rise | 290.1 | -1.5 | -0.6 | -0.8 | -0.6 | -0.8 | -8.9 |
-| r15_2/A | fall | 286.6 | -1.0 | -0.1 | +6.3 | -1.2 | -1.2 | -7.6 |
-| r15_2/X | rise | 502.1 | -1.5 | -1.7 | -0.3 | -0.1 | -1.0 | -6.5 |
-| r15_2/X | fall | 508.6 | -3.3 | -5.2 | +2.6 | -2.4 | -4.5 | -9.8 |
+| d15/X | rise | 165.7 | +0.0 | +0.0 | -1.2 | -1.5 | -2.3 | +5.4 |
+| d15/X | fall | 190.0 | +0.5 | +0.5 | -0.7 | -0.4 | -2.3 | +5.1 |
+| r15_1/A | rise | 181.2 | -0.6 | -0.3 | -0.5 | -1.1 | -2.2 | -3.6 |
+| r15_1/A | fall | 204.1 | +0.2 | +0.5 | +0.5 | -0.7 | -2.1 | -2.2 |
+| r15_1/Y | rise | 327.0 | -3.3 | -3.7 | -1.4 | -3.8 | -5.0 | -5.8 |
+| r15_1/Y | fall | 313.8 | -4.8 | -5.1 | -3.4 | -4.1 | -5.1 | -7.0 |
+| r15_2/A | rise | 184.8 | -0.8 | -0.4 | -0.5 | -1.2 | -2.1 | -5.5 |
+| r15_2/A | fall | 207.6 | -0.0 | +0.5 | +0.5 | -1.1 | -2.0 | -3.9 |
+| r15_2/X | rise | 364.7 | -1.8 | -2.1 | -0.9 | -1.2 | -2.3 | -4.7 |
+| r15_2/X | fall | 380.4 | -2.6 | -3.3 | -1.2 | -2.9 | -4.3 | -5.9 |
 | d16/X | rise | 228.7 | -0.2 | -0.2 | -0.2 | -0.2 | +1.0 | -0.2 |
 | d16/X | fall | 341.6 | -0.3 | -0.3 | -0.3 | -0.2 | +0.1 | -0.3 |
 | r16_1/A | rise | 229.1 | -0.2 | -0.2 | -0.2 | -0.2 | +1.0 | -0.4 |
