@@ -11,7 +11,7 @@ SIGNOFF_CONFIG = signoff/hd_plain.toml
 # signoff runs `python3 -m snapccs.bench.<name>`: the venv's python comes first.
 VENV_PATH = PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: install lib plan test signoff pending check bench release clean require-signoff sample report paths map
+.PHONY: install lib plan test signoff pending check bench release clean require-signoff sample report paths map unseen
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -24,6 +24,10 @@ lib: $(VENV)/.installed
 	$(VENV)/bin/snapccs characterise --config $(CONFIG)
 	$(VENV)/bin/snapccs characterise --config $(CONFIG) --cells sky130_fd_sc_hd__clkbuf_1 \
 	  --lib-out build/lib/sample/sky130_fd_sc_hd__clkbuf_1__tt_025C_1v80.lib
+
+# Every written timing group within the specification's bound at the midpoints its grid left out.
+unseen: $(VENV)/.installed
+	$(VENV)/bin/python -m snapccs.unseen build/summary.json
 
 plan: $(VENV)/.installed
 	$(VENV)/bin/snapccs plan --config $(CONFIG)
@@ -62,6 +66,7 @@ pending: $(VENV)/.installed
 # The library is built first: the tests read it and its cache (a copy rebuilt at another root, B4).
 check: require-signoff
 	$(MAKE) --no-print-directory lib
+	$(MAKE) --no-print-directory unseen
 	$(MAKE) --no-print-directory paths
 	$(MAKE) --no-print-directory map
 	$(MAKE) --no-print-directory test

@@ -9,8 +9,11 @@ review of the architecture", sections "Ordinary operation", "Limits, errors and 
 "Budgets" (O1 to O5, L1 to L5, B1 to B5). The second review of the plan read the architecture and the
 locked specification and raised four cases. The review of the changes after the first landing is the
 section "Review of the changes after the first landing (commit 72f5d07)" of the same document (C1 to
-C4), and the same review found the further rows marked 72f5d07. Tests are named by their pytest node
-ids, and ``make check`` is the project's test command.
+C4), and the same review found the further rows marked 72f5d07. The review of the changes at commit
+1680405 is the section "Review of the changes at commit 1680405" (D1 to D4). A review of the written
+library at that commit ran ngspice at off-grid points and a mutation audit of the unit tests, and
+gave the rows marked 1680405. Tests are named by their pytest node ids, and ``make check`` is the
+project's test command.
 
 .. list-table::
    :header-rows: 1
@@ -180,24 +183,24 @@ ids, and ``make check`` is the project's test command.
      - A correct slowest-state vector of a21oi_2 compared with side state 00 uses about 7 times its
        bound.
      - high
-     - A timing group with no ``when`` is compared, at each slew and load, with the slowest side state
-       there, as signoff does for NLDM. Every state is still simulated.
-     - Not built yet. The side states and the state of each written entry are built
-       (``<library>.states.json``); playback is step 4. Pending row
-       ``brief:bench:playback-slowest-state``.
+     - Each side state of an arc is now a conditional group of its own (row 1680405, optimistic slew),
+       so playback compares each group with the cell held in its own state.
+     - Not built yet (step 4). Pending row ``brief:bench:playback-side-states``.
    * - C1, side states against the timed-path gate
      - a21oi_2 B1 to Y rising is 158 ps at 10 fF with A1,A2 = 10 (the slowest state, which the
        library carries) and 116 ps with 00. A path that holds 00 gets 238 ps from OpenSTA against
        196 ps from ngspice, 21 % apart on an exact model.
      - high
-     - Paths and playback hold the side inputs at the state each written entry came from, and report
-       the spread of the other states without gating it.
-     - Built for the timed paths. ``tests/test_paths.py::test_gate_takes_the_run_of_the_written_state``,
-       ``tests/test_paths.py::test_written_state_is_the_nearest_entry_in_both_axes`` and
-       ``make paths``: on the committed path ``in9`` (a21oi_2 B1 into 10 fF) the written state is
-       A1,A2 = 10, and OpenSTA is 3.1 % (``ccs_ceff``) and 3.3 % (``dmp_ceff_elmore``) off the run in
-       that state, where the run with 00 would put it 11 % off (``reports/sta_paths.md``). Playback is
-       not built yet (pending row ``brief:bench:playback-slowest-state``).
+     - The review's fix held the side inputs at the state each written entry came from. Since each
+       state became a conditional group (row D1), OpenSTA times such a path with the side inputs free
+       and takes the worst over the groups, and each pin is compared with the worst over one ngspice
+       run per state. The spread of the states is reported.
+     - ``tests/test_paths.py::test_gate_judges_against_the_worst_state``,
+       ``tests/test_paths.py::test_worst_over_states_takes_arrival_and_slew_from_different_states``
+       and ``make paths``: on the committed path ``in9`` (a21oi_2 B1 into 10 fF) ``r9_2/Y`` rises at
+       284.3, 307.2 and 326.8 ps in the states 00, 01 and 10, and OpenSTA is 3.3 %
+       (``dmp_ceff_elmore``) and 3.1 % (``ccs_ceff``) off the worst (``reports/sta_paths.md``).
+       Playback is not built yet (pending row ``brief:bench:playback-side-states``).
    * - C2, the overhead budget with pipe mode
      - A ``reset`` after each ``alterparam`` costs 0.034 to 0.061 s against 0.25 to 0.30 s a
        transient (14 %, and 44 % at 0.08 s transients). Large decks handed out largest first leave
@@ -289,10 +292,113 @@ ids, and ``make check`` is the project's test command.
      - Fixed. The check runs on the written vectors.
      - ``tests/test_library.py::test_every_written_vector_holds_its_charge`` (``check_vector_charge``
        on every written vector).
+   * - 1680405, optimistic slew
+     - mux2_1 A0 rise_transition at 0.758 ns and 0.751 fF: the one unconditional group wrote 32.0 ps,
+       from the state slowest by delay, where the other state gives 39.9 ps (3.94 times the bound).
+       A1 fall_transition at 1.2 to 1.45 ns and 4 to 6.4 fF was written 12 to 14 ps below the slower
+       state, so a downstream stage saw an optimistic slew.
+     - high
+     - An arc with several side states is written as one timing group per state, with ``when`` and
+       ``sdf_cond`` of that state and its own tables and vectors, and no unconditional group.
+     - ``tests/test_library.py::test_conditional_groups_hold_ngspice_off_the_grid`` (the review's
+       points, each group against ngspice in its own state),
+       ``tests/test_library.py::test_multi_state_arcs_are_written_as_conditional_groups_only``,
+       ``tests/test_library.py::test_every_conditional_group_holds_its_own_state``,
+       ``tests/test_characterise.py::test_each_state_is_a_group_of_its_own_with_its_when``, and
+       signoff's arcs check, which compares each group with the state its ``when`` allows.
+   * - 1680405, a step between grid points
+     - Where the delay-slowest state of mux2_1 A0 and A1 changes, near 5 fF at large input slews, the
+       written rise_transition stepped. At 1.45 ns and 5.06 fF 82.75 ps was interpolated against
+       77.81 ps simulated, 1.27 times the bound. The widening had measured this miss (6.43 times its
+       target) and the library was written anyway.
+     - high
+     - Each conditional group is one circuit state and widens its own grid. The midpoints that the
+       widening simulated and did not keep are judged in units of the specification's bound, per
+       group and table (``build/summary.json``), and ``make unseen`` fails above 1. A group that
+       misses is left out by ``[exclude] parts`` with a pending row.
+     - ``tests/test_library.py::test_conditional_groups_hold_ngspice_off_the_grid`` (A0 and A1 at
+       1.45 ns and 5.06 fF), ``tests/test_unseen.py`` (a group just past 1, unequal misses in both
+       orders, a missing or garbled summary), ``tests/test_characterise.py::test_unseen_is_the_worst_final_midpoint_of_each_table``,
+       ``tests/test_characterise.py::test_unseen_leaves_out_midpoints_the_grid_kept``, and the
+       ``make unseen`` step of ``make check``.
+   * - D1, OpenSTA keeps the slew of groups whose ``when`` is false
+     - a21oi_2 B1 in three groups, one ``cell_rise`` scaled by 1.3 and another group's
+       ``rise_transition`` by 1.5. With A1 = A2 = 0 held by case analysis, the arrival follows
+       ``when`` (510.1 ps), but the slew stays 473.9 ps against that state's 315.9 ps, so the next
+       clkinv_4 is 11 % late.
+     - medium
+     - A path through a multi-state arc is timed with no case analysis on that cell, so OpenSTA takes
+       the worst arrival and slew over the groups. ngspice runs the path once per side state, and each
+       pin is compared with the worst arrival and the worst slew over those runs.
+     - ``reports/probes/conditional_groups.py`` (what OpenSTA 3.1 propagates with the side inputs free
+       and with case analysis: "snapccs: method notes", section "Timed paths in OpenSTA"),
+       ``tests/test_paths.py::test_committed_cases_leave_side_ports_untimed_in_opensta``,
+       ``tests/test_paths.py::test_parse_sta_takes_untimed_side_pins_a_group_a_state_and_disabled_side_arcs``,
+       ``tests/test_paths.py::test_worst_over_states_takes_arrival_and_slew_from_different_states``,
+       and ``make paths``.
+   * - D2, the CI sample's budget and coverage
+     - The proposed CI sample (clkbuf_8, nand2_1, clkinv_4, a21oi_2) holds 56 % of the written points,
+       drops mux2_1, and still comes to about 38 min on 2 cores for plain and extracted.
+     - high
+     - CI keeps every cell and characterises on committed grids written by ``make grids``.
+     - Not built yet. It is the issue "One way through the package, committed grids so that CI fits
+       60 minutes on 2 cores, and progress while it runs".
+   * - D3, ``table2D`` holds its border values
+     - A 4 x 3 table of x^2 + 10 y gives 0 below both axes and 29 beyond both. As a CCS source it
+       would carry the first ``index_3`` current from the start of the simulation, about 7 fC before
+       the edge against 1.4 fC in a 0.79 fF load.
+     - medium-high
+     - The table file carries zero-current columns before the first time and V_out rows extended to
+       -0.3 V and Vdd + 0.3 V, and the time outside the characterised range is counted.
+     - Not built yet. It is the issue "Release 1 playback: the CCS driver as a current source into
+       unseen lumped loads, the receiver model against the transistor pin, and faults F1, F2 and F3".
+   * - D4, ``bench.py`` beside the package ``bench/``
+     - With ``bench/__init__.py``, ``import snapccs.bench`` loads the package and ``bench.py``'s
+       ``main`` is unreachable. Without it, ``python3 -m snapccs.bench.playback`` fails.
+     - medium
+     - ``make bench`` stays in ``perf.py``. No ``bench.py`` exists in the package.
+     - Holds now (``snapccs/perf.py``). The layout change is the issue "One way through the package,
+       committed grids so that CI fits 60 minutes on 2 cores, and progress while it runs".
+   * - 1680405, pin capacitance from the smallest state
+     - ``pin_tables`` taking the smallest state instead of the largest for the pin's ``capacitance``
+       passed every unit test. An understated pin capacitance makes every driver of that pin look fast.
+     - high
+     - A test on a two-group, two-state input.
+     - ``tests/test_characterise.py::test_pin_capacitance_is_the_largest_over_two_groups_of_two_states``
+       (the largest in either group order and either state order).
+   * - 1680405, vector end
+     - The clamp that zeroes the last current at a ringing turn was removed and nothing failed.
+     - medium
+     - A case whose turn, rounded to six digits, lies just past the zero of current.
+     - ``tests/test_ccs.py::test_vector_ends_at_zero_current_when_the_rounded_turn_passes_the_zero``
+       (both edges; on the planted copy the last current was -7.2e-8 mA).
+   * - 1680405, receiver split
+     - ``receiver_caps`` splitting C1 and C2 at the first crossing of the delay threshold instead of
+       the last passed.
+     - medium
+     - A pin whose input glitches across 50 % before its edge. An ideal capacitor alone cannot show
+       the fault, because its charge depends only on the end voltages, so the pin is 2C during the
+       glitch and C during the edge.
+     - ``tests/test_measure.py::test_receiver_caps_hold_the_edge_not_an_earlier_glitch_across_the_threshold``
+       (both edges; on the planted copy C1 came out 2C).
+   * - 1680405, vector start
+     - ``compress`` taking the first zero of charge instead of the last before the 1 % time passed.
+     - medium
+     - A bump with two dips.
+     - ``tests/test_ccs.py::test_vector_starts_at_the_last_zero_of_charge_after_two_dips`` (both
+       edges; on the planted copy the start was the first zero, 0.04 ns).
+   * - 1680405, simulation window
+     - ``ArcJob.estimate`` sizing the window from the fastest state passed the unit tests, and the
+       settle check would then raise at run time.
+     - medium
+     - A test with two states of different delays.
+     - ``tests/test_characterise.py::test_simulation_window_comes_from_the_slower_state`` (both
+       orders of the states).
 
-The first review gave no severities, and neither did the second review or the rows marked 72f5d07.
-Those severities are ours: high where the finding makes a correct model fail or lets a fault pass,
-medium otherwise. C1 to C4 carry the grades of their review.
+The first review gave no severities, and neither did the second review or the rows marked 72f5d07
+and 1680405. Those severities are ours: high where the finding makes a correct model fail, lets a
+fault pass or lets a miss be written, medium otherwise. C1 to C4 and D1 to D4 carry the grades of
+their review.
 
 The first review also lists points seen but not worked to a failing case. The one the project holds
 now is the code version in the cache key. The key carries a hash of ``measure.py``, ``ccs.py``,

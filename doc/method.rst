@@ -66,7 +66,19 @@ bound of 5 % or 2 ps divided by five.
 The floor is needed because a delay near zero has no meaningful relative error (clkinv_4's falling
 output at 1.5 ns and 0.5 fF has a delay of -18.7 ps). In a development run with a pure 1 % target
 (uncommitted code), the clkinv_4 grid filled to 13 x 13 and still reported a 27 % miss next to such a
-point. The worst remaining miss of each arc is listed in ``reports/performance.md``.
+point.
+
+Each timing group widens its own grid, so the groups of one arc can end on different indices. An axis
+stops at 13 points, and the target is then not always met. The midpoints of the final grid's intervals
+were simulated and are not in the table, so they are points the written table never saw. Their worst
+miss per group and table, in units of the specification's bound (``arc_error_pct`` and
+``arc_error_ps`` of the locked limits that ``[grid] limits`` names, 5 % or 2 ps), goes to
+``build/summary.json``, and ``make unseen`` (in ``make check``) fails when a written group is above 1.
+A group that misses must be left out by a committed exclusion (``[exclude] parts``, for example
+``sky130_fd_sc_hd__mux2_1/A0->X/positive_unate/A1&!S``) with a row of ``signoff/pending``.
+``reports/performance.md`` lists both figures for every group. On the run of ``make bench`` recorded
+there the worst unseen midpoint is 0.55 of the bound (a21oi_2 B1 ``!A1&A2``, ``cell_fall``), and no
+group is left out.
 
 Output current vectors
 ----------------------
@@ -131,10 +143,9 @@ tables only inside timing groups, and it ignores the pin-level group without a m
 ``liberty/LibertyReader.cc``).
 
 The values come from the arc's transients at the kit's middle load (the 4th of 7). A timing group's
-tables hold one value per slew of its widened axis, each from the group's slowest side state at that
-slew (the state whose output edge, caused by that input edge, has the largest delay). The pin-level
-tables take the largest value over every timing group of the pin and every side state, on the slews
-that every one of those groups ran (the kit's seven at least; all of a one-group pin's slews).
+tables hold one value per slew of its widened axis, from the group's own side state. The pin-level
+tables take the largest value over every timing group of the pin, on the slews that every one of
+those groups ran (the kit's seven at least; all of a one-group pin's slews).
 
 Pin capacitance
 ---------------
@@ -143,7 +154,7 @@ Pin ``rise_capacitance`` and ``fall_capacitance`` are the charge into the pin fr
 edge to the far slew threshold (80 % rising, 20 % falling), over that swing, at the kit's middle slew
 and middle load. From the receiver tables this is (0.5 C1 + 0.3 C2) / 0.8 (``snapccs/characterise.py``,
 ``edge_capacitance``). Pin ``capacitance`` is their mean. Each of the three is the largest over the
-pin's timing groups and side states. signoff holds them within a factor of 1.35 of its own charge
+pin's timing groups, and so over its side states. signoff holds them within a factor of 1.35 of its own charge
 over swing, which it gives as a range over the states (mux2_1 A1: 0.684 to 1.09 fF, written
 0.931 fF).
 
@@ -172,7 +183,7 @@ point carries its state, and the cache record names it (field ``side``).
 .. list-table::
    :header-rows: 1
 
-   * - timing group
+   * - arc
      - side states
    * - mux2_1 A0->X positive_unate
      - S=0 with A1=0 and A1=1
@@ -187,35 +198,67 @@ point carries its state, and the cache record names it (field ``side``).
    * - nand2_1 A->Y, B->Y negative_unate
      - B=1 and A=1
 
-A group with no ``when`` carries, at each slew and load and for each output edge, the state with the
-largest delay. Its transition and its ``output_current`` vector come from that same state, so the
-vector's half-charge time stays the written delay. Widening judges the written entries, so a midpoint
-is added where the interpolated slowest state misses the slowest state at the midpoint. The state of
-every written entry goes to ``<library>.states.json`` beside the Liberty, which the timed paths read.
-signoff's arcs check compares a delay with the slowest state that the group allows and passed on every
-group.
+An arc with more than one side state is written as one timing group per state, with ``when`` and
+``sdf_cond`` of that state in the kit's expression style (``!A1&!S``, the form of the kit's Verilog
+``specify`` conditions; the kit's tt Liberty has no ``sdf_cond``). Each group has its own grid, NLDM
+tables, ``output_current`` vectors and receiver tables, all from its own deck. No unconditional group
+is written for such an arc. An arc with one state keeps its one group with no ``when``. The
+calibration still runs every state of an arc, and each point's window and step come from the largest
+estimate over the states, so a point of one state runs exactly as the same point of another.
 
-On the grids of ``make lib`` at the commit that added side states, the slowest state is the same for every entry of
-a21oi_2 B1 (A1,A2 = 10, both edges) and of the falling output of mux2_1 A0 (A1=1) and A1 (A0=1).
-On the rising output of mux2_1 A0 it is A1=1 for 108 of 169 entries and A1=0 for 61, and on A1 it is
-A0=1 for 109 and A0=0 for 60. Where the slowest state changes, a transition table steps. On mux2_1 A0->X at 1.5 ns the two states
-rise in 220.6 and 219.4 ps into 4.48 fF and in 231.3 and 231.7 ps into 5.71 fF, with output slews of
-73.9 and 85.2 ps, and 83.8 and 94.4 ps. The written rise_transition therefore jumps between those
-loads, and bilinear interpolation at the geometric midpoint misses the slowest state there by 6.4
-times the widening target (about 6 %), with the load axis already at 13 points (``reports/
-performance.md``, mux2_1 A0 and A1). signoff's between-point check passed at the points it chose.
-Taking each table's own largest value would smooth the table, but the transition and the vector
-would then come from different states.
+Until commit 1680405 such an arc had one unconditional group, which took at each slew and load the
+state with the largest delay, and that state's transition and vector. Two faults came of it, both on
+mux2_1 A0 and A1. The slower state by delay was not always the slower by transition, so a downstream
+stage saw an optimistic slew. Where the delay-slowest state changed between grid points, near 5 fF at
+large input slews, the written transition stepped, and interpolation missed the slowest state there
+by 6.4 times the widening target with the load axis full. The points where those tables missed now
+hold within a quarter of the bound in each group (``python reports/probes/mux2_1_off_grid.py``, run on
+the library that ``make lib`` wrote from the working tree of this change on commit 1680405):
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc, point
+     - group
+     - rise_transition written / ngspice (ps)
+     - worst table, bound used
+   * - A0, 0.758 ns, 0.751 fF
+     - ``!A1&!S``
+     - 31.90 / 32.19
+     - cell_rise, 0.21
+   * - A0, 0.758 ns, 0.751 fF
+     - ``A1&!S``
+     - 39.47 / 39.86
+     - cell_rise, 0.23
+   * - A0, 1.45 ns, 5.06 fF
+     - ``!A1&!S``
+     - 77.99 / 77.82
+     - fall_transition, 0.09
+   * - A0, 1.45 ns, 5.06 fF
+     - ``A1&!S``
+     - 88.59 / 88.53
+     - cell_rise, 0.07
+   * - A1, 1.45 ns, 5.06 fF
+     - ``!A0&S``
+     - 77.99 / 77.82
+     - fall_transition, 0.09
+   * - A1, 1.45 ns, 5.06 fF
+     - ``A0&S``
+     - 88.59 / 88.54
+     - cell_rise, 0.07
+
+The earlier library wrote 32.0 ps at the first point, where the slower state gives 39.9 ps. These
+points are ``tests/test_library.py::test_conditional_groups_hold_ngspice_off_the_grid``.
+
+signoff's arcs check compares each conditional group with the state its ``when`` allows, and its
+reference check compares every group with the kit's one unconditional table, so a21oi_2 B1 weighs
+three times in the kit median.
 
 ``reports/probes/a21oi_2_b1_states.py`` prints the 50 % delays of a21oi_2 B1->Y on both output
-edges in each of the three states, at 0.1 ns into the arc's largest and 4th load. Run during the
-second read of this change, it gave 772.8, 1037.7 and 1056.9 ps for Y rising into 0.128 pF.
-
-The case of the second review of the plan (a21oi_2 B1 falling, 0.1 ns,
-0.128 pF: 773, 1038 and 1057 ps) is
-``tests/test_characterise.py::test_a21oi_2_b1_falling_writes_the_slowest_of_three_states``, and
-``tests/test_library.py::test_every_written_entry_is_the_slowest_state`` holds the written library to
-the cache records.
+edges in each of the three states, at 0.1 ns into the arc's largest and 4th load. It gave 772.8,
+1037.7 and 1056.9 ps for Y rising into 0.128 pF (A1,A2 = 00, 01, 10), and
+``tests/test_characterise.py::test_a21oi_2_b1_writes_each_of_three_states_in_its_own_group`` holds the
+three groups apart.
 
 Timed paths in OpenSTA
 ----------------------
@@ -233,18 +276,74 @@ and cache. The check fails on any error, warning, crash or unread line, and on a
 10 % off ngspice under ``dmp_ceff_elmore`` or ``ccs_ceff``. The other calculators and every slew are
 reported.
 
-A multi-input instance has its side inputs on ports of their own. For OpenSTA they are held with
-``set_case_analysis`` at one sensitizing state, and every arc from a side pin to the output is also
-disabled with ``set_disable_timing``. OpenSTA 3.1.0 merges into the output the slew of arcs that
-``set_case_analysis`` disables as constant (the upstream OpenSTA pull request #401, "dcalc: no slew
-merge for constant disabled arcs"). On path ``in22`` (a21oi_2 driven through B1 at 0.03 ns) that
-put the fall slew at ``d22/Y`` at 194.9 ps, the slew of A1->Y with a 0 ns input, against 118.0 ps
-in ngspice, and ``r22_1/Y`` rising 10.3 % late under ``ccs_ceff``. With the side arcs disabled it is
-0.1 % off. ngspice runs every sensitizing side state of the instance, and each pin and edge after it
-is judged on the run whose state is the one the written entry came from, at the entry nearest the
-instance's operating point (``<library>.states.json``). The other states' arrivals are reported, not
-gated. On the C1 path (``in9``, a21oi_2 B1 into 10 fF) the written state is A1,A2 = 10, and judged
-against the run with 00 the rising output would be 11 % off.
+A multi-input instance has its side inputs on ports of their own, with no input delay. OpenSTA 3.1
+still gives such a port an unclocked arrival of 0, so each side port also gets ``set_false_path
+-from``, which leaves it untimed. Every arc from a side pin to the output is disabled with
+``set_disable_timing``, because OpenSTA 3.1.0 merges into the output the slew of arcs that are
+disabled only as constant (the upstream OpenSTA pull request #401, "dcalc: no slew merge for constant
+disabled arcs"). Where the arc the path takes has one sensitizing state (a21oi_2 A1 and A2),
+``set_case_analysis`` also holds the side inputs at that state. Where it has several (mux2_1 A0 and
+A1, a21oi_2 B1), the written Liberty has one group per state and the side inputs are left free, so
+OpenSTA takes the worst over the groups. ngspice runs such a path once in every sensitizing state,
+and each pin and edge is judged on the latest arrival and the slowest slew over those runs, each taken
+on its own. ``snapccs paths`` fails when a side pin is timed, when a side arc is not disabled as
+described, or when the path's arc is not listed enabled, once with no ``when`` for a single-state arc
+and otherwise once per state with a ``when`` that holds in that state alone. OpenSTA prints a
+condition with ``*`` for AND (``!A1*A2``), so the check compares truth tables, not text.
+
+Case analysis is never set on the side inputs of a multi-state arc, because OpenSTA then keeps the
+slew of groups whose ``when`` is false. ``reports/probes/conditional_groups.py`` shows it. It copies
+the written library and replaces the a21oi_2 B1->Y groups with three copies of the ``!A1&!A2`` group
+under the three ``when`` strings. In ``!A1&A2`` ``cell_rise`` is scaled by 1.3 and the
+``output_current_rise`` vectors are moved so that their 50 % point comes 30 % later. In ``A1&!A2``
+``rise_transition`` is scaled by 1.5 and the vectors are stretched 1.5 times about their 50 % point at
+equal charge. The vectors are edited too, because ``ccs_ceff`` takes delay and slew from them. B1
+falls at 1.0 ns with a 0.1 ns transition into a 100 ohm, 12 fF pi segment and a clkinv_4, and the
+arrival and slew of Y rising are read with ``get_property`` (no ``report_dcalc``). PROBE_RUN
+
+.. list-table::
+   :header-rows: 1
+
+   * - library and constraints
+     - dmp_ceff_elmore arrival (ps)
+     - dmp_ceff_elmore slew (ps)
+     - ccs_ceff arrival (ps)
+     - ccs_ceff slew (ps)
+   * - ``!A1&!A2`` group alone
+     - 176.06
+     - 173.88
+     - 176.93
+     - 178.57
+   * - ``!A1&A2`` group alone (later)
+     - 228.80
+     - 187.25
+     - 229.76
+     - 178.57
+   * - ``A1&!A2`` group alone (slower)
+     - 176.39
+     - 255.27
+     - 177.53
+     - 267.76
+   * - three groups, side inputs free
+     - 228.80
+     - 255.27
+     - 229.76
+     - 267.76
+   * - three groups, A1 = A2 = 0 by ``set_case_analysis``
+     - 176.06
+     - 255.27
+     - 176.93
+     - 267.76
+
+With the side inputs free, OpenSTA puts on Y the latest arrival (from ``!A1&A2``) and the slowest slew
+(from ``A1&!A2``), each from its own group, not one group's pair. The other calculators do the same,
+except ``prima``, which gives 250.26 ps for the three groups against 248.92 ps for ``!A1&A2`` alone.
+With A1 = A2 = 0 held by ``set_case_analysis`` the arrival follows ``when``, but the slew is still
+that of ``A1&!A2``. ``read_liberty`` and the 36 timing runs of the probe printed no warning.
+
+On the C1 path (``in9``, a21oi_2 B1 into 10 fF) ``r9_2/Y`` rises at 284.3, 307.2 and 326.8 ps in the
+states 00, 01 and 10 (``reports/sta_paths.md``), and OpenSTA, taking the worst of the three groups,
+is compared with the 326.8 ps.
 
 OpenSTA 3.1 faults seen while building it:
 

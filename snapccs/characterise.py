@@ -33,6 +33,13 @@ def miss(interp: float, sim: float, pct: float) -> float:
     return abs(interp - sim) / max(abs(sim) * pct / 100.0, FLOOR_NS * pct)
 
 
+def bound_used(interp: float, sim: float, pct: float, ps: float) -> float:
+    """|interp - sim| over max(pct % of |sim|, ps); 1.0 is on the bound."""
+    if not (pct > 0 and ps > 0):
+        raise ValueError(f"a bound of {pct!r} % or {ps!r} ps is not positive")
+    return abs(interp - sim) / max(abs(sim) * pct / 100.0, ps / 1000.0)
+
+
 def interp_linear(x0, x1, y0, y1, x):
     return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
 
@@ -54,14 +61,21 @@ def bilinear(xs, ys, table, x, y):
             + (1 - u) * v * tab[i, j + 1] + u * v * tab[i + 1, j + 1])
 
 
+def midpoint_of(key: tuple) -> tuple[float, float]:
+    """(slew, load) of the midpoint that checks one interval (axis, lo, hi, other)."""
+    axis, a, b, other = key
+    m = geometric_midpoint(a, b)
+    return (m, other) if axis == "slew" else (other, m)
+
+
 @dataclass
 class Widening:
-    """Grid widening of one arc by geometric midpoints (architecture section 3)."""
+    """Grid widening of one timing group by geometric midpoints."""
     slews: list
     loads: list
     widen_pct: float
     max_points: int
-    checked: dict = field(default_factory=dict)    # (axis, lo, hi, other) -> worst miss (1.0 = target)
+    checked: dict = field(default_factory=dict)    # (axis, lo, hi, other) -> {quantity: (interpolated, simulated)}
     done: bool = False
 
     def pairs(self):
@@ -76,32 +90,36 @@ class Widening:
 
     def needed(self) -> list[tuple[float, float]]:
         pts = [(s, ld) for s in self.slews for ld in self.loads]
-        for axis, a, b, o in self.pairs():
-            if (axis, a, b, o) in self.checked:
-                continue
-            pts.append((geometric_midpoint(a, b), o) if axis == "slew" else (o, geometric_midpoint(a, b)))
+        for key in self.pairs():
+            if key not in self.checked:
+                pts.append(midpoint_of(key))
         return list(dict.fromkeys(pts))
+
+    def error(self, key) -> float:
+        """Worst miss of one checked interval over the four tables, in units of the widening target."""
+        found = self.checked[key]
+        if found is None:
+            return math.inf
+        return max(miss(interp, sim, self.widen_pct) for interp, sim in found.values())
 
     def update(self, value) -> int:
         """value(slew, load) -> dict of QUANTITIES; None counts every check as failed (the plan's
         upper bound). Returns the number of midpoints added."""
         fails = {"slew": {}, "load": {}}
-        for axis, a, b, o in self.pairs():
-            key = (axis, a, b, o)
+        for key in self.pairs():
             if key in self.checked:
                 continue
-            m = geometric_midpoint(a, b)
+            axis, a, b, o = key
             if value is None:
-                self.checked[key] = math.inf
-                fails[axis][(a, b)] = math.inf
-                continue
-            if axis == "slew":
-                lo, hi, mid = value(a, o), value(b, o), value(m, o)
+                self.checked[key] = None
             else:
-                lo, hi, mid = value(o, a), value(o, b), value(o, m)
-            err = max(miss(interp_linear(a, b, lo[q], hi[q], m), mid[q], self.widen_pct)
-                      for q in QUANTITIES)
-            self.checked[key] = err
+                m = geometric_midpoint(a, b)
+                if axis == "slew":
+                    lo, hi, mid = value(a, o), value(b, o), value(m, o)
+                else:
+                    lo, hi, mid = value(o, a), value(o, b), value(o, m)
+                self.checked[key] = {q: (interp_linear(a, b, lo[q], hi[q], m), mid[q]) for q in QUANTITIES}
+            err = self.error(key)
             if err > 1.0:
                 fails[axis][(a, b)] = max(err, fails[axis].get((a, b), 0.0))
         added = 0
@@ -116,30 +134,62 @@ class Widening:
             self.done = True
         return added
 
+    def final_checks(self) -> list[tuple]:
+        """The checked intervals of the final grid: their midpoints were simulated and are not in the table."""
+        if any(found is None for found in self.checked.values()):
+            raise ValueError("a planned widening has no measured residual")
+        keys = self.pairs()
+        for key in keys:
+            if key not in self.checked:
+                raise ValueError(f"interval {key} was never checked")
+        return keys
+
     def residual(self) -> tuple[float, tuple]:
         """Worst interpolation miss over the final grid's intervals, in units of the target
         (1.0 = 1 % or 0.4 ps), with where it is."""
-        if any(math.isinf(e) for e in self.checked.values()):
-            raise ValueError("a planned widening has no measured residual")
         worst = (0.0, None)
-        for key in self.pairs():
-            e = self.checked.get(key)
-            if e is None:
-                raise ValueError(f"interval {key} was never checked")
+        for key in self.final_checks():
+            e = self.error(key)
             if e > worst[0]:
                 worst = (e, key)
         return worst
 
+    def unseen(self, pct: float, ps: float) -> dict:
+        """Per table, the worst miss at the final grid's midpoints in units of max(pct %, ps), with
+        where it is: {quantity: (bound used, (slew, load), interpolated, simulated)}."""
+        out = {}
+        for key in self.final_checks():
+            for q, (interp, sim) in self.checked[key].items():
+                used = bound_used(interp, sim, pct, ps)
+                if q not in out or used > out[q][0]:
+                    out[q] = (used, midpoint_of(key), interp, sim)
+        if set(out) != set(QUANTITIES):
+            raise ValueError("the grid has no interval, so no table was checked between its points")
+        return out
+
 
 @dataclass
 class ArcJob:
+    """One arc in every sensitizing side state. Each state is a timing group of its own and widens
+    its own grid; the simulation windows come from the slowest state, so every state runs long enough."""
     cell: str
     arc: object                    # model.Arc
     decks: list                    # [spice.Deck], one per side state
     states: list                   # [{side input: 0 or 1}], in the decks' order
-    widening: Widening
+    widenings: list                # [Widening], one per side state
+    conditions: list = field(default_factory=list)   # the when of each state's group, or None
     calib: dict = field(default_factory=dict)   # (slew, load) -> [reduced calibration result per state]
-    results: dict = field(default_factory=dict)  # (slew, load) -> [reduced result per state] of every point run
+    results: list = field(default_factory=list)  # per state: {(slew, load): reduced result}
+
+    def __post_init__(self):
+        if not self.conditions:
+            self.conditions = [self.arc.when] * len(self.states)
+        if not self.results:
+            self.results = [{} for _ in self.states]
+        sizes = {len(self.decks), len(self.states), len(self.widenings), len(self.conditions), len(self.results)}
+        if len(sizes) != 1 or not self.states:
+            raise ValueError(f"{self.cell} {self.arc.related_pin}->{self.arc.pin}: decks, states, widenings "
+                             "and conditions must be one per side state")
 
     def estimate(self, slew, load):
         """Bilinear estimate of (delay, output slew) per edge from the four calibration corners, the
@@ -168,6 +218,11 @@ class ArcJob:
         return spice.Point(slew=slew, load=load, tw=round_sig(tw), tstop=round_sig(tstop),
                            tmax=round_sig(tmax), kind="arc")
 
+    def part(self, m: int) -> str:
+        """The name of state m's group in [exclude] parts and in reports: CELL/A->X/sense[/when]."""
+        name = f"{self.cell}/{self.arc.related_pin}->{self.arc.pin}/{self.arc.timing_sense}"
+        return f"{name}/{self.conditions[m]}" if self.conditions[m] else name
+
 
 # SIDE STATES
 
@@ -181,25 +236,11 @@ def edge_of(result: dict, end: str, direction: str) -> dict:
     return found[0]
 
 
-def slowest(results: list[dict], out: str) -> int:
-    """Index of the side state with the largest delay on output edge out; the first of equal ones."""
-    if not results:
-        raise ValueError("no side state to choose from")
-    delays = [edge_of(r, "out", out)["delay"] for r in results]
-    return max(range(len(delays)), key=lambda m: (delays[m], -m))
-
-
-def written_edge(results: list[dict], out: str) -> tuple[int, dict]:
-    """The state a group with no when carries at one point on output edge out, and its edge record."""
-    m = slowest(results, out)
-    return m, edge_of(results[m], "out", out)
-
-
-def written_quantities(results: list[dict]) -> dict:
-    """The NLDM entries at one point: per output edge, delay and transition of the slowest state."""
+def quantities(result: dict) -> dict:
+    """The NLDM entries of one point of one state: delay and transition per output edge."""
     q = {}
     for out in ("rise", "fall"):
-        _, e = written_edge(results, out)
+        e = edge_of(result, "out", out)
         q["cell_" + out] = e["delay"]
         q[out + "_transition"] = e["slew"]
     return q
@@ -528,44 +569,50 @@ def ask(requests: list):
 
 
 def job_program(job: ArcJob, out=sys.stdout):
-    """The transients of one arc in every side state: calibration, then widening rounds until the
-    written (slowest-state) grid holds."""
+    """The transients of one arc in every side state: calibration, then widening rounds until each
+    state's grid holds."""
     n = len(job.decks)
     calib = calib_points(job.arc)
     results = yield from ask([(job.cell, d, p) for p in calib for d in job.decks])
     for k, p in enumerate(calib):
         job.calib[(p.slew, p.load)] = results[k * n:(k + 1) * n]
     round_number = 0
-    while not job.widening.done:
+    while not all(w.done for w in job.widenings):
         round_number += 1
-        points = [job.point(s, c) for s, c in job.widening.needed()]
-        results = yield from ask([(job.cell, d, p) for p in points for d in job.decks])
-        table = {(p.slew, p.load): results[k * n:(k + 1) * n] for k, p in enumerate(points)}
-        job.results.update(table)
-        added = job.widening.update(lambda s, c: written_quantities(table[(s, c)]))
-        print(f"round {round_number}: {job.cell} {job.arc.related_pin}->{job.arc.pin} ({n} side states): "
-              f"{len(job.widening.slews)} x {len(job.widening.loads)} grid, {added} midpoints added",
+        asked = [(m, job.point(s, c)) for m, w in enumerate(job.widenings) if not w.done for s, c in w.needed()]
+        results = yield from ask([(job.cell, job.decks[m], p) for m, p in asked])
+        for (m, p), r in zip(asked, results):
+            job.results[m][(p.slew, p.load)] = r
+        notes = []
+        for m, w in enumerate(job.widenings):
+            if w.done:
+                continue
+            table = job.results[m]
+            added = w.update(lambda s, c, table=table: quantities(table[(s, c)]))
+            label = f"{job.conditions[m]}: " if job.conditions[m] else ""
+            notes.append(f"{label}{len(w.slews)} x {len(w.loads)} grid, {added} midpoints added")
+        print(f"round {round_number}: {job.cell} {job.arc.related_pin}->{job.arc.pin}: " + "; ".join(notes),
               file=out, flush=True)
 
 
 def characterise(jobs: list[ArcJob], runner: Runner, out=sys.stdout) -> None:
-    """Calibrate every arc and widen its grid until it holds; each arc goes on at its own pace."""
-    expected = {spice.deck_id(d): 4 + len(j.widening.needed()) for j in jobs for d in j.decks}
+    """Calibrate every arc and widen each of its groups until it holds; each arc goes on at its own pace."""
+    expected = {spice.deck_id(d): 4 + len(w.needed()) for j in jobs for d, w in zip(j.decks, j.widenings)}
     runner.drive([job_program(j, out) for j in jobs], expected)
 
 
-def arc_tables(job: ArcJob, thresholds: dict) -> ArcTables:
-    """The group's tables: each NLDM entry and CCS vector from the slowest side state at its slew and
-    load, and receiver tables from the slowest state at the kit's middle load."""
-    w = job.widening
+# TABLES
+
+def group_tables(job: ArcJob, m: int, thresholds: dict) -> ArcTables:
+    """The timing group of side state m: its NLDM tables and CCS vectors on its own grid, and its
+    receiver tables at the kit's middle load."""
+    w, table = job.widenings[m], job.results[m]
     tab = {q: [[None] * len(w.loads) for _ in w.slews] for q in QUANTITIES}
-    chosen = {"rise": [[None] * len(w.loads) for _ in w.slews], "fall": [[None] * len(w.loads) for _ in w.slews]}
     vec = {"rise": [], "fall": []}
     for i, s in enumerate(w.slews):
         for k, c in enumerate(w.loads):
             for out in ("rise", "fall"):
-                m, e = written_edge(job.results[(s, c)], out)
-                chosen[out][i][k] = m
+                e = edge_of(table[(s, c)], "out", out)
                 tab["cell_" + out][i][k] = e["delay"]
                 tab[out + "_transition"][i][k] = e["slew"]
                 vec[out].append(Vector(slew=s, load=c, reference_time=e["reference_time"],
@@ -574,7 +621,8 @@ def arc_tables(job: ArcJob, thresholds: dict) -> ArcTables:
                      cell_rise=tab["cell_rise"], cell_fall=tab["cell_fall"],
                      rise_transition=tab["rise_transition"], fall_transition=tab["fall_transition"],
                      output_current_rise=vec["rise"], output_current_fall=vec["fall"],
-                     states=list(job.states), chosen=chosen, receiver=group_receiver(job, thresholds))
+                     state=dict(job.states[m]), when=job.conditions[m],
+                     receiver=group_receiver(job, m, thresholds))
 
 
 def edge_capacitance(edge: dict, thresholds: dict) -> float:
@@ -588,51 +636,45 @@ def middle(job: ArcJob) -> tuple[float, float]:
     return job.arc.index_1[len(job.arc.index_1) // 2], job.arc.index_2[len(job.arc.index_2) // 2]
 
 
-def slowest_input_edge(results: list[dict], direction: str) -> dict:
-    """The input edge record of the state slowest on the output edge that this input edge causes."""
-    out = edge_of(results[0], "in", direction)["out"]
-    return edge_of(results[slowest(results, out)], "in", direction)
-
-
-def group_receiver(job: ArcJob, thresholds: dict) -> PinTables:
-    """Receiver tables of one timing group: at each slew of its grid and the kit's middle load, the
-    slowest side state of the output edge that each input edge causes."""
+def group_receiver(job: ArcJob, m: int, thresholds: dict) -> PinTables:
+    """Receiver tables of state m's timing group, at each slew of its grid and the kit's middle load."""
     mid_slew, mid_load = middle(job)
+    table = job.results[m]
     rc = {(n, d): [] for n in ("c1", "c2") for d in ("rise", "fall")}
-    for s in job.widening.slews:
+    for s in job.widenings[m].slews:
         for d in ("rise", "fall"):
-            e = slowest_input_edge(job.results[(s, mid_load)], d)
+            e = edge_of(table[(s, mid_load)], "in", d)
             rc[("c1", d)].append(e["c1"])
             rc[("c2", d)].append(e["c2"])
-    cap = {d: edge_capacitance(slowest_input_edge(job.results[(mid_slew, mid_load)], d), thresholds)
-           for d in ("rise", "fall")}
+    cap = {d: edge_capacitance(edge_of(table[(mid_slew, mid_load)], "in", d), thresholds) for d in ("rise", "fall")}
     return PinTables(pin=job.arc.related_pin, capacitance=0.5 * (cap["rise"] + cap["fall"]),
-                     rise_capacitance=cap["rise"], fall_capacitance=cap["fall"], index_1=list(job.widening.slews),
+                     rise_capacitance=cap["rise"], fall_capacitance=cap["fall"], index_1=list(job.widenings[m].slews),
                      receiver_capacitance1_rise=rc[("c1", "rise")], receiver_capacitance1_fall=rc[("c1", "fall")],
                      receiver_capacitance2_rise=rc[("c2", "rise")], receiver_capacitance2_fall=rc[("c2", "fall")])
 
 
 def pin_tables(pin: str, jobs: list[ArcJob], thresholds: dict) -> PinTables:
-    """Pin-level receiver tables and pin capacitances: the largest over the pin's arcs and side states,
-    at the kit's middle load, on the slews that every one of those arcs ran.
+    """Pin-level receiver tables and pin capacitances: the largest over the pin's timing groups, at
+    the kit's middle load, on the slews that every one of those groups ran.
 
     Pin rise_capacitance and fall_capacitance are the charge from the edge's start to the far slew
     threshold over that swing, at the kit's middle slew; capacitance is their mean.
     """
-    if not jobs:
+    groups = [(j, m) for j in jobs for m in range(len(j.states))]
+    if not groups:
         raise ValueError(f"input pin {pin} has no characterised arc")
-    slews = sorted(set.intersection(*(set(j.widening.slews) for j in jobs)))
+    slews = sorted(set.intersection(*(set(j.widenings[m].slews) for j, m in groups)))
     rc = {(n, d): [] for n in ("c1", "c2") for d in ("rise", "fall")}
     for s in slews:
         for d in ("rise", "fall"):
-            edges = [edge_of(r, "in", d) for j in jobs for r in j.results[(s, middle(j)[1])]]
+            edges = [edge_of(j.results[m][(s, middle(j)[1])], "in", d) for j, m in groups]
             rc[("c1", d)].append(max(e["c1"] for e in edges))
             rc[("c2", d)].append(max(e["c2"] for e in edges))
     caps = []
-    for j in jobs:
-        for r in j.results[middle(j)]:
-            rise, fall = (edge_capacitance(edge_of(r, "in", d), thresholds) for d in ("rise", "fall"))
-            caps.append((0.5 * (rise + fall), rise, fall))
+    for j, m in groups:
+        r = j.results[m][middle(j)]
+        rise, fall = (edge_capacitance(edge_of(r, "in", d), thresholds) for d in ("rise", "fall"))
+        caps.append((0.5 * (rise + fall), rise, fall))
     return PinTables(pin=pin, capacitance=max(c[0] for c in caps), rise_capacitance=max(c[1] for c in caps),
                      fall_capacitance=max(c[2] for c in caps), index_1=slews,
                      receiver_capacitance1_rise=rc[("c1", "rise")], receiver_capacitance1_fall=rc[("c1", "fall")],
@@ -645,42 +687,34 @@ def build_tables(st) -> list[CellTables]:
     th = st.thresholds()
     for cell in st.cells:
         jobs = [j for j in st.jobs if j.cell == cell.name]
-        arcs = [arc_tables(j, th) for j in jobs]
+        arcs = [group_tables(j, m, th) for j in jobs for m in range(len(j.states))]
         pins = [pin_tables(p.name, [j for j in jobs if j.arc.related_pin == p.name], th)
                 for p in cell.pins if p.direction == "input"]
         out.append(CellTables(cell=cell, arcs=arcs, pins=pins))
     return out
 
 
-def states_record(tables: list[CellTables], generator: str) -> dict:
-    """The side state each written entry came from, per cell and timing group (read by the timed paths)."""
-    from .logic import state_label
-    cells = {}
-    for ct in tables:
-        groups = []
-        for at in ct.arcs:
-            groups.append({"related_pin": at.arc.related_pin, "pin": at.arc.pin, "timing_sense": at.arc.timing_sense,
-                           "states": [state_label(s) for s in at.states], "index_1": at.index_1,
-                           "index_2": at.index_2, "rise": at.chosen["rise"], "fall": at.chosen["fall"]})
-        cells[ct.cell.name] = groups
-    return {"generator": generator, "cells": cells}
-
+# COUNTS AND SUMMARY
 
 def plan(jobs: list[ArcJob], processes_per_deck: int) -> dict:
-    """Upper bound on transients and ngspice processes: every check fails until each axis holds
-    max_points, and every deck is loaded by processes_per_deck processes."""
+    """Upper bound on transients and ngspice processes: every check fails until each axis of every
+    group holds max_points, and every deck is loaded by processes_per_deck processes."""
     rows = []
     for j in jobs:
-        w = Widening(slews=list(j.widening.slews), loads=list(j.widening.loads),
-                     widen_pct=j.widening.widen_pct, max_points=j.widening.max_points)
-        seen: set = set()
-        while not w.done:
-            seen.update(w.needed())
-            w.update(None)
+        seen_total, grids = 0, set()
+        for start in j.widenings:
+            w = Widening(slews=list(start.slews), loads=list(start.loads), widen_pct=start.widen_pct,
+                         max_points=start.max_points)
+            seen: set = set()
+            while not w.done:
+                seen.update(w.needed())
+                w.update(None)
+            seen_total += len(seen)
+            grids.add(f"{len(w.slews)} x {len(w.loads)}")
         n = len(j.decks)
         rows.append({"cell": j.cell, "arc": f"{j.arc.related_pin}->{j.arc.pin}", "sense": j.arc.timing_sense,
-                     "states": n, "calib": 4 * n, "transients": (4 + len(seen)) * n,
-                     "processes": processes_per_deck * n, "max_grid": f"{len(w.slews)} x {len(w.loads)}"})
+                     "states": n, "calib": 4 * n, "transients": 4 * n + seen_total,
+                     "processes": processes_per_deck * n, "max_grid": ", ".join(sorted(grids))})
     return {"rows": rows, "transients": sum(r["transients"] for r in rows),
             "processes": sum(r["processes"] for r in rows)}
 
@@ -693,21 +727,31 @@ def check_caps(p: dict, transients: int, processes: int) -> None:
         raise SystemExit(f"snapccs plan: {p['processes']} ngspice processes exceed the cap {processes}")
 
 
+def group_summary(job: ArcJob, m: int, bound: dict) -> dict:
+    """Widening of one timing group, with the worst miss per table at the midpoints it did not keep."""
+    from .logic import state_label
+    w = job.widenings[m]
+    err, where = w.residual()
+    unseen = {q: {"bound_used": used, "at": list(at), "written": interp, "simulated": sim}
+              for q, (used, at, interp, sim) in w.unseen(bound["pct"], bound["ps"]).items()}
+    return {"part": job.part(m), "cell": job.cell, "arc": f"{job.arc.related_pin}->{job.arc.pin}",
+            "sense": job.arc.timing_sense, "when": job.conditions[m], "state": state_label(job.states[m]),
+            "slews": len(w.slews), "loads": len(w.loads), "residual_of_target": err,
+            "residual_at": list(where) if where else None, "checks": len(w.checked),
+            "unseen": unseen, "unseen_worst": max(u["bound_used"] for u in unseen.values())}
+
+
 def write_summary(st, runner: "Runner", wall: float, path: Path) -> dict:
-    """build/summary.json: widening per arc and the run's counts (read by perf.py and the docs)."""
+    """build/summary.json: widening per timing group and the run's counts (read by perf.py, the
+    unseen-midpoint gate and the docs)."""
     import json
     stats = runner.stats
-    arcs = []
-    for j in st.jobs:
-        err, where = j.widening.residual()
-        arcs.append({"cell": j.cell, "arc": f"{j.arc.related_pin}->{j.arc.pin}", "sense": j.arc.timing_sense,
-                     "states": len(j.decks), "slews": len(j.widening.slews), "loads": len(j.widening.loads),
-                     "residual_of_target": err, "residual_at": list(where) if where else None,
-                     "checks": len(j.widening.checked)})
-    summary = {"arcs": arcs, "transients": stats.transients, "processes": stats.processes,
-               "cached": stats.cached, "tran_seconds": stats.tran_seconds, "load_seconds": stats.load_seconds,
-               "reduce_seconds": stats.reduce_seconds, "busy_seconds": stats.busy_seconds,
-               "tasks": stats.tasks, "decks": sum(len(j.decks) for j in st.jobs), "max_live": stats.max_live, "wall_seconds": wall,
+    groups = [group_summary(j, m, st.bound) for j in st.jobs for m in range(len(j.states))]
+    summary = {"bound": st.bound, "groups": groups, "transients": stats.transients,
+               "processes": stats.processes, "cached": stats.cached, "tran_seconds": stats.tran_seconds,
+               "load_seconds": stats.load_seconds, "reduce_seconds": stats.reduce_seconds,
+               "busy_seconds": stats.busy_seconds, "tasks": stats.tasks,
+               "decks": sum(len(j.decks) for j in st.jobs), "max_live": stats.max_live, "wall_seconds": wall,
                "ngspice_maxrss_kb": stats.maxrss_kb, "workers": runner.workers}
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(summary, indent=1))

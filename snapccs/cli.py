@@ -1,7 +1,6 @@
 from __future__ import annotations
 
 import argparse
-import json
 import subprocess
 import sys
 import time
@@ -37,6 +36,22 @@ def load_config(path: Path) -> dict:
         if sect not in cfg:
             raise SystemExit(f"snapccs: configuration {path} has no [{sect}] table")
     return cfg
+
+
+def spec_bound(root: Path, grid: dict) -> dict:
+    """The specification's bound on a table against ngspice, from the locked limits that [grid]
+    names: {"pct", "ps", "from"}. The widening's unseen midpoints are judged in its units."""
+    if "limits" not in grid:
+        raise SystemExit("snapccs: [grid] names no limits file (limits = \"signoff/<name>.limits.toml\")")
+    path = root / grid["limits"]
+    try:
+        limits = tomllib.loads(path.read_text())["limits"]
+        pct, ps = float(limits["arc_error_pct"]), float(limits["arc_error_ps"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as e:
+        raise SystemExit(f"snapccs: {grid['limits']} gives no [limits] arc_error_pct and arc_error_ps: {e!r}")
+    if not (pct > 0 and ps > 0):
+        raise SystemExit(f"snapccs: {grid['limits']}: arc_error_pct {pct:g} and arc_error_ps {ps:g} must be positive")
+    return {"pct": pct, "ps": ps, "from": grid["limits"]}
 
 
 def git_commit(root: Path) -> str:
@@ -75,16 +90,16 @@ class Setup:
         except kitmod.KitError as e:
             raise SystemExit(f"snapccs: {e}")
         self.flavour = cfg["library"].get("flavour", "plain")
+        self.bound = spec_bound(root, cfg["grid"])
         excluded = set(cfg.get("exclude", {}).get("parts", []))
         g = cfg["grid"]
         self.jobs = []
+        known = set()
         for cell in self.cells:
             ports, text = self.netlists[cell.name]
             supplies = spice.supply_nodes(cell)
             for arc in cell.arcs:
                 part = f"{cell.name}/{arc.related_pin}->{arc.pin}/{arc.timing_sense}"
-                if part in excluded:
-                    continue
                 inputs = [p.name for p in cell.pins if p.direction == "input"]
                 function = next((p.function for p in cell.pins if p.name == arc.pin), None)
                 if not function:
@@ -96,14 +111,28 @@ class Setup:
                     raise SystemExit(f"snapccs: {part}: {e}")
                 if not states:
                     raise SystemExit(f"snapccs: {part}: no side state sensitizes the arc")
+
+                # An arc with several sensitizing states is written as one conditional group a state.
+                conditions = [logic.condition(side) for side in states] if len(states) > 1 else [arc.when]
+                groups = [f"{part}/{when}" if when else part for when in conditions]
+                known.update([part, *groups])
+                kept = [k for k, group in enumerate(groups) if part not in excluded and group not in excluded]
+                if not kept:
+                    continue
                 decks = [spice.render_arc_deck(cell=cell.name, flavour=self.flavour, corner=self.corner,
                                                models_ref=self.kit.models_ref, netlist_text=text, ports=ports,
                                                inp=arc.related_pin, out=arc.pin, sense=arc.timing_sense,
-                                               side=side, supplies=supplies)
-                         for side in states]
-                w = ch.Widening(slews=list(arc.index_1), loads=list(arc.index_2),
-                                widen_pct=float(g["widen_pct"]), max_points=int(g["max_points"]))
-                self.jobs.append(ch.ArcJob(cell=cell.name, arc=arc, decks=decks, states=states, widening=w))
+                                               side=states[k], supplies=supplies)
+                         for k in kept]
+                widenings = [ch.Widening(slews=list(arc.index_1), loads=list(arc.index_2),
+                                         widen_pct=float(g["widen_pct"]), max_points=int(g["max_points"]))
+                             for _ in kept]
+                self.jobs.append(ch.ArcJob(cell=cell.name, arc=arc, decks=decks, states=[states[k] for k in kept],
+                                           widenings=widenings, conditions=[conditions[k] for k in kept]))
+        names = {c.name for c in self.cells}
+        unknown = sorted(p for p in excluded - known if p.split("/", 1)[0] in names or "/" not in p)
+        if unknown:
+            raise SystemExit(f"snapccs: [exclude] parts names no arc or group of the cells: {', '.join(unknown)}")
 
     def thresholds(self) -> dict:
         h = self.header
@@ -151,8 +180,6 @@ def cmd_characterise(args) -> int:
     out.parent.mkdir(parents=True, exist_ok=True)
     generator = (f"{args.command_name} at commit {git_commit(root)}; {cache.versions['ngspice']}")
     liberty.write_library(out, st.header, st.corner, tables, generator)
-    if not args.lib_out:                        # a committed sample goes without its states
-        out.with_suffix(".states.json").write_text(json.dumps(ch.states_record(tables, generator)))
     if not (args.cells or args.lib_out):       # the summary describes the whole configuration
         ch.write_summary(st, runner, time.monotonic() - t0, build / "summary.json")
     s = runner.stats

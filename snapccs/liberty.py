@@ -297,8 +297,9 @@ def timing_lines(at: ArcTables, header: Header, receiver: PinTables | None, dept
          f"{pad}{IND}related_pin : {qstr(at.arc.related_pin)};",
          f"{pad}{IND}timing_sense : {qstr(at.arc.timing_sense)};",
          f"{pad}{IND}timing_type : {qstr(at.arc.timing_type)};"]
-    if at.arc.when:
-        L.append(f"{pad}{IND}when : {qstr(at.arc.when)};")
+    if at.when:
+        L += [f"{pad}{IND}when : {qstr(at.when)};",
+              f"{pad}{IND}sdf_cond : {qstr(at.when)};"]
     for name in NLDM_TABLES:
         L += table_lines(name, template, at.index_1, at.index_2, getattr(at, name), depth + 1)
     if receiver is not None:
@@ -338,16 +339,21 @@ def cell_lines(ct: CellTables, header: Header, receiver_in_timing: bool) -> list
             raise ValueError(_where(name, f"pin {p} capacitance and receiver_capacitance are missing"))
 
     arcs_by_pin = {p: [] for p in outputs}
-    seen = set()
+    seen = {}
     for at in ct.arcs:
         a = at.arc
         key = (a.related_pin, a.pin, a.timing_type, a.timing_sense)
         if a.pin not in arcs_by_pin or a.related_pin not in inputs:
             raise ValueError(_where(name, f"timing {a.related_pin}->{a.pin} does not join an input "
                                           f"to an output pin"))
-        if key in seen:
-            raise ValueError(_where(name, f"timing {a.related_pin}->{a.pin} is given twice"))
-        seen.add(key)
+        whens = seen.setdefault(key, [])
+        if at.when in whens:
+            raise ValueError(_where(name, f"timing {a.related_pin}->{a.pin} {a.timing_sense} is given twice"
+                                          + (f" with when {at.when}" if at.when else "")))
+        if whens and (at.when is None or None in whens):
+            raise ValueError(_where(name, f"timing {a.related_pin}->{a.pin} {a.timing_sense} has a group "
+                                          "with no when beside another group"))
+        whens.append(at.when)
         check_arc(at, name)
         if at.receiver is not None:
             if at.receiver.pin != a.related_pin:
@@ -447,3 +453,9 @@ def timing_groups(library):
             for timing in pin.get_groups("timing"):
                 yield (name_of(cell), name_of(pin), str(timing["related_pin"]).strip('"'),
                        str(timing["timing_sense"]).strip('"'), timing)
+
+
+def when_of(timing) -> str | None:
+    """The when of a timing group read by read_back, or None."""
+    value = timing["when"]
+    return None if value is None else str(value).strip('"')

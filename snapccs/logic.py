@@ -147,6 +147,13 @@ def sensitizing_states(function: str, inputs: list[str], related: str, sense: st
     return states
 
 
+def condition(side: dict) -> str:
+    """A side state as a `when` in the kit's style: !A1&A2, pins in the order of the state."""
+    if not side:
+        raise FunctionError("a one-input cell has no side state to write as a condition")
+    return "&".join(("" if level else "!") + pin for pin, level in side.items())
+
+
 def state_label(side: dict) -> str:
     """A1=0 A2=1, or 'none' for a one-input cell."""
     return " ".join(f"{p}={v}" for p, v in side.items()) or "none"

@@ -1,9 +1,3 @@
-"""Data model shared by the kit reader, the characteriser and the Liberty writer.
-
-Units follow the library header: time ns, capacitance pF, current mA, voltage V.
-Nothing here holds a number of a shipped table: kit structure carries names,
-senses, areas and index vectors only; every table value comes from our ngspice runs.
-"""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -105,9 +99,9 @@ class ArcTables:
     fall_transition: list
     output_current_rise: list         # [Vector], one per (slew, load) in index order
     output_current_fall: list
-    states: list = field(default_factory=lambda: [{}])   # side states simulated, {pin: 0 or 1}
-    chosen: dict | None = None        # output edge -> [i_slew][j_load] index into states of each entry
-    receiver: "PinTables | None" = None   # the group's own receiver tables, from its slowest state
+    state: dict = field(default_factory=dict)   # side inputs held while it ran, {pin: 0 or 1}
+    when: str | None = None           # the group's condition; written with sdf_cond
+    receiver: "PinTables | None" = None   # the group's own receiver tables, from its own state
 
 
 @dataclass

@@ -11,6 +11,7 @@ from pathlib import Path
 OVERHEAD_BUDGET = 1.2     # wall over transient time per core
 MEMORY_BUDGET_MB = 300    # ngspice per worker
 TWO_CORES = (0, 1)
+QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 def overhead_ratio(wall_s: float, tran_s: float, workers: int) -> float:
@@ -33,7 +34,7 @@ def rows(summary: dict) -> dict[str, str]:
     idle = workers * wall - summary["busy_seconds"]
     return {
         "workers": f"{workers}",
-        "decks (one per arc and side state)": f"{summary['decks']}",
+        "decks (one per arc and side state, each state a timing group)": f"{summary['decks']}",
         "transients": f"{summary['transients']}",
         "ngspice processes (one model load each)": f"{summary['processes']}",
         "tasks handed to workers": f"{summary['tasks']}",
@@ -66,12 +67,19 @@ def report(runs: list[tuple[str, dict]], command: str, commit: str, date: str) -
     ]
     for name in tables[0]:
         lines.append(f"| {name} | " + " | ".join(t[name] for t in tables) + " |")
-    lines += ["", f"Per arc, the grid after widening ({runs[0][0]}):", "",
-              "| cell | arc | sense | side states | slews | loads | worst interpolation miss (1.0 = 1 % or 0.4 ps) |",
-              "| --- | --- | --- | --- | --- | --- | --- |"]
-    for a in runs[0][1]["arcs"]:
-        lines.append(f"| {a['cell']} | {a['arc']} | {a['sense']} | {a['states']} | {a['slews']} | {a['loads']} | "
-                     f"{a['residual_of_target']:.2f} |")
+    first = runs[0][1]
+    bound = first["bound"]
+    lines += ["", f"Per timing group, the grid after widening ({runs[0][0]}). The widening target is 1 % or "
+              "0.4 ps. The midpoints of the final grid's intervals were simulated and are not in the table: "
+              f"their worst miss per table is given in units of the specification's bound, {bound['pct']:g} % "
+              f"or {bound['ps']:g} ps, and `make check` fails above 1.", "",
+              "| cell | arc | sense | when | slews | loads | worst interpolation miss (1.0 = target) | "
+              + " | ".join(f"unseen {q}" for q in QUANTITIES) + " |",
+              "| --- | --- | --- | --- | --- | --- | --- |" + " --- |" * len(QUANTITIES)]
+    for g in first["groups"]:
+        lines.append(f"| {g['cell']} | {g['arc']} | {g['sense']} | {g['when'] or ''} | {g['slews']} | "
+                     f"{g['loads']} | {g['residual_of_target']:.2f} | "
+                     + " | ".join(f"{g['unseen'][q]['bound_used']:.2f}" for q in QUANTITIES) + " |")
     return "\n".join(lines) + "\n"
 
 

@@ -73,15 +73,18 @@ def _stats(e: np.ndarray) -> dict:
 # TIMING GROUPS
 
 def written_groups(lib: str | Path) -> dict:
-    """{(cell, "A-X"): [(timing_sense, {(table, "i j"): ps})]} of a written Liberty, groups in file order."""
-    from .liberty import read_back, timing_groups
+    """{(cell, arc): [(timing_sense, when, {(table, "i j"): ps})]} of a written Liberty, groups in file
+    order. The arc is named as signoff's CSV names it: "A-X", or "A0-X@!A1&!S" for a group with a
+    when; when is "" for a group with none."""
+    from .liberty import read_back, timing_groups, when_of
     try:
         library = read_back(lib)
     except Exception as e:  # liberty-parser raises several unrelated types
         raise ValueError(f"{lib}: Liberty does not parse: {e}") from None
     groups: dict = {}
     for cell, pin, related, sense, timing in timing_groups(library):
-        arc = f"{related}-{pin}"
+        when = when_of(timing) or ""
+        arc = f"{related}-{pin}" + (f"@{when}" if when else "")
         values = {}
         for table in TABLES:
             found = timing.get_groups(table)
@@ -90,17 +93,19 @@ def written_groups(lib: str | Path) -> dict:
             for i, row in enumerate(found[0].get_array("values")):
                 for j, v in enumerate(row):
                     values[(table, f"{i} {j}")] = float(v) * 1000.0
-        groups.setdefault((cell, arc), []).append((sense, values))
+        groups.setdefault((cell, arc), []).append((sense, when, values))
     return groups
 
 
 def label_groups(e: pd.DataFrame, groups: dict) -> pd.DataFrame:
-    """A timing_sense column for the rows of errors(): signoff's CSV names the arc ("S-X") but not the
-    sense, so the rows of each cell and arc are cut into blocks where a (table, index) comes again,
-    and block k is the k-th timing group of that arc in the written Liberty. Every entry must equal
-    the written one, so a block in another order fails."""
+    """timing_sense and when columns for the rows of errors(), and the arc without its when. signoff's
+    CSV names the arc ("S-X", "A0-X@!A1&!S") but not the sense, so the rows of each cell and arc are
+    cut into blocks where a (table, index) comes again, and block k is the k-th timing group of that
+    arc in the written Liberty. Every entry must equal the written one, so a block in another order
+    fails."""
     out = e.copy()
     out["timing_sense"] = ""
+    out["when"] = ""
     for (cell, arc), g in out.groupby(["cell", "arc"], sort=False):
         written = groups.get((cell, arc))
         if not written:
@@ -113,35 +118,38 @@ def label_groups(e: pd.DataFrame, groups: dict) -> pd.DataFrame:
             seen.add(key)
             if block >= len(written):
                 raise ValueError(f"{_row(out, i)}: more blocks than the {len(written)} timing groups written")
-            sense, values = written[block]
+            sense, when, values = written[block]
             want = values.get(key)
             got = out.at[i, "own_ps"]
             if want is None or abs(got - want) > MATCH_PS + MATCH_REL * abs(want):
-                raise ValueError(f"{_row(out, i)}: own_ps {got:g} is not the written {sense} entry "
+                group = sense + (f" when {when}" if when else "")
+                raise ValueError(f"{_row(out, i)}: own_ps {got:g} is not the written {group} entry "
                                  f"({'none' if want is None else f'{want:g}'})")
             out.at[i, "timing_sense"] = sense
+            out.at[i, "when"] = when
         if block + 1 != len(written):
             raise ValueError(f"{cell} {arc}: {block + 1} blocks of rows for {len(written)} timing groups")
+    out["arc"] = out["arc"].str.split("@").str[0]
     return out
 
 
 # SUMMARY
 
-GROUP = ["cell", "arc", "timing_sense"]
+GROUP = ["cell", "arc", "timing_sense", "when"]
 
 
 def summary(e: pd.DataFrame) -> pd.DataFrame:
-    """Rows per timing group (cell, arc, sense) and table; per group over all its tables (table 'all');
-    and one overall row (all 'all'), whose median_abs_pct is signoff's gate figure. e holds the
+    """Rows per timing group (cell, arc, sense, when) and table; per group over all its tables (table
+    'all'); and one overall row (all 'all'), whose median_abs_pct is signoff's gate figure. e holds the
     labelled errors."""
     rows = []
-    for (cell, arc, sense), g in e.groupby(GROUP, sort=True):
+    for (cell, arc, sense, when), g in e.groupby(GROUP, sort=True):
         for table, t in g.groupby("table", sort=False):
-            rows.append({"cell": cell, "arc": arc, "timing_sense": sense, "table": table,
+            rows.append({"cell": cell, "arc": arc, "timing_sense": sense, "when": when, "table": table,
                          **_stats(t["error_pct"].to_numpy())})
-        rows.append({"cell": cell, "arc": arc, "timing_sense": sense, "table": "all",
+        rows.append({"cell": cell, "arc": arc, "timing_sense": sense, "when": when, "table": "all",
                      **_stats(g["error_pct"].to_numpy())})
-    rows.append({"cell": "all", "arc": "all", "timing_sense": "all", "table": "all",
+    rows.append({"cell": "all", "arc": "all", "timing_sense": "all", "when": "all", "table": "all",
                  **_stats(e["error_pct"].to_numpy())})
     s = pd.DataFrame(rows, columns=[*GROUP, "table", *STATS])
     order = {t: k for k, t in enumerate(TABLES + ["all"])}
@@ -151,10 +159,14 @@ def summary(e: pd.DataFrame) -> pd.DataFrame:
     return s.drop(columns=["_o", "_c"]).reset_index(drop=True)
 
 
-def png_name(cell: str, arc: str, sense: str) -> str:
-    if "/" in cell + arc + sense:
-        raise ValueError(f"cell {cell!r}, arc {arc!r} or sense {sense!r} holds '/', no file name")
-    return f"{cell}__{arc}__{sense}.png"
+def png_name(cell: str, arc: str, sense: str, when: str = "") -> str:
+    """cell__A0-X__positive_unate__notA1_andnotS.png: a when's ! and & spelled out."""
+    if "/" in cell + arc + sense + when:
+        raise ValueError(f"cell {cell!r}, arc {arc!r}, sense {sense!r} or when {when!r} holds '/', no file name")
+    condition = when.replace("!", "not").replace("&", "_and")
+    if not re.fullmatch(r"[A-Za-z0-9_]*", condition):
+        raise ValueError(f"when {when!r} holds more than pins, ! and &, no file name")
+    return f"{cell}__{arc}__{sense}" + (f"__{condition}" if condition else "") + ".png"
 
 
 def histograms(e: pd.DataFrame, outdir: str | Path) -> list[Path]:
@@ -163,7 +175,7 @@ def histograms(e: pd.DataFrame, outdir: str | Path) -> list[Path]:
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
     written = []
-    for (cell, arc, sense), g in e.groupby(GROUP, sort=True):
+    for (cell, arc, sense, when), g in e.groupby(GROUP, sort=True):
         v = g["error_pct"].to_numpy()
         lo = math.floor(v.min() / BIN_PCT) * BIN_PCT
         hi = (math.floor(v.max() / BIN_PCT) + 1) * BIN_PCT
@@ -174,14 +186,14 @@ def histograms(e: pd.DataFrame, outdir: str | Path) -> list[Path]:
         ax.hist([x for _, x in parts], bins=bins, stacked=True, label=[t for t, _ in parts])
         med = float(np.median(v))
         ax.axvline(med, color="k", lw=1, ls="--", label=f"median {med:+.1f} %")
-        ax.set_title(f"{cell} {arc} {sense}: median |error| {np.median(np.abs(v)):.1f} %, n={len(v)}",
-                     fontsize=7)
+        title = f"{cell} {arc} {sense}" + (f" when {when}" if when else "")
+        ax.set_title(f"{title}: median |error| {np.median(np.abs(v)):.1f} %, n={len(v)}", fontsize=7)
         ax.set_xlabel("(own - kit) / |kit|, % (2 % bins)", fontsize=7)
         ax.set_ylabel("entries", fontsize=7)
         ax.tick_params(labelsize=6)
         ax.legend(fontsize=6, frameon=False)
         fig.tight_layout()
-        path = outdir / png_name(cell, arc, sense)
+        path = outdir / png_name(cell, arc, sense, when)
         fig.savefig(path)
         plt.close(fig)
         written.append(path)
@@ -223,16 +235,18 @@ def markdown(s: pd.DataFrame, pngs: list[Path], out: Path, csv: Path, lib: Path,
         f"| this report, {overall['n']} entries | {overall['median_abs_pct']:.3f} |",
         f"| signoff, figures.{key} | {gate:.3f} |",
         "",
-        "Per timing group and table; p10 and p90 of the signed error. signoff's rows name the arc but not "
-        "its sense, so the two groups of mux2_1 S-X are told apart by matching every entry with the "
-        "written Liberty.",
+        "Per timing group and table; p10 and p90 of the signed error. signoff's rows name the arc but "
+        "neither its sense nor its `when`, so the groups of one arc (the two senses of mux2_1 S-X, and "
+        "the conditional groups of mux2_1 A0-X, A1-X and a21oi_2 B1-Y) are told apart by matching "
+        "every entry with the written Liberty. signoff compares every conditional group with the kit's "
+        "one unconditional table, so an arc with three groups weighs three times in the median.",
         "",
-        "| cell | arc | timing_sense | table | n | median \\|error\\| % | median error % | p10 % | p90 % "
-        "| min % | max % |",
-        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+        "| cell | arc | timing_sense | when | table | n | median \\|error\\| % | median error % | p10 % "
+        "| p90 % | min % | max % |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
     ]
     for _, r in s.iterrows():
-        lines.append(f"| {r['cell']} | {r['arc']} | {r['timing_sense']} | {r['table']} | {r['n']} | "
+        lines.append(f"| {r['cell']} | {r['arc']} | {r['timing_sense']} | {r['when']} | {r['table']} | {r['n']} | "
                      f"{r['median_abs_pct']:.2f} | {r['median_pct']:+.2f} | {r['p10_pct']:+.2f} | "
                      f"{r['p90_pct']:+.2f} | {r['min_pct']:+.2f} | {r['max_pct']:+.2f} |")
     lines += ["", "Histograms of the signed error (2 % bins, four tables stacked, median dashed):", ""]

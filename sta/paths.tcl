@@ -35,9 +35,9 @@ foreach name [lsort $names] {
  [get_property $p slew_max_rise] [get_property $p slew_max_fall]"
 }
 
-# Every cell arc, enabled or disabled with its reasons. A side arc must be disabled both by its constant
-# (set_case_analysis) and by the user (set_disable_timing), and the path's own arc must stay enabled.
-# get_timing_edges returns its edges as one list element.
+# Every cell arc, enabled or disabled with its reasons, and its when. A side arc must be disabled by
+# set_disable_timing, and by its constant where set_case_analysis holds it. The path's own arc must stay
+# enabled, once per timing group. get_timing_edges returns its edges as one list element.
 set instances {}
 foreach c [get_cells *] {
   lappend instances [get_full_name $c]
@@ -51,7 +51,8 @@ foreach inst [lsort $instances] {
       }
     }
     set state [expr {$reasons eq {} ? "enabled" : "disabled [join $reasons ,]"}]
-    puts "arc [get_full_name [[$edge from] pin]] [get_full_name [[$edge to] pin]] [$edge sense] $state"
+    set when [expr {[$edge cond] eq "" ? "" : " when [$edge cond]"}]
+    puts "arc [get_full_name [[$edge from] pin]] [get_full_name [[$edge to] pin]] [$edge sense] $state$when"
   }
 }
 puts "done $calculator"

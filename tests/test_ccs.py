@@ -150,6 +150,27 @@ def test_vector_ends_where_a_ringing_tail_turns_against_the_edge(direction):
     assert integral(times, cur) == pytest.approx(comp["q_net"], rel=1e-6)
 
 
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+def test_vector_ends_at_zero_current_when_the_rounded_turn_passes_the_zero(direction):
+    # triangle 0 -> peak at 0.02 ns -> 0 at 0.2 ns carrying 0.9995 C*Vdd, then a ring of -0.0002 and
+    # +0.0007 C*Vdd: the current turns against the edge at 0.2 ns exactly. With the reference
+    # 0.0999996 ns before the start, the turn is written 0.2999996 -> 0.300000, read 4e-7 ns past
+    # the zero, where the current is -n * 4e-5 against the edge.
+    sign = 1 if direction == "rise" else -1
+    q = C * VDD
+    peak, n, p = 2 * 0.9995 * q / 0.2, 0.0002 * q / 0.01, 0.0007 * q / 0.01
+    t = np.linspace(0.0, 0.3, 30001)
+    i = sign * np.interp(t, [0.0, 0.02, 0.2, 0.21, 0.22, 0.23, 0.24],
+                         [0.0, peak, 0.0, -n, 0.0, p, 0.0])
+    comp = compress(t, i, C, VDD, direction, 0.0, 0.3)
+    assert comp["times"][-1] < 0.2
+    times, cur = vector(t, i, comp, 0.3, t_ref0=-0.0999996)
+    assert times[-1] == 0.3
+    assert cur[-1] == 0.0
+    assert np.all(sign * cur >= 0)
+    assert integral(times, cur) == pytest.approx(comp["q_net"], rel=1e-6)
+
+
 def float_voltages(times, currents, c_load, sign):
     """The vector integrated as OpenSTA 3.1 does it: float, from 0 at the first point, falls negated."""
     times = np.asarray(times, dtype=np.float32)
@@ -243,6 +264,19 @@ def test_a_dip_below_the_bump_threshold_still_moves_the_start(depth):
     assert comp["t_zero"] == pytest.approx(0.04, abs=2e-5)
     times, cur = vector(t, i, comp, 1.04, t_ref0=0.0)
     assert times[0] == pytest.approx(0.04, abs=2e-5)
+
+
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+def test_vector_starts_at_the_last_zero_of_charge_after_two_dips(direction):
+    # s: -5 % dip to 0.04 ns, +0.5 % blip to 0.08 ns, -5 % dip to 0.12 ns, then the edge:
+    # upward zeros at 0.04 and 0.12 ns; the vector starts at the second
+    sign = 1 if direction == "rise" else -1
+    t, v, i = edge([(0.0, 0.04, -0.05), (0.04, 0.04, 0.005), (0.08, 0.04, -0.05)], 0.12, 1.12)
+    comp = compress(t, sign * i, C, VDD, direction, 0.0, 1.12)
+    assert comp["t_zero"] == pytest.approx(0.12, abs=2e-5)
+    times, cur = vector(t, sign * i, comp, 1.12, t_ref0=0.0)
+    assert times[0] == significant(comp["t_zero"])[0]
+    assert integral(times, cur) == pytest.approx(comp["q_net"], rel=1e-6)
 
 
 def test_vector_short_of_its_charge_misses_the_rail():

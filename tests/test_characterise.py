@@ -8,7 +8,7 @@ import pytest
 from snapccs import characterise as ch
 from snapccs import cli, spice
 from snapccs.measure import receiver_swings
-from snapccs.model import Cell, CellTables, Corner
+from snapccs.model import Corner
 from snapccs.reduce import receiver_thresholds
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -100,7 +100,7 @@ def test_widening_adds_the_worst_first_when_room_is_short(worse, chosen):
     mids = {lo: 1.05, hi: 1.03} if worse == "low" else {lo: 1.03, hi: 1.05}
     w = ch.Widening(slews=[0.1, 0.4, 1.6], loads=[0.01], widen_pct=1.0, max_points=4)
     assert w.update(values(1.0, mids)) == 1
-    assert sorted(e for e in w.checked.values()) == pytest.approx(sorted([0.03 / 0.0103, 0.05 / 0.0105]))
+    assert sorted(w.error(k) for k in w.checked) == pytest.approx(sorted([0.03 / 0.0103, 0.05 / 0.0105]))
     assert w.slews == sorted([0.1, 0.4, 1.6, ch.geometric_midpoint(*chosen)])
 
 
@@ -128,7 +128,7 @@ def test_widening_splits_the_load_interval_where_only_fall_transition_misses():
     assert w.update(value) == 1
     assert w.slews == [0.1, 0.4]
     assert w.loads == [0.01, 0.03, ch.geometric_midpoint(0.03, 0.09), 0.09]
-    failed = sorted(key for key, err in w.checked.items() if err > 1.0)
+    failed = sorted(key for key in w.checked if w.error(key) > 1.0)
     assert failed == [("load", 0.03, 0.09, 0.1), ("load", 0.03, 0.09, 0.4)]
 
 
@@ -152,11 +152,13 @@ def edge(d_in: str, d_out: str, delay: float, slew: float = 0.05, c1: float = 1e
             "times": [0.1, 0.2, delay], "currents": [0.0, 1.0, 0.0], "c1": c1, "c2": c2}
 
 
-def made_job(slews, loads, states, sense="positive_unate") -> ch.ArcJob:
+def made_job(slews, loads, states, sense="positive_unate", conditions=None) -> ch.ArcJob:
     from snapccs.model import Arc
     arc = Arc("A", "X", sense, "combinational", index_1=list(slews), index_2=list(loads))
     return ch.ArcJob(cell="madebuf", arc=arc, decks=[None] * len(states), states=states,
-                     widening=ch.Widening(slews=list(slews), loads=list(loads), widen_pct=1.0, max_points=13))
+                     widenings=[ch.Widening(slews=list(slews), loads=list(loads), widen_pct=1.0, max_points=13)
+                                for _ in states],
+                     conditions=conditions or [None] * len(states))
 
 
 def receiver_job() -> ch.ArcJob:
@@ -166,8 +168,8 @@ def receiver_job() -> ch.ArcJob:
     for i, s in enumerate(slews):
         for j, c in enumerate(loads):
             base = 1e-3 * (1 + i) + 1e-5 * j          # pF; the other loads must not leak in
-            job.results[(s, c)] = [{"edges": [edge("rise", "rise", 0.1, c1=base + 1e-4, c2=base + 2e-4),
-                                              edge("fall", "fall", 0.1, c1=base + 4e-4, c2=base + 5e-4)]}]
+            job.results[0][(s, c)] = {"edges": [edge("rise", "rise", 0.1, c1=base + 1e-4, c2=base + 2e-4),
+                                                edge("fall", "fall", 0.1, c1=base + 4e-4, c2=base + 5e-4)]}
     return job
 
 
@@ -187,97 +189,159 @@ def test_pin_tables_write_every_field_from_the_middle_load():
     assert pt.rise_capacitance == pytest.approx(rise, abs=1e-15)
     assert pt.fall_capacitance == pytest.approx(fall, abs=1e-15)
     assert pt.capacitance == pytest.approx(0.5 * (rise + fall), abs=1e-15)
-    group = ch.group_receiver(receiver_job(), TH)
+    group = ch.group_receiver(receiver_job(), 0, TH)
     assert group.receiver_capacitance1_rise == pt.receiver_capacitance1_rise
     assert (group.rise_capacitance, group.fall_capacitance) == (pt.rise_capacitance, pt.fall_capacitance)
 
 
-# SIDE STATES
+# CONDITIONAL GROUPS
 
-def two_states(first: float, second: float, out: str = "rise") -> list[dict]:
-    other = "fall" if out == "rise" else "rise"
-    return [{"edges": [edge("rise", out, d), edge("fall", other, 0.3)]} for d in (first, second)]
-
-
-@pytest.mark.parametrize("first, second, expected", [(0.2, 0.3, 1), (0.3, 0.2, 0), (0.25, 0.25, 0)])
-def test_slowest_state_is_the_largest_delay_in_either_order(first, second, expected):
-    assert ch.slowest(two_states(first, second), "rise") == expected
-    assert ch.slowest(two_states(first, second, out="fall"), "fall") == expected
+def fill(job, record):
+    """Every grid point of every state: record(m, slew, load) -> reduced result."""
+    for m, w in enumerate(job.widenings):
+        for s in w.slews:
+            for c in w.loads:
+                job.results[m][(s, c)] = record(m, s, c)
 
 
-def test_slowest_refuses_no_state_and_a_missing_edge():
-    with pytest.raises(ValueError, match="no side state"):
-        ch.slowest([], "rise")
-    with pytest.raises(ValueError, match="0 output rise edges"):
-        ch.slowest([{"edges": [edge("rise", "fall", 0.1)]}], "rise")
+def test_each_state_is_a_group_of_its_own_with_its_when():
+    # state 0 is slower at the first slew, state 1 at the second: each group keeps its own entries,
+    # transitions, vectors and receiver tables, so no table steps where the slower state changes
+    job = made_job([0.01, 0.1], [0.001, 0.02, 0.4], [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}],
+                   conditions=["!A1&!S", "A1&!S"])
+    delays = {(0, 0.01): 0.25, (1, 0.01): 0.20, (0, 0.1): 0.20, (1, 0.1): 0.25}
+
+    def record(m, s, c):
+        d = delays[(m, s)]
+        return {"edges": [edge("rise", "rise", d, slew=d / 2, c1=d * 1e-2, c2=d * 2e-2),
+                          edge("fall", "fall", d + 0.01, slew=d / 3, c1=d * 3e-2, c2=d * 4e-2)]}
+
+    fill(job, record)
+    first, second = (ch.group_tables(job, m, TH) for m in (0, 1))
+    assert (first.when, first.state, second.when, second.state) == \
+        ("!A1&!S", {"A1": 0, "S": 0}, "A1&!S", {"A1": 1, "S": 0})
+    assert first.cell_rise == [[0.25] * 3, [0.20] * 3] and second.cell_rise == [[0.20] * 3, [0.25] * 3]
+    assert first.fall_transition == [[0.25 / 3] * 3, [0.20 / 3] * 3]
+    assert [v.times[-1] for v in first.output_current_rise] == [0.25] * 3 + [0.20] * 3
+    assert first.receiver.receiver_capacitance1_rise == pytest.approx([0.25e-2, 0.20e-2])
+    assert second.receiver.receiver_capacitance2_fall == pytest.approx([0.8e-2, 1e-2])
 
 
-def test_slowest_state_differs_between_two_grid_points():
-    # state 0 is slower at the first slew, state 1 at the second; both edges, tables, vectors and
-    # receiver tables follow the state each entry came from
-    slews, loads = [0.01, 0.1], [0.001, 0.02, 0.4]
-    job = made_job(slews, loads, [{"B": 0}, {"B": 1}])
-    for s in slews:
-        for c in loads:
-            fast, slow = (0.20, 0.25) if s == 0.1 else (0.25, 0.20)
-            job.results[(s, c)] = [
-                {"edges": [edge("rise", "rise", d, slew=d / 2, c1=d * 1e-2, c2=d * 2e-2),
-                           edge("fall", "fall", d + 0.01, slew=d / 3, c1=d * 3e-2, c2=d * 4e-2)]}
-                for d in (fast, slow)]
-    at = ch.arc_tables(job, TH)
-    assert at.chosen == {"rise": [[0, 0, 0], [1, 1, 1]], "fall": [[0, 0, 0], [1, 1, 1]]}
-    assert at.cell_rise == [[0.25] * 3, [0.25] * 3]
-    assert at.cell_fall == [[0.26] * 3, [0.26] * 3]
-    assert at.rise_transition == [[0.125] * 3, [0.125] * 3]
-    assert at.fall_transition == [[0.25 / 3] * 3, [0.25 / 3] * 3]
-    assert [v.times[-1] for v in at.output_current_rise] == [0.25] * 6
-    assert at.receiver.receiver_capacitance1_rise == pytest.approx([0.25e-2, 0.25e-2])
-    assert at.receiver.receiver_capacitance2_fall == pytest.approx([1e-2, 1e-2])
-    # the pin level takes the largest over states, which here is the slowest state too
-    pin = ch.pin_tables("A", [job], TH)
-    assert pin.receiver_capacitance1_rise == pytest.approx([0.25e-2, 0.25e-2])
-
-
-def pin_job(sense, delays, c1s):
-    # one slew, the kit's middle load; state m has delay delays[m] and C1 c1s[m] on both edges
-    job = made_job([0.1], [0.001, 0.02, 0.4], [{"B": 0}, {"B": 1}], sense=sense)
+def pin_job(sense, c1s, when):
+    # one slew, the kit's middle load; state m has C1 c1s[m] on both edges and C2 half of it
+    job = made_job([0.1], [0.001, 0.02, 0.4], [{"B": 0}, {"B": 1}], sense=sense, conditions=[f"!{when}", when])
     out = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
-    for c in job.widening.loads:
-        job.results[(0.1, c)] = [{"edges": [edge("rise", out[0], d, c1=c1, c2=c1 / 2),
-                                            edge("fall", out[1], d, c1=c1, c2=c1 / 2)]}
-                                 for d, c1 in zip(delays, c1s)]
+    fill(job, lambda m, s, c: {"edges": [edge("rise", out[0], 0.2, c1=c1s[m], c2=c1s[m] / 2),
+                                         edge("fall", out[1], 0.2, c1=c1s[m], c2=c1s[m] / 2)]})
     return job
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_pin_level_takes_the_largest_over_groups_and_states_group_level_the_slowest(order):
-    # the slowest state holds the smaller C1 in each group, and the largest C1 sits in the second group
-    positive = pin_job("positive_unate", (0.30, 0.20), (1.0e-3, 2.0e-3))
-    negative = pin_job("negative_unate", (0.10, 0.40), (3.0e-3, 1.5e-3))
+@pytest.mark.parametrize("states", [1, -1])
+def test_pin_capacitance_is_the_largest_over_two_groups_of_two_states(order, states):
+    # the largest sits in the second state of the second group; capacitance, rise and fall all take it
+    positive = pin_job("positive_unate", (1.0e-3, 2.0e-3)[::states], "B")
+    negative = pin_job("negative_unate", (1.5e-3, 3.0e-3)[::states], "C")
     pin = ch.pin_tables("A", [positive, negative][::order], TH)
+    largest = (0.5 * 3.0e-3 + 0.3 * 1.5e-3) / 0.8
+    assert largest == pytest.approx(2.4375e-3)
+    assert pin.capacitance == pytest.approx(largest) and pin.rise_capacitance == pytest.approx(largest)
+    assert pin.fall_capacitance == pytest.approx(largest)
     assert pin.receiver_capacitance1_rise == [3.0e-3] and pin.receiver_capacitance2_fall == [1.5e-3]
-    assert pin.rise_capacitance == pytest.approx((0.5 * 3.0e-3 + 0.3 * 1.5e-3) / 0.8)
-    assert ch.group_receiver(positive, TH).receiver_capacitance1_rise == [1.0e-3]
-    assert ch.group_receiver(negative, TH).receiver_capacitance1_fall == [1.5e-3]
+    assert ch.group_receiver(positive, 0 if states == 1 else 1, TH).receiver_capacitance1_rise == [1.0e-3]
 
 
-def test_a21oi_2_b1_falling_writes_the_slowest_of_three_states():
-    # B1 falling, 0.1 ns, 0.128 pF: Y rises in 773, 1038 and 1057 ps with A1,A2 = 00, 01 and 10, and
-    # the written cell_rise is the slowest, 1057 ps from state 10.
+def test_a21oi_2_b1_writes_each_of_three_states_in_its_own_group():
+    # B1 falling, 0.1 ns, 0.128 pF: Y rises in 773, 1038 and 1057 ps with A1,A2 = 00, 01 and 10
     states = [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]
-    job = made_job([0.01, 0.1], [0.0005, 0.128], states, sense="negative_unate")
-    fall_delays = [0.30, 0.20, 0.10]      # B1 rising: here state 00 is the slowest
-    for s in job.widening.slews:
-        for c in job.widening.loads:
-            job.results[(s, c)] = [{"edges": [edge("rise", "fall", f), edge("fall", "rise", r)]}
-                                   for f, r in zip(fall_delays, (0.773, 1.038, 1.057))]
-    at = ch.arc_tables(job, TH)
-    assert at.cell_rise[1][1] == 1.057 and at.chosen["rise"][1][1] == 2
-    assert at.cell_fall[1][1] == 0.30 and at.chosen["fall"][1][1] == 0
-    cell = Cell(name="sky130_fd_sc_hd__a21oi_2", area=1.0, footprint=None, pg_pins=[], pins=[], arcs=[job.arc])
-    group = ch.states_record([CellTables(cell=cell, arcs=[at], pins=[])], "test")["cells"][cell.name][0]
-    assert group["states"] == ["A1=0 A2=0", "A1=0 A2=1", "A1=1 A2=0"]
-    assert group["rise"][1][1] == 2 and group["fall"][1][1] == 0
+    job = made_job([0.01, 0.1], [0.0005, 0.128], states, sense="negative_unate",
+                   conditions=["!A1&!A2", "!A1&A2", "A1&!A2"])
+    rise, fall = (0.773, 1.038, 1.057), (0.30, 0.20, 0.10)
+    fill(job, lambda m, s, c: {"edges": [edge("rise", "fall", fall[m]), edge("fall", "rise", rise[m])]})
+    groups = [ch.group_tables(job, m, TH) for m in range(3)]
+    assert [g.cell_rise[1][1] for g in groups] == list(rise)
+    assert [g.cell_fall[1][1] for g in groups] == list(fall)
+    assert [g.when for g in groups] == ["!A1&!A2", "!A1&A2", "A1&!A2"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_simulation_window_comes_from_the_slower_state(order):
+    # calibration: state "slow" takes 0.5 ns and a 0.2 ns output slew at every corner, "fast" 0.1 and
+    # 0.05; the window is 2 * (ramp + delay + 5 slews) + 50 ps, so 2 * (0.1/0.6 + 0.5 + 1.0) + 0.05
+    job = made_job([0.01, 0.1], [0.001, 0.02], [{"B": 0}, {"B": 1}])
+    fast = {"edges": [edge("rise", "rise", 0.1, slew=0.05), edge("fall", "fall", 0.1, slew=0.05)]}
+    slow = {"edges": [edge("rise", "rise", 0.5, slew=0.2), edge("fall", "fall", 0.5, slew=0.2)]}
+    for s in (0.01, 0.1):
+        for c in (0.001, 0.02):
+            job.calib[(s, c)] = [fast, slow][::order]
+    pt = job.point(0.1, 0.02)
+    assert pt.tw == ch.round_sig(2 * (0.1 / 0.6 + 0.5 + 1.0) + 0.05) == 3.383
+    assert pt.tmax == ch.round_sig(0.2 / 50)
+
+
+def test_part_names_the_group_by_its_when():
+    job = made_job([0.1], [0.01], [{"A1": 0}, {"A1": 1}], conditions=["!A1", "A1"])
+    assert [job.part(m) for m in (0, 1)] == ["madebuf/A->X/positive_unate/!A1", "madebuf/A->X/positive_unate/A1"]
+    assert made_job([0.1], [0.01], [{}]).part(0) == "madebuf/A->X/positive_unate"
+
+
+def test_a_job_refuses_a_state_count_that_differs():
+    with pytest.raises(ValueError, match="one per side state"):
+        made_job([0.1], [0.01], [{"B": 0}, {"B": 1}], conditions=["!B"])
+
+
+# UNSEEN MIDPOINTS
+
+@pytest.mark.parametrize("off, used", [(0.05 * (1 + 1e-6), 1.0 + 1e-6), (0.05 * (1 - 1e-6), 1.0 - 1e-6)])
+def test_bound_used_just_past_and_inside_five_percent(off, used):
+    assert ch.bound_used(1.0 + off, 1.0, 5.0, 2.0) == pytest.approx(used, abs=1e-9)
+
+
+@pytest.mark.parametrize("off, used", [(0.0021, 1.05), (0.0019, 0.95)])
+def test_bound_used_takes_two_ps_near_zero(off, used):
+    # sim 10 ps: 5 % of it is 0.5 ps, so the 2 ps floor is the bound
+    assert ch.bound_used(0.01 + off, 0.01, 5.0, 2.0) == pytest.approx(used)
+
+
+def test_bound_used_refuses_a_bound_that_is_not_positive():
+    with pytest.raises(ValueError, match="not positive"):
+        ch.bound_used(1.0, 1.0, 0.0, 2.0)
+
+
+@pytest.mark.parametrize("worse", ["low", "high"])
+def test_unseen_is_the_worst_final_midpoint_of_each_table(worse):
+    # both intervals pass the 1 % target; cell_rise misses by 0.8 % at one midpoint and 0.5 % at the other,
+    # so in units of 5 % the worst is 0.008 / 1.008 / 0.05 wherever it lies; the other tables are exact
+    lo, hi = ch.geometric_midpoint(0.1, 0.4), ch.geometric_midpoint(0.4, 1.6)
+    mids = {lo: 1.008, hi: 1.005} if worse == "low" else {lo: 1.005, hi: 1.008}
+
+    def value(s, c):
+        return {q: (mids.get(s, 1.0) if q == "cell_rise" else 1.0) for q in ch.QUANTITIES}
+
+    w = ch.Widening(slews=[0.1, 0.4, 1.6], loads=[0.01], widen_pct=1.0, max_points=13)
+    assert w.update(value) == 0
+    unseen = w.unseen(5.0, 2.0)
+    used, at, written, simulated = unseen["cell_rise"]
+    assert used == pytest.approx(0.008 / 1.008 / 0.05)
+    assert at == ((lo if worse == "low" else hi), 0.01) and (written, simulated) == (1.0, 1.008)
+    assert [unseen[q][0] for q in ("cell_fall", "rise_transition", "fall_transition")] == [0.0, 0.0, 0.0]
+
+
+def test_unseen_leaves_out_midpoints_the_grid_kept():
+    # the first round splits the interval, so its midpoint is a grid point and no longer unseen
+    w, added = one_interval(1.0, 1.02)
+    assert added == 1
+    mid = ch.geometric_midpoint(0.1, 0.4)
+    w.update(values(1.02, {mid: 1.02}))
+    assert w.done
+    assert all(at[0] != mid for _, at, _, _ in w.unseen(5.0, 2.0).values())
+
+
+def test_unseen_of_a_planned_widening_raises():
+    w = ch.Widening(slews=[0.1, 0.4], loads=[0.01, 0.02], widen_pct=1.0, max_points=13)
+    w.update(None)
+    with pytest.raises(ValueError, match="planned"):
+        w.unseen(5.0, 2.0)
 
 
 @pytest.mark.parametrize("direction, swings", [("rise", (0.5, 0.3)), ("fall", (0.5, 0.3))])
@@ -432,6 +496,34 @@ def test_cli_garbled_toml_names_the_file(tmp_path, monkeypatch):
     p = config_with(tmp_path, "[grid]", "[grid")
     msg = plan_exit(monkeypatch, p)
     assert str(p) in msg and "garbled" in msg
+
+
+@pytest.mark.parametrize("part", ["sky130_fd_sc_hd__mux2_1/A0->X/positive_unate/!A0&!S",
+                                  "sky130_fd_sc_hd__mux2_1/A9->X/positive_unate"])
+def test_cli_exclusion_that_names_no_group_fails(tmp_path, monkeypatch, part):
+    msg = plan_exit(monkeypatch, config_with(tmp_path, "parts = []", f'parts = ["{part}"]'))
+    assert "names no arc or group" in msg and part in msg
+
+
+def test_cli_exclusion_of_one_group_keeps_the_other_with_its_when(tmp_path):
+    import tomllib
+    p = config_with(tmp_path, "parts = []", 'parts = ["sky130_fd_sc_hd__mux2_1/A0->X/positive_unate/!A1&!S"]')
+    st = cli.Setup(tomllib.loads(p.read_text()), ROOT)
+    (job,) = [j for j in st.jobs if j.cell == "sky130_fd_sc_hd__mux2_1" and j.arc.related_pin == "A0"]
+    assert job.states == [{"A1": 1, "S": 0}] and job.conditions == ["A1&!S"]
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('limits = "signoff/hd_plain.limits.toml"', "", "names no limits file"),
+    ('limits = "signoff/hd_plain.limits.toml"', 'limits = "signoff/absent.limits.toml"', "arc_error_pct"),
+    ('limits = "signoff/hd_plain.limits.toml"', 'limits = "configs/sky130_hd.toml"', "arc_error_pct"),
+])
+def test_cli_grid_without_the_specification_bound_fails(tmp_path, monkeypatch, old, new, words):
+    assert words in plan_exit(monkeypatch, config_with(tmp_path, old, new))
+
+
+def test_bound_comes_from_the_locked_limits(kit_setup):
+    assert kit_setup.bound == {"pct": 5.0, "ps": 2.0, "from": "signoff/hd_plain.limits.toml"}
 
 
 def test_models_hash_follows_consecutive_includes(tmp_path):

@@ -239,7 +239,7 @@ def test_receiver_tables_on_the_pin_and_in_the_timing_group(tmp_path):
 
 
 def test_group_receiver_tables_in_their_timing_group_and_the_pin_level_apart(tmp_path):
-    # a group's own tables (its slowest state) go in its timing group; the pin keeps the largest
+    # a group's own tables (its own side state) go in its timing group; the pin keeps the largest
     ct = made_and2(LOADS, LOADS)
     own = dataclasses.replace(pin_tables("A", 0.0031), index_1=list(RCV_SLEWS))
     ct.arcs[0] = dataclasses.replace(ct.arcs[0], receiver=own)
@@ -260,12 +260,47 @@ def test_group_receiver_tables_of_another_pin_raise(tmp_path):
         write(tmp_path, [ct])
 
 
-def test_when_is_written_only_where_the_kit_has_one(tmp_path):
+def made_and2_conditional() -> CellTables:
+    """madeand2_1 whose A->X is written as two conditional groups (B high and B low), each its own tables."""
     ct = made_and2(LOADS, LOADS)
-    ct.arcs[1] = dataclasses.replace(ct.arcs[1], arc=dataclasses.replace(ct.arcs[1].arc, when="A"))
-    lib = read_back(write(tmp_path, [ct]))
-    assert timing(lib, "madeand2_1", "B")["when"].value == "A"
-    assert "when" not in [a.name for a in timing(lib, "madeand2_1", "A").attributes]
+    high = dataclasses.replace(ct.arcs[0], when="B", state={"B": 1})
+    low = dataclasses.replace(arc_tables("A", 0.09), when="!B", state={"B": 0})
+    ct.arcs = [high, low, ct.arcs[1]]
+    return ct
+
+
+def test_conditional_groups_carry_when_and_sdf_cond_and_their_own_tables(tmp_path):
+    lib = read_back(write(tmp_path, [made_and2_conditional()]))
+    pin = lib.get_group("cell", "madeand2_1").get_group("pin", "X")
+    groups = [t for t in pin.get_groups("timing") if t["related_pin"].value == "A"]
+    assert [(t["when"].value, t["sdf_cond"].value) for t in groups] == [("B", "B"), ("!B", "!B")]
+    assert [float(t.get_group("cell_rise").get_array("values")[0][0]) for t in groups] == [0.07, 0.09]
+    names = [a.name for a in timing(lib, "madeand2_1", "B").attributes]
+    assert "when" not in names and "sdf_cond" not in names
+
+
+def test_a_group_with_no_when_beside_a_conditional_one_raises(tmp_path):
+    ct = made_and2_conditional()
+    ct.arcs[1] = dataclasses.replace(ct.arcs[1], when=None)
+    with pytest.raises(ValueError, match="madeand2_1.*A->X positive_unate has a group with no when"):
+        write(tmp_path, [ct])
+
+
+def test_two_groups_with_one_when_raise(tmp_path):
+    ct = made_and2_conditional()
+    ct.arcs[1] = dataclasses.replace(ct.arcs[1], when="B")
+    with pytest.raises(ValueError, match="madeand2_1.*A->X positive_unate is given twice with when B"):
+        write(tmp_path, [ct])
+
+
+def test_opensta_and_yosys_read_conditional_groups_without_a_warning(tmp_path):
+    path = write(tmp_path, [made_buffer(), made_and2_conditional()])
+    proc = run_sta(path)
+    assert proc.returncode == 0 and sta_complaints(proc) == [], proc.stdout + proc.stderr
+    yosys = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"],
+                           env=dict(os.environ, TMPDIR=str(tmp_path)), capture_output=True, text=True,
+                           timeout=120)
+    assert yosys.returncode == 0 and "arning" not in yosys.stdout + yosys.stderr, yosys.stdout + yosys.stderr
 
 
 @pytest.mark.parametrize("value, text", [(0.0013450010527578562, "0.001345"), (1234567.89, "1.23457e+06"),

@@ -252,56 +252,104 @@ def test_tables_have_the_kit_index_widened_by_midpoints(lib, kit_arcs):
     assert seen == set(kit_arcs)
 
 
-# SIDE STATES
+# CONDITIONAL GROUPS
 
 
 @pytest.fixture(scope="module")
-def state_jobs(built):
-    """The arc jobs of the configuration, run again from the cache: every state's figures per point."""
+def setup_runner(built):
+    """The configuration's arc jobs run again from the cache (every state's figures per point), and a
+    runner on the same cache for points the grid does not hold."""
     from snapccs import characterise as ch, spice
     st = cli.Setup(cli.load_config(built / CONFIG), built)
-    runner = ch.Runner(spice.Cache(built / "build" / "cache", st.versions()), built / "build" / "runs", 1,
+    runner = ch.Runner(spice.Cache(built / "build" / "cache", st.versions()), built / "build" / "runs", 2,
                        st.thresholds(), 1, out=open(os.devnull, "w"), keep_stalls=True)
     ch.characterise(st.jobs, runner, out=open(os.devnull, "w"))
     assert runner.stats.transients == 0
+    return st, runner
+
+
+@pytest.fixture(scope="module")
+def state_jobs(setup_runner):
+    st, _ = setup_runner
     return {(j.cell.removeprefix("sky130_fd_sc_hd__"), j.arc.related_pin, j.arc.timing_sense): j for j in st.jobs}
 
 
-def written_group(lib, cell, related, sense):
-    (t,) = [t for name, t in timings(lib) if name == f"sky130_fd_sc_hd__{cell}"
-            and str(t["related_pin"]).strip('"') == related and str(t["timing_sense"]).strip('"') == sense]
-    return t
+def written_groups(lib, cell, related, sense):
+    """{when: timing group} of one arc of the written library."""
+    return {(str(t["when"]).strip('"') if t["when"] is not None else None): t for name, t in timings(lib)
+            if name == f"sky130_fd_sc_hd__{cell}" and str(t["related_pin"]).strip('"') == related
+            and str(t["timing_sense"]).strip('"') == sense}
 
 
-@pytest.mark.parametrize("cell, related, sense, states", [
-    ("mux2_1", "A0", "positive_unate", 2), ("mux2_1", "A1", "positive_unate", 2),
-    ("a21oi_2", "B1", "negative_unate", 3)])
-def test_every_written_entry_is_the_slowest_state(lib, state_jobs, cell, related, sense, states):
-    job = state_jobs[(cell, related, sense)]
-    t = written_group(lib, cell, related, sense)
-    chosen = set()
-    for out in ("rise", "fall"):
-        delay, slew = arr(t.get_group(f"cell_{out}"), "values"), arr(t.get_group(f"{out}_transition"), "values")
-        for i, s in enumerate(job.widening.slews):
-            for k, c in enumerate(job.widening.loads):
-                records = job.results[(s, c)]
-                assert len(records) == states and [r["side"] for r in records] == job.states
-                edges = [next(e for e in r["edges"] if e["out"] == out) for r in records]
-                m = max(range(states), key=lambda n: (edges[n]["delay"], -n))
-                assert delay[i][k] == pytest.approx(edges[m]["delay"], rel=1e-5, abs=1e-9)
-                assert slew[i][k] == pytest.approx(edges[m]["slew"], rel=1e-5, abs=1e-9)
-                chosen.add((out, m))
-    # the states differ in which is slowest somewhere on the grid, except where one state always is
-    assert len(chosen) >= 2
+CONDITIONAL = {("mux2_1", "A0", "positive_unate"): ["!A1&!S", "A1&!S"],
+               ("mux2_1", "A1", "positive_unate"): ["!A0&S", "A0&S"],
+               ("a21oi_2", "B1", "negative_unate"): ["!A1&!A2", "!A1&A2", "A1&!A2"]}
 
 
-def test_a21oi_2_b1_falling_takes_state_10(lib, state_jobs):
-    # B1 falling, Y rising: with A1,A2 = 10 the slowest of the three states everywhere on this grid
+def test_multi_state_arcs_are_written_as_conditional_groups_only(lib, state_jobs):
+    for key, job in state_jobs.items():
+        groups = written_groups(lib, *key)
+        assert sorted(groups, key=str) == sorted(CONDITIONAL.get(key, [None]), key=str), key
+        for t in groups.values():
+            assert (t["sdf_cond"] is None) == (t["when"] is None)
+            if t["when"] is not None:
+                assert str(t["sdf_cond"]) == str(t["when"])
+
+
+@pytest.mark.parametrize("key", list(CONDITIONAL))
+def test_every_conditional_group_holds_its_own_state(lib, state_jobs, key):
+    job = state_jobs[key]
+    groups = written_groups(lib, *key)
+    for m, when in enumerate(job.conditions):
+        t = groups[when]
+        w = job.widenings[m]
+        assert list(arr(t.get_group("cell_rise"), "index_1")[0]) == pytest.approx(w.slews, rel=1e-5)
+        for out in ("rise", "fall"):
+            delay, slew = arr(t.get_group(f"cell_{out}"), "values"), arr(t.get_group(f"{out}_transition"), "values")
+            for i, s in enumerate(w.slews):
+                for k, c in enumerate(w.loads):
+                    record = job.results[m][(s, c)]
+                    assert record["side"] == job.states[m]
+                    e = next(e for e in record["edges"] if e["out"] == out)
+                    assert delay[i][k] == pytest.approx(e["delay"], rel=1e-5, abs=1e-9)
+                    assert slew[i][k] == pytest.approx(e["slew"], rel=1e-5, abs=1e-9)
+
+
+def test_a21oi_2_b1_rising_output_is_slowest_with_a1_high(lib, state_jobs):
+    # B1 falling, Y rising into the largest load: 00 < 01 < 10, each in its own group
     job = state_jobs[("a21oi_2", "B1", "negative_unate")]
     assert job.states == [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]
-    s, c = 0.122474, job.widening.loads[-1]
-    rise = [next(e for e in r["edges"] if e["out"] == "rise")["delay"] for r in job.results[(s, c)]]
-    assert rise[2] == max(rise) and rise[0] < rise[1] < rise[2]
-    t = written_group(lib, "a21oi_2", "B1", "negative_unate")
-    i = list(arr(t.get_group("cell_rise"), "index_1")[0]).index(s)
-    assert arr(t.get_group("cell_rise"), "values")[i][-1] == pytest.approx(rise[2], rel=1e-5)
+    s = job.arc.index_1[3]
+    groups = written_groups(lib, "a21oi_2", "B1", "negative_unate")
+    written = []
+    for when in job.conditions:
+        table = groups[when].get_group("cell_rise")
+        i = [round(x, 6) for x in arr(table, "index_1")[0]].index(round(s, 6))
+        written.append(arr(table, "values")[i][-1])
+    assert written[0] < written[1] < written[2]
+
+
+# OFF-GRID POINTS OF THE CONDITIONAL GROUPS
+
+# Points where the single group of the earlier build missed: A0 rise_transition at 0.758 ns and 0.751 fF
+# (3.94 times the bound), and A0 and A1 rise_transition at 1.45 ns and 5.06 fF, where the delay-slowest
+# state changed between grid points.
+OFF_GRID = [("A0", 0.758, 0.000751), ("A0", 1.45, 0.00506), ("A1", 1.45, 0.00506)]
+
+
+@pytest.mark.parametrize("related, slew, load", OFF_GRID)
+def test_conditional_groups_hold_ngspice_off_the_grid(lib, setup_runner, state_jobs, related, slew, load):
+    from snapccs import characterise as ch
+    st, runner = setup_runner
+    job = state_jobs[("mux2_1", related, "positive_unate")]
+    groups = written_groups(lib, "mux2_1", related, "positive_unate")
+    results = runner.run([(job.cell, deck, job.point(slew, load)) for deck in job.decks])
+    used = {}
+    for when, result in zip(job.conditions, results):
+        simulated = ch.quantities(result)
+        for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            g = groups[when].get_group(table)
+            written = ch.bilinear(arr(g, "index_1")[0], arr(g, "index_2")[0], arr(g, "values"), slew, load)
+            used[(when, table)] = ch.bound_used(written, simulated[table], st.bound["pct"], st.bound["ps"])
+    worst = max(used, key=used.get)
+    assert used[worst] <= 1.0, (worst, used[worst])

@@ -1,6 +1,6 @@
 import pytest
 
-from snapccs.logic import Expression, FunctionError, sensitizing_states, state_label
+from snapccs.logic import Expression, FunctionError, condition, sensitizing_states, state_label
 
 MUX = "(A0&!S) | (A1&S)"
 A21OI = "(!A1&!B1) | (!A2&!B1)"
@@ -61,3 +61,17 @@ def test_unknown_pin_and_unbuilt_sense_fail():
 def test_state_label():
     assert state_label({"A1": 1, "A2": 0}) == "A1=1 A2=0"
     assert state_label({}) == "none"
+
+
+def test_condition_in_the_kit_style():
+    assert condition({"A1": 0, "S": 0}) == "!A1&!S"
+    assert condition({"A0": 1, "S": 1}) == "A0&S"
+    with pytest.raises(FunctionError, match="no side state"):
+        condition({})
+
+
+def test_each_condition_holds_in_its_own_state_only():
+    states = sensitizing_states("(!((A1&A2)|B1))", ["A1", "A2", "B1"], "B1", "negative_unate")
+    assert [condition(s) for s in states] == ["!A1&!A2", "!A1&A2", "A1&!A2"]
+    for s in states:
+        assert [Expression(condition(t))(s) for t in states] == [t == s for t in states]

@@ -210,6 +210,26 @@ def test_receiver_caps_split_a_nonlinear_pin():
     assert caps["c1"] < caps["c_edge"] < caps["c2"]
 
 
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+def test_receiver_caps_hold_the_edge_not_an_earlier_glitch_across_the_threshold(direction):
+    # the input glitches to 60/99 of vdd (past 50 %) and back between 0.1 and 0.22 ns, then makes
+    # its edge from 0.4 to 0.5 ns. The pin is an ideal capacitor of 2c during the glitch (as when the
+    # cell's output answers it) and c during the edge. The split at the first 50 % crossing (in the
+    # glitch) would give c1 = 2c, c2 = -2c/3; at the last one, c1 = c2 = c.
+    c, dt = 0.0023, 1e-3                        # pF, ns
+    t = np.arange(1001) * dt
+    rate = np.zeros_like(t)                     # dv/dt, linear between samples: trapezoids exact
+    rate[101:160], rate[161:220], rate[401:500] = 1.0, -1.0, 1.0
+    rate *= VDD / (99 * dt)
+    volts = np.concatenate(([0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * dt)))
+    sign = 1 if direction == "rise" else -1
+    v = (0.0 if sign > 0 else VDD) + sign * volts
+    i = sign * np.where(t < 0.3, 2 * c, c) * rate   # i = C dv/dt into the pin
+    caps = receiver_caps(t, v, i, VDD, direction, 0.05, 0.6)
+    for name in ("c1", "c2", "c_edge"):
+        assert caps[name] == pytest.approx(c, rel=1e-9), name
+
+
 def test_receiver_caps_far_threshold_on_wrong_side_raises():
     t = np.linspace(0.0, 1.0, 11)
     v = ramp(t, 0.0, 1.0, 0.0, VDD)

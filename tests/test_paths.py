@@ -1,7 +1,6 @@
 from __future__ import annotations
 
 import io
-import json
 import shutil
 from pathlib import Path
 
@@ -47,7 +46,7 @@ def test_committed_cases_are_what_the_description_writes(kit, tmp_path):
         assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
 
 
-def test_cases_hold_the_paths_the_brief_asks_for(design):
+def test_cases_drive_rc_nets_of_5_to_45_ff_from_every_cell(design):
     specs = paths.load_description(CASES / "paths.toml")
     assert len(specs) >= 6
     drivers = {(s.driver.removeprefix("sky130_fd_sc_hd__"), s.driver_pin) for s in specs}
@@ -62,7 +61,7 @@ def test_cases_hold_the_paths_the_brief_asks_for(design):
     assert len(design.ports) == len(specs)
     for port, spec in zip(design.ports, specs):
         conns = design.instances[f"d{port[2:]}"][1]
-        (net,) = {n for n in conns.values() if n != port and n not in design.cases}
+        (net,) = {n for n in conns.values() if n not in design.inputs}
         total = sum(ff for _, ff in design.parasitics[net]["caps"])
         assert total == pytest.approx(sum(c for _, _, c in spec.segments))
 
@@ -75,7 +74,9 @@ def test_spef_of_path_one_by_hand(design):
     assert design.slews["in1"] == 0.02 and design.loads["out1_1"] == 0.004
 
 
-CASE = "set_case_analysis 0 [get_ports in9_A1]"
+DELAY = "set_input_delay 0 -clock vclk [get_ports in1]\n"
+FALSE = "set_false_path -from [get_ports in9_A1]\n"
+CASE = "set_case_analysis 1 [get_ports in12_A1]"
 DISABLE = "set_disable_timing -from A1 -to Y [get_cells r9_2]\n"
 
 
@@ -83,25 +84,49 @@ DISABLE = "set_disable_timing -from A1 -to Y [get_cells r9_2]\n"
     ("paths.spef", "2 n1:1 2.5", "2 n1:1 2.5 extra", "unparsed line"),
     ("paths.sdc", "set_load 0.004 [get_ports out1_1]", "set_loadd 0.004 [get_ports out1_1]", "unparsed line"),
     ("paths.sdc", "set_load 0.004 [get_ports out1_1]\n", "", "no input transition or load for out1_1"),
+    ("paths.sdc", "set_load 0.004 [get_ports out1_1]", "set_load 0.004 [get_ports in1]",
+     "set_load on in1, which is not an output port"),
+    # only the path ports timed
+    ("paths.sdc", DELAY, "set_input_delay 0 -clock vclk [all_inputs]\n", "unparsed line"),
+    ("paths.sdc", DELAY, DELAY.replace("0 -clock", "0.1 -clock"), "input delay 0.1 is not 0"),
+    ("paths.sdc", DELAY, DELAY.replace("vclk", "clk2"), "unparsed line"),
+    ("paths.sdc", DELAY, "", "in1 has an input transition and no input delay"),
+    ("paths.sdc", "set_input_transition 0.02 [get_ports in1]\n", "", "no input transition or load for in1"),
+    ("paths.sdc", DELAY, DELAY + "set_input_delay 0 -clock vclk [get_ports out1_1]\n",
+     "on out1_1, which is not an input port"),
+    ("paths.sdc", DELAY, DELAY + "set_input_delay 0 -clock vclk [get_ports in9_A1]\n",
+     "no input transition or load for in9_A1"),
+    ("paths.sdc", FALSE, "set_input_delay 0 -clock vclk [get_ports in9_A1]\n"
+     "set_input_transition 0.1 [get_ports in9_A1]\n", "set_disable_timing from r9_2/A1, which is not on a side port"),
+    ("paths.sdc", "create_clock -name vclk -period 20", "create_clock -name vclk -period 20 [get_ports in1]",
+     "unparsed line"),
+    # side ports start no path
+    ("paths.sdc", FALSE, "", "no set_false_path from the side port in9_A1"),
+    ("paths.sdc", FALSE, FALSE + FALSE, "set_false_path from in9_A1 twice"),
+    ("paths.sdc", FALSE, FALSE.replace("-from", "-to"), "unparsed line"),
+    ("paths.sdc", FALSE, FALSE + "set_false_path -from [get_ports in9]\n",
+     "set_false_path from in9, which starts a path"),
+    ("paths.sdc", FALSE, FALSE + "set_false_path -from [get_ports out9_1]\n", "on out9_1, which is not an input port"),
     # held side inputs
-    ("paths.sdc", CASE, "set_case_analysis 2 [get_ports in9_A1]", "case value 2 is not 0 or 1"),
-    ("paths.sdc", CASE, "set_case_analysis 0 [get_ports in9_A1", "unparsed line"),
-    ("paths.sdc", CASE + "\n", "", "no input transition or load for in9_A1"),
+    ("paths.sdc", CASE, CASE.replace("1 [", "2 ["), "case value 2 is not 0 or 1"),
+    ("paths.sdc", CASE, CASE[:-1], "unparsed line"),
     ("paths.sdc", CASE + "\n", CASE + "\nset_case_analysis 0 [get_ports out9_1]\n",
-     "set_case_analysis on out9_1, which is not an input port"),
+     "on out9_1, which is not an input port"),
     ("paths.sdc", CASE + "\n", CASE + "\nset_case_analysis 0 [get_ports in9]\n",
-     "set_case_analysis on in9, which has an input transition"),
-    # their arcs cut
+     "set_case_analysis on in9, which has an input delay"),
+    # side arcs cut
     ("paths.sdc", DISABLE, "set_disable_timing -from A1 -to Y [get_cells r9_2\n", "unparsed line"),
     ("paths.sdc", DISABLE, "set_disable_timing -from A1 Y [get_cells r9_2]\n", "unparsed line"),
     ("paths.sdc", DISABLE, "set_disable_timing -from A1 -to Y [get_pins r9_2]\n", "unparsed line"),
     ("paths.sdc", DISABLE, "set_disable_timing -from A1 -to Y [get_cells r9_9]\n", "no instance r9_9"),
     ("paths.sdc", DISABLE, "set_disable_timing -from C1 -to Y [get_cells r9_2]\n", "r9_2 has no pin C1"),
     ("paths.sdc", DISABLE, "set_disable_timing -from A1 -to Z [get_cells r9_2]\n", "r9_2 has no pin Z"),
-    ("paths.sdc", DISABLE, "", "no set_disable_timing from the held pin r9_2/A1"),
+    ("paths.sdc", DISABLE, "", "no set_disable_timing from the side pin r9_2/A1"),
+    ("paths.sdc", "set_disable_timing -from A1 -to Y [get_cells r12_1]\n", "",
+     "no set_disable_timing from the side pin r12_1/A1"),
     ("paths.sdc", DISABLE, DISABLE + DISABLE, "r9_2/A1 is disabled twice"),
     ("paths.sdc", DISABLE, DISABLE + "set_disable_timing -from B1 -to Y [get_cells r9_2]\n",
-     "set_disable_timing from r9_2/B1, which set_case_analysis does not hold"),
+     "set_disable_timing from r9_2/B1, which is not on a side port"),
 ])
 def test_garbled_case_files_fail(tmp_path, name, old, new, words):
     copy = tmp_path / "cases"
@@ -297,6 +322,7 @@ def write_description(path, body):
 A21OI = "sky130_fd_sc_hd__a21oi_2"
 MUX = "sky130_fd_sc_hd__mux2_1"
 BUF = "sky130_fd_sc_hd__clkbuf_1"
+STATES_9 = ["A1=0 A2=0", "A1=0 A2=1", "A1=1 A2=0"]
 
 
 def test_cases_pass_through_every_cell(design):
@@ -307,8 +333,9 @@ def test_cases_pass_through_every_cell(design):
     entered = {(cell, pin) for k, s in enumerate(specs, start=1) for _, cell, pin in s.instances(k) if pin}
     assert (A21OI, "B1") in entered and {(MUX, "A0"), (MUX, "A1")} & entered and (MUX, "S") not in entered
     assert any(r[1:] == [A21OI, 10.0] and pin == "B1" for s in specs for r, pin in zip(s.receivers, s.receiver_pins))
-    assert design.cases["in9_A1"] == 0 and design.cases["in11_S"] == 1
-    assert "in9_A1" in design.inputs and "in9_A1" not in design.ports and "in9" in design.ports
+    # held only where the arc has one sensitizing state (a21oi_2 A1 and A2)
+    assert design.cases == {"in12_A1": 1, "in12_B1": 0, "in14_A2": 1, "in14_B1": 0}
+    assert "in9_A1" in design.side_ports and "in9_A1" not in design.ports and "in9" in design.ports
 
 
 @pytest.mark.parametrize("receivers, words", [
@@ -334,36 +361,61 @@ def test_loader_refuses_a_multi_input_driver_beside_a_multi_input_receiver(kit, 
         paths.load_description(bad, lambda name: k.cell(corner, name))
 
 
-def test_multi_input_driver_gets_side_ports_and_one_deck_a_state(kit, tmp_path):
+def one_path(kit, tmp_path, driver_pin):
     k, corner = kit
-    text = (f'[[path]]\ndriver = "{A21OI}"\ndriver_pin = "B1"\nslew = 0.1\nsegments = [[0, 10.0, 5.0]]\n'
-            f'receivers = [[1, "{BUF}", 2.0]]\n')
+    text = (f'[[path]]\ndriver = "{A21OI}"\ndriver_pin = "{driver_pin}"\nslew = 0.1\n'
+            f'segments = [[0, 10.0, 5.0]]\nreceivers = [[1, "{BUF}", 2.0]]\n')
     specs = paths.load_description(write_description(tmp_path / "paths.toml", text), lambda n: k.cell(corner, n))
     paths.write_cases(specs, {n: k.cell(corner, n) for n in (A21OI, BUF)}, tmp_path)
+    return paths.read_cases(tmp_path)
+
+
+def test_multi_state_driver_gets_free_side_ports_and_one_deck_a_state(kit, tmp_path):
+    k, corner = kit
+    design = one_path(kit, tmp_path, "B1")
     assert f"  {A21OI} d1 (.A1(in1_A1), .A2(in1_A2), .B1(in1), .Y(n1));" in (tmp_path / "paths.v").read_text()
     sdc = (tmp_path / "paths.sdc").read_text()
-    assert ("set_input_transition 0.1 [get_ports in1]\n"
-            "set_case_analysis 0 [get_ports in1_A1]\nset_case_analysis 0 [get_ports in1_A2]\n"
+    assert ("set_input_delay 0 -clock vclk [get_ports in1]\nset_input_transition 0.1 [get_ports in1]\n"
+            "set_false_path -from [get_ports in1_A1]\nset_false_path -from [get_ports in1_A2]\n"
             "set_disable_timing -from A1 -to Y [get_cells d1]\nset_disable_timing -from A2 -to Y [get_cells d1]\n"
             "set_load 0.002 [get_ports out1_1]\n") in sdc
-    design = paths.read_cases(tmp_path)
-    assert design.ports == ["in1"] and design.cases == {"in1_A1": 0, "in1_A2": 0}
+    assert "set_case_analysis" not in sdc and sdc.count("set_input_delay") == 1
+    assert design.ports == ["in1"] and design.side_ports == ["in1_A1", "in1_A2"] and design.cases == {}
     assert design.disabled == {"d1": {"A1": "Y", "A2": "Y"}}
     decks = paths.path_decks(design, "in1", k, corner, CORNER)
-    assert [d.meta["side"]["state"] for d in decks] == ["A1=0 A2=0", "A1=0 A2=1", "A1=1 A2=0"]
+    assert [d.meta["side"]["state"] for d in decks] == STATES_9
     assert "vside_in1_a1 in1_a1 0 0\nvside_in1_a2 in1_a2 0 1.8\n" in decks[1].text
     assert len({spice.deck_id(d) for d in decks}) == 3
     assert decks[0].meta["side"]["downstream"] == ["d1/Y", "r1_1/A", "r1_1/X"]
     assert decks[0].meta["side_pins"] == ["d1/A1", "d1/A2"]
-    assert decks[0].meta["arcs"] == [("d1/B1", "d1/Y"), ("r1_1/A", "r1_1/X")]
-    assert decks[0].meta["side_arcs"] == [("d1/A1", "d1/Y"), ("d1/A2", "d1/Y")]
+    assert decks[0].meta["arcs"] == [("d1/B1", "d1/Y", ((("A1", 0), ("A2", 0)), (("A1", 0), ("A2", 1)),
+                                                         (("A1", 1), ("A2", 0)))),
+                                     ("r1_1/A", "r1_1/X", ())]
+    assert decks[0].meta["side_arcs"] == [("d1/A1", "d1/Y", "constraint"), ("d1/A2", "d1/Y", "constraint")]
+
+
+def test_single_state_driver_is_held_by_case_analysis_and_runs_once(kit, tmp_path):
+    k, corner = kit
+    design = one_path(kit, tmp_path, "A1")
+    sdc = (tmp_path / "paths.sdc").read_text()
+    assert ("set_input_transition 0.1 [get_ports in1]\n"
+            "set_false_path -from [get_ports in1_A2]\nset_case_analysis 1 [get_ports in1_A2]\n"
+            "set_false_path -from [get_ports in1_B1]\nset_case_analysis 0 [get_ports in1_B1]\n"
+            "set_disable_timing -from A2 -to Y [get_cells d1]\n"
+            "set_disable_timing -from B1 -to Y [get_cells d1]\n") in sdc
+    assert design.cases == {"in1_A2": 1, "in1_B1": 0}
+    (deck,) = paths.path_decks(design, "in1", k, corner, CORNER)
+    assert deck.meta["side"]["states"] == ["A2=1 B1=0"] and deck.meta["side"]["held"]
+    assert deck.meta["arcs"][0] == ("d1/A1", "d1/Y", ())
+    assert deck.meta["side_arcs"] == [("d1/A2", "d1/Y", "constant,constraint"),
+                                      ("d1/B1", "d1/Y", "constant,constraint")]
 
 
 def test_committed_mux_driver_runs_a_deck_a_state_with_the_net_behind_it(design, kit):
     k, corner = kit
     decks = paths.path_decks(design, "in20", k, corner, CORNER)
     assert [d.meta["side"]["state"] for d in decks] == ["A0=0 S=1", "A0=1 S=1"]
-    assert design.cases["in20_A0"] == 0 and design.cases["in20_S"] == 1
+    assert "in20_A0" in design.side_ports and "in20_A0" not in design.cases and "in20_S" not in design.cases
     assert f"xd20 in20_a0 in20 in20_s vss vss vdd vdd d20_x {MUX}" in decks[0].text
     assert "vside_in20_a0 in20_a0 0 1.8\nvside_in20_s in20_s 0 1.8\n" in decks[1].text
     assert "rn20_1 d20_x n20_1 120" in decks[0].text and "rn20_5 n20_3 r20_2_a 1" in decks[0].text
@@ -371,168 +423,91 @@ def test_committed_mux_driver_runs_a_deck_a_state_with_the_net_behind_it(design,
     assert (side["instance"], side["related"], side["net"], side["inverted"]) == ("d20", "A1", "n20", False)
     assert side["downstream"] == ["d20/X", "r20_1/A", "r20_1/Y", "r20_2/A", "r20_2/X"]
     assert decks[0].meta["side_pins"] == ["d20/A0", "d20/S"]
-    assert decks[0].meta["side_arcs"] == [("d20/A0", "d20/X"), ("d20/S", "d20/X")]
+    assert decks[0].meta["side_arcs"] == [("d20/A0", "d20/X", "constraint"), ("d20/S", "d20/X", "constraint")]
     assert paths.judged_pins(decks) == side["downstream"]
 
 
-def test_committed_cases_disable_every_held_pin(design):
+def test_committed_cases_disable_every_side_pin(design):
     assert design.disabled["r9_2"] == {"A1": "Y", "A2": "Y"}
     assert design.disabled["d20"] == {"A0": "X", "S": "X"}
-    held = {(inst, pin) for inst, (_, conns) in design.instances.items() for pin, net in conns.items()
-            if net in design.cases}
-    assert held == {(inst, pin) for inst, sides in design.disabled.items() for pin in sides}
+    assert design.disabled["r12_1"] == {"A1": "Y", "B1": "Y"}
+    side = {(inst, pin) for inst, (_, conns) in design.instances.items() for pin, net in conns.items()
+            if net in design.side_ports}
+    assert side == {(inst, pin) for inst, sides in design.disabled.items() for pin in sides}
 
 
-def test_side_pin_disabled_to_another_pin_fails(tmp_path, kit):
+@pytest.mark.parametrize("old, new, port, words", [
+    (DISABLE, "set_disable_timing -from A1 -to B1 [get_cells r9_2]\n", "in9",
+     "r9_2: no set_disable_timing -from A1 -to Y"),
+    (DISABLE, DISABLE + "set_case_analysis 0 [get_ports in9_A1]\n", "in9",
+     "r9_2: A1 is held by set_case_analysis, but B1->Y has 3 sensitizing states"),
+    (CASE + "\n", "", "in12", "r12_1: A1 is free, but A2->Y has one sensitizing state"),
+    (CASE, CASE.replace("1 [", "0 ["), "in12", "r12_1: A1 is held at 0, but A2->Y is sensitized at A1=1"),
+])
+def test_side_ports_that_do_not_fit_the_arc_fail(tmp_path, kit, old, new, port, words):
     k, corner = kit
     copy = tmp_path / "cases"
     shutil.copytree(CASES, copy)
     text = (copy / "paths.sdc").read_text()
-    (copy / "paths.sdc").write_text(text.replace(DISABLE, "set_disable_timing -from A1 -to B1 [get_cells r9_2]\n"))
+    assert old in text
+    (copy / "paths.sdc").write_text(text.replace(old, new, 1))
     design = paths.read_cases(copy)
-    with pytest.raises(paths.PathsError, match="r9_2: no set_disable_timing -from A1 -to Y"):
-        paths.path_deck(design, "in9", k, corner, CORNER)
-
-
-# SIDE STATES
-
-STATES = ["A1=0 A2=0", "A1=0 A2=1", "A1=1 A2=0"]
-GROUP = {"related_pin": "B1", "pin": "Y", "timing_sense": "negative_unate", "states": STATES,
-         "index_1": [0.01, 0.1, 1.0], "index_2": [0.001, 0.01, 0.1],
-         "rise": [[0, 1, 1], [1, 0, 1], [2, 2, 2]],
-         "fall": [[2, 2, 2], [2, 2, 2], [2, 2, 2]]}
-
-
-@pytest.mark.parametrize("value, index", [(0.03, 0), (0.04, 1), (0.3, 1), (0.33, 2), (0.001, 0), (5.0, 2)])
-def test_nearest_is_nearest_in_log_scale(value, index):
-    # 0.04 is nearer 0.01 on a linear axis; the geometric midpoints are 0.0316 and 0.316
-    assert paths.nearest([0.01, 0.1, 1.0], value) == index
-
-
-@pytest.mark.parametrize("slew, load, state", [
-    (0.03, 0.003, "A1=0 A2=0"),       # entry (0, 0)
-    (0.03, 0.004, "A1=0 A2=1"),       # (0, 1)
-    (0.04, 0.003, "A1=0 A2=1"),       # (1, 0)
-    (0.04, 0.004, "A1=0 A2=0"),       # (1, 1)
-])
-def test_written_state_is_the_nearest_entry_in_both_axes(slew, load, state):
-    choice = paths.written_state(GROUP, slew, load, "rise")
-    assert choice.state == state
-    assert choice.around == ["A1=0 A2=0", "A1=0 A2=1"]
-    assert paths.written_state(GROUP, slew, load, "fall").state == "A1=1 A2=0"
-
-
-def test_states_around_a_point_differ_on_one_edge_and_agree_on_the_other():
-    choice = paths.written_state(GROUP, 0.5, 0.02, "rise")
-    assert (choice.entry, choice.state, choice.around) == ((2, 1), "A1=1 A2=0", STATES)
-    assert paths.written_state(GROUP, 0.5, 0.02, "fall").around == ["A1=1 A2=0"]
-
-
-def write_states(path, group=None, text=None):
-    data = {"generator": "test", "cells": {A21OI: [group or GROUP]}}
-    path.write_text(text if text is not None else json.dumps(data))
-    return path
-
-
-def test_states_file_is_read(tmp_path):
-    data = paths.load_states(write_states(tmp_path / "s.json"))
-    assert paths.group_of(data, A21OI, "B1", "Y", "negative_unate")["states"] == STATES
-    with pytest.raises(paths.PathsError, match="lists 0 groups A1->Y"):
-        paths.group_of(data, A21OI, "A1", "Y", "negative_unate")
-
-
-@pytest.mark.parametrize("change, words", [
-    ({"rise": [[0, 1, 1], [1, 0, 1]]}, "rise: not 3 x 3"),
-    ({"fall": [[2, 2, 2], [2, 2, 2], [2, 2, 3]]}, "fall: a state index out of range"),
-    ({"fall": [[2, 2, 2], [2, 2, 2], [2, 2, 1.0]]}, "fall: a state index out of range"),
-    ({"index_2": [0.001, 0.1, 0.01]}, "an index is not positive and rising"),
-    ({"states": []}, "no states"),
-])
-def test_garbled_states_file_fails(tmp_path, change, words):
-    path = write_states(tmp_path / "s.json", GROUP | change)
-    with pytest.raises(paths.PathsError, match=f"s.json is garbled: .*{words}"):
-        paths.load_states(path)
-
-
-@pytest.mark.parametrize("text, words", [("{", "s.json: Expecting"), ('{"cells": {}}', "garbled: KeyError"),
-                                         ('{"generator": "x", "cells": []}', "garbled")])
-def test_unreadable_or_missing_states_file_fails(tmp_path, text, words):
     with pytest.raises(paths.PathsError, match=words):
-        paths.load_states(write_states(tmp_path / "s.json", text=text))
-    with pytest.raises(paths.PathsError, match="absent.json"):
-        paths.load_states(tmp_path / "absent.json")
+        paths.path_deck(design, port, k, corner, CORNER)
 
 
-def test_operating_load_adds_wire_port_and_pin_capacitance(design):
-    pins = {BUF: {"A": 0.0017, "X": None}, A21OI: {"A1": 0.004, "A2": 0.0045, "B1": 0.0025, "Y": None}}
-    assert paths.operating_load(design, "out9_2", pins) == pytest.approx(0.01)
-    assert paths.operating_load(design, "n9", pins) == pytest.approx(0.012 + 0.0017 + 0.0025)
-    with pytest.raises(paths.PathsError, match="r9_2/B1: .* has no pin B1"):
-        paths.operating_load(design, "n9", {BUF: {"A": 0.0017, "X": None}, A21OI: {"Y": None}})
-
-
-# made-up runs of path 9: Y of a21oi_2 falls 42 ps later in state 10 than in state 00
-RUNS = {"A1=0 A2=0": {"r9_2/B1": {"rise": {"arrival": 0.1, "slew": 0.1}, "fall": {"arrival": 0.09, "slew": 0.1}},
-                      "r9_2/Y": {"rise": {"arrival": 0.15, "slew": 0.1}, "fall": {"arrival": 0.196, "slew": 0.1}}},
-        "A1=1 A2=0": {"r9_2/B1": {"rise": {"arrival": 0.101, "slew": 0.1}, "fall": {"arrival": 0.091, "slew": 0.1}},
-                      "r9_2/Y": {"rise": {"arrival": 0.16, "slew": 0.1}, "fall": {"arrival": 0.238, "slew": 0.1}}}}
-PINS_9 = [("r9_2/B1", False), ("r9_2/Y", True)]
-
-
-@pytest.mark.parametrize("sta_fall, written, missed", [
-    (0.236, "A1=1 A2=0", False), (0.236, "A1=0 A2=0", True),
-    (0.200, "A1=0 A2=0", False), (0.200, "A1=1 A2=0", True),
-])
-def test_gate_takes_the_run_of_the_written_state(sta_fall, written, missed):
-    other = next(s for s in RUNS if s != written)
-    figures = paths.gate_figures(PINS_9, True, RUNS, {"fall": written, "rise": other})
-    assert figures["r9_2/Y"]["fall"] == RUNS[written]["r9_2/Y"]["fall"]
-    assert figures["r9_2/Y"]["rise"] == RUNS[other]["r9_2/Y"]["rise"]
-    assert figures["r9_2/B1"]["rise"] == RUNS[written]["r9_2/B1"]["rise"]      # B1 rises as Y falls
-    sta = {"r9_2/Y": {"rise": figures["r9_2/Y"]["rise"], "fall": {"arrival": sta_fall, "slew": 0.1}}}
-    rows = paths.compare(figures, sta, ["r9_2/Y"])
-    assert [r.edge for r in paths.misses(rows)] == (["fall"] if missed else [])
-
+# OPENSTA ARC LISTING
 
 SIDE_GOOD = ("calculator ccs_ceff\npin r9_2/A1 -INF -INF 0.000000 0.000000\n"
              "pin r9_2/B1 0.225 0.180 0.226 0.109\npin r9_2/Y 0.353 0.301 0.157 0.070\n"
-             "arc r9_2/A1 r9_2/Y negative_unate disabled constant,constraint\n"
-             "arc r9_2/B1 r9_2/Y negative_unate enabled\ndone ccs_ceff\n")
-SIDE_ARC = "arc r9_2/A1 r9_2/Y negative_unate disabled constant,constraint\n"
+             "arc r9_2/A1 r9_2/Y negative_unate disabled constraint\n"
+             "arc r9_2/B1 r9_2/Y negative_unate enabled when A1*!A2\n"
+             "arc r9_2/B1 r9_2/Y negative_unate enabled when !A1*A2\n"
+             "arc r9_2/B1 r9_2/Y negative_unate enabled when !A1*!A2\ndone ccs_ceff\n")
+SIDE_ARC = "arc r9_2/A1 r9_2/Y negative_unate disabled constraint\n"
+GROUP = "arc r9_2/B1 r9_2/Y negative_unate enabled when !A1*A2\n"
+STATE_ITEMS_9 = ((("A1", 0), ("A2", 0)), (("A1", 0), ("A2", 1)), (("A1", 1), ("A2", 0)))
 
 
 def sta_of_path_9(text):
-    return paths.parse_sta("ccs_ceff", 0, text, ["r9_2/Y"], ["r9_2/A1"], [("r9_2/B1", "r9_2/Y")],
-                           [("r9_2/A1", "r9_2/Y")])
+    return paths.parse_sta("ccs_ceff", 0, text, ["r9_2/Y"], ["r9_2/A1"], [("r9_2/B1", "r9_2/Y", STATE_ITEMS_9)],
+                           [("r9_2/A1", "r9_2/Y", "constraint")])
 
 
-def test_parse_sta_takes_untimed_side_pins_an_enabled_arc_and_disabled_side_arcs():
+def test_parse_sta_takes_untimed_side_pins_a_group_a_state_and_disabled_side_arcs():
     got = sta_of_path_9(SIDE_GOOD)
     assert "r9_2/A1" not in got and got["r9_2/Y"]["fall"]["arrival"] == 0.301
+    # OpenSTA 3.1 prints a when with * for and; another spelling of the same condition is taken too
+    assert sta_of_path_9(SIDE_GOOD.replace("when !A1*A2", "when (A2 & !A1)"))["r9_2/Y"]["rise"]["slew"] == 0.157
 
 
 @pytest.mark.parametrize("old, new, words", [
     ("pin r9_2/A1 -INF -INF", "pin r9_2/A1 0.1 -INF", "side pin r9_2/A1 is timed"),
     ("pin r9_2/A1 -INF -INF 0.000000 0.000000\n", "", "no figures for r9_2/A1"),
-    ("r9_2/Y negative_unate enabled", "r9_2/Y negative_unate disabled constraint",
-     "arc r9_2/B1 -> r9_2/Y is disabled by constraint; the path needs it"),
-    ("r9_2/Y negative_unate enabled", "r9_2/Y negative_unate disabled constant",
-     "arc r9_2/B1 -> r9_2/Y is disabled by constant; the path needs it"),
-    ("arc r9_2/B1 r9_2/Y negative_unate enabled\n", "", "arc r9_2/B1 -> r9_2/Y is not listed"),
-    ("arc r9_2/B1 r9_2/Y negative_unate enabled\n",
-     "arc r9_2/B1 r9_2/Y negative_unate enabled\narc r9_2/B1 r9_2/Y positive_unate enabled\n",
-     "is enabled; enabled"),
     ("pin r9_2/Y 0.353 0.301 0.157 0.070", "pin r9_2/Y 0.353 -INF 0.157 0.070", "not finite"),
-    (SIDE_ARC, SIDE_ARC.replace("constant,constraint", "constant"), "side arc r9_2/A1 -> r9_2/Y is disabled by "
-     "constant;"),
-    (SIDE_ARC, SIDE_ARC.replace("constant,constraint", "constraint"), "side arc r9_2/A1 -> r9_2/Y is disabled by "
-     "constraint;"),
-    (SIDE_ARC, SIDE_ARC.replace("disabled constant,constraint", "enabled"), "side arc r9_2/A1 -> r9_2/Y is enabled;"),
-    (SIDE_ARC, SIDE_ARC + SIDE_ARC.replace("disabled constant,constraint", "enabled"),
-     "side arc r9_2/A1 -> r9_2/Y is disabled by constant,constraint; enabled;"),
+    # one group a state, each enabled
+    (GROUP, GROUP.replace("enabled", "disabled constraint"),
+     r"arc r9_2/B1 -> r9_2/Y is .*disabled by constraint when !A1\*A2.*; the path needs it enabled once per state"),
+    (GROUP, GROUP.replace("enabled", "disabled constant"), r"disabled by constant when !A1\*A2"),
+    (GROUP, "", r"is enabled when A1\*!A2; enabled when !A1\*!A2; the path needs it enabled once per state "
+     r"\(A1=0 A2=0, A1=0 A2=1, A1=1 A2=0\)"),
+    (GROUP, GROUP + GROUP, "arc r9_2/B1 -> r9_2/Y is"),
+    (GROUP, GROUP.replace(" when !A1*A2", ""), "arc r9_2/B1 -> r9_2/Y is"),
+    (GROUP, GROUP.replace("!A1*A2", "A2"), "arc r9_2/B1 -> r9_2/Y is"),                 # holds in 01 and 11
+    (GROUP, GROUP.replace("!A1*A2", "!A1*A2*!B1"), "arc r9_2/B1 -> r9_2/Y is"),
+    (GROUP, GROUP.replace("!A1*A2", "A1*A2"), "arc r9_2/B1 -> r9_2/Y is"),              # not a sensitizing state
+    (GROUP, GROUP.replace("!A1*A2", "!A1**A2"), "arc r9_2/B1 -> r9_2/Y is"),
+    (GROUP, GROUP.replace("when !A1*A2", "when"), "unparsed line"),
+    # side arcs cut by set_disable_timing alone
+    (SIDE_ARC, SIDE_ARC.replace("constraint", "constant,constraint"),
+     "side arc r9_2/A1 -> r9_2/Y is disabled by constant,constraint; it must be disabled by constraint alone"),
+    (SIDE_ARC, SIDE_ARC.replace("constraint", "constant"), "side arc r9_2/A1 -> r9_2/Y is disabled by constant;"),
+    (SIDE_ARC, SIDE_ARC.replace("disabled constraint", "enabled"), "side arc r9_2/A1 -> r9_2/Y is enabled;"),
+    (SIDE_ARC, SIDE_ARC + SIDE_ARC.replace("disabled constraint", "enabled"),
+     "side arc r9_2/A1 -> r9_2/Y is disabled by constraint; enabled;"),
     (SIDE_ARC, "", "side arc r9_2/A1 -> r9_2/Y is not listed"),
-    (SIDE_ARC, SIDE_ARC.replace("disabled constant,constraint", "disabled"), "unparsed line"),
-    (SIDE_ARC, SIDE_ARC.replace("constant,constraint", "constant, constraint"), "unparsed line"),
+    (SIDE_ARC, SIDE_ARC.replace("disabled constraint", "disabled"), "unparsed line"),
+    (SIDE_ARC, SIDE_ARC.replace("constraint", "constraint, loop"), "unparsed line"),
 ])
 def test_parse_sta_fails_on_a_timed_side_pin_or_a_wrong_arc(old, new, words):
     assert old in SIDE_GOOD
@@ -540,27 +515,126 @@ def test_parse_sta_fails_on_a_timed_side_pin_or_a_wrong_arc(old, new, words):
         sta_of_path_9(SIDE_GOOD.replace(old, new, 1))
 
 
-def test_choose_states_reads_the_operating_point_and_takes_each_edge_from_its_state(design, kit):
+HELD_GOOD = ("calculator ccs_ceff\npin r12_1/A1 -INF -INF 0.000000 0.000000\n"
+             "pin r12_1/A2 0.225 0.180 0.226 0.109\npin r12_1/Y 0.353 0.301 0.157 0.070\n"
+             "arc r12_1/A1 r12_1/Y negative_unate disabled constant,constraint\n"
+             "arc r12_1/A2 r12_1/Y negative_unate enabled\ndone ccs_ceff\n")
+
+
+def sta_of_path_12(text):
+    return paths.parse_sta("ccs_ceff", 0, text, ["r12_1/Y"], ["r12_1/A1"], [("r12_1/A2", "r12_1/Y", ())],
+                           [("r12_1/A1", "r12_1/Y", "constant,constraint")])
+
+
+@pytest.mark.parametrize("old, new, words", [
+    (None, None, None),
+    ("Y negative_unate enabled", "Y negative_unate enabled when A1*!B1",
+     r"arc r12_1/A2 -> r12_1/Y is enabled when A1\*!B1; the path needs it once, enabled and with no when"),
+    ("arc r12_1/A2 r12_1/Y negative_unate enabled\n", "arc r12_1/A2 r12_1/Y negative_unate enabled\n" * 2,
+     "is enabled; enabled; the path needs it once"),
+    ("Y negative_unate enabled", "Y negative_unate disabled constant", "is disabled by constant; the path needs it"),
+    ("disabled constant,constraint", "disabled constraint",
+     "side arc r12_1/A1 -> r12_1/Y is disabled by constraint; it must be disabled by constant,constraint alone"),
+])
+def test_parse_sta_on_a_held_instance(old, new, words):
+    if old is None:
+        assert sta_of_path_12(HELD_GOOD)["r12_1/Y"]["rise"]["arrival"] == 0.353
+        return
+    assert old in HELD_GOOD
+    with pytest.raises(paths.PathsError, match=words):
+        sta_of_path_12(HELD_GOOD.replace(old, new, 1))
+
+
+def test_committed_cases_leave_side_ports_untimed_in_opensta(built, design, kit, tmp_path):
+    # the committed SDC on the written library: side pins untimed, side arcs cut, one group a state
     k, corner = kit
-    decks = paths.path_decks(design, "in9", k, corner, CORNER)
-    assert [d.meta["side"]["state"] for d in decks] == STATES
+    lib = built / "build/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib"
+    decks = [d for port in design.ports for d in paths.path_decks(design, port, k, corner, CORNER)]
+    judged = paths.judged_pins(decks)
+    side_pins = list(dict.fromkeys(p for d in decks for p in d.meta["side_pins"]))
+    arcs = list(dict.fromkeys(a for d in decks for a in d.meta["arcs"]))
+    side_arcs = list(dict.fromkeys(a for d in decks for a in d.meta["side_arcs"]))
+    assert "r9_2/A1" in side_pins and "r12_1/A1" in side_pins
+
+    def sta(cases):
+        code, text = paths.run_sta("dmp_ceff_elmore", lib, cases, ROOT)
+        return paths.parse_sta("dmp_ceff_elmore", code, text, judged, side_pins, arcs, side_arcs)
+
+    assert set(judged) <= set(sta(CASES))
+    for n, (old, new, words) in enumerate([
+            # OpenSTA 3.1 gives a port with no input delay an unclocked arrival of 0
+            (FALSE, "", "side pin r9_2/A1 is timed"),
+            (DISABLE, "", "side arc r9_2/A1 -> r9_2/Y is enabled"),
+            # a constant on a free side port turns off the groups whose when it makes false
+            (DISABLE, DISABLE + "set_case_analysis 1 [get_ports in9_A1]\n",
+             r"arc r9_2/B1 -> r9_2/Y is enabled when A1\*!A2; disabled by constant when !A1\*A2; disabled by "
+             r"constant when !A1\*!A2; the path needs it enabled once per state")]):
+        copy = tmp_path / f"cases{n}"
+        shutil.copytree(CASES, copy)
+        text = (copy / "paths.sdc").read_text()
+        assert old in text
+        (copy / "paths.sdc").write_text(text.replace(old, new, 1))
+        with pytest.raises(paths.PathsError, match=words):
+            sta(copy)
+
+
+# SIDE STATES
+
+def figures(arrival, slew):
+    return {"r9_2/Y": {"rise": {"arrival": arrival, "slew": slew}, "fall": {"arrival": 0.1, "slew": 0.05}}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_over_states_takes_the_latest_arrival_in_either_order(order):
+    runs = dict(list({"A1=0 A2=0": figures(0.20, 0.08), "A1=1 A2=0": figures(0.25, 0.08)}.items())[::order])
+    got = paths.worst_over_states(list(runs)[::order], runs)
+    assert got["r9_2/Y"]["rise"] == {"arrival": 0.25, "slew": 0.08}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_over_states_takes_arrival_and_slew_from_different_states(order):
+    runs = dict(list({"A1=0 A2=0": figures(0.30, 0.08), "A1=0 A2=1": figures(0.22, 0.12),
+                      "A1=1 A2=0": figures(0.25, 0.10)}.items())[::order])
+    got = paths.worst_over_states(STATES_9, runs)
+    assert got["r9_2/Y"]["rise"] == {"arrival": 0.30, "slew": 0.12}
+    assert got["r9_2/Y"]["fall"] == {"arrival": 0.1, "slew": 0.05}
+
+
+def test_worst_over_states_fails_on_a_missing_state_or_pin():
+    runs = {"A1=0 A2=0": figures(0.30, 0.08), "A1=1 A2=0": figures(0.25, 0.10)}
+    with pytest.raises(paths.PathsError, match="ran A1=0 A2=0, A1=1 A2=0; the arc has A1=0 A2=0, A1=0 A2=1, A1=1 A2=0"):
+        paths.worst_over_states(STATES_9, runs)
+    runs["A1=0 A2=1"] = {"r9_2/Y": {"rise": {"arrival": 0.2, "slew": 0.1}}}
+    with pytest.raises(paths.PathsError, match="the run in A1=0 A2=1 has no r9_2/Y fall"):
+        paths.worst_over_states(STATES_9, runs)
+
+
+@pytest.mark.parametrize("sta, missed", [(0.2251, False), (0.2249, True)])
+def test_gate_judges_against_the_worst_state(sta, missed):
+    # 0.2251 is 12.6 % late against the faster state but 9.96 % early against the worst
+    runs = {"A1=0 A2=0": figures(0.20, 0.08), "A1=0 A2=1": figures(0.25, 0.08), "A1=1 A2=0": figures(0.21, 0.08)}
+    spice_figures = paths.worst_over_states(STATES_9, runs)
+    rows = paths.compare(spice_figures, figures(sta, 0.08), ["r9_2/Y"])
+    assert [r.edge for r in paths.misses(rows)] == (["rise"] if missed else [])
+
+
+def test_combine_runs_judges_each_pin_on_its_worst_run_and_fails_on_a_missing_one(design, kit):
+    k, corner = kit
+    decks = paths.path_decks(design, "in9", k, corner, CORNER) + paths.path_decks(design, "in1", k, corner, CORNER)
 
     def run(n):
-        # B1 falls at 0.04 ns and rises at 0.03 ns in the first run; Y's arrival names the run
-        slews = {"rise": 0.04, "fall": 0.03} if n == 0 else {"rise": 0.5, "fall": 0.5}
-        figures = {name: {e: {"arrival": 0.1 + n, "slew": 0.1} for e in paths.EDGES}
-                   for name, _, _, _ in decks[0].meta["pins"]}
-        figures["r9_2/B1"] = {e: {"arrival": 0.1 + n, "slew": slews[e]} for e in paths.EDGES}
-        return {"pins": figures}
+        # the run in state n: Y rises latest in state 1, its slew is slowest in state 2
+        pins = {name: {e: {"arrival": 0.1, "slew": 0.05} for e in paths.EDGES}
+                for name, _, _, _ in decks[min(n, 3)].meta["pins"]}
+        if n < 3:
+            pins["r9_2/Y"]["rise"] = {"arrival": (0.2, 0.3, 0.25)[n], "slew": (0.08, 0.09, 0.11)[n]}
+        return {"pins": pins}
 
-    group = GROUP | {"rise": [[0, 1, 0], [0, 0, 0], [0, 0, 0]], "fall": [[0, 0, 0], [0, 2, 0], [0, 0, 0]]}
-    pins = {BUF: {"A": 0.0017, "X": None}, A21OI: {"A1": 0.004, "A2": 0.0045, "B1": 0.0025, "Y": None}}
-    states = {"generator": "test", "cells": {A21OI: [group]}}
-    figures, (record,) = paths.choose_states(design, decks, [run(n) for n in range(3)], states, pins)
-    # Y rises as B1 falls: slew 0.03 and load 0.01 give entry (0, 1), state 1; Y falls: entry (1, 1), state 2
-    assert (record.choices["rise"].entry, record.choices["fall"].entry) == ((0, 1), (1, 1))
-    assert figures["r9_2/Y"]["rise"]["arrival"] == 1.1 and figures["r9_2/Y"]["fall"]["arrival"] == 2.1
-    assert figures["r9_2/B1"]["fall"]["arrival"] == 1.1 and figures["d9/X"]["rise"]["arrival"] == 2.1
-    with pytest.raises(paths.PathsError, match="states.json lists A1=0 A2=0; the paths ran"):
-        paths.choose_states(design, decks, [run(n) for n in range(3)],
-                            {"generator": "test", "cells": {A21OI: [group | {"states": ["A1=0 A2=0"]}]}}, pins)
+    got, (record,) = paths.combine_runs(decks, [run(n) for n in range(4)])
+    assert got["r9_2/Y"]["rise"] == {"arrival": 0.3, "slew": 0.11}
+    assert got["d1/X"]["rise"] == {"arrival": 0.1, "slew": 0.05}
+    assert record.port == "in9" and list(record.runs) == STATES_9
+    with pytest.raises(paths.PathsError, match="the arc has A1=0 A2=0, A1=0 A2=1, A1=1 A2=0"):
+        paths.combine_runs(decks[1:], [run(n) for n in range(1, 4)])
+    with pytest.raises(paths.PathsError, match="4 path decks but 3 results"):
+        paths.combine_runs(decks, [run(n) for n in range(3)])

@@ -4,7 +4,7 @@ from snapccs import perf
 
 SUMMARY = {"wall_seconds": 30.0, "tran_seconds": 200.0, "workers": 8, "transients": 10, "processes": 2,
            "decks": 2, "tasks": 4, "load_seconds": 12.0, "reduce_seconds": 5.0, "busy_seconds": 230.0,
-           "max_live": 2, "ngspice_maxrss_kb": 100 * 1024, "arcs": []}
+           "max_live": 2, "ngspice_maxrss_kb": 100 * 1024, "groups": [], "bound": {"pct": 5.0, "ps": 2.0}}
 
 
 def text(**changes) -> str:
@@ -45,7 +45,10 @@ def test_report_has_a_column_per_run_and_names_command_and_commit():
     assert "| workers | 8 | 2 |" in out
 
 
-def test_arc_rows_name_the_sense_and_the_side_states():
-    arcs = [{"cell": "sky130_fd_sc_hd__a21oi_2", "arc": "B1->Y", "sense": "negative_unate", "states": 3,
-             "slews": 12, "loads": 13, "residual_of_target": 0.987}]
-    assert "| sky130_fd_sc_hd__a21oi_2 | B1->Y | negative_unate | 3 | 12 | 13 | 0.99 |" in text(arcs=arcs)
+def test_group_rows_name_the_when_and_the_unseen_miss_of_each_table():
+    unseen = {q: {"bound_used": used} for q, used in zip(perf.QUANTITIES, (0.1, 0.25, 0.5, 0.987))}
+    groups = [{"cell": "sky130_fd_sc_hd__a21oi_2", "arc": "B1->Y", "sense": "negative_unate", "when": "!A1&A2",
+               "slews": 12, "loads": 13, "residual_of_target": 4.9, "unseen": unseen}]
+    out = text(groups=groups)
+    assert "| sky130_fd_sc_hd__a21oi_2 | B1->Y | negative_unate | !A1&A2 | 12 | 13 | 4.90 | 0.10 | 0.25 | 0.50 | 0.99 |" in out
+    assert "5 % or 2 ps" in out

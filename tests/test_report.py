@@ -93,7 +93,7 @@ def two_groups(first_sense="positive_unate"):
     df.index = pd.RangeIndex(2, len(df) + 2, name="line")
     positive = {("cell_rise", "0 0"): 100.0, ("cell_rise", "0 1"): 110.0, ("cell_fall", "0 0"): 50.0}
     negative = {("cell_rise", "0 0"): 200.0, ("cell_rise", "0 1"): 220.0, ("cell_fall", "0 0"): 70.0}
-    groups = [("positive_unate", positive), ("negative_unate", negative)]
+    groups = [("positive_unate", "", positive), ("negative_unate", "", negative)]
     return errors(df), {("mux", "S-X"): groups if first_sense == "positive_unate" else groups[::-1]}
 
 
@@ -118,6 +118,36 @@ def test_label_groups_fails_on_a_block_count_that_differs():
         label_groups(e.iloc[:3], groups)
     with pytest.raises(ValueError, match="no timing group"):
         label_groups(e, {})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_conditional_groups_are_rows_of_their_own(order):
+    # signoff names a conditional group's arc "A0-X@<when>"; the report splits it into arc and when
+    e, groups = two_groups()
+    (_, _, low), (_, _, high) = groups[("mux", "S-X")]
+    names = ["A0-X@!A1&!S", "A0-X@A1&!S"][::order]
+    e["arc"] = [names[0]] * 3 + [names[1]] * 3
+    conditional = {("mux", names[0]): [("positive_unate", names[0][5:], low)],
+                   ("mux", names[1]): [("positive_unate", names[1][5:], high)]}
+    out = label_groups(e, conditional)
+    assert list(out["arc"]) == ["A0-X"] * 6
+    assert list(out["when"]) == [names[0][5:]] * 3 + [names[1][5:]] * 3
+    s = summary(out)
+    rows = s[s.table == "all"]
+    assert list(rows["when"]) == ["!A1&!S", "A1&!S", "all"] and list(rows["n"]) == [3, 3, 6]
+
+
+@pytest.mark.parametrize("when, name", [("", "c__A-X__positive_unate.png"),
+                                        ("!A1&A2", "c__A-X__positive_unate__notA1_andA2.png")])
+def test_png_name_spells_out_the_when(when, name):
+    from snapccs.report import png_name
+    assert png_name("c", "A-X", "positive_unate", when) == name
+
+
+def test_png_name_refuses_a_when_it_cannot_spell():
+    from snapccs.report import png_name
+    with pytest.raises(ValueError, match="no file name"):
+        png_name("c", "A-X", "positive_unate", "(A1|A2)")
 
 
 def test_one_small_png_per_timing_group(tmp_path):

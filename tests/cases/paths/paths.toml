@@ -6,7 +6,10 @@
 #   receivers  [node, cell, load on the receiver's output in fF], and the related pin as a fourth item
 #              where the cell has several inputs
 #   driver_pin the related pin of a driver with several inputs
-# The other inputs of a multi-input cell become input ports in<k>_<pin>, held by set_case_analysis.
+# Only the path inputs in<k> have an input delay. The other inputs of a multi-input cell become input
+# ports in<k>_<pin> with none, and their arcs to the output are disabled. Where the arc taken has one
+# sensitizing state they are held there by set_case_analysis. Where it has several they are left free,
+# OpenSTA takes the worst of the arc's groups (one a state, with its when), and ngspice runs every state.
 # A path holds one multi-input cell at most.
 
 [[path]]

@@ -13,7 +13,8 @@ models are then played back in ngspice and held to the transistors.
     make check    # the tests and sign-off: the test command CI runs (.ci/run)
 
 `make check` runs, in order: the characterisation (`make lib`; the tests read its library and cache),
-the timed paths (`make paths`), the Yosys mapping (`make map`), pytest, `signoff run
+the gate on the midpoints that each timing group's grid left out (`make unseen`), the timed paths
+(`make paths`), the Yosys mapping (`make map`), pytest, `signoff run
 signoff/hd_plain.toml`, and the printout of `signoff/pending`, which fails when a row names an
 accuracy gate.
 
@@ -29,6 +30,8 @@ accuracy gate.
 ## Other targets
 
     make plan      # at most how many transients and ngspice processes the configuration takes
+    make unseen    # fails when a written timing group misses 5 % or 2 ps at a midpoint its grid left out
+                   # (build/summary.json)
     make paths     # OpenSTA times tests/cases/paths/ with every delay calculator against ngspice;
                    # fails on an error, warning or crash, or an arrival 10 % off under
                    # dmp_ceff_elmore or ccs_ceff (build/sta_paths.md)
@@ -46,7 +49,7 @@ accuracy gate.
 ## Layout
 
     snapccs/          the package: kit, logic, spice, reduce, measure, ccs, characterise, liberty, paths,
-                      mapping, pool, cli, perf, report, pending
+                      mapping, pool, cli, perf, report, pending, unseen
     snapccs/decks/    SPICE templates and the Magic Tcl script
     snapccs/bench/    the commands signoff runs as [[bench]]
     configs/          what to characterise: kit, cells, corners, grids (TOML)
@@ -64,8 +67,10 @@ accuracy gate.
 Built at tt_025C_1v80 from the kit's plain netlists: the six cells of the brief (clkbuf_1, clkinv_4,
 clkbuf_8, buf_2, mux2_1, a21oi_2, with their 11 timing groups) and nand2_1, which Yosys's ABC needs as
 a two-input gate. Each group has cell_rise/fall, rise/fall_transition, output_current_rise/fall and
-receiver_capacitance1/2, and each input pin its capacitances. A group with several sensitizing side
-states carries the slowest of them, entry by entry. OpenSTA's CCS calculators read the library
+receiver_capacitance1/2, and each input pin its capacitances. An arc with several sensitizing side
+states (mux2_1 A0 and A1, a21oi_2 B1) is written as one conditional group a state, with `when` and
+`sdf_cond`. Every group's grid is widened until interpolation holds, and the midpoints it leaves out
+must stay within the specification's 5 % or 2 ps (`make unseen`). OpenSTA's CCS calculators read the library
 (`voltage_map("VDD")`), short RC paths through every cell are timed by OpenSTA with every delay
 calculator and held to ngspice, and Yosys maps a small design onto it.
 
