@@ -212,8 +212,8 @@ mux2_1 A0 and A1. The slower state by delay was not always the slower by transit
 stage saw an optimistic slew. Where the delay-slowest state changed between grid points, near 5 fF at
 large input slews, the written transition stepped, and interpolation missed the slowest state there
 by 6.4 times the widening target with the load axis full. The points where those tables missed now
-hold within a quarter of the bound in each group (``python reports/probes/mux2_1_off_grid.py``, run on
-the library that ``make lib`` wrote from the working tree of this change on commit 1680405):
+hold within a quarter of the bound in each group (``python reports/probes/mux2_1_off_grid.py`` at
+commit 0e2c807, on the library that ``make lib`` wrote at that commit):
 
 .. list-table::
    :header-rows: 1
@@ -299,7 +299,9 @@ under the three ``when`` strings. In ``!A1&A2`` ``cell_rise`` is scaled by 1.3 a
 ``rise_transition`` is scaled by 1.5 and the vectors are stretched 1.5 times about their 50 % point at
 equal charge. The vectors are edited too, because ``ccs_ceff`` takes delay and slew from them. B1
 falls at 1.0 ns with a 0.1 ns transition into a 100 ohm, 12 fF pi segment and a clkinv_4, and the
-arrival and slew of Y rising are read with ``get_property`` (no ``report_dcalc``). PROBE_RUN
+arrival and slew of Y rising are read with ``get_property`` (no ``report_dcalc``). The figures below
+are from ``python reports/probes/conditional_groups.py`` at commit 0e2c807, on the library that
+``make lib`` wrote at that commit.
 
 .. list-table::
    :header-rows: 1
