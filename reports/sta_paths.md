@@ -2,9 +2,9 @@
 
 Each path is an input ramp into a driver cell, an RC tree of 1 to 4 pi segments from the committed SPEF, and receiver cells whose outputs drive lumped loads. OpenSTA 3.1 times the committed netlist (`tests/cases/paths/`) with every delay calculator it offers, using the written library. One ngspice transient per path runs the same cells from the kit's plain netlists with the same wires and loads, and a path through a multi-input cell is run once per sensitizing side state of that cell. Arrival is the time from the input's 50 % crossing to the pin's 50 % crossing, slew the 20-80 % time, both edges. `dmp_ceff_elmore` and `ccs_ceff` must hold every arrival within 10 % of ngspice, and no calculator may print an error or a warning. Driver input pins are the reference (arrival 0 on both sides) and are not judged.
 
-The side inputs of a multi-input cell are input ports held by `set_case_analysis`, and their arcs to the output are also disabled with `set_disable_timing`. OpenSTA 3.1.0 merges the slew of an arc disabled by a constant into the output slew (fixed upstream in OpenSTA pull request #401, "dcalc: no slew merge for constant disabled arcs"). With `set_case_analysis` alone, the held A1 and A2 arcs of d22 (a21oi_2 entered at B1) set the fall slew at d22/Y to 194.9 ps against 118.0 ps in ngspice, and r22_1/Y rise arrived 10.3 % late under `ccs_ceff`.
+The side inputs of a multi-input cell are input ports with no input delay, the paths from them are false (`set_false_path -from`), and their arcs to the output are disabled with `set_disable_timing`. Where the arc the path takes has one sensitizing state, `set_case_analysis` holds the side inputs there. Where it has several, the written Liberty holds one timing group per state with its `when`, the side inputs are left free, and OpenSTA takes the worst arrival and the worst slew over those groups.
 
-Made by `snapccs paths --lib build/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib --out reports/sta_paths.md, at commit 7d845a7ec068; ngspice-45; 0 path transients run, 32 from the cache`.
+Made by `snapccs paths --lib build/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib --out reports/sta_paths.md, at commit f3fe8106d54d; ngspice-45; 0 path transients run, 32 from the cache`.
 
 ## Paths
 
@@ -41,8 +41,8 @@ A receiver or driver with a pin named is a multi-input cell entered at that pin.
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | dmp_ceff_elmore | yes | clean | 0.7 | -5.7 | r22_2/X fall | 2.5 | -14.6 | r1_1/Y rise |
 | dmp_ceff_two_pole | no | clean | 0.7 | -5.7 | r22_2/X fall | 2.7 | -14.6 | r1_1/Y rise |
-| arnoldi | no | clean | 1.0 | -5.3 | r22_2/X fall | 1.7 | +21.2 | d15/X fall |
-| ccs_ceff | yes | clean | 0.8 | -5.4 | r22_2/X fall | 1.3 | -14.2 | r1_1/Y rise |
+| arnoldi | no | clean | 1.1 | +4.2 | d22/Y fall | 1.7 | +21.2 | d15/X fall |
+| ccs_ceff | yes | clean | 0.8 | -5.4 | r22_2/X fall | 1.4 | -14.2 | r1_1/Y rise |
 | prima | no | clean | 1.4 | -8.4 | d8/Y fall | 1.4 | -14.8 | r1_1/Y rise |
 | lumped_cap | no | clean | 1.4 | -7.1 | r14_1/Y fall | 2.3 | -14.7 | r1_1/Y rise |
 
@@ -116,14 +116,14 @@ ngspice in ps; each calculator as its error against ngspice in %.
 | r8_2/A | fall | 248.9 | -0.4 | -0.4 | +1.6 | -0.8 | -7.9 | -2.9 |
 | r8_2/X | rise | 410.4 | -0.6 | -0.6 | +0.8 | -0.7 | -3.1 | -2.4 |
 | r8_2/X | fall | 376.0 | +1.1 | +1.0 | +3.0 | +0.5 | -4.4 | -1.2 |
-| d9/X | rise | 218.6 | +1.0 | +1.0 | +0.8 | +1.4 | +1.5 | +1.5 |
-| d9/X | fall | 156.2 | +0.5 | +0.5 | +1.0 | +0.8 | +0.9 | +1.3 |
-| r9_1/A | rise | 220.2 | +0.9 | +0.9 | +0.8 | +1.4 | +1.4 | +0.7 |
-| r9_1/A | fall | 157.6 | +0.5 | +0.5 | +0.9 | +0.7 | +0.9 | +0.3 |
-| r9_1/X | rise | 321.2 | +0.1 | +0.1 | +0.1 | +0.6 | +0.6 | +0.0 |
-| r9_1/X | fall | 259.1 | -1.3 | -1.3 | -0.9 | -1.1 | -1.1 | -1.5 |
-| r9_2/B1 | rise | 221.1 | +0.8 | +0.8 | +0.7 | +1.4 | +1.4 | +0.4 |
-| r9_2/B1 | fall | 158.3 | +0.5 | +0.5 | +0.9 | +0.7 | +0.9 | -0.1 |
+| d9/X | rise | 218.8 | +0.9 | +0.9 | +0.8 | +1.4 | +1.4 | +1.4 |
+| d9/X | fall | 156.3 | +0.5 | +0.5 | +0.9 | +0.7 | +0.9 | +1.2 |
+| r9_1/A | rise | 220.4 | +0.8 | +0.8 | +0.7 | +1.3 | +1.3 | +0.7 |
+| r9_1/A | fall | 157.7 | +0.5 | +0.5 | +0.9 | +0.7 | +0.9 | +0.3 |
+| r9_1/X | rise | 321.3 | +0.0 | +0.0 | +0.0 | +0.5 | +0.5 | -0.0 |
+| r9_1/X | fall | 259.6 | -1.5 | -1.5 | -1.1 | -1.2 | -1.3 | -1.7 |
+| r9_2/B1 | rise | 221.2 | +0.8 | +0.8 | +0.7 | +1.3 | +1.3 | +0.3 |
+| r9_2/B1 | fall | 158.4 | +0.5 | +0.5 | +0.9 | +0.7 | +0.9 | -0.1 |
 | r9_2/Y | rise | 326.8 | -3.3 | -3.3 | -3.0 | -3.1 | -3.2 | -3.7 |
 | r9_2/Y | fall | 301.8 | -0.5 | -0.5 | -0.5 | +0.1 | +0.0 | -0.8 |
 | d10/Y | rise | 121.5 | -0.9 | -0.9 | -0.9 | -0.7 | -0.8 | -0.2 |
@@ -134,17 +134,17 @@ ngspice in ps; each calculator as its error against ngspice in %.
 | r10_1/X | fall | 233.5 | -1.0 | -1.0 | -0.3 | -0.7 | -1.3 | -1.1 |
 | r10_2/A0 | rise | 123.5 | -0.9 | -0.9 | -0.9 | -0.9 | -0.8 | -1.9 |
 | r10_2/A0 | fall | 102.9 | -0.6 | -0.6 | -0.2 | -0.7 | -2.2 | -1.7 |
-| r10_2/X | rise | 246.9 | -0.4 | -0.4 | +0.3 | +0.0 | +0.1 | -0.7 |
-| r10_2/X | fall | 335.4 | -0.7 | -0.7 | -0.3 | -0.5 | -1.0 | -0.9 |
+| r10_2/X | rise | 247.1 | -0.5 | -0.5 | +0.1 | -0.1 | -0.0 | -0.8 |
+| r10_2/X | fall | 335.4 | -0.8 | -0.8 | -0.3 | -0.6 | -1.0 | -1.0 |
 | d11/X | rise | 140.8 | +0.5 | +0.5 | +0.5 | +1.0 | +1.3 | +0.6 |
 | d11/X | fall | 107.2 | +0.3 | +0.3 | +0.4 | +0.5 | +1.2 | +0.4 |
 | r11_1/A | rise | 141.2 | +0.5 | +0.5 | +0.5 | +1.0 | +1.3 | +0.3 |
 | r11_1/A | fall | 107.6 | +0.3 | +0.3 | +0.4 | +0.5 | +1.1 | +0.1 |
-| r11_1/X | rise | 264.0 | -1.4 | -1.4 | -1.3 | -0.8 | -0.7 | -1.4 |
-| r11_1/X | fall | 235.1 | -3.1 | -3.1 | -3.0 | -2.8 | -2.7 | -3.2 |
+| r11_1/X | rise | 264.2 | -1.5 | -1.5 | -1.3 | -0.9 | -0.8 | -1.4 |
+| r11_1/X | fall | 235.2 | -3.1 | -3.1 | -3.0 | -2.9 | -2.7 | -3.2 |
 | r11_2/A1 | rise | 141.2 | +0.5 | +0.5 | +0.5 | +1.0 | +1.3 | +0.3 |
 | r11_2/A1 | fall | 107.6 | +0.3 | +0.3 | +0.4 | +0.5 | +1.1 | +0.1 |
-| r11_2/X | rise | 272.8 | -1.4 | -1.4 | -1.3 | -0.8 | -0.7 | -1.4 |
+| r11_2/X | rise | 272.8 | -1.5 | -1.5 | -1.3 | -0.9 | -0.8 | -1.4 |
 | r11_2/X | fall | 327.8 | -2.3 | -2.3 | -2.2 | -2.1 | -2.0 | -2.4 |
 | d12/Y | rise | 204.8 | -0.5 | -0.5 | +0.4 | -0.3 | -3.3 | +1.2 |
 | d12/Y | fall | 159.0 | -0.2 | -0.2 | +1.1 | +0.0 | -6.5 | +2.0 |
@@ -209,17 +209,17 @@ ngspice in ps; each calculator as its error against ngspice in %.
 | r19_1/A | rise | 251.5 | +0.4 | +0.4 | +0.3 | +0.9 | +1.8 | +0.1 |
 | r19_1/A | fall | 307.0 | +0.0 | +0.0 | +0.1 | +0.1 | +1.2 | -0.2 |
 | r19_1/X | rise | 360.8 | -0.0 | -0.0 | +0.0 | +0.5 | +1.1 | -0.2 |
-| r19_1/X | fall | 417.9 | -0.1 | -0.1 | +0.1 | +0.1 | +0.9 | -0.3 |
-| d20/X | rise | 521.7 | -1.5 | -1.5 | -1.7 | -1.1 | -0.0 | -0.7 |
-| d20/X | fall | 508.3 | +0.6 | +0.6 | +1.1 | +0.7 | +1.3 | +1.4 |
-| r20_1/A | rise | 527.4 | -1.6 | -1.6 | -1.8 | -1.1 | -0.1 | -1.8 |
-| r20_1/A | fall | 513.4 | +0.6 | +0.6 | +1.1 | +0.6 | +1.2 | +0.4 |
-| r20_1/Y | rise | 582.3 | +0.3 | +0.3 | +0.9 | +0.4 | +0.9 | +0.1 |
-| r20_1/Y | fall | 573.8 | -1.7 | -1.7 | -1.9 | -1.2 | -0.3 | -1.8 |
-| r20_2/A | rise | 531.2 | -1.6 | -1.6 | -1.8 | -1.1 | -0.2 | -2.5 |
-| r20_2/A | fall | 516.9 | +0.6 | +0.6 | +1.1 | +0.6 | +1.2 | -0.2 |
-| r20_2/X | rise | 674.1 | -1.7 | -1.7 | -1.8 | -1.2 | -0.5 | -2.4 |
-| r20_2/X | fall | 679.6 | -0.5 | -0.5 | +0.1 | -0.3 | -0.0 | -1.2 |
+| r19_1/X | fall | 417.9 | +0.7 | +0.7 | +0.9 | +0.9 | +1.7 | +0.5 |
+| d20/X | rise | 521.7 | -1.4 | -1.4 | -1.6 | -0.9 | +0.2 | -0.5 |
+| d20/X | fall | 508.3 | +0.7 | +0.7 | +1.1 | +0.7 | +1.3 | +1.5 |
+| r20_1/A | rise | 527.4 | -1.4 | -1.4 | -1.6 | -1.0 | +0.1 | -1.6 |
+| r20_1/A | fall | 513.4 | +0.6 | +0.6 | +1.1 | +0.7 | +1.3 | +0.5 |
+| r20_1/Y | rise | 582.3 | +0.5 | +0.5 | +1.1 | +0.6 | +1.2 | +0.4 |
+| r20_1/Y | fall | 573.8 | -1.5 | -1.5 | -1.7 | -1.1 | -0.1 | -1.7 |
+| r20_2/A | rise | 531.2 | -1.5 | -1.5 | -1.7 | -0.9 | +0.1 | -2.3 |
+| r20_2/A | fall | 516.9 | +0.6 | +0.6 | +1.1 | +0.7 | +1.3 | -0.2 |
+| r20_2/X | rise | 674.1 | -1.6 | -1.6 | -1.7 | -1.1 | -0.4 | -2.2 |
+| r20_2/X | fall | 679.6 | -0.2 | -0.2 | +0.5 | +0.0 | +0.4 | -0.9 |
 | d21/Y | rise | 278.6 | +0.4 | +0.4 | +0.4 | +0.7 | +3.7 | +0.7 |
 | d21/Y | fall | 105.0 | -0.7 | -0.7 | -0.4 | -0.5 | -1.3 | -0.1 |
 | r21_1/A | rise | 280.2 | +0.4 | +0.4 | +0.4 | +0.7 | +3.6 | +0.1 |
@@ -227,90 +227,63 @@ ngspice in ps; each calculator as its error against ngspice in %.
 | r21_1/X | rise | 387.4 | +0.3 | +0.3 | +0.4 | +0.7 | +2.9 | +0.2 |
 | r21_1/X | fall | 205.0 | -0.7 | -0.7 | -0.1 | -0.3 | -0.7 | -0.9 |
 | d22/Y | rise | 454.6 | -1.5 | -1.5 | -1.7 | -0.9 | -1.0 | -0.5 |
-| d22/Y | fall | 93.7 | +2.2 | +2.2 | +0.5 | +2.1 | +1.9 | +6.8 |
-| r22_1/A | rise | 465.9 | -1.7 | -1.7 | -1.9 | -1.1 | -1.2 | -2.9 |
-| r22_1/A | fall | 103.7 | +1.5 | +1.6 | +0.4 | +2.3 | +1.4 | -3.5 |
-| r22_1/Y | rise | 160.9 | -0.8 | -0.9 | -0.7 | +0.1 | -1.2 | -4.5 |
-| r22_1/Y | fall | 527.3 | -1.7 | -1.7 | -1.9 | -1.2 | -1.3 | -2.8 |
+| d22/Y | fall | 93.7 | +2.2 | +2.2 | +4.2 | +2.1 | +1.9 | +6.8 |
+| r22_1/A | rise | 465.9 | -1.7 | -1.7 | -1.9 | -1.0 | -1.2 | -2.9 |
+| r22_1/A | fall | 103.7 | +1.5 | +1.6 | +3.8 | +2.3 | +1.4 | -3.5 |
+| r22_1/Y | rise | 160.9 | -0.8 | -0.9 | +1.5 | +0.1 | -1.2 | -4.5 |
+| r22_1/Y | fall | 527.3 | -1.7 | -1.7 | -1.9 | -1.1 | -1.3 | -2.8 |
 | r22_2/A | rise | 457.0 | -1.5 | -1.5 | -1.7 | -0.9 | -1.0 | -1.0 |
-| r22_2/A | fall | 96.0 | +2.0 | +2.0 | +0.5 | +2.2 | +1.8 | +4.2 |
+| r22_2/A | fall | 96.0 | +2.0 | +2.0 | +4.2 | +2.2 | +1.8 | +4.2 |
 | r22_2/X | rise | 657.5 | -1.7 | -1.7 | -1.7 | -1.1 | -1.2 | -1.3 |
-| r22_2/X | fall | 268.7 | -5.7 | -5.7 | -5.3 | -5.4 | -5.9 | -5.1 |
+| r22_2/X | fall | 268.7 | -5.7 | -5.7 | -4.0 | -5.4 | -5.9 | -5.1 |
 
 ## Side states
 
-A path through a multi-input cell is run in ngspice in every sensitizing state of that cell's timing group, its side inputs held by DC sources. The written Liberty has no `when`, so each entry comes from the slowest state at its slew and load, and states.json names that state. The gate takes, for each output edge, the run in the state of the written entry nearest the instance's operating point (in log slew and log load). The slew is the ngspice slew at the related pin in the first state's run. The load is the net's SPEF capacitance, the set_load of an output port and the Liberty `capacitance` of the input pins on the net. OpenSTA holds the side inputs at the first state with `set_case_analysis` and disables their arcs with `set_disable_timing`. Holding the side inputs leaves the delay of the path's own arc as written, because the groups carry no `when`, but it does not keep the side arcs out of the output slew in OpenSTA 3.1.0, which merges the slew of arcs disabled by a constant (described at the top). The other states are reported here and not gated.
+A path through a cell at an arc with several sensitizing states is run in ngspice once per state, its side inputs held by DC sources. Each pin and edge is judged on the latest arrival and the slowest slew over those runs, each taken on its own, as OpenSTA takes the worst of the arc's groups. Arrival and slew in ps; the calculators give their arrival and its error against the worst.
 
-| instance | cell | arc | output edge | slew (ns) | load (pF) | nearest entry (ns, pF) | written state | states of the four entries around |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| r9_2 | a21oi_2 | B1->Y | rise | 0.09758 | 0.01 | entry (4, 6) | A1=1 A2=0 | A1=1 A2=0 |
-| r9_2 | a21oi_2 | B1->Y | fall | 0.2518 | 0.01 | entry (7, 6) | A1=1 A2=0 | A1=1 A2=0 |
-| r10_2 | mux2_1 | A0->X | rise | 0.07444 | 0.005 | entry (3, 4) | A1=1 S=0 | A1=1 S=0 |
-| r10_2 | mux2_1 | A0->X | fall | 0.07535 | 0.005 | entry (3, 4) | A1=1 S=0 | A1=1 S=0 |
-| r11_2 | mux2_1 | A1->X | rise | 0.1447 | 0.003 | entry (5, 3) | A0=0 S=1 | A0=0 S=1 |
-| r11_2 | mux2_1 | A1->X | fall | 0.05989 | 0.003 | entry (2, 3) | A0=1 S=1 | A0=1 S=1 |
-| r12_1 | a21oi_2 | A2->Y | rise | 0.1322 | 0.004 | entry (4, 2) | A1=1 B1=0 | A1=1 B1=0 |
-| r12_1 | a21oi_2 | A2->Y | fall | 0.1305 | 0.004 | entry (4, 2) | A1=1 B1=0 | A1=1 B1=0 |
-| r14_1 | a21oi_2 | A1->Y | rise | 0.06243 | 0.008 | entry (3, 5) | A2=1 B1=0 | A2=1 B1=0 |
-| r14_1 | a21oi_2 | A1->Y | fall | 0.06561 | 0.008 | entry (4, 5) | A2=1 B1=0 | A2=1 B1=0 |
-| d19 | mux2_1 | A0->X | rise | 0.08 | 0.02158 | entry (3, 9) | A1=1 S=0 | A1=1 S=0 |
-| d19 | mux2_1 | A0->X | fall | 0.08 | 0.02158 | entry (3, 9) | A1=1 S=0 | A1=1 S=0 |
-| d20 | mux2_1 | A1->X | rise | 0.35 | 0.04972 | entry (8, 10) | A0=1 S=1 | A0=1 S=1 |
-| d20 | mux2_1 | A1->X | fall | 0.35 | 0.04972 | entry (8, 10) | A0=1 S=1 | A0=1 S=1 |
-| d21 | a21oi_2 | B1->Y | rise | 0.25 | 0.01758 | entry (7, 8) | A1=1 A2=0 | A1=1 A2=0 |
-| d21 | a21oi_2 | B1->Y | fall | 0.25 | 0.01758 | entry (7, 8) | A1=1 A2=0 | A1=1 A2=0 |
-| d22 | a21oi_2 | B1->Y | rise | 0.03 | 0.05134 | entry (2, 10) | A1=1 A2=0 | A1=1 A2=0 |
-| d22 | a21oi_2 | B1->Y | fall | 0.03 | 0.05134 | entry (2, 10) | A1=1 A2=0 | A1=1 A2=0 |
-
-Arrival downstream of each multi-input instance, in ps. The gate takes the state in the third column.
-
-| pin | edge | state used | ngspice in each state | dmp_ceff_elmore | ccs_ceff |
-| --- | --- | --- | --- | --- | --- |
-| r9_2/Y | rise | A1=1 A2=0 | A1=0 A2=0: 284.3; A1=0 A2=1: 307.2; A1=1 A2=0: 326.8 | 315.9 (-3.3 %) | 316.5 (-3.1 %) |
-| r9_2/Y | fall | A1=1 A2=0 | A1=0 A2=0: 300.7; A1=0 A2=1: 301.2; A1=1 A2=0: 301.8 | 300.2 (-0.5 %) | 302.0 (+0.1 %) |
-| r10_2/X | rise | A1=1 S=0 | A1=0 S=0: 247.1; A1=1 S=0: 246.9 | 245.9 (-0.4 %) | 247.0 (+0.0 %) |
-| r10_2/X | fall | A1=1 S=0 | A1=0 S=0: 308.6; A1=1 S=0: 335.4 | 333.0 (-0.7 %) | 333.6 (-0.5 %) |
-| r11_2/X | rise | A0=0 S=1 | A0=0 S=1: 272.8; A0=1 S=1: 272.2 | 268.9 (-1.4 %) | 270.5 (-0.8 %) |
-| r11_2/X | fall | A0=1 S=1 | A0=0 S=1: 298.4; A0=1 S=1: 327.8 | 320.2 (-2.3 %) | 320.7 (-2.1 %) |
-| r12_1/Y | rise | A1=1 B1=0 | A1=1 B1=0: 301.6 | 302.4 (+0.3 %) | 301.0 (-0.2 %) |
-| r12_1/Y | fall | A1=1 B1=0 | A1=1 B1=0: 273.6 | 276.0 (+0.9 %) | 275.8 (+0.8 %) |
-| r14_1/Y | rise | A2=1 B1=0 | A2=1 B1=0: 194.8 | 187.1 (-4.0 %) | 187.7 (-3.7 %) |
-| r14_1/Y | fall | A2=1 B1=0 | A2=1 B1=0: 129.5 | 123.2 (-4.9 %) | 124.9 (-3.5 %) |
-| d19/X | rise | A1=1 S=0 | A1=0 S=0: 249.2; A1=1 S=0: 250.0 | 251.0 (+0.4 %) | 252.2 (+0.9 %) |
-| d19/X | fall | A1=1 S=0 | A1=0 S=0: 286.3; A1=1 S=0: 305.6 | 305.7 (+0.0 %) | 306.1 (+0.2 %) |
-| r19_1/A | rise | A1=1 S=0 | A1=0 S=0: 250.6; A1=1 S=0: 251.5 | 252.4 (+0.4 %) | 253.7 (+0.9 %) |
-| r19_1/A | fall | A1=1 S=0 | A1=0 S=0: 287.7; A1=1 S=0: 307.0 | 307.0 (+0.0 %) | 307.4 (+0.1 %) |
-| r19_1/X | rise | A1=1 S=0 | A1=0 S=0: 360.0; A1=1 S=0: 360.8 | 360.8 (-0.0 %) | 362.5 (+0.5 %) |
-| r19_1/X | fall | A1=1 S=0 | A1=0 S=0: 400.8; A1=1 S=0: 417.9 | 417.4 (-0.1 %) | 418.2 (+0.1 %) |
-| d20/X | rise | A0=1 S=1 | A0=0 S=1: 521.6; A0=1 S=1: 521.7 | 513.8 (-1.5 %) | 516.1 (-1.1 %) |
-| d20/X | fall | A0=1 S=1 | A0=0 S=1: 493.8; A0=1 S=1: 508.3 | 511.5 (+0.6 %) | 511.7 (+0.7 %) |
-| r20_1/A | rise | A0=1 S=1 | A0=0 S=1: 527.2; A0=1 S=1: 527.4 | 519.0 (-1.6 %) | 521.5 (-1.1 %) |
-| r20_1/A | fall | A0=1 S=1 | A0=0 S=1: 498.9; A0=1 S=1: 513.4 | 516.5 (+0.6 %) | 516.7 (+0.6 %) |
-| r20_1/Y | rise | A0=1 S=1 | A0=0 S=1: 568.6; A0=1 S=1: 582.3 | 584.0 (+0.3 %) | 584.6 (+0.4 %) |
-| r20_1/Y | fall | A0=1 S=1 | A0=0 S=1: 573.6; A0=1 S=1: 573.8 | 564.2 (-1.7 %) | 566.7 (-1.2 %) |
-| r20_2/A | rise | A0=1 S=1 | A0=0 S=1: 531.0; A0=1 S=1: 531.2 | 522.5 (-1.6 %) | 525.3 (-1.1 %) |
-| r20_2/A | fall | A0=1 S=1 | A0=0 S=1: 502.4; A0=1 S=1: 516.9 | 519.9 (+0.6 %) | 520.2 (+0.6 %) |
-| r20_2/X | rise | A0=1 S=1 | A0=0 S=1: 673.9; A0=1 S=1: 674.1 | 662.7 (-1.7 %) | 665.7 (-1.2 %) |
-| r20_2/X | fall | A0=1 S=1 | A0=0 S=1: 666.4; A0=1 S=1: 679.6 | 676.1 (-0.5 %) | 677.4 (-0.3 %) |
-| d21/Y | rise | A1=1 A2=0 | A1=0 A2=0: 224.4; A1=0 A2=1: 259.6; A1=1 A2=0: 278.6 | 279.8 (+0.4 %) | 280.7 (+0.7 %) |
-| d21/Y | fall | A1=1 A2=0 | A1=0 A2=0: 104.0; A1=0 A2=1: 104.5; A1=1 A2=0: 105.0 | 104.2 (-0.7 %) | 104.4 (-0.5 %) |
-| r21_1/A | rise | A1=1 A2=0 | A1=0 A2=0: 226.0; A1=0 A2=1: 261.2; A1=1 A2=0: 280.2 | 281.3 (+0.4 %) | 282.2 (+0.7 %) |
-| r21_1/A | fall | A1=1 A2=0 | A1=0 A2=0: 105.6; A1=0 A2=1: 106.0; A1=1 A2=0: 106.5 | 105.7 (-0.7 %) | 105.9 (-0.6 %) |
-| r21_1/X | rise | A1=1 A2=0 | A1=0 A2=0: 327.1; A1=0 A2=1: 367.8; A1=1 A2=0: 387.4 | 388.6 (+0.3 %) | 390.2 (+0.7 %) |
-| r21_1/X | fall | A1=1 A2=0 | A1=0 A2=0: 199.5; A1=0 A2=1: 199.9; A1=1 A2=0: 205.0 | 203.6 (-0.7 %) | 204.4 (-0.3 %) |
-| d22/Y | rise | A1=1 A2=0 | A1=0 A2=0: 320.9; A1=0 A2=1: 435.2; A1=1 A2=0: 454.6 | 448.0 (-1.5 %) | 450.4 (-0.9 %) |
-| d22/Y | fall | A1=1 A2=0 | A1=0 A2=0: 93.1; A1=0 A2=1: 93.3; A1=1 A2=0: 93.7 | 95.7 (+2.2 %) | 95.7 (+2.1 %) |
-| r22_1/A | rise | A1=1 A2=0 | A1=0 A2=0: 332.4; A1=0 A2=1: 446.5; A1=1 A2=0: 465.9 | 458.1 (-1.7 %) | 460.9 (-1.1 %) |
-| r22_1/A | fall | A1=1 A2=0 | A1=0 A2=0: 103.0; A1=0 A2=1: 103.3; A1=1 A2=0: 103.7 | 105.2 (+1.5 %) | 106.1 (+2.3 %) |
-| r22_1/Y | rise | A1=1 A2=0 | A1=0 A2=0: 158.1; A1=0 A2=1: 158.3; A1=1 A2=0: 160.9 | 159.5 (-0.8 %) | 160.9 (+0.1 %) |
-| r22_1/Y | fall | A1=1 A2=0 | A1=0 A2=0: 392.1; A1=0 A2=1: 508.0; A1=1 A2=0: 527.3 | 518.3 (-1.7 %) | 521.1 (-1.2 %) |
-| r22_2/A | rise | A1=1 A2=0 | A1=0 A2=0: 323.4; A1=0 A2=1: 437.6; A1=1 A2=0: 457.0 | 450.3 (-1.5 %) | 452.7 (-0.9 %) |
-| r22_2/A | fall | A1=1 A2=0 | A1=0 A2=0: 95.4; A1=0 A2=1: 95.6; A1=1 A2=0: 96.0 | 97.9 (+2.0 %) | 98.1 (+2.2 %) |
-| r22_2/X | rise | A1=1 A2=0 | A1=0 A2=0: 508.2; A1=0 A2=1: 637.2; A1=1 A2=0: 657.5 | 646.3 (-1.7 %) | 650.1 (-1.1 %) |
-| r22_2/X | fall | A1=1 A2=0 | A1=0 A2=0: 264.6; A1=0 A2=1: 264.8; A1=1 A2=0: 268.7 | 253.4 (-5.7 %) | 254.0 (-5.4 %) |
+| instance | cell | arc | pin | edge | ngspice arrival in each state | worst | ngspice slew in each state | worst | dmp_ceff_elmore | ccs_ceff |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| r9_2 | a21oi_2 | B1->Y | r9_2/Y | rise | A1=0 A2=0: 284.3; A1=0 A2=1: 307.2; A1=1 A2=0: 326.8 | 326.8 | A1=0 A2=0: 103.1; A1=0 A2=1: 134.1; A1=1 A2=0: 146.6 | 146.6 | 315.9 (-3.3 %) | 316.5 (-3.1 %) |
+| r9_2 | a21oi_2 | B1->Y | r9_2/Y | fall | A1=0 A2=0: 300.7; A1=0 A2=1: 301.2; A1=1 A2=0: 301.8 | 301.8 | A1=0 A2=0: 68.4; A1=0 A2=1: 68.0; A1=1 A2=0: 76.0 | 76.0 | 300.2 (-0.5 %) | 302.0 (+0.1 %) |
+| r10_2 | mux2_1 | A0->X | r10_2/X | rise | A1=0 S=0: 247.1; A1=1 S=0: 246.9 | 247.1 | A1=0 S=0: 62.2; A1=1 S=0: 63.6 | 63.6 | 245.8 (-0.5 %) | 246.9 (-0.1 %) |
+| r10_2 | mux2_1 | A0->X | r10_2/X | fall | A1=0 S=0: 308.6; A1=1 S=0: 335.4 | 335.4 | A1=0 S=0: 56.7; A1=1 S=0: 51.1 | 56.7 | 332.8 (-0.8 %) | 333.4 (-0.6 %) |
+| r11_2 | mux2_1 | A1->X | r11_2/X | rise | A0=0 S=1: 272.8; A0=1 S=1: 272.2 | 272.8 | A0=0 S=1: 43.1; A0=1 S=1: 45.6 | 45.6 | 268.8 (-1.5 %) | 270.3 (-0.9 %) |
+| r11_2 | mux2_1 | A1->X | r11_2/X | fall | A0=0 S=1: 298.4; A0=1 S=1: 327.8 | 327.8 | A0=0 S=1: 44.3; A0=1 S=1: 41.9 | 44.3 | 320.2 (-2.3 %) | 320.7 (-2.1 %) |
+| d19 | mux2_1 | A0->X | d19/X | rise | A1=0 S=0: 249.2; A1=1 S=0: 250.0 | 250.0 | A1=0 S=0: 237.5; A1=1 S=0: 237.4 | 237.5 | 251.0 (+0.4 %) | 252.2 (+0.9 %) |
+| d19 | mux2_1 | A0->X | d19/X | fall | A1=0 S=0: 286.3; A1=1 S=0: 305.6 | 305.6 | A1=0 S=0: 126.2; A1=1 S=0: 117.3 | 126.2 | 305.7 (+0.0 %) | 306.1 (+0.2 %) |
+| d19 | mux2_1 | A0->X | r19_1/A | rise | A1=0 S=0: 250.6; A1=1 S=0: 251.5 | 251.5 | A1=0 S=0: 237.4; A1=1 S=0: 237.3 | 237.4 | 252.4 (+0.4 %) | 253.7 (+0.9 %) |
+| d19 | mux2_1 | A0->X | r19_1/A | fall | A1=0 S=0: 287.7; A1=1 S=0: 307.0 | 307.0 | A1=0 S=0: 126.3; A1=1 S=0: 117.4 | 126.3 | 307.0 (+0.0 %) | 307.4 (+0.1 %) |
+| d19 | mux2_1 | A0->X | r19_1/X | rise | A1=0 S=0: 360.0; A1=1 S=0: 360.8 | 360.8 | A1=0 S=0: 60.4; A1=1 S=0: 60.4 | 60.4 | 360.8 (-0.0 %) | 362.5 (+0.5 %) |
+| d19 | mux2_1 | A0->X | r19_1/X | fall | A1=0 S=0: 400.8; A1=1 S=0: 417.9 | 417.9 | A1=0 S=0: 29.5; A1=1 S=0: 29.5 | 29.5 | 420.9 (+0.7 %) | 421.5 (+0.9 %) |
+| d20 | mux2_1 | A1->X | d20/X | rise | A0=0 S=1: 521.6; A0=1 S=1: 521.7 | 521.7 | A0=0 S=1: 550.8; A0=1 S=1: 550.7 | 550.8 | 514.6 (-1.4 %) | 516.9 (-0.9 %) |
+| d20 | mux2_1 | A1->X | d20/X | fall | A0=0 S=1: 493.8; A0=1 S=1: 508.3 | 508.3 | A0=0 S=1: 246.0; A0=1 S=1: 238.2 | 246.0 | 511.7 (+0.7 %) | 511.9 (+0.7 %) |
+| d20 | mux2_1 | A1->X | r20_1/A | rise | A0=0 S=1: 527.2; A0=1 S=1: 527.4 | 527.4 | A0=0 S=1: 550.4; A0=1 S=1: 550.3 | 550.4 | 519.8 (-1.4 %) | 522.4 (-1.0 %) |
+| d20 | mux2_1 | A1->X | r20_1/A | fall | A0=0 S=1: 498.9; A0=1 S=1: 513.4 | 513.4 | A0=0 S=1: 247.0; A0=1 S=1: 239.1 | 247.0 | 516.7 (+0.6 %) | 517.0 (+0.7 %) |
+| d20 | mux2_1 | A1->X | r20_1/Y | rise | A0=0 S=1: 568.6; A0=1 S=1: 582.3 | 582.3 | A0=0 S=1: 43.9; A0=1 S=1: 43.4 | 43.9 | 585.4 (+0.5 %) | 586.0 (+0.6 %) |
+| d20 | mux2_1 | A1->X | r20_1/Y | fall | A0=0 S=1: 573.6; A0=1 S=1: 573.8 | 573.8 | A0=0 S=1: 68.4; A0=1 S=1: 68.4 | 68.4 | 565.1 (-1.5 %) | 567.6 (-1.1 %) |
+| d20 | mux2_1 | A1->X | r20_2/A | rise | A0=0 S=1: 531.0; A0=1 S=1: 531.2 | 531.2 | A0=0 S=1: 550.4; A0=1 S=1: 550.2 | 550.4 | 523.3 (-1.5 %) | 526.1 (-0.9 %) |
+| d20 | mux2_1 | A1->X | r20_2/A | fall | A0=0 S=1: 502.4; A0=1 S=1: 516.9 | 516.9 | A0=0 S=1: 247.3; A0=1 S=1: 239.5 | 247.3 | 520.1 (+0.6 %) | 520.5 (+0.7 %) |
+| d20 | mux2_1 | A1->X | r20_2/X | rise | A0=0 S=1: 673.9; A0=1 S=1: 674.1 | 674.1 | A0=0 S=1: 87.7; A0=1 S=1: 87.7 | 87.7 | 663.5 (-1.6 %) | 666.5 (-1.1 %) |
+| d20 | mux2_1 | A1->X | r20_2/X | fall | A0=0 S=1: 666.4; A0=1 S=1: 679.6 | 679.6 | A0=0 S=1: 42.1; A0=1 S=1: 42.1 | 42.1 | 678.5 (-0.2 %) | 679.9 (+0.0 %) |
+| d21 | a21oi_2 | B1->Y | d21/Y | rise | A1=0 A2=0: 224.4; A1=0 A2=1: 259.6; A1=1 A2=0: 278.6 | 278.6 | A1=0 A2=0: 164.8; A1=0 A2=1: 213.7; A1=1 A2=0: 225.6 | 225.6 | 279.8 (+0.4 %) | 280.7 (+0.7 %) |
+| d21 | a21oi_2 | B1->Y | d21/Y | fall | A1=0 A2=0: 104.0; A1=0 A2=1: 104.5; A1=1 A2=0: 105.0 | 105.0 | A1=0 A2=0: 83.2; A1=0 A2=1: 82.8; A1=1 A2=0: 88.8 | 88.8 | 104.2 (-0.7 %) | 104.4 (-0.5 %) |
+| d21 | a21oi_2 | B1->Y | r21_1/A | rise | A1=0 A2=0: 226.0; A1=0 A2=1: 261.2; A1=1 A2=0: 280.2 | 280.2 | A1=0 A2=0: 164.7; A1=0 A2=1: 213.7; A1=1 A2=0: 225.6 | 225.6 | 281.3 (+0.4 %) | 282.2 (+0.7 %) |
+| d21 | a21oi_2 | B1->Y | r21_1/A | fall | A1=0 A2=0: 105.6; A1=0 A2=1: 106.0; A1=1 A2=0: 106.5 | 106.5 | A1=0 A2=0: 83.3; A1=0 A2=1: 82.9; A1=1 A2=0: 88.9 | 88.9 | 105.7 (-0.7 %) | 105.9 (-0.6 %) |
+| d21 | a21oi_2 | B1->Y | r21_1/X | rise | A1=0 A2=0: 327.1; A1=0 A2=1: 367.8; A1=1 A2=0: 387.4 | 387.4 | A1=0 A2=0: 60.1; A1=0 A2=1: 60.3; A1=1 A2=0: 60.3 | 60.3 | 388.6 (+0.3 %) | 390.2 (+0.7 %) |
+| d21 | a21oi_2 | B1->Y | r21_1/X | fall | A1=0 A2=0: 199.5; A1=0 A2=1: 199.9; A1=1 A2=0: 205.0 | 205.0 | A1=0 A2=0: 28.5; A1=0 A2=1: 28.5; A1=1 A2=0: 28.7 | 28.7 | 203.6 (-0.7 %) | 204.4 (-0.3 %) |
+| d22 | a21oi_2 | B1->Y | d22/Y | rise | A1=0 A2=0: 320.9; A1=0 A2=1: 435.2; A1=1 A2=0: 454.6 | 454.6 | A1=0 A2=0: 429.7; A1=0 A2=1: 578.3; A1=1 A2=0: 592.6 | 592.6 | 448.0 (-1.5 %) | 450.4 (-0.9 %) |
+| d22 | a21oi_2 | B1->Y | d22/Y | fall | A1=0 A2=0: 93.1; A1=0 A2=1: 93.3; A1=1 A2=0: 93.7 | 93.7 | A1=0 A2=0: 113.6; A1=0 A2=1: 113.6; A1=1 A2=0: 118.0 | 118.0 | 95.7 (+2.2 %) | 95.7 (+2.1 %) |
+| d22 | a21oi_2 | B1->Y | r22_1/A | rise | A1=0 A2=0: 332.4; A1=0 A2=1: 446.5; A1=1 A2=0: 465.9 | 465.9 | A1=0 A2=0: 428.4; A1=0 A2=1: 577.0; A1=1 A2=0: 591.3 | 591.3 | 458.1 (-1.7 %) | 461.1 (-1.0 %) |
+| d22 | a21oi_2 | B1->Y | r22_1/A | fall | A1=0 A2=0: 103.0; A1=0 A2=1: 103.3; A1=1 A2=0: 103.7 | 103.7 | A1=0 A2=0: 117.0; A1=0 A2=1: 117.0; A1=1 A2=0: 121.5 | 121.5 | 105.2 (+1.5 %) | 106.1 (+2.3 %) |
+| d22 | a21oi_2 | B1->Y | r22_1/Y | rise | A1=0 A2=0: 158.1; A1=0 A2=1: 158.3; A1=1 A2=0: 160.9 | 160.9 | A1=0 A2=0: 32.9; A1=0 A2=1: 32.9; A1=1 A2=0: 33.9 | 33.9 | 159.5 (-0.8 %) | 160.9 (+0.1 %) |
+| d22 | a21oi_2 | B1->Y | r22_1/Y | fall | A1=0 A2=0: 392.1; A1=0 A2=1: 508.0; A1=1 A2=0: 527.3 | 527.3 | A1=0 A2=0: 65.9; A1=0 A2=1: 79.7; A1=1 A2=0: 81.1 | 81.1 | 518.3 (-1.7 %) | 521.3 (-1.1 %) |
+| d22 | a21oi_2 | B1->Y | r22_2/A | rise | A1=0 A2=0: 323.4; A1=0 A2=1: 437.6; A1=1 A2=0: 457.0 | 457.0 | A1=0 A2=0: 429.6; A1=0 A2=1: 578.1; A1=1 A2=0: 592.4 | 592.4 | 450.3 (-1.5 %) | 452.8 (-0.9 %) |
+| d22 | a21oi_2 | B1->Y | r22_2/A | fall | A1=0 A2=0: 95.4; A1=0 A2=1: 95.6; A1=1 A2=0: 96.0 | 96.0 | A1=0 A2=0: 114.0; A1=0 A2=1: 114.0; A1=1 A2=0: 118.4 | 118.4 | 97.9 (+2.0 %) | 98.1 (+2.2 %) |
+| d22 | a21oi_2 | B1->Y | r22_2/X | rise | A1=0 A2=0: 508.2; A1=0 A2=1: 637.2; A1=1 A2=0: 657.5 | 657.5 | A1=0 A2=0: 65.4; A1=0 A2=1: 67.7; A1=1 A2=0: 67.8 | 67.8 | 646.3 (-1.7 %) | 650.1 (-1.1 %) |
+| d22 | a21oi_2 | B1->Y | r22_2/X | fall | A1=0 A2=0: 264.6; A1=0 A2=1: 264.8; A1=1 A2=0: 268.7 | 268.7 | A1=0 A2=0: 38.0; A1=0 A2=1: 38.0; A1=1 A2=0: 38.2 | 38.2 | 253.4 (-5.7 %) | 254.0 (-5.4 %) |
 
 ## prima
 
-The review at commit 72f5d07 found prima off ngspice by a median of 74 %. The cause lay in the vectors as OpenSTA 3.1 reads them: prima's driver current depends on voltage only, so a vector that starts with the Miller bump stalls it at 0 V, and OpenSTA then reports stale threshold times instead of an error. The runs are in "snapccs: method notes", section "Timed paths in OpenSTA". The symptoms of a stall, counted on this run:
+prima drives the net with a current that depends on the driver's voltage only, so a vector that starts with the Miller bump can stall it, and OpenSTA 3.1 then reports stale threshold times instead of an error ("snapccs: method notes", section "Timed paths in OpenSTA"). The symptoms of a stall, counted on this run:
 
 Driver output pins where prima gives the same arrival on both edges (within 1 fs): 0 of 22 (none). Negative arrivals: 0 (none).
