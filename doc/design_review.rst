@@ -212,7 +212,7 @@ project's test command.
      - Built: pipe mode with ``alter`` (bit for bit the values a ``reset`` gives), one deck per arc
        and side state, each side level on its own DC source in the deck, largest first. ``tests/test_spice.py::test_alter_sets_the_values_that_alterparam_and_reset_set``,
        ``tests/test_spice.py::test_batch_and_pipe_mode_give_identical_figures``. ``make bench`` at
-       commit 88f5841 (seven cells, 17 decks) measured 1.22 on 8 cores and 1.19 on 2, so the pending row
+       commit 0e2c807 (seven cells, 17 decks) measured 1.25 on 8 cores and 1.18 on 2, so the pending row
        ``brief:budget:overhead-ratio`` stands with its cause ("snapccs: method notes", section "Model
        loading and pipe mode").
    * - C3, the cut tried is not the cut the plan names

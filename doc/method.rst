@@ -252,7 +252,10 @@ points are ``tests/test_library.py::test_conditional_groups_hold_ngspice_off_the
 
 signoff's arcs check compares each conditional group with the state its ``when`` allows, and its
 reference check compares every group with the kit's one unconditional table, so a21oi_2 B1 weighs
-three times in the kit median.
+three times in the kit median. The faster states now count too, and the median rose from 10.83 % with
+one group an arc to 11.77 % (limit 25 %). The group of a21oi_2 B1 with A1,A2 = 00 has a median of
+23.5 % on its own, while the group with 10, the slowest, has 5.2 %, so the kit's one table is close
+to the slowest state (``reports/reference_hd_plain.md``).
 
 ``reports/probes/a21oi_2_b1_states.py`` prints the 50 % delays of a21oi_2 B1->Y on both output
 edges in each of the three states, at 0.1 ns into the arc's largest and 4th load. It gave 772.8,
@@ -418,8 +421,8 @@ of all 19 sections of ``sky130.lib.spice`` before it keeps section ``tt`` (``mod
 opened 19 times, about 38 MB of the 55 MB read). No ngspice variable, option or flag changes this. The
 files of the ``tt`` section alone load in about 0.3 s, but the deck keeps the kit's ``.lib`` line.
 
-A worker therefore keeps one ``ngspice -p`` process per deck (one deck per arc) and writes each point's
-commands to its standard input (``snapccs/spice.py``, ``PipeSession``). A point ends with an ``echo``
+A worker therefore keeps one ``ngspice -p`` process per deck (one deck per arc and side state) and
+writes each point's commands to its standard input (``snapccs/spice.py``, ``PipeSession``). A point ends with an ``echo``
 marker, and the next point's commands are written before a point's output is reduced, so ngspice does
 not wait for Python. Nothing reads a clock. A transient whose step becomes too small ends with an
 error, which the marker loop reads like any other.
@@ -470,8 +473,9 @@ under 300 MB. When no task runs, a worker at that limit closes one of its proces
 worker holds can start. Only a program on several decks (the timed paths) can get there, so an arc's
 deck is never loaded twice by one worker, and ``snapccs plan`` counts at most 4 processes a deck.
 
-``make bench`` at commit 88f5841 (``reports/performance.md``), cold cache, seven cells, 17 decks,
-7184 transients:
+``make bench`` at commit 0e2c807 (``reports/performance.md``), cold cache, seven cells, 17 decks,
+6688 transients. The 8-core run shared the machine with a few short runs from the cache and 36 OpenSTA
+runs of a probe, about 20 core-seconds in all. The 2-core run had CPUs 0 and 1 to itself.
 
 .. list-table::
    :header-rows: 1
@@ -486,30 +490,35 @@ deck is never loaded twice by one worker, and ``snapccs plan`` counts at most 4 
      - overhead ratio
      - peak memory a worker
    * - 8 cores, 8 workers
-     - 206.7 s
+     - 471.8 s
      - 36
-     - 1354.3 s
-     - 124.4 s
-     - 113.5 s
-     - 56.0 s
-     - 1.22
+     - 3023.6 s
+     - 338.4 s
+     - 318.1 s
+     - 151.1 s
+     - 1.25
      - 3 x 80 MB
    * - 2 cores, 2 workers
-     - 796.9 s
-     - 19
-     - 1344.3 s
-     - 66.2 s
-     - 112.5 s
-     - 63.0 s
-     - 1.19
-     - 3 x 81 MB
+     - 1814.1 s
+     - 20
+     - 3072.4 s
+     - 176.2 s
+     - 309.1 s
+     - 126.5 s
+     - 1.18
+     - 3 x 80 MB
 
-The 2-core run meets the budget of 1.2 and the 8-core run misses it by 0.02, so the row
+This machine runs a transient in about 0.45 s, against 0.19 s on the machine of the run at commit
+88f5841 (206.7 s and 796.9 s of wall for 7184 transients, overhead ratios 1.22 and 1.19). With
+conditional groups each state widens its own grid, and a cold run needs 6688 transients instead of
+7184.
+
+The 2-core run meets the budget of 1.2 and the 8-core run misses it by 0.05, so the row
 ``brief:budget:overhead-ratio`` of ``signoff/pending`` stays with these figures. With two cells
 (commit 67a008e, 856 transients) the same command gave 1.71 and 1.31, because each of 8 workers spent
-a quarter of its time loading models for two decks. With 17 decks a load is amortised over about 200
-transients. On 8 cores the rest is model loading (124 s over 8 workers, 7.5 % of the wall) and the
+a quarter of its time loading models for two decks. With 17 decks a load is amortised over about 190
+transients. On 8 cores the rest is model loading (338 s over 8 workers, 9 % of the wall) and the
 reading and reduction of each point's output in Python (``snapccs/reduce.py``, ``snapccs/measure.py``,
-about 16 ms a point), which runs while ngspice runs the next point and takes cores from the
-transients (8 %). An earlier run at commit c2f263c gave 1.21 and 1.15, but its scheduler let a worker
-keep 4 processes alive (322 MB), which the count at each dispatch now refuses.
+about 48 ms a point on this machine), which runs while ngspice runs the next point and takes cores
+from the transients (8 %). An earlier run at commit c2f263c gave 1.21 and 1.15, but its scheduler let
+a worker keep 4 processes alive (322 MB), which the count at each dispatch now refuses.
