@@ -319,8 +319,10 @@ project's test command.
      - ``tests/test_library.py::test_conditional_groups_hold_ngspice_off_the_grid`` (A0 and A1 at
        1.45 ns and 5.06 fF), ``tests/test_unseen.py`` (a group just past 1, unequal misses in both
        orders, a missing or garbled summary), ``tests/test_characterise.py::test_unseen_is_the_worst_final_midpoint_of_each_table``,
-       ``tests/test_characterise.py::test_unseen_leaves_out_midpoints_the_grid_kept``, and the
-       ``make unseen`` step of ``make check``.
+       ``tests/test_characterise.py::test_unseen_leaves_out_midpoints_the_grid_kept``,
+       ``tests/test_library.py::test_worst_unseen_midpoint_by_a_second_simulation`` (the summary's
+       worst figure again from a fresh ngspice run and the written table), and the ``make unseen``
+       step of ``make check``.
    * - D1, OpenSTA keeps the slew of groups whose ``when`` is false
      - a21oi_2 B1 in three groups, one ``cell_rise`` scaled by 1.3 and another group's
        ``rise_transition`` by 1.5. With A1 = A2 = 0 held by case analysis, the arrival follows

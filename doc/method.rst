@@ -76,7 +76,9 @@ miss per group and table, in units of the specification's bound (``arc_error_pct
 ``build/summary.json``, and ``make unseen`` (in ``make check``) fails when a written group is above 1.
 A group that misses must be left out by a committed exclusion (``[exclude] parts``, for example
 ``sky130_fd_sc_hd__mux2_1/A0->X/positive_unate/A1&!S``) with a row of ``signoff/pending``.
-``reports/performance.md`` lists both figures for every group. On the run of ``make bench`` recorded
+``reports/performance.md`` lists both figures for every group, and
+``tests/test_library.py::test_worst_unseen_midpoint_by_a_second_simulation`` computes the worst one
+again from a fresh ngspice run and the written table. On the run of ``make bench`` recorded
 there the worst unseen midpoint is 0.55 of the bound (a21oi_2 B1 ``!A1&A2``, ``cell_fall``), and no
 group is left out.
 

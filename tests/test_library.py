@@ -353,3 +353,29 @@ def test_conditional_groups_hold_ngspice_off_the_grid(lib, setup_runner, state_j
             used[(when, table)] = ch.bound_used(written, simulated[table], st.bound["pct"], st.bound["ps"])
     worst = max(used, key=used.get)
     assert used[worst] <= 1.0, (worst, used[worst])
+
+
+# UNSEEN MIDPOINTS BY A SECOND SIMULATION
+
+
+def test_worst_unseen_midpoint_by_a_second_simulation(lib, setup_runner, state_jobs, tmp_path):
+    # The summary's worst figure again from scratch: ngspice in a fresh cache at its midpoint, the written
+    # table interpolated there, and |written - ngspice| / max(5 % of ngspice, 2 ps) by hand.
+    from snapccs import characterise as ch, spice, unseen
+    st, _ = setup_runner
+    summary = unseen.read(st.root / "build" / "summary.json")
+    part, table, used, (slew, load) = unseen.rows(summary)[0]
+    cell, arc, sense, *when = part.split("/")
+    related = arc.split("->")[0]
+    job = state_jobs[(cell.removeprefix("sky130_fd_sc_hd__"), related, sense)]
+    m = job.conditions.index(when[0] if when else None)
+    fresh = ch.Runner(spice.Cache(tmp_path / "cache", st.versions()), tmp_path / "runs", 1, st.thresholds(), 1,
+                      out=open(os.devnull, "w"), keep_stalls=True)
+    (result,) = fresh.run([(job.cell, job.decks[m], job.point(slew, load))])
+    assert fresh.stats.transients == 1
+    simulated = ch.quantities(result)[table]
+    g = written_groups(lib, cell.removeprefix("sky130_fd_sc_hd__"), related, sense)[when[0] if when else None]
+    t = g.get_group(table)
+    written = ch.bilinear(arr(t, "index_1")[0], arr(t, "index_2")[0], arr(t, "values"), slew, load)
+    by_hand = abs(written - simulated) / max(0.05 * abs(simulated), 0.002)
+    assert by_hand == pytest.approx(used, rel=1e-3, abs=1e-3)
