@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import json
 import math
 import sys
 from dataclasses import dataclass, field
@@ -8,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
+from .logic import state_label
 from .model import ArcTables, CellTables, PinTables, Vector
 from .measure import receiver_swings
 from .reduce import reduce_arc, receiver_thresholds
@@ -219,9 +221,14 @@ class ArcJob:
                            tmax=round_sig(tmax), kind="arc")
 
     def part(self, m: int) -> str:
-        """The name of state m's group in [exclude] parts and in reports: CELL/A->X/sense[/when]."""
-        name = f"{self.cell}/{self.arc.related_pin}->{self.arc.pin}/{self.arc.timing_sense}"
-        return f"{name}/{self.conditions[m]}" if self.conditions[m] else name
+        return part_name(self.cell, self.arc, self.conditions[m])
+
+
+def part_name(cell: str, arc, when: str | None = None) -> str:
+    """A timing group's name in [exclude] parts and in reports: CELL/A->X/sense, and /when for a
+    conditional group."""
+    name = f"{cell}/{arc.related_pin}->{arc.pin}/{arc.timing_sense}"
+    return f"{name}/{when}" if when else name
 
 
 # SIDE STATES
@@ -729,7 +736,6 @@ def check_caps(p: dict, transients: int, processes: int) -> None:
 
 def group_summary(job: ArcJob, m: int, bound: dict) -> dict:
     """Widening of one timing group, with the worst miss per table at the midpoints it did not keep."""
-    from .logic import state_label
     w = job.widenings[m]
     err, where = w.residual()
     unseen = {q: {"bound_used": used, "at": list(at), "written": interp, "simulated": sim}
@@ -744,7 +750,6 @@ def group_summary(job: ArcJob, m: int, bound: dict) -> dict:
 def write_summary(st, runner: "Runner", wall: float, path: Path) -> dict:
     """build/summary.json: widening per timing group and the run's counts (read by perf.py, the
     unseen-midpoint gate and the docs)."""
-    import json
     stats = runner.stats
     groups = [group_summary(j, m, st.bound) for j in st.jobs for m in range(len(j.states))]
     summary = {"bound": st.bound, "groups": groups, "transients": stats.transients,

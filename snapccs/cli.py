@@ -99,7 +99,7 @@ class Setup:
             ports, text = self.netlists[cell.name]
             supplies = spice.supply_nodes(cell)
             for arc in cell.arcs:
-                part = f"{cell.name}/{arc.related_pin}->{arc.pin}/{arc.timing_sense}"
+                part = ch.part_name(cell.name, arc)
                 inputs = [p.name for p in cell.pins if p.direction == "input"]
                 function = next((p.function for p in cell.pins if p.name == arc.pin), None)
                 if not function:
@@ -114,7 +114,7 @@ class Setup:
 
                 # An arc with several sensitizing states is written as one conditional group a state.
                 conditions = [logic.condition(side) for side in states] if len(states) > 1 else [arc.when]
-                groups = [f"{part}/{when}" if when else part for when in conditions]
+                groups = [ch.part_name(cell.name, arc, when) for when in conditions]
                 known.update([part, *groups])
                 kept = [k for k, group in enumerate(groups) if part not in excluded and group not in excluded]
                 if not kept:

@@ -8,10 +8,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .characterise import QUANTITIES
+
 OVERHEAD_BUDGET = 1.2     # wall over transient time per core
 MEMORY_BUDGET_MB = 300    # ngspice per worker
 TWO_CORES = (0, 1)
-QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 def overhead_ratio(wall_s: float, tran_s: float, workers: int) -> float:

@@ -1,6 +1,7 @@
 import pytest
 
 from snapccs import perf
+from snapccs.characterise import QUANTITIES
 
 SUMMARY = {"wall_seconds": 30.0, "tran_seconds": 200.0, "workers": 8, "transients": 10, "processes": 2,
            "decks": 2, "tasks": 4, "load_seconds": 12.0, "reduce_seconds": 5.0, "busy_seconds": 230.0,
@@ -46,7 +47,7 @@ def test_report_has_a_column_per_run_and_names_command_and_commit():
 
 
 def test_group_rows_name_the_when_and_the_unseen_miss_of_each_table():
-    unseen = {q: {"bound_used": used} for q, used in zip(perf.QUANTITIES, (0.1, 0.25, 0.5, 0.987))}
+    unseen = {q: {"bound_used": used} for q, used in zip(QUANTITIES, (0.1, 0.25, 0.5, 0.987))}
     groups = [{"cell": "sky130_fd_sc_hd__a21oi_2", "arc": "B1->Y", "sense": "negative_unate", "when": "!A1&A2",
                "slews": 12, "loads": 13, "residual_of_target": 4.9, "unseen": unseen}]
     out = text(groups=groups)
