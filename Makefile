@@ -11,7 +11,7 @@ SIGNOFF_CONFIG = signoff/hd_plain.toml
 # signoff runs `python3 -m snapccs.bench.<name>`: the venv's python comes first.
 VENV_PATH = PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: install lib plan test signoff pending check bench release clean require-signoff sample report paths map unseen
+.PHONY: install lib grids plan test signoff pending check bench release clean require-signoff sample report paths map unseen
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -25,7 +25,11 @@ lib: $(VENV)/.installed
 	$(VENV)/bin/snapccs characterise --config $(CONFIG) --cells sky130_fd_sc_hd__clkbuf_1 \
 	  --lib-out build/lib/sample/sky130_fd_sc_hd__clkbuf_1__tt_025C_1v80.lib
 
-# Every written timing group within the specification's bound at the midpoints its grid left out.
+# The widening of every timing group; writes configs/grids/plain.toml, which is committed.
+grids: $(VENV)/.installed
+	$(VENV)/bin/snapccs grids --config $(CONFIG)
+
+# Every written timing group within the bound at the points its grid left out (the unseen sample).
 unseen: $(VENV)/.installed
 	$(VENV)/bin/python -m snapccs.unseen build/summary.json
 
@@ -63,7 +67,7 @@ map: $(VENV)/.installed
 pending: $(VENV)/.installed
 	$(VENV)/bin/python -m snapccs.pending signoff/pending
 
-# The library is built first: the tests read it and its cache (a copy rebuilt at another root, B4).
+# The library is built first: the tests read it and its cache (a copy rebuilt at another root).
 check: require-signoff
 	$(MAKE) --no-print-directory lib
 	$(MAKE) --no-print-directory unseen

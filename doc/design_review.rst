@@ -224,7 +224,7 @@ project's test command.
        1 % fraction (``snapccs/ccs.py``, field ``t_zero`` of ``compress``, and ``vector``).
      - ``tests/test_ccs.py::test_bumped_vector_starts_where_the_charge_returns_to_zero``,
        ``tests/test_ccs.py::test_cut_at_the_bump_extremum_would_carry_the_bump_twice``,
-       ``tests/test_library.py::test_c3_case_starts_at_the_charge_zero``. The OpenSTA run of the abort
+       ``tests/test_library.py::test_clkbuf_1_rising_into_the_smallest_load_starts_at_the_charge_zero``. The OpenSTA run of the abort
        case on the written vectors is the ``snapccs paths`` step of ``make check``, reported in
        ``reports/sta_paths.md``.
    * - C4, predicted times can lose their order
@@ -320,7 +320,7 @@ project's test command.
        1.45 ns and 5.06 fF), ``tests/test_unseen.py`` (a group just past 1, unequal misses in both
        orders, a missing or garbled summary), ``tests/test_characterise.py::test_unseen_is_the_worst_final_midpoint_of_each_table``,
        ``tests/test_characterise.py::test_unseen_leaves_out_midpoints_the_grid_kept``,
-       ``tests/test_library.py::test_worst_unseen_midpoint_by_a_second_simulation`` (the summary's
+       ``tests/test_library.py::test_worst_unseen_point_by_a_second_simulation`` (the summary's
        worst figure again from a fresh ngspice run and the written table), and the ``make unseen``
        step of ``make check``.
    * - D1, OpenSTA keeps the slew of groups whose ``when`` is false

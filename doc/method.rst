@@ -77,10 +77,35 @@ miss per group and table, in units of the specification's bound (``arc_error_pct
 A group that misses must be left out by a committed exclusion (``[exclude] parts``, for example
 ``sky130_fd_sc_hd__mux2_1/A0->X/positive_unate/A1&!S``) with a row of ``signoff/pending``.
 ``reports/performance.md`` lists both figures for every group, and
-``tests/test_library.py::test_worst_unseen_midpoint_by_a_second_simulation`` computes the worst one
+``tests/test_library.py::test_worst_unseen_point_by_a_second_simulation`` computes the worst one
 again from a fresh ngspice run and the written table. On the run of ``make bench`` recorded
 there the worst unseen midpoint is 0.55 of the bound (a21oi_2 B1 ``!A1&A2``, ``cell_fall``), and no
 group is left out.
+
+Committed grids
+---------------
+
+The widening runs in ``make grids`` (``snapccs grids``), not in every build. It writes the indices it
+chose for every timing group to ``configs/grids/plain.toml``, with the group's worst interpolation miss
+over its intervals and its worst miss at the midpoints it simulated and did not keep. The file names
+the command and commit that made it and is committed. ``make lib`` and CI read it. Each group runs its
+four calibration points, its committed grid and a fixed unseen sample, and nothing is widened. The
+run stops when a group is missing from the file, the file is garbled, an axis is not strictly
+increasing, a grid lacks one of the kit's index points (the receiver tables are taken at the kit's
+middle slew and load), or the recorded widening miss of a written group is above 1.
+
+The unseen sample of a group is 3 x 3 points. Its slews are the arithmetic midpoints, and its loads
+the geometric midpoints, of the first, the middle (number ``(n - 2) // 2``) and the last interval of
+each axis. The widening's midpoints are geometric on both axes, so the sample never repeats a point
+the widening ran. The sample's worst miss per table, in units of 5 % or 2 ps, goes to
+``build/summary.json``, and ``make unseen`` fails above 1.
+
+The grids are made again (``make grids``, then a commit of the file) when the method, the kit or the
+cells change. On a committed grid the library is the widening's own, because the points, their
+windows and so their cache keys are the same. At the commit that introduced the file, ``snapccs
+grids`` on a cold cache (6688 transients) and then ``snapccs characterise`` on the grids it wrote (153
+new transients, the unseen samples) gave the same Liberty apart from its header, in a scratch copy of
+the working tree.
 
 Output current vectors
 ----------------------

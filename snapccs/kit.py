@@ -1,10 +1,3 @@
-"""Kit reader: shipped corners, the tt Liberty header, cell structure and plain netlists.
-
-The kit is reached through $PDK_ROOT. From the Liberty only names, senses, areas, units,
-thresholds and index vectors are taken; no `values` of any table is read. The 12 MB
-Liberty is read once per process, indexed by its `cell (...)` offsets, and each cell
-group is sliced out by brace matching and parsed on its own with liberty-parser.
-"""
 from __future__ import annotations
 
 import os
@@ -23,15 +16,15 @@ class KitError(Exception):
 
 _CONFIG_KEYS = ("name", "library", "models", "netlist", "liberty_dir", "header_corner")
 
-# <process>_<temp>C_<int>v<frac>, e.g. tt_025C_1v80, ff_n40C_1v95; a variant adds _<suffix>.
-_CORNER_RE = re.compile(r"(?P<proc>[a-z]+)_(?P<temp>n?\d+)C_(?P<vi>\d+)v(?P<vf>\d+)(?:_(?P<variant>\w+))?")
+# <process>_<temperature>C_<volts>v<fraction>, e.g. tt_025C_1v80, ff_n40C_1v95; a variant adds _<suffix>.
+_CORNER_RE = re.compile(r"(?P<process>[a-z]+)_(?P<temperature>n?\d+)C_(?P<volts>\d+)v(?P<fraction>\d+)(?:_(?P<variant>\w+))?")
 _CELL_RE = re.compile(r'^[ \t]*cell[ \t]*\([ \t]*"?([^"()\s]+)"?[ \t]*\)\s*\{', re.M)
 # Tokens that matter for brace matching: strings, comments, braces.
 _BRACE_RE = re.compile(r'"(?:\\.|[^"\\])*"|/\*.*?\*/|[{}]', re.S)
 _SUBCKT_RE = re.compile(r"^\.subckt[ \t]+(\S+)", re.M | re.I)
 _ENDS_RE = re.compile(r"^\.ends\b[^\n]*\n?", re.M | re.I)
 
-# Conventions the characteriser and the writer assume (architecture C2).
+# Conventions the characteriser and the writer assume.
 _UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "current_unit": "1mA", "leakage_power_unit": "1nW"}
 _THRESHOLDS = {
     "input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
@@ -40,6 +33,7 @@ _THRESHOLDS = {
     "slew_upper_threshold_pct_rise": 80.0, "slew_upper_threshold_pct_fall": 80.0,
 }
 
+# The 12 MB Liberty is read once per process; each cell group is sliced out and parsed on its own.
 # path -> (mtime_ns, size, text, {cell name: [offsets]})
 _LIBERTY: dict[str, tuple] = {}
 # path -> (mtime_ns, size, text, {subckt name: [offsets]})
@@ -59,44 +53,43 @@ def pdk_root() -> Path:
 
 def parse_corner(name: str) -> Corner:
     """tt_025C_1v80 -> Corner('tt_025C_1v80', 'tt', 1.80, 25.0); a variant suffix is refused."""
-    m = _CORNER_RE.fullmatch(name)
-    if m is None or m["variant"]:
-        raise KitError(f"{name}: not a corner name <process>_<temp>C_<v>v<frac>")
-    temp = m["temp"]
-    return Corner(name, m["proc"], float(f"{m['vi']}.{m['vf']}"),
-                  -float(temp[1:]) if temp.startswith("n") else float(temp))
+    match = _CORNER_RE.fullmatch(name)
+    if match is None or match["variant"]:
+        raise KitError(f"{name}: not a corner name <process>_<temperature>C_<volts>v<fraction>")
+    temperature = match["temperature"]
+    return Corner(name, match["process"], float(f"{match['volts']}.{match['fraction']}"),
+                  -float(temperature[1:]) if temperature.startswith("n") else float(temperature))
 
 
-# ---------------------------------------------------------------- value helpers
+# VALUES
 
-def _text(v, where: str) -> str:
-    if isinstance(v, EscapedString):
-        return v.value
-    if isinstance(v, str):
-        return v
-    if isinstance(v, WithUnit):
-        return f"{v.value:g}{v.unit}"
-    raise KitError(f"{where}: expected a name or string, found {v!r}")
-
-
-def _number(v, where: str) -> float:
-    if isinstance(v, (int, float)) and not isinstance(v, bool):
-        return float(v)
-    raise KitError(f"{where}: expected a number, found {v!r}")
+def _text(value, where: str) -> str:
+    if isinstance(value, EscapedString):
+        return value.value
+    if isinstance(value, str):
+        return value
+    if isinstance(value, WithUnit):
+        return f"{value.value:g}{value.unit}"
+    raise KitError(f"{where}: expected a name or string, found {value!r}")
 
 
-def _floats(v, where: str) -> list[float]:
+def _number(value, where: str) -> float:
+    if isinstance(value, (int, float)) and not isinstance(value, bool):
+        return float(value)
+    raise KitError(f"{where}: expected a number, found {value!r}")
+
+
+def _floats(value, where: str) -> list[float]:
     """index_1("0.01, 0.02") -> [0.01, 0.02]."""
-    parts = v if isinstance(v, list) else [v]
-    joined = ",".join(_text(p, where) for p in parts).replace("\\\n", "")
+    parts = value if isinstance(value, list) else [value]
+    joined = ",".join(_text(part, where) for part in parts).replace("\\\n", "")
     try:
-        out = [float(s) for s in joined.split(",")]
+        return [float(number) for number in joined.split(",")]
     except ValueError:
         raise KitError(f"{where}: not a list of numbers: {joined!r}") from None
-    return out
 
 
-def _attr(group: Group, name: str, where: str, required: bool = True):
+def _attribute(group: Group, name: str, where: str, required: bool = True):
     values = group.get_attributes(name)
     if len(values) > 1:
         raise KitError(f"{where}: attribute {name} given {len(values)} times")
@@ -107,7 +100,7 @@ def _attr(group: Group, name: str, where: str, required: bool = True):
     return values[0]
 
 
-def _arg(group: Group, where: str) -> str:
+def _argument(group: Group, where: str) -> str:
     if len(group.args) != 1:
         raise KitError(f"{where}: {group.group_name} group needs one name, has {group.args!r}")
     return _text(group.args[0], where)
@@ -120,14 +113,16 @@ def _parse(text: str, where: str) -> Group:
         raise KitError(f"{where}: Liberty does not parse: {e}") from None
 
 
+# FILES
+
 def _stat(path: Path, what: str) -> tuple[int, int]:
     try:
-        st = path.stat()
+        stats = path.stat()
     except OSError:
         raise KitError(f"{what} {path} does not exist") from None
     if not path.is_file():
         raise KitError(f"{what} {path} is not a file")
-    return st.st_mtime_ns, st.st_size
+    return stats.st_mtime_ns, stats.st_size
 
 
 def _read(path: Path) -> str:
@@ -138,10 +133,10 @@ def _read(path: Path) -> str:
 
 
 def _index(pattern: re.Pattern, text: str) -> dict[str, list[int]]:
-    idx: dict[str, list[int]] = {}
-    for m in pattern.finditer(text):
-        idx.setdefault(m.group(1), []).append(m.start())
-    return idx
+    offsets: dict[str, list[int]] = {}
+    for match in pattern.finditer(text):
+        offsets.setdefault(match.group(1), []).append(match.start())
+    return offsets
 
 
 def _liberty(path: Path) -> tuple[str, dict]:
@@ -160,17 +155,17 @@ def _header_text(path: Path) -> str:
     hit = _LIBERTY.get(str(path))
     if hit is not None and hit[:2] == key:
         text = hit[2]
-        m = _CELL_RE.search(text)
-        return text if m is None else text[:m.start()] + "\n}\n"
+        match = _CELL_RE.search(text)
+        return text if match is None else text[:match.start()] + "\n}\n"
     text = ""
     try:
-        with open(path, encoding="utf-8") as f:
-            while chunk := f.read(1 << 16):
+        with open(path, encoding="utf-8") as file:
+            while chunk := file.read(1 << 16):
                 start = max(0, len(text) - 256)
                 text += chunk
-                m = _CELL_RE.search(text, start)
-                if m is not None:
-                    return text[:m.start()] + "\n}\n"
+                match = _CELL_RE.search(text, start)
+                if match is not None:
+                    return text[:match.start()] + "\n}\n"
     except (OSError, UnicodeDecodeError) as e:
         raise KitError(f"{path}: cannot read: {e}") from None
     return text
@@ -179,24 +174,24 @@ def _header_text(path: Path) -> str:
 def _group_text(text: str, start: int, where: str) -> str:
     """The group starting at `start` up to its matching closing brace."""
     depth = 0
-    for m in _BRACE_RE.finditer(text, text.index("{", start)):
-        tok = m.group()
-        if tok == "{":
+    for match in _BRACE_RE.finditer(text, text.index("{", start)):
+        token = match.group()
+        if token == "{":
             depth += 1
-        elif tok == "}":
+        elif token == "}":
             depth -= 1
             if depth == 0:
-                return text[start:m.end()]
+                return text[start:match.end()]
     raise KitError(f"{where}: unbalanced braces, group never closed")
 
 
-# ---------------------------------------------------------------- kit
+# KIT
 
 class Kit:
     """One PDK's standard-cell library as the kit ships it under $PDK_ROOT/<name>."""
 
     def __init__(self, config: dict, root: Path | str | None = None):
-        missing = [k for k in _CONFIG_KEYS if k not in config]
+        missing = [key for key in _CONFIG_KEYS if key not in config]
         if missing:
             raise KitError(f"kit config lacks {', '.join(missing)}")
         self.name = config["name"]
@@ -211,29 +206,29 @@ class Kit:
         self.liberty_dir = self.root / config["liberty_dir"]
         self.models_ref = f"$PDK_ROOT/{self.name}/{config['models']}"
 
-    # -- corners
+    # CORNERS
 
-    def _lib_names(self) -> list[str]:
+    def _liberty_names(self) -> list[str]:
         """Names after `<library>__` of the .lib files in liberty_dir, sorted."""
         if not self.liberty_dir.is_dir():
             raise KitError(f"Liberty folder {self.liberty_dir} does not exist")
         prefix = f"{self.library}__"
-        names = sorted(p.name[len(prefix):-len(".lib")] for p in self.liberty_dir.iterdir()
-                       if p.name.startswith(prefix) and p.name.endswith(".lib"))
+        names = sorted(path.name[len(prefix):-len(".lib")] for path in self.liberty_dir.iterdir()
+                       if path.name.startswith(prefix) and path.name.endswith(".lib"))
         if not names:
             raise KitError(f"Liberty folder {self.liberty_dir} has no {prefix}*.lib")
-        for n in names:
-            if _CORNER_RE.fullmatch(n) is None:
-                raise KitError(f"{self.liberty_dir / (prefix + n + '.lib')}: name is not <library>__<corner>.lib")
+        for name in names:
+            if _CORNER_RE.fullmatch(name) is None:
+                raise KitError(f"{self.liberty_dir / (prefix + name + '.lib')}: name is not <library>__<corner>.lib")
         return names
 
     def shipped_corners(self) -> list[Corner]:
         """Corners named by `<library>__<corner>.lib`, variants left out, sorted by name."""
-        return [parse_corner(n) for n in self._lib_names() if not _CORNER_RE.fullmatch(n)["variant"]]
+        return [parse_corner(name) for name in self._liberty_names() if not _CORNER_RE.fullmatch(name)["variant"]]
 
     def corner_variants(self) -> list[str]:
         """Variant files of a corner (e.g. ff_n40C_1v95_ccsnoise), by name as liberty_path takes it."""
-        return [n for n in self._lib_names() if _CORNER_RE.fullmatch(n)["variant"]]
+        return [name for name in self._liberty_names() if _CORNER_RE.fullmatch(name)["variant"]]
 
     def liberty_path(self, corner_name: str) -> Path:
         path = self.liberty_dir / f"{self.library}__{corner_name}.lib"
@@ -241,17 +236,17 @@ class Kit:
             raise KitError(f"Liberty {path} does not exist")
         return path
 
-    # -- header
+    # HEADER
 
     def header(self, corner_name: str | None = None) -> Header:
         """Units, thresholds, derate, driver waveform and voltage_map of a corner's Liberty."""
         corner_name = corner_name or self.header_corner
         path = self.liberty_path(corner_name)
         where = str(path)
-        lib = _parse(_header_text(path), where)
-        if lib.group_name != "library":
-            raise KitError(f"{where}: top group is {lib.group_name}, not library")
-        name = _arg(lib, where)
+        library = _parse(_header_text(path), where)
+        if library.group_name != "library":
+            raise KitError(f"{where}: top group is {library.group_name}, not library")
+        name = _argument(library, where)
         base = _CORNER_RE.fullmatch(corner_name)
         expected = {f"{self.library}__{corner_name}"}
         if base is not None and base["variant"]:
@@ -259,55 +254,55 @@ class Kit:
         if name not in expected:
             raise KitError(f"{where}: library is named {name}, expected {' or '.join(sorted(expected))}")
 
-        def text(attr):
-            return _text(_attr(lib, attr, where), f"{where}: {attr}")
+        def text(attribute):
+            return _text(_attribute(library, attribute, where), f"{where}: {attribute}")
 
-        def number(attr):
-            return _number(_attr(lib, attr, where), f"{where}: {attr}")
+        def number(attribute):
+            return _number(_attribute(library, attribute, where), f"{where}: {attribute}")
 
         units = {}
-        for attr, want in _UNITS.items():
-            units[attr] = text(attr)
-            if units[attr] != want:
-                raise KitError(f"{where}: {attr} is {units[attr]!r}, the project assumes {want!r}")
-        cap = _attr(lib, "capacitive_load_unit", where)
-        if not (isinstance(cap, list) and len(cap) == 2):
-            raise KitError(f"{where}: capacitive_load_unit garbled: {cap!r}")
-        cap = (_number(cap[0], f"{where}: capacitive_load_unit"),
-               _text(cap[1], f"{where}: capacitive_load_unit").lower())
-        if cap != (1.0, "pf"):
-            raise KitError(f"{where}: capacitive_load_unit is {cap!r}, the project assumes (1, pf)")
+        for attribute, want in _UNITS.items():
+            units[attribute] = text(attribute)
+            if units[attribute] != want:
+                raise KitError(f"{where}: {attribute} is {units[attribute]!r}, the project assumes {want!r}")
+        load_unit = _attribute(library, "capacitive_load_unit", where)
+        if not (isinstance(load_unit, list) and len(load_unit) == 2):
+            raise KitError(f"{where}: capacitive_load_unit garbled: {load_unit!r}")
+        load_unit = (_number(load_unit[0], f"{where}: capacitive_load_unit"),
+                     _text(load_unit[1], f"{where}: capacitive_load_unit").lower())
+        if load_unit != (1.0, "pf"):
+            raise KitError(f"{where}: capacitive_load_unit is {load_unit!r}, the project assumes (1, pf)")
         delay_model = text("delay_model")
         if delay_model != "table_lookup":
             raise KitError(f"{where}: delay_model is {delay_model!r}, the project assumes 'table_lookup'")
 
         thresholds = {}
-        for attr, want in _THRESHOLDS.items():
-            thresholds[attr] = number(attr)
-            if abs(thresholds[attr] - want) > 1e-9:
-                raise KitError(f"{where}: {attr} is {thresholds[attr]:g}, the project assumes {want:g}")
+        for attribute, want in _THRESHOLDS.items():
+            thresholds[attribute] = number(attribute)
+            if abs(thresholds[attribute] - want) > 1e-9:
+                raise KitError(f"{where}: {attribute} is {thresholds[attribute]:g}, the project assumes {want:g}")
         # The deck ramps and the measurement windows take a table slew as the 20-80 % time.
         derate = number("slew_derate_from_library")
         if derate != 1.0:
             raise KitError(f"{where}: slew_derate_from_library is {derate!r}, the project's decks "
                            f"and windows assume 1.0")
 
-        waves = lib.get_groups("normalized_driver_waveform")
+        waves = library.get_groups("normalized_driver_waveform")
         if len(waves) != 1:
             raise KitError(f"{where}: {len(waves)} normalized_driver_waveform groups, expected 1")
         wave_where = f"{where}: normalized_driver_waveform"
-        wave_name = _text(_attr(waves[0], "driver_waveform_name", wave_where),
+        wave_name = _text(_attribute(waves[0], "driver_waveform_name", wave_where),
                           f"{wave_where} driver_waveform_name")
-        wave_index = _floats(_attr(waves[0], "index_1", wave_where), f"{wave_where} index_1")
+        wave_index = _floats(_attribute(waves[0], "index_1", wave_where), f"{wave_where} index_1")
 
-        vmap = []
-        for v in lib.get_attributes("voltage_map"):
-            if not (isinstance(v, list) and len(v) == 2):
-                raise KitError(f"{where}: voltage_map garbled: {v!r}")
-            vname = _text(v[0], f"{where}: voltage_map")
-            volts = _number(v[1], f"{where}: voltage_map {vname}")
-            vmap.append((vname, "vdd" if volts > 0 else "gnd"))
-        if not vmap:
+        voltage_map = []
+        for entry in library.get_attributes("voltage_map"):
+            if not (isinstance(entry, list) and len(entry) == 2):
+                raise KitError(f"{where}: voltage_map garbled: {entry!r}")
+            supply = _text(entry[0], f"{where}: voltage_map")
+            volts = _number(entry[1], f"{where}: voltage_map {supply}")
+            voltage_map.append((supply, "vdd" if volts > 0 else "gnd"))
+        if not voltage_map:
             raise KitError(f"{where}: attribute voltage_map missing")
 
         return Header(
@@ -315,85 +310,87 @@ class Kit:
             time_unit=units["time_unit"], voltage_unit=units["voltage_unit"],
             current_unit=units["current_unit"], leakage_power_unit=units["leakage_power_unit"],
             pulling_resistance_unit=text("pulling_resistance_unit"),
-            capacitive_load_unit=cap, delay_model=delay_model,
+            capacitive_load_unit=load_unit, delay_model=delay_model,
             **thresholds, slew_derate_from_library=derate,
             driver_waveform_name=wave_name, driver_waveform_index_1=wave_index,
-            voltage_map=vmap,
+            voltage_map=voltage_map,
         )
 
-    # -- cells
+    # CELLS
 
     def cell_names(self, corner_name: str | None = None) -> list[str]:
         """Cells of a corner's Liberty, in file order."""
-        _, idx = _liberty(self.liberty_path(corner_name or self.header_corner))
-        return list(idx)
+        _, offsets = _liberty(self.liberty_path(corner_name or self.header_corner))
+        return list(offsets)
 
     def cell(self, corner_name: str, cell_name: str) -> Cell:
-        """Structure of one cell: area, footprint, pg_pins, pins, arcs (indices only).
+        """Structure of one cell; of its tables only the indices are read.
 
-        One Arc per timing() group of each output pin, in file order; its index_1/index_2 are
-        those of cell_rise, or of cell_fall for an arc that has no cell_rise (clear, preset).
+        One Arc per timing() group of each output pin, in file order, with the indices of cell_rise,
+        or of cell_fall for an arc that has none (clear, preset).
         """
         path = self.liberty_path(corner_name)
-        text, idx = _liberty(path)
+        text, offsets = _liberty(path)
         where = f"{path}: cell {cell_name}"
-        offsets = idx.get(cell_name)
-        if not offsets:
+        starts = offsets.get(cell_name)
+        if not starts:
             raise KitError(f"cell {cell_name} not in {path}")
-        if len(offsets) > 1:
-            raise KitError(f"{where}: defined {len(offsets)} times")
-        g = _parse(_group_text(text, offsets[0], where), where)
-        if g.group_name != "cell" or _arg(g, where) != cell_name:
-            raise KitError(f"{where}: sliced group is {g.group_name} {g.args!r}")
+        if len(starts) > 1:
+            raise KitError(f"{where}: defined {len(starts)} times")
+        group = _parse(_group_text(text, starts[0], where), where)
+        if group.group_name != "cell" or _argument(group, where) != cell_name:
+            raise KitError(f"{where}: sliced group is {group.group_name} {group.args!r}")
 
         pg_pins = []
-        for p in g.get_groups("pg_pin"):
-            name = _arg(p, where)
-            w = f"{where} pg_pin {name}"
-            opt = {a: _text(v, f"{w} {a}") for a in ("related_bias_pin", "physical_connection")
-                   if (v := _attr(p, a, w, required=False)) is not None}
-            pg_pins.append(PgPin(name, _text(_attr(p, "pg_type", w), w),
-                                 _text(_attr(p, "voltage_name", w), w), **opt))
+        for pg_pin in group.get_groups("pg_pin"):
+            name = _argument(pg_pin, where)
+            pin_where = f"{where} pg_pin {name}"
+            optional = {attribute: _text(value, f"{pin_where} {attribute}")
+                        for attribute in ("related_bias_pin", "physical_connection")
+                        if (value := _attribute(pg_pin, attribute, pin_where, required=False)) is not None}
+            pg_pins.append(PgPin(name, _text(_attribute(pg_pin, "pg_type", pin_where), pin_where),
+                                 _text(_attribute(pg_pin, "voltage_name", pin_where), pin_where), **optional))
 
         pins, arcs = [], []
-        for p in g.get_groups("pin"):
-            name = _arg(p, where)
-            w = f"{where} pin {name}"
-            opt = {a: _text(v, f"{w} {a}") for a in ("function", "related_power_pin", "related_ground_pin")
-                   if (v := _attr(p, a, w, required=False)) is not None}
-            direction = _text(_attr(p, "direction", w), f"{w} direction")
-            pins.append(Pin(name, direction, **opt))
+        for pin in group.get_groups("pin"):
+            name = _argument(pin, where)
+            pin_where = f"{where} pin {name}"
+            optional = {attribute: _text(value, f"{pin_where} {attribute}")
+                        for attribute in ("function", "related_power_pin", "related_ground_pin")
+                        if (value := _attribute(pin, attribute, pin_where, required=False)) is not None}
+            direction = _text(_attribute(pin, "direction", pin_where), f"{pin_where} direction")
+            pins.append(Pin(name, direction, **optional))
             if direction != "output":
                 continue
-            for t in p.get_groups("timing"):
-                related = _text(_attr(t, "related_pin", f"{w} timing"), f"{w} related_pin")
-                tw = f"{w} timing from {related}"
-                sense = _attr(t, "timing_sense", tw, required=False)
-                ttype = _attr(t, "timing_type", tw, required=False)
-                when = _attr(t, "when", tw, required=False)
-                # A clear or preset arc has only cell_fall (or cell_rise): its indices come from that.
-                table = "cell_rise" if t.get_groups("cell_rise") else "cell_fall"
-                tables = t.get_groups(table)
+            for timing in pin.get_groups("timing"):
+                related = _text(_attribute(timing, "related_pin", f"{pin_where} timing"), f"{pin_where} related_pin")
+                timing_where = f"{pin_where} timing from {related}"
+                sense = _attribute(timing, "timing_sense", timing_where, required=False)
+                timing_type = _attribute(timing, "timing_type", timing_where, required=False)
+                when = _attribute(timing, "when", timing_where, required=False)
+                table_name = "cell_rise" if timing.get_groups("cell_rise") else "cell_fall"
+                tables = timing.get_groups(table_name)
                 if len(tables) != 1:
-                    raise KitError(f"{tw}: {len(tables)} {table} groups, expected 1")
-                tab, tw = tables[0], f"{tw} {table}"
+                    raise KitError(f"{timing_where}: {len(tables)} {table_name} groups, expected 1")
+                table, timing_where = tables[0], f"{timing_where} {table_name}"
                 arcs.append(Arc(
                     related_pin=related, pin=name,
-                    timing_sense=None if sense is None else _text(sense, f"{tw} timing_sense"),
-                    # Liberty's default timing_type is combinational.
-                    timing_type="combinational" if ttype is None else _text(ttype, f"{tw} timing_type"),
-                    index_1=_floats(_attr(tab, "index_1", tw), f"{tw} index_1"),
-                    index_2=_floats(_attr(tab, "index_2", tw), f"{tw} index_2"),
-                    when=None if when is None else _text(when, f"{tw} when"),
+                    timing_sense=None if sense is None else _text(sense, f"{timing_where} timing_sense"),
+                    # Liberty's default timing_type
+                    timing_type="combinational" if timing_type is None
+                    else _text(timing_type, f"{timing_where} timing_type"),
+                    index_1=_floats(_attribute(table, "index_1", timing_where), f"{timing_where} index_1"),
+                    index_2=_floats(_attribute(table, "index_2", timing_where), f"{timing_where} index_2"),
+                    when=None if when is None else _text(when, f"{timing_where} when"),
                 ))
 
-        area = _number(_attr(g, "area", where), f"{where} area")
-        footprint = _attr(g, "cell_footprint", where, required=False)
+        area = _number(_attribute(group, "area", where), f"{where} area")
+        footprint = _attribute(group, "cell_footprint", where, required=False)
         return Cell(name=cell_name, area=area,
                     footprint=None if footprint is None else _text(footprint, f"{where} cell_footprint"),
                     pg_pins=pg_pins, pins=pins, arcs=arcs)
 
-    # -- netlists
+    # NETLISTS
 
     def netlist(self, cell_name: str) -> tuple[list[str], str]:
         """Ports and the `.subckt` .. `.ends` text of a cell in the kit's plain SPICE, unchanged."""
@@ -403,16 +400,16 @@ class Kit:
         if hit is None or hit[:2] != key:
             text = _read(path)
             hit = _SPICE[str(path)] = (*key, text, _index(_SUBCKT_RE, text))
-        text, idx = hit[2], hit[3]
-        offsets = idx.get(cell_name)
-        if not offsets:
+        text, offsets = hit[2], hit[3]
+        starts = offsets.get(cell_name)
+        if not starts:
             raise KitError(f"cell {cell_name} has no .subckt in {path}")
-        if len(offsets) > 1:
-            raise KitError(f"{path}: .subckt {cell_name} defined {len(offsets)} times")
-        start = offsets[0]
+        if len(starts) > 1:
+            raise KitError(f"{path}: .subckt {cell_name} defined {len(starts)} times")
+        start = starts[0]
         end = _ENDS_RE.search(text, start)
-        nxt = _SUBCKT_RE.search(text, start + 1)
-        if end is None or (nxt is not None and nxt.start() < end.start()):
+        next_subckt = _SUBCKT_RE.search(text, start + 1)
+        if end is None or (next_subckt is not None and next_subckt.start() < end.start()):
             raise KitError(f"{path}: .subckt {cell_name} has no .ends")
         body = text[start:end.end()]
         lines = body.splitlines()
@@ -421,5 +418,5 @@ class Kit:
             if not line.startswith("+"):
                 break
             card += line[1:].split()
-        ports = [t for t in card if "=" not in t]
+        ports = [word for word in card if "=" not in word]
         return ports, body

@@ -1,9 +1,11 @@
 from __future__ import annotations
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
+from liberty.parser import parse_liberty
 
 from snapccs.ccs import SIGNIFICANT    # the vectors are rounded to the digits written here
 from snapccs.model import ArcTables, CellTables, Corner, Header, PinTables, Vector
@@ -17,19 +19,20 @@ SUPPLY = "VDD"                          # the voltage name OpenSTA's CCS calcula
 NLDM_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 RECEIVER_TABLES = ("receiver_capacitance1_rise", "receiver_capacitance1_fall",
                    "receiver_capacitance2_rise", "receiver_capacitance2_fall")
-IND = "    "
+INDENT = "    "
+CELL_GROUP = re.compile(r'^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)', re.MULTILINE)
 
 
 # FORMATTING
 
-def num(x) -> str:
+def number(x) -> str:
     v = float(x)
     if not math.isfinite(v):
         raise ValueError(f"not a finite number: {x!r}")
     return f"{v:.{SIGNIFICANT}g}"
 
 
-def qstr(s) -> str:
+def quoted(s) -> str:
     s = str(s)
     if '"' in s or "\n" in s or "\\" in s:
         raise ValueError(f"cannot quote {s!r} in Liberty")
@@ -37,18 +40,18 @@ def qstr(s) -> str:
 
 
 def row(values) -> str:
-    return '"' + ", ".join(num(v) for v in values) + '"'
+    return '"' + ", ".join(number(v) for v in values) + '"'
 
 
 def values_lines(rows, depth: int) -> list[str]:
     """`values("r0", \\ "r1");` with one row a line, as the kit writes them."""
-    pad = IND * depth
+    pad = INDENT * depth
     if len(rows) == 1:
         return [f"{pad}values({row(rows[0])});"]
     out = [f"{pad}values({row(rows[0])}, \\"]
     for r in rows[1:-1]:
-        out.append(f"{pad}{IND}{row(r)}, \\")
-    out.append(f"{pad}{IND}{row(rows[-1])});")
+        out.append(f"{pad}{INDENT}{row(r)}, \\")
+    out.append(f"{pad}{INDENT}{row(rows[-1])});")
     return out
 
 
@@ -68,7 +71,7 @@ def _axis(values, cell: str, what: str) -> np.ndarray:
         raise ValueError(_where(cell, f"{what} has a value that is not finite"))
     if a.size > 1 and not np.all(np.diff(a) > 0):
         raise ValueError(_where(cell, f"{what} is not strictly increasing"))
-    written = np.array([float(num(v)) for v in a])
+    written = np.array([float(number(v)) for v in a])
     if a.size > 1 and not np.all(np.diff(written) > 0):
         raise ValueError(_where(cell, f"{what} is not strictly increasing at {SIGNIFICANT} significant digits"))
     return a
@@ -181,75 +184,75 @@ def header_lines(header: Header, corner: Corner, cells: list[CellTables], genera
     if "\n" in generator or "*/" in generator:
         raise ValueError("generator note must be one line without '*/'")
     cap_scale, cap_unit = header.capacitive_load_unit
-    L = [f"/* {GENERATED_NOTE}.",
-         f"   {generator} */",
-         f"library ({qstr(library_name(header, corner))}) {{",
-         f"{IND}define(driver_model, library, string);",
-         f"{IND}technology({qstr('cmos')});",
-         f"{IND}delay_model : {qstr(header.delay_model)};",
-         f"{IND}time_unit : {qstr(header.time_unit)};",
-         f"{IND}voltage_unit : {qstr(header.voltage_unit)};",
-         f"{IND}current_unit : {qstr(header.current_unit)};",
-         f"{IND}leakage_power_unit : {qstr(header.leakage_power_unit)};",
-         f"{IND}pulling_resistance_unit : {qstr(header.pulling_resistance_unit)};",
-         f"{IND}capacitive_load_unit({num(cap_scale)}, {qstr(cap_unit)});"]
+    lines = [f"/* {GENERATED_NOTE}.",
+             f"   {generator} */",
+             f"library ({quoted(library_name(header, corner))}) {{",
+             f"{INDENT}define(driver_model, library, string);",
+             f"{INDENT}technology({quoted('cmos')});",
+             f"{INDENT}delay_model : {quoted(header.delay_model)};",
+             f"{INDENT}time_unit : {quoted(header.time_unit)};",
+             f"{INDENT}voltage_unit : {quoted(header.voltage_unit)};",
+             f"{INDENT}current_unit : {quoted(header.current_unit)};",
+             f"{INDENT}leakage_power_unit : {quoted(header.leakage_power_unit)};",
+             f"{INDENT}pulling_resistance_unit : {quoted(header.pulling_resistance_unit)};",
+             f"{INDENT}capacitive_load_unit({number(cap_scale)}, {quoted(cap_unit)});"]
     for edge in ("rise", "fall"):
         for kind in ("input_threshold_pct", "output_threshold_pct",
                      "slew_lower_threshold_pct", "slew_upper_threshold_pct"):
-            L.append(f"{IND}{kind}_{edge} : {num(getattr(header, f'{kind}_{edge}'))};")
-    L += [f"{IND}slew_derate_from_library : {num(header.slew_derate_from_library)};",
-          f"{IND}nom_process : 1;",
-          f"{IND}nom_voltage : {num(corner.vdd)};",
-          f"{IND}nom_temperature : {num(corner.temp)};",
-          f"{IND}operating_conditions ({qstr(corner.name)}) {{",
-          f"{IND*2}voltage : {num(corner.vdd)};",
-          f"{IND*2}process : 1;",
-          f"{IND*2}temperature : {num(corner.temp)};",
-          f"{IND*2}tree_type : {qstr('balanced_tree')};",
-          f"{IND}}}",
-          f"{IND}default_operating_conditions : {qstr(corner.name)};"]
+            lines.append(f"{INDENT}{kind}_{edge} : {number(getattr(header, f'{kind}_{edge}'))};")
+    lines += [f"{INDENT}slew_derate_from_library : {number(header.slew_derate_from_library)};",
+              f"{INDENT}nom_process : 1;",
+              f"{INDENT}nom_voltage : {number(corner.vdd)};",
+              f"{INDENT}nom_temperature : {number(corner.temp)};",
+              f"{INDENT}operating_conditions ({quoted(corner.name)}) {{",
+              f"{INDENT*2}voltage : {number(corner.vdd)};",
+              f"{INDENT*2}process : 1;",
+              f"{INDENT*2}temperature : {number(corner.temp)};",
+              f"{INDENT*2}tree_type : {quoted('balanced_tree')};",
+              f"{INDENT}}}",
+              f"{INDENT}default_operating_conditions : {quoted(corner.name)};"]
     names = []
     for name, kind in header.voltage_map:
         if kind not in ("vdd", "gnd"):
             raise ValueError(f"voltage_map {name!r} has kind {kind!r}, not vdd or gnd")
         names.append(name)
-        L.append(f"{IND}voltage_map({qstr(name)}, {num(corner.vdd if kind == 'vdd' else 0.0)});")
+        lines.append(f"{INDENT}voltage_map({quoted(name)}, {number(corner.vdd if kind == 'vdd' else 0.0)});")
     if SUPPLY not in names:
-        L.append(f"{IND}voltage_map({qstr(SUPPLY)}, {num(corner.vdd)});")
+        lines.append(f"{INDENT}voltage_map({quoted(SUPPLY)}, {number(corner.vdd)});")
 
     # Templates in the kit's naming style, one per index size used.
     sizes = sorted({(len(at.index_1), len(at.index_2)) for ct in cells for at in ct.arcs})
     for n1, n2 in sizes:
-        L += [f"{IND}lu_table_template ({qstr(header.template_style.format(n1=n1, n2=n2))}) {{",
-              f"{IND*2}variable_1 : input_net_transition;",
-              f"{IND*2}variable_2 : total_output_net_capacitance;",
-              f"{IND*2}index_1({placeholder(n1)});",
-              f"{IND*2}index_2({placeholder(n2)});",
-              f"{IND}}}"]
+        lines += [f"{INDENT}lu_table_template ({quoted(header.template_style.format(n1=n1, n2=n2))}) {{",
+                  f"{INDENT*2}variable_1 : input_net_transition;",
+                  f"{INDENT*2}variable_2 : total_output_net_capacitance;",
+                  f"{INDENT*2}index_1({placeholder(n1)});",
+                  f"{INDENT*2}index_2({placeholder(n2)});",
+                  f"{INDENT}}}"]
     for n in sorted({len(pt.index_1) for ct in cells for pt in ct.pins}):
-        L += [f"{IND}lu_table_template ({qstr(receiver_template(n))}) {{",
-              f"{IND*2}variable_1 : input_net_transition;",
-              f"{IND*2}index_1({placeholder(n)});",
-              f"{IND}}}"]
-    L += [f"{IND}output_current_template ({qstr(CCS_TEMPLATE)}) {{",
-          f"{IND*2}variable_1 : input_net_transition;",
-          f"{IND*2}variable_2 : total_output_net_capacitance;",
-          f"{IND*2}variable_3 : time;",
-          f"{IND}}}",
-          f"{IND}lu_table_template ({qstr(DRIVER_WAVEFORM_TEMPLATE)}) {{",
-          f"{IND*2}variable_1 : input_net_transition;",
-          f"{IND*2}variable_2 : normalized_voltage;",
-          f"{IND*2}index_1({placeholder(2)});",
-          f"{IND*2}index_2({placeholder(2)});",
-          f"{IND}}}",
-          f"{IND}normalized_driver_waveform ({qstr(DRIVER_WAVEFORM_TEMPLATE)}) {{",
-          f"{IND*2}driver_waveform_name : {qstr(header.driver_waveform_name)};",
-          f"{IND*2}index_1({row(header.driver_waveform_index_1)});",
-          f"{IND*2}index_2({row(NORMALIZED_VOLTAGES)});"]
-    L += values_lines(driver_waveform_rows(header), 2)
-    L += [f"{IND}}}",
-          f"{IND}driver_model : {qstr(header.driver_waveform_name)};"]
-    return L
+        lines += [f"{INDENT}lu_table_template ({quoted(receiver_template(n))}) {{",
+                  f"{INDENT*2}variable_1 : input_net_transition;",
+                  f"{INDENT*2}index_1({placeholder(n)});",
+                  f"{INDENT}}}"]
+    lines += [f"{INDENT}output_current_template ({quoted(CCS_TEMPLATE)}) {{",
+              f"{INDENT*2}variable_1 : input_net_transition;",
+              f"{INDENT*2}variable_2 : total_output_net_capacitance;",
+              f"{INDENT*2}variable_3 : time;",
+              f"{INDENT}}}",
+              f"{INDENT}lu_table_template ({quoted(DRIVER_WAVEFORM_TEMPLATE)}) {{",
+              f"{INDENT*2}variable_1 : input_net_transition;",
+              f"{INDENT*2}variable_2 : normalized_voltage;",
+              f"{INDENT*2}index_1({placeholder(2)});",
+              f"{INDENT*2}index_2({placeholder(2)});",
+              f"{INDENT}}}",
+              f"{INDENT}normalized_driver_waveform ({quoted(DRIVER_WAVEFORM_TEMPLATE)}) {{",
+              f"{INDENT*2}driver_waveform_name : {quoted(header.driver_waveform_name)};",
+              f"{INDENT*2}index_1({row(header.driver_waveform_index_1)});",
+              f"{INDENT*2}index_2({row(NORMALIZED_VOLTAGES)});"]
+    lines += values_lines(driver_waveform_rows(header), 2)
+    lines += [f"{INDENT}}}",
+              f"{INDENT}driver_model : {quoted(header.driver_waveform_name)};"]
+    return lines
 
 
 def receiver_template(n: int) -> str:
@@ -259,58 +262,58 @@ def receiver_template(n: int) -> str:
 # CELLS
 
 def table_lines(name: str, template: str, index_1, index_2, values, depth: int) -> list[str]:
-    pad = IND * depth
-    L = [f"{pad}{name} ({qstr(template)}) {{",
-         f"{pad}{IND}index_1({row(index_1)});"]
+    pad = INDENT * depth
+    lines = [f"{pad}{name} ({quoted(template)}) {{",
+             f"{pad}{INDENT}index_1({row(index_1)});"]
     if index_2 is not None:
-        L.append(f"{pad}{IND}index_2({row(index_2)});")
-        L += values_lines([list(r) for r in values], depth + 1)
+        lines.append(f"{pad}{INDENT}index_2({row(index_2)});")
+        lines += values_lines([list(r) for r in values], depth + 1)
     else:
-        L += values_lines([list(values)], depth + 1)
-    L.append(f"{pad}}}")
-    return L
+        lines += values_lines([list(values)], depth + 1)
+    lines.append(f"{pad}}}")
+    return lines
 
 
 def receiver_lines(pt: PinTables, depth: int) -> list[str]:
-    L = []
+    lines = []
     for name in RECEIVER_TABLES:
-        L += table_lines(name, receiver_template(len(pt.index_1)), pt.index_1, None,
+        lines += table_lines(name, receiver_template(len(pt.index_1)), pt.index_1, None,
                          getattr(pt, name), depth)
-    return L
+    return lines
 
 
 def vector_lines(v: Vector, depth: int) -> list[str]:
-    pad = IND * depth
-    return [f"{pad}vector ({qstr(CCS_TEMPLATE)}) {{",
-            f"{pad}{IND}reference_time : {num(v.reference_time)};",
-            f"{pad}{IND}index_1({row([v.slew])});",
-            f"{pad}{IND}index_2({row([v.load])});",
-            f"{pad}{IND}index_3({row(v.times)});",
-            f"{pad}{IND}values({row(v.currents)});",
+    pad = INDENT * depth
+    return [f"{pad}vector ({quoted(CCS_TEMPLATE)}) {{",
+            f"{pad}{INDENT}reference_time : {number(v.reference_time)};",
+            f"{pad}{INDENT}index_1({row([v.slew])});",
+            f"{pad}{INDENT}index_2({row([v.load])});",
+            f"{pad}{INDENT}index_3({row(v.times)});",
+            f"{pad}{INDENT}values({row(v.currents)});",
             f"{pad}}}"]
 
 
 def timing_lines(at: ArcTables, header: Header, receiver: PinTables | None, depth: int) -> list[str]:
-    pad = IND * depth
+    pad = INDENT * depth
     template = header.template_style.format(n1=len(at.index_1), n2=len(at.index_2))
-    L = [f"{pad}timing () {{",
-         f"{pad}{IND}related_pin : {qstr(at.arc.related_pin)};",
-         f"{pad}{IND}timing_sense : {qstr(at.arc.timing_sense)};",
-         f"{pad}{IND}timing_type : {qstr(at.arc.timing_type)};"]
+    lines = [f"{pad}timing () {{",
+             f"{pad}{INDENT}related_pin : {quoted(at.arc.related_pin)};",
+             f"{pad}{INDENT}timing_sense : {quoted(at.arc.timing_sense)};",
+             f"{pad}{INDENT}timing_type : {quoted(at.arc.timing_type)};"]
     if at.when:
-        L += [f"{pad}{IND}when : {qstr(at.when)};",
-              f"{pad}{IND}sdf_cond : {qstr(at.when)};"]
+        lines += [f"{pad}{INDENT}when : {quoted(at.when)};",
+                  f"{pad}{INDENT}sdf_cond : {quoted(at.when)};"]
     for name in NLDM_TABLES:
-        L += table_lines(name, template, at.index_1, at.index_2, getattr(at, name), depth + 1)
+        lines += table_lines(name, template, at.index_1, at.index_2, getattr(at, name), depth + 1)
     if receiver is not None:
-        L += receiver_lines(receiver, depth + 1)
+        lines += receiver_lines(receiver, depth + 1)
     for name in ("output_current_rise", "output_current_fall"):
-        L.append(f"{pad}{IND}{name} () {{")
+        lines.append(f"{pad}{INDENT}{name} () {{")
         for v in getattr(at, name):
-            L += vector_lines(v, depth + 2)
-        L.append(f"{pad}{IND}}}")
-    L.append(f"{pad}}}")
-    return L
+            lines += vector_lines(v, depth + 2)
+        lines.append(f"{pad}{INDENT}}}")
+    lines.append(f"{pad}}}")
+    return lines
 
 
 def cell_lines(ct: CellTables, header: Header, receiver_in_timing: bool) -> list[str]:
@@ -367,47 +370,47 @@ def cell_lines(ct: CellTables, header: Header, receiver_in_timing: bool) -> list
         if not pins[p].function:
             raise ValueError(_where(name, f"output pin {p} function is missing"))
 
-    L = [f"{IND}cell ({qstr(name)}) {{",
-         f"{IND*2}area : {num(cell.area)};"]
+    lines = [f"{INDENT}cell ({quoted(name)}) {{",
+             f"{INDENT*2}area : {number(cell.area)};"]
     if cell.footprint:
-        L.append(f"{IND*2}cell_footprint : {qstr(cell.footprint)};")
-    L += [f"{IND*2}driver_waveform_fall : {qstr(header.driver_waveform_name)};",
-          f"{IND*2}driver_waveform_rise : {qstr(header.driver_waveform_name)};"]
+        lines.append(f"{INDENT*2}cell_footprint : {quoted(cell.footprint)};")
+    lines += [f"{INDENT*2}driver_waveform_fall : {quoted(header.driver_waveform_name)};",
+              f"{INDENT*2}driver_waveform_rise : {quoted(header.driver_waveform_name)};"]
     for pg in cell.pg_pins:
-        L += [f"{IND*2}pg_pin ({qstr(pg.name)}) {{",
-              f"{IND*3}pg_type : {qstr(pg.pg_type)};",
-              f"{IND*3}voltage_name : {qstr(pg.voltage_name)};"]
+        lines += [f"{INDENT*2}pg_pin ({quoted(pg.name)}) {{",
+                  f"{INDENT*3}pg_type : {quoted(pg.pg_type)};",
+                  f"{INDENT*3}voltage_name : {quoted(pg.voltage_name)};"]
         if pg.related_bias_pin:
-            L.append(f"{IND*3}related_bias_pin : {qstr(pg.related_bias_pin)};")
+            lines.append(f"{INDENT*3}related_bias_pin : {quoted(pg.related_bias_pin)};")
         if pg.physical_connection:
-            L.append(f"{IND*3}physical_connection : {qstr(pg.physical_connection)};")
-        L.append(f"{IND*2}}}")
+            lines.append(f"{INDENT*3}physical_connection : {quoted(pg.physical_connection)};")
+        lines.append(f"{INDENT*2}}}")
     for p in cell.pins:
-        L += [f"{IND*2}pin ({qstr(p.name)}) {{",
-              f"{IND*3}direction : {qstr(p.direction)};"]
+        lines += [f"{INDENT*2}pin ({quoted(p.name)}) {{",
+                  f"{INDENT*3}direction : {quoted(p.direction)};"]
         if p.related_power_pin:
-            L.append(f"{IND*3}related_power_pin : {qstr(p.related_power_pin)};")
+            lines.append(f"{INDENT*3}related_power_pin : {quoted(p.related_power_pin)};")
         if p.related_ground_pin:
-            L.append(f"{IND*3}related_ground_pin : {qstr(p.related_ground_pin)};")
+            lines.append(f"{INDENT*3}related_ground_pin : {quoted(p.related_ground_pin)};")
         if p.direction == "input":
             pt = pin_tables[p.name]
-            L += [f"{IND*3}capacitance : {num(pt.capacitance)};",
-                  f"{IND*3}rise_capacitance : {num(pt.rise_capacitance)};",
-                  f"{IND*3}fall_capacitance : {num(pt.fall_capacitance)};",
-                  f"{IND*3}receiver_capacitance () {{"]
-            L += receiver_lines(pt, 4)
-            L.append(f"{IND*3}}}")
+            lines += [f"{INDENT*3}capacitance : {number(pt.capacitance)};",
+                      f"{INDENT*3}rise_capacitance : {number(pt.rise_capacitance)};",
+                      f"{INDENT*3}fall_capacitance : {number(pt.fall_capacitance)};",
+                      f"{INDENT*3}receiver_capacitance () {{"]
+            lines += receiver_lines(pt, 4)
+            lines.append(f"{INDENT*3}}}")
         else:
             arcs = arcs_by_pin[p.name]
             max_cap = max(max(at.index_2) for at in arcs)
-            L += [f"{IND*3}function : {qstr(p.function)};",
-                  f"{IND*3}max_capacitance : {num(max_cap)};"]
+            lines += [f"{INDENT*3}function : {quoted(p.function)};",
+                      f"{INDENT*3}max_capacitance : {number(max_cap)};"]
             for at in arcs:
-                rcv = (at.receiver or pin_tables[at.arc.related_pin]) if receiver_in_timing else None
-                L += timing_lines(at, header, rcv, 3)
-        L.append(f"{IND*2}}}")
-    L.append(f"{IND}}}")
-    return L
+                receiver = (at.receiver or pin_tables[at.arc.related_pin]) if receiver_in_timing else None
+                lines += timing_lines(at, header, receiver, 3)
+        lines.append(f"{INDENT*2}}}")
+    lines.append(f"{INDENT}}}")
+    return lines
 
 
 # API
@@ -435,9 +438,16 @@ def write_library(path, header: Header, corner: Corner, cells: list[CellTables],
     return text
 
 
+# READING
+
+def cell_names(path) -> set[str]:
+    """The names of the cell groups of a Liberty file; OSError when it cannot be read. The text is
+    scanned rather than parsed because read_back takes seconds on a full library."""
+    return set(CELL_GROUP.findall(Path(path).read_text(errors="replace")))
+
+
 def read_back(path):
     """Parse a written file with liberty-parser; returns the library Group."""
-    from liberty.parser import parse_liberty
     return parse_liberty(Path(path).read_text())
 
 

@@ -3,7 +3,7 @@ from __future__ import annotations
 import itertools
 import re
 
-TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_\[\]]*)|(?P<const>[01])\b|(?P<op>[!'&*|+^()]))")
+TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_\[\]]*)|(?P<constant>[01])\b|(?P<operator>[!'&*|+^()]))")
 
 
 class FunctionError(ValueError):
@@ -11,18 +11,18 @@ class FunctionError(ValueError):
 
 
 def tokens(text: str) -> list[tuple[str, str]]:
-    out, pos = [], 0
+    found, pos = [], 0
     text = text.strip()
     while pos < len(text):
-        m = TOKEN.match(text, pos)
-        if m is None or m.end() == pos:
+        match = TOKEN.match(text, pos)
+        if match is None or match.end() == pos:
             raise FunctionError(f"{text!r}: unreadable at {text[pos:]!r}")
-        kind = m.lastgroup
-        out.append((kind, m.group(kind)))
-        pos = m.end()
+        kind = match.lastgroup
+        found.append((kind, match.group(kind)))
+        pos = match.end()
         while pos < len(text) and text[pos].isspace():
             pos += 1
-    return out
+    return found
 
 
 class Expression:
@@ -69,7 +69,7 @@ class Expression:
             kind, value = self.peek()
             if value in ("&", "*"):
                 self.take()
-            elif not (kind in ("name", "const") or value in ("!", "(")):
+            elif not (kind in ("name", "constant") or value in ("!", "(")):
                 return node
             node = ("and", node, self.parse_not())
 
@@ -86,9 +86,9 @@ class Expression:
     def parse_atom(self):
         kind, value = self.take()
         if kind == "name":
-            return ("var", value)
-        if kind == "const":
-            return ("const", value == "1")
+            return ("name", value)
+        if kind == "constant":
+            return ("constant", value == "1")
         if value == "(":
             node = self.parse_or()
             if self.take()[1] != ")":
@@ -97,11 +97,11 @@ class Expression:
         raise FunctionError(f"{self.text!r}: unexpected {value!r}")
 
     def collect(self, node) -> set:
-        if node[0] == "var":
+        if node[0] == "name":
             return {node[1]}
-        if node[0] == "const":
+        if node[0] == "constant":
             return set()
-        return set().union(*(self.collect(n) for n in node[1:]))
+        return set().union(*(self.collect(child) for child in node[1:]))
 
     # EVALUATION
 
@@ -109,17 +109,17 @@ class Expression:
         return self.evaluate(self.tree, values)
 
     def evaluate(self, node, values) -> bool:
-        op = node[0]
-        if op == "var":
+        operator = node[0]
+        if operator == "name":
             if node[1] not in values:
                 raise FunctionError(f"{self.text!r}: no value for {node[1]}")
             return bool(values[node[1]])
-        if op == "const":
+        if operator == "constant":
             return node[1]
-        if op == "not":
+        if operator == "not":
             return not self.evaluate(node[1], values)
         a, b = self.evaluate(node[1], values), self.evaluate(node[2], values)
-        return {"and": a and b, "or": a or b, "xor": a != b}[op]
+        return {"and": a and b, "or": a or b, "xor": a != b}[operator]
 
 
 def sensitizing_states(function: str, inputs: list[str], related: str, sense: str,
@@ -130,20 +130,36 @@ def sensitizing_states(function: str, inputs: list[str], related: str, sense: st
         raise FunctionError(f"timing_sense {sense!r} has no sensitizing states here")
     if related not in inputs:
         raise FunctionError(f"related pin {related} is not an input ({', '.join(inputs)})")
-    f = Expression(function)
-    cond = Expression(when) if when else None
-    unknown = [n for n in f.names + (cond.names if cond else []) if n not in inputs]
+    output = Expression(function)
+    narrowing = Expression(when) if when else None
+    unknown = [name for name in output.names + (narrowing.names if narrowing else []) if name not in inputs]
     if unknown:
         raise FunctionError(f"{function!r}: {', '.join(unknown)} not among the inputs")
-    others = [p for p in inputs if p != related]
+    others = [pin for pin in inputs if pin != related]
     states = []
     for levels in itertools.product((0, 1), repeat=len(others)):
         side = dict(zip(others, levels))
-        low, high = f({**side, related: 0}), f({**side, related: 1})
+        low, high = output({**side, related: 0}), output({**side, related: 1})
         if (sense == "positive_unate" and (low, high) == (False, True)) or \
                 (sense == "negative_unate" and (low, high) == (True, False)):
-            if cond is None or cond({**side, related: 0}) and cond({**side, related: 1}):
+            if narrowing is None or narrowing({**side, related: 0}) and narrowing({**side, related: 1}):
                 states.append(side)
+    return states
+
+
+def arc_states(cell, arc) -> list[dict]:
+    """The sensitizing side states of one arc of a model.Cell; never empty."""
+    part = f"{cell.name}/{arc.related_pin}->{arc.pin}/{arc.timing_sense}"
+    inputs = [pin.name for pin in cell.pins if pin.direction == "input"]
+    function = next((pin.function for pin in cell.pins if pin.name == arc.pin), None)
+    if not function:
+        raise FunctionError(f"{part}: output pin {arc.pin} has no function")
+    try:
+        states = sensitizing_states(function, inputs, arc.related_pin, arc.timing_sense, arc.when)
+    except FunctionError as e:
+        raise FunctionError(f"{part}: {e}") from None
+    if not states:
+        raise FunctionError(f"{part}: no side state sensitizes the arc")
     return states
 
 
@@ -156,4 +172,4 @@ def condition(side: dict) -> str:
 
 def state_label(side: dict) -> str:
     """A1=0 A2=1, or 'none' for a one-input cell."""
-    return " ".join(f"{p}={v}" for p, v in side.items()) or "none"
+    return " ".join(f"{pin}={level}" for pin, level in side.items()) or "none"

@@ -10,6 +10,8 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+from .liberty import cell_names
+
 SCRIPT = Path("yosys/map.ys")
 DESIGN = Path("tests/cases/yosys/adder_select.v")
 LIB_LINK = "cells.lib"          # names that yosys/map.ys reads and writes in the work directory
@@ -29,7 +31,6 @@ ABC_LIBRARY = ("Nf_ManCutMatch", "cell classes cannot be used", "Current library
 
 ERROR = re.compile(r"\berrors?\b", re.IGNORECASE)
 WARNING = re.compile(r"\bwarnings?\b", re.IGNORECASE)
-CELL = re.compile(r'^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)', re.MULTILINE)
 AREA = re.compile(r"Chip area for module '\\?([^']+)': ([0-9.eE+-]+)")
 
 
@@ -41,10 +42,9 @@ class MappingError(RuntimeError):
 
 def liberty_cells(path: Path) -> set[str]:
     try:
-        text = Path(path).read_text(errors="replace")
+        names = cell_names(path)
     except OSError as e:
         raise MappingError(f"Liberty {path}: {e.strerror or e}") from e
-    names = set(CELL.findall(text))
     if not names:
         raise MappingError(f"Liberty {path}: no cell group")
     return names

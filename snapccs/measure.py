@@ -1,20 +1,11 @@
-"""Measurements on sampled waveforms: crossings, delay, slew, charge, settling, receiver capacitance.
-
-numpy only, no ngspice. Every function is unit-agnostic; the characteriser passes time in ns,
-voltage in V, current in mA and capacitance in pF, so a charge comes out in pC (mA * ns).
-Thresholds are percentages of vdd, as the Liberty header gives them.
-
-Every measurement calls `check` first and raises `MeasureError` on a missing, non-monotonic or
-garbled input; nothing is defaulted.
-"""
 from __future__ import annotations
 
 import numpy as np
 
 DIRECTIONS = ("rise", "fall")
 
-# Rounding allowance on a limit: a value exactly on the limit (0.999 of 1.8 V against 1e-3 * 1.8 V)
-# must pass, and floating-point products put it a few ulp either side.
+# A value exactly on a limit (0.999 of 1.8 V against 1e-3 * 1.8 V) must pass; floating-point
+# products put it a few ulp either side.
 _ULP_ALLOWANCE = 1e-9
 
 
@@ -22,8 +13,10 @@ class MeasureError(ValueError):
     """A waveform that cannot be measured, or a measurement that fails its own check."""
 
 
+# CHECKS
+
 def check(t, *ys):
-    """Validate a time axis and the waveforms sampled on it; return them as float arrays.
+    """A time axis and the waveforms sampled on it as float arrays; every measurement starts here.
 
     Raises MeasureError on fewer than 2 samples, a length mismatch, a non-1-D array, a
     non-finite value, or time that is not strictly increasing.
@@ -65,6 +58,8 @@ def _finite(name, x):
     return x
 
 
+# CROSSINGS
+
 def crossings(t, y, level, direction):
     """Times where y reaches `level` in `direction`, by linear interpolation between samples.
 
@@ -74,24 +69,23 @@ def crossings(t, y, level, direction):
     t, y = check(t, y)
     level = _finite("level", level)
     _direction(direction)
-    d = y - level
+    offset = y - level
     if direction == "rise":
-        k = np.nonzero((d[:-1] < 0) & (d[1:] >= 0))[0]
+        k = np.nonzero((offset[:-1] < 0) & (offset[1:] >= 0))[0]
     else:
-        k = np.nonzero((d[:-1] > 0) & (d[1:] <= 0))[0]
-    # d[k] and d[k+1] differ strictly in sign here, so the division is safe.
-    return t[k] + (t[k + 1] - t[k]) * (-d[k]) / (d[k + 1] - d[k])
+        k = np.nonzero((offset[:-1] > 0) & (offset[1:] <= 0))[0]
+    return t[k] + (t[k + 1] - t[k]) * (-offset[k]) / (offset[k + 1] - offset[k])
 
 
 def _in_window(t, y, level, direction, t_from, t_to):
-    x = crossings(t, y, level, direction)
-    lo = -np.inf if t_from is None else _finite("t_from", t_from)
-    hi = np.inf if t_to is None else _finite("t_to", t_to)
-    x = x[(x >= lo) & (x <= hi)]
-    if x.size == 0:
+    found = crossings(t, y, level, direction)
+    low = -np.inf if t_from is None else _finite("t_from", t_from)
+    high = np.inf if t_to is None else _finite("t_to", t_to)
+    found = found[(found >= low) & (found <= high)]
+    if found.size == 0:
         raise MeasureError(f"no {direction} crossing of {level:g} between "
-                           f"{lo:g} and {hi:g}")
-    return x
+                           f"{low:g} and {high:g}")
+    return found
 
 
 def first_crossing(t, y, level, direction, t_from=None, t_to=None):
@@ -111,11 +105,13 @@ def _window(window):
     return t0, t1
 
 
+# DELAY AND SLEW
+
 def delay(t, vin, vout, vdd, in_dir, out_dir, in_pct=50.0, out_pct=50.0, window=None):
     """Last output crossing of out_pct * vdd minus last input crossing of in_pct * vdd.
 
-    Both crossings are the last ones inside `window` = (t0, t1) (whole record if None), so a
-    glitch before the settled transition is not measured.
+    Both are the last crossings inside `window` = (t0, t1) (whole record if None), so a glitch
+    before the settled transition is not measured.
     """
     t, vin, vout = check(t, vin, vout)
     t0, t1 = _window(window)
@@ -125,17 +121,11 @@ def delay(t, vin, vout, vdd, in_dir, out_dir, in_pct=50.0, out_pct=50.0, window=
 
 
 def slew(t, v, vdd, direction, lower_pct=20.0, upper_pct=80.0, derate=1.0, window=None):
-    """Transition time as the Liberty tables hold it: (threshold-to-threshold time) / derate.
+    """Transition time as the Liberty tables hold it: time between the last crossings of the two
+    thresholds inside `window`, divided by `derate`.
 
-    Rise: last crossing of upper_pct minus last crossing of lower_pct; fall: last crossing of
-    lower_pct minus last crossing of upper_pct (all inside `window`).
-
-    slew_derate_from_library (Liberty Reference Manual, version 2007.03, section 1.6.29
-    "slew_derate_from_library Simple Attribute", library group): "how the transition times found
-    in the library need to be derated to match the transition times between the characterization
-    trip points", a value between 0.0 and 1.0. So table value * derate = time between the slew
-    thresholds, and the characteriser writes measured / derate (30-70 % trip points with derate 0.5
-    give a table value twice the 30-70 % time, the 10-90 % extrapolation). The kit's derate is 1.0.
+    slew_derate_from_library means table value * derate = time between the slew thresholds, so
+    30-70 % trip points with derate 0.5 give twice the 30-70 % time. The kit's derate is 1.0.
     """
     t, v = check(t, v)
     derate = _finite("derate", derate)
@@ -145,14 +135,16 @@ def slew(t, v, vdd, direction, lower_pct=20.0, upper_pct=80.0, derate=1.0, windo
         raise MeasureError(f"slew thresholds must satisfy 0 <= lower < upper <= 100, "
                            f"got {lower_pct!r}, {upper_pct!r}")
     t0, t1 = _window(window)
-    t_lo = last_crossing(t, v, lower_pct / 100.0 * vdd, direction, t0, t1)
-    t_hi = last_crossing(t, v, upper_pct / 100.0 * vdd, direction, t0, t1)
-    measured = t_hi - t_lo if direction == "rise" else t_lo - t_hi
+    t_lower = last_crossing(t, v, lower_pct / 100.0 * vdd, direction, t0, t1)
+    t_upper = last_crossing(t, v, upper_pct / 100.0 * vdd, direction, t0, t1)
+    measured = t_upper - t_lower if direction == "rise" else t_lower - t_upper
     if not measured > 0.0:
         raise MeasureError(f"{direction} slew {lower_pct:g}-{upper_pct:g} % is not positive: "
                            f"{measured:g}")
     return measured / derate
 
+
+# CHARGE
 
 def _trapz(x, y):
     return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(x)))
@@ -166,23 +158,23 @@ def _segment(t, y, t0, t1):
         raise MeasureError(f"interval [{t0:g}, {t1:g}] is not an increasing interval inside "
                            f"the data [{t[0]:g}, {t[-1]:g}]")
     inner = (t > t0) & (t < t1)
-    ts = np.concatenate(([t0], t[inner], [t1]))
-    ys = np.concatenate(([np.interp(t0, t, y)], y[inner], [np.interp(t1, t, y)]))
-    return ts, ys
+    times = np.concatenate(([t0], t[inner], [t1]))
+    values = np.concatenate(([np.interp(t0, t, y)], y[inner], [np.interp(t1, t, y)]))
+    return times, values
 
 
 def charge(t, i, t0, t1):
-    """Trapezoidal integral of i from t0 to t1, both ends interpolated (t0 < t1 within the data)."""
+    """Trapezoidal integral of i from t0 to t1, both ends interpolated (t0 < t1 within the data).
+
+    In pC when i is in mA and t in ns, as the characteriser passes them.
+    """
     t, i = check(t, i)
-    ts, is_ = _segment(t, i, t0, t1)
-    return _trapz(ts, is_)
+    times, currents = _segment(t, i, t0, t1)
+    return _trapz(times, currents)
 
 
 def cumulative_charge(t, i, t0):
-    """q at every sample: trapezoidal integral of i from t0 (interpolated) to t; 0 before t0.
-
-    Consistent with `charge`: q at a sample t_k > t0 equals charge(t, i, t0, t_k).
-    """
+    """q at every sample: charge(t, i, t0, t_k) after t0, 0 before it."""
     t, i = check(t, i)
     t0 = _finite("t0", t0)
     if not (t[0] <= t0 <= t[-1]):
@@ -192,11 +184,13 @@ def cumulative_charge(t, i, t0):
     after = np.nonzero(t > t0)[0]
     if after.size:
         k = after[0]
-        seg = np.concatenate(([t0], t[k:]))
-        cur = np.concatenate(([i0], i[k:]))
-        q[k:] = np.cumsum(0.5 * (cur[1:] + cur[:-1]) * np.diff(seg))
+        times = np.concatenate(([t0], t[k:]))
+        currents = np.concatenate(([i0], i[k:]))
+        q[k:] = np.cumsum(0.5 * (currents[1:] + currents[:-1]) * np.diff(times))
     return q
 
+
+# SETTLING
 
 def _residual(t, v, target, t_end):
     t, v = check(t, v)
@@ -218,13 +212,15 @@ def settled(t, v, target, vdd, tol=1e-3, t_end=None):
 
 def require_settled(t, v, target, vdd, tol=1e-3, t_end=None):
     """As `settled`, but raise MeasureError naming the residual; return the residual."""
-    r = _residual(t, v, target, t_end)
+    residual = _residual(t, v, target, t_end)
     limit = tol * vdd
-    if not abs(r) <= limit * (1.0 + _ULP_ALLOWANCE):
-        raise MeasureError(f"not settled: v - target = {r:.6g} at the end, limit "
+    if not abs(residual) <= limit * (1.0 + _ULP_ALLOWANCE):
+        raise MeasureError(f"not settled: v - target = {residual:.6g} at the end, limit "
                            f"{limit:.6g} ({tol:g} of {vdd:g})")
-    return r
+    return residual
 
+
+# RECEIVER CAPACITANCE
 
 def receiver_swings(direction, delay_pct, far_pct):
     """Shares of vdd of the receiver's two regions: edge start to the delay threshold, then on to the
@@ -233,16 +229,14 @@ def receiver_swings(direction, delay_pct, far_pct):
 
 
 def receiver_caps(t, vin, iin, vdd, direction, t_start, t_end, delay_pct=50.0, far_pct=None):
-    """CCS receiver capacitances of one input edge from the current INTO the pin.
+    """CCS receiver capacitances of one input edge from the current into the pin, positive on
+    both edges.
 
-    c1 = charge from t_start (the ramp start) to the input's delay-threshold crossing, divided by
-         the voltage swing to that threshold (delay_pct % of vdd rising, 100 - delay_pct % falling:
-         0.5 vdd at 50 %);
-    c2 = charge from that crossing to the far slew threshold crossing (far_pct: 80 % rising, 20 %
-         falling by default), divided by |far_pct - delay_pct| % of vdd (0.3 vdd);
-    c_edge = charge from t_start to t_end / vdd (pin rise_capacitance / fall_capacitance).
-    The crossings are the last ones in [t_start, t_end]. A falling edge draws charge out of the
-    pin (negative); the capacitances come out positive on both edges.
+    c1: charge from t_start to the delay-threshold crossing over the swing to it;
+    c2: charge from there to the far threshold (80 % rising, 20 % falling by default) over
+        |far_pct - delay_pct| % of vdd;
+    c_edge: charge from t_start to t_end over vdd (rise_capacitance, fall_capacitance).
+    The crossings are the last ones in [t_start, t_end].
     """
     t, vin, iin = check(t, vin, iin)
     sign = _direction(direction)
@@ -253,11 +247,11 @@ def receiver_caps(t, vin, iin, vdd, direction, t_start, t_end, delay_pct=50.0, f
     if sign * (far_pct - delay_pct) <= 0:
         raise MeasureError(f"far threshold {far_pct:g} % is not past the delay threshold "
                            f"{delay_pct:g} % on a {direction} edge")
-    t_d = last_crossing(t, vin, delay_pct / 100.0 * vdd, direction, t_start, t_end)
-    t_f = last_crossing(t, vin, far_pct / 100.0 * vdd, direction, t_start, t_end)
+    t_delay = last_crossing(t, vin, delay_pct / 100.0 * vdd, direction, t_start, t_end)
+    t_far = last_crossing(t, vin, far_pct / 100.0 * vdd, direction, t_start, t_end)
     share1, share2 = receiver_swings(direction, delay_pct, far_pct)
     swing1, swing2 = share1 * vdd, share2 * vdd
-    c1 = sign * charge(t, iin, t_start, t_d) / swing1
-    c2 = sign * charge(t, iin, t_d, t_f) / swing2
+    c1 = sign * charge(t, iin, t_start, t_delay) / swing1
+    c2 = sign * charge(t, iin, t_delay, t_far) / swing2
     c_edge = sign * charge(t, iin, t_start, t_end) / vdd
     return {"c1": c1, "c2": c2, "c_edge": c_edge}

@@ -67,7 +67,14 @@ class Cell:
     pg_pins: list                     # [PgPin]
     pins: list                        # [Pin], in the kit's order
     arcs: list                        # [Arc]
-    ports: list = field(default_factory=list)   # subcircuit port order from the kit's SPICE
+
+    @property
+    def inputs(self) -> list[str]:
+        return [p.name for p in self.pins if p.direction == "input"]
+
+    @property
+    def outputs(self) -> list[str]:
+        return [p.name for p in self.pins if p.direction == "output"]
 
 
 @dataclass

@@ -1,18 +1,3 @@
-"""Reads signoff/pending and refuses any row that names an accuracy gate.
-
-One row a line: ``KEY  reason``; ``#`` comments and blank lines are ignored. A key is
-``NAME:CHECK`` or ``NAME:CHECK:ITEM`` (signoff's rows) or ``brief:AREA:ITEM`` (the project's
-rows for parts of the brief not built yet). Accuracy gates never stand on the list
-(architecture, sections 6 and 9): reference, arcs, logic and liberty rows of a configuration are
-refused, except ``NAME:liberty:.../present``, which lists a part left out with its measured error;
-every ``NAME:spec:ROW`` is refused (the spec rows are the benches' accuracy figures); a ``brief:``
-row must start with a status word that says why it may stand.
-
-``python -m snapccs.pending FILE`` prints the rows and exits 0 when all may stand, 1 when one may
-not or a line can't be parsed, 2 when the file is missing or unreadable. ``--empty`` also fails
-when any row stands (``make release``).
-"""
-
 from __future__ import annotations
 
 import argparse
@@ -24,7 +9,7 @@ from pathlib import Path
 
 KEY_CHARS = re.compile(r"^[A-Za-z0-9_*:/.>+-]+$")
 
-# signoff checks (kind models) that judge accuracy; liberty may stand only as .../present.
+# Accuracy gates never stand on the list; liberty may stand only as .../present, a part left out.
 GATE_CHECKS = frozenset({"reference", "arcs", "logic", "liberty"})
 PRESENT_SUFFIX = "/present"
 
@@ -35,9 +20,9 @@ UNITS = (
     "aF", "fF", "pF", "fC", "pC",
     "nA", "uA", "mA", "uV", "mV", "pW", "nW", "uW", "pH", "nH",
 )
-_UNIT_ALT = "|".join(re.escape(u) for u in sorted(UNITS, key=len, reverse=True))
+_UNIT_CHOICES = "|".join(re.escape(u) for u in sorted(UNITS, key=len, reverse=True))
 NUMBER_WITH_UNIT = re.compile(
-    rf"(?<![A-Za-z0-9_.])[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?\s*(?:{_UNIT_ALT})(?![A-Za-z0-9_])"
+    rf"(?<![A-Za-z0-9_.])[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?\s*(?:{_UNIT_CHOICES})(?![A-Za-z0-9_])"
 )
 NUMBER = re.compile(r"(?<![A-Za-z0-9_.])[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?(?![A-Za-z0-9_])")
 
@@ -72,7 +57,7 @@ def parse(text: str) -> tuple[list[Row], list[str]]:
             problems.append(f"line {number}: {key}: no reason")
             continue
         fields = key.split(":", 2)
-        if len(fields) < 2 or any(not f for f in fields):
+        if len(fields) < 2 or any(not part for part in fields):
             problems.append(f"line {number}: {key}: a key is NAME:CHECK, NAME:CHECK:ITEM or brief:AREA:ITEM")
             continue
         if fields[0] == "brief" and len(fields) < 3:
@@ -100,6 +85,7 @@ def _judge_signoff(check: str, item: str | None) -> str | None:
     return None
 
 
+# brief:AREA:ITEM rows stand for parts of the project not built yet.
 def _judge_brief(reason: str) -> str | None:
     if re.match(r"not built yet(?![A-Za-z0-9])", reason):
         return None
@@ -131,8 +117,11 @@ def read(path: Path) -> str:
         raise PendingError(f"{path}: can't be read ({exc.__class__.__name__}: {exc})") from exc
 
 
+# Exit 0 when every row may stand, 1 when one may not or a line can't be parsed, 2 when the list
+# can't be read.
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m snapccs.pending", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python -m snapccs.pending",
+                                     description="Reads signoff/pending and refuses any row that names an accuracy gate.")
     parser.add_argument("file", type=Path, help="the pending list, signoff/pending")
     parser.add_argument("--empty", action="store_true", help="also fail when any row stands (release)")
     args = parser.parse_args(argv)
@@ -145,7 +134,7 @@ def main(argv: list[str] | None = None) -> int:
 
     rows, problems = parse(text)
     print(f"{args.file}: {len(rows)} rows")
-    width = max((len(r.key) for r in rows), default=0)
+    width = max((len(row.key) for row in rows), default=0)
     for row in rows:
         print(f"  {row.key:<{width}}  {row.reason}")
 

@@ -3,14 +3,14 @@ from __future__ import annotations
 import numpy as np
 
 from . import ccs, measure
-from .spice import TD
+from .decks import TD, ramp_time
 
 MEAS_AGREE_NS = 1e-5   # ngspice's meas and measure.delay interpolate the same samples
 
 
 def edges(slew: float, tw: float, tstop: float):
     """(ramp start, window end) of the two input edges."""
-    tr = slew / 0.6
+    tr = ramp_time(slew)
     t2 = TD + tr + tw
     return [(TD, t2), (t2, tstop)]
 

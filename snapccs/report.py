@@ -15,6 +15,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 import pandas as pd  # noqa: E402
 
+from .liberty import read_back, timing_groups, when_of  # noqa: E402
+from .project import git_commit, project_root  # noqa: E402
+
 COLUMNS = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
 TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 # signoff's gate is the median of |(own - kit) / kit| over every delay and slew entry of the corner. The
@@ -64,10 +67,11 @@ def errors(df: pd.DataFrame) -> pd.DataFrame:
     return out
 
 
-def _stats(e: np.ndarray) -> dict:
-    return {"n": len(e), "median_abs_pct": float(np.median(np.abs(e))), "median_pct": float(np.median(e)),
-            "p10_pct": float(np.percentile(e, 10)), "p90_pct": float(np.percentile(e, 90)),
-            "min_pct": float(e.min()), "max_pct": float(e.max())}
+def _stats(values: np.ndarray) -> dict:
+    return {"n": len(values), "median_abs_pct": float(np.median(np.abs(values))),
+            "median_pct": float(np.median(values)), "p10_pct": float(np.percentile(values, 10)),
+            "p90_pct": float(np.percentile(values, 90)), "min_pct": float(values.min()),
+            "max_pct": float(values.max())}
 
 
 # TIMING GROUPS
@@ -76,7 +80,6 @@ def written_groups(lib: str | Path) -> dict:
     """{(cell, arc): [(timing_sense, when, {(table, "i j"): ps})]} of a written Liberty, groups in file
     order. The arc is named as signoff's CSV names it: "A-X", or "A0-X@!A1&!S" for a group with a
     when; when is "" for a group with none."""
-    from .liberty import read_back, timing_groups, when_of
     try:
         library = read_back(lib)
     except Exception as e:  # liberty-parser raises several unrelated types
@@ -151,12 +154,12 @@ def summary(e: pd.DataFrame) -> pd.DataFrame:
                      **_stats(g["error_pct"].to_numpy())})
     rows.append({"cell": "all", "arc": "all", "timing_sense": "all", "when": "all", "table": "all",
                  **_stats(e["error_pct"].to_numpy())})
-    s = pd.DataFrame(rows, columns=[*GROUP, "table", *STATS])
+    frame = pd.DataFrame(rows, columns=[*GROUP, "table", *STATS])
     order = {t: k for k, t in enumerate(TABLES + ["all"])}
-    s["_o"] = s["table"].map(order)
-    s["_c"] = s["cell"] == "all"
-    s = s.sort_values(["_c", *GROUP, "_o"], kind="stable")
-    return s.drop(columns=["_o", "_c"]).reset_index(drop=True)
+    frame["_o"] = frame["table"].map(order)
+    frame["_c"] = frame["cell"] == "all"
+    frame = frame.sort_values(["_c", *GROUP, "_o"], kind="stable")
+    return frame.drop(columns=["_o", "_c"]).reset_index(drop=True)
 
 
 def png_name(cell: str, arc: str, sense: str, when: str = "") -> str:
@@ -177,15 +180,15 @@ def histograms(e: pd.DataFrame, outdir: str | Path) -> list[Path]:
     written = []
     for (cell, arc, sense, when), g in e.groupby(GROUP, sort=True):
         v = g["error_pct"].to_numpy()
-        lo = math.floor(v.min() / BIN_PCT) * BIN_PCT
-        hi = (math.floor(v.max() / BIN_PCT) + 1) * BIN_PCT
-        bins = np.arange(lo, hi + BIN_PCT / 2, BIN_PCT)
+        low = math.floor(v.min() / BIN_PCT) * BIN_PCT
+        high = (math.floor(v.max() / BIN_PCT) + 1) * BIN_PCT
+        bins = np.arange(low, high + BIN_PCT / 2, BIN_PCT)
         parts = [(t, g.loc[g["table"] == t, "error_pct"].to_numpy()) for t in TABLES]
         parts = [(t, x) for t, x in parts if len(x)]
         fig, ax = plt.subplots(figsize=(4.8, 2.8), dpi=80)
         ax.hist([x for _, x in parts], bins=bins, stacked=True, label=[t for t, _ in parts])
-        med = float(np.median(v))
-        ax.axvline(med, color="k", lw=1, ls="--", label=f"median {med:+.1f} %")
+        median = float(np.median(v))
+        ax.axvline(median, color="k", lw=1, ls="--", label=f"median {median:+.1f} %")
         title = f"{cell} {arc} {sense}" + (f" when {when}" if when else "")
         ax.set_title(f"{title}: median |error| {np.median(np.abs(v)):.1f} %, n={len(v)}", fontsize=7)
         ax.set_xlabel("(own - kit) / |kit|, % (2 % bins)", fontsize=7)
@@ -202,8 +205,8 @@ def histograms(e: pd.DataFrame, outdir: str | Path) -> list[Path]:
 
 def gate_median(report: dict, corner: str) -> tuple[str, float]:
     """signoff's figure kit_median_error_CORNER_(plain|extracted)_pct from report.json."""
-    pat = re.compile(rf"kit_median_error_{re.escape(corner)}_(plain|extracted)_pct")
-    keys = [k for k in report.get("figures", {}) if pat.fullmatch(k)]
+    pattern = re.compile(rf"kit_median_error_{re.escape(corner)}_(plain|extracted)_pct")
+    keys = [k for k in report.get("figures", {}) if pattern.fullmatch(k)]
     if len(keys) != 1:
         raise KeyError(f"figures holds {len(keys)} of kit_median_error_{corner}_(plain|extracted)_pct")
     v = report["figures"][keys[0]]
@@ -217,9 +220,9 @@ def _shown(p: Path) -> str:
         return str(p)
 
 
-def markdown(s: pd.DataFrame, pngs: list[Path], out: Path, csv: Path, lib: Path, run: str, corner: str,
+def markdown(table: pd.DataFrame, pngs: list[Path], out: Path, csv: Path, lib: Path, run: str, corner: str,
              commit: str, key: str, gate: float) -> str:
-    overall = s.iloc[-1]
+    overall = table.iloc[-1]
     lines = [
         f"Generated by `make report` (snapccs/report.py) at commit {commit}, from the signoff run "
         f"`{run}` ({_shown(csv)}, the report.json of that run and {_shown(lib)}).",
@@ -245,7 +248,7 @@ def markdown(s: pd.DataFrame, pngs: list[Path], out: Path, csv: Path, lib: Path,
         "| p90 % | min % | max % |",
         "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
     ]
-    for _, r in s.iterrows():
+    for _, r in table.iterrows():
         lines.append(f"| {r['cell']} | {r['arc']} | {r['timing_sense']} | {r['when']} | {r['table']} | {r['n']} | "
                      f"{r['median_abs_pct']:.2f} | {r['median_pct']:+.2f} | {r['p10_pct']:+.2f} | "
                      f"{r['p90_pct']:+.2f} | {r['min_pct']:+.2f} | {r['max_pct']:+.2f} |")
@@ -257,46 +260,46 @@ def markdown(s: pd.DataFrame, pngs: list[Path], out: Path, csv: Path, lib: Path,
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m snapccs.report",
-                                 description="NLDM error against the kit's tables, per timing group and table")
-    ap.add_argument("--csv", type=Path, required=True, help="build/signoff/NAME/models/reference.CORNER.csv")
-    ap.add_argument("--report-json", type=Path, required=True, help="build/signoff/NAME/report.json")
-    ap.add_argument("--lib", type=Path, required=True, help="the written Liberty that signoff judged")
-    ap.add_argument("--out", type=Path, required=True, help="Markdown report")
-    ap.add_argument("--plots", type=Path, required=True, help="folder of the PNGs")
-    a = ap.parse_args(argv)
-    for f in (a.csv, a.report_json, a.lib):
-        if not f.is_file():
-            print(f"snapccs report: {f} does not exist", file=sys.stderr)
+    parser = argparse.ArgumentParser(prog="python -m snapccs.report",
+                                     description="NLDM error against the kit's tables, per timing group and table")
+    parser.add_argument("--csv", type=Path, required=True, help="build/signoff/NAME/models/reference.CORNER.csv")
+    parser.add_argument("--report-json", type=Path, required=True, help="build/signoff/NAME/report.json")
+    parser.add_argument("--lib", type=Path, required=True, help="the written Liberty that signoff judged")
+    parser.add_argument("--out", type=Path, required=True, help="Markdown report")
+    parser.add_argument("--plots", type=Path, required=True, help="folder of the PNGs")
+    args = parser.parse_args(argv)
+    for path in (args.csv, args.report_json, args.lib):
+        if not path.is_file():
+            print(f"snapccs report: {path} does not exist", file=sys.stderr)
             return 2
-    m = re.fullmatch(r"reference\.(.+)\.csv", a.csv.name)
-    if not m or a.csv.parent.name != "models":
-        print(f"snapccs report: {a.csv} is not NAME/models/reference.CORNER.csv", file=sys.stderr)
+    match = re.fullmatch(r"reference\.(.+)\.csv", args.csv.name)
+    if not match or args.csv.parent.name != "models":
+        print(f"snapccs report: {args.csv} is not NAME/models/reference.CORNER.csv", file=sys.stderr)
         return 2
-    run, corner = a.csv.parent.parent.name, m.group(1)
+    run, corner = args.csv.parent.parent.name, match.group(1)
     try:
-        key, gate = gate_median(json.loads(a.report_json.read_text()), corner)
+        key, gate = gate_median(json.loads(args.report_json.read_text()), corner)
     except (ValueError, KeyError, TypeError, AttributeError) as e:
-        print(f"snapccs report: {a.report_json}: {e.args[0]}", file=sys.stderr)
+        print(f"snapccs report: {args.report_json}: {e.args[0]}", file=sys.stderr)
         return 2
     try:
-        labelled = label_groups(errors(load(a.csv)), written_groups(a.lib))
-        s = summary(labelled)
+        labelled = label_groups(errors(load(args.csv)), written_groups(args.lib))
+        table = summary(labelled)
     except (ValueError, pd.errors.ParserError) as e:
-        print(f"snapccs report: {a.csv}: {e}", file=sys.stderr)
+        print(f"snapccs report: {args.csv}: {e}", file=sys.stderr)
         return 2
-    own = float(s.iloc[-1]["median_abs_pct"])
+    own = float(table.iloc[-1]["median_abs_pct"])
     if abs(own - gate) > AGREE_PCT:
-        print(f"snapccs report: median |error| {own:.4f} % from {a.csv} differs from signoff's {key} "
+        print(f"snapccs report: median |error| {own:.4f} % from {args.csv} differs from signoff's {key} "
               f"{gate:.4f} % by more than {AGREE_PCT} points", file=sys.stderr)
         return 1
-    from .cli import git_commit, project_root
-    for old in a.plots.glob("*.png") if a.plots.is_dir() else []:
+    for old in args.plots.glob("*.png") if args.plots.is_dir() else []:
         old.unlink()
-    pngs = histograms(labelled, a.plots)
-    a.out.parent.mkdir(parents=True, exist_ok=True)
-    a.out.write_text(markdown(s, pngs, a.out, a.csv, a.lib, run, corner, git_commit(project_root()), key, gate))
-    print(f"snapccs report: {a.out}, {len(pngs)} histograms in {a.plots}; median |error| {own:.3f} % "
+    pngs = histograms(labelled, args.plots)
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    commit = git_commit(project_root())
+    args.out.write_text(markdown(table, pngs, args.out, args.csv, args.lib, run, corner, commit, key, gate))
+    print(f"snapccs report: {args.out}, {len(pngs)} histograms in {args.plots}; median |error| {own:.3f} % "
           f"(signoff {gate:.3f} %)")
     return 0
 

@@ -1,136 +1,20 @@
 from __future__ import annotations
 
-import functools
 import hashlib
-import json
 import os
 import re
 import signal
 import subprocess
 import time
-from dataclasses import dataclass, field
 from pathlib import Path
 
-DECKS = Path(__file__).resolve().parent / "decks"
-PACKAGE = Path(__file__).resolve().parent
-TD = 0.02               # ns, the first input ramp starts here (the deck's td)
+import numpy as np
+
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"   # the kit's combined/spinit settings
-RAMP = "pwl(0 0 {td} 0 {td+tr} {vdd} {td+tr+tw} {vdd} {td+2*tr+tw} 0)"   # the input source of every deck
 
 
 class SpiceError(RuntimeError):
     """An ngspice run failed: the message names the deck, cell and point."""
-
-
-@dataclass(frozen=True)
-class Point:
-    """One transient: the input rises at td and falls after tw; both output edges are measured."""
-    slew: float            # ns, 20-80 % input transition (ramp 0-100 % in slew/0.6)
-    load: float            # pF
-    tw: float              # ns, time the input is held high
-    tstop: float           # ns
-    tmax: float            # ns, maximum step (tstep = tmax)
-    kind: str = "arc"      # arc, calib (coarse step, generous window) or paths (a timed-path deck)
-
-    def lines(self) -> list[str]:
-        """The point's .control lines, without the wrdata path (that is not part of the key)."""
-        tran = f"tran {self.tmax:.6g}n {self.tstop:.6g}n 0 {self.tmax:.6g}n"
-        if self.kind == "paths":
-            return [f"alterparam slew={self.slew:.6g}n", f"alterparam tw={self.tw:.6g}n", "reset", tran]
-        return [
-            f"alterparam slew={self.slew:.6g}n",
-            f"alterparam cl={self.load:.6g}p",
-            f"alterparam tw={self.tw:.6g}n",
-            "reset",
-            tran,
-        ]
-
-    def pipe_lines(self, deck: "Deck") -> list[str]:
-        """The same transient for a live process: the element values that lines() gives, set by alter.
-
-        numparam reads each number of lines() exactly, scales it by its suffix, evaluates RAMP and
-        writes every result back as "% 23.15e" text for the element parser. alter with a bracketed
-        vector goes through that parser too, so the values are computed here in numparam's order and
-        formatted the same way: the circuit is then bit for bit the one a reset would build.
-        """
-        td = float(f"{TD:g}") * 1e-9
-        vdd = float(f"{deck.vdd:g}")
-        slew = float(f"{self.slew:.6g}") * 1e-9
-        tw = float(f"{self.tw:.6g}") * 1e-9
-        tr = slew / 0.6
-        ramp = [0.0, 0.0, td, 0.0, td + tr, vdd, td + tr + tw, vdd, td + 2 * tr + tw, 0.0]
-        out = [f"alter @vin[pwl] = [ {' '.join(f'{v:.15e}' for v in ramp)} ]"]
-        if self.kind != "paths":
-            out.append(f"alter @cload[capacitance] = [ {float(f'{self.load:.6g}') * 1e-12:.15e} ]")
-        out.append(f"tran {self.tmax:.6g}n {self.tstop:.6g}n 0 {self.tmax:.6g}n")
-        return out
-
-    def describe(self) -> str:
-        if self.kind == "paths":
-            return f"path, input slew {self.slew:g} ns"
-        return f"slew {self.slew:g} ns, load {self.load:g} pF"
-
-
-@dataclass
-class Deck:
-    """A cell's base deck for one arc and side state, rendered from arc.sp."""
-    cell: str
-    flavour: str
-    corner: str
-    text: str              # with the model file written as $PDK_ROOT/..., project paths relative
-    inp: str               # input pin node
-    out: str               # output pin node
-    in_dir: str            # first input edge: always rise
-    out_first: str         # rise or fall: the output edge of the input's rise
-    vdd: float
-    saves: tuple = ("v(a_in)", "v(y_out)", "i(vload)", "i(vin)")   # the wrdata columns, in order
-    meas: tuple = ()       # meas lines run after each tran; their results reach the reducer
-    meta: dict = field(default_factory=dict)
-
-
-def supply_nodes(cell) -> dict[str, str]:
-    """Each pg_pin of a kit cell on the deck's vdd or vss node."""
-    return {pg.name: "vdd" if pg.pg_type in ("primary_power", "nwell") else "vss" for pg in cell.pg_pins}
-
-
-def render_arc_deck(*, cell: str, flavour: str, corner, models_ref: str, netlist_text: str,
-                    ports: list[str], inp: str, out: str, sense: str, side: dict[str, int],
-                    supplies: dict[str, str]) -> Deck:
-    """Fill arc.sp. supplies maps a port to 'vdd' or 'vss'; side maps every other input to 0 or 1."""
-    if sense not in ("positive_unate", "negative_unate"):
-        raise SpiceError(f"{cell}: timing_sense {sense!r} is not built")
-    nodes = []
-    for p in ports:
-        if p in supplies:
-            nodes.append(supplies[p])
-        elif p == inp:
-            nodes.append("a_in")
-        elif p == out:
-            nodes.append("y_out")
-        elif p in side:
-            nodes.append(f"s_{p.lower()}")
-        else:
-            raise SpiceError(f"{cell}: port {p} is neither supply, input, output nor side input")
-    input_source = f"vin a_in 0 {RAMP}"
-    if any(level not in (0, 1) for level in side.values()):
-        raise SpiceError(f"{cell}: side levels {side} must be 0 or 1")
-    side_sources = "\n".join(f"vside_{p.lower()} s_{p.lower()} 0 {level * corner.vdd:.6g}"
-                             for p, level in sorted(side.items()))
-    template = (DECKS / "arc.sp").read_text()
-    text = template.format(
-        cell=cell, flavour=flavour, corner=corner.name, models=models_ref, process=corner.process,
-        temp=f"{corner.temp:g}", td=f"{TD:g}", netlist=netlist_text.strip(), vdd=f"{corner.vdd:g}", slew0="0.1n",
-        tw0="1n", cl0="1f", input_source=input_source, side_sources=side_sources,
-        ports=" ".join(nodes), out="y_out",
-        saves="v(a_in) v(y_out) i(vload) i(vin)")
-    out_first = "rise" if sense == "positive_unate" else "fall"
-    out_second = "rise" if out_first == "fall" else "fall"
-    vth = 0.5 * corner.vdd
-    # ngspice's meas cross-checks reduce.py's delays at 50 % of vdd; the kit reader refuses other thresholds.
-    meas = (f"meas tran m_first trig v(a_in) val={vth:g} rise=1 targ v(y_out) val={vth:g} {out_first}=1",
-            f"meas tran m_second trig v(a_in) val={vth:g} fall=1 targ v(y_out) val={vth:g} {out_second}=1")
-    return Deck(cell=cell, flavour=flavour, corner=corner.name, text=text, inp="a_in", out="y_out",
-                in_dir="rise", out_first=out_first, vdd=corner.vdd, meas=meas, meta={"side": dict(side)})
 
 
 def ngspice_version() -> str:
@@ -144,98 +28,8 @@ def ngspice_version() -> str:
     return m.group(0)
 
 
-ARC_CODE = ("measure.py", "ccs.py", "reduce.py", "decks/arc.sp")
-
-
-def code_version(files=ARC_CODE) -> str:
-    """Hash of the modules that turn waveforms into cached figures, and of the deck template."""
-    h = hashlib.sha256()
-    for name in files:
-        h.update(name.encode())
-        h.update((PACKAGE / name).read_bytes())
-    return h.hexdigest()[:16]
-
-
-_INCLUDE = re.compile(r"^[ \t]*\.(include|inc|lib)[ \t]+(\"[^\"]+\"|'[^']+'|\S+)([ \t]+(\S+))?", re.I | re.M)
-
-
-def model_files(path: Path, section: str | None) -> list[Path]:
-    """Every file that `.lib path section` reads: the section's includes, followed recursively."""
-    seen: list[Path] = []
-
-    def visit(p: Path, sec: str | None):
-        p = p.resolve()
-        key = (p, sec)
-        if key in visited:
-            return
-        visited.add(key)
-        if not p.is_file():
-            raise SpiceError(f"model file {p} (included by the device models) does not exist")
-        if p not in seen:
-            seen.append(p)
-        text = p.read_text(errors="replace")
-        if sec is not None:
-            m = re.search(rf"^\s*\.lib\s+{re.escape(sec)}\s*$(.*?)^\s*\.endl", text, re.I | re.M | re.S)
-            if not m:
-                raise SpiceError(f"model file {p} has no section {sec}")
-            text = m.group(1)
-        for m in _INCLUDE.finditer(text):
-            kind, arg, sub = m.group(1).lower(), m.group(2).strip("\"'"), m.group(4)
-            if kind == "lib" and sub is None:
-                continue            # a section header inside the file, not a reference
-            visit(p.parent / arg, sub if kind == "lib" else None)
-
-    visited: set = set()
-    visit(path, section)
-    return seen
-
-
-def models_hash(path: Path, section: str) -> str:
-    """Content hash of the device models and every file they include (issue: kit updates in place)."""
-    h = hashlib.sha256()
-    for f in model_files(path, section):
-        h.update(f.name.encode())
-        h.update(f.read_bytes())
-    return h.hexdigest()[:16]
-
-
-class Cache:
-    """build/cache/<sha256>.json: the key is the point's deck text plus tool and code versions."""
-
-    def __init__(self, root: Path, versions: dict[str, str]):
-        self.dir = Path(root)
-        self.dir.mkdir(parents=True, exist_ok=True)
-        self.versions = versions
-
-    def key(self, deck: Deck, point: Point) -> str:
-        h = hashlib.sha256()
-        h.update(deck.text.encode())
-        h.update("\n".join(point.lines()).encode())
-        h.update("\n".join(tail_lines(deck, "k")).encode())
-        h.update(SPICEINIT.encode())
-        h.update(point.kind.encode())
-        h.update(json.dumps(self.versions, sort_keys=True).encode())
-        return h.hexdigest()
-
-    def get(self, key: str):
-        p = self.dir / f"{key}.json"
-        if not p.is_file():
-            return None
-        try:
-            return json.loads(p.read_text())
-        except json.JSONDecodeError as e:
-            raise SpiceError(f"cache entry {p} is garbled: {e}") from e
-
-    def put(self, key: str, value: dict):
-        p = self.dir / f"{key}.json"
-        tmp = p.with_suffix(".tmp")
-        tmp.write_text(json.dumps(value, separators=(",", ":")))
-        tmp.replace(p)
-
-
 def read_wrdata(path: Path, ncols: int):
     """wrdata writes (time, value) pairs per vector; returns time and the vectors as numpy arrays."""
-    import numpy as np
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as e:
@@ -252,7 +46,7 @@ FAULT = re.compile(r"\berror\b|no such command|simulation\(s\) aborted|timestep 
 MEAS_NAME = re.compile(r"^meas\s+\w+\s+(\w+)", re.I)
 
 
-def tail_lines(deck: Deck, k) -> list[str]:
+def tail_lines(deck, k) -> list[str]:
     """The lines point k runs after its tran; part of every cache key (they shape the figures)."""
     return [*deck.meas,
             "rusage trantime",
@@ -280,7 +74,7 @@ def faults(text: str) -> list[str]:
     return [ln.strip() for ln in text.splitlines() if FAULT.search(ln)]
 
 
-def parse_block(deck: Deck, text: str) -> dict:
+def parse_block(deck, text: str) -> dict:
     """The meas results and the transient time that one point's output holds.
 
     A meas with no result is left out, so the reducer names it. A missing or repeated transient time
@@ -307,7 +101,7 @@ def parse_block(deck: Deck, text: str) -> dict:
 
 # BATCH MODE
 
-def session_text(deck: Deck, points: list[Point]) -> str:
+def session_text(deck, points: list) -> str:
     """A stand-alone batch deck of the points, as the cache keys describe them."""
     body = [deck.text.rstrip("\n")]
     for k, pt in enumerate(points):
@@ -332,7 +126,7 @@ def pdk_text(text: str) -> str:
     return text.replace("$PDK_ROOT", pdk)
 
 
-def run_batch(deck: Deck, points: list[Point], run_dir: Path, reduce_fn, label: str) -> list[dict]:
+def run_batch(deck, points: list, run_dir: Path, reduce_fn, label: str) -> list[dict]:
     """The points in one `ngspice -b` process, with alterparam and reset: the reference for pipe mode.
 
     Raises at the first point that fails, naming it.
@@ -388,7 +182,7 @@ class PipeSession:
     marker loop reads.
     """
 
-    def __init__(self, deck: Deck, run_dir: Path, name: str):
+    def __init__(self, deck, run_dir: Path, name: str):
         self.deck = deck
         self.dir = Path(run_dir)
         self.name = name
@@ -442,7 +236,7 @@ class PipeSession:
         self.send([*lines, f"echo {marker}"])
         return self.read_until(marker)
 
-    def run(self, points: list[Point], reduce_fn, on_result, on_error) -> None:
+    def run(self, points: list, reduce_fn, on_result, on_error) -> None:
         """Run the points in order: on_result(j, figures) for each, or on_error(j, message) when its
         figures can't be measured, and the process goes on. Raises ProcessFault naming the point at
         which the process can't go on; later points are not run.
@@ -524,130 +318,10 @@ class PipeSession:
         self.close()
 
 
-def deck_id(deck: Deck) -> str:
+def deck_id(deck) -> str:
     """Names a deck across processes: its text and the lines each point runs after its tran."""
     h = hashlib.sha256(deck.text.encode())
     h.update("\n".join(tail_lines(deck, "k")).encode())
     return h.hexdigest()[:12]
 
-
-@dataclass
-class Task:
-    """Points of one deck for one worker; close lists decks whose processes are no longer needed."""
-    deck: Deck
-    points: list
-    keys: list
-    reducer: object          # a module-level function(deck, pt, t, vectors, meas, thresholds=...)
-    thresholds: dict
-    cache: Cache
-    label: str
-    close: list = field(default_factory=list)
-
-
-@dataclass
-class TaskResult:
-    results: list            # per point: the reduced figures, or None where the point failed
-    errors: list             # (index, message) of every failed point
-    transients: int
-    tran_seconds: float
-    loads: int               # processes started (one model load each)
-    load_seconds: float
-    reduce_seconds: float    # reading and reducing the output
-    busy_seconds: float      # the task from start to end
-    live: list               # deck ids with a process alive in this worker after the task
-
-
-class Worker:
-    """A worker's ngspice processes, one per deck, alive from task to task."""
-
-    def __init__(self, run_dir: Path):
-        self.dir = Path(run_dir)
-        self.sessions: dict[str, PipeSession] = {}
-        self.maxrss_kb = 0
-        self.processes = 0
-
-    def drop(self, key: str, kill=False) -> None:
-        session = self.sessions.pop(key, None)
-        if session is None:
-            return
-        if kill:
-            session.kill()
-        else:
-            session.close()
-        self.maxrss_kb = max(self.maxrss_kb, session.maxrss_kb)
-
-    def serve(self, task: Task) -> TaskResult:
-        """Run the task's points, storing each point's figures in the cache as it is measured.
-
-        A point whose figures can't be measured fails alone. When the process can't go on, the point
-        it was running fails and the rest go to one fresh process; if that one fails too, the point it
-        was running and all after it fail.
-        """
-        for key in task.close:
-            self.drop(key)
-        key = deck_id(task.deck)
-        results = [None] * len(task.points)
-        errors = []
-        start = time.monotonic()
-        stats = {"transients": 0, "tran_seconds": 0.0, "loads": 0, "load_seconds": 0.0, "reduce_seconds": 0.0}
-
-        def where(j):
-            return f"{task.label}: point ({task.points[j].describe()})"
-
-        def on_result(j, figures):
-            task.cache.put(task.keys[j], figures)
-            results[j] = figures
-
-        pending = list(range(len(task.points)))
-        retried = False
-        reduce_fn = functools.partial(task.reducer, thresholds=task.thresholds)
-        load = key not in self.sessions
-        while pending or load:
-            try:
-                session = self.sessions.get(key)
-                if session is None:
-                    session = PipeSession(task.deck, self.dir, key)
-                    self.sessions[key] = session
-                    self.processes += 1
-                    stats["loads"] += 1
-                    stats["load_seconds"] += session.load_seconds
-                load = False
-                before = (session.transients, session.tran_seconds, session.reduce_seconds)
-                try:
-                    session.run([task.points[j] for j in pending], reduce_fn,
-                                lambda i, figures: on_result(pending[i], figures),
-                                lambda i, message: errors.append((pending[i], f"{where(pending[i])}: {message}")))
-                finally:
-                    stats["transients"] += session.transients - before[0]
-                    stats["tran_seconds"] += session.tran_seconds - before[1]
-                    stats["reduce_seconds"] += session.reduce_seconds - before[2]
-                pending = []
-            except ProcessFault as fault:
-                self.drop(key, kill=True)
-                rest = pending
-                if fault.index is not None:
-                    j = pending[fault.index]
-                    errors.append((j, f"{where(j)}: {fault} (stand-alone deck: {self.reproduce(task, j)})"))
-                    rest = pending[fault.index + 1:]
-                if retried:
-                    errors += [(j, f"{where(j)}: not run, the fresh process failed too: {fault}") for j in rest]
-                    if load and not rest:
-                        errors.append((None, f"{task.label}: {fault}"))
-                    rest = []
-                    load = False
-                retried = True
-                pending = rest
-        errors.sort(key=lambda e: (e[0] is None, e[0] or 0))
-        return TaskResult(results=results, errors=errors, live=list(self.sessions),
-                          busy_seconds=time.monotonic() - start, **stats)
-
-    def reproduce(self, task: Task, j: int) -> Path:
-        """A batch deck of one failed point, to run by hand."""
-        path = self.dir / f"failed_{deck_id(task.deck)}_{j}.sp"
-        path.write_text(pdk_text(session_text(task.deck, [task.points[j]])))
-        return path
-
-    def close(self) -> None:
-        for key in list(self.sessions):
-            self.drop(key)
 

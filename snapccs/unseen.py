@@ -6,9 +6,9 @@ import math
 import sys
 from pathlib import Path
 
-from .characterise import QUANTITIES
+from .tables import QUANTITIES
 
-LIMIT = 1.0             # bound used: 1.0 is the specification's bound on a table against ngspice
+LIMIT = 1.0             # bound used: 1.0 is the bound on a table against ngspice
 
 
 class SummaryError(ValueError):
@@ -74,8 +74,8 @@ def misses(summary: dict, limit: float = LIMIT) -> list[tuple]:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m snapccs.unseen",
-                                 description="fails when a written timing group misses the specification's "
-                                             "bound at a midpoint that its grid left out")
+                                 description="fails when a written timing group misses the bound at a point "
+                                             "that its grid left out")
     ap.add_argument("summary", type=Path)
     args = ap.parse_args(argv)
     try:
@@ -90,7 +90,7 @@ def main(argv=None) -> int:
         print(f"snapccs unseen: {part} {table} misses by {used:.3f} of the bound at {slew:.4g} ns, "
               f"{load:.4g} pF", file=sys.stderr)
     part, table, used, _ = worst[0]
-    print(f"unseen midpoints: {len(summary['groups'])} timing groups, bound {bound['pct']:g} % or "
+    print(f"unseen points: {len(summary['groups'])} timing groups, bound {bound['pct']:g} % or "
           f"{bound['ps']:g} ps; worst {used:.3f} of it ({part} {table}); "
           f"{'FAILED' if missed else 'passed'}")
     return 1 if missed else 0

@@ -2,7 +2,7 @@
 # the state of every cell arc.
 # SNAPCCS_LIB=build/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib SNAPCCS_CASES=tests/cases/paths \
 #   SNAPCCS_CALC=ccs_ceff sta -no_init -no_splash -exit sta/paths.tcl
-# snapccs/paths.py reads the output and fails on any line it does not know.
+# snapccs/paths/opensta.py reads the output and fails on any line it does not know.
 
 foreach var {SNAPCCS_LIB SNAPCCS_CASES SNAPCCS_CALC} {
   if {![info exists ::env($var)] || $::env($var) eq ""} {

@@ -248,7 +248,7 @@ def test_bumped_vector_starts_where_the_charge_returns_to_zero(direction):
 
 
 def test_cut_at_the_bump_extremum_would_carry_the_bump_twice():
-    # design review C3: from the extremum on, the edge carries its net charge plus the bump's depth
+    # From the extremum on, the edge carries its net charge plus the bump's depth
     t, v, i = edge(BUMPED, T1, T1 + 1.0)
     comp = compress(t, i, C, VDD, "rise", 0.0, T1 + 1.0)
     from_extremum = charge(t, i, comp["bump"]["extremum"], T1 + 1.0)
@@ -280,7 +280,7 @@ def test_vector_starts_at_the_last_zero_of_charge_after_two_dips(direction):
 
 
 def test_vector_short_of_its_charge_misses_the_rail():
-    # design review L1: a vector short of the edge's charge stops short of the swing
+    # A vector short of the edge's charge stops short of the swing
     t, v, i = edge(BUMPED, T1, T1 + 1.0)
     comp = compress(t, i, C, VDD, "rise", 0.0, T1 + 1.0)
     times, cur = vector(t, i, comp, T1 + 1.0, t_ref0=0.0)

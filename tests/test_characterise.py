@@ -5,11 +5,16 @@ from pathlib import Path
 
 import pytest
 
-from snapccs import characterise as ch
-from snapccs import cli, spice
+from snapccs import characterise, cli, spice
+from snapccs.cache import Cache, model_files, models_hash
+from snapccs.decks import Deck, Point, render_arc_deck
+from snapccs.grid import Widening, bilinear, bound_used, committed_text, geometric_midpoint, miss, unseen_sample
 from snapccs.measure import receiver_swings
-from snapccs.model import Corner
+from snapccs.model import Arc, Corner
+from snapccs.project import load_config
 from snapccs.reduce import receiver_thresholds
+from snapccs.runner import Runner, ask, held_longer, hold_runs
+from snapccs.tables import QUANTITIES, group_receiver, group_tables, pin_tables
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "configs" / "sky130_hd.toml"
@@ -26,31 +31,31 @@ TAB = [[1.0, 2.0, 4.0, 8.0],          # every entry differs, so do the four corn
 def test_bilinear_off_grid_in_both_axes():
     # x = 1.25: u = 0.25 in [1, 2]; y = 26: v = (26 - 20) / 30 = 0.2 in [20, 50].
     # 0.75 * 0.8 * 2 + 0.25 * 0.8 * 7 + 0.75 * 0.2 * 4 + 0.25 * 0.2 * 5 = 1.2 + 1.4 + 0.6 + 0.25 = 3.45
-    assert ch.bilinear(XS, YS, TAB, 1.25, 26.0) == pytest.approx(3.45, rel=1e-12)
+    assert bilinear(XS, YS, TAB, 1.25, 26.0) == pytest.approx(3.45, rel=1e-12)
 
 
 def test_bilinear_last_interval_of_both_axes():
     # x = 3: u = 0.5 in [2, 4]; y = 90: v = 0.8 in [50, 100].
     # 0.5 * 0.2 * 5 + 0.5 * 0.2 * 13 + 0.5 * 0.8 * 6 + 0.5 * 0.8 * 17 = 0.5 + 1.3 + 2.4 + 6.8 = 11.0
-    assert ch.bilinear(XS, YS, TAB, 3.0, 90.0) == pytest.approx(11.0, rel=1e-12)
+    assert bilinear(XS, YS, TAB, 3.0, 90.0) == pytest.approx(11.0, rel=1e-12)
 
 
 def test_bilinear_at_grid_points():
     for i, x in enumerate(XS):
         for j, y in enumerate(YS):
-            assert ch.bilinear(XS, YS, TAB, x, y) == pytest.approx(TAB[i][j], rel=1e-12), (x, y)
+            assert bilinear(XS, YS, TAB, x, y) == pytest.approx(TAB[i][j], rel=1e-12), (x, y)
 
 
 @pytest.mark.parametrize("x, y", [(0.99, 20.0), (4.01, 20.0), (2.0, 9.9), (2.0, 100.1)])
 def test_bilinear_outside_raises(x, y):
     with pytest.raises(ValueError, match="outside the grid"):
-        ch.bilinear(XS, YS, TAB, x, y)
+        bilinear(XS, YS, TAB, x, y)
 
 
 def test_bilinear_wrong_shape_raises():
     transposed = [list(col) for col in zip(*TAB)]
     with pytest.raises(ValueError, match="does not match"):
-        ch.bilinear(XS, YS, transposed, 2.0, 20.0)
+        bilinear(XS, YS, transposed, 2.0, 20.0)
 
 
 # WIDENING
@@ -60,27 +65,27 @@ def values(grid: float, mids: dict):
     """A made-up value function: every quantity is `grid` at a grid slew, mids[slew] at a midpoint."""
     def value(s, c):
         v = mids.get(s, grid)
-        return {q: v for q in ch.QUANTITIES}
+        return {q: v for q in QUANTITIES}
     return value
 
 
-def one_interval(sim_mid: float, grid: float) -> tuple[ch.Widening, int]:
-    w = ch.Widening(slews=[0.1, 0.4], loads=[0.01], widen_pct=1.0, max_points=13)
-    return w, w.update(values(grid, {ch.geometric_midpoint(0.1, 0.4): sim_mid}))
+def one_interval(sim_mid: float, grid: float) -> tuple[Widening, int]:
+    w = Widening(slews=[0.1, 0.4], loads=[0.01], widen_pct=1.0, max_points=13)
+    return w, w.update(values(grid, {geometric_midpoint(0.1, 0.4): sim_mid}))
 
 
 def test_widening_adds_a_midpoint_just_past_the_target():
     # interp = 1.0 + 0.01 * (1 + 1e-6) against sim 1.0: miss() = 1.0 + 1e-6
     grid = 1.0 + 0.01 * (1 + 1e-6)
-    assert ch.miss(grid, 1.0, 1.0) == pytest.approx(1.0 + 1e-6, abs=1e-9)
+    assert miss(grid, 1.0, 1.0) == pytest.approx(1.0 + 1e-6, abs=1e-9)
     w, added = one_interval(1.0, grid)
     assert added == 1 and not w.done
-    assert w.slews == [0.1, ch.geometric_midpoint(0.1, 0.4), 0.4]
+    assert w.slews == [0.1, geometric_midpoint(0.1, 0.4), 0.4]
 
 
 def test_widening_keeps_the_grid_just_inside_the_target():
     grid = 1.0 + 0.01 * (1 - 1e-6)
-    assert ch.miss(grid, 1.0, 1.0) == pytest.approx(1.0 - 1e-6, abs=1e-9)
+    assert miss(grid, 1.0, 1.0) == pytest.approx(1.0 - 1e-6, abs=1e-9)
     w, added = one_interval(1.0, grid)
     assert added == 0 and w.done
     assert w.slews == [0.1, 0.4]
@@ -96,19 +101,19 @@ def test_widening_floor_near_zero_delay(off, split):
 @pytest.mark.parametrize("worse, chosen", [("low", (0.1, 0.4)), ("high", (0.4, 1.6))])
 def test_widening_adds_the_worst_first_when_room_is_short(worse, chosen):
     # Both intervals fail; one point of room (max_points 4 against 3 slews): the worse one gets it.
-    lo, hi = ch.geometric_midpoint(0.1, 0.4), ch.geometric_midpoint(0.4, 1.6)
+    lo, hi = geometric_midpoint(0.1, 0.4), geometric_midpoint(0.4, 1.6)
     mids = {lo: 1.05, hi: 1.03} if worse == "low" else {lo: 1.03, hi: 1.05}
-    w = ch.Widening(slews=[0.1, 0.4, 1.6], loads=[0.01], widen_pct=1.0, max_points=4)
+    w = Widening(slews=[0.1, 0.4, 1.6], loads=[0.01], widen_pct=1.0, max_points=4)
     assert w.update(values(1.0, mids)) == 1
     assert sorted(w.error(k) for k in w.checked) == pytest.approx(sorted([0.03 / 0.0103, 0.05 / 0.0105]))
-    assert w.slews == sorted([0.1, 0.4, 1.6, ch.geometric_midpoint(*chosen)])
+    assert w.slews == sorted([0.1, 0.4, 1.6, geometric_midpoint(*chosen)])
 
 
 @pytest.mark.parametrize("worse", ["low", "high"])
 def test_residual_is_the_worst_interval(worse):
-    lo, hi = ch.geometric_midpoint(0.1, 0.4), ch.geometric_midpoint(0.4, 1.6)
+    lo, hi = geometric_midpoint(0.1, 0.4), geometric_midpoint(0.4, 1.6)
     mids = {lo: 1.008, hi: 1.005} if worse == "low" else {lo: 1.005, hi: 1.008}
-    w = ch.Widening(slews=[0.1, 0.4, 1.6], loads=[0.01], widen_pct=1.0, max_points=13)
+    w = Widening(slews=[0.1, 0.4, 1.6], loads=[0.01], widen_pct=1.0, max_points=13)
     assert w.update(values(1.0, mids)) == 0
     err, where = w.residual()
     assert err == pytest.approx(0.008 / 0.01008)
@@ -124,16 +129,16 @@ def test_widening_splits_the_load_interval_where_only_fall_transition_misses():
         return {"cell_rise": 0.05 + 0.3 * s + 2.0 * c, "cell_fall": 0.04 + 0.2 * s + 1.5 * c,
                 "rise_transition": 0.03 + 0.1 * s + 3.0 * c, "fall_transition": 0.02 + 0.15 * s + 2.5 * c + bump}
 
-    w = ch.Widening(slews=[0.1, 0.4], loads=[0.01, 0.03, 0.09], widen_pct=1.0, max_points=13)
+    w = Widening(slews=[0.1, 0.4], loads=[0.01, 0.03, 0.09], widen_pct=1.0, max_points=13)
     assert w.update(value) == 1
     assert w.slews == [0.1, 0.4]
-    assert w.loads == [0.01, 0.03, ch.geometric_midpoint(0.03, 0.09), 0.09]
+    assert w.loads == [0.01, 0.03, geometric_midpoint(0.03, 0.09), 0.09]
     failed = sorted(key for key in w.checked if w.error(key) > 1.0)
     assert failed == [("load", 0.03, 0.09, 0.1), ("load", 0.03, 0.09, 0.4)]
 
 
 def test_residual_of_a_planned_widening_raises():
-    w = ch.Widening(slews=[0.1, 0.4], loads=[0.01, 0.02], widen_pct=1.0, max_points=13)
+    w = Widening(slews=[0.1, 0.4], loads=[0.01, 0.02], widen_pct=1.0, max_points=13)
     w.update(None)
     with pytest.raises(ValueError, match="planned"):
         w.residual()
@@ -152,16 +157,15 @@ def edge(d_in: str, d_out: str, delay: float, slew: float = 0.05, c1: float = 1e
             "times": [0.1, 0.2, delay], "currents": [0.0, 1.0, 0.0], "c1": c1, "c2": c2}
 
 
-def made_job(slews, loads, states, sense="positive_unate", conditions=None) -> ch.ArcJob:
-    from snapccs.model import Arc
+def made_job(slews, loads, states, sense="positive_unate", conditions=None) -> characterise.ArcJob:
     arc = Arc("A", "X", sense, "combinational", index_1=list(slews), index_2=list(loads))
-    return ch.ArcJob(cell="madebuf", arc=arc, decks=[None] * len(states), states=states,
-                     widenings=[ch.Widening(slews=list(slews), loads=list(loads), widen_pct=1.0, max_points=13)
+    return characterise.ArcJob(cell="madebuf", arc=arc, decks=[None] * len(states), states=states,
+                     widenings=[Widening(slews=list(slews), loads=list(loads), widen_pct=1.0, max_points=13)
                                 for _ in states],
                      conditions=conditions or [None] * len(states))
 
 
-def receiver_job() -> ch.ArcJob:
+def receiver_job() -> characterise.ArcJob:
     """Three slews, the kit's middle load 0.02 and one other; every C1, C2 and c_edge distinct."""
     slews, loads = [0.01, 0.1, 1.0], [0.001, 0.02, 0.4]
     job = made_job(slews, loads, [{}])
@@ -174,7 +178,7 @@ def receiver_job() -> ch.ArcJob:
 
 
 def test_pin_tables_write_every_field_from_the_middle_load():
-    pt = ch.pin_tables("A", [receiver_job()], TH)
+    pt = pin_tables("A", [receiver_job()], TH)
     mid = [1e-3 * (1 + i) + 1e-5 for i in range(3)]        # load index 1 of every slew
     assert pt.pin == "A" and pt.index_1 == [0.01, 0.1, 1.0]
     assert pt.receiver_capacitance1_rise == pytest.approx([m + 1e-4 for m in mid], abs=1e-15)
@@ -189,7 +193,7 @@ def test_pin_tables_write_every_field_from_the_middle_load():
     assert pt.rise_capacitance == pytest.approx(rise, abs=1e-15)
     assert pt.fall_capacitance == pytest.approx(fall, abs=1e-15)
     assert pt.capacitance == pytest.approx(0.5 * (rise + fall), abs=1e-15)
-    group = ch.group_receiver(receiver_job(), 0, TH)
+    group = group_receiver(receiver_job(), 0, TH)
     assert group.receiver_capacitance1_rise == pt.receiver_capacitance1_rise
     assert (group.rise_capacitance, group.fall_capacitance) == (pt.rise_capacitance, pt.fall_capacitance)
 
@@ -217,7 +221,7 @@ def test_each_state_is_a_group_of_its_own_with_its_when():
                           edge("fall", "fall", d + 0.01, slew=d / 3, c1=d * 3e-2, c2=d * 4e-2)]}
 
     fill(job, record)
-    first, second = (ch.group_tables(job, m, TH) for m in (0, 1))
+    first, second = (group_tables(job, m, TH) for m in (0, 1))
     assert (first.when, first.state, second.when, second.state) == \
         ("!A1&!S", {"A1": 0, "S": 0}, "A1&!S", {"A1": 1, "S": 0})
     assert first.cell_rise == [[0.25] * 3, [0.20] * 3] and second.cell_rise == [[0.20] * 3, [0.25] * 3]
@@ -242,13 +246,13 @@ def test_pin_capacitance_is_the_largest_over_two_groups_of_two_states(order, sta
     # the largest sits in the second state of the second group; capacitance, rise and fall all take it
     positive = pin_job("positive_unate", (1.0e-3, 2.0e-3)[::states], "B")
     negative = pin_job("negative_unate", (1.5e-3, 3.0e-3)[::states], "C")
-    pin = ch.pin_tables("A", [positive, negative][::order], TH)
+    pin = pin_tables("A", [positive, negative][::order], TH)
     largest = (0.5 * 3.0e-3 + 0.3 * 1.5e-3) / 0.8
     assert largest == pytest.approx(2.4375e-3)
     assert pin.capacitance == pytest.approx(largest) and pin.rise_capacitance == pytest.approx(largest)
     assert pin.fall_capacitance == pytest.approx(largest)
     assert pin.receiver_capacitance1_rise == [3.0e-3] and pin.receiver_capacitance2_fall == [1.5e-3]
-    assert ch.group_receiver(positive, 0 if states == 1 else 1, TH).receiver_capacitance1_rise == [1.0e-3]
+    assert group_receiver(positive, 0 if states == 1 else 1, TH).receiver_capacitance1_rise == [1.0e-3]
 
 
 def test_a21oi_2_b1_writes_each_of_three_states_in_its_own_group():
@@ -258,7 +262,7 @@ def test_a21oi_2_b1_writes_each_of_three_states_in_its_own_group():
                    conditions=["!A1&!A2", "!A1&A2", "A1&!A2"])
     rise, fall = (0.773, 1.038, 1.057), (0.30, 0.20, 0.10)
     fill(job, lambda m, s, c: {"edges": [edge("rise", "fall", fall[m]), edge("fall", "rise", rise[m])]})
-    groups = [ch.group_tables(job, m, TH) for m in range(3)]
+    groups = [group_tables(job, m, TH) for m in range(3)]
     assert [g.cell_rise[1][1] for g in groups] == list(rise)
     assert [g.cell_fall[1][1] for g in groups] == list(fall)
     assert [g.when for g in groups] == ["!A1&!A2", "!A1&A2", "A1&!A2"]
@@ -275,8 +279,8 @@ def test_simulation_window_comes_from_the_slower_state(order):
         for c in (0.001, 0.02):
             job.calib[(s, c)] = [fast, slow][::order]
     pt = job.point(0.1, 0.02)
-    assert pt.tw == ch.round_sig(2 * (0.1 / 0.6 + 0.5 + 1.0) + 0.05) == 3.383
-    assert pt.tmax == ch.round_sig(0.2 / 50)
+    assert pt.tw == characterise.round_sig(2 * (0.1 / 0.6 + 0.5 + 1.0) + 0.05) == 3.383
+    assert pt.tmax == characterise.round_sig(0.2 / 50)
 
 
 def test_part_names_the_group_by_its_when():
@@ -294,31 +298,31 @@ def test_a_job_refuses_a_state_count_that_differs():
 
 @pytest.mark.parametrize("off, used", [(0.05 * (1 + 1e-6), 1.0 + 1e-6), (0.05 * (1 - 1e-6), 1.0 - 1e-6)])
 def test_bound_used_just_past_and_inside_five_percent(off, used):
-    assert ch.bound_used(1.0 + off, 1.0, 5.0, 2.0) == pytest.approx(used, abs=1e-9)
+    assert bound_used(1.0 + off, 1.0, 5.0, 2.0) == pytest.approx(used, abs=1e-9)
 
 
 @pytest.mark.parametrize("off, used", [(0.0021, 1.05), (0.0019, 0.95)])
 def test_bound_used_takes_two_ps_near_zero(off, used):
     # sim 10 ps: 5 % of it is 0.5 ps, so the 2 ps floor is the bound
-    assert ch.bound_used(0.01 + off, 0.01, 5.0, 2.0) == pytest.approx(used)
+    assert bound_used(0.01 + off, 0.01, 5.0, 2.0) == pytest.approx(used)
 
 
 def test_bound_used_refuses_a_bound_that_is_not_positive():
     with pytest.raises(ValueError, match="not positive"):
-        ch.bound_used(1.0, 1.0, 0.0, 2.0)
+        bound_used(1.0, 1.0, 0.0, 2.0)
 
 
 @pytest.mark.parametrize("worse", ["low", "high"])
 def test_unseen_is_the_worst_final_midpoint_of_each_table(worse):
     # both intervals pass the 1 % target; cell_rise misses by 0.8 % at one midpoint and 0.5 % at the other,
     # so in units of 5 % the worst is 0.008 / 1.008 / 0.05 wherever it lies; the other tables are exact
-    lo, hi = ch.geometric_midpoint(0.1, 0.4), ch.geometric_midpoint(0.4, 1.6)
+    lo, hi = geometric_midpoint(0.1, 0.4), geometric_midpoint(0.4, 1.6)
     mids = {lo: 1.008, hi: 1.005} if worse == "low" else {lo: 1.005, hi: 1.008}
 
     def value(s, c):
-        return {q: (mids.get(s, 1.0) if q == "cell_rise" else 1.0) for q in ch.QUANTITIES}
+        return {q: (mids.get(s, 1.0) if q == "cell_rise" else 1.0) for q in QUANTITIES}
 
-    w = ch.Widening(slews=[0.1, 0.4, 1.6], loads=[0.01], widen_pct=1.0, max_points=13)
+    w = Widening(slews=[0.1, 0.4, 1.6], loads=[0.01], widen_pct=1.0, max_points=13)
     assert w.update(value) == 0
     unseen = w.unseen(5.0, 2.0)
     used, at, written, simulated = unseen["cell_rise"]
@@ -331,14 +335,14 @@ def test_unseen_leaves_out_midpoints_the_grid_kept():
     # the first round splits the interval, so its midpoint is a grid point and no longer unseen
     w, added = one_interval(1.0, 1.02)
     assert added == 1
-    mid = ch.geometric_midpoint(0.1, 0.4)
+    mid = geometric_midpoint(0.1, 0.4)
     w.update(values(1.02, {mid: 1.02}))
     assert w.done
     assert all(at[0] != mid for _, at, _, _ in w.unseen(5.0, 2.0).values())
 
 
 def test_unseen_of_a_planned_widening_raises():
-    w = ch.Widening(slews=[0.1, 0.4], loads=[0.01, 0.02], widen_pct=1.0, max_points=13)
+    w = Widening(slews=[0.1, 0.4], loads=[0.01, 0.02], widen_pct=1.0, max_points=13)
     w.update(None)
     with pytest.raises(ValueError, match="planned"):
         w.unseen(5.0, 2.0)
@@ -362,20 +366,33 @@ def test_receiver_swings_follow_the_thresholds(direction, swings):
 
 @pytest.fixture(scope="module")
 def kit_setup():
-    return cli.Setup(cli.load_config(CONFIG), ROOT)
+    return characterise.Setup(load_config(CONFIG), ROOT, committed=False)
 
 
-def test_plan_stays_within_the_budget(kit_setup):
+@pytest.fixture(scope="module")
+def committed_setup():
+    return characterise.Setup(load_config(CONFIG), ROOT)
+
+
+def test_plan_stays_within_the_budget(kit_setup, committed_setup):
     budget = kit_setup.cfg["budget"]
-    p = ch.plan(kit_setup.jobs, int(budget["processes_per_deck"]))
-    assert p["transients"] <= budget["transients"]
-    assert p["processes"] <= budget["processes"]
-    assert p["processes"] == sum(len(j.decks) for j in kit_setup.jobs) * budget["processes_per_deck"]
+    for setup, cap in ((kit_setup, "grid_transients"), (committed_setup, "transients")):
+        p = characterise.plan(setup.jobs, int(budget["processes_per_deck"]))
+        assert p["transients"] <= budget[cap]
+        assert p["processes"] <= budget["processes"]
+        assert p["processes"] == sum(len(j.decks) for j in setup.jobs) * budget["processes_per_deck"]
+
+
+def test_committed_plan_counts_calibration_grid_and_sample(committed_setup):
+    for job in committed_setup.jobs:
+        row = characterise.plan([job], 4)["rows"][0]
+        grids = sum(len(w.slews) * len(w.loads) for w in job.widenings)
+        assert row["transients"] == 4 * len(job.states) + grids + 9 * len(job.states)
 
 
 def test_plan_counts_every_side_state(kit_setup):
     rows = {(r["cell"].removeprefix("sky130_fd_sc_hd__"), r["arc"], r["sense"]): r
-            for r in ch.plan(kit_setup.jobs, 4)["rows"]}
+            for r in characterise.plan(kit_setup.jobs, 4)["rows"]}
     one = rows[("clkbuf_1", "A->X", "positive_unate")]
     assert (one["states"], one["processes"]) == (1, 4)
     for key, states in ((("mux2_1", "A0->X", "positive_unate"), 2), (("mux2_1", "S->X", "negative_unate"), 1),
@@ -385,12 +402,68 @@ def test_plan_counts_every_side_state(kit_setup):
 
 
 def test_check_caps_just_past_each_cap(kit_setup):
-    p = ch.plan(kit_setup.jobs, int(kit_setup.cfg["budget"]["processes_per_deck"]))
-    ch.check_caps(p, p["transients"], p["processes"])
+    p = characterise.plan(kit_setup.jobs, int(kit_setup.cfg["budget"]["processes_per_deck"]))
+    characterise.check_caps(p, p["transients"], p["processes"])
     with pytest.raises(SystemExit, match="transients exceed"):
-        ch.check_caps(p, p["transients"] - 1, p["processes"])
+        characterise.check_caps(p, p["transients"] - 1, p["processes"])
     with pytest.raises(SystemExit, match="processes exceed"):
-        ch.check_caps(p, p["transients"], p["processes"] - 1)
+        characterise.check_caps(p, p["transients"], p["processes"] - 1)
+
+
+# COMMITTED GRIDS
+
+def one_cell(tmp_path, slews=None, worst=0.5, part=None, committed=True):
+    """The configuration cut to clkbuf_1, on a grid file of its one group in tmp_path."""
+    cfg = load_config(CONFIG)
+    cfg["library"]["cells"] = ["sky130_fd_sc_hd__clkbuf_1"]
+    (job,) = characterise.Setup(cfg, ROOT, committed=False).jobs
+    slews = list(job.arc.index_1) if slews is None else slews
+    row = {"part": part or job.part(0), "slews": slews, "loads": list(job.arc.index_2), "residual_of_target": 0.9,
+           "unseen_worst": worst, "unseen_table": "cell_rise", "unseen_at": [0.1, 0.01]}
+    (tmp_path / "plain.toml").write_text(committed_text([row], ["made by a test"]))
+    cfg["grid"]["committed"] = str(tmp_path / "{flavour}.toml")
+    if not committed:
+        del cfg["grid"]["committed"]
+    return cfg, job
+
+
+def test_committed_grid_runs_its_indices_and_the_sample(tmp_path):
+    cfg, widened = one_cell(tmp_path)
+    (job,) = characterise.Setup(cfg, ROOT).jobs
+    (grid,) = job.widenings
+    assert grid.done and grid.slews == list(widened.arc.index_1) and grid.loads == list(widened.arc.index_2)
+    assert job.samples == [unseen_sample(grid.slews, grid.loads)] and len(job.samples[0]) == 9
+    assert characterise.expected_points(job, 0) == 4 + 49 + 9
+
+
+def test_committed_grid_without_the_group_fails(tmp_path):
+    cfg, _ = one_cell(tmp_path, part="sky130_fd_sc_hd__clkbuf_1/A->Y/positive_unate")
+    with pytest.raises(SystemExit, match="no grid for sky130_fd_sc_hd__clkbuf_1/A->X/positive_unate"):
+        characterise.Setup(cfg, ROOT)
+
+
+def test_committed_grid_without_a_kit_index_point_fails(tmp_path):
+    _, widened = one_cell(tmp_path)
+    cfg, _ = one_cell(tmp_path, slews=[s for s in widened.arc.index_1 if s != widened.arc.index_1[3]])
+    with pytest.raises(SystemExit, match="lacks the kit's index points"):
+        characterise.Setup(cfg, ROOT)
+
+
+@pytest.mark.parametrize("worst, fails", [(1.0, False), (1.0001, True)])
+def test_committed_grid_whose_widening_missed_just_past_the_bound_fails(tmp_path, worst, fails):
+    cfg, _ = one_cell(tmp_path, worst=worst)
+    if fails:
+        with pytest.raises(SystemExit, match="missed the bound at its widening's unseen midpoints by 1.000"):
+            characterise.Setup(cfg, ROOT)
+    else:
+        characterise.Setup(cfg, ROOT)
+
+
+def test_configuration_without_a_committed_grid_file_fails(tmp_path):
+    cfg, _ = one_cell(tmp_path, committed=False)
+    with pytest.raises(SystemExit, match="names no committed grid file"):
+        characterise.Setup(cfg, ROOT)
+    assert characterise.Setup(cfg, ROOT, committed=False).grid_file is None
 
 
 # MODELS HASH AND CACHE
@@ -411,25 +484,25 @@ def models(tmp_path):
 
 def test_models_hash_follows_the_section_includes(models):
     top = models / "top.lib"
-    h_tt, h_ss = spice.models_hash(top, "tt"), spice.models_hash(top, "ss")
+    h_tt, h_ss = models_hash(top, "tt"), models_hash(top, "ss")
     (models / "sub" / "b.spice").write_text(".param made_b=2\n")
-    h_tt2 = spice.models_hash(top, "tt")
+    h_tt2 = models_hash(top, "tt")
     assert h_tt2 != h_tt
     (models / "s.spice").write_text(".param made_s=2\n")
-    assert spice.models_hash(top, "tt") == h_tt2
-    assert spice.models_hash(top, "ss") != h_ss
+    assert models_hash(top, "tt") == h_tt2
+    assert models_hash(top, "ss") != h_ss
 
 
 def test_models_hash_missing_include_raises(models):
     b = models / "sub" / "b.spice"
     b.unlink()
     with pytest.raises(spice.SpiceError) as e:
-        spice.models_hash(models / "top.lib", "tt")
+        models_hash(models / "top.lib", "tt")
     assert str(b.resolve()) in str(e.value)
 
 
-def made_deck() -> spice.Deck:
-    return spice.render_arc_deck(
+def made_deck() -> Deck:
+    return render_arc_deck(
         cell="capdut", flavour="plain", corner=Corner("tt_025C_1v80", "tt", 1.8, 25.0),
         models_ref="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice",
         netlist_text=(ROOT / "tests" / "cases" / "capdut.spice").read_text(),
@@ -437,22 +510,22 @@ def made_deck() -> spice.Deck:
         supplies={"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"})
 
 
-POINT = spice.Point(slew=0.1, load=0.005, tw=1.0, tstop=3.0, tmax=0.002)
+POINT = Point(slew=0.1, load=0.005, tw=1.0, tstop=3.0, tmax=0.002)
 
 
 def test_cache_key_changes_with_the_models_only(tmp_path):
     # a kit updated in place changes only the models hash
     v = {"ngspice": "ngspice-made", "code": "c0de", "models": "0000"}
-    a = spice.Cache(tmp_path / "a", v)
-    same = spice.Cache(tmp_path / "same", dict(v))
-    b = spice.Cache(tmp_path / "b", {**v, "models": "0001"})
+    a = Cache(tmp_path / "a", v)
+    same = Cache(tmp_path / "same", dict(v))
+    b = Cache(tmp_path / "b", {**v, "models": "0001"})
     d = made_deck()
     assert a.key(d, POINT) == same.key(d, POINT)
     assert a.key(d, POINT) != b.key(d, POINT)
 
 
 def test_garbled_cache_entry_raises_naming_the_file(tmp_path):
-    cache = spice.Cache(tmp_path, {"ngspice": "ngspice-made", "code": "c0de", "models": "0000"})
+    cache = Cache(tmp_path, {"ngspice": "ngspice-made", "code": "c0de", "models": "0000"})
     key = cache.key(made_deck(), POINT)
     cache.put(key, {"edges": []})
     assert cache.get(key) == {"edges": []}
@@ -508,7 +581,7 @@ def test_cli_exclusion_that_names_no_group_fails(tmp_path, monkeypatch, part):
 def test_cli_exclusion_of_one_group_keeps_the_other_with_its_when(tmp_path):
     import tomllib
     p = config_with(tmp_path, "parts = []", 'parts = ["sky130_fd_sc_hd__mux2_1/A0->X/positive_unate/!A1&!S"]')
-    st = cli.Setup(tomllib.loads(p.read_text()), ROOT)
+    st = characterise.Setup(tomllib.loads(p.read_text()), ROOT)
     (job,) = [j for j in st.jobs if j.cell == "sky130_fd_sc_hd__mux2_1" and j.arc.related_pin == "A0"]
     assert job.states == [{"A1": 1, "S": 0}] and job.conditions == ["A1&!S"]
 
@@ -532,11 +605,11 @@ def test_models_hash_follows_consecutive_includes(tmp_path):
     (tmp_path / "top.lib").write_text('.lib tt\n.include "a.spice"\n.include "b.spice"\n.endl tt\n')
     (tmp_path / "a.spice").write_text(".param made_a=1\n")
     (tmp_path / "b.spice").write_text(".param made_b=1\n")
-    files = spice.model_files(tmp_path / "top.lib", "tt")
+    files = model_files(tmp_path / "top.lib", "tt")
     assert [f.name for f in files] == ["top.lib", "a.spice", "b.spice"]
-    h = spice.models_hash(tmp_path / "top.lib", "tt")
+    h = models_hash(tmp_path / "top.lib", "tt")
     (tmp_path / "b.spice").write_text(".param made_b=2\n")
-    assert spice.models_hash(tmp_path / "top.lib", "tt") != h
+    assert models_hash(tmp_path / "top.lib", "tt") != h
 
 
 def test_kit_revised_in_place_misses_the_cache(tmp_path, monkeypatch):
@@ -545,7 +618,6 @@ def test_kit_revised_in_place_misses_the_cache(tmp_path, monkeypatch):
     import os
     import shutil
     import tomllib
-    from snapccs import cli
     real = Path(os.environ["PDK_ROOT"]) / "sky130A"
     kit = tmp_path / "pdk" / "sky130A"
     (kit / "libs.tech").mkdir(parents=True)
@@ -554,20 +626,20 @@ def test_kit_revised_in_place_misses_the_cache(tmp_path, monkeypatch):
     cfg = tomllib.loads((ROOT / "configs" / "sky130_hd.toml").read_text())
     cfg["library"]["cells"] = ["sky130_fd_sc_hd__clkbuf_1"]
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    before = cli.Setup(cfg, ROOT)
+    before = characterise.Setup(cfg, ROOT)
     v0 = before.versions()
     included = kit / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
-    assert included in [f for f in spice.model_files(before.kit.models_path, "tt")]
+    assert included in [f for f in model_files(before.kit.models_path, "tt")]
     with open(included, "a") as f:
         f.write("* revised in place\n")
-    after = cli.Setup(cfg, ROOT)
+    after = characterise.Setup(cfg, ROOT)
     v1 = after.versions()
     assert v1["models"] != v0["models"] and {**v1, "models": v0["models"]} == v0
-    cache = spice.Cache(tmp_path / "cache", v0)
-    deck, point = before.jobs[0].decks[0], spice.Point(slew=0.1, load=0.005, tw=1.0, tstop=3.0, tmax=0.002)
+    cache = Cache(tmp_path / "cache", v0)
+    deck, point = before.jobs[0].decks[0], Point(slew=0.1, load=0.005, tw=1.0, tstop=3.0, tmax=0.002)
     cache.put(cache.key(deck, point), {"edges": []})
-    assert spice.Cache(tmp_path / "cache", v0).get(cache.key(deck, point)) is not None
-    revised = spice.Cache(tmp_path / "cache", v1)
+    assert Cache(tmp_path / "cache", v0).get(cache.key(deck, point)) is not None
+    revised = Cache(tmp_path / "cache", v1)
     assert revised.get(revised.key(after.jobs[0].decks[0], point)) is None
 
 
@@ -575,7 +647,7 @@ def test_kit_revised_in_place_misses_the_cache(tmp_path, monkeypatch):
 
 STALL = ("sky130_fd_sc_hd__nand2_1 (plain): point (slew 0.428616 ns, load 0.000811341 pF): ngspice: doAnalyses: "
          "TRAN:  Timestep too small; time = 2.70436e-09, timestep = 1.201e-24: trouble with node \"vside_b#branch\"")
-STALLED = spice.Point(slew=0.428616, load=0.000811341, tw=1.97, tstop=4.92, tmax=0.0009608)
+STALLED = Point(slew=0.428616, load=0.000811341, tw=1.97, tstop=4.92, tmax=0.0009608)
 
 
 def test_stall_time_reads_the_ngspice_message():
@@ -586,7 +658,7 @@ def test_stall_time_reads_the_ngspice_message():
 
 def test_held_longer_adds_half_a_step_to_the_hold_and_the_stop():
     # second input edge starts at 0.02 + 0.428616 / 0.6 + 1.97 = 2.70436 ns
-    again = ch.held_longer(STALLED, 2.70436)
+    again = held_longer(STALLED, 2.70436)
     assert (again.tw, again.tstop) == (1.97048, 4.92048)
     assert (again.slew, again.load, again.tmax, again.kind) == (STALLED.slew, STALLED.load, STALLED.tmax, "arc")
 
@@ -595,23 +667,23 @@ def test_held_longer_adds_half_a_step_to_the_hold_and_the_stop():
 def test_held_longer_refuses_a_stall_elsewhere(at):
     # the end of the first ramp, just past the second edge's start, the end of the second ramp
     with pytest.raises(spice.SpiceError, match="not at the start of the second input edge"):
-        ch.held_longer(STALLED, at)
+        held_longer(STALLED, at)
 
 
 def test_ask_retries_only_the_stalled_point_once():
     good = {"edges": []}
     requests = [("c", "deck0", STALLED), ("c", "deck1", STALLED)]
-    program = ch.ask(requests)
+    program = ask(requests)
     assert next(program) == requests
     again = program.send([{"stalled": 2.70436}, good])
-    assert again == [("c", "deck0", ch.held_longer(STALLED, 2.70436))]
+    assert again == [("c", "deck0", held_longer(STALLED, 2.70436))]
     with pytest.raises(StopIteration) as done:
         program.send([{"edges": ["redone"]}])
     assert done.value.value == [{"edges": ["redone"]}, good]
 
 
 def test_ask_fails_when_the_longer_hold_stalls_too():
-    program = ch.ask([("c", "deck0", STALLED)])
+    program = ask([("c", "deck0", STALLED)])
     next(program)
     program.send([{"stalled": 2.70436}])
     with pytest.raises(spice.SpiceError, match="stalled again"):
@@ -620,8 +692,8 @@ def test_ask_fails_when_the_longer_hold_stalls_too():
 
 @pytest.mark.parametrize("keep", [True, False])
 def test_take_errors_keeps_a_stall_only_when_asked(tmp_path, keep):
-    cache = spice.Cache(tmp_path / "cache", {"v": "1"})
-    r = ch.Runner(cache, tmp_path / "runs", 1, TH, 1, keep_stalls=keep)
+    cache = Cache(tmp_path / "cache", {"v": "1"})
+    r = Runner(cache, tmp_path / "runs", 1, TH, 1, keep_stalls=keep)
     other = "madebuf (plain): point (slew 0.1 ns, load 0.005 pF): Error: measure m_first failed"
     failures = r.take_errors(["k0", "k1", "k2"], [(0, STALL), (1, other), (None, STALL)])
     if keep:
@@ -633,8 +705,8 @@ def test_take_errors_keeps_a_stall_only_when_asked(tmp_path, keep):
 
 
 def test_a_second_run_on_the_same_run_folders_is_refused(tmp_path):
-    first = ch.hold_runs(tmp_path / "runs")
+    first = hold_runs(tmp_path / "runs")
     with pytest.raises(spice.SpiceError, match="in use by another run"):
-        ch.hold_runs(tmp_path / "runs")
+        hold_runs(tmp_path / "runs")
     first.close()
-    ch.hold_runs(tmp_path / "runs").close()
+    hold_runs(tmp_path / "runs").close()

@@ -25,7 +25,7 @@ def fixture_kit(case: str) -> Kit:
     return Kit({**SKY130, "liberty_dir": case, "netlist": "madeup.spice"}, root=CASES)
 
 
-# ---------------------------------------------------------------- real kit
+# REAL KIT
 
 @pytest.fixture(scope="module")
 def kit():
@@ -46,7 +46,7 @@ def test_paths(kit):
 
 def test_shipped_corners(kit):
     corners = kit.shipped_corners()
-    names = [c.name for c in corners]
+    names = [corner.name for corner in corners]
     assert names == sorted(names)
     assert Corner(TT, "tt", 1.80, 25.0) in corners
     assert Corner("ff_n40C_1v95", "ff", 1.95, -40.0) in corners
@@ -56,26 +56,26 @@ def test_shipped_corners(kit):
 
 
 def test_header_tt(kit):
-    h = kit.header(TT)
-    assert h.library == "sky130_fd_sc_hd__tt_025C_1v80"
-    assert (h.input_threshold_pct_rise, h.input_threshold_pct_fall,
-            h.output_threshold_pct_rise, h.output_threshold_pct_fall) == (50, 50, 50, 50)
-    assert (h.slew_lower_threshold_pct_rise, h.slew_lower_threshold_pct_fall) == (20, 20)
-    assert (h.slew_upper_threshold_pct_rise, h.slew_upper_threshold_pct_fall) == (80, 80)
-    assert h.slew_derate_from_library == 1.0
-    assert (h.time_unit, h.capacitive_load_unit, h.current_unit, h.voltage_unit) == \
+    header = kit.header(TT)
+    assert header.library == "sky130_fd_sc_hd__tt_025C_1v80"
+    assert (header.input_threshold_pct_rise, header.input_threshold_pct_fall,
+            header.output_threshold_pct_rise, header.output_threshold_pct_fall) == (50, 50, 50, 50)
+    assert (header.slew_lower_threshold_pct_rise, header.slew_lower_threshold_pct_fall) == (20, 20)
+    assert (header.slew_upper_threshold_pct_rise, header.slew_upper_threshold_pct_fall) == (80, 80)
+    assert header.slew_derate_from_library == 1.0
+    assert (header.time_unit, header.capacitive_load_unit, header.current_unit, header.voltage_unit) == \
         ("1ns", (1.0, "pf"), "1mA", "1V")
-    assert h.driver_waveform_name == "ramp" and len(h.driver_waveform_index_1) > 2
-    assert ("VPWR", "vdd") in h.voltage_map and ("VGND", "gnd") in h.voltage_map
+    assert header.driver_waveform_name == "ramp" and len(header.driver_waveform_index_1) > 2
+    assert ("VPWR", "vdd") in header.voltage_map and ("VGND", "gnd") in header.voltage_map
 
 
 def test_clkbuf_1(cells):
-    c = cells["clkbuf_1"]
-    assert c.area > 0 and c.footprint == "sky130_fd_sc_hd__clkbuf"
-    assert [(p.name, p.direction, p.function) for p in c.pins] == [("A", "input", None), ("X", "output", "(A)")]
-    assert sorted((p.name, p.pg_type) for p in c.pg_pins) == [
+    cell = cells["clkbuf_1"]
+    assert cell.area > 0 and cell.footprint == "sky130_fd_sc_hd__clkbuf"
+    assert [(p.name, p.direction, p.function) for p in cell.pins] == [("A", "input", None), ("X", "output", "(A)")]
+    assert sorted((p.name, p.pg_type) for p in cell.pg_pins) == [
         ("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")]
-    [arc] = c.arcs
+    [arc] = cell.arcs
     assert (arc.related_pin, arc.pin, arc.timing_sense, arc.timing_type) == \
         ("A", "X", "positive_unate", "combinational")
     assert (len(arc.index_1), len(arc.index_2)) == (7, 7)
@@ -86,8 +86,8 @@ def test_clkinv_4(cells):
     assert [(a.related_pin, a.pin, a.timing_sense) for a in cells["clkinv_4"].arcs] == [("A", "Y", "negative_unate")]
 
 
-# The kit's 11 timing groups of the six cells of C1 as this reader sees them; none has a when.
-C1_GROUPS = {
+# The kit's 11 timing groups of six cells as this reader sees them; none has a when.
+SIX_CELL_GROUPS = {
     "clkbuf_1": [("A", "X", "positive_unate")],
     "clkinv_4": [("A", "Y", "negative_unate")],
     "clkbuf_8": [("A", "X", "positive_unate")],
@@ -98,12 +98,22 @@ C1_GROUPS = {
 }
 
 
-@pytest.mark.parametrize("name", sorted(C1_GROUPS))
+@pytest.mark.parametrize("name", sorted(SIX_CELL_GROUPS))
 def test_timing_groups_of_the_six_cells(kit, name):
-    c = kit.cell(TT, f"sky130_fd_sc_hd__{name}")
-    assert [(a.related_pin, a.pin, a.timing_sense) for a in c.arcs] == C1_GROUPS[name]
-    assert all(a.timing_type == "combinational" and a.when is None for a in c.arcs)
-    assert all((len(a.index_1), len(a.index_2)) == (7, 7) for a in c.arcs)
+    cell = kit.cell(TT, f"sky130_fd_sc_hd__{name}")
+    assert [(a.related_pin, a.pin, a.timing_sense) for a in cell.arcs] == SIX_CELL_GROUPS[name]
+    assert all(a.timing_type == "combinational" and a.when is None for a in cell.arcs)
+    assert all((len(a.index_1), len(a.index_2)) == (7, 7) for a in cell.arcs)
+
+
+@pytest.mark.parametrize("name, inputs, outputs", [
+    ("mux2_1", ["A0", "A1", "S"], ["X"]),
+    ("a21oi_2", ["A1", "A2", "B1"], ["Y"]),
+    ("clkbuf_1", ["A"], ["X"]),
+])
+def test_inputs_and_outputs_in_the_kit_order(kit, name, inputs, outputs):
+    cell = kit.cell(TT, f"sky130_fd_sc_hd__{name}")
+    assert (cell.inputs, cell.outputs) == (inputs, outputs)
 
 
 def test_cell_parses_its_own_group_only(kit, monkeypatch):
@@ -129,7 +139,7 @@ def test_cell_missing(kit):
         kit.netlist("sky130_fd_sc_hd__nocell_1")
 
 
-# ---------------------------------------------------------------- environment and names
+# ENVIRONMENT AND NAMES
 
 def test_nokit():
     with pytest.raises(KitError, match=re.escape(str(pdk_root() / "nokit"))):
@@ -152,7 +162,7 @@ def test_pdk_root_not_a_folder(monkeypatch):
 
 def test_config_key_missing():
     with pytest.raises(KitError, match="liberty_dir"):
-        Kit({k: v for k, v in SKY130.items() if k != "liberty_dir"}, root=CASES)
+        Kit({key: value for key, value in SKY130.items() if key != "liberty_dir"}, root=CASES)
 
 
 @pytest.mark.parametrize("name, corner", [
@@ -187,26 +197,26 @@ def test_liberty_missing():
         fixture_kit("good").header("ss_n40C_1v60")
 
 
-# ---------------------------------------------------------------- made-up Liberty
+# MADE-UP LIBERTY
 
 def test_fixture_header():
-    k = fixture_kit("good")
-    assert k.shipped_corners() == [Corner(TT, "tt", 1.80, 25.0)] and k.corner_variants() == []
-    h = k.header()
-    assert h.driver_waveform_index_1 == [0.02, 0.2, 2.0]
-    assert h.voltage_map == [("VGND", "gnd"), ("VPWR", "vdd")]
-    assert h.pulling_resistance_unit == "1kohm" and h.leakage_power_unit == "1nW"
+    kit = fixture_kit("good")
+    assert kit.shipped_corners() == [Corner(TT, "tt", 1.80, 25.0)] and kit.corner_variants() == []
+    header = kit.header()
+    assert header.driver_waveform_index_1 == [0.02, 0.2, 2.0]
+    assert header.voltage_map == [("VGND", "gnd"), ("VPWR", "vdd")]
+    assert header.pulling_resistance_unit == "1kohm" and header.leakage_power_unit == "1nW"
 
 
 def test_fixture_cell():
-    c = fixture_kit("good").cell(TT, "sky130_fd_sc_hd__madeup_1")
-    assert (c.name, c.area, c.footprint) == ("sky130_fd_sc_hd__madeup_1", 1.25, "sky130_fd_sc_hd__madeup")
-    assert c.pg_pins == [PgPin("VGND", "primary_ground", "VGND", related_bias_pin="VNB"),
+    cell = fixture_kit("good").cell(TT, "sky130_fd_sc_hd__madeup_1")
+    assert (cell.name, cell.area, cell.footprint) == ("sky130_fd_sc_hd__madeup_1", 1.25, "sky130_fd_sc_hd__madeup")
+    assert cell.pg_pins == [PgPin("VGND", "primary_ground", "VGND", related_bias_pin="VNB"),
                          PgPin("VNB", "pwell", "VNB", physical_connection="device_layer")]
-    assert c.pins == [Pin("S", "input", None, "VPWR", "VGND"), Pin("R", "input"),
+    assert cell.pins == [Pin("S", "input", None, "VPWR", "VGND"), Pin("R", "input"),
                       Pin("X", "output", "(S)", "VPWR", "VGND")]
     # file order kept (positive before negative); indices of cell_rise, of cell_fall for a clear arc
-    assert c.arcs == [
+    assert cell.arcs == [
         Arc("S", "X", "positive_unate", "combinational", [0.02, 0.2, 2.0], [0.001, 0.01]),
         Arc("S", "X", "negative_unate", "combinational", [0.02, 0.2, 2.0], [0.001, 0.01]),
         Arc("R", "X", "positive_unate", "clear", [0.05, 0.5, 5.0], [0.002, 0.02]),
@@ -215,8 +225,8 @@ def test_fixture_cell():
 
 def test_fixture_when_is_read(tmp_path):
     old = 'related_pin : "S";\n                timing_sense : "negative_unate";'
-    k = edited_kit(tmp_path, old, old + '\n                when : "!R";')
-    arcs = k.cell(TT, "sky130_fd_sc_hd__madeup_1").arcs
+    kit = edited_kit(tmp_path, old, old + '\n                when : "!R";')
+    arcs = kit.cell(TT, "sky130_fd_sc_hd__madeup_1").arcs
     assert [a.when for a in arcs] == [None, "!R", None]
 
 
@@ -278,15 +288,15 @@ DERATE = "slew_derate_from_library : 1.0000000000"
 
 @pytest.mark.parametrize("derate", ["0.5", "0.999"])
 def test_header_refuses_a_derate_below_one(tmp_path, derate):
-    k = edited_kit(tmp_path, DERATE, f"slew_derate_from_library : {derate}")
-    path = re.escape(str(k.liberty_path(TT)))
+    kit = edited_kit(tmp_path, DERATE, f"slew_derate_from_library : {derate}")
+    path = re.escape(str(kit.liberty_path(TT)))
     with pytest.raises(KitError, match=rf"{path}: slew_derate_from_library is {derate}, .* assume 1\.0"):
-        k.header()
+        kit.header()
 
 
 def test_header_accepts_a_derate_of_one(tmp_path):
-    k = edited_kit(tmp_path, DERATE, "slew_derate_from_library : 1.0")
-    assert k.header().slew_derate_from_library == 1.0
+    kit = edited_kit(tmp_path, DERATE, "slew_derate_from_library : 1.0")
+    assert kit.header().slew_derate_from_library == 1.0
 
 
 def test_header_reads_to_first_cell_only(tmp_path):
@@ -294,18 +304,18 @@ def test_header_reads_to_first_cell_only(tmp_path):
     lib.mkdir(parents=True)
     cut = GOOD.index('    cell ("sky130_fd_sc_hd__madeup_1")')
     (lib / "sky130_fd_sc_hd__tt_025C_1v80.lib").write_text(GOOD[:cut] + '    cell ("broken_1") {\n  area : ((( \n')
-    k = Kit({**SKY130, "liberty_dir": "lib"}, root=tmp_path)
-    assert k.header().library == "sky130_fd_sc_hd__tt_025C_1v80"
+    kit = Kit({**SKY130, "liberty_dir": "lib"}, root=tmp_path)
+    assert kit.header().library == "sky130_fd_sc_hd__tt_025C_1v80"
     with pytest.raises(KitError, match=r"broken_1: unbalanced braces"):
-        k.cell(TT, "broken_1")
+        kit.cell(TT, "broken_1")
 
 
 def test_fixture_netlist():
-    k = fixture_kit("good")
-    ports, text = k.netlist("sky130_fd_sc_hd__madeup_1")
+    kit = fixture_kit("good")
+    ports, text = kit.netlist("sky130_fd_sc_hd__madeup_1")
     assert ports == ["S", "R", "VGND", "VNB", "VPB", "VPWR", "X"]
     assert text.splitlines()[0] == ".subckt sky130_fd_sc_hd__madeup_1 S R VGND VNB VPB VPWR"
-    assert text.endswith(".ends\n") and text in k.netlist_path.read_text()
+    assert text.endswith(".ends\n") and text in kit.netlist_path.read_text()
     with pytest.raises(KitError, match=r"madeup_2 has no \.ends"):
-        k.netlist("sky130_fd_sc_hd__madeup_2")
-    assert k.netlist("sky130_fd_sc_hd__madeup_3")[0] == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+        kit.netlist("sky130_fd_sc_hd__madeup_2")
+    assert kit.netlist("sky130_fd_sc_hd__madeup_3")[0] == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]

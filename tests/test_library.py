@@ -12,14 +12,19 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from snapccs import ccs, cli
+from snapccs import ccs, characterise, unseen
+from snapccs.cache import Cache
+from snapccs.grid import bilinear, bound_used
 from snapccs.kit import Kit
 from snapccs.liberty import read_back
+from snapccs.project import load_config
+from snapccs.runner import Runner
+from snapccs.tables import quantities
 
 LIB = Path("build/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib")
 CONFIG = Path("configs/sky130_hd.toml")
-C3_START_NS = 0.0334       # after the ramp start; the review gave 133.4 ps in its own deck's time base
-LIMIT_BYTES = 100_000     # B5: no file under build/ other than Liberty exceeds 100 kB
+BUMP_END_NS = 0.0334      # ns after the ramp start
+LIMIT_BYTES = 100_000     # no file under build/ other than Liberty exceeds 100 kB
 
 
 @pytest.fixture(scope="module")
@@ -114,20 +119,19 @@ def test_vector_half_charge_time_matches_the_delay_table(lib):
     assert worst > 0.0
 
 
-def test_c3_case_starts_at_the_charge_zero(lib):
-    # design review C3: clkbuf_1 rising at 10 ps into 0.5 fF dips below 0 V before it rises; the
-    # vector starts where the charge is zero again, about 84 % of the peak current.
+def test_clkbuf_1_rising_into_the_smallest_load_starts_at_the_charge_zero(lib):
+    # clkbuf_1 rising at 10 ps into 0.5 fF dips below 0 V before it rises; the vector starts where the
+    # charge is zero again, at about 84 % of the peak current.
     (t,) = [t for cell, t in timings(lib) if cell == "sky130_fd_sc_hd__clkbuf_1"]
     v = vectors(t, "rise")[(0.01, 0.0005)]
     times, cur = arr(v, "index_3")[0], arr(v, "values")[0]
-    assert times[0] == pytest.approx(C3_START_NS, abs=0.001)
+    assert times[0] == pytest.approx(BUMP_END_NS, abs=0.001)
     assert 0.7 <= cur[0] / cur.max() <= 0.95
     assert np.all(cur > 0)
     ccs.check_vector_charge(times, cur, 0.0005, 1.8, "rise")
 
 
 def test_clkinv_4_fast_slew_small_loads_reach_the_rail(lib):
-    # design review L1
     vdd = float(lib["nom_voltage"])
     (t,) = [t for cell, t in timings(lib) if cell == "sky130_fd_sc_hd__clkinv_4"]
     for d, v0 in (("rise", 0.0), ("fall", vdd)):
@@ -144,7 +148,7 @@ def test_clkinv_4_fast_slew_small_loads_reach_the_rail(lib):
     assert arr(bumped, "index_3")[0][0] > 0.0 and arr(bumped, "values")[0][0] < 0
 
 
-# DESIGN REVIEW B5
+# BUILD FOLDER
 
 
 def test_build_holds_no_large_file_but_liberty(built):
@@ -157,7 +161,7 @@ def test_build_holds_no_large_file_but_liberty(built):
     assert not big, "files over 100 kB under build/: " + ", ".join(big)
 
 
-# DESIGN REVIEW B4
+# A COPY AT ANOTHER ROOT
 
 
 def strip_comments(text: str) -> str:
@@ -190,7 +194,7 @@ def test_copy_at_another_root_rebuilds_from_the_cache(built, tmp_path):
 
 @pytest.fixture(scope="module")
 def kit_arcs(built):
-    cfg = cli.load_config(built / CONFIG)
+    cfg = load_config(built / CONFIG)
     kit = Kit(cfg["kit"])
     return {(name, a.related_pin, a.pin): a for name in cfg["library"]["cells"]
             for a in kit.cell(cfg["kit"]["header_corner"], name).arcs}
@@ -259,11 +263,10 @@ def test_tables_have_the_kit_index_widened_by_midpoints(lib, kit_arcs):
 def setup_runner(built):
     """The configuration's arc jobs run again from the cache (every state's figures per point), and a
     runner on the same cache for points the grid does not hold."""
-    from snapccs import characterise as ch, spice
-    st = cli.Setup(cli.load_config(built / CONFIG), built)
-    runner = ch.Runner(spice.Cache(built / "build" / "cache", st.versions()), built / "build" / "runs", 2,
+    st = characterise.Setup(load_config(built / CONFIG), built)
+    runner = Runner(Cache(built / "build" / "cache", st.versions()), built / "build" / "runs", 2,
                        st.thresholds(), 1, out=open(os.devnull, "w"), keep_stalls=True)
-    ch.characterise(st.jobs, runner, out=open(os.devnull, "w"))
+    characterise.characterise(st.jobs, runner, out=open(os.devnull, "w"))
     assert runner.stats.transients == 0
     return st, runner
 
@@ -339,29 +342,27 @@ OFF_GRID = [("A0", 0.758, 0.000751), ("A0", 1.45, 0.00506), ("A1", 1.45, 0.00506
 
 @pytest.mark.parametrize("related, slew, load", OFF_GRID)
 def test_conditional_groups_hold_ngspice_off_the_grid(lib, setup_runner, state_jobs, related, slew, load):
-    from snapccs import characterise as ch
     st, runner = setup_runner
     job = state_jobs[("mux2_1", related, "positive_unate")]
     groups = written_groups(lib, "mux2_1", related, "positive_unate")
     results = runner.run([(job.cell, deck, job.point(slew, load)) for deck in job.decks])
     used = {}
     for when, result in zip(job.conditions, results):
-        simulated = ch.quantities(result)
+        simulated = quantities(result)
         for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             g = groups[when].get_group(table)
-            written = ch.bilinear(arr(g, "index_1")[0], arr(g, "index_2")[0], arr(g, "values"), slew, load)
-            used[(when, table)] = ch.bound_used(written, simulated[table], st.bound["pct"], st.bound["ps"])
+            written = bilinear(arr(g, "index_1")[0], arr(g, "index_2")[0], arr(g, "values"), slew, load)
+            used[(when, table)] = bound_used(written, simulated[table], st.bound["pct"], st.bound["ps"])
     worst = max(used, key=used.get)
     assert used[worst] <= 1.0, (worst, used[worst])
 
 
-# UNSEEN MIDPOINTS BY A SECOND SIMULATION
+# UNSEEN POINTS BY A SECOND SIMULATION
 
 
-def test_worst_unseen_midpoint_by_a_second_simulation(lib, setup_runner, state_jobs, tmp_path):
-    # The summary's worst figure again from scratch: ngspice in a fresh cache at its midpoint, the written
+def test_worst_unseen_point_by_a_second_simulation(lib, setup_runner, state_jobs, tmp_path):
+    # The summary's worst figure again from scratch: ngspice in a fresh cache at its point, the written
     # table interpolated there, and |written - ngspice| / max(5 % of ngspice, 2 ps) by hand.
-    from snapccs import characterise as ch, spice, unseen
     st, _ = setup_runner
     summary = unseen.read(st.root / "build" / "summary.json")
     part, table, used, (slew, load) = unseen.rows(summary)[0]
@@ -369,13 +370,13 @@ def test_worst_unseen_midpoint_by_a_second_simulation(lib, setup_runner, state_j
     related = arc.split("->")[0]
     job = state_jobs[(cell.removeprefix("sky130_fd_sc_hd__"), related, sense)]
     m = job.conditions.index(when[0] if when else None)
-    fresh = ch.Runner(spice.Cache(tmp_path / "cache", st.versions()), tmp_path / "runs", 1, st.thresholds(), 1,
+    fresh = Runner(Cache(tmp_path / "cache", st.versions()), tmp_path / "runs", 1, st.thresholds(), 1,
                       out=open(os.devnull, "w"), keep_stalls=True)
     (result,) = fresh.run([(job.cell, job.decks[m], job.point(slew, load))])
     assert fresh.stats.transients == 1
-    simulated = ch.quantities(result)[table]
+    simulated = quantities(result)[table]
     g = written_groups(lib, cell.removeprefix("sky130_fd_sc_hd__"), related, sense)[when[0] if when else None]
     t = g.get_group(table)
-    written = ch.bilinear(arr(t, "index_1")[0], arr(t, "index_2")[0], arr(t, "values"), slew, load)
+    written = bilinear(arr(t, "index_1")[0], arr(t, "index_2")[0], arr(t, "values"), slew, load)
     by_hand = abs(written - simulated) / max(0.05 * abs(simulated), 0.002)
     assert by_hand == pytest.approx(used, rel=1e-3, abs=1e-3)

@@ -1,6 +1,7 @@
 import pytest
 
-from snapccs.logic import Expression, FunctionError, condition, sensitizing_states, state_label
+from snapccs.logic import Expression, FunctionError, arc_states, condition, sensitizing_states, state_label
+from snapccs.model import Arc, Cell, Pin
 
 MUX = "(A0&!S) | (A1&S)"
 A21OI = "(!A1&!B1) | (!A2&!B1)"
@@ -72,6 +73,41 @@ def test_condition_in_the_kit_style():
 
 def test_each_condition_holds_in_its_own_state_only():
     states = sensitizing_states("(!((A1&A2)|B1))", ["A1", "A2", "B1"], "B1", "negative_unate")
-    assert [condition(s) for s in states] == ["!A1&!A2", "!A1&A2", "A1&!A2"]
-    for s in states:
-        assert [Expression(condition(t))(s) for t in states] == [t == s for t in states]
+    assert [condition(state) for state in states] == ["!A1&!A2", "!A1&A2", "A1&!A2"]
+    for state in states:
+        assert [Expression(condition(other))(state) for other in states] == [other == state for other in states]
+
+
+def made_cell(function, inputs=("A1", "A2", "B1"), output="Y"):
+    pins = [Pin(name, "input") for name in inputs] + [Pin(output, "output", function)]
+    return Cell(name="made_1", area=1.0, footprint=None, pg_pins=[], pins=pins, arcs=[])
+
+
+def made_arc(related, sense, pin="Y", when=None):
+    return Arc(related, pin, sense, "combinational", [0.01], [0.001], when)
+
+
+def test_arc_states_of_a21oi_b1_in_binary_order():
+    assert arc_states(made_cell(A21OI), made_arc("B1", "negative_unate")) == \
+        [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]
+
+
+def test_arc_states_take_the_when_and_the_kit_order_of_the_inputs():
+    cell = made_cell(A21OI, inputs=("B1", "A2", "A1"))
+    assert arc_states(cell, made_arc("B1", "negative_unate", when="!A1")) == \
+        [{"A2": 0, "A1": 0}, {"A2": 1, "A1": 0}]
+
+
+def test_arc_states_refuse_an_arc_no_state_sensitizes():
+    with pytest.raises(FunctionError, match=r"made_1/B1->Y/positive_unate: no side state sensitizes the arc"):
+        arc_states(made_cell(A21OI), made_arc("B1", "positive_unate"))
+
+
+def test_arc_states_refuse_an_output_without_function():
+    with pytest.raises(FunctionError, match=r"made_1/B1->Y/negative_unate: output pin Y has no function"):
+        arc_states(made_cell(None), made_arc("B1", "negative_unate"))
+
+
+def test_arc_states_name_the_arc_on_a_garbled_function():
+    with pytest.raises(FunctionError, match=r"made_1/B1->Y/negative_unate: .*C not among the inputs"):
+        arc_states(made_cell("B1 & C"), made_arc("B1", "negative_unate"))

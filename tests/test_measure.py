@@ -13,7 +13,7 @@ def ramp(t, t0, width, v0, v1):
     return v0 + (v1 - v0) * np.clip((t - t0) / width, 0.0, 1.0)
 
 
-# ---- check / crossings ------------------------------------------------------------------
+# CHECK AND CROSSINGS
 
 def test_crossing_of_known_ramp_is_exact():
     t = np.array([0.0, 1.0, 2.0, 3.0])
@@ -71,7 +71,7 @@ def test_no_crossing_raises_with_message():
         first_crossing(t, [0.0, 1.0, 1.8], 0.9, "rise", t_from=1.5)
 
 
-# ---- delay / slew -----------------------------------------------------------------------
+# DELAY AND SLEW
 
 T = np.linspace(0.0, 2.0, 2001)
 
@@ -128,7 +128,7 @@ def test_last_crossing_skips_a_glitch():
         pytest.approx(0.5 + 0.1 * 5 / 6 - 0.5, abs=1e-12)
 
 
-# ---- charge -----------------------------------------------------------------------------
+# CHARGE
 
 def test_charge_of_constant_current_with_interpolated_ends():
     t = np.array([0.0, 1.0, 2.0, 3.0])
@@ -160,7 +160,7 @@ def test_cumulative_charge_matches_charge():
         cumulative_charge(t, i, 1.5)
 
 
-# ---- settled ----------------------------------------------------------------------------
+# SETTLED
 
 @pytest.mark.parametrize("frac, ok", [(0.999, True), (0.9989, False),
                                       (1.001, True), (1.0011, False)])
@@ -182,7 +182,7 @@ def test_settled_at_an_earlier_time():
     assert not settled(t, v, VDD, VDD, t_end=0.5)
 
 
-# ---- receiver capacitance ---------------------------------------------------------------
+# RECEIVER CAPACITANCE
 
 @pytest.mark.parametrize("direction", ["rise", "fall"])
 def test_receiver_caps_of_ideal_capacitor(direction):

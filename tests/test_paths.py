@@ -7,47 +7,56 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from snapccs import cli, paths, spice
-from snapccs.characterise import bilinear
+from snapccs import characterise, spice
+from snapccs.decks import TD, Deck, Point
+from snapccs.grid import bilinear
 from snapccs.kit import Kit
 from snapccs.liberty import read_back
 from snapccs.measure import MeasureError
 from snapccs.model import Corner
+from snapccs.paths import CODE, judged_pins, path_runner
+from snapccs.paths.cases import PathsError, load_description, read_cases, write_cases
+from snapccs.paths.deck import path_deck, path_decks, path_point, reduce_path
+from snapccs.paths.judge import (EDGES, Outcome, combine_runs, compare, misses, verdicts, worst,
+                                 worst_over_states)
+from snapccs.paths.opensta import parse_sta, run_sta
+from snapccs.paths.report import report
+from snapccs.project import load_config
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "paths"
 CORNER = Corner(name="tt_025C_1v80", process="tt", vdd=1.8, temp=25.0)
-TH = {f"{name}_{d}": pct
+THRESHOLDS = {f"{name}_{d}": pct
       for name, pct in (("input_threshold_pct", 50.0), ("output_threshold_pct", 50.0),
                         ("slew_lower_threshold_pct", 20.0), ("slew_upper_threshold_pct", 80.0))
       for d in ("rise", "fall")}
-TH["slew_derate_from_library"] = 1.0
+THRESHOLDS["slew_derate_from_library"] = 1.0
 
 
 @pytest.fixture(scope="module")
 def kit():
-    cfg = cli.load_config(ROOT / "configs" / "sky130_hd.toml")
+    cfg = load_config(ROOT / "configs" / "sky130_hd.toml")
     return Kit(cfg["kit"]), cfg["kit"]["header_corner"]
 
 
 @pytest.fixture(scope="module")
 def design():
-    return paths.read_cases(CASES)
+    return read_cases(CASES)
 
 
 # CASE FILES
 
 def test_committed_cases_are_what_the_description_writes(kit, tmp_path):
     k, corner = kit
-    specs = paths.load_description(CASES / "paths.toml")
+    specs = load_description(CASES / "paths.toml")
     names = {s.driver for s in specs} | {c for s in specs for _, c, _ in s.receivers}
-    paths.write_cases(specs, {n: k.cell(corner, n) for n in names}, tmp_path)
+    write_cases(specs, {n: k.cell(corner, n) for n in names}, tmp_path)
     for name in ("paths.v", "paths.spef", "paths.sdc"):
         assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
 
 
 def test_cases_drive_rc_nets_of_5_to_45_ff_from_every_cell(design):
-    specs = paths.load_description(CASES / "paths.toml")
+    specs = load_description(CASES / "paths.toml")
     assert len(specs) >= 6
     drivers = {(s.driver.removeprefix("sky130_fd_sc_hd__"), s.driver_pin) for s in specs}
     assert {("clkbuf_1", None), ("clkinv_4", None), ("clkbuf_8", None), ("buf_2", None),
@@ -60,8 +69,8 @@ def test_cases_drive_rc_nets_of_5_to_45_ff_from_every_cell(design):
     assert {0.334, 0.454} <= {s.slew for s in specs if s.driver.endswith("clkbuf_1")}
     assert len(design.ports) == len(specs)
     for port, spec in zip(design.ports, specs):
-        conns = design.instances[f"d{port[2:]}"][1]
-        (net,) = {n for n in conns.values() if n not in design.inputs}
+        connections = design.instances[f"d{port[2:]}"][1]
+        (net,) = {n for n in connections.values() if n not in design.inputs}
         total = sum(ff for _, ff in design.parasitics[net]["caps"])
         assert total == pytest.approx(sum(c for _, _, c in spec.segments))
 
@@ -134,31 +143,31 @@ def test_garbled_case_files_fail(tmp_path, name, old, new, words):
     text = (copy / name).read_text()
     assert old in text
     (copy / name).write_text(text.replace(old, new, 1))
-    with pytest.raises(paths.PathsError, match=words):
-        paths.read_cases(copy)
+    with pytest.raises(PathsError, match=words):
+        read_cases(copy)
 
 
 def test_missing_case_file_fails(tmp_path):
     copy = tmp_path / "cases"
     shutil.copytree(CASES, copy)
     (copy / "paths.spef").unlink()
-    with pytest.raises(paths.PathsError, match="paths.spef"):
-        paths.read_cases(copy)
+    with pytest.raises(PathsError, match="paths.spef"):
+        read_cases(copy)
 
 
 def test_description_with_a_segment_from_a_later_node_fails(tmp_path):
     bad = tmp_path / "paths.toml"
     bad.write_text('[[path]]\ndriver = "x"\nslew = 0.1\nsegments = [[1, 10.0, 5.0]]\nreceivers = [[1, "y", 1.0]]\n')
-    with pytest.raises(paths.PathsError, match="earlier node"):
-        paths.load_description(bad)
+    with pytest.raises(PathsError, match="earlier node"):
+        load_description(bad)
 
 
 # NGSPICE DECK AND REDUCTION
 
 def test_path_deck_of_an_inverter_path(design, kit):
     k, corner = kit
-    deck = paths.path_deck(design, "in8", k, corner, CORNER)
-    names = [(n, inv) for n, _, inv, _ in deck.meta["pins"]]
+    deck = path_deck(design, "in8", k, corner, CORNER)
+    names = [(name, inverted) for name, _, inverted, _ in deck.meta["pins"]]
     assert names == [("d8/A", False), ("d8/Y", True), ("r8_1/A", True), ("r8_1/Y", False),
                      ("r8_2/A", True), ("r8_2/X", True)]
     assert deck.inp == "in8" and deck.out_first == "fall"
@@ -168,31 +177,37 @@ def test_path_deck_of_an_inverter_path(design, kit):
     assert deck.saves == ("v(in8)", "v(d8_y)", "v(r8_1_a)", "v(out8_1)", "v(r8_2_a)", "v(out8_2)")
 
 
+def test_path_cache_key_covers_files_that_exist():
+    package = ROOT / "snapccs"
+    assert all((package / name).is_file() for name in CODE)
+    assert "paths/deck.py" in CODE and "decks/paths.sp" in CODE
+
+
 def chain(delays, inverted, slew=0.06, tw=1.0, tstop=2.2):
     """Waveforms of an ideal chain: each pin is the input ramp delayed, inverted where asked (ngspice units)."""
-    deck = spice.Deck(cell="paths in9", flavour="plain", corner="tt", text="", inp="in9", out="p1",
-                      in_dir="rise", out_first="rise", vdd=1.8,
-                      saves=("v(in9)",) + tuple(f"v(p{k})" for k in range(1, len(delays) + 1)),
-                      meta={"pins": [("d9/A", "in9", False, False)] +
-                            [(f"u{k}/Z", f"p{k}", inv, True) for k, inv in enumerate(inverted, start=1)]})
-    pt = spice.Point(slew=slew, load=0.0, tw=tw, tstop=tstop, tmax=0.0001, kind="paths")
+    deck = Deck(cell="paths in9", flavour="plain", corner="tt", text="", inp="in9", out="p1",
+                in_dir="rise", out_first="rise", vdd=1.8,
+                saves=("v(in9)",) + tuple(f"v(p{k})" for k in range(1, len(delays) + 1)),
+                meta={"pins": [("d9/A", "in9", False, False)] +
+                      [(f"u{k}/Z", f"p{k}", flip, True) for k, flip in enumerate(inverted, start=1)]})
+    point = Point(slew=slew, load=0.0, tw=tw, tstop=tstop, tmax=0.0001, kind="paths")
     t = np.linspace(0.0, tstop, 22001)
     tr = slew / 0.6
-    t2 = spice.TD + tr + tw
+    t2 = TD + tr + tw
 
-    def wave(delay, inv):
-        up = np.clip((t - spice.TD - delay) / tr, 0, 1)
+    def wave(delay, flip):
+        up = np.clip((t - TD - delay) / tr, 0, 1)
         down = np.clip((t - t2 - delay) / tr, 0, 1)
         v = 1.8 * (up - down)
-        return 1.8 - v if inv else v
+        return 1.8 - v if flip else v
 
-    vectors = [wave(0.0, False)] + [wave(d, inv) for d, inv in zip(delays, inverted)]
-    return deck, pt, t * 1e-9, vectors
+    vectors = [wave(0.0, False)] + [wave(d, flip) for d, flip in zip(delays, inverted)]
+    return deck, point, t * 1e-9, vectors
 
 
 def test_reduce_path_keys_each_pin_by_its_own_edge():
-    deck, pt, t, vectors = chain([0.05, 0.12], [True, False])
-    r = paths.reduce_path(deck, pt, t, vectors, {"trantime": 1.0}, TH)
+    deck, point, t, vectors = chain([0.05, 0.12], [True, False])
+    r = reduce_path(deck, point, t, vectors, {"trantime": 1.0}, THRESHOLDS)
     pins = r["pins"]
     assert pins["d9/A"]["rise"]["arrival"] == pytest.approx(0.0, abs=1e-9)
     assert pins["u1/Z"]["fall"]["arrival"] == pytest.approx(0.05, abs=1e-6)     # inverted: falls on the rise
@@ -205,13 +220,13 @@ def test_reduce_path_keys_each_pin_by_its_own_edge():
 
 @pytest.mark.parametrize("off, settled", [(0.0009, True), (0.0011, False)])
 def test_reduce_path_settling_just_past_the_limit(off, settled):
-    deck, pt, t, vectors = chain([0.05], [False])
+    deck, point, t, vectors = chain([0.05], [False])
     vectors[1][-1] = off * 1.8
     if settled:
-        paths.reduce_path(deck, pt, t, vectors, {}, TH)
+        reduce_path(deck, point, t, vectors, {}, THRESHOLDS)
     else:
         with pytest.raises(MeasureError, match="not settled"):
-            paths.reduce_path(deck, pt, t, vectors, {}, TH)
+            reduce_path(deck, point, t, vectors, {}, THRESHOLDS)
 
 
 # OPENSTA OUTPUT
@@ -221,7 +236,7 @@ GOOD = "calculator ccs_ceff\npin d1/X 0.165 0.104 0.187 0.072\npin r1_1/A 0.166 
 
 
 def test_parse_sta_reads_every_pin():
-    got = paths.parse_sta("ccs_ceff", 0, GOOD, PINS)
+    got = parse_sta("ccs_ceff", 0, GOOD, PINS)
     assert got["d1/X"] == {"rise": {"arrival": 0.165, "slew": 0.187}, "fall": {"arrival": 0.104, "slew": 0.072}}
 
 
@@ -239,8 +254,8 @@ def test_parse_sta_reads_every_pin():
     (0, GOOD.replace("done", "something else\ndone"), "unparsed line"),
 ])
 def test_parse_sta_fails_on_a_bad_run(code, text, words):
-    with pytest.raises(paths.PathsError, match=words):
-        paths.parse_sta("ccs_ceff", code, text, PINS)
+    with pytest.raises(PathsError, match=words):
+        parse_sta("ccs_ceff", code, text, PINS)
 
 
 # COMPARISON
@@ -248,45 +263,45 @@ def test_parse_sta_fails_on_a_bad_run(code, text, words):
 def rows(sta_rise, sta_fall=0.1):
     spice_figures = {"d1/X": {"rise": {"arrival": 0.2, "slew": 0.1}, "fall": {"arrival": 0.1, "slew": 0.05}}}
     sta_figures = {"d1/X": {"rise": {"arrival": sta_rise, "slew": 0.1}, "fall": {"arrival": sta_fall, "slew": 0.05}}}
-    return paths.compare(spice_figures, sta_figures, ["d1/X"])
+    return compare(spice_figures, sta_figures, ["d1/X"])
 
 
 @pytest.mark.parametrize("sta, missed", [(0.21998, False), (0.22002, True), (0.18002, False), (0.17998, True)])
 def test_gate_just_past_ten_percent(sta, missed):
     r = rows(sta)
     assert r[0].arrival_pct == pytest.approx(100 * (sta - 0.2) / 0.2)
-    assert bool(paths.misses(r)) is missed
-    outcome = paths.Outcome("dmp_ceff_elmore", rows=r)
-    assert bool(paths.verdicts([outcome])) is missed
+    assert bool(misses(r)) is missed
+    outcome = Outcome("dmp_ceff_elmore", rows=r)
+    assert bool(verdicts([outcome])) is missed
 
 
 def test_only_the_gated_calculators_fail_on_a_miss():
     r = rows(0.3)
-    assert paths.verdicts([paths.Outcome("prima", rows=r)]) == []
-    assert len(paths.verdicts([paths.Outcome("ccs_ceff", rows=r)])) == 1
+    assert verdicts([Outcome("prima", rows=r)]) == []
+    assert len(verdicts([Outcome("ccs_ceff", rows=r)])) == 1
 
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_worst_is_picked_in_either_order(order):
     r = rows(0.21, 0.093)                 # rise +5 %, fall -7 %
-    picked = paths.worst(r if order == 0 else list(reversed(r)), "arrival_pct")
+    picked = worst(r if order == 0 else list(reversed(r)), "arrival_pct")
     assert (picked.edge, picked.arrival_pct) == ("fall", pytest.approx(-7.0))
 
 
 def test_a_calculator_that_failed_fails_the_check_and_the_report_says_so():
-    failed = paths.Outcome("arnoldi", failure="OpenSTA with arnoldi: output is cut short")
-    assert paths.verdicts([failed]) == ["arnoldi: OpenSTA with arnoldi: output is cut short"]
-    specs = paths.load_description(CASES / "paths.toml")[:1]
+    failed = Outcome("arnoldi", failure="OpenSTA with arnoldi: output is cut short")
+    assert verdicts([failed]) == ["arnoldi: OpenSTA with arnoldi: output is cut short"]
+    specs = load_description(CASES / "paths.toml")[:1]
     figures = {"d1/X": {"rise": {"arrival": 0.2, "slew": 0.1}, "fall": {"arrival": 0.1, "slew": 0.05}}}
-    text = paths.report(specs, figures, ["d1/X"], [failed, paths.Outcome("prima", rows=rows(0.2))], "test")
+    text = report(specs, figures, ["d1/X"], [failed, Outcome("prima", rows=rows(0.2))], "test")
     assert "| arnoldi | no | failed: OpenSTA with arnoldi: output is cut short |" in text
     assert "| ccs_ceff | yes | failed: not run |" in text
 
 
 def test_zero_ngspice_arrival_cannot_be_judged():
     figures = {"d1/A": {"rise": {"arrival": 0.0, "slew": 0.1}, "fall": {"arrival": 0.0, "slew": 0.1}}}
-    with pytest.raises(paths.PathsError, match="cannot be judged"):
-        paths.compare(figures, figures, ["d1/A"])
+    with pytest.raises(PathsError, match="cannot be judged"):
+        compare(figures, figures, ["d1/A"])
 
 
 # SECOND SIMULATION
@@ -296,10 +311,10 @@ def test_path_one_driver_matches_the_arc_tables(built, design, kit):
     # wire's 5 fF and the receiver's pin capacitance, behind 40 ohm (0.4 ps of RC). 5 % or 2 ps.
     k, corner = kit
     lib = read_back(built / "build/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib")
-    st = cli.Setup(cli.load_config(built / "configs" / "sky130_hd.toml"), built)
-    deck = paths.path_deck(design, "in1", st.kit, corner, st.corner)
-    runner = paths.path_runner(st, built / "build", 1, out=io.StringIO())
-    (result,) = runner.run([(deck.cell, deck, paths.path_point(design.slews["in1"]))])
+    setup = characterise.Setup(load_config(built / "configs" / "sky130_hd.toml"), built, committed=False)
+    deck = path_deck(design, "in1", setup.kit, corner, setup.corner)
+    runner = path_runner(setup, built / "build", 1, out=io.StringIO())
+    (result,) = runner.run([(deck.cell, deck, path_point(design.slews["in1"]))])
     cells = {str(c.args[0]).strip('"'): c for c in lib.get_groups("cell")}
     receiver = cells["sky130_fd_sc_hd__clkinv_4"].get_group("pin", "A")
     timing = cells["sky130_fd_sc_hd__clkbuf_1"].get_group("pin", "X").get_groups("timing")[0]
@@ -326,7 +341,7 @@ STATES_9 = ["A1=0 A2=0", "A1=0 A2=1", "A1=1 A2=0"]
 
 
 def test_cases_pass_through_every_cell(design):
-    specs = paths.load_description(CASES / "paths.toml")
+    specs = load_description(CASES / "paths.toml")
     used = {cell for k, s in enumerate(specs, start=1) for _, cell, _ in s.instances(k)}
     assert {c.removeprefix("sky130_fd_sc_hd__") for c in used} == \
         {"clkbuf_1", "clkinv_4", "clkbuf_8", "buf_2", "mux2_1", "a21oi_2"}
@@ -348,8 +363,8 @@ def test_loader_refuses_bad_related_pins(kit, tmp_path, receivers, words):
     k, corner = kit
     bad = write_description(tmp_path / "paths.toml", f'[[path]]\ndriver = "{BUF}"\nslew = 0.1\n'
                                                      f'segments = [[0, 10.0, 5.0]]\nreceivers = {receivers}\n')
-    with pytest.raises(paths.PathsError, match=words):
-        paths.load_description(bad, lambda name: k.cell(corner, name))
+    with pytest.raises(PathsError, match=words):
+        load_description(bad, lambda name: k.cell(corner, name))
 
 
 def test_loader_refuses_a_multi_input_driver_beside_a_multi_input_receiver(kit, tmp_path):
@@ -357,17 +372,17 @@ def test_loader_refuses_a_multi_input_driver_beside_a_multi_input_receiver(kit, 
     bad = write_description(tmp_path / "paths.toml", f'[[path]]\ndriver = "{A21OI}"\ndriver_pin = "B1"\n'
                                                      f'slew = 0.1\nsegments = [[0, 10.0, 5.0]]\n'
                                                      f'receivers = [[1, "{MUX}", 5.0, "A1"]]\n')
-    with pytest.raises(paths.PathsError, match=r"path 1 has 2 multi-input instances \(d1, r1_1\)"):
-        paths.load_description(bad, lambda name: k.cell(corner, name))
+    with pytest.raises(PathsError, match=r"path 1 has 2 multi-input instances \(d1, r1_1\)"):
+        load_description(bad, lambda name: k.cell(corner, name))
 
 
 def one_path(kit, tmp_path, driver_pin):
     k, corner = kit
     text = (f'[[path]]\ndriver = "{A21OI}"\ndriver_pin = "{driver_pin}"\nslew = 0.1\n'
             f'segments = [[0, 10.0, 5.0]]\nreceivers = [[1, "{BUF}", 2.0]]\n')
-    specs = paths.load_description(write_description(tmp_path / "paths.toml", text), lambda n: k.cell(corner, n))
-    paths.write_cases(specs, {n: k.cell(corner, n) for n in (A21OI, BUF)}, tmp_path)
-    return paths.read_cases(tmp_path)
+    specs = load_description(write_description(tmp_path / "paths.toml", text), lambda n: k.cell(corner, n))
+    write_cases(specs, {n: k.cell(corner, n) for n in (A21OI, BUF)}, tmp_path)
+    return read_cases(tmp_path)
 
 
 def test_multi_state_driver_gets_free_side_ports_and_one_deck_a_state(kit, tmp_path):
@@ -382,7 +397,7 @@ def test_multi_state_driver_gets_free_side_ports_and_one_deck_a_state(kit, tmp_p
     assert "set_case_analysis" not in sdc and sdc.count("set_input_delay") == 1
     assert design.ports == ["in1"] and design.side_ports == ["in1_A1", "in1_A2"] and design.cases == {}
     assert design.disabled == {"d1": {"A1": "Y", "A2": "Y"}}
-    decks = paths.path_decks(design, "in1", k, corner, CORNER)
+    decks = path_decks(design, "in1", k, corner, CORNER)
     assert [d.meta["side"]["state"] for d in decks] == STATES_9
     assert "vside_in1_a1 in1_a1 0 0\nvside_in1_a2 in1_a2 0 1.8\n" in decks[1].text
     assert len({spice.deck_id(d) for d in decks}) == 3
@@ -404,7 +419,7 @@ def test_single_state_driver_is_held_by_case_analysis_and_runs_once(kit, tmp_pat
             "set_disable_timing -from A2 -to Y [get_cells d1]\n"
             "set_disable_timing -from B1 -to Y [get_cells d1]\n") in sdc
     assert design.cases == {"in1_A2": 1, "in1_B1": 0}
-    (deck,) = paths.path_decks(design, "in1", k, corner, CORNER)
+    (deck,) = path_decks(design, "in1", k, corner, CORNER)
     assert deck.meta["side"]["states"] == ["A2=1 B1=0"] and deck.meta["side"]["held"]
     assert deck.meta["arcs"][0] == ("d1/A1", "d1/Y", ())
     assert deck.meta["side_arcs"] == [("d1/A2", "d1/Y", "constant,constraint"),
@@ -413,7 +428,7 @@ def test_single_state_driver_is_held_by_case_analysis_and_runs_once(kit, tmp_pat
 
 def test_committed_mux_driver_runs_a_deck_a_state_with_the_net_behind_it(design, kit):
     k, corner = kit
-    decks = paths.path_decks(design, "in20", k, corner, CORNER)
+    decks = path_decks(design, "in20", k, corner, CORNER)
     assert [d.meta["side"]["state"] for d in decks] == ["A0=0 S=1", "A0=1 S=1"]
     assert "in20_A0" in design.side_ports and "in20_A0" not in design.cases and "in20_S" not in design.cases
     assert f"xd20 in20_a0 in20 in20_s vss vss vdd vdd d20_x {MUX}" in decks[0].text
@@ -424,16 +439,16 @@ def test_committed_mux_driver_runs_a_deck_a_state_with_the_net_behind_it(design,
     assert side["downstream"] == ["d20/X", "r20_1/A", "r20_1/Y", "r20_2/A", "r20_2/X"]
     assert decks[0].meta["side_pins"] == ["d20/A0", "d20/S"]
     assert decks[0].meta["side_arcs"] == [("d20/A0", "d20/X", "constraint"), ("d20/S", "d20/X", "constraint")]
-    assert paths.judged_pins(decks) == side["downstream"]
+    assert judged_pins(decks) == side["downstream"]
 
 
 def test_committed_cases_disable_every_side_pin(design):
     assert design.disabled["r9_2"] == {"A1": "Y", "A2": "Y"}
     assert design.disabled["d20"] == {"A0": "X", "S": "X"}
     assert design.disabled["r12_1"] == {"A1": "Y", "B1": "Y"}
-    side = {(inst, pin) for inst, (_, conns) in design.instances.items() for pin, net in conns.items()
-            if net in design.side_ports}
-    assert side == {(inst, pin) for inst, sides in design.disabled.items() for pin in sides}
+    side = {(instance, pin) for instance, (_, connections) in design.instances.items()
+            for pin, net in connections.items() if net in design.side_ports}
+    assert side == {(instance, pin) for instance, sides in design.disabled.items() for pin in sides}
 
 
 @pytest.mark.parametrize("old, new, port, words", [
@@ -451,9 +466,9 @@ def test_side_ports_that_do_not_fit_the_arc_fail(tmp_path, kit, old, new, port, 
     text = (copy / "paths.sdc").read_text()
     assert old in text
     (copy / "paths.sdc").write_text(text.replace(old, new, 1))
-    design = paths.read_cases(copy)
-    with pytest.raises(paths.PathsError, match=words):
-        paths.path_deck(design, port, k, corner, CORNER)
+    design = read_cases(copy)
+    with pytest.raises(PathsError, match=words):
+        path_deck(design, port, k, corner, CORNER)
 
 
 # OPENSTA ARC LISTING
@@ -470,7 +485,7 @@ STATE_ITEMS_9 = ((("A1", 0), ("A2", 0)), (("A1", 0), ("A2", 1)), (("A1", 1), ("A
 
 
 def sta_of_path_9(text):
-    return paths.parse_sta("ccs_ceff", 0, text, ["r9_2/Y"], ["r9_2/A1"], [("r9_2/B1", "r9_2/Y", STATE_ITEMS_9)],
+    return parse_sta("ccs_ceff", 0, text, ["r9_2/Y"], ["r9_2/A1"], [("r9_2/B1", "r9_2/Y", STATE_ITEMS_9)],
                            [("r9_2/A1", "r9_2/Y", "constraint")])
 
 
@@ -511,7 +526,7 @@ def test_parse_sta_takes_untimed_side_pins_a_group_a_state_and_disabled_side_arc
 ])
 def test_parse_sta_fails_on_a_timed_side_pin_or_a_wrong_arc(old, new, words):
     assert old in SIDE_GOOD
-    with pytest.raises(paths.PathsError, match=words):
+    with pytest.raises(PathsError, match=words):
         sta_of_path_9(SIDE_GOOD.replace(old, new, 1))
 
 
@@ -522,7 +537,7 @@ HELD_GOOD = ("calculator ccs_ceff\npin r12_1/A1 -INF -INF 0.000000 0.000000\n"
 
 
 def sta_of_path_12(text):
-    return paths.parse_sta("ccs_ceff", 0, text, ["r12_1/Y"], ["r12_1/A1"], [("r12_1/A2", "r12_1/Y", ())],
+    return parse_sta("ccs_ceff", 0, text, ["r12_1/Y"], ["r12_1/A1"], [("r12_1/A2", "r12_1/Y", ())],
                            [("r12_1/A1", "r12_1/Y", "constant,constraint")])
 
 
@@ -541,7 +556,7 @@ def test_parse_sta_on_a_held_instance(old, new, words):
         assert sta_of_path_12(HELD_GOOD)["r12_1/Y"]["rise"]["arrival"] == 0.353
         return
     assert old in HELD_GOOD
-    with pytest.raises(paths.PathsError, match=words):
+    with pytest.raises(PathsError, match=words):
         sta_of_path_12(HELD_GOOD.replace(old, new, 1))
 
 
@@ -549,16 +564,16 @@ def test_committed_cases_leave_side_ports_untimed_in_opensta(built, design, kit,
     # the committed SDC on the written library: side pins untimed, side arcs cut, one group a state
     k, corner = kit
     lib = built / "build/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib"
-    decks = [d for port in design.ports for d in paths.path_decks(design, port, k, corner, CORNER)]
-    judged = paths.judged_pins(decks)
+    decks = [d for port in design.ports for d in path_decks(design, port, k, corner, CORNER)]
+    judged = judged_pins(decks)
     side_pins = list(dict.fromkeys(p for d in decks for p in d.meta["side_pins"]))
     arcs = list(dict.fromkeys(a for d in decks for a in d.meta["arcs"]))
     side_arcs = list(dict.fromkeys(a for d in decks for a in d.meta["side_arcs"]))
     assert "r9_2/A1" in side_pins and "r12_1/A1" in side_pins
 
     def sta(cases):
-        code, text = paths.run_sta("dmp_ceff_elmore", lib, cases, ROOT)
-        return paths.parse_sta("dmp_ceff_elmore", code, text, judged, side_pins, arcs, side_arcs)
+        code, text = run_sta("dmp_ceff_elmore", lib, cases, ROOT)
+        return parse_sta("dmp_ceff_elmore", code, text, judged, side_pins, arcs, side_arcs)
 
     assert set(judged) <= set(sta(CASES))
     for n, (old, new, words) in enumerate([
@@ -574,7 +589,7 @@ def test_committed_cases_leave_side_ports_untimed_in_opensta(built, design, kit,
         text = (copy / "paths.sdc").read_text()
         assert old in text
         (copy / "paths.sdc").write_text(text.replace(old, new, 1))
-        with pytest.raises(paths.PathsError, match=words):
+        with pytest.raises(PathsError, match=words):
             sta(copy)
 
 
@@ -587,7 +602,7 @@ def figures(arrival, slew):
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_over_states_takes_the_latest_arrival_in_either_order(order):
     runs = dict(list({"A1=0 A2=0": figures(0.20, 0.08), "A1=1 A2=0": figures(0.25, 0.08)}.items())[::order])
-    got = paths.worst_over_states(list(runs)[::order], runs)
+    got = worst_over_states(list(runs)[::order], runs)
     assert got["r9_2/Y"]["rise"] == {"arrival": 0.25, "slew": 0.08}
 
 
@@ -595,46 +610,46 @@ def test_worst_over_states_takes_the_latest_arrival_in_either_order(order):
 def test_worst_over_states_takes_arrival_and_slew_from_different_states(order):
     runs = dict(list({"A1=0 A2=0": figures(0.30, 0.08), "A1=0 A2=1": figures(0.22, 0.12),
                       "A1=1 A2=0": figures(0.25, 0.10)}.items())[::order])
-    got = paths.worst_over_states(STATES_9, runs)
+    got = worst_over_states(STATES_9, runs)
     assert got["r9_2/Y"]["rise"] == {"arrival": 0.30, "slew": 0.12}
     assert got["r9_2/Y"]["fall"] == {"arrival": 0.1, "slew": 0.05}
 
 
 def test_worst_over_states_fails_on_a_missing_state_or_pin():
     runs = {"A1=0 A2=0": figures(0.30, 0.08), "A1=1 A2=0": figures(0.25, 0.10)}
-    with pytest.raises(paths.PathsError, match="ran A1=0 A2=0, A1=1 A2=0; the arc has A1=0 A2=0, A1=0 A2=1, A1=1 A2=0"):
-        paths.worst_over_states(STATES_9, runs)
+    with pytest.raises(PathsError, match="ran A1=0 A2=0, A1=1 A2=0; the arc has A1=0 A2=0, A1=0 A2=1, A1=1 A2=0"):
+        worst_over_states(STATES_9, runs)
     runs["A1=0 A2=1"] = {"r9_2/Y": {"rise": {"arrival": 0.2, "slew": 0.1}}}
-    with pytest.raises(paths.PathsError, match="the run in A1=0 A2=1 has no r9_2/Y fall"):
-        paths.worst_over_states(STATES_9, runs)
+    with pytest.raises(PathsError, match="the run in A1=0 A2=1 has no r9_2/Y fall"):
+        worst_over_states(STATES_9, runs)
 
 
 @pytest.mark.parametrize("sta, missed", [(0.2251, False), (0.2249, True)])
 def test_gate_judges_against_the_worst_state(sta, missed):
     # 0.2251 is 12.6 % late against the faster state but 9.96 % early against the worst
     runs = {"A1=0 A2=0": figures(0.20, 0.08), "A1=0 A2=1": figures(0.25, 0.08), "A1=1 A2=0": figures(0.21, 0.08)}
-    spice_figures = paths.worst_over_states(STATES_9, runs)
-    rows = paths.compare(spice_figures, figures(sta, 0.08), ["r9_2/Y"])
-    assert [r.edge for r in paths.misses(rows)] == (["rise"] if missed else [])
+    spice_figures = worst_over_states(STATES_9, runs)
+    rows = compare(spice_figures, figures(sta, 0.08), ["r9_2/Y"])
+    assert [r.edge for r in misses(rows)] == (["rise"] if missed else [])
 
 
 def test_combine_runs_judges_each_pin_on_its_worst_run_and_fails_on_a_missing_one(design, kit):
     k, corner = kit
-    decks = paths.path_decks(design, "in9", k, corner, CORNER) + paths.path_decks(design, "in1", k, corner, CORNER)
+    decks = path_decks(design, "in9", k, corner, CORNER) + path_decks(design, "in1", k, corner, CORNER)
 
     def run(n):
         # the run in state n: Y rises latest in state 1, its slew is slowest in state 2
-        pins = {name: {e: {"arrival": 0.1, "slew": 0.05} for e in paths.EDGES}
+        pins = {name: {e: {"arrival": 0.1, "slew": 0.05} for e in EDGES}
                 for name, _, _, _ in decks[min(n, 3)].meta["pins"]}
         if n < 3:
             pins["r9_2/Y"]["rise"] = {"arrival": (0.2, 0.3, 0.25)[n], "slew": (0.08, 0.09, 0.11)[n]}
         return {"pins": pins}
 
-    got, (record,) = paths.combine_runs(decks, [run(n) for n in range(4)])
+    got, (record,) = combine_runs(decks, [run(n) for n in range(4)])
     assert got["r9_2/Y"]["rise"] == {"arrival": 0.3, "slew": 0.11}
     assert got["d1/X"]["rise"] == {"arrival": 0.1, "slew": 0.05}
     assert record.port == "in9" and list(record.runs) == STATES_9
-    with pytest.raises(paths.PathsError, match="the arc has A1=0 A2=0, A1=0 A2=1, A1=1 A2=0"):
-        paths.combine_runs(decks[1:], [run(n) for n in range(1, 4)])
-    with pytest.raises(paths.PathsError, match="4 path decks but 3 results"):
-        paths.combine_runs(decks, [run(n) for n in range(3)])
+    with pytest.raises(PathsError, match="the arc has A1=0 A2=0, A1=0 A2=1, A1=1 A2=0"):
+        combine_runs(decks[1:], [run(n) for n in range(1, 4)])
+    with pytest.raises(PathsError, match="4 path decks but 3 results"):
+        combine_runs(decks, [run(n) for n in range(3)])

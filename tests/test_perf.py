@@ -1,7 +1,7 @@
 import pytest
 
 from snapccs import perf
-from snapccs.characterise import QUANTITIES
+from snapccs.tables import QUANTITIES
 
 SUMMARY = {"wall_seconds": 30.0, "tran_seconds": 200.0, "workers": 8, "transients": 10, "processes": 2,
            "decks": 2, "tasks": 4, "load_seconds": 12.0, "reduce_seconds": 5.0, "busy_seconds": 230.0,
@@ -49,7 +49,20 @@ def test_report_has_a_column_per_run_and_names_command_and_commit():
 def test_group_rows_name_the_when_and_the_unseen_miss_of_each_table():
     unseen = {q: {"bound_used": used} for q, used in zip(QUANTITIES, (0.1, 0.25, 0.5, 0.987))}
     groups = [{"cell": "sky130_fd_sc_hd__a21oi_2", "arc": "B1->Y", "sense": "negative_unate", "when": "!A1&A2",
-               "slews": 12, "loads": 13, "residual_of_target": 4.9, "unseen": unseen}]
+               "slews": 12, "loads": 13, "grid": "committed", "unseen": unseen},
+              {"cell": "sky130_fd_sc_hd__clkbuf_1", "arc": "A->X", "sense": "positive_unate", "when": None,
+               "slews": 13, "loads": 10, "residual_of_target": 0.9, "unseen": unseen}]
     out = text(groups=groups)
-    assert "| sky130_fd_sc_hd__a21oi_2 | B1->Y | negative_unate | !A1&A2 | 12 | 13 | 4.90 | 0.10 | 0.25 | 0.50 | 0.99 |" in out
+    assert "| sky130_fd_sc_hd__a21oi_2 | B1->Y | negative_unate | !A1&A2 | 12 | 13 | sample | 0.10 | 0.25 | 0.50 | 0.99 |" in out
+    assert "| sky130_fd_sc_hd__clkbuf_1 | A->X | positive_unate |  | 13 | 10 | widening midpoints | 0.10 |" in out
     assert "5 % or 2 ps" in out
+
+
+@pytest.mark.parametrize("seconds, verdict", [(1800.0, "30.0 min (met)"), (1803.0, "30.1 min (missed)")])
+def test_ci_time_just_past_half_the_budget(seconds, verdict):
+    out = text(ci_seconds=seconds)
+    assert "| clean-clone .ci/run, budget 30 min (half of the 60 min a cold CI may take) | " + verdict in out
+
+
+def test_a_run_without_ci_time_has_no_ci_row():
+    assert "clean-clone" not in text()

@@ -1,17 +1,17 @@
 import numpy as np
 import pytest
 
-from snapccs import measure, reduce, spice
-from snapccs.model import Corner
+from snapccs import measure, reduce
+from snapccs.decks import Deck, Point
 
 TH = {f"{a}_{d}": v for a, v in (("input_threshold_pct", 50.0), ("output_threshold_pct", 50.0),
                                   ("slew_lower_threshold_pct", 20.0), ("slew_upper_threshold_pct", 80.0))
       for d in ("rise", "fall")}
 TH["slew_derate_from_library"] = 1.0
 VDD = 1.8
-DECK = spice.Deck(cell="madebuf", flavour="plain", corner="tt_025C_1v80", text="", inp="a_in", out="y_out",
+DECK = Deck(cell="madebuf", flavour="plain", corner="tt_025C_1v80", text="", inp="a_in", out="y_out",
                   in_dir="rise", out_first="rise", vdd=VDD, meta={"side": {"B": 1}})
-PT = spice.Point(slew=0.06, load=0.002, tw=1.0, tstop=2.2, tmax=0.001, kind="calib")
+PT = Point(slew=0.06, load=0.002, tw=1.0, tstop=2.2, tmax=0.001, kind="calib")
 
 
 def ramp(t, t0, dur, up):
@@ -83,7 +83,7 @@ def test_edges_are_the_two_input_ramps():
 
 def test_a_deck_that_names_no_side_state_is_refused():
     t, vin, vout, il, isrc = waves()
-    bare = spice.Deck(cell="madebuf", flavour="plain", corner="tt_025C_1v80", text="", inp="a_in", out="y_out",
+    bare = Deck(cell="madebuf", flavour="plain", corner="tt_025C_1v80", text="", inp="a_in", out="y_out",
                       in_dir="rise", out_first="rise", vdd=VDD)
     with pytest.raises(measure.MeasureError, match="names no side state"):
         reduce.reduce_point(bare, PT, t, vin, vout, il, isrc, {"m_first": 0.05e-9, "m_second": 0.05e-9}, TH)

@@ -11,11 +11,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from snapccs import ccs, cli, spice
-from snapccs import characterise as ch
-from snapccs.characterise import Runner
+from snapccs import ccs, characterise, spice
+from snapccs.cache import Cache
+from snapccs.decks import Deck, Point, render_arc_deck
+from snapccs.pool import Task, Worker
 from snapccs.model import Corner
+from snapccs.project import load_config
 from snapccs.reduce import reduce_arc
+from snapccs.runner import MAX_LIVE, Runner
 
 CASES = Path(__file__).resolve().parent / "cases"
 CORNER = Corner(name="tt_025C_1v80", process="tt", vdd=1.8, temp=25.0)
@@ -32,26 +35,26 @@ C_PIN = 0.002        # pF: capdut's capacitor from A to VGND
 LOAD = 0.005         # pF
 VDD = 1.8
 # Two points, a fast and a slow input; tw and tstop generous, tmax = slew / 50.
-FAST = spice.Point(slew=0.01, load=LOAD, tw=1.0, tstop=2.1, tmax=0.0002)
-SLOW = spice.Point(slew=0.5, load=LOAD, tw=2.0, tstop=6.0, tmax=0.01)
+FAST = Point(slew=0.01, load=LOAD, tw=1.0, tstop=2.1, tmax=0.0002)
+SLOW = Point(slew=0.5, load=LOAD, tw=2.0, tstop=6.0, tmax=0.01)
 
 
 STUB_MODELS = str(CASES / "stub_models.lib")
 
 
-def deck(name: str, models_ref: str = MODELS_REF) -> spice.Deck:
-    return spice.render_arc_deck(cell=name, flavour="plain", corner=CORNER, models_ref=models_ref,
+def deck(name: str, models_ref: str = MODELS_REF) -> Deck:
+    return render_arc_deck(cell=name, flavour="plain", corner=CORNER, models_ref=models_ref,
                                  netlist_text=(CASES / f"{name}.spice").read_text(), ports=PORTS,
                                  inp="A", out="X", sense="positive_unate", side={}, supplies=SUPPLIES)
 
 
-def task(the_deck: spice.Deck, points: list, tmp_path: Path, reducer=reduce_arc) -> spice.Task:
-    cache = spice.Cache(tmp_path / "cache", {"ngspice": "made-up", "code": "made-up", "models": "made-up"})
-    return spice.Task(deck=the_deck, points=points, keys=[f"key{k}" for k in range(len(points))],
+def task(the_deck: Deck, points: list, tmp_path: Path, reducer=reduce_arc) -> Task:
+    cache = Cache(tmp_path / "cache", {"ngspice": "made-up", "code": "made-up", "models": "made-up"})
+    return Task(deck=the_deck, points=points, keys=[f"key{k}" for k in range(len(points))],
                       reducer=reducer, thresholds=TH, cache=cache, label=f"{the_deck.cell} (plain)")
 
 
-def cached(t: spice.Task) -> list[str]:
+def cached(t: Task) -> list[str]:
     return sorted(f.stem for f in t.cache.dir.glob("*.json"))
 
 
@@ -59,7 +62,7 @@ def cached(t: spice.Task) -> list[str]:
 def capdut(tmp_path_factory):
     """Two points on the ideal capacitor, in one pipe-mode process."""
     run = tmp_path_factory.mktemp("capdut")
-    worker = spice.Worker(run / "w")
+    worker = Worker(run / "w")
     result = worker.serve(task(deck("capdut"), [FAST, SLOW], run))
     worker.close()
     assert result.errors == [] and result.loads == 1
@@ -110,8 +113,8 @@ def test_capdut_vectors_start_at_the_ramp_and_hold_half_charge_at_the_reference(
         assert e["reference_time"] == pytest.approx(0.5 * (FAST, SLOW)[point].slew / 0.6, abs=1e-6)
 
 
-def runner(tmp_path, workers=1, per_deck=1) -> tuple[Runner, spice.Cache]:
-    cache = spice.Cache(tmp_path / "cache", {"ngspice": "made-up", "code": "made-up", "models": "made-up"})
+def runner(tmp_path, workers=1, per_deck=1) -> tuple[Runner, Cache]:
+    cache = Cache(tmp_path / "cache", {"ngspice": "made-up", "code": "made-up", "models": "made-up"})
     return Runner(cache, tmp_path / "runs", workers, TH, per_deck, out=io.StringIO()), cache
 
 
@@ -159,7 +162,7 @@ def test_batch_without_points_raises(tmp_path, no_ngspice):
 @pytest.fixture(scope="module")
 def clkbuf_1():
     root = Path(__file__).resolve().parents[1]
-    st = cli.Setup(cli.load_config(root / "configs/sky130_hd.toml"), root)
+    st = characterise.Setup(load_config(root / "configs/sky130_hd.toml"), root)
     return next(j.decks[0] for j in st.jobs if j.cell == "sky130_fd_sc_hd__clkbuf_1")
 
 
@@ -169,11 +172,11 @@ def without_time(figures: dict) -> dict:
 
 def test_batch_and_pipe_mode_give_identical_figures(clkbuf_1, tmp_path):
     # clkbuf_1 at a fast and a slow point: every figure equal to the last bit, except ngspice's own timing
-    points = [spice.Point(slew=0.01, load=0.0005, tw=1.0, tstop=2.1, tmax=0.0002),
-              spice.Point(slew=1.5, load=0.13, tw=8.0, tstop=18.0, tmax=0.004)]
+    points = [Point(slew=0.01, load=0.0005, tw=1.0, tstop=2.1, tmax=0.0002),
+              Point(slew=1.5, load=0.13, tw=8.0, tstop=18.0, tmax=0.004)]
     batch = spice.run_batch(clkbuf_1, points, tmp_path / "batch", functools.partial(reduce_arc, thresholds=TH),
                             "clkbuf_1")
-    worker = spice.Worker(tmp_path / "pipe")
+    worker = Worker(tmp_path / "pipe")
     pipe = worker.serve(task(clkbuf_1, points, tmp_path))
     worker.close()
     assert pipe.errors == [] and pipe.loads == 1
@@ -190,10 +193,10 @@ def printed(text: str, name: str) -> list[str]:
 def test_alter_sets_the_values_that_alterparam_and_reset_set(tmp_path):
     # Consecutive points differ, so an alter that left the last values in place would show.
     rng = np.random.default_rng(7)
-    points = [FAST, SLOW, spice.Point(slew=0.0230506, load=0.00182, tw=0.1234, tstop=1.0, tmax=0.001)]
-    points += [spice.Point(slew=float(f"{rng.uniform(0.005, 1.5):.6g}"), load=float(f"{rng.uniform(5e-4, 0.5):.6g}"),
+    points = [FAST, SLOW, Point(slew=0.0230506, load=0.00182, tw=0.1234, tstop=1.0, tmax=0.001)]
+    points += [Point(slew=float(f"{rng.uniform(0.005, 1.5):.6g}"), load=float(f"{rng.uniform(5e-4, 0.5):.6g}"),
                            tw=float(f"{rng.uniform(0.1, 20):.4g}"), tstop=30.0, tmax=0.01) for _ in range(40)]
-    points += [spice.Point(slew=0.3, load=0.0, tw=3.5, tstop=8.0, tmax=0.0005, kind="paths")]
+    points += [Point(slew=0.3, load=0.0, tw=3.5, tstop=8.0, tmax=0.0005, kind="paths")]
     the_deck = deck("capdut", STUB_MODELS)
     session = spice.PipeSession(the_deck, tmp_path, "values")
     session.command(["set numdgt=17"])
@@ -211,24 +214,24 @@ def test_alter_sets_the_values_that_alterparam_and_reset_set(tmp_path):
 # FAILURES IN PIPE MODE
 
 @dataclass(frozen=True)
-class BadCommand(spice.Point):
+class BadCommand(Point):
     def pipe_lines(self, the_deck):
         return ["frobnicate 1 2", *super().pipe_lines(the_deck)]
 
 
 @dataclass(frozen=True)
-class TwoTimes(spice.Point):
+class TwoTimes(Point):
     def pipe_lines(self, the_deck):
         return [*super().pipe_lines(the_deck), "echo Transient analysis time = 0.5"]
 
 
-MID = spice.Point(slew=0.2, load=LOAD, tw=1.5, tstop=4.0, tmax=0.004)
-CUT = spice.Point(slew=0.5, load=LOAD, tw=1.0, tstop=2.3, tmax=0.01)   # stops half-way down the falling ramp
+MID = Point(slew=0.2, load=LOAD, tw=1.5, tstop=4.0, tmax=0.004)
+CUT = Point(slew=0.5, load=LOAD, tw=1.0, tstop=2.3, tmax=0.01)   # stops half-way down the falling ramp
 
 
 def test_a_point_that_can_not_be_measured_fails_alone(tmp_path):
     t = task(deck("capdut", STUB_MODELS), [FAST, CUT, SLOW], tmp_path)
-    worker = spice.Worker(tmp_path / "w")
+    worker = Worker(tmp_path / "w")
     result = worker.serve(t)
     worker.close()
     assert [k for k, _ in result.errors] == [1] and "not settled" in result.errors[0][1]
@@ -241,7 +244,7 @@ def test_a_point_that_can_not_be_measured_fails_alone(tmp_path):
 def test_a_bad_command_fails_its_point_and_a_fresh_process_runs_the_rest_once(tmp_path):
     points = [FAST, BadCommand(**vars(MID)), SLOW, BadCommand(**vars(FAST)), MID]
     t = task(deck("capdut", STUB_MODELS), points, tmp_path)
-    worker = spice.Worker(tmp_path / "w")
+    worker = Worker(tmp_path / "w")
     result = worker.serve(t)
     worker.close()
     assert [k for k, _ in result.errors] == [1, 3, 4]
@@ -254,8 +257,8 @@ def test_a_bad_command_fails_its_point_and_a_fresh_process_runs_the_rest_once(tm
 
 
 def test_a_killed_process_fails_its_point_and_the_retry_runs_the_rest(tmp_path):
-    long = spice.Point(slew=0.5, load=LOAD, tw=2.0, tstop=6.0, tmax=0.00002)
-    worker = spice.Worker(tmp_path / "w")
+    long = Point(slew=0.5, load=LOAD, tw=2.0, tstop=6.0, tmax=0.00002)
+    worker = Worker(tmp_path / "w")
     the_deck = deck("capdut", STUB_MODELS)
 
     def reducer(d, pt, t, vectors, meas, thresholds):
@@ -274,7 +277,7 @@ def test_a_killed_process_fails_its_point_and_the_retry_runs_the_rest(tmp_path):
 
 def test_garbled_output_fails_its_point(tmp_path):
     t = task(deck("capdut", STUB_MODELS), [FAST, TwoTimes(**vars(MID)), SLOW], tmp_path)
-    worker = spice.Worker(tmp_path / "w")
+    worker = Worker(tmp_path / "w")
     result = worker.serve(t)
     worker.close()
     assert [k for k, _ in result.errors] == [1] and "2 transient times" in result.errors[0][1]
@@ -307,7 +310,7 @@ def round_program(the_deck, cell, rounds, seen):
 
 def renamed_capduts(names) -> dict:
     """capdut under other names: one deck each."""
-    return {name: spice.render_arc_deck(cell=name, flavour="plain", corner=CORNER, models_ref=STUB_MODELS,
+    return {name: render_arc_deck(cell=name, flavour="plain", corner=CORNER, models_ref=STUB_MODELS,
                                         netlist_text=(CASES / "capdut.spice").read_text().replace("capdut", name),
                                         ports=PORTS, inp="A", out="X", sense="positive_unate", side={},
                                         supplies=SUPPLIES) for name in names}
@@ -329,7 +332,7 @@ def test_programs_on_two_decks_run_every_point_once_in_one_process_a_deck(tmp_pa
 
 def test_one_worker_serves_a_program_on_more_decks_than_it_keeps_alive(tmp_path):
     # One program waits on four decks at once; a worker keeps three processes, so one is closed.
-    assert ch.MAX_LIVE == 3
+    assert MAX_LIVE == 3
     r, cache = runner(tmp_path, workers=1, per_deck=1)
     decks = renamed_capduts([f"capdut_{k}" for k in range(4)])
     results = r.run([(name, d, FAST) for name, d in decks.items()])
@@ -337,7 +340,7 @@ def test_one_worker_serves_a_program_on_more_decks_than_it_keeps_alive(tmp_path)
     assert r.stats.max_live == 3
 
 
-LONG = spice.Point(slew=0.5, load=LOAD, tw=2.0, tstop=6.0, tmax=0.00001)   # about 600 000 steps
+LONG = Point(slew=0.5, load=LOAD, tw=2.0, tstop=6.0, tmax=0.00001)   # about 600 000 steps
 
 
 def test_two_workers_never_keep_more_than_three_processes_alive(tmp_path):
@@ -354,4 +357,4 @@ def test_two_workers_never_keep_more_than_three_processes_alive(tmp_path):
     r.drive([round_program(decks[names[5]], names[5], [[LONG]], []), wide()],
             expected={spice.deck_id(decks[names[5]]): 1000.0})
     assert len(box["results"]) == 5 and r.stats.transients == 6
-    assert r.stats.max_live == ch.MAX_LIVE
+    assert r.stats.max_live == MAX_LIVE

@@ -3,7 +3,7 @@ import json
 import pytest
 
 from snapccs import unseen
-from snapccs.characterise import QUANTITIES
+from snapccs.tables import QUANTITIES
 
 
 def group(part: str, used: dict | None = None) -> dict:

@@ -1,5 +1,5 @@
 * snapccs arc deck: {cell} ({flavour}) at {corner}
-* Template fields in braces are filled by snapccs/spice.py; the .control lines of each point follow it.
+* Template fields in braces are filled by render_arc_deck (snapccs/decks.py); the .control lines of each point follow it.
 * The input ramps 0-100 % in slew/0.6 (the kit's driver waveform "ramp"), up at td, down after tw.
 .lib "{models}" {process}
 .temp {temp}

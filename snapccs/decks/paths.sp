@@ -1,6 +1,6 @@
 * snapccs paths deck: {name} at {corner}
-* Template fields in braces are filled by snapccs/paths.py from the committed netlist, SPEF and
-* constraints; the .control lines of each point follow it.
+* Template fields in braces are filled by render_path_deck (snapccs/decks.py) from the committed
+* netlist, SPEF and constraints; the .control lines of each point follow it.
 * The input ramps 0-100 % in slew/0.6 (the kit's driver waveform "ramp"), up at td, down after tw.
 * Side inputs of a multi-input cell are DC sources at 0 or vdd, one deck per side state.
 .lib "{models}" {process}

@@ -1,4 +1,4 @@
-# Short RC paths that OpenSTA and ngspice both time (snapccs/paths.py). Each path is an input port
+# Short RC paths that OpenSTA and ngspice both time (snapccs/paths/). Each path is an input port
 # ramped at `slew` into `driver`, an RC tree of pi segments and receiver cells whose outputs drive
 # lumped loads. `snapccs paths --write-cases` writes paths.v, paths.spef and paths.sdc from this file.
 #   segments   [from node, R in ohm, C in fF]: segment k runs from an earlier node to node k

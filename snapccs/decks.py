@@ -1,0 +1,140 @@
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .spice import SpiceError
+
+DECKS = Path(__file__).resolve().parent / "decks"
+TD = 0.02               # ns, the first input ramp starts here (the deck's td)
+RAMP = "pwl(0 0 {td} 0 {td+tr} {vdd} {td+tr+tw} {vdd} {td+2*tr+tw} 0)"   # the input source of every deck
+
+
+def ramp_time(slew: float) -> float:
+    """The 0-100 % time of a straight ramp whose 20-80 % transition is slew."""
+    return slew / 0.6
+
+
+@dataclass(frozen=True)
+class Point:
+    """One transient: the input rises at td and falls after tw; both output edges are measured."""
+    slew: float            # ns, 20-80 % input transition (ramp 0-100 % in slew/0.6)
+    load: float            # pF
+    tw: float              # ns, time the input is held high
+    tstop: float           # ns
+    tmax: float            # ns, maximum step (tstep = tmax)
+    kind: str = "arc"      # arc, calib (coarse step, generous window) or paths (a timed-path deck)
+
+    def lines(self) -> list[str]:
+        """The point's .control lines, without the wrdata path (that is not part of the key)."""
+        tran = f"tran {self.tmax:.6g}n {self.tstop:.6g}n 0 {self.tmax:.6g}n"
+        if self.kind == "paths":
+            return [f"alterparam slew={self.slew:.6g}n", f"alterparam tw={self.tw:.6g}n", "reset", tran]
+        return [
+            f"alterparam slew={self.slew:.6g}n",
+            f"alterparam cl={self.load:.6g}p",
+            f"alterparam tw={self.tw:.6g}n",
+            "reset",
+            tran,
+        ]
+
+    def pipe_lines(self, deck: "Deck") -> list[str]:
+        """The same transient for a live process: the element values that lines() gives, set by alter.
+
+        numparam reads each number of lines() exactly, scales it by its suffix, evaluates RAMP and
+        writes every result back as "% 23.15e" text for the element parser. alter with a bracketed
+        vector goes through that parser too, so the values are computed here in numparam's order and
+        formatted the same way: the circuit is then bit for bit the one a reset would build.
+        """
+        td = float(f"{TD:g}") * 1e-9
+        vdd = float(f"{deck.vdd:g}")
+        slew = float(f"{self.slew:.6g}") * 1e-9
+        tw = float(f"{self.tw:.6g}") * 1e-9
+        tr = ramp_time(slew)
+        ramp = [0.0, 0.0, td, 0.0, td + tr, vdd, td + tr + tw, vdd, td + 2 * tr + tw, 0.0]
+        out = [f"alter @vin[pwl] = [ {' '.join(f'{v:.15e}' for v in ramp)} ]"]
+        if self.kind != "paths":
+            out.append(f"alter @cload[capacitance] = [ {float(f'{self.load:.6g}') * 1e-12:.15e} ]")
+        out.append(f"tran {self.tmax:.6g}n {self.tstop:.6g}n 0 {self.tmax:.6g}n")
+        return out
+
+    def describe(self) -> str:
+        if self.kind == "paths":
+            return f"path, input slew {self.slew:g} ns"
+        return f"slew {self.slew:g} ns, load {self.load:g} pF"
+
+
+@dataclass
+class Deck:
+    """A cell's base deck for one arc and side state, rendered from arc.sp."""
+    cell: str
+    flavour: str
+    corner: str
+    text: str              # with the model file written as $PDK_ROOT/..., project paths relative
+    inp: str               # input pin node
+    out: str               # output pin node
+    in_dir: str            # first input edge: always rise
+    out_first: str         # rise or fall: the output edge of the input's rise
+    vdd: float
+    saves: tuple = ("v(a_in)", "v(y_out)", "i(vload)", "i(vin)")   # the wrdata columns, in order
+    meas: tuple = ()       # meas lines run after each tran; their results reach the reducer
+    meta: dict = field(default_factory=dict)
+
+
+def supply_nodes(cell) -> dict[str, str]:
+    """Each pg_pin of a kit cell on the deck's vdd or vss node."""
+    return {pg.name: "vdd" if pg.pg_type in ("primary_power", "nwell") else "vss" for pg in cell.pg_pins}
+
+
+def port_nodes(ports: list[str], supplies: dict[str, str], connections: dict[str, str], where: str) -> list[str]:
+    """The node of each subcircuit port in order: a supply's node, else the node connections gives."""
+    nodes = []
+    for port in ports:
+        if port in supplies:
+            nodes.append(supplies[port])
+        elif port in connections:
+            nodes.append(connections[port])
+        else:
+            raise SpiceError(f"{where}: port {port} is neither supply nor connected")
+    return nodes
+
+
+def render_arc_deck(*, cell: str, flavour: str, corner, models_ref: str, netlist_text: str,
+                    ports: list[str], inp: str, out: str, sense: str, side: dict[str, int],
+                    supplies: dict[str, str]) -> Deck:
+    """The deck of one arc in one side state, from arc.sp. supplies maps a port to 'vdd' or 'vss'; side maps every other input to 0 or 1."""
+    if sense not in ("positive_unate", "negative_unate"):
+        raise SpiceError(f"{cell}: timing_sense {sense!r} is not built")
+    connections = {inp: "a_in", out: "y_out", **{p: f"s_{p.lower()}" for p in side}}
+    nodes = port_nodes(ports, supplies, connections, cell)
+    input_source = f"vin a_in 0 {RAMP}"
+    if any(level not in (0, 1) for level in side.values()):
+        raise SpiceError(f"{cell}: side levels {side} must be 0 or 1")
+    side_sources = "\n".join(f"vside_{p.lower()} s_{p.lower()} 0 {level * corner.vdd:.6g}"
+                             for p, level in sorted(side.items()))
+    template = (DECKS / "arc.sp").read_text()
+    text = template.format(
+        cell=cell, flavour=flavour, corner=corner.name, models=models_ref, process=corner.process,
+        temp=f"{corner.temp:g}", td=f"{TD:g}", netlist=netlist_text.strip(), vdd=f"{corner.vdd:g}", slew0="0.1n",
+        tw0="1n", cl0="1f", input_source=input_source, side_sources=side_sources,
+        ports=" ".join(nodes), out="y_out",
+        saves="v(a_in) v(y_out) i(vload) i(vin)")
+    out_first = "rise" if sense == "positive_unate" else "fall"
+    out_second = "rise" if out_first == "fall" else "fall"
+    vth = 0.5 * corner.vdd
+    # ngspice's meas cross-checks reduce.py's delays at 50 % of vdd; the kit reader refuses other thresholds.
+    meas = (f"meas tran m_first trig v(a_in) val={vth:g} rise=1 targ v(y_out) val={vth:g} {out_first}=1",
+            f"meas tran m_second trig v(a_in) val={vth:g} fall=1 targ v(y_out) val={vth:g} {out_second}=1")
+    return Deck(cell=cell, flavour=flavour, corner=corner.name, text=text, inp="a_in", out="y_out",
+                in_dir="rise", out_first=out_first, vdd=corner.vdd, meas=meas, meta={"side": dict(side)})
+
+
+def render_path_deck(*, name: str, corner, models_ref: str, netlists: list[str], port: str, sides: list[str],
+                     instances: list[str], parasitics: list[str], loads: list[str], saves: tuple) -> str:
+    """The text of one timed-path deck, from paths.sp. netlists holds each cell's subcircuit once."""
+    template = (DECKS / "paths.sp").read_text()
+    return template.format(
+        name=name, corner=corner.name, models=models_ref, process=corner.process, temp=f"{corner.temp:g}",
+        netlists="\n".join(text.strip() for text in netlists), vdd=f"{corner.vdd:g}", slew0="0.1n", tw0="1n",
+        td=f"{TD:g}", input=port.lower(), ramp=RAMP, sides="\n".join(sides), instances="\n".join(instances),
+        parasitics="\n".join(parasitics), loads="\n".join(loads), saves=" ".join(saves))

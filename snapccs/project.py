@@ -1,0 +1,59 @@
+from __future__ import annotations
+
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT_MARKERS = ("pyproject.toml",)
+
+
+def project_root(start: Path | None = None) -> Path:
+    p = (start or Path.cwd()).resolve()
+    for q in [p, *p.parents]:
+        if all((q / m).is_file() for m in ROOT_MARKERS) and (q / "snapccs").is_dir():
+            return q
+    raise SystemExit(f"snapccs: no project root (pyproject.toml and snapccs/) above {p}")
+
+
+def load_config(path: Path) -> dict:
+    try:
+        with open(path, "rb") as f:
+            cfg = tomllib.load(f)
+    except FileNotFoundError:
+        raise SystemExit(f"snapccs: configuration {path} does not exist")
+    except tomllib.TOMLDecodeError as e:
+        raise SystemExit(f"snapccs: configuration {path} is garbled: {e}")
+    for sect in ("kit", "library", "corner", "grid", "budget"):
+        if sect not in cfg:
+            raise SystemExit(f"snapccs: configuration {path} has no [{sect}] table")
+    return cfg
+
+
+def spec_bound(root: Path, grid: dict) -> dict:
+    """The specification's bound on a table against ngspice, from the locked limits that [grid]
+    names: {"pct", "ps", "from"}. The widening's unseen midpoints are judged in its units."""
+    if "limits" not in grid:
+        raise SystemExit("snapccs: [grid] names no limits file (limits = \"signoff/<name>.limits.toml\")")
+    path = root / grid["limits"]
+    try:
+        limits = tomllib.loads(path.read_text())["limits"]
+        pct, ps = float(limits["arc_error_pct"]), float(limits["arc_error_ps"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as e:
+        raise SystemExit(f"snapccs: {grid['limits']} gives no [limits] arc_error_pct and arc_error_ps: {e!r}")
+    if not (pct > 0 and ps > 0):
+        raise SystemExit(f"snapccs: {grid['limits']}: arc_error_pct {pct:g} and arc_error_ps {ps:g} must be positive")
+    return {"pct": pct, "ps": ps, "from": grid["limits"]}
+
+
+def git_commit(root: Path) -> str:
+    try:
+        r = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root, capture_output=True,
+                           text=True, timeout=30)
+        commit = r.stdout.strip() if r.returncode == 0 else "uncommitted"
+        d = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                           capture_output=True, text=True, timeout=30)
+        if d.returncode == 0 and d.stdout.strip():
+            commit += " with uncommitted changes"
+        return commit
+    except (OSError, subprocess.TimeoutExpired):
+        return "unknown"

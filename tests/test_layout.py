@@ -1,0 +1,111 @@
+import ast
+import importlib
+from pathlib import Path
+
+import pytest
+
+PACKAGE = Path(__file__).resolve().parents[1] / "snapccs"
+
+
+def module_name(path: Path) -> str:
+    parts = path.relative_to(PACKAGE.parent).with_suffix("").parts
+    return ".".join(parts[:-1] if parts[-1] == "__init__" else parts)
+
+
+def imports(path: Path) -> list[tuple[str, int, bool]]:
+    """(imported snapccs module, line, inside a function) of every import of the package in one file."""
+    tree = ast.parse(path.read_text())
+    package = module_name(path) if path.name == "__init__.py" else module_name(path).rsplit(".", 1)[0]
+    inside = {id(node) for fn in ast.walk(tree) if isinstance(fn, (ast.FunctionDef, ast.AsyncFunctionDef))
+              for node in ast.walk(fn)}
+    found = []
+    for node in ast.walk(tree):
+        if isinstance(node, ast.ImportFrom) and node.level:
+            base = package.rsplit(".", node.level - 1)[0] if node.level > 1 else package
+            target = f"{base}.{node.module}" if node.module else base
+            names = [f"{target}.{alias.name}" for alias in node.names] if not node.module else [target]
+        elif isinstance(node, ast.ImportFrom) and (node.module or "").startswith("snapccs"):
+            names = [node.module]
+        elif isinstance(node, ast.Import):
+            names = [alias.name for alias in node.names if alias.name.startswith("snapccs")]
+        else:
+            continue
+        for name in names:
+            found.append((name, node.lineno, id(node) in inside))
+    return found
+
+
+def graph() -> dict[str, set[str]]:
+    modules = {module_name(p): p for p in PACKAGE.rglob("*.py")}
+    edges = {}
+    for name, path in modules.items():
+        targets = set()
+        for target, _, _ in imports(path):
+            while target not in modules and "." in target:
+                target = target.rsplit(".", 1)[0]
+            if target in modules and target != name:
+                targets.add(target)
+        edges[name] = targets
+    return edges
+
+
+def cycle(edges: dict[str, set[str]]) -> list[str]:
+    """One import circle of the graph, or [] when there is none."""
+    state, stack = {}, []
+
+    def visit(node):
+        state[node] = "open"
+        stack.append(node)
+        for target in sorted(edges.get(node, ())):
+            if state.get(target) == "open":
+                return stack[stack.index(target):] + [target]
+            if target not in state:
+                found = visit(target)
+                if found:
+                    return found
+        state[node] = "done"
+        stack.pop()
+        return []
+
+    for node in sorted(edges):
+        if node not in state:
+            found = visit(node)
+            if found:
+                return found
+    return []
+
+
+@pytest.mark.parametrize("edges, circle", [
+    ({"a": {"b"}, "b": {"c"}, "c": set()}, []),
+    ({"a": {"b"}, "b": {"c"}, "c": {"a"}}, ["a", "b", "c", "a"]),
+    ({"c": {"b"}, "b": {"a"}, "a": {"c"}}, ["a", "c", "b", "a"]),
+    ({"a": {"a2"}, "a2": set(), "b": {"a", "c"}, "c": {"b"}}, ["b", "c", "b"]),
+])
+def test_cycle_finds_a_circle_in_either_order(edges, circle):
+    assert cycle(edges) == circle
+
+
+def test_the_package_has_no_import_circle():
+    assert cycle(graph()) == []
+
+
+def test_nothing_imports_the_command_line():
+    assert [name for name, targets in graph().items() if "snapccs.cli" in targets] == []
+
+
+def test_every_import_inside_a_function_gives_its_reason():
+    # A reason is a comment on the line before the import or at its end.
+    unexplained = []
+    for path in PACKAGE.rglob("*.py"):
+        lines = path.read_text().splitlines()
+        for target, line, inside in imports(path):
+            if inside and "#" not in lines[line - 1] and not lines[line - 2].strip().startswith("#"):
+                unexplained.append(f"{path.name}:{line} {target}")
+    assert unexplained == []
+
+
+def test_make_bench_lives_beside_the_bench_package_not_in_it():
+    # A bench.py beside bench/ could not be imported; signoff's bench commands own the name.
+    assert not (PACKAGE / "bench.py").exists()
+    assert importlib.import_module("snapccs.bench").__path__ == [str(PACKAGE / "bench")]
+    assert callable(importlib.import_module("snapccs.perf").main)

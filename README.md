@@ -8,15 +8,16 @@ models are then played back in ngspice and held to the transistors.
 
 ## Set-up on a fresh machine
 
-    make lib      # installs into .venv, characterises configs/sky130_hd.toml and writes
-                  # build/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib
+    make lib      # installs into .venv, characterises configs/sky130_hd.toml on the committed grids
+                  # and writes build/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib
     make check    # the tests and sign-off: the test command CI runs (.ci/run)
 
 `make check` runs, in order: the characterisation (`make lib`; the tests read its library and cache),
-the gate on the midpoints that each timing group's grid left out (`make unseen`), the timed paths
-(`make paths`), the Yosys mapping (`make map`), pytest, `signoff run
-signoff/hd_plain.toml`, and the printout of `signoff/pending`, which fails when a row names an
-accuracy gate.
+the gate on the unseen sample of every timing group (`make unseen`), the timed paths (`make paths`),
+the Yosys mapping (`make map`), pytest, `signoff run signoff/hd_plain.toml`, and the printout of
+`signoff/pending`, which fails when a row names an accuracy gate. A characterisation prints a progress
+line about every 10 s: the transients done and queued, in all and for the deck with the most left, and
+the rate.
 
 ## Requirements
 
@@ -29,9 +30,10 @@ accuracy gate.
 
 ## Other targets
 
-    make plan      # at most how many transients and ngspice processes the configuration takes
-    make unseen    # fails when a written timing group misses 5 % or 2 ps at a midpoint its grid left out
-                   # (build/summary.json)
+    make grids     # widens every timing group's grid and writes configs/grids/plain.toml (committed)
+    make plan      # at most how many transients and ngspice processes make lib and make grids take
+    make unseen    # fails when a written timing group misses 5 % or 2 ps at a point of its unseen
+                   # sample (build/summary.json)
     make paths     # OpenSTA times tests/cases/paths/ with every delay calculator against ngspice;
                    # fails on an error, warning or crash, or an arrival 10 % off under
                    # dmp_ceff_elmore or ccs_ceff (build/sta_paths.md)
@@ -40,7 +42,7 @@ accuracy gate.
     make sample    # the committed sample lib/ (clkbuf_1), from the cache
     make report    # histograms per timing group of the error against the kit, after make signoff,
                    # and reports/sta_paths.md
-    make bench     # cold characterisation on all cores and on CPUs 0 and 1, in reports/performance.md
+    make bench     # .ci/run in a clean clone on all cores and on CPUs 0 and 1, in reports/performance.md
     make release   # signoff run --release; refused while signoff/pending holds a row
     make test      # pytest only
     make pending   # prints signoff/pending and judges its rows
@@ -48,11 +50,20 @@ accuracy gate.
 
 ## Layout
 
-    snapccs/          the package: kit, logic, spice, reduce, measure, ccs, characterise, liberty, paths,
-                      mapping, pool, cli, perf, report, pending, unseen
-    snapccs/decks/    SPICE templates and the Magic Tcl script
-    snapccs/bench/    the commands signoff runs as [[bench]]
-    configs/          what to characterise: kit, cells, corners, grids (TOML)
+    snapccs/          the package, imported one way from the command line (cli) down:
+                      cli           the snapccs command
+                      characterise  Setup and the arc programs (calibration, grids, widening, summary)
+                      runner        the scheduler, pool (workers), spice (ngspice I/O), cache
+                      decks         points, decks and their rendering; grid (interpolation, widening,
+                                    committed grids, unseen sample); states; tables; liberty (writer
+                                    and the one reader of written Liberty)
+                      measure, reduce, ccs   waveforms to figures and CCS vectors
+                      project, kit, logic, model   configuration, the kit, cell functions, data types
+                      paths/        timed paths: cases, deck, opensta, judge, report
+                      mapping, report, perf, unseen, pending   Yosys, histograms, make bench, gates
+    snapccs/decks/    SPICE templates (arc.sp, paths.sp)
+    snapccs/bench/    the commands signoff runs as [[bench]] (none yet)
+    configs/          what to characterise: kit, cells, corner (TOML); grids/ the committed grids
     signoff/          <name>.toml, <name>.limits.toml (locked copies), pending
     sta/              OpenSTA Tcl (read_lib.tcl, paths.tcl)
     yosys/            the mapping script
@@ -69,8 +80,8 @@ clkbuf_8, buf_2, mux2_1, a21oi_2, with their 11 timing groups) and nand2_1, whic
 a two-input gate. Each group has cell_rise/fall, rise/fall_transition, output_current_rise/fall and
 receiver_capacitance1/2, and each input pin its capacitances. An arc with several sensitizing side
 states (mux2_1 A0 and A1, a21oi_2 B1) is written as one conditional group a state, with `when` and
-`sdf_cond`. Every group's grid is widened until interpolation holds, and the midpoints it leaves out
-must stay within the specification's 5 % or 2 ps (`make unseen`). OpenSTA's CCS calculators read the library
+`sdf_cond`. Every group's grid was widened until interpolation holds (`make grids`) and is committed,
+and every run checks a fixed 3 x 3 unseen sample of each group against 5 % or 2 ps (`make unseen`). OpenSTA's CCS calculators read the library
 (`voltage_map("VDD")`), short RC paths through every cell are timed by OpenSTA with every delay
 calculator and held to ngspice, and Yosys maps a small design onto it.
 
