@@ -55,7 +55,7 @@ project's test command.
      - With F1 planted, a build that drops cells failing their own checks drops clkbuf_8. signoff
        then sees a missing cell and never the named row.
      - high
-     - The build writes all it characterised. ``snapccs/cli.py`` leaves a part out only when
+     - The build writes all it characterised. ``snapccs/characterise.py`` (``Setup``) leaves a part out only when
        ``[exclude] parts`` of the configuration names it, and the writer raises rather than drop a
        table.
      - ``tests/test_liberty.py::test_missing_table_raises_naming_cell_and_table`` and the other
@@ -169,7 +169,7 @@ project's test command.
        returned old results.
      - high
      - The key carries a hash of the model file's section and of every file it includes, followed
-       recursively and computed once a run (``snapccs/spice.py``, ``models_hash``). The include
+       recursively and computed once a run (``snapccs/cache.py``, ``models_hash``). The include
        pattern no longer runs across the line end.
      - ``tests/test_characterise.py::test_models_hash_follows_consecutive_includes``,
        ``tests/test_characterise.py::test_kit_revised_in_place_misses_the_cache``.
@@ -342,9 +342,15 @@ project's test command.
      - The proposed CI sample (clkbuf_8, nand2_1, clkinv_4, a21oi_2) holds 56 % of the written points,
        drops mux2_1, and still comes to about 38 min on 2 cores for plain and extracted.
      - high
-     - CI keeps every cell and characterises on committed grids written by ``make grids``.
-     - Not built yet. It is the issue "One way through the package, committed grids so that CI fits
-       60 minutes on 2 cores, and progress while it runs".
+     - CI keeps every cell and characterises on committed grids written by ``make grids``, with a
+       fixed 3 x 3 unseen sample a group as the 5 % or 2 ps gate in every run.
+     - ``configs/grids/plain.toml`` and ``make unseen``;
+       ``tests/test_grid.py::test_missing_group_fails``,
+       ``tests/test_grid.py::test_garbled_grid_file_fails``,
+       ``tests/test_grid.py::test_grid_that_is_not_strictly_increasing_fails``,
+       ``tests/test_grid.py::test_sample_lies_off_the_grid_in_both_axes_and_in_the_last_interval``,
+       ``tests/test_characterise.py::test_committed_grid_without_the_group_fails``, and the CI times of
+       ``make bench`` in ``reports/performance.md``.
    * - D3, ``table2D`` holds its border values
      - A 4 x 3 table of x^2 + 10 y gives 0 below both axes and 29 beyond both. As a CCS source it
        would carry the first ``index_3`` current from the start of the simulation, about 7 fC before
@@ -359,8 +365,17 @@ project's test command.
        ``main`` is unreachable. Without it, ``python3 -m snapccs.bench.playback`` fails.
      - medium
      - ``make bench`` stays in ``perf.py``. No ``bench.py`` exists in the package.
-     - Holds now (``snapccs/perf.py``). The layout change is the issue "One way through the package,
-       committed grids so that CI fits 60 minutes on 2 cores, and progress while it runs".
+     - ``tests/test_layout.py::test_make_bench_lives_beside_the_bench_package_not_in_it``.
+   * - 1680405, an import circle and the scheduler spread over three modules
+     - ``cli`` imported ``paths`` and ``perf``, both imported ``cli`` back, and ``characterise``,
+       ``spice`` and ``pool`` imported each other inside functions.
+     - medium
+     - The package is layered from ``cli`` down to ``project``, ``kit`` and ``model``. The scheduler
+       is ``runner.py``, the workers ``pool.py``, ngspice I/O ``spice.py``, and the timed paths the
+       package ``paths/``. Written Liberty is read by ``liberty.py`` alone.
+     - ``tests/test_layout.py::test_the_package_has_no_import_circle``,
+       ``tests/test_layout.py::test_nothing_imports_the_command_line``,
+       ``tests/test_layout.py::test_every_import_inside_a_function_gives_its_reason``.
    * - 1680405, pin capacitance from the smallest state
      - ``pin_tables`` taking the smallest state instead of the largest for the pin's ``capacitance``
        passed every unit test. An understated pin capacitance makes every driver of that pin look fast.

@@ -179,7 +179,7 @@ Pin capacitance
 
 Pin ``rise_capacitance`` and ``fall_capacitance`` are the charge into the pin from the start of its
 edge to the far slew threshold (80 % rising, 20 % falling), over that swing, at the kit's middle slew
-and middle load. From the receiver tables this is (0.5 C1 + 0.3 C2) / 0.8 (``snapccs/characterise.py``,
+and middle load. From the receiver tables this is (0.5 C1 + 0.3 C2) / 0.8 (``snapccs/tables.py``,
 ``edge_capacitance``). Pin ``capacitance`` is their mean. Each of the three is the largest over the
 pin's timing groups, and so over its side states. signoff holds them within a factor of 1.35 of its own charge
 over swing, which it gives as a range over the states (mux2_1 A1: 0.684 to 1.09 fF, written
@@ -484,9 +484,12 @@ error, which the marker loop reads like any other.
   ``snapccs plan`` counts each point once, so a stalled point costs one transient and one process
   more than it counts.
 
-The scheduler (``snapccs/characterise.py``, ``Runner.drive``) runs each arc as a program of rounds:
-calibration, the base grid with its midpoint checks, and each widening round. An arc starts its next
-round as soon as its own results are in. An idle worker takes, in this order:
+The scheduler (``snapccs/runner.py``, ``Runner.drive``) runs each arc as a program of rounds:
+calibration, then its committed grids with the unseen sample in one round, or in ``make grids`` the
+base grid with its midpoint checks and each widening round. An arc starts its next round as soon as its
+own results are in. When a task ends 10 s or more after the last progress line, it prints another with
+the transients done and queued, in all and for the deck with the most left, and the rate. An idle
+worker takes, in this order:
 
 #. more points of a deck it already holds (at most 8 a task, and at most half of its share of the
    queue, longest first)

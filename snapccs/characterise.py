@@ -76,7 +76,7 @@ class Setup:
                     continue
                 decks = [render_arc_deck(cell=cell.name, flavour=self.flavour, corner=self.corner,
                                          models_ref=self.kit.models_ref, netlist_text=text, ports=ports,
-                                         inp=arc.related_pin, out=arc.pin, sense=arc.timing_sense,
+                                         related=arc.related_pin, pin=arc.pin, sense=arc.timing_sense,
                                          side=side, supplies=supplies)
                          for side, _ in kept]
                 widenings = [Widening(slews=list(arc.index_1), loads=list(arc.index_2),
@@ -336,17 +336,19 @@ def grid_rows(jobs: list[ArcJob], bound: dict) -> list[dict]:
     return rows
 
 
-def write_summary(st, runner: "Runner", wall: float, path: Path) -> dict:
-    """build/summary.json: widening per timing group and the run's counts (read by perf.py, the
-    unseen-midpoint gate and the docs)."""
+def write_summary(setup, runner: "Runner", wall: float, path: Path) -> dict:
+    """build/summary.json: each timing group's grid and unseen misses, and the run's counts (read by
+    perf.py, the unseen gate and the docs)."""
     stats = runner.stats
-    groups = [group_summary(j, m, st.bound) for j in st.jobs for m in range(len(j.states))]
-    summary = {"bound": st.bound, "groups": groups, "transients": stats.transients,
+    groups = [group_summary(j, m, setup.bound) for j in setup.jobs for m in range(len(j.states))]
+    summary = {"bound": setup.bound, "groups": groups, "transients": stats.transients,
                "processes": stats.processes, "cached": stats.cached, "tran_seconds": stats.tran_seconds,
                "load_seconds": stats.load_seconds, "reduce_seconds": stats.reduce_seconds,
                "busy_seconds": stats.busy_seconds, "tasks": stats.tasks,
-               "decks": sum(len(j.decks) for j in st.jobs), "max_live": stats.max_live, "wall_seconds": wall,
+               "decks": sum(len(j.decks) for j in setup.jobs), "max_live": stats.max_live, "wall_seconds": wall,
                "ngspice_maxrss_kb": stats.maxrss_kb, "workers": runner.workers}
+    if setup.grid_file:
+        summary["grid_file"] = setup.grid_file
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(summary, indent=1))
     return summary

@@ -71,8 +71,8 @@ class Deck:
     flavour: str
     corner: str
     text: str              # with the model file written as $PDK_ROOT/..., project paths relative
-    inp: str               # input pin node
-    out: str               # output pin node
+    input_node: str        # the node the ramp drives
+    output_node: str       # the node of the first output measured
     in_dir: str            # first input edge: always rise
     out_first: str         # rise or fall: the output edge of the input's rise
     vdd: float
@@ -100,12 +100,12 @@ def port_nodes(ports: list[str], supplies: dict[str, str], connections: dict[str
 
 
 def render_arc_deck(*, cell: str, flavour: str, corner, models_ref: str, netlist_text: str,
-                    ports: list[str], inp: str, out: str, sense: str, side: dict[str, int],
+                    ports: list[str], related: str, pin: str, sense: str, side: dict[str, int],
                     supplies: dict[str, str]) -> Deck:
     """The deck of one arc in one side state, from arc.sp. supplies maps a port to 'vdd' or 'vss'; side maps every other input to 0 or 1."""
     if sense not in ("positive_unate", "negative_unate"):
         raise SpiceError(f"{cell}: timing_sense {sense!r} is not built")
-    connections = {inp: "a_in", out: "y_out", **{p: f"s_{p.lower()}" for p in side}}
+    connections = {related: "a_in", pin: "y_out", **{p: f"s_{p.lower()}" for p in side}}
     nodes = port_nodes(ports, supplies, connections, cell)
     input_source = f"vin a_in 0 {RAMP}"
     if any(level not in (0, 1) for level in side.values()):
@@ -125,7 +125,7 @@ def render_arc_deck(*, cell: str, flavour: str, corner, models_ref: str, netlist
     # ngspice's meas cross-checks reduce.py's delays at 50 % of vdd; the kit reader refuses other thresholds.
     meas = (f"meas tran m_first trig v(a_in) val={vth:g} rise=1 targ v(y_out) val={vth:g} {out_first}=1",
             f"meas tran m_second trig v(a_in) val={vth:g} fall=1 targ v(y_out) val={vth:g} {out_second}=1")
-    return Deck(cell=cell, flavour=flavour, corner=corner.name, text=text, inp="a_in", out="y_out",
+    return Deck(cell=cell, flavour=flavour, corner=corner.name, text=text, input_node="a_in", output_node="y_out",
                 in_dir="rise", out_first=out_first, vdd=corner.vdd, meas=meas, meta={"side": dict(side)})
 
 

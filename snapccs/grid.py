@@ -38,17 +38,17 @@ def bilinear(xs, ys, table, x, y):
     """Liberty-style bilinear interpolation in the index values (as OpenSTA does), inside the grid."""
     xs = np.asarray(xs, float)
     ys = np.asarray(ys, float)
-    tab = np.asarray(table, float)
-    if tab.shape != (len(xs), len(ys)):
-        raise ValueError(f"table shape {tab.shape} does not match indices {len(xs)} x {len(ys)}")
+    values = np.asarray(table, float)
+    if values.shape != (len(xs), len(ys)):
+        raise ValueError(f"table shape {values.shape} does not match indices {len(xs)} x {len(ys)}")
     if not (xs[0] <= x <= xs[-1] and ys[0] <= y <= ys[-1]):
         raise ValueError(f"({x}, {y}) lies outside the grid")
     i = min(max(int(np.searchsorted(xs, x, side="right")) - 1, 0), len(xs) - 2)
     j = min(max(int(np.searchsorted(ys, y, side="right")) - 1, 0), len(ys) - 2)
     u = (x - xs[i]) / (xs[i + 1] - xs[i])
     v = (y - ys[j]) / (ys[j + 1] - ys[j])
-    return ((1 - u) * (1 - v) * tab[i, j] + u * (1 - v) * tab[i + 1, j]
-            + (1 - u) * v * tab[i, j + 1] + u * v * tab[i + 1, j + 1])
+    return ((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
+            + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
 
 
 def midpoint_of(key: tuple) -> tuple[float, float]:

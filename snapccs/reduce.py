@@ -41,7 +41,6 @@ def reduce_point(deck, pt, t, vin, vout, iload, isrc, meas, thresholds: dict):
     iload = np.asarray(iload) * 1e3
     iin = -np.asarray(isrc) * 1e3          # i(vin) flows into the source's + node: the pin takes -i(vin)
     vdd = deck.vdd
-    th = thresholds
     out_dirs = [deck.out_first, "rise" if deck.out_first == "fall" else "fall"]
     in_dirs = ["rise", "fall"]
     if "side" not in deck.meta:
@@ -50,12 +49,12 @@ def reduce_point(deck, pt, t, vin, vout, iload, isrc, meas, thresholds: dict):
     for k, ((t0, t1), in_dir, out_dir) in enumerate(zip(windows(pt, t), in_dirs, out_dirs)):
         target = vdd if out_dir == "rise" else 0.0
         measure.require_settled(t, vout, target, vdd, tol=1e-3, t_end=t1)
-        in_pct = th[f"input_threshold_pct_{in_dir}"]
-        out_pct = th[f"output_threshold_pct_{out_dir}"]
+        in_pct = thresholds[f"input_threshold_pct_{in_dir}"]
+        out_pct = thresholds[f"output_threshold_pct_{out_dir}"]
         d = measure.delay(t, vin, vout, vdd, in_dir, out_dir, in_pct=in_pct, out_pct=out_pct, window=(t0, t1))
-        s = measure.slew(t, vout, vdd, out_dir, lower_pct=th[f"slew_lower_threshold_pct_{out_dir}"],
-                         upper_pct=th[f"slew_upper_threshold_pct_{out_dir}"],
-                         derate=th["slew_derate_from_library"], window=(t0, t1))
+        s = measure.slew(t, vout, vdd, out_dir, lower_pct=thresholds[f"slew_lower_threshold_pct_{out_dir}"],
+                         upper_pct=thresholds[f"slew_upper_threshold_pct_{out_dir}"],
+                         derate=thresholds["slew_derate_from_library"], window=(t0, t1))
         name = "m_first" if k == 0 else "m_second"
         if name not in meas:
             raise measure.MeasureError(f"ngspice meas {name} found no crossing")
@@ -66,8 +65,8 @@ def reduce_point(deck, pt, t, vin, vout, iload, isrc, meas, thresholds: dict):
         if pt.kind == "arc":
             comp = ccs.compress(t, iload, pt.load, vdd, out_dir, t0, t1)
             times, currents = ccs.vector(t, iload, comp, t1, t0)
-            delay_pct, far_pct = receiver_thresholds(th, in_dir)
-            rcv = measure.receiver_caps(t, vin, iin, vdd, in_dir, t0, t1, delay_pct=delay_pct, far_pct=far_pct)
+            delay_pct, far_pct = receiver_thresholds(thresholds, in_dir)
+            receiver = measure.receiver_caps(t, vin, iin, vdd, in_dir, t0, t1, delay_pct=delay_pct, far_pct=far_pct)
             edge.update({
                 "q_net": float(comp["q_net"]),
                 "fractions": [float(x - t0) for x in comp["times"]],
@@ -76,7 +75,7 @@ def reduce_point(deck, pt, t, vin, vout, iload, isrc, meas, thresholds: dict):
                 {k2: float(v - t0) if k2 != "b" else float(v) for k2, v in comp["bump"].items()},
                 "times": [float(x) for x in times],
                 "currents": [float(x) for x in currents],
-                "c1": float(rcv["c1"]), "c2": float(rcv["c2"]), "c_edge": float(rcv["c_edge"]),
+                "c1": float(receiver["c1"]), "c2": float(receiver["c2"]), "c_edge": float(receiver["c_edge"]),
             })
         result["edges"].append({k2: (float(v) if isinstance(v, (np.floating, float)) else v)
                                 for k2, v in edge.items()})

@@ -31,20 +31,20 @@ def group_tables(job, m: int, thresholds: dict) -> ArcTables:
     """The timing group of side state m: its NLDM tables and CCS vectors on its own grid, and its
     receiver tables at the kit's middle load."""
     w, table = job.widenings[m], job.results[m]
-    tab = {q: [[None] * len(w.loads) for _ in w.slews] for q in QUANTITIES}
-    vec = {"rise": [], "fall": []}
+    values = {q: [[None] * len(w.loads) for _ in w.slews] for q in QUANTITIES}
+    vectors = {"rise": [], "fall": []}
     for i, s in enumerate(w.slews):
         for k, c in enumerate(w.loads):
             for out in ("rise", "fall"):
                 e = edge_of(table[(s, c)], "out", out)
-                tab["cell_" + out][i][k] = e["delay"]
-                tab[out + "_transition"][i][k] = e["slew"]
-                vec[out].append(Vector(slew=s, load=c, reference_time=e["reference_time"],
+                values["cell_" + out][i][k] = e["delay"]
+                values[out + "_transition"][i][k] = e["slew"]
+                vectors[out].append(Vector(slew=s, load=c, reference_time=e["reference_time"],
                                        times=e["times"], currents=e["currents"]))
     return ArcTables(arc=job.arc, index_1=list(w.slews), index_2=list(w.loads),
-                     cell_rise=tab["cell_rise"], cell_fall=tab["cell_fall"],
-                     rise_transition=tab["rise_transition"], fall_transition=tab["fall_transition"],
-                     output_current_rise=vec["rise"], output_current_fall=vec["fall"],
+                     cell_rise=values["cell_rise"], cell_fall=values["cell_fall"],
+                     rise_transition=values["rise_transition"], fall_transition=values["fall_transition"],
+                     output_current_rise=vectors["rise"], output_current_fall=vectors["fall"],
                      state=dict(job.states[m]), when=job.conditions[m],
                      receiver=group_receiver(job, m, thresholds))
 
@@ -64,17 +64,17 @@ def group_receiver(job, m: int, thresholds: dict) -> PinTables:
     """Receiver tables of state m's timing group, at each slew of its grid and the kit's middle load."""
     mid_slew, mid_load = middle(job)
     table = job.results[m]
-    rc = {(n, d): [] for n in ("c1", "c2") for d in ("rise", "fall")}
+    receiver = {(n, d): [] for n in ("c1", "c2") for d in ("rise", "fall")}
     for s in job.widenings[m].slews:
         for d in ("rise", "fall"):
             e = edge_of(table[(s, mid_load)], "in", d)
-            rc[("c1", d)].append(e["c1"])
-            rc[("c2", d)].append(e["c2"])
-    cap = {d: edge_capacitance(edge_of(table[(mid_slew, mid_load)], "in", d), thresholds) for d in ("rise", "fall")}
-    return PinTables(pin=job.arc.related_pin, capacitance=0.5 * (cap["rise"] + cap["fall"]),
-                     rise_capacitance=cap["rise"], fall_capacitance=cap["fall"], index_1=list(job.widenings[m].slews),
-                     receiver_capacitance1_rise=rc[("c1", "rise")], receiver_capacitance1_fall=rc[("c1", "fall")],
-                     receiver_capacitance2_rise=rc[("c2", "rise")], receiver_capacitance2_fall=rc[("c2", "fall")])
+            receiver[("c1", d)].append(e["c1"])
+            receiver[("c2", d)].append(e["c2"])
+    capacitance = {d: edge_capacitance(edge_of(table[(mid_slew, mid_load)], "in", d), thresholds) for d in ("rise", "fall")}
+    return PinTables(pin=job.arc.related_pin, capacitance=0.5 * (capacitance["rise"] + capacitance["fall"]),
+                     rise_capacitance=capacitance["rise"], fall_capacitance=capacitance["fall"], index_1=list(job.widenings[m].slews),
+                     receiver_capacitance1_rise=receiver[("c1", "rise")], receiver_capacitance1_fall=receiver[("c1", "fall")],
+                     receiver_capacitance2_rise=receiver[("c2", "rise")], receiver_capacitance2_fall=receiver[("c2", "fall")])
 
 
 def pin_tables(pin: str, jobs: list, thresholds: dict) -> PinTables:
@@ -88,12 +88,12 @@ def pin_tables(pin: str, jobs: list, thresholds: dict) -> PinTables:
     if not groups:
         raise ValueError(f"input pin {pin} has no characterised arc")
     slews = sorted(set.intersection(*(set(j.widenings[m].slews) for j, m in groups)))
-    rc = {(n, d): [] for n in ("c1", "c2") for d in ("rise", "fall")}
+    receiver = {(n, d): [] for n in ("c1", "c2") for d in ("rise", "fall")}
     for s in slews:
         for d in ("rise", "fall"):
             edges = [edge_of(j.results[m][(s, middle(j)[1])], "in", d) for j, m in groups]
-            rc[("c1", d)].append(max(e["c1"] for e in edges))
-            rc[("c2", d)].append(max(e["c2"] for e in edges))
+            receiver[("c1", d)].append(max(e["c1"] for e in edges))
+            receiver[("c2", d)].append(max(e["c2"] for e in edges))
     caps = []
     for j, m in groups:
         r = j.results[m][middle(j)]
@@ -101,8 +101,8 @@ def pin_tables(pin: str, jobs: list, thresholds: dict) -> PinTables:
         caps.append((0.5 * (rise + fall), rise, fall))
     return PinTables(pin=pin, capacitance=max(c[0] for c in caps), rise_capacitance=max(c[1] for c in caps),
                      fall_capacitance=max(c[2] for c in caps), index_1=slews,
-                     receiver_capacitance1_rise=rc[("c1", "rise")], receiver_capacitance1_fall=rc[("c1", "fall")],
-                     receiver_capacitance2_rise=rc[("c2", "rise")], receiver_capacitance2_fall=rc[("c2", "fall")])
+                     receiver_capacitance1_rise=receiver[("c1", "rise")], receiver_capacitance1_fall=receiver[("c1", "fall")],
+                     receiver_capacitance2_rise=receiver[("c2", "rise")], receiver_capacitance2_fall=receiver[("c2", "fall")])
 
 
 def build_tables(st) -> list[CellTables]:

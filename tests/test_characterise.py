@@ -506,7 +506,7 @@ def made_deck() -> Deck:
         cell="capdut", flavour="plain", corner=Corner("tt_025C_1v80", "tt", 1.8, 25.0),
         models_ref="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice",
         netlist_text=(ROOT / "tests" / "cases" / "capdut.spice").read_text(),
-        ports=["A", "VGND", "VNB", "VPB", "VPWR", "X"], inp="A", out="X", sense="positive_unate", side={},
+        ports=["A", "VGND", "VNB", "VPB", "VPWR", "X"], related="A", pin="X", sense="positive_unate", side={},
         supplies={"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"})
 
 

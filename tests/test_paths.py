@@ -170,7 +170,7 @@ def test_path_deck_of_an_inverter_path(design, kit):
     names = [(name, inverted) for name, _, inverted, _ in deck.meta["pins"]]
     assert names == [("d8/A", False), ("d8/Y", True), ("r8_1/A", True), ("r8_1/Y", False),
                      ("r8_2/A", True), ("r8_2/X", True)]
-    assert deck.inp == "in8" and deck.out_first == "fall"
+    assert deck.input_node == "in8" and deck.out_first == "fall"
     assert ".subckt sky130_fd_sc_hd__clkinv_4" in deck.text and ".subckt sky130_fd_sc_hd__clkbuf_1" in deck.text
     # pins on a net with parasitics are nodes of their own; the others take the net's name
     assert "rn8_1 d8_y n8_1 200" in deck.text and "cload_out8_2 out8_2 0 0.0025p" in deck.text
@@ -185,7 +185,7 @@ def test_path_cache_key_covers_files_that_exist():
 
 def chain(delays, inverted, slew=0.06, tw=1.0, tstop=2.2):
     """Waveforms of an ideal chain: each pin is the input ramp delayed, inverted where asked (ngspice units)."""
-    deck = Deck(cell="paths in9", flavour="plain", corner="tt", text="", inp="in9", out="p1",
+    deck = Deck(cell="paths in9", flavour="plain", corner="tt", text="", input_node="in9", output_node="p1",
                 in_dir="rise", out_first="rise", vdd=1.8,
                 saves=("v(in9)",) + tuple(f"v(p{k})" for k in range(1, len(delays) + 1)),
                 meta={"pins": [("d9/A", "in9", False, False)] +

@@ -9,7 +9,7 @@ TH = {f"{a}_{d}": v for a, v in (("input_threshold_pct", 50.0), ("output_thresho
       for d in ("rise", "fall")}
 TH["slew_derate_from_library"] = 1.0
 VDD = 1.8
-DECK = Deck(cell="madebuf", flavour="plain", corner="tt_025C_1v80", text="", inp="a_in", out="y_out",
+DECK = Deck(cell="madebuf", flavour="plain", corner="tt_025C_1v80", text="", input_node="a_in", output_node="y_out",
                   in_dir="rise", out_first="rise", vdd=VDD, meta={"side": {"B": 1}})
 PT = Point(slew=0.06, load=0.002, tw=1.0, tstop=2.2, tmax=0.001, kind="calib")
 
@@ -83,7 +83,7 @@ def test_edges_are_the_two_input_ramps():
 
 def test_a_deck_that_names_no_side_state_is_refused():
     t, vin, vout, il, isrc = waves()
-    bare = Deck(cell="madebuf", flavour="plain", corner="tt_025C_1v80", text="", inp="a_in", out="y_out",
+    bare = Deck(cell="madebuf", flavour="plain", corner="tt_025C_1v80", text="", input_node="a_in", output_node="y_out",
                       in_dir="rise", out_first="rise", vdd=VDD)
     with pytest.raises(measure.MeasureError, match="names no side state"):
         reduce.reduce_point(bare, PT, t, vin, vout, il, isrc, {"m_first": 0.05e-9, "m_second": 0.05e-9}, TH)

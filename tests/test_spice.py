@@ -45,7 +45,7 @@ STUB_MODELS = str(CASES / "stub_models.lib")
 def deck(name: str, models_ref: str = MODELS_REF) -> Deck:
     return render_arc_deck(cell=name, flavour="plain", corner=CORNER, models_ref=models_ref,
                                  netlist_text=(CASES / f"{name}.spice").read_text(), ports=PORTS,
-                                 inp="A", out="X", sense="positive_unate", side={}, supplies=SUPPLIES)
+                                 related="A", pin="X", sense="positive_unate", side={}, supplies=SUPPLIES)
 
 
 def task(the_deck: Deck, points: list, tmp_path: Path, reducer=reduce_arc) -> Task:
@@ -312,7 +312,7 @@ def renamed_capduts(names) -> dict:
     """capdut under other names: one deck each."""
     return {name: render_arc_deck(cell=name, flavour="plain", corner=CORNER, models_ref=STUB_MODELS,
                                         netlist_text=(CASES / "capdut.spice").read_text().replace("capdut", name),
-                                        ports=PORTS, inp="A", out="X", sense="positive_unate", side={},
+                                        ports=PORTS, related="A", pin="X", sense="positive_unate", side={},
                                         supplies=SUPPLIES) for name in names}
 
 

@@ -14,7 +14,7 @@ CODE = ("measure.py", "reduce.py", "decks.py", "paths/deck.py", "decks/paths.sp"
 
 def judged_pins(spice_decks: list[decks.Deck]) -> list[str]:
     """Every pin but those on an input port's net, in deck order, once."""
-    return list(dict.fromkeys(name for d in spice_decks for name, node, _, _ in d.meta["pins"] if node != d.inp))
+    return list(dict.fromkeys(name for d in spice_decks for name, node, _, _ in d.meta["pins"] if node != d.input_node))
 
 
 def path_runner(setup, build: Path, workers: int, out=sys.stdout) -> runner.Runner:

@@ -189,8 +189,8 @@ def path_deck(design: Design, port: str, kit, header_corner: str, corner, flavou
             "side_arcs": [(f"{t.instance}/{pin}", f"{t.instance}/{t.output}",
                            "constant,constraint" if t.held else "constraint") for t in stops for pin in t.sides],
             "side": side}
-    return decks.Deck(cell=f"paths {label}", flavour=flavour, corner=corner.name, text=text, inp=port.lower(),
-                      out=first.node, in_dir="rise", out_first="fall" if first.inverted else "rise",
+    return decks.Deck(cell=f"paths {label}", flavour=flavour, corner=corner.name, text=text, input_node=port.lower(),
+                      output_node=first.node, in_dir="rise", out_first="fall" if first.inverted else "rise",
                       vdd=corner.vdd, saves=saves, meta=meta)
 
 
@@ -217,7 +217,7 @@ def reduce_path(deck, point, t, vectors, meas, thresholds: dict) -> dict:
     t = np.asarray(t) * 1e9
     volts = dict(zip(deck.saves, vectors))
     vdd = deck.vdd
-    source = volts[f"v({deck.inp})"]
+    source = volts[f"v({deck.input_node})"]
     figures: dict = {}
     for (t0, t1), in_dir in zip(windows(point, t), ("rise", "fall")):
         t_in = measure.last_crossing(t, source, thresholds[f"input_threshold_pct_{in_dir}"] / 100 * vdd, in_dir,
