@@ -102,10 +102,24 @@ the widening ran. The sample's worst miss per table, in units of 5 % or 2 ps, go
 
 The grids are made again (``make grids``, then a commit of the file) when the method, the kit or the
 cells change. On a committed grid the library is the widening's own, because the points, their
-windows and so their cache keys are the same. At the commit that introduced the file, ``snapccs
-grids`` on a cold cache (6688 transients) and then ``snapccs characterise`` on the grids it wrote (153
-new transients, the unseen samples) gave the same Liberty apart from its header, in a scratch copy of
-the working tree.
+windows and so their cache keys are the same. The runs that show it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - transients
+     - result
+   * - ``make lib`` at ab7c07c, before the package was split into its present modules
+     - from the cache
+     - the reference library and ``build/summary.json``
+   * - ``make grids`` at 42a1df4, cold cache, 8 cores
+     - 6688 (454.8 s)
+     - the same Liberty apart from its header, and the same figures of every timing group in
+       ``build/summary.json``; ``configs/grids/plain.toml``
+   * - ``make lib`` at efe85e4 on those grids
+     - 153 new (the unseen samples)
+     - the same Liberty apart from its header
 
 Output current vectors
 ----------------------
