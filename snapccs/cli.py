@@ -48,7 +48,8 @@ def run(args, committed: bool):
     generator = f"{args.command_name} at commit {git_commit(root)}; {cache.versions['ngspice']}"
     liberty.write_library(out, setup.header, setup.corner, tables, generator)
     if not (getattr(args, "cells", None) or lib_out):       # the summary describes the whole configuration
-        characterise.write_summary(setup, runner, time.monotonic() - start, build / "summary.json")
+        summary = root / args.summary if getattr(args, "summary", None) else build / "summary.json"
+        characterise.write_summary(setup, runner, time.monotonic() - start, summary)
     stats = runner.stats
     shown = out.relative_to(root) if out.is_relative_to(root) else out
     print(f"wrote {shown}: {len(tables)} cells; {stats.transients} transients in {stats.processes} ngspice "
@@ -119,6 +120,9 @@ def main(argv=None) -> int:
         if name == "characterise":
             p.add_argument("--cells", nargs="+", help="a subset of the configuration's cells")
             p.add_argument("--lib-out", type=Path, help="write the Liberty here instead (a committed sample)")
+            p.add_argument("--summary", type=Path,
+                           help="write the run's summary here, relative to the project root, instead of "
+                                "<build>/summary.json")
         if name == "bench":
             p.add_argument("--out", type=Path, default=Path("reports/performance.md"))
         if name == "paths":

@@ -116,6 +116,9 @@ def ci_run(root: Path, cores: tuple | None) -> dict:
         raise SystemExit(f"snapccs bench: .ci/run{' on CPUs ' + str(cores) if cores else ''} failed; "
                          f"its log is {work / 'ci.log'}")
     summary = json.loads((clone / "build" / "summary.json").read_text())
+    if summary.get("cached") != 0 or not summary.get("transients"):
+        raise SystemExit(f"snapccs bench: {clone / 'build' / 'summary.json'} is not a cold run's "
+                         f"({summary.get('transients')} transients, {summary.get('cached')} from the cache)")
     shutil.rmtree(work)
     return {**summary, "ci_seconds": seconds}
 
@@ -125,7 +128,13 @@ def main(args) -> int:
     cores = len(os.sched_getaffinity(0))
     if not set(TWO_CORES) <= os.sched_getaffinity(0):
         raise SystemExit(f"snapccs bench: CPUs {TWO_CORES} are not available to this process")
-    runs = [(f"{cores} cores", ci_run(root, None)), ("2 cores (CPUs 0 and 1)", ci_run(root, TWO_CORES))]
+    runs = []
+    for name, limit in ((f"{cores} cores", None), ("2 cores (CPUs 0 and 1)", TWO_CORES)):
+        runs.append((name, ci_run(root, limit)))
+        # keep each run's figures, so that a later failure does not lose them
+        kept = root / "build" / "bench.json"
+        kept.parent.mkdir(parents=True, exist_ok=True)
+        kept.write_text(json.dumps(runs, indent=1))
     text = report(runs, "make bench (snapccs bench)", git_commit(root), datetime.date.today().isoformat())
     out = root / args.out
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -161,6 +161,12 @@ def test_build_holds_no_large_file_but_liberty(built):
     assert not big, "files over 100 kB under build/: " + ", ".join(big)
 
 
+def test_the_tests_keep_their_summary_apart_from_make_lib(built):
+    summary = json.loads((built / "build" / "summary-tests.json").read_text())
+    assert summary["transients"] == 0 and summary["cached"] > 0
+    assert json.loads((built / "build" / "summary.json").read_text())["groups"] == summary["groups"]
+
+
 # A COPY AT ANOTHER ROOT
 
 
