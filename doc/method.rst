@@ -72,15 +72,14 @@ Each timing group widens its own grid, so the groups of one arc can end on diffe
 stops at 13 points, and the target is then not always met. The midpoints of the final grid's intervals
 were simulated and are not in the table, so they are points the written table never saw. Their worst
 miss per group and table, in units of the specification's bound (``arc_error_pct`` and
-``arc_error_ps`` of the locked limits that ``[grid] limits`` names, 5 % or 2 ps), goes to
-``build/summary.json``, and ``make unseen`` (in ``make check``) fails when a written group is above 1.
+``arc_error_ps`` of the locked limits that ``[grid] limits`` names, 5 % or 2 ps), goes to the grid
+file that ``make grids`` writes, and a build refuses a grid whose written group is above 1 there.
 A group that misses must be left out by a committed exclusion (``[exclude] parts``, for example
 ``sky130_fd_sc_hd__mux2_1/A0->X/positive_unate/A1&!S``) with a row of ``signoff/pending``.
-``reports/performance.md`` lists both figures for every group, and
-``tests/test_library.py::test_worst_unseen_point_by_a_second_simulation`` computes the worst one
-again from a fresh ngspice run and the written table. On the run of ``make bench`` recorded
-there the worst unseen midpoint is 0.55 of the bound (a21oi_2 B1 ``!A1&A2``, ``cell_fall``), and no
-group is left out.
+``configs/grids/plain.toml`` keeps both figures of every group from ``make grids`` at commit
+42a1df4. There the worst unseen midpoint is 0.55 of the bound (a21oi_2 B1 ``!A1&A2``, ``cell_fall``)
+and the worst interpolation miss 2.77 times the widening target (the same group), and no group is
+left out. Each build then checks the unseen sample of the next section.
 
 Committed grids
 ---------------
@@ -517,52 +516,53 @@ under 300 MB. When no task runs, a worker at that limit closes one of its proces
 worker holds can start. Only a program on several decks (the timed paths) can get there, so an arc's
 deck is never loaded twice by one worker, and ``snapccs plan`` counts at most 4 processes a deck.
 
-``make bench`` at commit 0e2c807 (``reports/performance.md``), cold cache, seven cells, 17 decks,
-6688 transients. The 8-core run shared the machine with a few short runs from the cache and 36 OpenSTA
-runs of a probe, about 20 core-seconds in all. The 2-core run had CPUs 0 and 1 to itself.
+``make bench`` runs ``.ci/run`` in a clean clone with an empty HOME, once on every core and once on
+CPUs 0 and 1, and writes ``reports/performance.md``. The run recorded there took clean clones of commit
+dded49a, seven cells, 17 decks, committed grids and 2560 transients. The figures were kept in
+``build/bench.json`` and the report was written again from them with ``snapccs bench --report-only``,
+after the commit and date of the clones were added to that file by hand (the code at dded49a did not
+record them).
 
 .. list-table::
    :header-rows: 1
 
    * - run
-     - wall
+     - clean-clone CI
+     - characterisation
      - processes
      - transients
      - model loading
      - reading and reduction
-     - workers idle
      - overhead ratio
      - peak memory a worker
    * - 8 cores, 8 workers
-     - 471.8 s
-     - 36
-     - 3023.6 s
-     - 338.4 s
-     - 318.1 s
-     - 151.1 s
-     - 1.25
-     - 3 x 80 MB
+     - 9.6 min
+     - 203.9 s
+     - 23
+     - 1245.0 s
+     - 207.3 s
+     - 132.9 s
+     - 1.31
+     - 3 x 79 MB
    * - 2 cores, 2 workers
-     - 1814.1 s
-     - 20
-     - 3072.4 s
-     - 176.2 s
-     - 309.1 s
-     - 126.5 s
-     - 1.18
-     - 3 x 80 MB
+     - 22.5 min
+     - 715.7 s
+     - 19
+     - 1154.8 s
+     - 174.3 s
+     - 117.2 s
+     - 1.24
+     - 3 x 81 MB
 
-This machine runs a transient in about 0.45 s, against 0.19 s on the machine of the run at commit
-88f5841 (206.7 s and 796.9 s of wall for 7184 transients, overhead ratios 1.22 and 1.19). With
-conditional groups each state widens its own grid, and a cold run needs 6688 transients instead of
-7184.
+Both CI runs are within 30 min, half of the 60 min that a cold CI of every release may take, and the
+extracted flavour and release 2 are still to come. The widening, when it ran in every build, took 6688
+transients (``make grids`` at commit 42a1df4: 454.8 s on 8 cores). At commit 0e2c807 the widening's
+characterisation on 2 cores took 1814.1 s, and at commit c5921f8 the clean-clone CI on 2 cores took
+40.7 min.
 
-The 2-core run meets the budget of 1.2 and the 8-core run misses it by 0.05, so the row
-``brief:budget:overhead-ratio`` of ``signoff/pending`` stays with these figures. With two cells
-(commit 67a008e, 856 transients) the same command gave 1.71 and 1.31, because each of 8 workers spent
-a quarter of its time loading models for two decks. With 17 decks a load is amortised over about 190
-transients. On 8 cores the rest is model loading (338 s over 8 workers, 9 % of the wall) and the
-reading and reduction of each point's output in Python (``snapccs/reduce.py``, ``snapccs/measure.py``,
-about 48 ms a point on this machine), which runs while ngspice runs the next point and takes cores
-from the transients (8 %). An earlier run at commit c2f263c gave 1.21 and 1.15, but its scheduler let
-a worker keep 4 processes alive (322 MB), which the count at each dispatch now refuses.
+The overhead ratio misses the budget of 1.2 on both runs, so the row ``brief:budget:overhead-ratio``
+of ``signoff/pending`` carries these figures. A deck now runs about 150 transients instead of about
+400, so its model load (6 to 7 s) and the reading and reduction of each point's output in Python
+(``snapccs/reduce.py``, ``snapccs/measure.py``, about 50 ms a point), which takes cores from the
+transients, weigh more. With the widening in every build (commit 0e2c807) the ratios were 1.25 and
+1.18.

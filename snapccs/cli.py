@@ -125,6 +125,8 @@ def main(argv=None) -> int:
                                 "<build>/summary.json")
         if name == "bench":
             p.add_argument("--out", type=Path, default=Path("reports/performance.md"))
+            p.add_argument("--report-only", action="store_true",
+                           help="write the report again from the runs kept in build/bench.json")
         if name == "paths":
             paths.add_arguments(p)
     args = ap.parse_args(argv)

@@ -66,3 +66,15 @@ def test_ci_time_just_past_half_the_budget(seconds, verdict):
 
 def test_a_run_without_ci_time_has_no_ci_row():
     assert "clean-clone" not in text()
+
+
+@pytest.mark.parametrize("first, second", [("abc", "def"), ("def", "abc"), ("abc", None)])
+def test_runs_of_two_commits_or_none_cannot_be_reported(first, second):
+    runs = [("8 cores", {"commit": first, "date": "2026-01-01"}), ("2 cores", {"commit": second, "date": "2026-01-01"})]
+    with pytest.raises(SystemExit, match="not one"):
+        perf.run_commit(runs)
+
+
+def test_runs_of_one_commit_name_it():
+    runs = [("8 cores", {"commit": "abc", "date": "2026-01-01"}), ("2 cores", {"commit": "abc", "date": "2026-01-01"})]
+    assert perf.run_commit(runs) == ("abc", "2026-01-01")

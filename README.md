@@ -50,28 +50,38 @@ the rate.
 
 ## Layout
 
-    snapccs/          the package, imported one way from the command line (cli) down:
-                      cli           the snapccs command
-                      characterise  Setup and the arc programs (calibration, grids, widening, summary)
-                      runner        the scheduler, pool (workers), spice (ngspice I/O), cache
-                      decks         points, decks and their rendering; grid (interpolation, widening,
-                                    committed grids, unseen sample); states; tables; liberty (writer
-                                    and the one reader of written Liberty)
-                      measure, reduce, ccs   waveforms to figures and CCS vectors
-                      project, kit, logic, model   configuration, the kit, cell functions, data types
-                      paths/        timed paths: cases, deck, opensta, judge, report
-                      mapping, report, perf, unseen, pending   Yosys, histograms, make bench, gates
-    snapccs/decks/    SPICE templates (arc.sp, paths.sp)
-    snapccs/bench/    the commands signoff runs as [[bench]] (none yet)
-    configs/          what to characterise: kit, cells, corner (TOML); grids/ the committed grids
-    signoff/          <name>.toml, <name>.limits.toml (locked copies), pending
-    sta/              OpenSTA Tcl (read_lib.tcl, paths.tcl)
-    yosys/            the mapping script
-    tests/            pytest; tests/cases/ own inputs, tests/fixtures/ files from elsewhere, tests/faults/ patches
-    reports/          short committed reports and small plots, each naming the command and commit that made it;
-                      reports/probes/ the probe scripts that the method notes cite
-    doc/              design_review.rst (every review finding and what holds it), method.rst (method notes)
-    lib/              small committed Liberty samples
+| folder | contains |
+| --- | --- |
+| `snapccs/` | the package (below) |
+| `snapccs/decks/` | SPICE templates (`arc.sp`, `paths.sp`) |
+| `snapccs/bench/` | the commands signoff runs as `[[bench]]` (none yet) |
+| `configs/` | what to characterise: kit, cells, corner (TOML); `grids/` the committed grids |
+| `signoff/` | `<name>.toml`, `<name>.limits.toml` (locked copies), `pending` |
+| `sta/`, `yosys/` | OpenSTA Tcl (`read_lib.tcl`, `paths.tcl`) and the mapping script |
+| `tests/` | pytest; `tests/cases/` the inputs the tests and the timed paths read |
+| `reports/` | short reports and small plots, each naming the command and commit that made it; `reports/probes/` the probe scripts the method notes cite |
+| `doc/` | `design_review.rst` (every review finding and what holds it), `method.rst` (method notes) |
+| `lib/` | small committed Liberty samples |
+
+The modules import one way, from the command line down to the kit and ngspice.
+
+| module | holds |
+| --- | --- |
+| `cli` | the `snapccs` command; nothing imports it |
+| `characterise` | `Setup` (kit, corner, cells, one job an arc), the arc programs, counts, `build/summary.json` |
+| `runner` | the scheduler, which hands points to the workers and prints progress |
+| `pool` | worker processes, each keeping one ngspice process a deck |
+| `spice` | ngspice I/O: batch and pipe sessions, output parsing |
+| `cache` | reduced points keyed by deck, point, code, ngspice and device models |
+| `decks` | `Point`, `Deck`, ramp time, port nodes, the arc and path deck renderers |
+| `grid` | bilinear interpolation, widening, committed grid files, the unseen sample |
+| `states` | an arc's timing groups (side state and `when`), group names, a `when` read back |
+| `tables` | NLDM tables, CCS vectors and receiver tables from reduced points |
+| `reduce`, `measure`, `ccs` | a transient's waveforms to delays, slews, charges and CCS vectors |
+| `liberty` | the Liberty writer and the one reader of written Liberty |
+| `project`, `kit`, `logic`, `model` | configuration and commit, the kit reader, cell functions, data types |
+| `paths/` | timed paths: `cases`, `deck`, `opensta`, `judge`, `report` |
+| `mapping`, `report`, `perf`, `unseen`, `pending` | Yosys mapping, histograms, `make bench`, the unseen gate, the pending list |
 
 ## Status
 
@@ -81,9 +91,10 @@ a two-input gate. Each group has cell_rise/fall, rise/fall_transition, output_cu
 receiver_capacitance1/2, and each input pin its capacitances. An arc with several sensitizing side
 states (mux2_1 A0 and A1, a21oi_2 B1) is written as one conditional group a state, with `when` and
 `sdf_cond`. Every group's grid was widened until interpolation holds (`make grids`) and is committed,
-and every run checks a fixed 3 x 3 unseen sample of each group against 5 % or 2 ps (`make unseen`). OpenSTA's CCS calculators read the library
-(`voltage_map("VDD")`), short RC paths through every cell are timed by OpenSTA with every delay
-calculator and held to ngspice, and Yosys maps a small design onto it.
+and every run checks a fixed 3 x 3 unseen sample of each group against 5 % or 2 ps (`make unseen`).
+OpenSTA's CCS calculators read the library (`voltage_map("VDD")`), short RC paths through every cell
+are timed by OpenSTA with every delay calculator and held to ngspice, and Yosys maps a small design
+onto it.
 
 | what | where |
 | --- | --- |
