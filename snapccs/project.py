@@ -30,8 +30,8 @@ def load_config(path: Path) -> dict:
 
 
 def spec_bound(root: Path, grid: dict) -> dict:
-    """The specification's bound on a table against ngspice, from the locked limits that [grid]
-    names: {"pct", "ps", "from"}. The widening's unseen midpoints are judged in its units."""
+    """The bound on a table against ngspice, from the locked limits that [grid] names:
+    {"pct", "ps", "from"}. Points a table never saw are judged in its units."""
     if "limits" not in grid:
         raise SystemExit("snapccs: [grid] names no limits file (limits = \"signoff/<name>.limits.toml\")")
     path = root / grid["limits"]

@@ -591,7 +591,7 @@ def test_cli_exclusion_of_one_group_keeps_the_other_with_its_when(tmp_path):
     ('limits = "signoff/hd_plain.limits.toml"', 'limits = "signoff/absent.limits.toml"', "arc_error_pct"),
     ('limits = "signoff/hd_plain.limits.toml"', 'limits = "configs/sky130_hd.toml"', "arc_error_pct"),
 ])
-def test_cli_grid_without_the_specification_bound_fails(tmp_path, monkeypatch, old, new, words):
+def test_cli_grid_without_the_locked_bound_fails(tmp_path, monkeypatch, old, new, words):
     assert words in plan_exit(monkeypatch, config_with(tmp_path, old, new))
 
 

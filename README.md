@@ -85,7 +85,7 @@ The modules import one way, from the command line down to the kit and ngspice.
 
 ## Status
 
-Built at tt_025C_1v80 from the kit's plain netlists: the six cells of the brief (clkbuf_1, clkinv_4,
+Built at tt_025C_1v80 from the kit's plain netlists: the six required cells (clkbuf_1, clkinv_4,
 clkbuf_8, buf_2, mux2_1, a21oi_2, with their 11 timing groups) and nand2_1, which Yosys's ABC needs as
 a two-input gate. Each group has cell_rise/fall, rise/fall_transition, output_current_rise/fall and
 receiver_capacitance1/2, and each input pin its capacitances. An arc with several sensitizing side
@@ -104,4 +104,4 @@ onto it.
 | where the method departs from the architecture, with the runs that decided it | `doc/method.rst` |
 | every review finding and what holds it | `doc/design_review.rst` |
 
-Everything of the brief not built yet is a row of `signoff/pending`.
+Everything required and not built yet is a row of `signoff/pending`.
