@@ -9,14 +9,14 @@ from . import kit as kitmod
 from . import logic
 from .cache import code_version, models_hash
 from .decks import TD, Point, ramp_time, render_arc_deck, supply_nodes
-from .grid import GridFileError, Widening, bilinear, read_committed, sample_misses, unseen_sample
+from .grid import LIMIT, GridFileError, Widening, bilinear, read_committed, sample_misses, unseen_sample
 from .logic import state_label
 from .model import Corner
 from .project import spec_bound
 from .runner import Runner, ask
 from .spice import deck_id, ngspice_version
 from .states import arc_groups, part_name
-from .tables import QUANTITIES, quantities
+from .tables import QUANTITIES, nldm_values, quantities
 
 CALIB_TW = 20.0        # ns, input held high in a calibration transient
 CALIB_TMAX = 0.01      # ns, coarse step: calibration only sizes windows
@@ -111,7 +111,7 @@ class Setup:
                 if lacking:
                     raise SystemExit(f"snapccs: {path}: the grid of {job.part(m)} lacks the kit's index points "
                                      f"{', '.join(f'{v:g}' for v in lacking)}")
-                if found["unseen_worst"] > 1.0:
+                if not found["unseen_worst"] <= LIMIT:
                     raise SystemExit(f"snapccs: {path}: {job.part(m)} missed the bound at its widening's unseen "
                                      f"midpoints by {found['unseen_worst']:.3f}; it must be excluded or regridded")
                 widening.slews, widening.loads, widening.done = list(found["slews"]), list(found["loads"]), True
@@ -302,7 +302,7 @@ def group_summary(job: ArcJob, m: int, bound: dict) -> dict:
            "sense": job.arc.timing_sense, "when": job.conditions[m], "state": state_label(job.states[m]),
            "slews": len(w.slews), "loads": len(w.loads)}
     if job.samples:
-        found = sample_misses(w.slews, w.loads, group_values(job, m),
+        found = sample_misses(w.slews, w.loads, nldm_values(job, m),
                               {point: quantities(job.results[m][point]) for point in job.samples[m]},
                               bound["pct"], bound["ps"])
         row.update({"grid": "committed", "sample": [list(point) for point in job.samples[m]]})
@@ -314,13 +314,6 @@ def group_summary(job: ArcJob, m: int, bound: dict) -> dict:
     unseen = {q: {"bound_used": used, "at": list(at), "written": interp, "simulated": sim}
               for q, (used, at, interp, sim) in found.items()}
     return {**row, "unseen": unseen, "unseen_worst": max(u["bound_used"] for u in unseen.values())}
-
-
-def group_values(job: ArcJob, m: int) -> dict:
-    """The NLDM values of state m on its grid, by quantity."""
-    w = job.widenings[m]
-    points = {(s, c): quantities(job.results[m][(s, c)]) for s, c in w.points()}
-    return {q: [[points[(s, c)][q] for c in w.loads] for s in w.slews] for q in QUANTITIES}
 
 
 def grid_rows(jobs: list[ArcJob], bound: dict) -> list[dict]:

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from . import characterise, liberty, paths, perf
 from .cache import Cache
+from .grid import LIMIT
 from .grid import committed_text as write_grid_file
 from .pool import workers_default
 from .project import git_commit, load_config, project_root
@@ -22,8 +23,8 @@ GRID_NOTE = ("Each timing group's indices as the widening chose them. residual_o
 
 
 def run(args, committed: bool):
-    """Characterise the configuration (or --cells of it) and write its Liberty; returns the setup and
-    the runner."""
+    """Characterise the configuration (or --cells of it); returns the setup, the runner and the start
+    time."""
     root = project_root()
     cfg = load_config(root / args.config)
     if getattr(args, "cells", None):
@@ -31,40 +32,46 @@ def run(args, committed: bool):
         if unknown:
             raise SystemExit(f"snapccs: {', '.join(unknown)} not in [library] cells of {args.config}")
         cfg["library"]["cells"] = list(args.cells)
-    build = root / args.build
     start = time.monotonic()
     setup = characterise.Setup(cfg, root, committed=committed)
-    cache = Cache(build / "cache", setup.versions())
-    runner = Runner(cache, build / "runs", args.workers or workers_default(), setup.thresholds(),
+    cache = Cache(root / args.build / "cache", setup.versions())
+    runner = Runner(cache, root / args.build / "runs", args.workers or workers_default(), setup.thresholds(),
                     int(cfg["budget"]["processes_per_deck"]), keep_stalls=True)
     try:
         characterise.characterise(setup.jobs, runner)
     except (SpiceError, ValueError) as e:
         raise SystemExit(f"snapccs: {e}") from None
+    return setup, runner, start
+
+
+def write(args, setup, runner, start: float) -> None:
+    """The Liberty of the characterised configuration, and the run's summary when it covers every cell."""
+    root, build = setup.root, setup.root / args.build
     tables = build_tables(setup)
     lib_out = getattr(args, "lib_out", None)
     out = root / lib_out if lib_out else setup.out_path(build)
     out.parent.mkdir(parents=True, exist_ok=True)
-    generator = f"{args.command_name} at commit {git_commit(root)}; {cache.versions['ngspice']}"
+    generator = f"{args.command_name} at commit {git_commit(root)}; {runner.cache.versions['ngspice']}"
     liberty.write_library(out, setup.header, setup.corner, tables, generator)
-    if not (getattr(args, "cells", None) or lib_out):       # the summary describes the whole configuration
+    if not (getattr(args, "cells", None) or lib_out):
         summary = root / args.summary if getattr(args, "summary", None) else build / "summary.json"
         characterise.write_summary(setup, runner, time.monotonic() - start, summary)
     stats = runner.stats
     shown = out.relative_to(root) if out.is_relative_to(root) else out
     print(f"wrote {shown}: {len(tables)} cells; {stats.transients} transients in {stats.processes} ngspice "
           f"processes, {stats.cached} points from the cache of earlier runs, {time.monotonic() - start:.1f} s")
-    return setup, runner
 
 
 def cmd_characterise(args) -> int:
-    run(args, committed=True)
+    write(args, *run(args, committed=True))
     return 0
 
 
 def cmd_grids(args) -> int:
-    setup, runner = run(args, committed=False)
-    root = project_root()
+    """The widening of every group into the grid file. A group that misses the bound at its unseen
+    midpoints is recorded there with its miss, and no Liberty is written until it is excluded."""
+    setup, runner, start = run(args, committed=False)
+    root = setup.root
     bound = setup.bound
     rows = characterise.grid_rows(setup.jobs, bound)
     path = root / setup.cfg["grid"]["committed"].format(flavour=setup.flavour)
@@ -73,12 +80,16 @@ def cmd_grids(args) -> int:
               *textwrap.wrap(GRID_NOTE.format(pct=bound["pct"], ps=bound["ps"]), 100)]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(write_grid_file(rows, header))
-    missed = [row for row in rows if row["unseen_worst"] > 1.0]
+    print(f"wrote {path.relative_to(root)}: {len(rows)} timing groups")
+    missed = [row for row in rows if not row["unseen_worst"] <= LIMIT]
     for row in missed:
         print(f"snapccs grids: {row['part']} misses the bound by {row['unseen_worst']:.3f} at its unseen "
-              f"midpoints ({row['unseen_table']}); exclude it", file=sys.stderr)
-    print(f"wrote {path.relative_to(root)}: {len(rows)} timing groups, {len(missed)} missing the bound")
-    return 1 if missed else 0
+              f"midpoints ({row['unseen_table']}); no Liberty is written until [exclude] parts names it",
+              file=sys.stderr)
+    if missed:
+        return 1
+    write(args, setup, runner, start)
+    return 0
 
 
 def cmd_plan(args) -> int:

@@ -9,6 +9,7 @@ import numpy as np
 
 from .tables import QUANTITIES
 
+LIMIT = 1.0             # bound used: 1.0 is the bound on a table against ngspice
 # A delay near zero (a slow input into a small load) has no useful relative error, so the widening
 # target has the shape of the 5 % or 2 ps bound at a fifth of it: 1 % or 0.4 ps, whichever is larger.
 FLOOR_NS = 0.0004
@@ -96,8 +97,8 @@ class Widening:
         return max(miss(interp, sim, self.widen_pct) for interp, sim in found.values())
 
     def update(self, value) -> int:
-        """value(slew, load) -> dict of QUANTITIES; None counts every check as failed (the plan's
-        upper bound). Returns the number of midpoints added."""
+        """value(slew, load) -> dict of QUANTITIES; None counts every check as failed (the upper bound
+        that `snapccs plan` counts). Returns the number of midpoints added."""
         fails = {"slew": {}, "load": {}}
         for key in self.pairs():
             if key in self.checked:

@@ -27,20 +27,25 @@ def quantities(result: dict) -> dict:
     return q
 
 
+def nldm_values(job, m: int) -> dict:
+    """The four NLDM tables of side state m on its grid, by quantity: rows by slew, columns by load."""
+    w = job.widenings[m]
+    points = {(s, c): quantities(job.results[m][(s, c)]) for s in w.slews for c in w.loads}
+    return {q: [[points[(s, c)][q] for c in w.loads] for s in w.slews] for q in QUANTITIES}
+
+
 def group_tables(job, m: int, thresholds: dict) -> ArcTables:
     """The timing group of side state m: its NLDM tables and CCS vectors on its own grid, and its
     receiver tables at the kit's middle load."""
     w, table = job.widenings[m], job.results[m]
-    values = {q: [[None] * len(w.loads) for _ in w.slews] for q in QUANTITIES}
+    values = nldm_values(job, m)
     vectors = {"rise": [], "fall": []}
-    for i, s in enumerate(w.slews):
-        for k, c in enumerate(w.loads):
+    for s in w.slews:
+        for c in w.loads:
             for out in ("rise", "fall"):
                 e = edge_of(table[(s, c)], "out", out)
-                values["cell_" + out][i][k] = e["delay"]
-                values[out + "_transition"][i][k] = e["slew"]
                 vectors[out].append(Vector(slew=s, load=c, reference_time=e["reference_time"],
-                                       times=e["times"], currents=e["currents"]))
+                                           times=e["times"], currents=e["currents"]))
     return ArcTables(arc=job.arc, index_1=list(w.slews), index_2=list(w.loads),
                      cell_rise=values["cell_rise"], cell_fall=values["cell_fall"],
                      rise_transition=values["rise_transition"], fall_transition=values["fall_transition"],

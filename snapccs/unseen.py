@@ -6,9 +6,9 @@ import math
 import sys
 from pathlib import Path
 
+from .grid import LIMIT
 from .tables import QUANTITIES
 
-LIMIT = 1.0             # bound used: 1.0 is the bound on a table against ngspice
 
 
 class SummaryError(ValueError):

@@ -710,3 +710,30 @@ def test_a_second_run_on_the_same_run_folders_is_refused(tmp_path):
         hold_runs(tmp_path / "runs")
     first.close()
     hold_runs(tmp_path / "runs").close()
+
+
+# MAKE GRIDS
+
+@pytest.mark.parametrize("worst, written", [(1.0, True), (1.0001, False)])
+def test_make_grids_writes_no_liberty_when_a_group_misses_just_past_the_bound(tmp_path, monkeypatch, worst, written):
+    class Made:
+        root = tmp_path
+        bound = {"pct": 5.0, "ps": 2.0}
+        cfg = {"grid": {"committed": "grids/{flavour}.toml"}}
+        flavour = "plain"
+        jobs = []
+
+    class MadeRunner:
+        class cache:
+            versions = {"ngspice": "ngspice-made"}
+
+    row = {"part": "CELL/A->X/positive_unate", "slews": [0.1, 0.2], "loads": [0.001, 0.002],
+           "residual_of_target": 0.5, "unseen_worst": worst, "unseen_table": "cell_rise", "unseen_at": [0.14, 0.0014]}
+    calls = []
+    monkeypatch.setattr(cli, "run", lambda args, committed: (Made, MadeRunner, 0.0))
+    monkeypatch.setattr(characterise, "grid_rows", lambda jobs, bound: [row])
+    monkeypatch.setattr(cli, "write", lambda *made: calls.append(made))
+    monkeypatch.setattr(cli, "git_commit", lambda root: "abc")
+    code = cli.main(["grids"])
+    assert (code, bool(calls)) == ((0, True) if written else (1, False))
+    assert "unseen_worst = " in (tmp_path / "grids" / "plain.toml").read_text()
