@@ -7,11 +7,13 @@ SHELL := bash
 PYTHON ?= python3.11
 VENV = .venv
 CONFIG = configs/sky130_hd.toml
-SIGNOFF_CONFIG = signoff/hd_plain.toml
+# the netlist flavours of CONFIG, each signed off by signoff/hd_<flavour>.toml
+FLAVOURS = plain extracted
+LIB_NAME = sky130_fd_sc_hd__tt_025C_1v80.lib
 # signoff runs `python3 -m snapccs.bench.<name>`: the venv's python comes first.
 VENV_PATH = PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: install lib grids plan test signoff pending check bench release clean require-signoff sample report paths map unseen
+.PHONY: install extract lib grids plan test signoff pending check bench release clean require-signoff sample report paths map unseen
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -20,18 +22,23 @@ $(VENV)/.installed: pyproject.toml
 
 install: $(VENV)/.installed
 
-lib: $(VENV)/.installed
+# Magic's extraction of every cell into build/extracted/, checked against the kit's transistors;
+# writes reports/extraction.md.
+extract: $(VENV)/.installed
+	$(VENV)/bin/snapccs extract --config $(CONFIG)
+
+lib: extract
 	$(VENV)/bin/snapccs characterise --config $(CONFIG)
-	$(VENV)/bin/snapccs characterise --config $(CONFIG) --cells sky130_fd_sc_hd__clkbuf_1 \
+	$(VENV)/bin/snapccs characterise --config $(CONFIG) --flavours plain --cells sky130_fd_sc_hd__clkbuf_1 \
 	  --lib-out build/lib/sample/sky130_fd_sc_hd__clkbuf_1__tt_025C_1v80.lib
 
-# The widening of every timing group; writes configs/grids/plain.toml, which is committed.
-grids: $(VENV)/.installed
+# The widening of every timing group; writes configs/grids/<flavour>.toml, which are committed.
+grids: extract
 	$(VENV)/bin/snapccs grids --config $(CONFIG)
 
 # Every written timing group within the bound at the points its grid left out (the unseen sample).
 unseen: $(VENV)/.installed
-	$(VENV)/bin/python -m snapccs.unseen build/summary.json
+	$(VENV)/bin/python -m snapccs.unseen build/summary.json --flavours $(FLAVOURS)
 
 plan: $(VENV)/.installed
 	$(VENV)/bin/snapccs plan --config $(CONFIG)
@@ -47,22 +54,27 @@ require-signoff:
 # PASS or OPEN exits 0; FAIL and ERROR exit non-zero. The last line must be the verdict.
 signoff: require-signoff $(VENV)/.installed
 	@mkdir -p build
-	$(VENV_PATH) signoff run $(SIGNOFF_CONFIG) | tee build/signoff-hd_plain.out
-	@tail -n 1 build/signoff-hd_plain.out | grep -Eq '^SIGNOFF (PASS|OPEN)([^A-Z]|$$)' || { \
-	  echo "make signoff: the last line is not SIGNOFF PASS or SIGNOFF OPEN" >&2; exit 1; }
+	@for flavour in $(FLAVOURS); do \
+	  $(VENV_PATH) signoff run signoff/hd_$$flavour.toml | tee build/signoff-hd_$$flavour.out; \
+	  tail -n 1 build/signoff-hd_$$flavour.out | grep -Eq '^SIGNOFF (PASS|OPEN)([^A-Z]|$$)' || { \
+	    echo "make signoff: the last line of hd_$$flavour is not SIGNOFF PASS or SIGNOFF OPEN" >&2; exit 1; }; \
+	done
 
 # OpenSTA times the committed short paths with every delay calculator against one ngspice run of them;
 # fails on any error, warning or crash and on an arrival more than 10 % off under dmp_ceff_elmore or ccs_ceff.
-PATHS_OUT ?= build/sta_paths.md
+PATHS_OUT ?= build
 paths: $(VENV)/.installed
-	$(VENV)/bin/snapccs paths --config $(CONFIG) --out $(PATHS_OUT)
+	@for flavour in $(FLAVOURS); do \
+	  $(VENV)/bin/snapccs paths --config $(CONFIG) --flavour $$flavour --lib build/lib/$$flavour/$(LIB_NAME) \
+	    --out $(PATHS_OUT)/sta_paths_$$flavour.md; \
+	done
 
 # Yosys maps tests/cases/yosys/adder_select.v onto the Liberty with abc -liberty; fails on an error,
 # a warning other than ABC's note on combinational networks, or a cell that the Liberty does not define.
-MAP_LIB ?= build/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib
-MAP_OUT ?= build/yosys/plain
 map: $(VENV)/.installed
-	$(VENV)/bin/python -m snapccs.mapping --lib $(MAP_LIB) --out $(MAP_OUT)
+	@for flavour in $(FLAVOURS); do \
+	  $(VENV)/bin/python -m snapccs.mapping --lib build/lib/$$flavour/$(LIB_NAME) --out build/yosys/$$flavour; \
+	done
 
 pending: $(VENV)/.installed
 	$(VENV)/bin/python -m snapccs.pending signoff/pending
@@ -79,17 +91,18 @@ check: require-signoff
 
 # The committed sample: clkbuf_1 only, from the cache of `make lib`; its header names this command.
 sample: $(VENV)/.installed
-	$(VENV)/bin/snapccs characterise --config $(CONFIG) --cells sky130_fd_sc_hd__clkbuf_1 \
+	$(VENV)/bin/snapccs characterise --config $(CONFIG) --flavours plain --cells sky130_fd_sc_hd__clkbuf_1 \
 	  --lib-out lib/sky130_fd_sc_hd__clkbuf_1__tt_025C_1v80.lib
 
 # The timed paths, and histograms per cell and arc of the reference errors from the last
-# `make signoff` (R1.2).
+# `make signoff`, for each flavour.
 report: $(VENV)/.installed
-	$(MAKE) --no-print-directory paths PATHS_OUT=reports/sta_paths.md
-	$(VENV)/bin/python -m snapccs.report --csv build/signoff/hd_plain/models/reference.tt_025C_1v80.csv \
-	  --report-json build/signoff/hd_plain/report.json --lib build/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib \
-	  --out reports/reference_hd_plain.md \
-	  --plots reports/reference_hd_plain/
+	$(MAKE) --no-print-directory paths PATHS_OUT=reports
+	@for flavour in $(FLAVOURS); do \
+	  $(VENV)/bin/python -m snapccs.report --csv build/signoff/hd_$$flavour/models/reference.tt_025C_1v80.csv \
+	    --report-json build/signoff/hd_$$flavour/report.json --lib build/lib/$$flavour/$(LIB_NAME) \
+	    --out reports/reference_hd_$$flavour.md --plots reports/reference_hd_$$flavour/; \
+	done
 
 bench: $(VENV)/.installed
 	$(VENV)/bin/snapccs bench --config $(CONFIG) --out reports/performance.md
@@ -97,7 +110,7 @@ bench: $(VENV)/.installed
 release: require-signoff $(VENV)/.installed
 	@$(VENV)/bin/python -m snapccs.pending --empty signoff/pending || { \
 	  echo "make release: refused while signoff/pending holds a row (or can't be read)" >&2; exit 1; }
-	$(VENV_PATH) signoff run --release $(SIGNOFF_CONFIG)
+	@for flavour in $(FLAVOURS); do $(VENV_PATH) signoff run --release signoff/hd_$$flavour.toml || exit 1; done
 
 clean:
 	rm -rf build

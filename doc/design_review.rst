@@ -199,7 +199,7 @@ project's test command.
        ``tests/test_paths.py::test_worst_over_states_takes_arrival_and_slew_from_different_states``
        and ``make paths``: on the committed path ``in9`` (a21oi_2 B1 into 10 fF) ``r9_2/Y`` rises at
        284.3, 307.2 and 326.8 ps in the states 00, 01 and 10, and OpenSTA is 3.3 %
-       (``dmp_ceff_elmore``) and 3.1 % (``ccs_ceff``) off the worst (``reports/sta_paths.md``).
+       (``dmp_ceff_elmore``) and 3.1 % (``ccs_ceff``) off the worst (``reports/sta_paths_plain.md``).
        Playback is not built yet (pending row ``brief:bench:playback-side-states``).
    * - C2, the overhead budget with pipe mode
      - A ``reset`` after each ``alterparam`` costs 0.034 to 0.061 s against 0.25 to 0.30 s a
@@ -226,7 +226,7 @@ project's test command.
        ``tests/test_ccs.py::test_cut_at_the_bump_extremum_would_carry_the_bump_twice``,
        ``tests/test_library.py::test_clkbuf_1_rising_into_the_smallest_load_starts_at_the_charge_zero``. The OpenSTA run of the abort
        case on the written vectors is the ``snapccs paths`` step of ``make check``, reported in
-       ``reports/sta_paths.md``.
+       ``reports/sta_paths_plain.md``.
    * - C4, predicted times can lose their order
      - In the case of C3 the charge-zero time and the 1 %, 2 % and 5 % times lie 0.22, 0.22 and
        0.63 ps apart. One swapped pair makes OpenSTA warn (1178, non-increasing index) and integrate
@@ -264,7 +264,7 @@ project's test command.
        depends on voltage only, so a bump at 0 V stalls it, and OpenSTA then reports stale threshold
        times instead of an error. With the start at the charge zero prima is within 8.4 % on every
        pin. Runs: "snapccs: method notes", section "Timed paths in OpenSTA".
-     - The ``snapccs paths`` run, reported in ``reports/sta_paths.md``.
+     - The ``snapccs paths`` run, reported in ``reports/sta_paths_plain.md``.
    * - 72f5d07, ``report_dcalc`` segfault
      - ``report_dcalc`` with ``ccs_ceff`` and no parasitics ends in a segmentation fault in
        OpenSTA 3.1.

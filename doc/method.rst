@@ -157,7 +157,7 @@ between at the input slews of 0.334 and 0.454 ns where the review saw the abort.
 
 The vectors written by ``make lib`` at commit 310b6ac hold 27 to 39 points (598 vectors, every one
 starting after its ramp start, the smallest last interval 1.4e-4 of its charge). The abort case was run again on them, on both edges: the paths ``in3`` (0.334 ns) and
-``in4`` (0.454 ns) of ``reports/sta_paths.md`` drive RC trees with clkbuf_1, and ``ccs_ceff`` runs
+``in4`` (0.454 ns) of ``reports/sta_paths_plain.md`` drive RC trees with clkbuf_1, and ``ccs_ceff`` runs
 clean on every path. Run at commit 72f5d07's library with ``voltage_map("VDD")`` added (a scratch
 copy), the same command stops ``ccs_ceff`` with the assertion. In further scratch copies of that
 library, trimming only the flat tails let ``ccs_ceff`` run, and cutting only the start at the charge
@@ -207,7 +207,7 @@ committed short paths (``snapccs paths``, uncommitted code on commit 72f5d07) th
 definition put the arrival at ``d1/X`` falling (clkbuf_1 at 0.02 ns into 5 fF of wire and one clkinv_4)
 10.4 % late under ``dmp_ceff_elmore`` and 10.8 % late under ``ccs_ceff``, past the 10 % of the timed
 paths. C1 alone gave a worst arrival of -3.7 % but slews up to 17.9 % fast. The charge to the far
-threshold gives a worst arrival of +4.4 % and a worst slew of -14.6 % (``reports/sta_paths.md``).
+threshold gives a worst arrival of +4.4 % and a worst slew of -14.6 % (``reports/sta_paths_plain.md``).
 signoff's arcs check holds the pin capacitance to its own charge over swing within a factor of 1.35,
 and passes.
 
@@ -387,7 +387,7 @@ With A1 = A2 = 0 held by ``set_case_analysis`` the arrival follows ``when``, but
 that of ``A1&!A2``. ``read_liberty`` and the 36 timing runs of the probe printed no warning.
 
 On the C1 path (``in9``, a21oi_2 B1 into 10 fF) ``r9_2/Y`` rises at 284.3, 307.2 and 326.8 ps in the
-states 00, 01 and 10 (``reports/sta_paths.md``), and OpenSTA, taking the worst of the three groups,
+states 00, 01 and 10 (``reports/sta_paths_plain.md``), and OpenSTA, taking the worst of the three groups,
 is compared with the 326.8 ps.
 
 OpenSTA 3.1 faults seen while building it:
@@ -428,7 +428,7 @@ copies, ``snapccs paths --lib``):
      - +11.0 %
      - 0 of 8
 
-With the vectors written now, ``prima`` is within 8.4 % on every pin (``reports/sta_paths.md``).
+With the vectors written now, ``prima`` is within 8.4 % on every pin (``reports/sta_paths_plain.md``).
 
 Slews are not gated. The worst is clkinv_4's rising output in path ``in1`` (14.6 % fast under
 ``dmp_ceff_elmore``). Its input, the falling net of clkbuf_1, is 8.4 to 8.8 % fast, because one pin
@@ -493,7 +493,11 @@ error, which the marker loop reads like any other.
   to 1.99 ns in 1 ps steps all ran; ``.options`` ``minbreak``, ``delmin``, ``itl4``, ``chgtol`` and
   ``rshunt`` did not help. Such a point is cached as a stall record (``{"stalled": time}``), and the arc
   asks once more with the hold and the stop time tmax / 2 longer, which moves the corner off the
-  lattice of steps (``held_longer``). A stall anywhere else, or a second stall, fails the run.
+  lattice of steps (``off_the_lattice``). The stop time can land on the lattice too: extracted
+  a21oi_2 B1 at 0.4286 ns and 5.04 fF stalled at its stop time of 6.264 ns, 4350 steps of 1.44 ps, in
+  all three side states (``make grids`` for the extracted flavour, uncommitted code on commit
+  283a9ec). Such a point is asked once more with the stop time alone tmax / 2
+  longer. A stall anywhere else, or a second stall, fails the run.
   ``snapccs plan`` counts each point once, so a stalled point costs one transient and one process
   more than it counts.
 

@@ -9,6 +9,7 @@ from . import kit as kitmod
 from . import logic
 from .cache import code_version, models_hash
 from .decks import TD, Point, ramp_time, render_arc_deck, supply_nodes
+from .extract import ExtractError, flavour_netlist
 from .grid import LIMIT, GridFileError, Widening, bilinear, read_committed, sample_misses, unseen_sample
 from .logic import state_label
 from .model import Corner
@@ -30,13 +31,17 @@ STEPS_PER_EDGE = 50    # tmax = transition / 50
 
 
 class Setup:
-    """Everything a run needs: kit, corner, header, cells and arc jobs. With committed set, every timing
-    group runs on its grid from the committed grid file and adds its unseen sample; without, every
-    group widens the kit's grid."""
+    """Everything a run of one netlist flavour needs: kit, corner, header, cells and arc jobs. With
+    committed set, every timing group runs on its grid from the committed grid file and adds its unseen
+    sample; without, every group widens the kit's grid."""
 
-    def __init__(self, cfg: dict, root: Path, committed: bool = True):
+    def __init__(self, cfg: dict, root: Path, flavour: str | None = None, committed: bool = True):
         self.cfg = cfg
         self.root = root
+        self.flavour = flavour or cfg["library"]["flavours"][0]
+        if self.flavour not in cfg["library"]["flavours"]:
+            raise SystemExit(f"snapccs: flavour {self.flavour} is not in [library] flavours")
+        flavour_cfg = cfg["flavour"][self.flavour]
         try:
             self.kit = kitmod.Kit(cfg["kit"])
             c = cfg["corner"]
@@ -50,12 +55,12 @@ class Setup:
                                      f"the configuration says {self.corner}")
             self.header = self.kit.header(cfg["kit"]["header_corner"])
             self.cells = [self.kit.cell(cfg["kit"]["header_corner"], name) for name in cfg["library"]["cells"]]
-            self.netlists = {c.name: self.kit.netlist(c.name) for c in self.cells}
-        except kitmod.KitError as e:
+            self.netlist = flavour_netlist(self.kit, root, flavour_cfg)
+            self.netlists = {c.name: self.netlist(c.name) for c in self.cells}
+        except (kitmod.KitError, ExtractError) as e:
             raise SystemExit(f"snapccs: {e}")
-        self.flavour = cfg["library"].get("flavour", "plain")
-        self.bound = spec_bound(root, cfg["grid"])
-        excluded = set(cfg.get("exclude", {}).get("parts", []))
+        self.bound = spec_bound(root, flavour_cfg)
+        excluded = set(flavour_cfg.get("exclude", []))
         grid = cfg["grid"]
         self.jobs = []
         known = set()
@@ -87,7 +92,8 @@ class Setup:
         names = {c.name for c in self.cells}
         unknown = sorted(p for p in excluded - known if p.split("/", 1)[0] in names or "/" not in p)
         if unknown:
-            raise SystemExit(f"snapccs: [exclude] parts names no arc or group of the cells: {', '.join(unknown)}")
+            raise SystemExit(f"snapccs: [flavour.{self.flavour}] exclude names no arc or group of the cells: "
+                             f"{', '.join(unknown)}")
         self.grid_file = None
         if committed:
             self.grid_file = grid["committed"].format(flavour=self.flavour) if "committed" in grid else None
@@ -329,19 +335,23 @@ def grid_rows(jobs: list[ArcJob], bound: dict) -> list[dict]:
     return rows
 
 
-def write_summary(setup, runner: "Runner", wall: float, path: Path) -> dict:
-    """build/summary.json: each timing group's grid and unseen misses, and the run's counts (read by
-    perf.py, the unseen gate and the docs)."""
+def write_summary(setups: list, runner: "Runner", wall: float, path: Path) -> dict:
+    """build/summary.json: the run's counts, and per flavour each timing group's grid and unseen misses
+    (read by perf.py, the unseen gate and the docs)."""
     stats = runner.stats
-    groups = [group_summary(j, m, setup.bound) for j in setup.jobs for m in range(len(j.states))]
-    summary = {"bound": setup.bound, "groups": groups, "transients": stats.transients,
+    flavours = {}
+    for setup in setups:
+        flavours[setup.flavour] = {"bound": setup.bound,
+                                   "groups": [group_summary(j, m, setup.bound)
+                                              for j in setup.jobs for m in range(len(j.states))]}
+        if setup.grid_file:
+            flavours[setup.flavour]["grid_file"] = setup.grid_file
+    summary = {"flavours": flavours, "transients": stats.transients,
                "processes": stats.processes, "cached": stats.cached, "tran_seconds": stats.tran_seconds,
                "load_seconds": stats.load_seconds, "reduce_seconds": stats.reduce_seconds,
                "busy_seconds": stats.busy_seconds, "tasks": stats.tasks,
-               "decks": sum(len(j.decks) for j in setup.jobs), "max_live": stats.max_live, "wall_seconds": wall,
-               "ngspice_maxrss_kb": stats.maxrss_kb, "workers": runner.workers}
-    if setup.grid_file:
-        summary["grid_file"] = setup.grid_file
+               "decks": sum(len(j.decks) for setup in setups for j in setup.jobs), "max_live": stats.max_live,
+               "wall_seconds": wall, "ngspice_maxrss_kb": stats.maxrss_kb, "workers": runner.workers}
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(summary, indent=1))
     return summary

@@ -6,10 +6,11 @@ import textwrap
 import time
 from pathlib import Path
 
-from . import characterise, liberty, paths, perf
+from . import characterise, extract, liberty, paths, perf
 from .cache import Cache
 from .grid import LIMIT
 from .grid import committed_text as write_grid_file
+from .kit import Kit, KitError
 from .pool import workers_default
 from .project import git_commit, load_config, project_root
 from .runner import Runner
@@ -22,9 +23,17 @@ GRID_NOTE = ("Each timing group's indices as the widening chose them. residual_o
              "units of the bound {pct:g} % or {ps:g} ps, in table unseen_table at unseen_at (slew ns, load pF).")
 
 
+def flavours_of(args, cfg: dict) -> list[str]:
+    names = list(getattr(args, "flavours", None) or cfg["library"]["flavours"])
+    unknown = [name for name in names if name not in cfg["library"]["flavours"]]
+    if unknown:
+        raise SystemExit(f"snapccs: {', '.join(unknown)} not in [library] flavours of {args.config}")
+    return names
+
+
 def run(args, committed: bool):
-    """Characterise the configuration (or --cells of it); returns the setup, the runner and the start
-    time."""
+    """Characterise each flavour of the configuration (or --cells of it) in one pool; returns the
+    setups, the runner and the start time."""
     root = project_root()
     cfg = load_config(root / args.config)
     if getattr(args, "cells", None):
@@ -33,33 +42,37 @@ def run(args, committed: bool):
             raise SystemExit(f"snapccs: {', '.join(unknown)} not in [library] cells of {args.config}")
         cfg["library"]["cells"] = list(args.cells)
     start = time.monotonic()
-    setup = characterise.Setup(cfg, root, committed=committed)
-    cache = Cache(root / args.build / "cache", setup.versions())
-    runner = Runner(cache, root / args.build / "runs", args.workers or workers_default(), setup.thresholds(),
+    setups = [characterise.Setup(cfg, root, flavour, committed=committed) for flavour in flavours_of(args, cfg)]
+    cache = Cache(root / args.build / "cache", setups[0].versions())
+    runner = Runner(cache, root / args.build / "runs", args.workers or workers_default(), setups[0].thresholds(),
                     int(cfg["budget"]["processes_per_deck"]), keep_stalls=True)
     try:
-        characterise.characterise(setup.jobs, runner)
+        characterise.characterise([job for setup in setups for job in setup.jobs], runner)
     except (SpiceError, ValueError) as e:
         raise SystemExit(f"snapccs: {e}") from None
-    return setup, runner, start
+    return setups, runner, start
 
 
-def write(args, setup, runner, start: float) -> None:
-    """The Liberty of the characterised configuration, and the run's summary when it covers every cell."""
-    root, build = setup.root, setup.root / args.build
-    tables = build_tables(setup)
+def write(args, setups, runner, start: float) -> None:
+    """The Liberty of each characterised flavour, and the run's summary when it covers every cell."""
+    root, build = setups[0].root, setups[0].root / args.build
     lib_out = getattr(args, "lib_out", None)
-    out = root / lib_out if lib_out else setup.out_path(build)
-    out.parent.mkdir(parents=True, exist_ok=True)
+    if lib_out and len(setups) != 1:
+        raise SystemExit("snapccs: --lib-out writes one Liberty; name one flavour with --flavours")
     generator = f"{args.command_name} at commit {git_commit(root)}; {runner.cache.versions['ngspice']}"
-    liberty.write_library(out, setup.header, setup.corner, tables, generator)
+    for setup in setups:
+        tables = build_tables(setup)
+        out = root / lib_out if lib_out else setup.out_path(build)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        liberty.write_library(out, setup.header, setup.corner, tables, generator)
+        shown = out.relative_to(root) if out.is_relative_to(root) else out
+        print(f"wrote {shown}: {len(tables)} cells")
     if not (getattr(args, "cells", None) or lib_out):
         summary = root / args.summary if getattr(args, "summary", None) else build / "summary.json"
-        characterise.write_summary(setup, runner, time.monotonic() - start, summary)
+        characterise.write_summary(setups, runner, time.monotonic() - start, summary)
     stats = runner.stats
-    shown = out.relative_to(root) if out.is_relative_to(root) else out
-    print(f"wrote {shown}: {len(tables)} cells; {stats.transients} transients in {stats.processes} ngspice "
-          f"processes, {stats.cached} points from the cache of earlier runs, {time.monotonic() - start:.1f} s")
+    print(f"{stats.transients} transients in {stats.processes} ngspice processes, {stats.cached} points from "
+          f"the cache of earlier runs, {time.monotonic() - start:.1f} s")
 
 
 def cmd_characterise(args) -> int:
@@ -68,27 +81,55 @@ def cmd_characterise(args) -> int:
 
 
 def cmd_grids(args) -> int:
-    """The widening of every group into the grid file. A group that misses the bound at its unseen
-    midpoints is recorded there with its miss, and no Liberty is written until it is excluded."""
-    setup, runner, start = run(args, committed=False)
-    root = setup.root
-    bound = setup.bound
-    rows = characterise.grid_rows(setup.jobs, bound)
-    path = root / setup.cfg["grid"]["committed"].format(flavour=setup.flavour)
-    header = [f"Generated by `make grids` ({args.command_name}) at commit {git_commit(root)}; "
-              f"{runner.cache.versions['ngspice']}. Do not edit.", "",
-              *textwrap.wrap(GRID_NOTE.format(pct=bound["pct"], ps=bound["ps"]), 100)]
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(write_grid_file(rows, header))
-    print(f"wrote {path.relative_to(root)}: {len(rows)} timing groups")
-    missed = [row for row in rows if not row["unseen_worst"] <= LIMIT]
-    for row in missed:
-        print(f"snapccs grids: {row['part']} misses the bound by {row['unseen_worst']:.3f} at its unseen "
-              f"midpoints ({row['unseen_table']}); no Liberty is written until [exclude] parts names it",
-              file=sys.stderr)
+    """The widening of every group into each flavour's grid file. A group that misses the bound at its
+    unseen midpoints is recorded there with its miss, and no Liberty is written until it is excluded."""
+    setups, runner, start = run(args, committed=False)
+    missed = []
+    for setup in setups:
+        root = setup.root
+        rows = characterise.grid_rows(setup.jobs, setup.bound)
+        path = root / setup.cfg["grid"]["committed"].format(flavour=setup.flavour)
+        header = [f"Generated by `make grids` ({args.command_name}) at commit {git_commit(root)}; "
+                  f"{runner.cache.versions['ngspice']}. Do not edit.", "",
+                  *textwrap.wrap(GRID_NOTE.format(pct=setup.bound["pct"], ps=setup.bound["ps"]), 100)]
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(write_grid_file(rows, header))
+        print(f"wrote {path.relative_to(root)}: {len(rows)} timing groups")
+        for row in rows:
+            if not row["unseen_worst"] <= LIMIT:
+                missed.append(row)
+                print(f"snapccs grids: {setup.flavour} {row['part']} misses the bound by {row['unseen_worst']:.3f} "
+                      f"at its unseen midpoints ({row['unseen_table']}); no Liberty is written until "
+                      f"[flavour.{setup.flavour}] exclude names it", file=sys.stderr)
     if missed:
         return 1
-    write(args, setup, runner, start)
+    write(args, setups, runner, start)
+    return 0
+
+
+def cmd_extract(args) -> int:
+    """Magic's extraction of every cell, checked against the kit's transistors, and its report."""
+    root = project_root()
+    cfg = load_config(root / args.config)
+    try:
+        kit = Kit(cfg["kit"])
+        netlists = {cfg["flavour"][name]["netlist"] for name in cfg["library"]["flavours"]
+                    if "netlist" in cfg["flavour"][name]}
+        if len(netlists) != 1:
+            raise SystemExit(f"snapccs extract: the flavours of {args.config} name {len(netlists)} netlist files, "
+                             "not one")
+        found = extract.extract_all(kit, cfg["extract"], cfg["library"]["cells"], netlists.pop(),
+                                    root / args.build, root, cfg["corner"]["process"],
+                                    args.workers or workers_default())
+    except (KitError, extract.ExtractError) as e:
+        raise SystemExit(f"snapccs extract: {e}")
+    made_by = f"`{args.command_name}` at commit {git_commit(root)}; Magic {extract.magic_version()}"
+    out = root / cfg["extract"]["report"]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(extract.report(found, made_by))
+    cached = sum(item.cached for item in found)
+    print(f"extracted {len(found)} cells ({cached} from the cache), each with the kit's transistors; "
+          f"wrote {out.relative_to(root)}")
     return 0
 
 
@@ -98,16 +139,20 @@ def cmd_plan(args) -> int:
     budget = cfg["budget"]
     for committed, cap, what in ((True, "transients", "make lib on the committed grids"),
                                  (False, "grid_transients", "make grids, widening every group")):
-        setup = characterise.Setup(cfg, root, committed=committed)
-        p = characterise.plan(setup.jobs, int(budget["processes_per_deck"]))
+        total = {"transients": 0, "processes": 0}
         print(f"{what}:")
-        for row in p["rows"]:
-            print(f"  {row['cell']} {row['arc']} {row['sense']}, {row['states']} side states: at most "
-                  f"{row['transients']} transients in at most {row['processes']} ngspice processes "
-                  f"(calibration {row['calib']}, grid up to {row['max_grid']} points)")
-        print(f"  total: at most {p['transients']} transients, at most {p['processes']} ngspice processes "
-              f"(caps {budget[cap]} and {budget['processes']})")
-        characterise.check_caps(p, int(budget[cap]), int(budget["processes"]))
+        for flavour in flavours_of(args, cfg):
+            setup = characterise.Setup(cfg, root, flavour, committed=committed)
+            p = characterise.plan(setup.jobs, int(budget["processes_per_deck"]))
+            for row in p["rows"]:
+                print(f"  {flavour} {row['cell']} {row['arc']} {row['sense']}, {row['states']} side states: at "
+                      f"most {row['transients']} transients in at most {row['processes']} ngspice processes "
+                      f"(calibration {row['calib']}, grid up to {row['max_grid']} points)")
+            print(f"  {flavour}: at most {p['transients']} transients, at most {p['processes']} ngspice processes")
+            total = {key: total[key] + p[key] for key in total}
+        print(f"  total: at most {total['transients']} transients, at most {total['processes']} ngspice "
+              f"processes (caps {budget[cap]} and {budget['processes']})")
+        characterise.check_caps(total, int(budget[cap]), int(budget["processes"]))
     return 0
 
 
@@ -122,12 +167,14 @@ def cmd_bench(args) -> int:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="snapccs")
     sub = ap.add_subparsers(dest="cmd", required=True)
-    for name in ("characterise", "grids", "plan", "bench", "paths"):
+    for name in ("characterise", "grids", "plan", "bench", "paths", "extract"):
         p = sub.add_parser(name)
         p.add_argument("--config", type=Path, default=Path("configs/sky130_hd.toml"))
         p.add_argument("--workers", type=int, default=0, help="ngspice processes at once (default: cores)")
         p.add_argument("--build", type=Path, default=Path("build"),
                        help="build folder, relative to the project root (cache, runs, lib, summary)")
+        if name in ("characterise", "grids", "plan"):
+            p.add_argument("--flavours", nargs="+", help="some of the configuration's flavours (default: all)")
         if name == "characterise":
             p.add_argument("--cells", nargs="+", help="a subset of the configuration's cells")
             p.add_argument("--lib-out", type=Path, help="write the Liberty here instead (a committed sample)")
@@ -143,7 +190,7 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     args.command_name = "snapccs " + " ".join(argv if argv is not None else sys.argv[1:])
     return {"characterise": cmd_characterise, "grids": cmd_grids, "plan": cmd_plan, "bench": cmd_bench,
-            "paths": cmd_paths}[args.cmd](args)
+            "paths": cmd_paths, "extract": cmd_extract}[args.cmd](args)
 
 
 if __name__ == "__main__":

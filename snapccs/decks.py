@@ -114,7 +114,7 @@ def render_arc_deck(*, cell: str, flavour: str, corner, models_ref: str, netlist
                              for p, level in sorted(side.items()))
     template = (DECKS / "arc.sp").read_text()
     text = template.format(
-        cell=cell, flavour=flavour, corner=corner.name, models=models_ref, process=corner.process,
+        cell=cell, corner=corner.name, models=models_ref, process=corner.process,
         temp=f"{corner.temp:g}", td=f"{TD:g}", netlist=netlist_text.strip(), vdd=f"{corner.vdd:g}", slew0="0.1n",
         tw0="1n", cl0="1f", input_source=input_source, side_sources=side_sources,
         ports=" ".join(nodes), out="y_out",

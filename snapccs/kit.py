@@ -390,33 +390,37 @@ class Kit:
                     footprint=None if footprint is None else _text(footprint, f"{where} cell_footprint"),
                     pg_pins=pg_pins, pins=pins, arcs=arcs)
 
-    # NETLISTS
-
     def netlist(self, cell_name: str) -> tuple[list[str], str]:
         """Ports and the `.subckt` .. `.ends` text of a cell in the kit's plain SPICE, unchanged."""
-        path = self.netlist_path
-        key = _stat(path, "netlist")
-        hit = _SPICE.get(str(path))
-        if hit is None or hit[:2] != key:
-            text = _read(path)
-            hit = _SPICE[str(path)] = (*key, text, _index(_SUBCKT_RE, text))
-        text, offsets = hit[2], hit[3]
-        starts = offsets.get(cell_name)
-        if not starts:
-            raise KitError(f"cell {cell_name} has no .subckt in {path}")
-        if len(starts) > 1:
-            raise KitError(f"{path}: .subckt {cell_name} defined {len(starts)} times")
-        start = starts[0]
-        end = _ENDS_RE.search(text, start)
-        next_subckt = _SUBCKT_RE.search(text, start + 1)
-        if end is None or (next_subckt is not None and next_subckt.start() < end.start()):
-            raise KitError(f"{path}: .subckt {cell_name} has no .ends")
-        body = text[start:end.end()]
-        lines = body.splitlines()
-        card = lines[0].split()[2:]
-        for line in lines[1:]:
-            if not line.startswith("+"):
-                break
-            card += line[1:].split()
-        ports = [word for word in card if "=" not in word]
-        return ports, body
+        return subckt(self.netlist_path, cell_name)
+
+
+# NETLISTS
+
+def subckt(path: Path, cell_name: str) -> tuple[list[str], str]:
+    """Ports and the `.subckt` .. `.ends` text of one cell in a SPICE file, unchanged."""
+    key = _stat(path, "netlist")
+    hit = _SPICE.get(str(path))
+    if hit is None or hit[:2] != key:
+        text = _read(path)
+        hit = _SPICE[str(path)] = (*key, text, _index(_SUBCKT_RE, text))
+    text, offsets = hit[2], hit[3]
+    starts = offsets.get(cell_name)
+    if not starts:
+        raise KitError(f"cell {cell_name} has no .subckt in {path}")
+    if len(starts) > 1:
+        raise KitError(f"{path}: .subckt {cell_name} defined {len(starts)} times")
+    start = starts[0]
+    end = _ENDS_RE.search(text, start)
+    next_subckt = _SUBCKT_RE.search(text, start + 1)
+    if end is None or (next_subckt is not None and next_subckt.start() < end.start()):
+        raise KitError(f"{path}: .subckt {cell_name} has no .ends")
+    body = text[start:end.end()]
+    lines = body.splitlines()
+    card = lines[0].split()[2:]
+    for line in lines[1:]:
+        if not line.startswith("+"):
+            break
+        card += line[1:].split()
+    ports = [word for word in card if "=" not in word]
+    return ports, body

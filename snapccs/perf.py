@@ -16,7 +16,6 @@ OVERHEAD_BUDGET = 1.2     # wall over transient time per core
 MEMORY_BUDGET_MB = 300    # ngspice per worker
 TWO_CORES = (0, 1)
 CI_LIMIT_MIN = 60.0       # a cold CI of every release built so far
-CI_BUDGET_MIN = 30.0      # half of it, while the extracted flavour and release 2 are still to come
 
 
 def overhead_ratio(wall_s: float, tran_s: float, workers: int) -> float:
@@ -40,10 +39,10 @@ def rows(summary: dict) -> dict[str, str]:
     out = {}
     if "ci_seconds" in summary:
         minutes = summary["ci_seconds"] / 60.0
-        out[f"clean-clone .ci/run, budget {CI_BUDGET_MIN:g} min (half of the {CI_LIMIT_MIN:g} min a cold CI may take)"] = \
-            f"{minutes:.1f} min ({verdict(minutes <= CI_BUDGET_MIN)})"
+        out[f"clean-clone .ci/run, budget {CI_LIMIT_MIN:g} min"] = f"{minutes:.1f} min ({verdict(minutes <= CI_LIMIT_MIN)})"
     out.update({
         "workers": f"{workers}",
+        "flavours": ", ".join(summary["flavours"]),
         "decks (one per arc and side state, each state a timing group)": f"{summary['decks']}",
         "transients": f"{summary['transients']}",
         "ngspice processes (one model load each)": f"{summary['processes']}",
@@ -79,20 +78,21 @@ def report(runs: list[tuple[str, dict]], command: str, commit: str, date: str) -
     for name in tables[0]:
         lines.append(f"| {name} | " + " | ".join(t[name] for t in tables) + " |")
     first = runs[0][1]
-    bound = first["bound"]
-    lines += ["", f"Per timing group ({runs[0][0]}), the grid it ran and its worst miss per table at points "
-              "the table never saw, in units of the bound "
-              f"{bound['pct']:g} % or {bound['ps']:g} ps; `make check` fails above 1. On committed grids "
-              "these points are the group's 3 x 3 unseen sample; after a widening they are the midpoints "
-              "it simulated and did not keep.", "",
-              "| cell | arc | sense | when | slews | loads | points | "
-              + " | ".join(f"unseen {q}" for q in QUANTITIES) + " |",
-              "| --- | --- | --- | --- | --- | --- | --- |" + " --- |" * len(QUANTITIES)]
-    for g in first["groups"]:
-        points = "sample" if g.get("grid") == "committed" else "widening midpoints"
-        lines.append(f"| {g['cell']} | {g['arc']} | {g['sense']} | {g['when'] or ''} | {g['slews']} | "
-                     f"{g['loads']} | {points} | "
-                     + " | ".join(f"{g['unseen'][q]['bound_used']:.2f}" for q in QUANTITIES) + " |")
+    for flavour, data in first["flavours"].items():
+        bound = data["bound"]
+        lines += ["", f"Per timing group of the {flavour} netlists ({runs[0][0]}), the grid it ran and its worst "
+                  "miss per table at points the table never saw, in units of the bound "
+                  f"{bound['pct']:g} % or {bound['ps']:g} ps; `make check` fails above 1. On committed grids "
+                  "these points are the group's 3 x 3 unseen sample; after a widening they are the midpoints "
+                  "it simulated and did not keep.", "",
+                  "| cell | arc | sense | when | slews | loads | points | "
+                  + " | ".join(f"unseen {q}" for q in QUANTITIES) + " |",
+                  "| --- | --- | --- | --- | --- | --- | --- |" + " --- |" * len(QUANTITIES)]
+        for g in data["groups"]:
+            points = "sample" if g.get("grid") == "committed" else "widening midpoints"
+            lines.append(f"| {g['cell']} | {g['arc']} | {g['sense']} | {g['when'] or ''} | {g['slews']} | "
+                         f"{g['loads']} | {points} | "
+                         + " | ".join(f"{g['unseen'][q]['bound_used']:.2f}" for q in QUANTITIES) + " |")
     return "\n".join(lines) + "\n"
 
 

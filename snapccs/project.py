@@ -26,23 +26,29 @@ def load_config(path: Path) -> dict:
     for sect in ("kit", "library", "corner", "grid", "budget"):
         if sect not in cfg:
             raise SystemExit(f"snapccs: configuration {path} has no [{sect}] table")
+    names = cfg["library"].get("flavours")
+    if not isinstance(names, list) or not names or len(set(names)) != len(names):
+        raise SystemExit(f"snapccs: configuration {path}: [library] flavours must name each flavour once")
+    missing = [name for name in names if not isinstance(cfg.get("flavour", {}).get(name), dict)]
+    if missing:
+        raise SystemExit(f"snapccs: configuration {path} has no [flavour.{missing[0]}] table")
     return cfg
 
 
-def spec_bound(root: Path, grid: dict) -> dict:
-    """The bound on a table against ngspice, from the locked limits that [grid] names:
+def spec_bound(root: Path, flavour: dict) -> dict:
+    """The bound on a table against ngspice, from the locked limits that a flavour names:
     {"pct", "ps", "from"}. Points a table never saw are judged in its units."""
-    if "limits" not in grid:
-        raise SystemExit("snapccs: [grid] names no limits file (limits = \"signoff/<name>.limits.toml\")")
-    path = root / grid["limits"]
+    if "limits" not in flavour:
+        raise SystemExit("snapccs: a [flavour] names no limits file (limits = \"signoff/<name>.limits.toml\")")
+    path = root / flavour["limits"]
     try:
         limits = tomllib.loads(path.read_text())["limits"]
         pct, ps = float(limits["arc_error_pct"]), float(limits["arc_error_ps"])
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as e:
-        raise SystemExit(f"snapccs: {grid['limits']} gives no [limits] arc_error_pct and arc_error_ps: {e!r}")
+        raise SystemExit(f"snapccs: {flavour['limits']} gives no [limits] arc_error_pct and arc_error_ps: {e!r}")
     if not (pct > 0 and ps > 0):
-        raise SystemExit(f"snapccs: {grid['limits']}: arc_error_pct {pct:g} and arc_error_ps {ps:g} must be positive")
-    return {"pct": pct, "ps": ps, "from": grid["limits"]}
+        raise SystemExit(f"snapccs: {flavour['limits']}: arc_error_pct {pct:g} and arc_error_ps {ps:g} must be positive")
+    return {"pct": pct, "ps": ps, "from": flavour["limits"]}
 
 
 def git_commit(root: Path) -> str:

@@ -314,22 +314,25 @@ def progress_line(decks: dict, seconds: float) -> str:
     return line
 
 
-def held_longer(pt: Point, stalled_at: float) -> Point:
-    """The point again with its input held high tmax / 2 longer, for a transient that stalled at the
-    start of its second input edge.
+def off_the_lattice(pt: Point, stalled_at: float) -> Point:
+    """The point again, moved half a step off the breakpoint where ngspice stalled: the start of its
+    second input edge (hold and stop time tmax / 2 longer) or its stop time (stop time tmax / 2 longer).
 
-    ngspice 45 ends a transient with "Timestep too small" when its fixed tmax steps over the flat
-    stretch before a ramp corner land on that corner within rounding (nand2_1, 0.4286 ns, 0.81 fF,
-    tw 1.97 ns). Half a step more hold moves the corner off that lattice. A stall anywhere else is an
-    error of the run.
+    ngspice 45 ends a transient with "Timestep too small" when its fixed tmax steps land on a breakpoint
+    within rounding: the corner before a ramp (nand2_1, 0.4286 ns, 0.81 fF, tw 1.97 ns), or the stop
+    time itself (extracted a21oi_2 B1, 0.4286 ns, 5.04 fF, tstop 6.264 ns, 4350 steps of 1.44 ps).
+    Half a step moves the breakpoint off that lattice. A stall anywhere else is an error of the run.
     """
     corner = TD + ramp_time(pt.slew) + pt.tw
-    if abs(stalled_at - corner) > 1e-5 * corner:
+    tw, tstop = pt.tw, pt.tstop + pt.tmax / 2
+    if abs(stalled_at - corner) <= 1e-5 * corner:
+        tw = pt.tw + pt.tmax / 2
+    elif abs(stalled_at - pt.tstop) > 1e-5 * pt.tstop:
         raise SpiceError(f"the transient at slew {pt.slew:g} ns, load {pt.load:g} pF stalled at "
-                               f"{stalled_at:.6g} ns, not at the start of the second input edge "
-                               f"({corner:.6g} ns)")
-    return Point(slew=pt.slew, load=pt.load, tw=float(f"{pt.tw + pt.tmax / 2:.6g}"),
-                       tstop=float(f"{pt.tstop + pt.tmax / 2:.6g}"), tmax=pt.tmax, kind=pt.kind)
+                         f"{stalled_at:.6g} ns, neither at the start of the second input edge "
+                         f"({corner:.6g} ns) nor at its stop time ({pt.tstop:.6g} ns)")
+    return Point(slew=pt.slew, load=pt.load, tw=float(f"{tw:.6g}"), tstop=float(f"{tstop:.6g}"), tmax=pt.tmax,
+                 kind=pt.kind)
 
 
 def ask(requests: list):
@@ -337,12 +340,12 @@ def ask(requests: list):
     results = list((yield requests))
     stalled = [k for k, r in enumerate(results) if "stalled" in r]
     if stalled:
-        again = [(requests[k][0], requests[k][1], held_longer(requests[k][2], results[k]["stalled"]))
+        again = [(requests[k][0], requests[k][1], off_the_lattice(requests[k][2], results[k]["stalled"]))
                  for k in stalled]
         redone = yield again
         for k, (cell, _, pt), r in zip(stalled, again, redone):
             if "stalled" in r:
                 raise SpiceError(f"{cell}: the transient at slew {pt.slew:g} ns, load {pt.load:g} pF "
-                                       f"stalled again at {r['stalled']:.6g} ns with the longer hold")
+                                       f"stalled again at {r['stalled']:.6g} ns, moved half a step")
             results[k] = r
     return results

@@ -13,7 +13,7 @@ from snapccs.measure import receiver_swings
 from snapccs.model import Arc, Corner
 from snapccs.project import load_config
 from snapccs.reduce import receiver_thresholds
-from snapccs.runner import Runner, ask, held_longer, hold_runs
+from snapccs.runner import Runner, ask, hold_runs, off_the_lattice
 from snapccs.tables import QUANTITIES, group_receiver, group_tables, pin_tables
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -574,13 +574,13 @@ def test_cli_garbled_toml_names_the_file(tmp_path, monkeypatch):
 @pytest.mark.parametrize("part", ["sky130_fd_sc_hd__mux2_1/A0->X/positive_unate/!A0&!S",
                                   "sky130_fd_sc_hd__mux2_1/A9->X/positive_unate"])
 def test_cli_exclusion_that_names_no_group_fails(tmp_path, monkeypatch, part):
-    msg = plan_exit(monkeypatch, config_with(tmp_path, "parts = []", f'parts = ["{part}"]'))
+    msg = plan_exit(monkeypatch, config_with(tmp_path, "exclude = []", f'exclude = ["{part}"]'))
     assert "names no arc or group" in msg and part in msg
 
 
 def test_cli_exclusion_of_one_group_keeps_the_other_with_its_when(tmp_path):
     import tomllib
-    p = config_with(tmp_path, "parts = []", 'parts = ["sky130_fd_sc_hd__mux2_1/A0->X/positive_unate/!A1&!S"]')
+    p = config_with(tmp_path, "exclude = []", 'exclude = ["sky130_fd_sc_hd__mux2_1/A0->X/positive_unate/!A1&!S"]')
     st = characterise.Setup(tomllib.loads(p.read_text()), ROOT)
     (job,) = [j for j in st.jobs if j.cell == "sky130_fd_sc_hd__mux2_1" and j.arc.related_pin == "A0"]
     assert job.states == [{"A1": 1, "S": 0}] and job.conditions == ["A1&!S"]
@@ -656,18 +656,24 @@ def test_stall_time_reads_the_ngspice_message():
     assert spice.stall_time("Timestep too small; time = 2.7e-09x, timestep") is None
 
 
-def test_held_longer_adds_half_a_step_to_the_hold_and_the_stop():
+def test_a_stall_at_the_second_edge_adds_half_a_step_to_the_hold_and_the_stop():
     # second input edge starts at 0.02 + 0.428616 / 0.6 + 1.97 = 2.70436 ns
-    again = held_longer(STALLED, 2.70436)
+    again = off_the_lattice(STALLED, 2.70436)
     assert (again.tw, again.tstop) == (1.97048, 4.92048)
     assert (again.slew, again.load, again.tmax, again.kind) == (STALLED.slew, STALLED.load, STALLED.tmax, "arc")
 
 
-@pytest.mark.parametrize("at", [0.73436, 2.70440, 3.41872])
-def test_held_longer_refuses_a_stall_elsewhere(at):
-    # the end of the first ramp, just past the second edge's start, the end of the second ramp
-    with pytest.raises(spice.SpiceError, match="not at the start of the second input edge"):
-        held_longer(STALLED, at)
+def test_a_stall_at_the_stop_time_adds_half_a_step_to_the_stop_only():
+    again = off_the_lattice(STALLED, 4.92)
+    assert (again.tw, again.tstop) == (1.97, 4.92048)
+
+
+@pytest.mark.parametrize("at", [0.73436, 2.70440, 3.41872, 4.9199])
+def test_a_stall_elsewhere_fails(at):
+    # the end of the first ramp, just past the second edge's start, the end of the second ramp, just
+    # before the stop time
+    with pytest.raises(spice.SpiceError, match="neither at the start of the second input edge"):
+        off_the_lattice(STALLED, at)
 
 
 def test_ask_retries_only_the_stalled_point_once():
@@ -676,13 +682,13 @@ def test_ask_retries_only_the_stalled_point_once():
     program = ask(requests)
     assert next(program) == requests
     again = program.send([{"stalled": 2.70436}, good])
-    assert again == [("c", "deck0", held_longer(STALLED, 2.70436))]
+    assert again == [("c", "deck0", off_the_lattice(STALLED, 2.70436))]
     with pytest.raises(StopIteration) as done:
         program.send([{"edges": ["redone"]}])
     assert done.value.value == [{"edges": ["redone"]}, good]
 
 
-def test_ask_fails_when_the_longer_hold_stalls_too():
+def test_ask_fails_when_the_moved_point_stalls_too():
     program = ask([("c", "deck0", STALLED)])
     next(program)
     program.send([{"stalled": 2.70436}])
@@ -730,10 +736,44 @@ def test_make_grids_writes_no_liberty_when_a_group_misses_just_past_the_bound(tm
     row = {"part": "CELL/A->X/positive_unate", "slews": [0.1, 0.2], "loads": [0.001, 0.002],
            "residual_of_target": 0.5, "unseen_worst": worst, "unseen_table": "cell_rise", "unseen_at": [0.14, 0.0014]}
     calls = []
-    monkeypatch.setattr(cli, "run", lambda args, committed: (Made, MadeRunner, 0.0))
+    monkeypatch.setattr(cli, "run", lambda args, committed: ([Made], MadeRunner, 0.0))
     monkeypatch.setattr(characterise, "grid_rows", lambda jobs, bound: [row])
     monkeypatch.setattr(cli, "write", lambda *made: calls.append(made))
     monkeypatch.setattr(cli, "git_commit", lambda root: "abc")
     code = cli.main(["grids"])
     assert (code, bool(calls)) == ((0, True) if written else (1, False))
     assert "unseen_worst = " in (tmp_path / "grids" / "plain.toml").read_text()
+
+
+# FLAVOURS
+
+def test_configuration_naming_a_flavour_without_its_table_fails(tmp_path, monkeypatch):
+    msg = plan_exit(monkeypatch, config_with(tmp_path, '[flavour.extracted]', '[flavour.other]'))
+    assert "has no [flavour.extracted] table" in msg
+
+
+def test_configuration_naming_a_flavour_twice_fails(tmp_path, monkeypatch):
+    msg = plan_exit(monkeypatch, config_with(tmp_path, 'flavours = ["plain", "extracted"]',
+                                             'flavours = ["plain", "plain"]'))
+    assert "name each flavour once" in msg
+
+
+def test_cli_flavour_outside_the_configuration_fails(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(SystemExit, match="nokit not in \\[library\\] flavours"):
+        cli.main(["plan", "--config", str(CONFIG), "--flavours", "nokit"])
+
+
+def test_extracted_flavour_renders_the_extracted_subcircuit_and_nothing_else(tmp_path):
+    # The extracted deck differs from the plain one by the netlist text alone, so the cache keys do too.
+    cfg = load_config(CONFIG)
+    cfg["library"]["cells"] = ["sky130_fd_sc_hd__clkbuf_1"]
+    plain = characterise.Setup(cfg, ROOT, "plain", committed=False)
+    _, kit_text = plain.kit.netlist("sky130_fd_sc_hd__clkbuf_1")
+    made = kit_text.replace("w=520000u", "w=0.52", 1)
+    (tmp_path / "sky130_fd_sc_hd__clkbuf_1.spice").write_text("* made\n" + made)
+    cfg["flavour"]["extracted"]["netlist"] = str(tmp_path / "{cell}.spice")
+    extracted = characterise.Setup(cfg, ROOT, "extracted", committed=False)
+    (plain_deck,), (extracted_deck,) = plain.jobs[0].decks, extracted.jobs[0].decks
+    assert made in extracted_deck.text and "* made" not in extracted_deck.text
+    assert extracted_deck.text.replace(made, kit_text) == plain_deck.text

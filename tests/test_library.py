@@ -22,6 +22,7 @@ from snapccs.runner import Runner
 from snapccs.tables import quantities
 
 LIB = Path("build/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib")
+EXTRACTED_LIB = Path("build/lib/extracted/sky130_fd_sc_hd__tt_025C_1v80.lib")
 CONFIG = Path("configs/sky130_hd.toml")
 BUMP_END_NS = 0.0334      # ns after the ramp start
 LIMIT_BYTES = 100_000     # no file under build/ other than Liberty exceeds 100 kB
@@ -30,6 +31,11 @@ LIMIT_BYTES = 100_000     # no file under build/ other than Liberty exceeds 100 
 @pytest.fixture(scope="module")
 def lib(built):
     return read_back(built / LIB)
+
+
+@pytest.fixture(scope="module", params=[LIB, EXTRACTED_LIB], ids=["plain", "extracted"])
+def any_lib(built, request):
+    return read_back(built / request.param)
 
 
 def arr(group, name):
@@ -72,42 +78,42 @@ def half_charge_time(times, currents):
     return float(times[k - 1] + (0.5 - s[k - 1]) * (times[k] - times[k - 1]) / (s[k] - s[k - 1]))
 
 
-def test_every_written_vector_holds_its_charge(lib):
-    vdd = float(lib["nom_voltage"])
+def test_every_written_vector_holds_its_charge(any_lib):
+    vdd = float(any_lib["nom_voltage"])
     assert vdd == 1.8
     checked = 0
-    for cell, t, d, slew, load, v in all_vectors(lib):
+    for cell, t, d, slew, load, v in all_vectors(any_lib):
         ccs.check_vector_charge(arr(v, "index_3")[0], arr(v, "values")[0], load, vdd, d)
         checked += 1
     assert checked > 500
 
 
-def test_every_written_current_has_the_sign_of_its_edge(lib):
+def test_every_written_current_has_the_sign_of_its_edge(any_lib):
     # a vector ends before an output that rings past its rail turns back
-    for cell, t, d, slew, load, v in all_vectors(lib):
+    for cell, t, d, slew, load, v in all_vectors(any_lib):
         sign = 1.0 if d == "rise" else -1.0
         assert np.all(sign * arr(v, "values")[0] >= 0), (cell, d, slew, load)
 
 
-def test_every_written_index_3_increases_strictly(lib):
-    for cell, t, d, slew, load, v in all_vectors(lib):
+def test_every_written_index_3_increases_strictly(any_lib):
+    for cell, t, d, slew, load, v in all_vectors(any_lib):
         times = arr(v, "index_3")[0]
         assert times.size >= len(ccs.FRACTIONS) and np.all(np.diff(times) > 0), (cell, d, slew, load)
 
 
-def test_every_written_vector_ends_on_a_step_clear_of_zero(lib):
+def test_every_written_vector_ends_on_a_step_clear_of_zero(any_lib):
     # OpenSTA 3.1 pins the last voltage to vdd and divides by the last step: it must not vanish.
-    for cell, t, d, slew, load, v in all_vectors(lib):
+    for cell, t, d, slew, load, v in all_vectors(any_lib):
         times, cur = arr(v, "index_3")[0], arr(v, "values")[0]
         share = ccs.integral(times[-2:], cur[-2:]) / ccs.integral(times, cur)
         assert share >= 0.999 * ccs.TAIL_MIN, (cell, d, slew, load, share)
 
 
-def test_vector_half_charge_time_matches_the_delay_table(lib):
+def test_vector_half_charge_time_matches_the_delay_table(any_lib):
     # Into a lumped load the output crosses 50 % when half the charge is in: the vector's half-charge
     # time after reference_time is the delay, on the edge of the same name.
     worst = 0.0
-    for cell, t, d, slew, load, v in all_vectors(lib):
+    for cell, t, d, slew, load, v in all_vectors(any_lib):
         table = t.get_group(f"cell_{d}")
         i = list(arr(table, "index_1")[0]).index(slew)
         j = list(arr(table, "index_2")[0]).index(load)
@@ -119,10 +125,10 @@ def test_vector_half_charge_time_matches_the_delay_table(lib):
     assert worst > 0.0
 
 
-def test_clkbuf_1_rising_into_the_smallest_load_starts_at_the_charge_zero(lib):
+def test_clkbuf_1_rising_into_the_smallest_load_starts_at_the_charge_zero(any_lib):
     # clkbuf_1 rising at 10 ps into 0.5 fF dips below 0 V before it rises; the vector starts where the
     # charge is zero again, at about 84 % of the peak current.
-    (t,) = [t for cell, t in timings(lib) if cell == "sky130_fd_sc_hd__clkbuf_1"]
+    (t,) = [t for cell, t in timings(any_lib) if cell == "sky130_fd_sc_hd__clkbuf_1"]
     v = vectors(t, "rise")[(0.01, 0.0005)]
     times, cur = arr(v, "index_3")[0], arr(v, "values")[0]
     assert times[0] == pytest.approx(BUMP_END_NS, abs=0.001)
@@ -131,9 +137,9 @@ def test_clkbuf_1_rising_into_the_smallest_load_starts_at_the_charge_zero(lib):
     ccs.check_vector_charge(times, cur, 0.0005, 1.8, "rise")
 
 
-def test_clkinv_4_fast_slew_small_loads_reach_the_rail(lib):
-    vdd = float(lib["nom_voltage"])
-    (t,) = [t for cell, t in timings(lib) if cell == "sky130_fd_sc_hd__clkinv_4"]
+def test_clkinv_4_fast_slew_small_loads_reach_the_rail(any_lib):
+    vdd = float(any_lib["nom_voltage"])
+    (t,) = [t for cell, t in timings(any_lib) if cell == "sky130_fd_sc_hd__clkinv_4"]
     for d, v0 in (("rise", 0.0), ("fall", vdd)):
         vs = vectors(t, d)
         loads = sorted(c for s, c in vs if s == 0.01 and 0.0005 <= c <= 0.00580578)
@@ -164,7 +170,7 @@ def test_build_holds_no_large_file_but_liberty(built):
 def test_the_tests_keep_their_summary_apart_from_make_lib(built):
     summary = json.loads((built / "build" / "summary-tests.json").read_text())
     assert summary["transients"] == 0 and summary["cached"] > 0
-    assert json.loads((built / "build" / "summary.json").read_text())["groups"] == summary["groups"]
+    assert json.loads((built / "build" / "summary.json").read_text())["flavours"] == summary["flavours"]
 
 
 # A COPY AT ANOTHER ROOT
@@ -187,12 +193,14 @@ def test_copy_at_another_root_rebuilds_from_the_cache(built, tmp_path):
     where = subprocess.run([sys.executable, "-c", "import snapccs; print(snapccs.__file__)"], cwd=copy, env=env,
                            capture_output=True, text=True, check=True)
     assert Path(where.stdout.strip()).is_relative_to(copy), where.stdout
-    r = subprocess.run([sys.executable, "-m", "snapccs.cli", "characterise", "--config", str(CONFIG)], cwd=copy,
-                       env=env, capture_output=True, text=True)
-    assert r.returncode == 0, r.stdout[-3000:] + r.stderr[-3000:]
+    for command in ("extract", "characterise"):
+        r = subprocess.run([sys.executable, "-m", "snapccs.cli", command, "--config", str(CONFIG)], cwd=copy,
+                           env=env, capture_output=True, text=True)
+        assert r.returncode == 0, r.stdout[-3000:] + r.stderr[-3000:]
     summary = json.loads((copy / "build" / "summary.json").read_text())
     assert summary["transients"] == 0 and summary["processes"] == 0, summary
-    assert strip_comments((copy / LIB).read_text()) == strip_comments((built / LIB).read_text())
+    for path in (LIB, EXTRACTED_LIB):
+        assert strip_comments((copy / path).read_text()) == strip_comments((built / path).read_text())
 
 
 # SHAPES AND INDICES
@@ -214,10 +222,10 @@ def widened_by_midpoints(index, kit_index):
                for x in extra)
 
 
-def test_tables_have_the_kit_index_widened_by_midpoints(lib, kit_arcs):
+def test_tables_have_the_kit_index_widened_by_midpoints(any_lib, kit_arcs):
     seen = set()
     pin_slews: dict = {}
-    for c in lib.get_groups("cell"):
+    for c in any_lib.get_groups("cell"):
         cell = str(c.args[0]).strip('"')
         rcv_pins = {str(p.args[0]).strip('"'): p for p in c.get_groups("pin")}
         for p in c.get_groups("pin"):
@@ -295,9 +303,9 @@ CONDITIONAL = {("mux2_1", "A0", "positive_unate"): ["!A1&!S", "A1&!S"],
                ("a21oi_2", "B1", "negative_unate"): ["!A1&!A2", "!A1&A2", "A1&!A2"]}
 
 
-def test_multi_state_arcs_are_written_as_conditional_groups_only(lib, state_jobs):
+def test_multi_state_arcs_are_written_as_conditional_groups_only(any_lib, state_jobs):
     for key, job in state_jobs.items():
-        groups = written_groups(lib, *key)
+        groups = written_groups(any_lib, *key)
         assert sorted(groups, key=str) == sorted(CONDITIONAL.get(key, [None]), key=str), key
         for t in groups.values():
             assert (t["sdf_cond"] is None) == (t["when"] is None)
@@ -371,7 +379,7 @@ def test_worst_unseen_point_by_a_second_simulation(lib, setup_runner, state_jobs
     # table interpolated there, and |written - ngspice| / max(5 % of ngspice, 2 ps) by hand.
     st, _ = setup_runner
     summary = unseen.read(st.root / "build" / "summary.json")
-    part, table, used, (slew, load) = unseen.rows(summary)[0]
+    _, part, table, used, (slew, load) = [row for row in unseen.rows(summary) if row[0] == "plain"][0]
     cell, arc, sense, *when = part.split("/")
     related = arc.split("->")[0]
     job = state_jobs[(cell.removeprefix("sky130_fd_sc_hd__"), related, sense)]

@@ -5,7 +5,8 @@ from snapccs.tables import QUANTITIES
 
 SUMMARY = {"wall_seconds": 30.0, "tran_seconds": 200.0, "workers": 8, "transients": 10, "processes": 2,
            "decks": 2, "tasks": 4, "load_seconds": 12.0, "reduce_seconds": 5.0, "busy_seconds": 230.0,
-           "max_live": 2, "ngspice_maxrss_kb": 100 * 1024, "groups": [], "bound": {"pct": 5.0, "ps": 2.0}}
+           "max_live": 2, "ngspice_maxrss_kb": 100 * 1024,
+           "flavours": {"plain": {"groups": [], "bound": {"pct": 5.0, "ps": 2.0}}}}
 
 
 def text(**changes) -> str:
@@ -52,16 +53,18 @@ def test_group_rows_name_the_when_and_the_unseen_miss_of_each_table():
                "slews": 12, "loads": 13, "grid": "committed", "unseen": unseen},
               {"cell": "sky130_fd_sc_hd__clkbuf_1", "arc": "A->X", "sense": "positive_unate", "when": None,
                "slews": 13, "loads": 10, "residual_of_target": 0.9, "unseen": unseen}]
-    out = text(groups=groups)
+    out = text(flavours={"plain": {"groups": [], "bound": {"pct": 5.0, "ps": 2.0}},
+                         "extracted": {"groups": groups, "bound": {"pct": 5.0, "ps": 2.0}}})
+    assert "Per timing group of the extracted netlists" in out and "| flavours | plain, extracted |" in out
     assert "| sky130_fd_sc_hd__a21oi_2 | B1->Y | negative_unate | !A1&A2 | 12 | 13 | sample | 0.10 | 0.25 | 0.50 | 0.99 |" in out
     assert "| sky130_fd_sc_hd__clkbuf_1 | A->X | positive_unate |  | 13 | 10 | widening midpoints | 0.10 |" in out
     assert "5 % or 2 ps" in out
 
 
-@pytest.mark.parametrize("seconds, verdict", [(1800.0, "30.0 min (met)"), (1803.0, "30.1 min (missed)")])
-def test_ci_time_just_past_half_the_budget(seconds, verdict):
+@pytest.mark.parametrize("seconds, verdict", [(3600.0, "60.0 min (met)"), (3606.0, "60.1 min (missed)")])
+def test_ci_time_just_past_the_budget(seconds, verdict):
     out = text(ci_seconds=seconds)
-    assert "| clean-clone .ci/run, budget 30 min (half of the 60 min a cold CI may take) | " + verdict in out
+    assert "| clean-clone .ci/run, budget 60 min | " + verdict in out
 
 
 def test_a_run_without_ci_time_has_no_ci_row():

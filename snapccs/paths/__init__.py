@@ -47,10 +47,11 @@ def main(args) -> int:
             print(f"wrote {cases.CASES}/paths.v, paths.spef and paths.sdc")
             return 0
         # the path decks take no table grid, so the committed grids are not read
-        setup = characterise.Setup(cfg, root, committed=False)
+        setup = characterise.Setup(cfg, root, args.flavour, committed=False)
         design = cases.read_cases(folder)
         spice_decks = [d for port in design.ports
-                       for d in deck.path_decks(design, port, kit, header_corner, setup.corner, setup.flavour)]
+                       for d in deck.path_decks(design, port, kit, header_corner, setup.corner, setup.flavour,
+                                                setup.netlist)]
 
         if not lib.is_file():
             raise cases.PathsError(f"{lib}: no such file")
@@ -84,12 +85,12 @@ def main(args) -> int:
             outcome.failure = str(e)
         outcomes.append(outcome)
 
-    made_by = (f"snapccs paths --lib {args.lib} --out {args.out}, at commit {project.git_commit(root)}; "
-               f"{versions['ngspice']}; {path_run.stats.transients} path transients run, "
+    made_by = (f"snapccs paths --flavour {setup.flavour} --lib {args.lib} --out {args.out}, at commit "
+               f"{project.git_commit(root)}; {versions['ngspice']}; {path_run.stats.transients} path transients run, "
                f"{path_run.stats.cached} from the cache")
     out = root / args.out
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(report.report(specs, spice_figures, judged, outcomes, made_by, records))
+    out.write_text(report.report(specs, spice_figures, judged, outcomes, made_by, records, setup.flavour))
     reasons = judge.verdicts(outcomes)
     for reason in reasons:
         print(f"snapccs paths: {reason}", file=sys.stderr)
@@ -99,6 +100,7 @@ def main(args) -> int:
 
 
 def add_arguments(parser: argparse.ArgumentParser) -> None:
+    parser.add_argument("--flavour", default="plain", help="the netlists that ngspice runs the paths on")
     parser.add_argument("--lib", type=Path, default=Path("build/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib"))
     parser.add_argument("--out", type=Path, default=Path("build/sta_paths.md"))
     parser.add_argument("--write-cases", action="store_true",

@@ -121,15 +121,16 @@ def downstream(pins: list[PinInfo], design: Design, stop: Stop) -> list[str]:
 # NGSPICE DECK
 
 def path_deck(design: Design, port: str, kit, header_corner: str, corner, flavour: str = "plain",
-              state: dict | None = None) -> decks.Deck:
+              state: dict | None = None, netlist=None) -> decks.Deck:
     """The ngspice deck of the cells and wires reached from one input port. state holds the side pins
-    of the path's multi-input instance at 0 or 1; by default at its first sensitizing state."""
+    of the path's multi-input instance at 0 or 1; by default at its first sensitizing state. netlist
+    gives a cell's ports and subcircuit in the flavour (by default the kit's plain SPICE)."""
     cells, netlists = {}, {}
 
     def cell_of(name):
         if name not in cells:
             cells[name] = kit.cell(header_corner, name)
-            netlists[name] = kit.netlist(name)
+            netlists[name] = (netlist or kit.netlist)(name)
         return cells[name]
 
     pins, stops = walk(design, port, cell_of)
@@ -194,14 +195,16 @@ def path_deck(design: Design, port: str, kit, header_corner: str, corner, flavou
                       vdd=corner.vdd, saves=saves, meta=meta)
 
 
-def path_decks(design: Design, port: str, kit, header_corner: str, corner, flavour: str = "plain") -> list:
+def path_decks(design: Design, port: str, kit, header_corner: str, corner, flavour: str = "plain",
+               netlist=None) -> list:
     """One deck of the path from port, or one per sensitizing state of its multi-input instance."""
-    first = path_deck(design, port, kit, header_corner, corner, flavour)
+    first = path_deck(design, port, kit, header_corner, corner, flavour, netlist=netlist)
     side = first.meta["side"]
     if side is None or side["held"]:
         return [first]
     states = side_states(kit.cell(header_corner, side["cell"]), side["related"])
-    return [first] + [path_deck(design, port, kit, header_corner, corner, flavour, state) for state in states[1:]]
+    return [first] + [path_deck(design, port, kit, header_corner, corner, flavour, state, netlist)
+                      for state in states[1:]]
 
 
 def path_point(slew: float) -> decks.Point:

@@ -14,13 +14,16 @@ def short_name(cell: str, pin: str | None = None) -> str:
     return f"{name} {pin}" if pin else name
 
 
-def report(specs, spice_figures, judged, outcomes, made_by: str, records=()) -> str:
+NETLISTS = {"plain": "the kit's plain netlists", "extracted": "the Magic extractions in build/extracted/"}
+
+
+def report(specs, spice_figures, judged, outcomes, made_by: str, records=(), flavour: str = "plain") -> str:
     by_calculator = {o.calculator: o for o in outcomes}
     out = ["# Short RC paths: OpenSTA against ngspice", "",
            "Each path is an input ramp into a driver cell, an RC tree of 1 to 4 pi segments from the committed "
            "SPEF, and receiver cells whose outputs drive lumped loads. OpenSTA 3.1 times the committed netlist "
            "(`tests/cases/paths/`) with every delay calculator it offers, using the written library. One ngspice "
-           "transient per path runs the same cells from the kit's plain netlists with the same wires and loads, "
+           f"transient per path runs the same cells from {NETLISTS.get(flavour, flavour)} with the same wires and loads, "
            "and a path through a multi-input cell is run once per sensitizing side state of that cell. "
            "Arrival is the time from the input's 50 % crossing to the pin's 50 % crossing, slew the 20-80 % "
            f"time, both edges. `dmp_ceff_elmore` and `ccs_ceff` must hold every arrival within {GATE_PCT:g} % "

@@ -1,0 +1,128 @@
+import shutil
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from snapccs import extract
+from snapccs.kit import Kit
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = tomllib.loads((ROOT / "configs" / "sky130_hd.toml").read_text())
+CELL = "sky130_fd_sc_hd__clkbuf_1"
+PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "X"]
+MAGIC_TEXT = """* NGSPICE file created from made.ext - technology: sky130A
+
+.subckt sky130_fd_sc_hd__clkbuf_1 X A VPWR VGND VPB
++ VNB
+X0 VPWR a_75_212# X VPB sky130_fd_pr__pfet_01v8_hvt ad=0.11455 pd=1.08 as=0.2054 ps=2.1 w=0.79 l=0.15
+.ends
+"""
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit(CONFIG["kit"])
+
+
+@pytest.fixture
+def layout(tmp_path, kit) -> dict:
+    # The kit's layout copied, so a test can change it; tech file and start-up file stay the kit's.
+    mag = tmp_path / "mag" / f"{CELL}.mag"
+    mag.parent.mkdir()
+    shutil.copy(kit.root / CONFIG["extract"]["mag"].format(cell=CELL), mag)
+    return {**CONFIG["extract"], "mag": str(tmp_path / "mag" / "{cell}.mag")}
+
+
+def run(kit, layout, tmp_path, version="8.3.629"):
+    return extract.extract_cell(kit, layout, CELL, tmp_path / "out" / f"{CELL}.spice", tmp_path / "runs",
+                                version, 1e-6)
+
+
+# PORTS
+
+def test_magic_ports_are_put_in_the_kit_order():
+    text = extract.kit_order(MAGIC_TEXT, CELL, PORTS)
+    assert f".subckt {CELL} A VGND VNB VPB VPWR X\nX0 VPWR" in text and "+ VNB" not in text
+
+
+@pytest.mark.parametrize("ports", [PORTS[:-1], PORTS + ["VSUBS"], ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]])
+def test_magic_ports_other_than_the_kit_ones_stop_the_build(ports):
+    with pytest.raises(extract.ExtractError, match=f"{CELL}: Magic's ports"):
+        extract.kit_order(MAGIC_TEXT, CELL, ports)
+
+
+def test_two_subckt_cards_of_the_cell_stop_the_build():
+    with pytest.raises(extract.ExtractError, match="2 .subckt cards"):
+        extract.kit_order(MAGIC_TEXT + MAGIC_TEXT, CELL, PORTS)
+
+
+# MAGIC RUNS
+
+def test_extraction_holds_the_kit_transistors_and_is_cached_by_its_inputs(kit, layout, tmp_path):
+    first = run(kit, layout, tmp_path)
+    assert not first.cached and first.devices == 4 and list(first.port_capacitance) == PORTS
+    text = first.path.read_text()
+    assert f".subckt {CELL} {' '.join(PORTS)}\n" in text and "ad=" in text and "\nC0 " in text
+    assert run(kit, layout, tmp_path).cached and first.path.read_text() == text
+
+    # another Magic, or a changed layout, runs Magic again
+    assert not run(kit, layout, tmp_path, version="8.3.999").cached
+    mag = Path(layout["mag"].format(cell=CELL))
+    mag.write_text(mag.read_text() + "\n")
+    assert not run(kit, layout, tmp_path).cached
+
+
+def test_missing_layout_names_the_cell(kit, layout, tmp_path):
+    Path(layout["mag"].format(cell=CELL)).unlink()
+    with pytest.raises(extract.ExtractError, match=f"{CELL}: the mag file .* does not exist"):
+        run(kit, layout, tmp_path)
+
+
+def test_garbled_layout_stops_the_build_with_the_cell_named(kit, layout, tmp_path):
+    Path(layout["mag"].format(cell=CELL)).write_text("magic\ntech sky130A\nnot a layout\n<< end >>\n")
+    with pytest.raises(extract.ExtractError, match=f"{CELL}: Magic failed"):
+        run(kit, layout, tmp_path)
+
+
+def test_extraction_with_another_transistor_width_fails_the_check(kit, layout, tmp_path):
+    path = run(kit, layout, tmp_path).path
+    path.write_text(path.read_text().replace("w=0.79", "w=0.8", 1))
+    with pytest.raises(extract.ExtractError, match=f"{CELL}: .* does not hold the kit's transistors"):
+        extract.check_cell(kit, CELL, path, 1e-6)
+
+
+# UNITS AND FLAVOURS
+
+def test_models_scale_is_read_from_the_kit_models(kit):
+    assert extract.models_scale(kit.models_path, "tt") == pytest.approx(1e-6, rel=1e-12)
+
+
+def test_models_that_set_two_scales_fail(tmp_path):
+    (tmp_path / "top.lib").write_text('.lib tt\n.include "a.spice"\n.endl tt\n')
+    (tmp_path / "a.spice").write_text(".option scale=1.0u\n.options scale=1.0n\n")
+    with pytest.raises(extract.ExtractError, match="not once"):
+        extract.models_scale(tmp_path / "top.lib", "tt")
+
+
+def test_extracted_flavour_without_its_netlist_names_the_command(kit, tmp_path):
+    read = extract.flavour_netlist(kit, tmp_path, {"netlist": "build/extracted/{cell}.spice"})
+    with pytest.raises(extract.ExtractError, match="snapccs extract"):
+        read(CELL)
+
+
+def test_extracted_flavour_with_other_ports_fails(kit, tmp_path):
+    (tmp_path / f"{CELL}.spice").write_text(MAGIC_TEXT)
+    read = extract.flavour_netlist(kit, tmp_path, {"netlist": "{cell}.spice"})
+    with pytest.raises(extract.ExtractError, match="are not the kit's"):
+        read(CELL)
+
+
+def test_plain_flavour_reads_the_kit_netlist(kit, tmp_path):
+    assert extract.flavour_netlist(kit, tmp_path, {}) == kit.netlist
+
+
+def test_report_gives_port_capacitance_in_femtofarads():
+    item = extract.Extraction(cell=CELL, path=Path("x"), cached=True, port_capacitance={"A": 0.40709e-15, "X": 3e-15},
+                              devices=4)
+    assert "| clkbuf_1 | 4 | A 0.407, X 3.000 |" in extract.report([item], "a test")

@@ -8,14 +8,23 @@ models are then played back in ngspice and held to the transistors.
 
 ## Set-up on a fresh machine
 
-    make lib      # installs into .venv, characterises configs/sky130_hd.toml on the committed grids
-                  # and writes build/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib
+    make lib      # installs into .venv, extracts the cells with Magic, characterises both netlist
+                  # flavours of configs/sky130_hd.toml on the committed grids and writes
+                  # build/lib/plain/ and build/lib/extracted/sky130_fd_sc_hd__tt_025C_1v80.lib
     make check    # the tests and sign-off: the test command CI runs (.ci/run)
 
-`make check` runs, in order: the characterisation (`make lib`; the tests read its library and cache),
-the gate on the unseen sample of every timing group (`make unseen`), the timed paths (`make paths`),
-the Yosys mapping (`make map`), pytest, `signoff run signoff/hd_plain.toml`, and the printout of
-`signoff/pending`, which fails when a row names an accuracy gate. A characterisation prints a progress
+The library is built from two netlist flavours, each written to its own Liberty and signed off by its
+own configuration.
+
+| flavour | netlists | signoff | kit median bound |
+| --- | --- | --- | --- |
+| plain | the kit's SPICE subcircuits, as they are | `signoff/hd_plain.toml` | 25 % |
+| extracted | Magic 8.3 on the kit's layouts, capacitance only (`build/extracted/<cell>.spice`) | `signoff/hd_extracted.toml` | 10 % |
+
+`make check` runs, in order: the extraction and the characterisation (`make lib`; the tests read its
+libraries and cache), the gate on the unseen sample of every timing group (`make unseen`), the timed
+paths (`make paths`), the Yosys mapping (`make map`), pytest, `signoff run` of both configurations, and
+the printout of `signoff/pending`, which fails when a row names an accuracy gate. A characterisation prints a progress
 line about every 10 s: the transients done and queued, in all and for the deck with the most left, and
 the rate.
 
@@ -23,6 +32,7 @@ the rate.
 
 - Python 3.11 (the Python packages are installed into `.venv` from `pyproject.toml`)
 - ngspice 45, in pipe mode (`ngspice -p`, one process per deck and worker)
+- Magic 8.3 (`magic`), run in batch with the kit's `sky130A.magicrc`
 - `$PDK_ROOT` with `sky130A`
 - OpenSTA (`sta`) and Yosys
 - signoff: signoff is a tool the project needs (`signoff help models`); only a last line SIGNOFF PASS is
@@ -30,18 +40,20 @@ the rate.
 
 ## Other targets
 
-    make grids     # widens every timing group's grid and writes configs/grids/plain.toml (committed)
+    make extract   # Magic's extraction of every cell into build/extracted/, checked against the kit's
+                   # transistors device by device; writes reports/extraction.md
+    make grids     # widens every timing group's grid and writes configs/grids/<flavour>.toml (committed)
     make plan      # at most how many transients and ngspice processes make lib and make grids take
     make unseen    # fails when a written timing group misses 5 % or 2 ps at a point of its unseen
                    # sample (build/summary.json)
-    make paths     # OpenSTA times tests/cases/paths/ with every delay calculator against ngspice;
-                   # fails on an error, warning or crash, or an arrival 10 % off under
-                   # dmp_ceff_elmore or ccs_ceff (build/sta_paths.md)
-    make map       # Yosys maps tests/cases/yosys/adder_select.v onto the Liberty with abc -liberty
-                   # (build/yosys/plain/); fails on an error, a warning or a cell outside the Liberty
+    make paths     # OpenSTA times tests/cases/paths/ with every delay calculator against ngspice, on
+                   # each flavour's Liberty and netlists; fails on an error, warning or crash, or an
+                   # arrival 10 % off under dmp_ceff_elmore or ccs_ceff (build/sta_paths_<flavour>.md)
+    make map       # Yosys maps tests/cases/yosys/adder_select.v onto each Liberty with abc -liberty
+                   # (build/yosys/<flavour>/); fails on an error, a warning or a cell outside the Liberty
     make sample    # the committed sample lib/ (clkbuf_1), from the cache
     make report    # histograms per timing group of the error against the kit, after make signoff,
-                   # and reports/sta_paths.md
+                   # and the timed paths, for each flavour (reports/)
     make bench     # .ci/run in a clean clone on all cores and on CPUs 0 and 1, in reports/performance.md
     make release   # signoff run --release; refused while signoff/pending holds a row
     make test      # pytest only
@@ -53,7 +65,7 @@ the rate.
 | folder | contains |
 | --- | --- |
 | `snapccs/` | the package (below) |
-| `snapccs/decks/` | SPICE templates (`arc.sp`, `paths.sp`) |
+| `snapccs/decks/` | SPICE templates (`arc.sp`, `paths.sp`) and the Magic script (`extract.tcl`) |
 | `snapccs/bench/` | the commands signoff runs as `[[bench]]` (none yet) |
 | `configs/` | what to characterise: kit, cells, corner (TOML); `grids/` the committed grids |
 | `signoff/` | `<name>.toml`, `<name>.limits.toml` (locked copies), `pending` |
@@ -79,13 +91,15 @@ The modules import one way, from the command line down to the kit and ngspice.
 | `tables` | NLDM tables, CCS vectors and receiver tables from reduced points |
 | `reduce`, `measure`, `ccs` | a transient's waveforms to delays, slews, charges and CCS vectors |
 | `liberty` | the Liberty writer and the one reader of written Liberty |
+| `extract`, `devices` | Magic runs, their cache and the flavour's netlists; the transistor check of an extraction |
 | `project`, `kit`, `logic`, `model` | configuration and commit, the kit reader, cell functions, data types |
 | `paths/` | timed paths: `cases`, `deck`, `opensta`, `judge`, `report` |
 | `mapping`, `report`, `perf`, `unseen`, `pending` | Yosys mapping, histograms, `make bench`, the unseen gate, the pending list |
 
 ## Status
 
-Built at tt_025C_1v80 from the kit's plain netlists: the six required cells (clkbuf_1, clkinv_4,
+Built at tt_025C_1v80, from the kit's plain netlists and from Magic's extraction of the kit's layouts:
+the six required cells (clkbuf_1, clkinv_4,
 clkbuf_8, buf_2, mux2_1, a21oi_2, with their 11 timing groups) and nand2_1, which Yosys's ABC needs as
 a two-input gate. Each group has cell_rise/fall, rise/fall_transition, output_current_rise/fall and
 receiver_capacitance1/2, and each input pin its capacitances. An arc with several sensitizing side
@@ -98,8 +112,9 @@ onto it.
 
 | what | where |
 | --- | --- |
-| sign-off, the kit median and its histograms | `reports/reference_hd_plain.md` |
-| timed paths, every calculator against ngspice | `reports/sta_paths.md` |
+| sign-off, the kit median and its histograms | `reports/reference_hd_plain.md`, `reports/reference_hd_extracted.md` |
+| timed paths, every calculator against ngspice | `reports/sta_paths_plain.md`, `reports/sta_paths_extracted.md` |
+| the extracted netlists and their port capacitance | `reports/extraction.md` |
 | counts, times and memory of a cold run | `reports/performance.md` |
 | where the method departs from the architecture, with the runs that decided it | `doc/method.rst` |
 | every review finding and what holds it | `doc/design_review.rst` |
