@@ -374,13 +374,16 @@ def committed_setup():
     return characterise.Setup(load_config(CONFIG), ROOT)
 
 
-def test_plan_stays_within_the_budget(kit_setup, committed_setup):
-    budget = kit_setup.cfg["budget"]
-    for setup, cap in ((kit_setup, "grid_transients"), (committed_setup, "transients")):
-        p = characterise.plan(setup.jobs, int(budget["processes_per_deck"]))
-        assert p["transients"] <= budget[cap]
-        assert p["processes"] <= budget["processes"]
-        assert p["processes"] == sum(len(j.decks) for j in setup.jobs) * budget["processes_per_deck"]
+def test_plan_of_both_flavours_stays_within_the_budget():
+    cfg = load_config(CONFIG)
+    budget = cfg["budget"]
+    for committed, cap in ((False, "grid_transients"), (True, "transients")):
+        setups = [characterise.Setup(cfg, ROOT, flavour, committed) for flavour in cfg["library"]["flavours"]]
+        plans = [characterise.plan(setup.jobs, int(budget["processes_per_deck"])) for setup in setups]
+        assert sum(p["transients"] for p in plans) <= budget[cap]
+        assert sum(p["processes"] for p in plans) <= budget["processes"]
+        for setup, p in zip(setups, plans):
+            assert p["processes"] == sum(len(j.decks) for j in setup.jobs) * budget["processes_per_deck"]
 
 
 def test_committed_plan_counts_calibration_grid_and_sample(committed_setup):
