@@ -43,7 +43,9 @@ project's test command.
      - high
      - ``hd_extracted`` names the project's file (``netlist = "build/extracted/{cell}.spice"``). F3
        is planted in ``hd_plain``, where signoff simulates the kit's unaltered SPICE.
-     - Not built yet (step 3).
+     - ``signoff/hd_extracted.toml`` names the file that ``[flavour.extracted]`` of
+       ``configs/sky130_hd.toml`` characterises, and ``make check`` signs both configurations off.
+       F3 is not built yet (step 4).
    * - O3, a missed predicted corner fails CI
      - automotive_hot misses and loses its Liberty, and the per-corner playback rows then fail for
        want of it.
@@ -56,7 +58,7 @@ project's test command.
        then sees a missing cell and never the named row.
      - high
      - The build writes all it characterised. ``snapccs/characterise.py`` (``Setup``) leaves a part out only when
-       ``[exclude] parts`` of the configuration names it, and the writer raises rather than drop a
+       ``exclude`` of the flavour's table (``[flavour.plain]``, ``[flavour.extracted]``) names it, and the writer raises rather than drop a
        table.
      - ``tests/test_liberty.py::test_missing_table_raises_naming_cell_and_table`` and the other
        cases that raise, ``tests/test_pending.py`` (an unreadable pending list fails ``make check``).
@@ -315,7 +317,7 @@ project's test command.
      - Each conditional group is one circuit state and widens its own grid. The midpoints that the
        widening simulated and did not keep are judged in units of the specification's bound, per
        group and table (``build/summary.json``), and ``make unseen`` fails above 1. A group that
-       misses is left out by ``[exclude] parts`` with a pending row.
+       misses is left out by its flavour's ``exclude`` with a pending row.
      - ``tests/test_library.py::test_conditional_groups_hold_ngspice_off_the_grid`` (A0 and A1 at
        1.45 ns and 5.06 fF), ``tests/test_unseen.py`` (a group just past 1, unequal misses in both
        orders, a missing or garbled summary), ``tests/test_characterise.py::test_unseen_is_the_worst_final_midpoint_of_each_table``,

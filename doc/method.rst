@@ -72,14 +72,17 @@ Each timing group widens its own grid, so the groups of one arc can end on diffe
 stops at 13 points, and the target is then not always met. The midpoints of the final grid's intervals
 were simulated and are not in the table, so they are points the written table never saw. Their worst
 miss per group and table, in units of the specification's bound (``arc_error_pct`` and
-``arc_error_ps`` of the locked limits that ``[grid] limits`` names, 5 % or 2 ps), goes to the grid
+``arc_error_ps`` of the locked limits that the flavour's ``limits`` names, 5 % or 2 ps), goes to the grid
 file that ``make grids`` writes, and a build refuses a grid whose written group is above 1 there.
-A group that misses must be left out by a committed exclusion (``[exclude] parts``, for example
+A group that misses must be left out by a committed exclusion (``exclude`` of its flavour, for example
 ``sky130_fd_sc_hd__mux2_1/A0->X/positive_unate/A1&!S``) with a row of ``signoff/pending``.
 ``configs/grids/plain.toml`` keeps both figures of every group from ``make grids`` at commit
 42a1df4. There the worst unseen midpoint is 0.55 of the bound (a21oi_2 B1 ``!A1&A2``, ``cell_fall``)
 and the worst interpolation miss 2.77 times the widening target (the same group), and no group is
-left out. Each build then checks the unseen sample of the next section.
+left out. ``configs/grids/extracted.toml`` comes from ``snapccs grids --flavours extracted`` at commit
+a4fec63 (6182 transients, 400.8 s on 8 cores). Its worst unseen midpoint is 0.38 of the bound (a21oi_2
+B1 ``!A1&A2``, ``cell_fall``) and its worst interpolation miss 1.92 times the widening target (the same
+group), and no group is left out. Each build then checks the unseen sample of the next section.
 
 Committed grids
 ---------------
@@ -119,6 +122,43 @@ windows and so their cache keys are the same. The runs that show it:
    * - ``make lib`` at efe85e4 on those grids
      - 153 new (the unseen samples)
      - the same Liberty apart from its header
+
+Extracted netlists
+------------------
+
+The library is built twice, from two netlist flavours of the same cells, and each flavour has its own
+Liberty, grid file, exclusions and signoff configuration (``[flavour.plain]`` and
+``[flavour.extracted]`` of ``configs/sky130_hd.toml``). The extracted flavour runs the same deck
+template with Magic's subcircuit in place of the kit's. The deck's title names the cell and corner
+only, so a point's cache key differs between the flavours by the netlist text alone
+(``tests/test_characterise.py::test_extracted_flavour_renders_the_extracted_subcircuit_and_nothing_else``).
+Both flavours run in one pool, so the tail of one fills the idle workers of the other.
+
+``snapccs extract`` (``make extract``, part of ``make lib``) runs Magic 8.3 in batch, one process per
+cell in ``build/runs/extract/<cell>/``, with the kit's ``sky130A.magicrc`` and
+``snapccs/decks/extract.tcl``. The script loads the kit's ``.mag`` with ``-dereference``, extracts with
+``extract no resistance``, and writes the top cell as a subcircuit with ``ext2spice`` in ngspice format,
+``cthresh 0`` and ``rthresh infinite``. Every transistor then carries ``ad``, ``as``, ``pd`` and ``ps``,
+and each pair of coupled nets carries one capacitor, including the couplings to the wells and the
+substrate (VPB and VNB, which the deck ties to the rails). Magic orders the ports by the layout's port
+indices, so the card is written again in the kit's port order, and the build stops when the set of
+ports differs. The result goes to ``build/extracted/<cell>.spice``. Its second line holds the hash of
+the layout, the tech file, the start-up file, the script and Magic's version, and a file whose hash
+still matches is not extracted again.
+
+Each extraction is then checked against the kit's plain subcircuit (``snapccs/devices.py``). The
+transistors must match one to one on model, W, L (relative 1e-6), gate, body and the unordered pair of
+drain and source, where a port net keeps its name and any other net counts as internal. W and L are
+read in metres, as the netlist's number times its own ``.option scale`` or, where it sets none, the
+scale of the device models (``.option scale=1.0u``, read from the files that the ``tt`` section of
+``sky130.lib.spice`` includes). The kit writes ``w=520000u`` and Magic ``w=0.52``, and both are
+0.52 um. Internal connectivity is not compared, so two internal nets swapped between devices would still
+match. Only an LVS run, with Netgen for example, would show that. ``reports/extraction.md`` gives the
+total capacitance that Magic extracted on every port net.
+
+The extracted library's kit median is 6.88 % (bound 10 %) against 11.77 % for the plain library, from
+``make check`` at commit 88defad (``build/signoff/hd_*/report.json``). The junction areas and the wiring
+capacitance slow every cell towards the kit's tables.
 
 Output current vectors
 ----------------------

@@ -122,6 +122,23 @@ def kit_order(text: str, cell: str, ports: list[str]) -> str:
     return "\n".join([*lines[:start], f".subckt {cell} {' '.join(ports)}", *lines[end:]]) + "\n"
 
 
+def capacitors_sorted(text: str) -> str:
+    """The capacitor cards sorted by their node pair and numbered again. Magic 8.3 writes them in another
+    order from run to run, and the netlist text is part of every cache key."""
+    lines = text.splitlines()
+    places = [k for k, line in enumerate(lines) if re.match(r"C\S*\s", line, re.I)]
+    cards = []
+    for k in places:
+        card, dollar, comment = lines[k].partition("$")
+        words = card.split()
+        if len(words) != 4:
+            raise ExtractError(f"Magic wrote a capacitor card that is not 'name node node value': {lines[k]}")
+        cards.append((*sorted(words[1:3]), words[3], f" {dollar}{comment}" if dollar else ""))
+    for number, (k, (first, second, value, comment)) in enumerate(zip(places, sorted(cards))):
+        lines[k] = f"C{number} {first} {second} {value}{comment}"
+    return "\n".join(lines) + "\n"
+
+
 # EXTRACTION
 
 def extract_cell(kit, extract: dict, cell: str, out: Path, runs: Path, version: str,
@@ -133,7 +150,7 @@ def extract_cell(kit, extract: dict, cell: str, out: Path, runs: Path, version: 
     cached = out.is_file() and KEY_LINE + key in out.read_text().splitlines()
     if not cached:
         ports, _ = kit.netlist(cell)
-        text = kit_order(run_magic(cell, files, runs / cell), cell, ports)
+        text = capacitors_sorted(kit_order(run_magic(cell, files, runs / cell), cell, ports))
         header = (f"* {cell}: Magic {version} extraction of the kit's layout, capacitance only, written by "
                   "snapccs extract (snapccs/decks/extract.tcl). Do not edit.\n"
                   f"{KEY_LINE}{key}\n")

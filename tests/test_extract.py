@@ -52,6 +52,19 @@ def test_magic_ports_other_than_the_kit_ones_stop_the_build(ports):
         extract.kit_order(MAGIC_TEXT, CELL, ports)
 
 
+def test_capacitors_come_out_in_one_order_whatever_order_magic_wrote():
+    cards = ["C0 X A 0.1f", "C1 VGND a_75_212# 0.2f $ **FLOATING", "C2 A VPWR 0"]
+    texts = [extract.capacitors_sorted(".subckt c A X\n" + "\n".join(order) + "\n.ends\n")
+             for order in (cards, cards[::-1])]
+    assert texts[0] == texts[1] == (".subckt c A X\nC0 A VPWR 0\nC1 A X 0.1f\n"
+                                    "C2 VGND a_75_212# 0.2f $ **FLOATING\n.ends\n")
+
+
+def test_garbled_capacitor_card_stops_the_build():
+    with pytest.raises(extract.ExtractError, match="not 'name node node value'"):
+        extract.capacitors_sorted("C0 A X\n")
+
+
 def test_two_subckt_cards_of_the_cell_stop_the_build():
     with pytest.raises(extract.ExtractError, match="2 .subckt cards"):
         extract.kit_order(MAGIC_TEXT + MAGIC_TEXT, CELL, PORTS)
@@ -66,8 +79,9 @@ def test_extraction_holds_the_kit_transistors_and_is_cached_by_its_inputs(kit, l
     assert f".subckt {CELL} {' '.join(PORTS)}\n" in text and "ad=" in text and "\nC0 " in text
     assert run(kit, layout, tmp_path).cached and first.path.read_text() == text
 
-    # another Magic, or a changed layout, runs Magic again
+    # another Magic, or a changed layout, runs Magic again, and writes the same netlist
     assert not run(kit, layout, tmp_path, version="8.3.999").cached
+    assert first.path.read_text().split("\n", 2)[2] == text.split("\n", 2)[2]
     mag = Path(layout["mag"].format(cell=CELL))
     mag.write_text(mag.read_text() + "\n")
     assert not run(kit, layout, tmp_path).cached

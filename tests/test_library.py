@@ -125,10 +125,10 @@ def test_vector_half_charge_time_matches_the_delay_table(any_lib):
     assert worst > 0.0
 
 
-def test_clkbuf_1_rising_into_the_smallest_load_starts_at_the_charge_zero(any_lib):
+def test_clkbuf_1_rising_into_the_smallest_load_starts_at_the_charge_zero(lib):
     # clkbuf_1 rising at 10 ps into 0.5 fF dips below 0 V before it rises; the vector starts where the
     # charge is zero again, at about 84 % of the peak current.
-    (t,) = [t for cell, t in timings(any_lib) if cell == "sky130_fd_sc_hd__clkbuf_1"]
+    (t,) = [t for cell, t in timings(lib) if cell == "sky130_fd_sc_hd__clkbuf_1"]
     v = vectors(t, "rise")[(0.01, 0.0005)]
     times, cur = arr(v, "index_3")[0], arr(v, "values")[0]
     assert times[0] == pytest.approx(BUMP_END_NS, abs=0.001)
