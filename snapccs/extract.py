@@ -38,7 +38,7 @@ class Extraction:
 def kit_files(kit, extract: dict, cell: str) -> dict[str, Path]:
     """The layout, tech file and start-up file of one cell's extraction, each checked to exist."""
     files = {"mag": kit.root / extract["mag"].format(cell=cell), "tech": kit.root / extract["tech"],
-             "magicrc": kit.root / extract["magicrc"], "script": SCRIPT}
+             "magicrc": kit.root / extract["magicrc"], "script": SCRIPT, "code": Path(__file__).resolve()}
     for what, path in files.items():
         if not path.is_file():
             raise ExtractError(f"{cell}: the {what} file {path} does not exist")
@@ -143,8 +143,9 @@ def capacitors_sorted(text: str) -> str:
 
 def extract_cell(kit, extract: dict, cell: str, out: Path, runs: Path, version: str,
                  scale: float) -> Extraction:
-    """One cell's extraction, from the cache when the layout, tech file, start-up file, script and
-    Magic version are unchanged, then checked device by device against the kit's netlist."""
+    """One cell's extraction, from the cache when the layout, tech file, start-up file, script, this
+    module (which edits Magic's output) and Magic version are unchanged, then checked device by device
+    against the kit's netlist."""
     files = kit_files(kit, extract, cell)
     key = extraction_key(files, version, cell)
     cached = out.is_file() and KEY_LINE + key in out.read_text().splitlines()
