@@ -80,7 +80,8 @@ A group that misses must be left out by a committed exclusion (``exclude`` of it
 42a1df4. There the worst unseen midpoint is 0.55 of the bound (a21oi_2 B1 ``!A1&A2``, ``cell_fall``)
 and the worst interpolation miss 2.77 times the widening target (the same group), and no group is
 left out. ``configs/grids/extracted.toml`` comes from ``snapccs grids --flavours extracted`` at commit
-a4fec63 (6182 transients, 400.8 s on 8 cores). Its worst unseen midpoint is 0.38 of the bound (a21oi_2
+b202fb5 (6214 transients, 478.7 s on 8 cores, then written again from that run's cache with the
+method notes committed). Its worst unseen midpoint is 0.38 of the bound (a21oi_2
 B1 ``!A1&A2``, ``cell_fall``) and its worst interpolation miss 1.92 times the widening target (the same
 group), and no group is left out. Each build then checks the unseen sample of the next section.
 
@@ -142,9 +143,12 @@ cell in ``build/runs/extract/<cell>/``, with the kit's ``sky130A.magicrc`` and
 and each pair of coupled nets carries one capacitor, including the couplings to the wells and the
 substrate (VPB and VNB, which the deck ties to the rails). Magic orders the ports by the layout's port
 indices, so the card is written again in the kit's port order, and the build stops when the set of
-ports differs. The result goes to ``build/extracted/<cell>.spice``. Its second line holds the hash of
-the layout, the tech file, the start-up file, the script and Magic's version, and a file whose hash
-still matches is not extracted again.
+ports differs. Magic 8.3 writes the capacitor cards in another order from run to run (three runs of
+mux2_1 on this machine gave three orders), and the netlist text is part of every cache key, so the
+cards are sorted by their node pair and numbered again. The result goes to
+``build/extracted/<cell>.spice``. Its second line holds the hash of the layout, the tech file, the
+start-up file, the script, ``snapccs/extract.py`` and Magic's version, and a file whose hash still
+matches is not extracted again.
 
 Each extraction is then checked against the kit's plain subcircuit (``snapccs/devices.py``). The
 transistors must match one to one on model, W, L (relative 1e-6), gate, body and the unordered pair of
