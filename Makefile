@@ -23,7 +23,7 @@ $(VENV)/.installed: pyproject.toml
 install: $(VENV)/.installed
 
 # Magic's extraction of every cell into build/extracted/, checked against the kit's transistors;
-# writes reports/extraction.md.
+# writes build/extraction.md.
 extract: $(VENV)/.installed
 	$(VENV)/bin/snapccs extract --config $(CONFIG)
 
@@ -97,6 +97,7 @@ sample: $(VENV)/.installed
 # The timed paths, and histograms per cell and arc of the reference errors from the last
 # `make signoff`, for each flavour.
 report: $(VENV)/.installed
+	$(VENV)/bin/snapccs extract --config $(CONFIG) --report reports/extraction.md
 	$(MAKE) --no-print-directory paths PATHS_OUT=reports
 	@for flavour in $(FLAVOURS); do \
 	  $(VENV)/bin/python -m snapccs.report --csv build/signoff/hd_$$flavour/models/reference.tt_025C_1v80.csv \

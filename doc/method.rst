@@ -161,8 +161,8 @@ match. Only an LVS run, with Netgen for example, would show that. ``reports/extr
 total capacitance that Magic extracted on every port net.
 
 The extracted library's kit median is 6.88 % (bound 10 %) against 11.77 % for the plain library, from
-``make check`` at commit 88defad (``build/signoff/hd_*/report.json``). The junction areas and the wiring
-capacitance slow every cell towards the kit's tables.
+``make check`` at commit 7be9295 (signoff's ``build/signoff/hd_*/report.json``). The histograms per
+timing group of both are in ``reports/reference_hd_plain.md`` and ``reports/reference_hd_extracted.md``.
 
 Output current vectors
 ----------------------

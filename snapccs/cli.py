@@ -124,7 +124,7 @@ def cmd_extract(args) -> int:
     except (KitError, extract.ExtractError) as e:
         raise SystemExit(f"snapccs extract: {e}")
     made_by = f"`{args.command_name}` at commit {git_commit(root)}; Magic {extract.magic_version()}"
-    out = root / cfg["extract"]["report"]
+    out = root / (args.report or cfg["extract"]["report"])
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(extract.report(found, made_by))
     cached = sum(item.cached for item in found)
@@ -187,6 +187,8 @@ def main(argv=None) -> int:
                            help="write the report again from the runs kept in build/bench.json")
         if name == "paths":
             paths.add_arguments(p)
+        if name == "extract":
+            p.add_argument("--report", type=Path, help="write the report here instead of [extract] report")
     args = ap.parse_args(argv)
     args.command_name = "snapccs " + " ".join(argv if argv is not None else sys.argv[1:])
     return {"characterise": cmd_characterise, "grids": cmd_grids, "plan": cmd_plan, "bench": cmd_bench,

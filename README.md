@@ -41,7 +41,7 @@ the rate.
 ## Other targets
 
     make extract   # Magic's extraction of every cell into build/extracted/, checked against the kit's
-                   # transistors device by device; writes reports/extraction.md
+                   # transistors device by device; writes build/extraction.md
     make grids     # widens every timing group's grid and writes configs/grids/<flavour>.toml (committed)
     make plan      # at most how many transients and ngspice processes make lib and make grids take
     make unseen    # fails when a written timing group misses 5 % or 2 ps at a point of its unseen
@@ -53,7 +53,7 @@ the rate.
                    # (build/yosys/<flavour>/); fails on an error, a warning or a cell outside the Liberty
     make sample    # the committed sample lib/ (clkbuf_1), from the cache
     make report    # histograms per timing group of the error against the kit, after make signoff,
-                   # and the timed paths, for each flavour (reports/)
+                   # the timed paths for each flavour, and the extraction's report (reports/)
     make bench     # .ci/run in a clean clone on all cores and on CPUs 0 and 1, in reports/performance.md
     make release   # signoff run --release; refused while signoff/pending holds a row
     make test      # pytest only
