@@ -51,14 +51,21 @@ def spec_bound(root: Path, flavour: dict) -> dict:
     return {"pct": pct, "ps": ps, "from": flavour["limits"]}
 
 
+OUTPUTS = ("reports/", "lib/")   # generated and committed; rewriting one is no change of the source
+
+
 def git_commit(root: Path) -> str:
+    """HEAD's short hash, with a note when a tracked file outside the committed outputs differs from it.
+    The outputs are left out because `make report` rewrites several of them in turn, and each would
+    otherwise mark the next one's header."""
     try:
         r = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root, capture_output=True,
                            text=True, timeout=30)
         commit = r.stdout.strip() if r.returncode == 0 else "uncommitted"
-        d = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+        d = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--no-renames"], cwd=root,
                            capture_output=True, text=True, timeout=30)
-        if d.returncode == 0 and d.stdout.strip():
+        changed = [line[3:] for line in d.stdout.splitlines() if line.strip()]
+        if d.returncode == 0 and any(not path.startswith(OUTPUTS) for path in changed):
             commit += " with uncommitted changes"
         return commit
     except (OSError, subprocess.TimeoutExpired):

@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import os
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -11,7 +12,7 @@ from snapccs.decks import Deck, Point, render_arc_deck
 from snapccs.grid import Widening, bilinear, bound_used, committed_text, geometric_midpoint, miss, unseen_sample
 from snapccs.measure import receiver_swings
 from snapccs.model import Arc, Corner
-from snapccs.project import load_config
+from snapccs.project import git_commit, load_config
 from snapccs.reduce import receiver_thresholds
 from snapccs.runner import Runner, ask, hold_runs, off_the_lattice
 from snapccs.tables import QUANTITIES, group_receiver, group_tables, pin_tables
@@ -780,3 +781,25 @@ def test_extracted_flavour_renders_the_extracted_subcircuit_and_nothing_else(tmp
     (plain_deck,), (extracted_deck,) = plain.jobs[0].decks, extracted.jobs[0].decks
     assert made in extracted_deck.text and "* made" not in extracted_deck.text
     assert extracted_deck.text.replace(made, kit_text) == plain_deck.text
+
+
+# COMMIT
+
+def git_tree(tmp_path: Path) -> Path:
+    run = lambda *words: subprocess.run(["git", *words], cwd=tmp_path, check=True, capture_output=True)
+    run("init", "-q")
+    for name in ("reports/a.md", "lib/a.lib", "snapccs/a.py"):
+        (tmp_path / name).parent.mkdir(exist_ok=True)
+        (tmp_path / name).write_text("first\n")
+    run("add", ".")
+    run("-c", "user.name=ci", "-c", "user.email=ci@localhost", "commit", "-qm", "first")
+    return tmp_path
+
+
+@pytest.mark.parametrize("changed, dirty", [(["reports/a.md", "lib/a.lib"], False), (["snapccs/a.py"], True),
+                                            (["reports/a.md", "snapccs/a.py"], True)])
+def test_commit_is_marked_only_for_changes_outside_the_outputs(tmp_path, changed, dirty):
+    root = git_tree(tmp_path)
+    for name in changed:
+        (root / name).write_text("second\n")
+    assert git_commit(root).endswith(" with uncommitted changes") == dirty
