@@ -83,7 +83,7 @@ def models_scale(models_path: Path, section: str) -> float:
 
 # MAGIC
 
-def run_magic(cell: str, files: dict[str, Path], folder: Path, env: dict | None = None) -> str:
+def run_magic(cell: str, files: dict[str, Path], folder: Path) -> str:
     """One Magic process in the cell's own run folder; returns the written SPICE text."""
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
@@ -92,10 +92,9 @@ def run_magic(cell: str, files: dict[str, Path], folder: Path, env: dict | None 
                                     f"source {{{files['script']}}}\n")
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(files["magicrc"]), "run.tcl"]
     try:
-        r = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=600,
-                           stdin=subprocess.DEVNULL, env=env)
-    except (OSError, subprocess.TimeoutExpired) as e:
-        raise ExtractError(f"{cell}: Magic did not finish: {e}") from e
+        r = subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except OSError as e:
+        raise ExtractError(f"{cell}: Magic could not start: {e}") from e
     log = r.stdout + r.stderr
     (folder / "magic.log").write_text(log)
     errors = [line for line in log.splitlines() if ERROR.search(line)]
@@ -211,12 +210,13 @@ def flavour_netlist(kit, root: Path, flavour: dict):
 
     def read(cell: str) -> tuple[list[str], str]:
         path = root / template.format(cell=cell)
+        shown = path.relative_to(root) if path.is_relative_to(root) else path
         if not path.is_file():
-            raise ExtractError(f"{path.relative_to(root)} does not exist; `snapccs extract` writes it")
+            raise ExtractError(f"{shown} does not exist; `snapccs extract` writes it")
         ports, text = kitmod.subckt(path, cell)
         kit_ports, _ = kit.netlist(cell)
         if ports != kit_ports:
-            raise ExtractError(f"{path.relative_to(root)}: ports {' '.join(ports)} are not the kit's "
+            raise ExtractError(f"{shown}: ports {' '.join(ports)} are not the kit's "
                                f"{' '.join(kit_ports)}")
         return ports, text
 
