@@ -566,10 +566,7 @@ deck is never loaded twice by one worker, and ``snapccs plan`` counts at most 4 
 
 ``make bench`` runs ``.ci/run`` in a clean clone with an empty HOME, once on every core and once on
 CPUs 0 and 1, and writes ``reports/performance.md``. The run recorded there took clean clones of commit
-dded49a, seven cells, 17 decks, committed grids and 2560 transients. The figures were kept in
-``build/bench.json`` and the report was written again from them with ``snapccs bench --report-only``,
-after the commit and date of the clones were added to that file by hand (the code at dded49a did not
-record them).
+fe058cb: seven cells in both netlist flavours, 34 decks, committed grids and 4957 transients.
 
 .. list-table::
    :header-rows: 1
@@ -584,33 +581,36 @@ record them).
      - overhead ratio
      - peak memory a worker
    * - 8 cores, 8 workers
-     - 9.6 min
-     - 203.9 s
-     - 23
-     - 1245.0 s
-     - 207.3 s
-     - 132.9 s
+     - 18.5 min
+     - 440.1 s
+     - 47
+     - 2679.5 s
+     - 525.6 s
+     - 276.5 s
      - 1.31
-     - 3 x 79 MB
+     - 3 x 80 MB
    * - 2 cores, 2 workers
-     - 22.5 min
-     - 715.7 s
-     - 19
-     - 1154.8 s
-     - 174.3 s
-     - 117.2 s
-     - 1.24
-     - 3 x 81 MB
+     - 46.0 min
+     - 1645.0 s
+     - 41
+     - 2477.9 s
+     - 414.2 s
+     - 241.8 s
+     - 1.33
+     - 3 x 84 MB
 
-Both CI runs are within 30 min, half of the 60 min that a cold CI of every release may take, and the
-extracted flavour and release 2 are still to come. The widening, when it ran in every build, took 6688
-transients (``make grids`` at commit 42a1df4: 454.8 s on 8 cores). At commit 0e2c807 the widening's
-characterisation on 2 cores took 1814.1 s, and at commit c5921f8 the clean-clone CI on 2 cores took
-40.7 min.
+CI runs on 2 cores, so the second run stands for CI. It took 46.0 min of the 60 min that a cold CI of
+every release built so far may take, and releases 2 and 3 must fit in the remaining 14 min. Beside the
+characterisation (27.4 min) the 2-core run spent 18.6 min on the venv, the extraction, the timed paths
+of both flavours (64 path transients at a 0.5 ps step), the mapping, pytest and signoff. The timed paths
+are the largest part of that, so they are the first place to look when a release needs the time. The
+plain flavour alone, at commit
+dded49a, took 9.6 min on 8 cores and 22.5 min on 2. The widening, when it ran in every build, took 6688
+transients for the plain flavour (``make grids`` at commit 42a1df4: 454.8 s on 8 cores), and
+``make grids`` now widens both flavours.
 
 The overhead ratio misses the budget of 1.2 on both runs, so the row ``brief:budget:overhead-ratio``
-of ``signoff/pending`` carries these figures. A deck now runs about 150 transients instead of about
-400, so its model load (6 to 7 s) and the reading and reduction of each point's output in Python
-(``snapccs/reduce.py``, ``snapccs/measure.py``, about 50 ms a point), which takes cores from the
-transients, weigh more. With the widening in every build (commit 0e2c807) the ratios were 1.25 and
-1.18.
+of ``signoff/pending`` carries these figures. A deck runs about 150 transients, so its model load
+(6 to 7 s) and the reading and reduction of each point's output in Python (``snapccs/reduce.py``,
+``snapccs/measure.py``, about 50 ms a point), which takes cores from the transients, weigh more. With
+the widening in every build (commit 0e2c807) the ratios were 1.25 and 1.18.
