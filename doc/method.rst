@@ -163,6 +163,9 @@ total capacitance that Magic extracted on every port net.
 The extracted library's kit median is 6.88 % (bound 10 %) against 11.77 % for the plain library, from
 ``make check`` at commit 7be9295 (signoff's ``build/signoff/hd_*/report.json``). The histograms per
 timing group of both are in ``reports/reference_hd_plain.md`` and ``reports/reference_hd_extracted.md``.
+The largest group medians of the extracted library are a21oi_2 B1 ``!A1&!A2`` (``rise_transition``
+-27.8 %, ``cell_rise`` -25.0 %), the fastest of the three states against the kit's one table of the
+slowest, and the ``rise_transition`` of mux2_1 (+18.8 to +22.6 % in its six groups).
 
 Output current vectors
 ----------------------

@@ -128,8 +128,8 @@ def cmd_extract(args) -> int:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(extract.report(found, made_by))
     cached = sum(item.cached for item in found)
-    print(f"extracted {len(found)} cells ({cached} from the cache), each with the kit's transistors; "
-          f"wrote {out.relative_to(root)}")
+    shown = out.relative_to(root) if out.is_relative_to(root) else out
+    print(f"extracted {len(found)} cells ({cached} from the cache), each with the kit's transistors; wrote {shown}")
     return 0
 
 
