@@ -12,7 +12,7 @@ from .grid import LIMIT
 from .grid import committed_text as write_grid_file
 from .kit import Kit, KitError
 from .pool import workers_default
-from .project import git_commit, load_config, project_root
+from .project import git_commit, load_config, project_root, shown
 from .runner import Runner
 from .spice import SpiceError
 from .tables import build_tables
@@ -65,8 +65,7 @@ def write(args, setups, runner, start: float) -> None:
         out = root / lib_out if lib_out else setup.out_path(build)
         out.parent.mkdir(parents=True, exist_ok=True)
         liberty.write_library(out, setup.header, setup.corner, tables, generator)
-        shown = out.relative_to(root) if out.is_relative_to(root) else out
-        print(f"wrote {shown}: {len(tables)} cells")
+        print(f"wrote {shown(out, root)}: {len(tables)} cells")
     if not (getattr(args, "cells", None) or lib_out):
         summary = root / args.summary if getattr(args, "summary", None) else build / "summary.json"
         characterise.write_summary(setups, runner, time.monotonic() - start, summary)
@@ -128,8 +127,8 @@ def cmd_extract(args) -> int:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(extract.report(found, made_by))
     cached = sum(item.cached for item in found)
-    shown = out.relative_to(root) if out.is_relative_to(root) else out
-    print(f"extracted {len(found)} cells ({cached} from the cache), each with the kit's transistors; wrote {shown}")
+    print(f"extracted {len(found)} cells ({cached} from the cache), each with the kit's transistors; "
+          f"wrote {shown(out, root)}")
     return 0
 
 

@@ -11,13 +11,13 @@ from pathlib import Path
 from . import devices
 from . import kit as kitmod
 from .cache import model_files
+from .project import shown
 
 PACKAGE = Path(__file__).resolve().parent
 SCRIPT = PACKAGE / "decks" / "extract.tcl"
 RUNS = "runs/extract"
 KEY_LINE = "* key "
 ERROR = re.compile(r"\berror\b", re.IGNORECASE)
-SCALE = re.compile(r"^\s*\.options?\s+(?:[^\n]*\s)?scale\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
 class ExtractError(RuntimeError):
@@ -73,8 +73,12 @@ def models_scale(models_path: Path, section: str) -> float:
     that sets none of its own."""
     found = set()
     for path in model_files(models_path, section):
-        for match in SCALE.finditer(path.read_text(errors="replace")):
-            found.add(devices.spice_number(match.group(1)))
+        try:
+            scale = devices.netlist_scale(devices.logical_lines(path.read_text(errors="replace")), path.name)
+        except devices.NetlistError as e:
+            raise ExtractError(f"the device models {models_path} ({section}): {e}") from e
+        if scale is not None:
+            found.add(scale)
     if len(found) != 1:
         raise ExtractError(f"the device models {models_path} ({section}) set the scale "
                            f"{sorted(found) or 'nowhere'}, not once")
@@ -112,10 +116,7 @@ def kit_order(text: str, cell: str, ports: list[str]) -> str:
     if len(starts) != 1:
         raise ExtractError(f"{cell}: Magic wrote {len(starts)} .subckt cards of the cell, not one")
     start = starts[0]
-    end = start + 1
-    while end < len(lines) and lines[end].startswith("+"):
-        end += 1
-    card = " ".join([lines[start], *(line[1:] for line in lines[start + 1:end])]).split()[2:]
+    card, end = kitmod.subckt_card(lines, start)
     if sorted(card) != sorted(ports) or any("=" in word for word in card):
         raise ExtractError(f"{cell}: Magic's ports {' '.join(card)} differ from the kit's {' '.join(ports)}")
     return "\n".join([*lines[:start], f".subckt {cell} {' '.join(ports)}", *lines[end:]]) + "\n"
@@ -210,13 +211,12 @@ def flavour_netlist(kit, root: Path, flavour: dict):
 
     def read(cell: str) -> tuple[list[str], str]:
         path = root / template.format(cell=cell)
-        shown = path.relative_to(root) if path.is_relative_to(root) else path
         if not path.is_file():
-            raise ExtractError(f"{shown} does not exist; `snapccs extract` writes it")
+            raise ExtractError(f"{shown(path, root)} does not exist; `snapccs extract` writes it")
         ports, text = kitmod.subckt(path, cell)
         kit_ports, _ = kit.netlist(cell)
         if ports != kit_ports:
-            raise ExtractError(f"{shown}: ports {' '.join(ports)} are not the kit's "
+            raise ExtractError(f"{shown(path, root)}: ports {' '.join(ports)} are not the kit's "
                                f"{' '.join(kit_ports)}")
         return ports, text
 

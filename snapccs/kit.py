@@ -416,11 +416,17 @@ def subckt(path: Path, cell_name: str) -> tuple[list[str], str]:
     if end is None or (next_subckt is not None and next_subckt.start() < end.start()):
         raise KitError(f"{path}: .subckt {cell_name} has no .ends")
     body = text[start:end.end()]
-    lines = body.splitlines()
-    card = lines[0].split()[2:]
-    for line in lines[1:]:
-        if not line.startswith("+"):
-            break
-        card += line[1:].split()
+    card, _ = subckt_card(body.splitlines(), 0)
     ports = [word for word in card if "=" not in word]
     return ports, body
+
+
+def subckt_card(lines: list[str], start: int) -> tuple[list[str], int]:
+    """The words after the name of the `.subckt` card at lines[start], over its `+` lines, and the index
+    of the first line after the card."""
+    card = lines[start].split()[2:]
+    end = start + 1
+    while end < len(lines) and lines[end].startswith("+"):
+        card += lines[end][1:].split()
+        end += 1
+    return card, end

@@ -15,6 +15,11 @@ def project_root(start: Path | None = None) -> Path:
     raise SystemExit(f"snapccs: no project root (pyproject.toml and snapccs/) above {p}")
 
 
+def shown(path: Path, root: Path) -> Path:
+    """A path as messages give it: relative to the project root where it lies inside."""
+    return path.relative_to(root) if path.is_relative_to(root) else path
+
+
 def load_config(path: Path) -> dict:
     try:
         with open(path, "rb") as f:

@@ -112,10 +112,14 @@ def test_models_scale_is_read_from_the_kit_models(kit):
     assert extract.models_scale(kit.models_path, "tt") == pytest.approx(1e-6, rel=1e-12)
 
 
-def test_models_that_set_two_scales_fail(tmp_path):
-    (tmp_path / "top.lib").write_text('.lib tt\n.include "a.spice"\n.endl tt\n')
-    (tmp_path / "a.spice").write_text(".option scale=1.0u\n.options scale=1.0n\n")
-    with pytest.raises(extract.ExtractError, match="not once"):
+@pytest.mark.parametrize("first, second, words", [(".option scale=1.0u\n.options scale=1.0n\n", "", "more than one scale"),
+                                                  (".option scale=1.0u\n", ".options parser scale=1.0n\n", "not once"),
+                                                  ("", "", "nowhere")])
+def test_models_that_set_two_scales_or_none_fail(tmp_path, first, second, words):
+    (tmp_path / "top.lib").write_text('.lib tt\n.include "a.spice"\n.include "b.spice"\n.endl tt\n')
+    (tmp_path / "a.spice").write_text(first)
+    (tmp_path / "b.spice").write_text(second)
+    with pytest.raises(extract.ExtractError, match=words):
         extract.models_scale(tmp_path / "top.lib", "tt")
 
 
