@@ -7,8 +7,12 @@ SHELL := bash
 PYTHON ?= python3.11
 VENV = .venv
 CONFIG = configs/sky130_hd.toml
-# the netlist flavours of CONFIG, each signed off by signoff/hd_<flavour>.toml
-FLAVOURS = plain extracted
+# The netlist flavours of CONFIG, each signed off by signoff/hd_<flavour>.toml. They are read from
+# CONFIG so that the list stands in one place; an empty list would let every loop below pass unrun.
+FLAVOURS := $(shell $(PYTHON) -c 'import sys, tomllib; print(*tomllib.load(open(sys.argv[1], "rb"))["library"]["flavours"])' $(CONFIG))
+ifeq ($(strip $(FLAVOURS)),)
+$(error make: no [library] flavours could be read from $(CONFIG) with $(PYTHON))
+endif
 LIB_NAME = sky130_fd_sc_hd__tt_025C_1v80.lib
 # signoff runs `python3 -m snapccs.bench.<name>`: the venv's python comes first.
 VENV_PATH = PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
