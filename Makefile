@@ -17,7 +17,7 @@ LIB_NAME = sky130_fd_sc_hd__tt_025C_1v80.lib
 # signoff runs `python3 -m snapccs.bench.<name>`: the venv's python comes first.
 VENV_PATH = PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: install extract lib grids plan test signoff pending check bench release clean require-signoff sample report paths map unseen
+.PHONY: install models extract lib grids plan test signoff pending check bench release clean require-signoff sample report paths map unseen
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -26,18 +26,23 @@ $(VENV)/.installed: pyproject.toml
 
 install: $(VENV)/.installed
 
+# The tt section of the kit's device models, which every deck includes: written before any ngspice or
+# signoff run starts, and only when its text changes, because other runs may be reading it.
+models: $(VENV)/.installed
+	$(VENV)/bin/snapccs models --config $(CONFIG)
+
 # Magic's extraction of every cell into build/extracted/, checked against the kit's transistors;
 # writes build/extraction.md.
 extract: $(VENV)/.installed
 	$(VENV)/bin/snapccs extract --config $(CONFIG)
 
-lib: extract
+lib: extract models
 	$(VENV)/bin/snapccs characterise --config $(CONFIG)
 	$(VENV)/bin/snapccs characterise --config $(CONFIG) --flavours plain --cells sky130_fd_sc_hd__clkbuf_1 \
 	  --lib-out build/lib/sample/sky130_fd_sc_hd__clkbuf_1__tt_025C_1v80.lib
 
 # The widening of every timing group; writes configs/grids/<flavour>.toml, which are committed.
-grids: extract
+grids: extract models
 	$(VENV)/bin/snapccs grids --config $(CONFIG)
 
 # Every written timing group within the bound at the points its grid left out (the unseen sample).
@@ -47,7 +52,7 @@ unseen: $(VENV)/.installed
 plan: $(VENV)/.installed
 	$(VENV)/bin/snapccs plan --config $(CONFIG)
 
-test: $(VENV)/.installed
+test: models
 	$(VENV)/bin/python -m pytest -q
 
 require-signoff:
@@ -56,7 +61,7 @@ require-signoff:
 	  exit 1; }
 
 # PASS or OPEN exits 0; FAIL and ERROR exit non-zero. The last line must be the verdict.
-signoff: require-signoff $(VENV)/.installed
+signoff: require-signoff models
 	@mkdir -p build
 	@for flavour in $(FLAVOURS); do \
 	  $(VENV_PATH) signoff run signoff/hd_$$flavour.toml | tee build/signoff-hd_$$flavour.out; \
@@ -64,14 +69,12 @@ signoff: require-signoff $(VENV)/.installed
 	    echo "make signoff: the last line of hd_$$flavour is not SIGNOFF PASS or SIGNOFF OPEN" >&2; exit 1; }; \
 	done
 
-# OpenSTA times the committed short paths with every delay calculator against one ngspice run of them;
-# fails on any error, warning or crash and on an arrival more than 10 % off under dmp_ceff_elmore or ccs_ceff.
+# OpenSTA times the committed short paths with every delay calculator against one ngspice run of them,
+# the runs of every flavour in one pool; fails on any error, warning or crash and on an arrival more than
+# 10 % off under dmp_ceff_elmore or ccs_ceff.
 PATHS_OUT ?= build
-paths: $(VENV)/.installed
-	@for flavour in $(FLAVOURS); do \
-	  $(VENV)/bin/snapccs paths --config $(CONFIG) --flavour $$flavour --lib build/lib/$$flavour/$(LIB_NAME) \
-	    --out $(PATHS_OUT)/sta_paths_$$flavour.md; \
-	done
+paths: models
+	$(VENV)/bin/snapccs paths --config $(CONFIG) --out-dir $(PATHS_OUT)
 
 # Yosys maps tests/cases/yosys/adder_select.v onto the Liberty with abc -liberty; fails on an error,
 # a warning other than ABC's note on combinational networks, or a cell that the Liberty does not define.
@@ -83,15 +86,25 @@ map: $(VENV)/.installed
 pending: $(VENV)/.installed
 	$(VENV)/bin/python -m snapccs.pending signoff/pending
 
-# The library is built first: the tests read it and its cache (a copy rebuilt at another root).
+# The library is built first: the tests read it and its cache (a copy rebuilt at another root). Each
+# stage prints its start time, from which make bench splits a CI run.
+STAGE = @echo "make check: stage $(1) starts at $$(date +%s.%N)"
 check: require-signoff
+	$(call STAGE,extraction)
+	$(MAKE) --no-print-directory extract models
+	$(call STAGE,characterisation)
 	$(MAKE) --no-print-directory lib
 	$(MAKE) --no-print-directory unseen
+	$(call STAGE,timed paths)
 	$(MAKE) --no-print-directory paths
+	$(call STAGE,Yosys mapping)
 	$(MAKE) --no-print-directory map
+	$(call STAGE,pytest)
 	$(MAKE) --no-print-directory test
+	$(call STAGE,signoff)
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory pending
+	$(call STAGE,end)
 
 # The committed sample: clkbuf_1 only, from the cache of `make lib`; its header names this command.
 sample: $(VENV)/.installed

@@ -55,10 +55,15 @@ def model_files(path: Path, section: str | None) -> list[Path]:
     return seen
 
 
-def models_hash(path: Path, section: str) -> str:
-    """Content hash of the device models and every file they include (issue: kit updates in place)."""
-    h = hashlib.sha256()
-    for f in model_files(path, section):
+def models_hash(section_file: Path, pdk: Path) -> str:
+    """Hash of a section file, with the kit's folder written as $PDK_ROOT, and of every file it includes,
+    so that a model file revised in place changes every key."""
+    try:
+        text = section_file.read_text()
+    except OSError as e:
+        raise SpiceError(f"section file {section_file} can't be read: {e}") from e
+    h = hashlib.sha256(text.replace(str(pdk), "$PDK_ROOT").encode())
+    for f in model_files(section_file, None)[1:]:
         h.update(f.name.encode())
         h.update(f.read_bytes())
     return h.hexdigest()[:16]

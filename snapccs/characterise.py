@@ -35,7 +35,8 @@ class Setup:
     committed set, every timing group runs on its grid from the committed grid file and adds its unseen
     sample; without, every group widens the kit's grid."""
 
-    def __init__(self, cfg: dict, root: Path, flavour: str | None = None, committed: bool = True):
+    def __init__(self, cfg: dict, root: Path, flavour: str | None = None, committed: bool = True,
+                 build: Path | None = None):
         self.cfg = cfg
         self.root = root
         self.flavour = flavour or cfg["library"]["flavours"][0]
@@ -53,6 +54,7 @@ class Setup:
                         (self.corner.process, self.corner.vdd, self.corner.temp):
                     raise SystemExit(f"snapccs: corner {self.corner.name} is {kit_corner} in the kit, "
                                      f"the configuration says {self.corner}")
+            self.models = self.kit.write_models(self.corner.process, (build or root / "build") / "models")
             self.header = self.kit.header(cfg["kit"]["header_corner"])
             self.cells = [self.kit.cell(cfg["kit"]["header_corner"], name) for name in cfg["library"]["cells"]]
             self.netlist = flavour_netlist(self.kit, root, flavour_cfg)
@@ -80,7 +82,7 @@ class Setup:
                 if not kept:
                     continue
                 decks = [render_arc_deck(cell=cell.name, flavour=self.flavour, corner=self.corner,
-                                         models_ref=self.kit.models_ref, netlist_text=text, ports=ports,
+                                         models=self.models.parent, netlist_text=text, ports=ports,
                                          related=arc.related_pin, pin=arc.pin, sense=arc.timing_sense,
                                          side=side, supplies=supplies)
                          for side, _ in kept]
@@ -132,7 +134,7 @@ class Setup:
 
     def versions(self) -> dict:
         return {"ngspice": ngspice_version(), "code": code_version(),
-                "models": models_hash(self.kit.models_path, self.corner.process),
+                "models": models_hash(self.models, self.kit.root.parent),
                 "thresholds": self.thresholds()}
 
     def out_path(self, build: Path) -> Path:

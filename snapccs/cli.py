@@ -42,7 +42,8 @@ def run(args, committed: bool):
             raise SystemExit(f"snapccs: {', '.join(unknown)} not in [library] cells of {args.config}")
         cfg["library"]["cells"] = list(args.cells)
     start = time.monotonic()
-    setups = [characterise.Setup(cfg, root, flavour, committed=committed) for flavour in flavours_of(args, cfg)]
+    setups = [characterise.Setup(cfg, root, flavour, committed=committed, build=root / args.build)
+              for flavour in flavours_of(args, cfg)]
     cache = Cache(root / args.build / "cache", setups[0].versions())
     runner = Runner(cache, root / args.build / "runs", args.workers or workers_default(), setups[0].thresholds(),
                     int(cfg["budget"]["processes_per_deck"]), keep_stalls=True)
@@ -132,6 +133,19 @@ def cmd_extract(args) -> int:
     return 0
 
 
+def cmd_models(args) -> int:
+    """The section file of the device models, written before any ngspice or signoff run starts."""
+    root = project_root()
+    cfg = load_config(root / args.config)
+    try:
+        kit = Kit(cfg["kit"])
+        path = kit.write_models(cfg["corner"]["process"], root / args.build / "models")
+    except KitError as e:
+        raise SystemExit(f"snapccs models: {e}")
+    print(f"{shown(path, root)}: section {cfg['corner']['process']} of {kit.models_path}")
+    return 0
+
+
 def cmd_plan(args) -> int:
     root = project_root()
     cfg = load_config(root / args.config)
@@ -166,7 +180,7 @@ def cmd_bench(args) -> int:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="snapccs")
     sub = ap.add_subparsers(dest="cmd", required=True)
-    for name in ("characterise", "grids", "plan", "bench", "paths", "extract"):
+    for name in ("characterise", "grids", "plan", "bench", "paths", "extract", "models"):
         p = sub.add_parser(name)
         p.add_argument("--config", type=Path, default=Path("configs/sky130_hd.toml"))
         p.add_argument("--workers", type=int, default=0, help="ngspice processes at once (default: cores)")
@@ -191,7 +205,7 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     args.command_name = "snapccs " + " ".join(argv if argv is not None else sys.argv[1:])
     return {"characterise": cmd_characterise, "grids": cmd_grids, "plan": cmd_plan, "bench": cmd_bench,
-            "paths": cmd_paths, "extract": cmd_extract}[args.cmd](args)
+            "paths": cmd_paths, "extract": cmd_extract, "models": cmd_models}[args.cmd](args)
 
 
 if __name__ == "__main__":

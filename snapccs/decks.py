@@ -70,7 +70,7 @@ class Deck:
     cell: str
     flavour: str
     corner: str
-    text: str              # with the model file written as $PDK_ROOT/..., project paths relative
+    text: str              # models included from $MODELS, project paths relative
     input_node: str        # the node the ramp drives
     output_node: str       # the node of the first output measured
     in_dir: str            # first input edge: always rise
@@ -79,6 +79,7 @@ class Deck:
     saves: tuple = ("v(a_in)", "v(y_out)", "i(vload)", "i(vin)")   # the wrdata columns, in order
     meas: tuple = ()       # meas lines run after each tran; their results reach the reducer
     meta: dict = field(default_factory=dict)
+    models: str = ""       # the folder that $MODELS stands for, outside the cache key
 
 
 def supply_nodes(cell) -> dict[str, str]:
@@ -99,7 +100,7 @@ def port_nodes(ports: list[str], supplies: dict[str, str], connections: dict[str
     return nodes
 
 
-def render_arc_deck(*, cell: str, flavour: str, corner, models_ref: str, netlist_text: str,
+def render_arc_deck(*, cell: str, flavour: str, corner, models: Path, netlist_text: str,
                     ports: list[str], related: str, pin: str, sense: str, side: dict[str, int],
                     supplies: dict[str, str]) -> Deck:
     """The deck of one arc in one side state, from arc.sp. supplies maps a port to 'vdd' or 'vss'; side maps every other input to 0 or 1."""
@@ -114,7 +115,7 @@ def render_arc_deck(*, cell: str, flavour: str, corner, models_ref: str, netlist
                              for p, level in sorted(side.items()))
     template = (DECKS / "arc.sp").read_text()
     text = template.format(
-        cell=cell, corner=corner.name, models=models_ref, process=corner.process,
+        cell=cell, corner=corner.name, process=corner.process,
         temp=f"{corner.temp:g}", td=f"{TD:g}", netlist=netlist_text.strip(), vdd=f"{corner.vdd:g}", slew0="0.1n",
         tw0="1n", cl0="1f", input_source=input_source, side_sources=side_sources,
         ports=" ".join(nodes), out="y_out",
@@ -126,15 +127,16 @@ def render_arc_deck(*, cell: str, flavour: str, corner, models_ref: str, netlist
     meas = (f"meas tran m_first trig v(a_in) val={vth:g} rise=1 targ v(y_out) val={vth:g} {out_first}=1",
             f"meas tran m_second trig v(a_in) val={vth:g} fall=1 targ v(y_out) val={vth:g} {out_second}=1")
     return Deck(cell=cell, flavour=flavour, corner=corner.name, text=text, input_node="a_in", output_node="y_out",
-                in_dir="rise", out_first=out_first, vdd=corner.vdd, meas=meas, meta={"side": dict(side)})
+                in_dir="rise", out_first=out_first, vdd=corner.vdd, meas=meas, meta={"side": dict(side)},
+                models=str(models))
 
 
-def render_path_deck(*, name: str, corner, models_ref: str, netlists: list[str], port: str, sides: list[str],
+def render_path_deck(*, name: str, corner, netlists: list[str], port: str, sides: list[str],
                      instances: list[str], parasitics: list[str], loads: list[str], saves: tuple) -> str:
     """The text of one timed-path deck, from paths.sp. netlists holds each cell's subcircuit once."""
     template = (DECKS / "paths.sp").read_text()
     return template.format(
-        name=name, corner=corner.name, models=models_ref, process=corner.process, temp=f"{corner.temp:g}",
+        name=name, corner=corner.name, process=corner.process, temp=f"{corner.temp:g}",
         netlists="\n".join(text.strip() for text in netlists), vdd=f"{corner.vdd:g}", slew0="0.1n", tw0="1n",
         td=f"{TD:g}", input=port.lower(), ramp=RAMP, sides="\n".join(sides), instances="\n".join(instances),
         parasitics="\n".join(parasitics), loads="\n".join(loads), saves=" ".join(saves))

@@ -2,6 +2,7 @@ from __future__ import annotations
 
 import os
 import re
+import tempfile
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -22,6 +23,7 @@ _CELL_RE = re.compile(r'^[ \t]*cell[ \t]*\([ \t]*"?([^"()\s]+)"?[ \t]*\)\s*\{', 
 # Tokens that matter for brace matching: strings, comments, braces.
 _BRACE_RE = re.compile(r'"(?:\\.|[^"\\])*"|/\*.*?\*/|[{}]', re.S)
 _SUBCKT_RE = re.compile(r"^\.subckt[ \t]+(\S+)", re.M | re.I)
+_CARD_RE = re.compile(r"^\.(\w+)(?:[ \t]+(.*?))?[ \t]*$")
 _ENDS_RE = re.compile(r"^\.ends\b[^\n]*\n?", re.M | re.I)
 
 # Conventions the characteriser and the writer assume.
@@ -204,7 +206,6 @@ class Kit:
         self.models_path = self.root / config["models"]
         self.netlist_path = self.root / config["netlist"]
         self.liberty_dir = self.root / config["liberty_dir"]
-        self.models_ref = f"$PDK_ROOT/{self.name}/{config['models']}"
 
     # CORNERS
 
@@ -390,6 +391,10 @@ class Kit:
                     footprint=None if footprint is None else _text(footprint, f"{where} cell_footprint"),
                     pg_pins=pg_pins, pins=pins, arcs=arcs)
 
+    def write_models(self, section: str, folder: Path) -> Path:
+        """<folder>/<section>.spice, the section file of the kit's device models that every deck includes."""
+        return write_section(self.models_path, section, folder / f"{section}.spice", self.root.parent)
+
     def netlist(self, cell_name: str) -> tuple[list[str], str]:
         """Ports and the `.subckt` .. `.ends` text of a cell in the kit's plain SPICE, unchanged."""
         return subckt(self.netlist_path, cell_name)
@@ -430,3 +435,74 @@ def subckt_card(lines: list[str], start: int) -> tuple[list[str], int]:
         card += lines[end][1:].split()
         end += 1
     return card, end
+
+
+# DEVICE MODELS
+
+def section_text(models_path: Path, section: str, pdk: Path | None = None) -> str:
+    """The .param and .include lines of one section of a .lib file, include paths made absolute.
+
+    ngspice 45 reads the includes of every section of a .lib file before it keeps one, so a deck
+    includes this text instead. A card other than .param and .include is refused, a nested .lib
+    among them, because leaving it out would change the models.
+    """
+    _stat(models_path, "device models")
+    lines = _read(models_path).splitlines()
+    starts = [n for n, line in enumerate(lines) if [word.lower() for word in line.split()] == [".lib", section.lower()]]
+    if len(starts) != 1:
+        raise KitError(f"{models_path}: section {section} {'not found' if not starts else 'defined twice'}")
+    where = f"{models_path}, section {section}"
+    kept = []
+    for number in range(starts[0] + 1, len(lines)):
+        line = lines[number].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not kept or not kept[-1].startswith(".param"):
+                raise KitError(f"{where}, line {number + 1}: a continuation of no .param line")
+            kept.append(line)
+            continue
+        card = _CARD_RE.match(line)
+        name = card.group(1).lower() if card else ""
+        if name == "endl":
+            if (card.group(2) or section).split()[0].lower() != section.lower():
+                raise KitError(f"{where}, line {number + 1}: {line!r} ends another section")
+            break
+        if name == "param":
+            kept.append(line)
+        elif name in ("include", "inc"):
+            target = (card.group(2) or "").strip().strip("\"'")
+            path = Path(os.path.normpath(models_path.parent / target))
+            if not target or not path.is_file():
+                raise KitError(f"{where}, line {number + 1}: include {target or '(none)'} does not exist "
+                               f"({path})")
+            kept.append(f'.include "{path}"')
+        else:
+            raise KitError(f"{where}, line {number + 1}: {line!r} is not a .param or .include card, "
+                           "and the section file holds no other")
+    else:
+        raise KitError(f"{where}: no .endl")
+    shown = str(models_path) if pdk is None else str(models_path).replace(str(pdk), "$PDK_ROOT", 1)
+    return "\n".join([f"* Section {section} of {shown}, written by snapccs (snapccs/kit.py). Do not edit.",
+                      *kept, ""])
+
+
+def write_section(models_path: Path, section: str, out: Path, pdk: Path | None = None) -> Path:
+    """The section file at out, written through a temporary file and a rename, and only when its text
+    changes, because ngspice processes of other runs may be reading it."""
+    text = section_text(models_path, section, pdk)
+    try:
+        if out.read_text() == text:
+            return out
+    except (OSError, UnicodeDecodeError):
+        pass
+    out.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=out.parent, prefix=f".{out.name}.")
+    try:
+        with os.fdopen(handle, "w") as file:
+            file.write(text)
+        os.replace(temporary, out)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+    return out

@@ -3,6 +3,7 @@ from __future__ import annotations
 import datetime
 import json
 import os
+import re
 import shutil
 import subprocess
 import tempfile
@@ -16,6 +17,8 @@ OVERHEAD_BUDGET = 1.2     # wall over transient time per core
 MEMORY_BUDGET_MB = 300    # ngspice per worker
 TWO_CORES = (0, 1)
 CI_LIMIT_MIN = 60.0       # a cold CI of every release built so far
+CI_HALF_MIN = 30.0        # while releases 2 and 3 are not built
+STAGE = re.compile(r"^make check: stage (.+) starts at (\S*)$", re.M)
 
 
 def overhead_ratio(wall_s: float, tran_s: float, workers: int) -> float:
@@ -29,6 +32,22 @@ def verdict(ok: bool) -> str:
     return "met" if ok else "missed"
 
 
+def stages(log: str, start: float) -> list[tuple[str, float]]:
+    """Seconds of each stage of a CI log: the install up to the first stage that make check prints,
+    then each stage up to the next, the last one closed by the stage named end."""
+    try:
+        marks = [(match.group(1), float(match.group(2))) for match in STAGE.finditer(log)]
+    except ValueError as e:
+        raise SystemExit(f"snapccs bench: a stage time of the CI log is garbled: {e}") from None
+    if not marks or marks[-1][0] != "end":
+        raise SystemExit("snapccs bench: the CI log has no stage times of make check, or no end")
+    times = [start, *(time for _, time in marks)]
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise SystemExit("snapccs bench: the stage times of the CI log go backwards")
+    names = ["install", *(name for name, _ in marks[:-1])]
+    return [(name, later - earlier) for name, earlier, later in zip(names, times, times[1:])]
+
+
 def rows(summary: dict) -> dict[str, str]:
     """The figures of one cold run, by row name."""
     wall, tran, workers = summary["wall_seconds"], summary["tran_seconds"], summary["workers"]
@@ -40,16 +59,25 @@ def rows(summary: dict) -> dict[str, str]:
     if "ci_seconds" in summary:
         minutes = summary["ci_seconds"] / 60.0
         out[f"clean-clone .ci/run, budget {CI_LIMIT_MIN:g} min"] = f"{minutes:.1f} min ({verdict(minutes <= CI_LIMIT_MIN)})"
+        out[f"the same, held to {CI_HALF_MIN:g} min while releases 2 and 3 are not built"] = \
+            f"{minutes:.1f} min ({verdict(minutes <= CI_HALF_MIN)})"
+        for name, seconds in summary["stages"]:
+            out[f"stage: {name}"] = f"{seconds / 60.0:.1f} min"
+        paths = summary["paths"]
+        out["model loads of the timed paths (ngspice processes, summed seconds)"] = \
+            f"{paths['processes']}, {paths['load_seconds']:.1f} s"
+        out["path transients (summed ngspice transient time)"] = \
+            f"{paths['transients']} ({paths['tran_seconds']:.1f} s)"
     out.update({
         "workers": f"{workers}",
         "flavours": ", ".join(summary["flavours"]),
         "decks (one per arc and side state, each state a timing group)": f"{summary['decks']}",
         "transients": f"{summary['transients']}",
-        "ngspice processes (one model load each)": f"{summary['processes']}",
+        "model loads of the characterisation (ngspice processes)": f"{summary['processes']}",
         "tasks handed to workers": f"{summary['tasks']}",
         "wall time of the characterisation": f"{wall:.1f} s",
         "summed ngspice transient time": f"{tran:.1f} s",
-        "summed model loading": f"{summary['load_seconds']:.1f} s",
+        "summed model loading of the characterisation": f"{summary['load_seconds']:.1f} s",
         "summed reading and reduction of the output": f"{summary['reduce_seconds']:.1f} s",
         "summed worker time outside tasks": f"{idle:.1f} s",
         f"overhead ratio: wall / (transient time / workers), budget {OVERHEAD_BUDGET}":
@@ -108,7 +136,7 @@ def ci_run(root: Path, cores: tuple | None) -> dict:
     env = {"PATH": os.environ["PATH"], "PDK_ROOT": os.environ.get("PDK_ROOT", ""), "HOME": str(home),
            "LANG": os.environ.get("LANG", "C.UTF-8")}
     limit = (lambda: os.sched_setaffinity(0, cores)) if cores else None
-    start = time.monotonic()
+    start, epoch = time.monotonic(), time.time()
     with open(work / "ci.log", "w") as log:
         r = subprocess.run(["bash", ".ci/run"], cwd=clone, env=env, preexec_fn=limit, stdout=log,
                            stderr=subprocess.STDOUT)
@@ -117,11 +145,15 @@ def ci_run(root: Path, cores: tuple | None) -> dict:
         raise SystemExit(f"snapccs bench: .ci/run{' on CPUs ' + str(cores) if cores else ''} failed; "
                          f"its log is {work / 'ci.log'}")
     summary = json.loads((clone / "build" / "summary.json").read_text())
-    if summary.get("cached") != 0 or not summary.get("transients"):
-        raise SystemExit(f"snapccs bench: {clone / 'build' / 'summary.json'} is not a cold run's "
-                         f"({summary.get('transients')} transients, {summary.get('cached')} from the cache)")
+    paths = json.loads((clone / "build" / "paths-summary.json").read_text())
+    for name, found in (("summary.json", summary), ("paths-summary.json", paths)):
+        if found.get("cached") != 0 or not found.get("transients"):
+            raise SystemExit(f"snapccs bench: {clone / 'build' / name} is not a cold run's "
+                             f"({found.get('transients')} transients, {found.get('cached')} from the cache)")
+    split = stages((work / "ci.log").read_text(), epoch)
     shutil.rmtree(work)
-    return {**summary, "ci_seconds": seconds, "commit": commit, "date": datetime.date.today().isoformat()}
+    return {**summary, "ci_seconds": seconds, "stages": split, "paths": paths, "commit": commit,
+            "date": datetime.date.today().isoformat()}
 
 
 def run_commit(runs: list) -> tuple[str, str]:

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from .cache import Cache
 from .decks import Deck
-from .spice import PipeSession, ProcessFault, deck_id, pdk_text, session_text
+from .spice import PipeSession, ProcessFault, deck_id, runnable, session_text
 
 
 @dataclass
@@ -127,7 +127,7 @@ class Worker:
     def reproduce(self, task: Task, j: int) -> Path:
         """A batch deck of one failed point, to run by hand."""
         path = self.dir / f"failed_{deck_id(task.deck)}_{j}.sp"
-        path.write_text(pdk_text(session_text(task.deck, [task.points[j]])))
+        path.write_text(runnable(task.deck, session_text(task.deck, [task.points[j]])))
         return path
 
     def close(self) -> None:

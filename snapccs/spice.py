@@ -119,11 +119,11 @@ def prepare_run_dir(run_dir: Path) -> Path:
     return tmp
 
 
-def pdk_text(text: str) -> str:
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise SpiceError("PDK_ROOT is not set: the device models are read through it")
-    return text.replace("$PDK_ROOT", pdk)
+def runnable(deck, text: str) -> str:
+    """A deck's text as ngspice reads it, with $MODELS made the folder of the section files."""
+    if "$MODELS" in text and not deck.models:
+        raise SpiceError(f"{deck.cell}: the deck includes $MODELS but names no folder of section files")
+    return text.replace("$MODELS", deck.models)
 
 
 def run_batch(deck, points: list, run_dir: Path, reduce_fn, label: str) -> list[dict]:
@@ -136,7 +136,7 @@ def run_batch(deck, points: list, run_dir: Path, reduce_fn, label: str) -> list[
     run_dir = Path(run_dir)
     tmp = prepare_run_dir(run_dir)
     deck_path = run_dir / "batch.sp"
-    deck_path.write_text(pdk_text(session_text(deck, points)))
+    deck_path.write_text(runnable(deck, session_text(deck, points)))
     proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=run_dir, capture_output=True, text=True,
                           errors="replace", stdin=subprocess.DEVNULL)
     parts = re.split(r"^snapccs_point (\d+) done$", proc.stdout + proc.stderr, flags=re.M)
@@ -188,7 +188,7 @@ class PipeSession:
         self.name = name
         self.tmp = prepare_run_dir(self.dir)
         self.deck_path = self.dir / f"{name}.sp"
-        self.deck_path.write_text(pdk_text(deck.text.rstrip("\n") + "\n.endc\n.end\n"))
+        self.deck_path.write_text(runnable(deck, deck.text.rstrip("\n") + "\n.endc\n.end\n"))
         self.serial = 0
         self.transients = 0
         self.tran_seconds = 0.0

@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import os
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -10,6 +11,7 @@ from snapccs import characterise, cli, spice
 from snapccs.cache import Cache, model_files, models_hash
 from snapccs.decks import Deck, Point, render_arc_deck
 from snapccs.grid import Widening, bilinear, bound_used, committed_text, geometric_midpoint, miss, unseen_sample
+from snapccs.kit import write_section
 from snapccs.measure import receiver_swings
 from snapccs.model import Arc, Corner
 from snapccs.project import git_commit, load_config
@@ -486,29 +488,41 @@ def models(tmp_path):
     return tmp_path
 
 
+def section_hash(models: Path, section: str) -> str:
+    out = write_section(models / "top.lib", section, models / "build" / f"{section}.spice", models)
+    return models_hash(out, models)
+
+
 def test_models_hash_follows_the_section_includes(models):
-    top = models / "top.lib"
-    h_tt, h_ss = models_hash(top, "tt"), models_hash(top, "ss")
+    h_tt, h_ss = section_hash(models, "tt"), section_hash(models, "ss")
     (models / "sub" / "b.spice").write_text(".param made_b=2\n")
-    h_tt2 = models_hash(top, "tt")
+    h_tt2 = section_hash(models, "tt")
     assert h_tt2 != h_tt
     (models / "s.spice").write_text(".param made_s=2\n")
-    assert models_hash(top, "tt") == h_tt2
-    assert models_hash(top, "ss") != h_ss
+    assert section_hash(models, "tt") == h_tt2
+    assert section_hash(models, "ss") != h_ss
+
+
+def test_models_hash_does_not_depend_on_where_the_kit_lies(models, tmp_path_factory):
+    elsewhere = tmp_path_factory.mktemp("elsewhere") / "kit"
+    shutil.copytree(models, elsewhere)
+    assert section_hash(elsewhere, "tt") == section_hash(models, "tt")
+    (elsewhere / "a.spice").write_text(".param made_a=2\n")
+    assert section_hash(elsewhere, "tt") != section_hash(models, "tt")
 
 
 def test_models_hash_missing_include_raises(models):
     b = models / "sub" / "b.spice"
     b.unlink()
     with pytest.raises(spice.SpiceError) as e:
-        models_hash(models / "top.lib", "tt")
+        section_hash(models, "tt")
     assert str(b.resolve()) in str(e.value)
 
 
 def made_deck() -> Deck:
     return render_arc_deck(
         cell="capdut", flavour="plain", corner=Corner("tt_025C_1v80", "tt", 1.8, 25.0),
-        models_ref="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice",
+        models=ROOT / "tests" / "cases" / "stub_models",
         netlist_text=(ROOT / "tests" / "cases" / "capdut.spice").read_text(),
         ports=["A", "VGND", "VNB", "VPB", "VPWR", "X"], related="A", pin="X", sense="positive_unate", side={},
         supplies={"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"})
@@ -611,9 +625,9 @@ def test_models_hash_follows_consecutive_includes(tmp_path):
     (tmp_path / "b.spice").write_text(".param made_b=1\n")
     files = model_files(tmp_path / "top.lib", "tt")
     assert [f.name for f in files] == ["top.lib", "a.spice", "b.spice"]
-    h = models_hash(tmp_path / "top.lib", "tt")
+    h = section_hash(tmp_path, "tt")
     (tmp_path / "b.spice").write_text(".param made_b=2\n")
-    assert models_hash(tmp_path / "top.lib", "tt") != h
+    assert section_hash(tmp_path, "tt") != h
 
 
 def test_kit_revised_in_place_misses_the_cache(tmp_path, monkeypatch):
@@ -630,13 +644,13 @@ def test_kit_revised_in_place_misses_the_cache(tmp_path, monkeypatch):
     cfg = tomllib.loads((ROOT / "configs" / "sky130_hd.toml").read_text())
     cfg["library"]["cells"] = ["sky130_fd_sc_hd__clkbuf_1"]
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    before = characterise.Setup(cfg, ROOT)
+    before = characterise.Setup(cfg, ROOT, build=tmp_path / "build")
     v0 = before.versions()
     included = kit / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
     assert included in [f for f in model_files(before.kit.models_path, "tt")]
     with open(included, "a") as f:
         f.write("* revised in place\n")
-    after = characterise.Setup(cfg, ROOT)
+    after = characterise.Setup(cfg, ROOT, build=tmp_path / "build")
     v1 = after.versions()
     assert v1["models"] != v0["models"] and {**v1, "models": v0["models"]} == v0
     cache = Cache(tmp_path / "cache", v0)
@@ -803,3 +817,17 @@ def test_commit_is_marked_only_for_changes_outside_the_outputs(tmp_path, changed
     for name in changed:
         (root / name).write_text("second\n")
     assert git_commit(root).endswith(" with uncommitted changes") == dirty
+
+
+@pytest.mark.parametrize("used, table", [((0.4, 1.3, 0.9, 0.2), "cell_fall"),
+                                         ((0.2, 0.9, 1.3, 0.4), "rise_transition")])
+def test_grid_rows_name_the_table_with_the_worst_unseen_miss(monkeypatch, used, table):
+    unseen = {q: {"bound_used": u, "at": [0.1 * (k + 1), 0.005]} for k, (q, u) in enumerate(zip(QUANTITIES, used))}
+    group = {"part": "made_1/A->X/positive_unate", "residual_of_target": 0.5, "unseen_worst": 1.3, "unseen": unseen}
+    monkeypatch.setattr(characterise, "group_summary", lambda job, m, bound: group)
+
+    class Job:
+        widenings = [Widening(slews=[0.1, 0.4], loads=[0.005, 0.02], widen_pct=1.0, max_points=13)]
+
+    (row,) = characterise.grid_rows([Job()], {"pct": 5.0, "ps": 2.0})
+    assert (row["unseen_table"], row["unseen_at"]) == (table, unseen[table]["at"])

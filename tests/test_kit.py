@@ -41,7 +41,6 @@ def cells(kit):
 def test_paths(kit):
     assert kit.root == pdk_root() / "sky130A"
     assert kit.models_path.is_file() and kit.netlist_path.is_file() and kit.liberty_dir.is_dir()
-    assert kit.models_ref == "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 
 
 def test_shipped_corners(kit):
@@ -319,3 +318,81 @@ def test_fixture_netlist():
     with pytest.raises(KitError, match=r"madeup_2 has no \.ends"):
         kit.netlist("sky130_fd_sc_hd__madeup_2")
     assert kit.netlist("sky130_fd_sc_hd__madeup_3")[0] == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+
+# SECTION FILE
+
+def test_section_file_of_the_kit_holds_the_tt_params_and_includes(kit, tmp_path):
+    path = kit.write_models("tt", tmp_path)
+    lines = path.read_text().splitlines()
+    assert path == tmp_path / "tt.spice"
+    assert lines[0] == ("* Section tt of $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, written by "
+                        "snapccs (snapccs/kit.py). Do not edit.")
+    params = [line for line in lines if line.startswith(".param")]
+    includes = [line.split('"')[1] for line in lines if line.startswith(".include")]
+    assert len(params) == 5 and "corner_factor=1" in " ".join(params)
+    assert len(includes) == 13 and len(lines) == 19
+    combined = kit.models_path.parent
+    assert includes[0] == str(combined / "continuous" / "parameters_fet_tt.spice")
+    assert includes[-1] == str(combined / "rescap" / "res_typical__cap_typical__lin.spice")
+    assert all(Path(include).is_absolute() and Path(include).is_file() for include in includes)
+
+
+def made_models(tmp_path, section: str) -> Path:
+    (tmp_path / "sub").mkdir(exist_ok=True)
+    (tmp_path / "sub" / "a.spice").write_text(".param made_a=1\n")
+    top = tmp_path / "top.lib"
+    top.write_text(f"* made-up device models\n.lib ss\n.include \"nowhere.spice\"\n.endl ss\n"
+                   f".LIB tt\n.param made=1\n+ other=2\n\n* models\n{section}.endl tt\n")
+    return top
+
+
+def test_section_file_follows_its_own_section_only(tmp_path):
+    top = made_models(tmp_path, '.inc "sub/a.spice"\n')
+    text = kitmod.section_text(top, "tt")
+    assert text.splitlines()[1:] == [".param made=1", "+ other=2", f'.include "{tmp_path / "sub" / "a.spice"}"']
+
+
+def test_section_file_names_a_missing_section(tmp_path):
+    top = made_models(tmp_path, "")
+    with pytest.raises(KitError, match=r"top\.lib: section ff not found"):
+        kitmod.section_text(top, "ff")
+
+
+def test_section_file_names_a_missing_include(tmp_path):
+    top = made_models(tmp_path, '.include "sub/b.spice"\n')
+    with pytest.raises(KitError, match=r"section tt, line 10: include sub/b\.spice does not exist"):
+        kitmod.section_text(top, "tt")
+    with pytest.raises(KitError, match=r"section ss, line 3: include nowhere\.spice does not exist"):
+        kitmod.section_text(top, "ss")
+
+
+@pytest.mark.parametrize("card", ['.lib "other.lib" tt', ".option scale=1u", ".model n1 nmos"])
+def test_section_file_refuses_a_card_it_would_drop(tmp_path, card):
+    top = made_models(tmp_path, card + "\n")
+    with pytest.raises(KitError, match=rf"line 10: '{re.escape(card)}' is not a \.param or \.include card"):
+        kitmod.section_text(top, "tt")
+
+
+def test_section_file_refuses_a_section_with_no_end(tmp_path):
+    top = tmp_path / "top.lib"
+    top.write_text(".lib tt\n.param made=1\n")
+    with pytest.raises(KitError, match="section tt: no .endl"):
+        kitmod.section_text(top, "tt")
+    with pytest.raises(KitError, match="device models .*none.lib does not exist"):
+        kitmod.section_text(tmp_path / "none.lib", "tt")
+
+
+def test_section_file_is_written_only_when_its_text_changes(tmp_path):
+    top = made_models(tmp_path, "")
+    out = tmp_path / "models" / "tt.spice"
+    kitmod.write_section(top, "tt", out)
+    first = out.stat()
+    kitmod.write_section(top, "tt", out)
+    assert out.stat().st_ino == first.st_ino and out.stat().st_mtime_ns == first.st_mtime_ns
+    with open(out) as reader:
+        top.write_text(top.read_text().replace("made=1", "made=3"))
+        kitmod.write_section(top, "tt", out)
+        assert "made=1" in reader.read()
+    assert "made=3" in out.read_text() and out.stat().st_ino != first.st_ino
+    assert sorted(path.name for path in out.parent.iterdir()) == ["tt.spice"]

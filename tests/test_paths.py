@@ -312,7 +312,7 @@ def test_path_one_driver_matches_the_arc_tables(built, design, kit):
     k, corner = kit
     lib = read_back(built / "build/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib")
     setup = characterise.Setup(load_config(built / "configs" / "sky130_hd.toml"), built, committed=False)
-    deck = path_deck(design, "in1", setup.kit, corner, setup.corner)
+    deck = path_deck(design, "in1", setup.kit, corner, setup.corner, models=setup.models.parent)
     runner = path_runner(setup, built / "build", 1, out=io.StringIO())
     (result,) = runner.run([(deck.cell, deck, path_point(design.slews["in1"]))])
     cells = {str(c.args[0]).strip('"'): c for c in lib.get_groups("cell")}
@@ -530,6 +530,12 @@ def test_parse_sta_fails_on_a_timed_side_pin_or_a_wrong_arc(old, new, words):
         sta_of_path_9(SIDE_GOOD.replace(old, new, 1))
 
 
+@pytest.mark.parametrize("figures", ["0.1 -INF", "-INF 0.1"])
+def test_parse_sta_fails_on_a_side_pin_timed_on_either_edge_alone(figures):
+    with pytest.raises(PathsError, match="side pin r9_2/A1 is timed"):
+        sta_of_path_9(SIDE_GOOD.replace("pin r9_2/A1 -INF -INF", f"pin r9_2/A1 {figures}", 1))
+
+
 HELD_GOOD = ("calculator ccs_ceff\npin r12_1/A1 -INF -INF 0.000000 0.000000\n"
              "pin r12_1/A2 0.225 0.180 0.226 0.109\npin r12_1/Y 0.353 0.301 0.157 0.070\n"
              "arc r12_1/A1 r12_1/Y negative_unate disabled constant,constraint\n"
@@ -653,3 +659,11 @@ def test_combine_runs_judges_each_pin_on_its_worst_run_and_fails_on_a_missing_on
         combine_runs(decks[1:], [run(n) for n in range(1, 4)])
     with pytest.raises(PathsError, match="4 path decks but 3 results"):
         combine_runs(decks, [run(n) for n in range(3)])
+
+
+def test_combine_runs_gives_a_held_instance_no_side_state_record(design, kit):
+    k, corner = kit
+    (deck,) = path_decks(design, "in12", k, corner, CORNER)
+    assert deck.meta["side"]["held"]
+    pins = {name: {edge: {"arrival": 0.1, "slew": 0.05} for edge in EDGES} for name, _, _, _ in deck.meta["pins"]}
+    assert combine_runs([deck], [{"pins": pins}]) == (pins, [])

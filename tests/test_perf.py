@@ -61,10 +61,47 @@ def test_group_rows_name_the_when_and_the_unseen_miss_of_each_table():
     assert "5 % or 2 ps" in out
 
 
+CI = {"stages": [("install", 60.0), ("characterisation", 600.0)],
+      "paths": {"processes": 3, "load_seconds": 4.5, "transients": 64, "tran_seconds": 300.0}}
+
+
 @pytest.mark.parametrize("seconds, verdict", [(3600.0, "60.0 min (met)"), (3606.0, "60.1 min (missed)")])
 def test_ci_time_just_past_the_budget(seconds, verdict):
-    out = text(ci_seconds=seconds)
+    out = text(ci_seconds=seconds, **CI)
     assert "| clean-clone .ci/run, budget 60 min | " + verdict in out
+
+
+@pytest.mark.parametrize("seconds, verdict", [(1800.0, "30.0 min (met)"), (1806.0, "30.1 min (missed)")])
+def test_ci_time_just_past_half_the_budget(seconds, verdict):
+    out = text(ci_seconds=seconds, **CI)
+    assert "| the same, held to 30 min while releases 2 and 3 are not built | " + verdict in out
+
+
+def test_ci_rows_give_each_stage_and_the_model_loads_of_the_paths():
+    out = text(ci_seconds=700.0, **CI)
+    assert "| stage: install | 1.0 min |" in out and "| stage: characterisation | 10.0 min |" in out
+    assert "| model loads of the timed paths (ngspice processes, summed seconds) | 3, 4.5 s |" in out
+    assert "| model loads of the characterisation (ngspice processes) | 2 |" in out
+
+
+LOG = ("=== make check ===\nmake check: stage extraction starts at 1000.5\nwrote build/lib\n"
+       "make check: stage pytest starts at 1100.0\nmake check: stage end starts at 1160.25\n")
+
+
+def test_stages_by_hand():
+    # the install runs from the start (990) to the first stage, and end closes the last stage
+    assert perf.stages(LOG, 990.0) == [("install", 10.5), ("extraction", 99.5), ("pytest", 60.25)]
+
+
+@pytest.mark.parametrize("log, message", [
+    (LOG.replace("stage end", "stage signoff"), "no end"),
+    ("no stages here\n", "no stage times"),
+    (LOG.replace("1100.0", "1000.0"), "go backwards"),
+    (LOG.replace("1100.0", "11o0.0"), "garbled"),
+])
+def test_stages_refuse_a_log_without_its_times(log, message):
+    with pytest.raises(SystemExit, match=message):
+        perf.stages(log, 990.0)
 
 
 def test_a_run_without_ci_time_has_no_ci_row():

@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import dataclasses
 import functools
 import io
 import os
@@ -14,6 +15,7 @@ import pytest
 from snapccs import ccs, characterise, spice
 from snapccs.cache import Cache
 from snapccs.decks import Deck, Point, render_arc_deck
+from snapccs.kit import Kit
 from snapccs.pool import Task, Worker
 from snapccs.model import Corner
 from snapccs.project import load_config
@@ -22,7 +24,7 @@ from snapccs.runner import MAX_LIVE, Runner
 
 CASES = Path(__file__).resolve().parent / "cases"
 CORNER = Corner(name="tt_025C_1v80", process="tt", vdd=1.8, temp=25.0)
-MODELS_REF = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+ROOT = Path(__file__).resolve().parents[1]
 PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "X"]
 SUPPLIES = {"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"}
 TH = {f"{name}_{d}": pct
@@ -39,11 +41,12 @@ FAST = Point(slew=0.01, load=LOAD, tw=1.0, tstop=2.1, tmax=0.0002)
 SLOW = Point(slew=0.5, load=LOAD, tw=2.0, tstop=6.0, tmax=0.01)
 
 
-STUB_MODELS = str(CASES / "stub_models.lib")
+STUB_MODELS = CASES / "stub_models"
+KIT_MODELS = Kit(load_config(ROOT / "configs/sky130_hd.toml")["kit"]).write_models("tt", ROOT / "build" / "models").parent
 
 
-def deck(name: str, models_ref: str = MODELS_REF) -> Deck:
-    return render_arc_deck(cell=name, flavour="plain", corner=CORNER, models_ref=models_ref,
+def deck(name: str, models: Path = KIT_MODELS) -> Deck:
+    return render_arc_deck(cell=name, flavour="plain", corner=CORNER, models=models,
                                  netlist_text=(CASES / f"{name}.spice").read_text(), ports=PORTS,
                                  related="A", pin="X", sense="positive_unate", side={}, supplies=SUPPLIES)
 
@@ -144,12 +147,12 @@ def no_ngspice(monkeypatch):
     monkeypatch.setattr(spice.subprocess, "Popen", refuse)
 
 
-def test_pdk_root_unset_raises(tmp_path, no_ngspice, monkeypatch):
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(spice.SpiceError, match="PDK_ROOT"):
-        spice.PipeSession(deck("capdut"), tmp_path, "capdut")
-    with pytest.raises(spice.SpiceError, match="PDK_ROOT"):
-        spice.run_batch(deck("capdut"), [SLOW], tmp_path, functools.partial(reduce_arc, thresholds=TH), "capdut")
+def test_deck_without_its_models_folder_raises(tmp_path, no_ngspice):
+    lost = dataclasses.replace(deck("capdut"), models="")
+    with pytest.raises(spice.SpiceError, match=r"\$MODELS"):
+        spice.PipeSession(lost, tmp_path, "capdut")
+    with pytest.raises(spice.SpiceError, match=r"\$MODELS"):
+        spice.run_batch(lost, [SLOW], tmp_path, functools.partial(reduce_arc, thresholds=TH), "capdut")
 
 
 def test_batch_without_points_raises(tmp_path, no_ngspice):
@@ -182,6 +185,21 @@ def test_batch_and_pipe_mode_give_identical_figures(clkbuf_1, tmp_path):
     assert pipe.errors == [] and pipe.loads == 1
     for b, p in zip(batch, pipe.results):
         assert without_time(b) == without_time(p)
+
+
+def test_section_file_gives_the_figures_of_the_kit_lib_line(clkbuf_1, tmp_path):
+    # Second simulation: one point through the section file and through the kit's own
+    # `.lib sky130.lib.spice tt`, equal in every printed figure but ngspice's own timing.
+    kit = Kit(load_config(ROOT / "configs/sky130_hd.toml")["kit"])
+    include = '.include "$MODELS/tt.spice"'
+    assert clkbuf_1.text.count(include) == 1
+    whole = dataclasses.replace(clkbuf_1, text=clkbuf_1.text.replace(include, f'.lib "{kit.models_path}" tt'))
+    point = Point(slew=0.1, load=0.01, tw=1.5, tstop=3.2, tmax=0.0005)
+    reduce = functools.partial(reduce_arc, thresholds=TH)
+    (section,) = spice.run_batch(clkbuf_1, [point], tmp_path / "section", reduce, "clkbuf_1")
+    (lib,) = spice.run_batch(whole, [point], tmp_path / "lib", reduce, "clkbuf_1")
+    assert section["edges"][0]["delay"] > 0.02
+    assert without_time(section) == without_time(lib)
 
 
 def printed(text: str, name: str) -> list[str]:
@@ -310,7 +328,7 @@ def round_program(the_deck, cell, rounds, seen):
 
 def renamed_capduts(names) -> dict:
     """capdut under other names: one deck each."""
-    return {name: render_arc_deck(cell=name, flavour="plain", corner=CORNER, models_ref=STUB_MODELS,
+    return {name: render_arc_deck(cell=name, flavour="plain", corner=CORNER, models=STUB_MODELS,
                                         netlist_text=(CASES / "capdut.spice").read_text().replace("capdut", name),
                                         ports=PORTS, related="A", pin="X", sense="positive_unate", side={},
                                         supplies=SUPPLIES) for name in names}

@@ -1,7 +1,8 @@
 * snapccs arc deck: {cell} at {corner}
 * Template fields in braces are filled by render_arc_deck (snapccs/decks.py); the .control lines of each point follow it.
 * The input ramps 0-100 % in slew/0.6 (the kit's driver waveform "ramp"), up at td, down after tw.
-.lib "{models}" {process}
+* $MODELS is the folder of the device models' section files, filled in as the deck is written.
+.include "$MODELS/{process}.spice"
 .temp {temp}
 .options method=trap
 {netlist}

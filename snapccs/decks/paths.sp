@@ -3,7 +3,8 @@
 * netlist, SPEF and constraints; the .control lines of each point follow it.
 * The input ramps 0-100 % in slew/0.6 (the kit's driver waveform "ramp"), up at td, down after tw.
 * Side inputs of a multi-input cell are DC sources at 0 or vdd, one deck per side state.
-.lib "{models}" {process}
+* $MODELS is the folder of the device models' section files, filled in as the deck is written.
+.include "$MODELS/{process}.spice"
 .temp {temp}
 .options method=trap
 {netlists}

@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -20,7 +21,7 @@ def judged_pins(spice_decks: list[decks.Deck]) -> list[str]:
 def path_runner(setup, build: Path, workers: int, out=sys.stdout) -> runner.Runner:
     """The session runner of the path decks, on the project's cache (keys of their own code version)."""
     versions = {"ngspice": spice.ngspice_version(), "code": cache.code_version(CODE),
-                "models": cache.models_hash(setup.kit.models_path, setup.corner.process),
+                "models": cache.models_hash(setup.models, setup.kit.root.parent),
                 "thresholds": setup.thresholds()}
     return runner.Runner(cache.Cache(build / "cache", versions), build / "runs", workers, setup.thresholds(), 1,
                          out=out, reducer=deck.reduce_path)
@@ -30,7 +31,7 @@ def main(args) -> int:
     root = project.project_root()
     cfg = project.load_config(root / args.config)
     folder = root / cases.CASES
-    lib = root / args.lib
+    build = root / args.build
     try:
         kit = Kit(cfg["kit"])
         header_corner = cfg["kit"]["header_corner"]
@@ -46,34 +47,68 @@ def main(args) -> int:
             cases.write_cases(specs, cells, folder)
             print(f"wrote {cases.CASES}/paths.v, paths.spef and paths.sdc")
             return 0
+        flavours = args.flavours or cfg["library"]["flavours"]
+        unknown = [name for name in flavours if name not in cfg["library"]["flavours"]]
+        if unknown:
+            raise cases.PathsError(f"{', '.join(unknown)} not in [library] flavours of {args.config}")
         # the path decks take no table grid, so the committed grids are not read
-        setup = characterise.Setup(cfg, root, args.flavour, committed=False)
+        setups = [characterise.Setup(cfg, root, flavour, committed=False, build=build) for flavour in flavours]
         design = cases.read_cases(folder)
-        spice_decks = [d for port in design.ports
-                       for d in deck.path_decks(design, port, kit, header_corner, setup.corner, setup.flavour,
-                                                setup.netlist)]
-
-        if not lib.is_file():
-            raise cases.PathsError(f"{lib}: no such file")
+        spice_decks = {setup.flavour: [d for port in design.ports
+                                       for d in deck.path_decks(design, port, kit, header_corner, setup.corner,
+                                                                setup.flavour, setup.netlist, setup.models.parent)]
+                       for setup in setups}
+        libs = {setup.flavour: setup.out_path(build) for setup in setups}
+        for lib in libs.values():
+            if not lib.is_file():
+                raise cases.PathsError(f"{project.shown(lib, root)}: no such file")
     except (KitError, cases.PathsError) as e:
         print(f"snapccs paths: {e}", file=sys.stderr)
         return 1
 
-    # ngspice through the session runner and cache
-    path_run = path_runner(setup, root / args.build, args.workers or pool.workers_default())
+    # ngspice, every flavour in one pool
+    path_run = path_runner(setups[0], build, args.workers or pool.workers_default())
     versions = path_run.cache.versions
+    requests = [(d.cell, d, deck.path_point(design.slews[d.meta["port"]]))
+                for flavour_decks in spice_decks.values() for d in flavour_decks]
     try:
-        results = path_run.run([(d.cell, d, deck.path_point(design.slews[d.meta["port"]])) for d in spice_decks])
-        spice_figures, records = judge.combine_runs(spice_decks, results)
-    except (spice.SpiceError, ValueError, cases.PathsError) as e:
+        results = path_run.run(requests)
+    except (spice.SpiceError, ValueError) as e:
         print(f"snapccs paths: {e}", file=sys.stderr)
         return 1
+    stats = path_run.stats
+    (build / "paths-summary.json").write_text(json.dumps(
+        {"transients": stats.transients, "cached": stats.cached, "processes": stats.processes,
+         "load_seconds": stats.load_seconds, "tran_seconds": stats.tran_seconds}, indent=1))
+
+    # OpenSTA on each flavour's Liberty
+    failed, position = False, 0
+    for setup in setups:
+        flavour_decks = spice_decks[setup.flavour]
+        flavour_results = results[position:position + len(flavour_decks)]
+        position += len(flavour_decks)
+        try:
+            spice_figures, records = judge.combine_runs(flavour_decks, flavour_results)
+        except (ValueError, cases.PathsError) as e:
+            print(f"snapccs paths: {setup.flavour}: {e}", file=sys.stderr)
+            failed = True
+            continue
+        out = root / args.out_dir / f"sta_paths_{setup.flavour}.md"
+        made_by = (f"snapccs paths --out-dir {args.out_dir}, at commit {project.git_commit(root)}; "
+                   f"{versions['ngspice']}; {stats.transients} path transients run for "
+                   f"{', '.join(spice_decks)} in one pool, {stats.cached} from the cache")
+        failed |= judge_flavour(setup.flavour, libs[setup.flavour], flavour_decks, spice_figures, records,
+                                specs, folder, root, out, made_by)
+    return 1 if failed else 0
+
+
+def judge_flavour(flavour, lib, spice_decks, spice_figures, records, specs, folder, root, out, made_by) -> bool:
+    """OpenSTA, one process a calculator, against the flavour's ngspice figures; writes the report and
+    returns whether the flavour failed."""
     judged = judged_pins(spice_decks)
     side_pins = list(dict.fromkeys(p for d in spice_decks for p in d.meta["side_pins"]))
     arcs = list(dict.fromkeys(a for d in spice_decks for a in d.meta["arcs"]))
     side_arcs = list(dict.fromkeys(a for d in spice_decks for a in d.meta["side_arcs"]))
-
-    # OpenSTA, one process a calculator
     outcomes = []
     for calculator in judge.CALCULATORS:
         outcome = judge.Outcome(calculator)
@@ -85,23 +120,20 @@ def main(args) -> int:
             outcome.failure = str(e)
         outcomes.append(outcome)
 
-    made_by = (f"snapccs paths --flavour {setup.flavour} --lib {args.lib} --out {args.out}, at commit "
-               f"{project.git_commit(root)}; {versions['ngspice']}; {path_run.stats.transients} path transients run, "
-               f"{path_run.stats.cached} from the cache")
-    out = root / args.out
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(report.report(specs, spice_figures, judged, outcomes, made_by, records, setup.flavour))
+    out.write_text(report.report(specs, spice_figures, judged, outcomes, made_by, records, flavour))
     reasons = judge.verdicts(outcomes)
     for reason in reasons:
-        print(f"snapccs paths: {reason}", file=sys.stderr)
-    print(f"wrote {args.out}: {len(judged)} pins, {len(outcomes)} calculators, "
+        print(f"snapccs paths: {flavour}: {reason}", file=sys.stderr)
+    print(f"wrote {project.shown(out, root)}: {len(judged)} pins, {len(outcomes)} calculators, "
           f"{'FAILED' if reasons else 'passed'}")
-    return 1 if reasons else 0
+    return bool(reasons)
 
 
 def add_arguments(parser: argparse.ArgumentParser) -> None:
-    parser.add_argument("--flavour", default="plain", help="the netlists that ngspice runs the paths on")
-    parser.add_argument("--lib", type=Path, default=Path("build/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib"))
-    parser.add_argument("--out", type=Path, default=Path("build/sta_paths.md"))
+    parser.add_argument("--flavours", nargs="+", help="some of the configuration's flavours (default: all); "
+                        "each is timed on its own Liberty and netlists")
+    parser.add_argument("--out-dir", type=Path, default=Path("build"),
+                        help="the reports sta_paths_<flavour>.md go here, relative to the project root")
     parser.add_argument("--write-cases", action="store_true",
                         help="write tests/cases/paths/paths.v, .spef and .sdc from paths.toml, then stop")

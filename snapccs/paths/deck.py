@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -121,7 +122,7 @@ def downstream(pins: list[PinInfo], design: Design, stop: Stop) -> list[str]:
 # NGSPICE DECK
 
 def path_deck(design: Design, port: str, kit, header_corner: str, corner, flavour: str = "plain",
-              state: dict | None = None, netlist=None) -> decks.Deck:
+              state: dict | None = None, netlist=None, models: Path | str = "") -> decks.Deck:
     """The ngspice deck of the cells and wires reached from one input port. state holds the side pins
     of the path's multi-input instance at 0 or 1; by default at its first sensitizing state. netlist
     gives a cell's ports and subcircuit in the flavour (by default the kit's plain SPICE)."""
@@ -179,7 +180,7 @@ def path_deck(design: Design, port: str, kit, header_corner: str, corner, flavou
     label = f"{port} {side['state']}" if side else port
     saves = tuple(dict.fromkeys(f"v({p.node})" for p in pins))
     text = decks.render_path_deck(
-        name=f"input {label}", corner=corner, models_ref=kit.models_ref,
+        name=f"input {label}", corner=corner,
         netlists=[netlists[c][1] for c in sorted(netlists)], port=port, sides=sources, instances=lines,
         parasitics=parasitics, loads=loads, saves=saves)
     first = pins[1]
@@ -192,25 +193,25 @@ def path_deck(design: Design, port: str, kit, header_corner: str, corner, flavou
             "side": side}
     return decks.Deck(cell=f"paths {label}", flavour=flavour, corner=corner.name, text=text, input_node=port.lower(),
                       output_node=first.node, in_dir="rise", out_first="fall" if first.inverted else "rise",
-                      vdd=corner.vdd, saves=saves, meta=meta)
+                      vdd=corner.vdd, saves=saves, meta=meta, models=str(models))
 
 
 def path_decks(design: Design, port: str, kit, header_corner: str, corner, flavour: str = "plain",
-               netlist=None) -> list:
+               netlist=None, models: Path | str = "") -> list:
     """One deck of the path from port, or one per sensitizing state of its multi-input instance."""
-    first = path_deck(design, port, kit, header_corner, corner, flavour, netlist=netlist)
+    first = path_deck(design, port, kit, header_corner, corner, flavour, netlist=netlist, models=models)
     side = first.meta["side"]
     if side is None or side["held"]:
         return [first]
     states = side_states(kit.cell(header_corner, side["cell"]), side["related"])
-    return [first] + [path_deck(design, port, kit, header_corner, corner, flavour, state, netlist)
+    return [first] + [path_deck(design, port, kit, header_corner, corner, flavour, state, netlist, models)
                       for state in states[1:]]
 
 
-def path_point(slew: float) -> decks.Point:
+def path_point(slew: float, step: float = TMAX_NS) -> decks.Point:
     tw = TW_NS + 4 * slew
     tstop = decks.TD + 2 * decks.ramp_time(slew) + 2 * tw
-    return decks.Point(slew=slew, load=0.0, tw=tw, tstop=float(f"{tstop:.6g}"), tmax=TMAX_NS, kind="paths")
+    return decks.Point(slew=slew, load=0.0, tw=tw, tstop=float(f"{tstop:.6g}"), tmax=step, kind="paths")
 
 
 # REDUCTION
