@@ -61,7 +61,7 @@ def parse(text: str) -> tuple[list[Row], list[str]]:
             problems.append(f"line {number}: {key}: a key is NAME:CHECK, NAME:CHECK:ITEM or brief:AREA:ITEM")
             continue
         if fields[0] == "brief" and len(fields) < 3:
-            problems.append(f"line {number}: {key}: a brief key is brief:AREA:ITEM")
+            problems.append(f"line {number}: {key}: the key has no ITEM (brief:AREA:ITEM)")
             continue
         if key in seen:
             problems.append(f"line {number}: {key}: repeats the row of line {seen[key]}")
@@ -75,17 +75,17 @@ def _judge_signoff(check: str, item: str | None) -> str | None:
     if "*" in check:
         return f"check {check!r} is a wildcard and would cover the accuracy gates"
     if check == "spec":
-        return "spec rows are the benches' accuracy figures (playback, receiver, heldout, stage); they never stand on the list"
+        return "the row names a bench's accuracy figure (playback, receiver, heldout or stage), which never stands on the list"
     if check in GATE_CHECKS:
         if check == "liberty" and item is not None and item.endswith(PRESENT_SUFFIX) and len(item) > len(PRESENT_SUFFIX):
             return None
         if check == "liberty":
-            return "liberty is an accuracy gate; only a left-out part stands, as NAME:liberty:CELL/CORNER/present or NAME:liberty:CORNER/present"
-        return f"{check} is an accuracy gate; a part that misses is left out and listed as NAME:liberty:.../present"
+            return "check 'liberty' is an accuracy gate, and only a left-out part may stand (NAME:liberty:CELL/CORNER/present or NAME:liberty:CORNER/present)"
+        return f"check {check!r} is an accuracy gate, so a part that misses is left out and listed as NAME:liberty:.../present"
     return None
 
 
-# brief:AREA:ITEM rows stand for parts of the project not built yet.
+# Rows of the project's own (brief:AREA:ITEM)
 def _judge_brief(reason: str) -> str | None:
     if re.match(r"not built yet(?![A-Za-z0-9])", reason):
         return None
@@ -93,13 +93,13 @@ def _judge_brief(reason: str) -> str | None:
         if reason.startswith(word):
             rest = reason[len(word):].strip()
             if not rest:
-                return f"'{word}' says nothing after it"
+                return f"the reason says nothing after '{word}'"
             if word == "left out:" and not NUMBER_WITH_UNIT.search(rest):
-                return "'left out:' must give the measured error, a number with a unit or %"
+                return "the reason after 'left out:' must give the measured error as a number with a unit or %"
             if word == "budget:" and not NUMBER.search(rest):
-                return "'budget:' must give the measured figure"
+                return "the reason after 'budget:' must give the measured figure"
             return None
-    return "a brief row starts with 'not built yet', 'left out:', 'tool:' or 'budget:'; a built gate that misses is no pending row"
+    return "the reason must start with 'not built yet', 'left out:', 'tool:' or 'budget:', and a built gate that misses is no pending row"
 
 
 def judge(row: Row) -> str | None:

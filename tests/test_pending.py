@@ -102,7 +102,7 @@ def test_parse_skips_comments_and_blank_lines_and_counts_lines():
         ("hd_plain:arcs,x  reason", "characters"),
         ("hd_plain  reason", "NAME:CHECK"),
         ("hd_plain:  reason", "NAME:CHECK"),
-        ("brief:cell  not built yet", "brief:AREA:ITEM"),
+        ("brief:cell  not built yet", "the key has no ITEM"),
     ],
 )
 def test_unparsed_line_fails_with_its_number(line, says):
