@@ -5,6 +5,7 @@ from snapccs.devices import NetlistError, compare, port_capacitance, read_subckt
 CELL = "sky130_fd_sc_hd__clkbuf_1"
 PORTS = ("A", "VGND", "VNB", "VPB", "VPWR", "X")
 MICRON = 1e-6
+FEMTO = 1e-15
 
 KIT = """\
 .subckt sky130_fd_sc_hd__clkbuf_1 A VGND VNB VPB VPWR X
@@ -60,7 +61,7 @@ def test_magic_capacitors_and_inline_comment():
     capacitors = read(MAGIC).capacitors
     assert [(c.name, c.first, c.second) for c in capacitors] == \
         [("C0", "VGND", "a_75_212#"), ("C1", "VPWR", "A"), ("C2", "a_75_212#", "VNB")]
-    assert capacitors[2].value == pytest.approx(0.17215e-15)
+    assert capacitors[2].value / FEMTO == pytest.approx(0.17215, rel=1e-12)
 
 
 @pytest.mark.parametrize("text, value", [
@@ -68,7 +69,7 @@ def test_magic_capacitors_and_inline_comment():
     ("-4p", -4e-12), (".5f", 0.5e-15),
 ])
 def test_spice_numbers(text, value):
-    assert spice_number(text) == pytest.approx(value, rel=1e-12)
+    assert spice_number(text) == pytest.approx(value, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -120,6 +121,16 @@ def test_other_width_fails():
     ]
 
 
+def test_other_length_fails():
+    problems = compare(read(KIT), read(MAGIC.replace("w=0.52 l=0.15", "w=0.52 l=0.18", 1)))
+    assert problems == [
+        "kit device X0 sky130_fd_pr__nfet_01v8 W=0.52u L=0.15u (gate A, drain/source VGND/internal, body VNB)"
+        " is missing from the extraction",
+        "extracted device X1 sky130_fd_pr__nfet_01v8 W=0.52u L=0.18u (gate A, drain/source VGND/internal,"
+        " body VNB) is not in the kit",
+    ]
+
+
 def test_missing_device_fails():
     problems = compare(read(KIT), read(SCALED.replace("X3 VGND a_75_212# X VNB sky130_fd_pr__nfet_01v8 w=52 l=15\n",
                                                       "")))
@@ -160,4 +171,5 @@ C3 B B 8f
 """.replace("cell", CELL))
     totals = port_capacitance(subckt)
     assert list(totals) == ["A", "B", "Y"]
-    assert totals == pytest.approx({"A": 1e-15, "B": 0.0, "Y": 3e-15}, rel=1e-12)
+    assert {port: value / FEMTO for port, value in totals.items()} == \
+        pytest.approx({"A": 1.0, "B": 0.0, "Y": 3.0}, rel=1e-12, abs=0)

@@ -1,4 +1,6 @@
+import os
 import shutil
+import sys
 import tomllib
 from pathlib import Path
 
@@ -85,6 +87,42 @@ def test_extraction_holds_the_kit_transistors_and_is_cached_by_its_inputs(kit, l
     mag = Path(layout["mag"].format(cell=CELL))
     mag.write_text(mag.read_text() + "\n")
     assert not run(kit, layout, tmp_path).cached
+
+
+def fake_magic(tmp_path: Path, monkeypatch, printed: str) -> dict:
+    # A stand-in for magic that writes the netlist named in run.tcl, prints one line and exits 0.
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "magic"
+    script.write_text(f"#!{sys.executable}\n"
+                      "import pathlib, re\n"
+                      "out = re.search(r'set out [{](.*)[}]', pathlib.Path('run.tcl').read_text()).group(1)\n"
+                      f"pathlib.Path(out).write_text('.subckt {CELL} A\\n.ends\\n')\n"
+                      f"print({printed!r})\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", str(folder), prepend=os.pathsep)
+    return {name: tmp_path / name for name in ("mag", "script", "magicrc")}
+
+
+def test_magic_run_that_exits_0_and_writes_the_netlist_is_read(tmp_path, monkeypatch):
+    files = fake_magic(tmp_path, monkeypatch, f"Extracting {CELL} into {CELL}.ext")
+    assert extract.run_magic(CELL, files, tmp_path / "run") == f".subckt {CELL} A\n.ends\n"
+
+
+def test_magic_run_that_prints_an_error_fails_though_it_exits_0_and_writes_the_netlist(tmp_path, monkeypatch):
+    files = fake_magic(tmp_path, monkeypatch, f"Error: cell {CELL} is not loaded")
+    with pytest.raises(extract.ExtractError, match=f"{CELL}: Magic failed \\(Error: cell .* is not loaded\\)"):
+        extract.run_magic(CELL, files, tmp_path / "run")
+    assert (tmp_path / "run" / f"{CELL}.spice").is_file()
+
+
+def test_extraction_key_follows_the_module_that_edits_magic_output(kit, layout, tmp_path, monkeypatch):
+    code = tmp_path / "extract.py"
+    code.write_text(Path(extract.__file__).read_text())
+    monkeypatch.setattr(extract, "__file__", str(code))
+    before = extract.extraction_key(extract.kit_files(kit, layout, CELL), "8.3.629", CELL)
+    code.write_text(code.read_text() + "\n")
+    assert extract.extraction_key(extract.kit_files(kit, layout, CELL), "8.3.629", CELL) != before
 
 
 def test_missing_layout_names_the_cell(kit, layout, tmp_path):

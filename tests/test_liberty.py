@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from snapccs.liberty import (REFERENCE_TIME_TOL_NS, cell_names, driver_waveform_rows, name_of, number,
-                              read_back, render_library, write_library)
+                              read_back, render_library, timing_groups, when_of, write_library)
 from snapccs.model import (Arc, ArcTables, Cell, CellTables, Corner, Header, PgPin, Pin,
                            PinTables, Vector)
 
@@ -284,6 +284,19 @@ def test_a_group_with_no_when_beside_a_conditional_one_raises(tmp_path):
     ct.arcs[1] = dataclasses.replace(ct.arcs[1], when=None)
     with pytest.raises(ValueError, match="madeand2_1.*A->X positive_unate has a group with no when"):
         write(tmp_path, [ct])
+
+
+def test_a_conditional_group_after_one_with_no_when_raises(tmp_path):
+    ct = made_and2_conditional()
+    ct.arcs[0] = dataclasses.replace(ct.arcs[0], when=None)
+    with pytest.raises(ValueError, match="madeand2_1.*A->X positive_unate has a group with no when"):
+        write(tmp_path, [ct])
+
+
+def test_when_of_reads_each_group_its_own_when(tmp_path):
+    library = read_back(write(tmp_path, [made_and2_conditional()]))
+    assert [(related, when_of(group)) for _, _, related, _, group in timing_groups(library)] == \
+        [("A", "B"), ("A", "!B"), ("B", None)]
 
 
 def test_two_groups_with_one_when_raise(tmp_path):

@@ -32,6 +32,10 @@ def test_when_narrows_the_states():
         [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}]
 
 
+def test_when_naming_the_related_pin_must_hold_on_both_of_its_levels():
+    assert sensitizing_states(MUX, ["A0", "A1", "S"], "A0", "positive_unate", when="A0 | A1") == [{"A1": 1, "S": 0}]
+
+
 @pytest.mark.parametrize("text, values, expected", [
     ("A B + C", {"A": 1, "B": 1, "C": 0}, True),
     ("A B + C", {"A": 1, "B": 0, "C": 0}, False),

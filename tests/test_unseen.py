@@ -67,6 +67,14 @@ def test_missing_summary_fails(tmp_path, capsys):
     assert "absent.json" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("key, value, code", [("pct", 0.0, 1), ("ps", 0.0, 1), ("pct", 1e-9, 0), ("ps", 1e-9, 0)])
+def test_a_bound_of_zero_fails(tmp_path, capsys, key, value, code):
+    data = summary(group("cell/A->X/positive_unate"))
+    data["flavours"]["plain"]["bound"][key] = value
+    got, text = run(tmp_path, data, capsys)
+    assert got == code and ("not positive" in text) == bool(code)
+
+
 @pytest.mark.parametrize("data, words", [
     ("{\"groups\": [", "garbled"),
     (summary(), "no timing group"),
