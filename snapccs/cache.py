@@ -25,7 +25,8 @@ _INCLUDE = re.compile(r"^[ \t]*\.(include|inc|lib)[ \t]+(\"[^\"]+\"|'[^']+'|\S+)
 
 
 def model_files(path: Path, section: str | None) -> list[Path]:
-    """Every file that `.lib path section` reads: the section's includes, followed recursively."""
+    """Every file that `.lib path section` reads, following the section's includes recursively. A
+    missing file or section raises SpiceError."""
     seen: list[Path] = []
 
     def visit(p: Path, sec: str | None):
@@ -47,7 +48,7 @@ def model_files(path: Path, section: str | None) -> list[Path]:
         for m in _INCLUDE.finditer(text):
             kind, arg, sub = m.group(1).lower(), m.group(2).strip("\"'"), m.group(4)
             if kind == "lib" and sub is None:
-                continue            # a section header inside the file, not a reference
+                continue            # a section header, not a reference
             visit(p.parent / arg, sub if kind == "lib" else None)
 
     visited: set = set()
@@ -70,7 +71,8 @@ def models_hash(section_file: Path, pdk: Path) -> str:
 
 
 class Cache:
-    """build/cache/<sha256>.json: the key is the point's deck text plus tool and code versions."""
+    """Figures of simulated points in build/cache/<sha256>.json, keyed by the deck text, the point and
+    the tool and code versions."""
 
     def __init__(self, root: Path, versions: dict[str, str]):
         self.dir = Path(root)

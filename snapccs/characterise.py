@@ -19,21 +19,26 @@ from .spice import deck_id, ngspice_version
 from .states import arc_groups, part_name
 from .tables import QUANTITIES, nldm_values, quantities
 
-CALIB_TW = 20.0        # ns, input held high in a calibration transient
-CALIB_TMAX = 0.01      # ns, coarse step: calibration only sizes windows
+CALIB_TW = 20.0        # ns, input held high
+CALIB_TMAX = 0.01      # ns, coarse, because calibration only sizes windows
 
 
-WINDOW_MARGIN = 2.0    # window = margin * estimated settling time
-SETTLE_SLEWS = 5.0     # settling time estimate: delay + 5 output slews after the ramp
+WINDOW_MARGIN = 2.0    # times the settling estimate
+SETTLE_SLEWS = 5.0     # output slews after the delay
 
 
-STEPS_PER_EDGE = 50    # tmax = transition / 50
+STEPS_PER_EDGE = 50    # per fastest output slew
 
+
+# SETUP
 
 class Setup:
-    """Everything a run of one netlist flavour needs: kit, corner, header, cells and arc jobs. With
-    committed set, every timing group runs on its grid from the committed grid file and adds its unseen
-    sample; without, every group widens the kit's grid."""
+    """Everything a run of one netlist flavour needs: kit, corner, header, cells and arc jobs. A fault
+    in the configuration or the kit raises SystemExit.
+
+    With committed set, every timing group runs on its grid from the committed grid file plus its
+    unseen sample. Without it, every group widens the kit's grid.
+    """
 
     def __init__(self, cfg: dict, root: Path, flavour: str | None = None, committed: bool = True,
                  build: Path | None = None):
@@ -43,6 +48,8 @@ class Setup:
         if self.flavour not in cfg["library"]["flavours"]:
             raise SystemExit(f"snapccs: flavour {self.flavour} is not in [library] flavours")
         flavour_cfg = cfg["flavour"][self.flavour]
+
+        # Kit, corner and netlists
         try:
             self.kit = kitmod.Kit(cfg["kit"])
             c = cfg["corner"]
@@ -61,6 +68,8 @@ class Setup:
             self.netlists = {c.name: self.netlist(c.name) for c in self.cells}
         except (kitmod.KitError, ExtractError) as e:
             raise SystemExit(f"snapccs: {e}")
+
+        # Arc jobs
         self.bound = spec_bound(root, flavour_cfg)
         excluded = set(flavour_cfg.get("exclude", []))
         grid = cfg["grid"]
@@ -91,11 +100,15 @@ class Setup:
                              for _ in kept]
                 self.jobs.append(ArcJob(cell=cell.name, arc=arc, decks=decks, states=[side for side, _ in kept],
                                         widenings=widenings, conditions=[when for _, when in kept]))
+
+        # Unknown exclusions
         names = {c.name for c in self.cells}
         unknown = sorted(p for p in excluded - known if p.split("/", 1)[0] in names or "/" not in p)
         if unknown:
             raise SystemExit(f"snapccs: [flavour.{self.flavour}] exclude names no arc or group of the cells: "
                              f"{', '.join(unknown)}")
+
+        # Committed grids
         self.grid_file = None
         if committed:
             self.grid_file = grid["committed"].format(flavour=self.flavour) if "committed" in grid else None
@@ -144,19 +157,21 @@ class Setup:
         return build.joinpath(*rel.parts[1:])
 
 
+# ARC JOBS
+
 @dataclass
 class ArcJob:
-    """One arc in every sensitizing side state. Each state is a timing group of its own and widens
-    its own grid; the simulation windows come from the slowest state, so every state runs long enough."""
+    """One arc in every sensitizing side state, each state a timing group that widens its own grid.
+    The simulation windows come from the slowest state, so that every state runs long enough."""
     cell: str
     arc: object                    # model.Arc
     decks: list                    # [Deck], one per side state
     states: list                   # [{side input: 0 or 1}], in the decks' order
     widenings: list                # [Widening], one per side state
-    conditions: list = field(default_factory=list)   # the when of each state's group, or None
+    conditions: list = field(default_factory=list)   # when of each group, or None
     calib: dict = field(default_factory=dict)   # (slew, load) -> [reduced calibration result per state]
     results: list = field(default_factory=list)  # per state: {(slew, load): reduced result}
-    samples: list = field(default_factory=list)  # per state on committed grids: the unseen sample's points
+    samples: list = field(default_factory=list)  # per state, unseen sample points
 
     def __post_init__(self):
         if not self.conditions:
@@ -216,6 +231,7 @@ def calib_points(arc) -> list[Point]:
 def job_program(job: ArcJob, out=sys.stdout):
     """The transients of one arc in every side state: calibration, then either its committed grids with
     the unseen sample, or widening rounds until each state's grid holds."""
+    # Calibration
     n = len(job.decks)
     calib = calib_points(job.arc)
     results = yield from ask([(job.part(m), deck, p) for p in calib for m, deck in enumerate(job.decks)])
@@ -223,6 +239,7 @@ def job_program(job: ArcJob, out=sys.stdout):
         job.calib[(p.slew, p.load)] = results[k * n:(k + 1) * n]
     name = f"{job.cell} {job.arc.related_pin}->{job.arc.pin}"
 
+    # Committed grids
     if job.samples:
         asked = [(m, job.point(s, c)) for m, w in enumerate(job.widenings) for s, c in w.points() + job.samples[m]]
         results = yield from ask([(job.part(m), job.decks[m], p) for m, p in asked])
@@ -233,6 +250,7 @@ def job_program(job: ArcJob, out=sys.stdout):
               file=out, flush=True)
         return
 
+    # Widening rounds
     round_number = 0
     while not all(w.done for w in job.widenings):
         round_number += 1
@@ -259,7 +277,7 @@ def expected_points(job: ArcJob, m: int) -> int:
 
 
 def characterise(jobs: list[ArcJob], runner: Runner, out=sys.stdout) -> None:
-    """Run every arc's program; each arc goes on at its own pace."""
+    """Run every arc's program, each arc at its own pace."""
     expected = {deck_id(d): expected_points(j, m) for j in jobs for m, d in enumerate(j.decks)}
     runner.drive([job_program(j, out) for j in jobs], expected)
 
@@ -268,8 +286,8 @@ def characterise(jobs: list[ArcJob], runner: Runner, out=sys.stdout) -> None:
 
 def plan(jobs: list[ArcJob], processes_per_deck: int) -> dict:
     """Upper bound on transients and ngspice processes, with every deck loaded by processes_per_deck
-    processes. On committed grids a group runs its grid and its unseen sample; a widening is counted
-    as if every check failed until each axis holds max_points."""
+    processes. On committed grids a group runs its grid and its unseen sample, and a widening is
+    counted as if every check failed until each axis holds max_points."""
     rows = []
     for j in jobs:
         seen_total, grids = 0, set()
@@ -295,7 +313,7 @@ def plan(jobs: list[ArcJob], processes_per_deck: int) -> dict:
 
 
 def check_caps(p: dict, transients: int, processes: int) -> None:
-    """The configuration's counts are its limits: the plan must stay within the stated caps."""
+    """Raise SystemExit when the plan exceeds the configuration's caps on transients or processes."""
     if p["transients"] > transients:
         raise SystemExit(f"snapccs plan: {p['transients']} transients exceed the cap {transients}")
     if p["processes"] > processes:
@@ -338,8 +356,8 @@ def grid_rows(jobs: list[ArcJob], bound: dict) -> list[dict]:
 
 
 def write_summary(setups: list, runner: "Runner", wall: float, path: Path) -> dict:
-    """build/summary.json: the run's counts, and per flavour each timing group's grid and unseen misses
-    (read by perf.py, the unseen gate and the docs)."""
+    """Write the run's counts, and per flavour each timing group's grid and unseen misses, to path
+    (build/summary.json). perf.py, the unseen gate and the docs read it."""
     stats = runner.stats
     flavours = {}
     for setup in setups:

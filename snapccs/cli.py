@@ -23,6 +23,8 @@ GRID_NOTE = ("Each timing group's indices as the widening chose them. residual_o
              "units of the bound {pct:g} % or {ps:g} ps, in table unseen_table at unseen_at (slew ns, load pF).")
 
 
+# RUNS
+
 def flavours_of(args, cfg: dict) -> list[str]:
     names = list(getattr(args, "flavours", None) or cfg["library"]["flavours"])
     unknown = [name for name in names if name not in cfg["library"]["flavours"]]
@@ -32,7 +34,7 @@ def flavours_of(args, cfg: dict) -> list[str]:
 
 
 def run(args, committed: bool):
-    """Characterise each flavour of the configuration (or --cells of it) in one pool; returns the
+    """Characterise each flavour of the configuration (or its --cells) in one pool, and return the
     setups, the runner and the start time."""
     root = project_root()
     cfg = load_config(root / args.config)
@@ -75,14 +77,17 @@ def write(args, setups, runner, start: float) -> None:
           f"the cache of earlier runs, {time.monotonic() - start:.1f} s")
 
 
+# COMMANDS
+
 def cmd_characterise(args) -> int:
     write(args, *run(args, committed=True))
     return 0
 
 
 def cmd_grids(args) -> int:
-    """The widening of every group into each flavour's grid file. A group that misses the bound at its
-    unseen midpoints is recorded there with its miss, and no Liberty is written until it is excluded."""
+    """Widen every group and write each flavour's grid file. A group that misses the bound at its
+    unseen midpoints is recorded there with its miss, and the command writes no Liberty and returns 1
+    until the group is excluded."""
     setups, runner, start = run(args, committed=False)
     missed = []
     for setup in setups:
@@ -176,6 +181,8 @@ def cmd_paths(args) -> int:
 def cmd_bench(args) -> int:
     return perf.main(args)
 
+
+# COMMAND LINE
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="snapccs")

@@ -6,8 +6,8 @@ from pathlib import Path
 from .spice import SpiceError
 
 DECKS = Path(__file__).resolve().parent / "decks"
-TD = 0.02               # ns, the first input ramp starts here (the deck's td)
-RAMP = "pwl(0 0 {td} 0 {td+tr} {vdd} {td+tr+tw} {vdd} {td+2*tr+tw} 0)"   # the input source of every deck
+TD = 0.02               # ns, start of the input ramp
+RAMP = "pwl(0 0 {td} 0 {td+tr} {vdd} {td+tr+tw} {vdd} {td+2*tr+tw} 0)"   # input source of every deck
 
 
 def ramp_time(slew: float) -> float:
@@ -17,16 +17,17 @@ def ramp_time(slew: float) -> float:
 
 @dataclass(frozen=True)
 class Point:
-    """One transient: the input rises at td and falls after tw; both output edges are measured."""
-    slew: float            # ns, 20-80 % input transition (ramp 0-100 % in slew/0.6)
+    """One transient, in which the input rises at td, is held high for tw and falls. Both output edges
+    are measured."""
+    slew: float            # ns, 20-80 % input transition
     load: float            # pF
-    tw: float              # ns, time the input is held high
+    tw: float              # ns, input held high
     tstop: float           # ns
-    tmax: float            # ns, maximum step (tstep = tmax)
-    kind: str = "arc"      # arc, calib (coarse step, generous window) or paths (a timed-path deck)
+    tmax: float            # ns, maximum step
+    kind: str = "arc"      # arc, calib or paths
 
     def lines(self) -> list[str]:
-        """The point's .control lines, without the wrdata path (that is not part of the key)."""
+        """The point's .control lines, without the wrdata path, which is not part of the cache key."""
         tran = f"tran {self.tmax:.6g}n {self.tstop:.6g}n 0 {self.tmax:.6g}n"
         if self.kind == "paths":
             return [f"alterparam slew={self.slew:.6g}n", f"alterparam tw={self.tw:.6g}n", "reset", tran]
@@ -39,12 +40,12 @@ class Point:
         ]
 
     def pipe_lines(self, deck: "Deck") -> list[str]:
-        """The same transient for a live process: the element values that lines() gives, set by alter.
+        """The same transient for a live process, with the element values of lines() set by alter.
 
         numparam reads each number of lines() exactly, scales it by its suffix, evaluates RAMP and
         writes every result back as "% 23.15e" text for the element parser. alter with a bracketed
         vector goes through that parser too, so the values are computed here in numparam's order and
-        formatted the same way: the circuit is then bit for bit the one a reset would build.
+        formatted the same way, which makes the circuit bit for bit the one a reset would build.
         """
         td = float(f"{TD:g}") * 1e-9
         vdd = float(f"{deck.vdd:g}")
@@ -70,16 +71,16 @@ class Deck:
     cell: str
     flavour: str
     corner: str
-    text: str              # models included from $MODELS, project paths relative
-    input_node: str        # the node the ramp drives
-    output_node: str       # the node of the first output measured
-    in_dir: str            # first input edge: always rise
-    out_first: str         # rise or fall: the output edge of the input's rise
+    text: str              # models from $MODELS, project paths relative
+    input_node: str        # driven by the ramp
+    output_node: str       # first output measured
+    in_dir: str            # always rise
+    out_first: str         # output edge of the input rise
     vdd: float
-    saves: tuple = ("v(a_in)", "v(y_out)", "i(vload)", "i(vin)")   # the wrdata columns, in order
-    meas: tuple = ()       # meas lines run after each tran; their results reach the reducer
+    saves: tuple = ("v(a_in)", "v(y_out)", "i(vload)", "i(vin)")   # wrdata columns, in order
+    meas: tuple = ()       # run after each tran, for the reducer
     meta: dict = field(default_factory=dict)
-    models: str = ""       # the folder that $MODELS stands for, outside the cache key
+    models: str = ""       # folder of $MODELS, not in the cache key
 
 
 def supply_nodes(cell) -> dict[str, str]:
@@ -88,7 +89,8 @@ def supply_nodes(cell) -> dict[str, str]:
 
 
 def port_nodes(ports: list[str], supplies: dict[str, str], connections: dict[str, str], where: str) -> list[str]:
-    """The node of each subcircuit port in order: a supply's node, else the node connections gives."""
+    """The node of each subcircuit port in order, from supplies or else from connections. A port in
+    neither raises SpiceError."""
     nodes = []
     for port in ports:
         if port in supplies:
@@ -103,7 +105,8 @@ def port_nodes(ports: list[str], supplies: dict[str, str], connections: dict[str
 def render_arc_deck(*, cell: str, flavour: str, corner, models: Path, netlist_text: str,
                     ports: list[str], related: str, pin: str, sense: str, side: dict[str, int],
                     supplies: dict[str, str]) -> Deck:
-    """The deck of one arc in one side state, from arc.sp. supplies maps a port to 'vdd' or 'vss'; side maps every other input to 0 or 1."""
+    """The deck of one arc in one side state, from arc.sp. supplies maps a port to 'vdd' or 'vss', and
+    side maps every other input to 0 or 1."""
     if sense not in ("positive_unate", "negative_unate"):
         raise SpiceError(f"{cell}: timing_sense {sense!r} is not built")
     connections = {related: "a_in", pin: "y_out", **{p: f"s_{p.lower()}" for p in side}}
@@ -123,7 +126,8 @@ def render_arc_deck(*, cell: str, flavour: str, corner, models: Path, netlist_te
     out_first = "rise" if sense == "positive_unate" else "fall"
     out_second = "rise" if out_first == "fall" else "fall"
     vth = 0.5 * corner.vdd
-    # ngspice's meas cross-checks reduce.py's delays at 50 % of vdd; the kit reader refuses other thresholds.
+    # Fix the meas threshold at 50 % of vdd, because the kit reader refuses any other delay threshold.
+    # The meas results cross-check the delays of reduce.py.
     meas = (f"meas tran m_first trig v(a_in) val={vth:g} rise=1 targ v(y_out) val={vth:g} {out_first}=1",
             f"meas tran m_second trig v(a_in) val={vth:g} fall=1 targ v(y_out) val={vth:g} {out_second}=1")
     return Deck(cell=cell, flavour=flavour, corner=corner.name, text=text, input_node="a_in", output_node="y_out",

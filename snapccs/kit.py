@@ -17,16 +17,16 @@ class KitError(Exception):
 
 _CONFIG_KEYS = ("name", "library", "models", "netlist", "liberty_dir", "header_corner")
 
-# <process>_<temperature>C_<volts>v<fraction>, e.g. tt_025C_1v80, ff_n40C_1v95; a variant adds _<suffix>.
+# Name and card patterns
 _CORNER_RE = re.compile(r"(?P<process>[a-z]+)_(?P<temperature>n?\d+)C_(?P<volts>\d+)v(?P<fraction>\d+)(?:_(?P<variant>\w+))?")
 _CELL_RE = re.compile(r'^[ \t]*cell[ \t]*\([ \t]*"?([^"()\s]+)"?[ \t]*\)\s*\{', re.M)
-# Tokens that matter for brace matching: strings, comments, braces.
+# Match strings and comments whole, so that a brace inside one is not counted.
 _BRACE_RE = re.compile(r'"(?:\\.|[^"\\])*"|/\*.*?\*/|[{}]', re.S)
 _SUBCKT_RE = re.compile(r"^\.subckt[ \t]+(\S+)", re.M | re.I)
 _CARD_RE = re.compile(r"^\.(\w+)(?:[ \t]+(.*?))?[ \t]*$")
 _ENDS_RE = re.compile(r"^\.ends\b[^\n]*\n?", re.M | re.I)
 
-# Conventions the characteriser and the writer assume.
+# Assumed units and thresholds
 _UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "current_unit": "1mA", "leakage_power_unit": "1nW"}
 _THRESHOLDS = {
     "input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
@@ -35,15 +35,14 @@ _THRESHOLDS = {
     "slew_upper_threshold_pct_rise": 80.0, "slew_upper_threshold_pct_fall": 80.0,
 }
 
-# The 12 MB Liberty is read once per process; each cell group is sliced out and parsed on its own.
-# path -> (mtime_ns, size, text, {cell name: [offsets]})
+# The Liberty (12 MB) and the netlist are read once per process and indexed by cell name. Only the
+# cell groups asked for are sliced out and parsed.
 _LIBERTY: dict[str, tuple] = {}
-# path -> (mtime_ns, size, text, {subckt name: [offsets]})
 _SPICE: dict[str, tuple] = {}
 
 
 def pdk_root() -> Path:
-    """$PDK_ROOT as a directory."""
+    """$PDK_ROOT as a Path. Raises KitError when it is unset or not a directory."""
     value = os.environ.get("PDK_ROOT")
     if not value:
         raise KitError("PDK_ROOT is not set")
@@ -54,7 +53,8 @@ def pdk_root() -> Path:
 
 
 def parse_corner(name: str) -> Corner:
-    """tt_025C_1v80 -> Corner('tt_025C_1v80', 'tt', 1.80, 25.0); a variant suffix is refused."""
+    """tt_025C_1v80 -> Corner('tt_025C_1v80', 'tt', 1.80, 25.0). A name with a variant suffix
+    (ff_n40C_1v95_ccsnoise) raises KitError."""
     match = _CORNER_RE.fullmatch(name)
     if match is None or match["variant"]:
         raise KitError(f"{name}: not a corner name <process>_<temperature>C_<volts>v<fraction>")
@@ -152,7 +152,8 @@ def _liberty(path: Path) -> tuple[str, dict]:
 
 
 def _header_text(path: Path) -> str:
-    """The Liberty up to its first `cell (` group, library group closed; reads no further."""
+    """The Liberty up to its first `cell (` group, with the library group closed. The file is read no
+    further."""
     key = _stat(path, "Liberty")
     hit = _LIBERTY.get(str(path))
     if hit is not None and hit[:2] == key:
@@ -240,7 +241,8 @@ class Kit:
     # HEADER
 
     def header(self, corner_name: str | None = None) -> Header:
-        """Units, thresholds, derate, driver waveform and voltage_map of a corner's Liberty."""
+        """Units, thresholds, derate, driver waveform and voltage_map of a corner's Liberty. Raises
+        KitError where the Liberty departs from the units and thresholds the project assumes."""
         corner_name = corner_name or self.header_corner
         path = self.liberty_path(corner_name)
         where = str(path)
@@ -261,6 +263,7 @@ class Kit:
         def number(attribute):
             return _number(_attribute(library, attribute, where), f"{where}: {attribute}")
 
+        # Units and delay model
         units = {}
         for attribute, want in _UNITS.items():
             units[attribute] = text(attribute)
@@ -277,17 +280,18 @@ class Kit:
         if delay_model != "table_lookup":
             raise KitError(f"{where}: delay_model is {delay_model!r}, the project assumes 'table_lookup'")
 
+        # Thresholds and derate
         thresholds = {}
         for attribute, want in _THRESHOLDS.items():
             thresholds[attribute] = number(attribute)
             if abs(thresholds[attribute] - want) > 1e-9:
                 raise KitError(f"{where}: {attribute} is {thresholds[attribute]:g}, the project assumes {want:g}")
-        # The deck ramps and the measurement windows take a table slew as the 20-80 % time.
         derate = number("slew_derate_from_library")
         if derate != 1.0:
             raise KitError(f"{where}: slew_derate_from_library is {derate!r}, the project's decks "
                            f"and windows assume 1.0")
 
+        # Driver waveform
         waves = library.get_groups("normalized_driver_waveform")
         if len(waves) != 1:
             raise KitError(f"{where}: {len(waves)} normalized_driver_waveform groups, expected 1")
@@ -296,6 +300,7 @@ class Kit:
                           f"{wave_where} driver_waveform_name")
         wave_index = _floats(_attribute(waves[0], "index_1", wave_where), f"{wave_where} index_1")
 
+        # Voltage map
         voltage_map = []
         for entry in library.get_attributes("voltage_map"):
             if not (isinstance(entry, list) and len(entry) == 2):
@@ -325,10 +330,10 @@ class Kit:
         return list(offsets)
 
     def cell(self, corner_name: str, cell_name: str) -> Cell:
-        """Structure of one cell; of its tables only the indices are read.
+        """The structure of one cell, with one Arc per timing() group of each output pin in file order.
 
-        One Arc per timing() group of each output pin, in file order, with the indices of cell_rise,
-        or of cell_fall for an arc that has none (clear, preset).
+        Of the tables only the indices are read, from cell_rise, or from cell_fall for an arc that has
+        none (clear, preset).
         """
         path = self.liberty_path(corner_name)
         text, offsets = _liberty(path)
@@ -342,6 +347,7 @@ class Kit:
         if group.group_name != "cell" or _argument(group, where) != cell_name:
             raise KitError(f"{where}: sliced group is {group.group_name} {group.args!r}")
 
+        # Power and ground pins
         pg_pins = []
         for pg_pin in group.get_groups("pg_pin"):
             name = _argument(pg_pin, where)
@@ -352,6 +358,7 @@ class Kit:
             pg_pins.append(PgPin(name, _text(_attribute(pg_pin, "pg_type", pin_where), pin_where),
                                  _text(_attribute(pg_pin, "voltage_name", pin_where), pin_where), **optional))
 
+        # Pins and arcs
         pins, arcs = [], []
         for pin in group.get_groups("pin"):
             name = _argument(pin, where)
@@ -440,11 +447,11 @@ def subckt_card(lines: list[str], start: int) -> tuple[list[str], int]:
 # DEVICE MODELS
 
 def section_text(models_path: Path, section: str, pdk: Path | None = None) -> str:
-    """The .param and .include lines of one section of a .lib file, include paths made absolute.
+    """The .param and .include lines of one section of a .lib file, with include paths made absolute.
 
-    ngspice 45 reads the includes of every section of a .lib file before it keeps one, so a deck
-    includes this text instead. A card other than .param and .include is refused, a nested .lib
-    among them, because leaving it out would change the models.
+    A deck includes this text instead of the .lib section, because ngspice 45 reads the includes of
+    every section before it keeps one. Any other card (a nested .lib among them) raises KitError,
+    because leaving it out would change the models.
     """
     _stat(models_path, "device models")
     lines = _read(models_path).splitlines()
@@ -488,8 +495,8 @@ def section_text(models_path: Path, section: str, pdk: Path | None = None) -> st
 
 
 def write_section(models_path: Path, section: str, out: Path, pdk: Path | None = None) -> Path:
-    """The section file at out, written through a temporary file and a rename, and only when its text
-    changes, because ngspice processes of other runs may be reading it."""
+    """Write the section file to out and return out. It is replaced through a temporary file and a
+    rename, and only when its text changes, because ngspice processes of other runs may be reading it."""
     text = section_text(models_path, section, pdk)
     try:
         if out.read_text() == text:

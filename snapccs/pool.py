@@ -14,9 +14,11 @@ from .decks import Deck
 from .spice import PipeSession, ProcessFault, deck_id, runnable, session_text
 
 
+# TASKS
+
 @dataclass
 class Task:
-    """Points of one deck for one worker; close lists decks whose processes are no longer needed."""
+    """Points of one deck for one worker. close lists the decks whose processes are no longer needed."""
     deck: Deck
     points: list
     keys: list
@@ -29,16 +31,18 @@ class Task:
 
 @dataclass
 class TaskResult:
-    results: list            # per point: the reduced figures, or None where the point failed
-    errors: list             # (index, message) of every failed point
+    results: list            # per point, None where it failed
+    errors: list             # (index, message) per failed point
     transients: int
     tran_seconds: float
-    loads: int               # processes started (one model load each)
+    loads: int               # processes started
     load_seconds: float
-    reduce_seconds: float    # reading and reducing the output
-    busy_seconds: float      # the task from start to end
-    live: list               # deck ids with a process alive in this worker after the task
+    reduce_seconds: float    # reading and reducing output
+    busy_seconds: float      # whole task
+    live: list               # deck ids alive after the task
 
+
+# WORKER
 
 class Worker:
     """A worker's ngspice processes, one per deck, alive from task to task."""
@@ -63,8 +67,8 @@ class Worker:
         """Run the task's points, storing each point's figures in the cache as it is measured.
 
         A point whose figures can't be measured fails alone. When the process can't go on, the point
-        it was running fails and the rest go to one fresh process; if that one fails too, the point it
-        was running and all after it fail.
+        it was running fails and the rest go to one fresh process. If that one fails too, its point and
+        all after it fail.
         """
         for key in task.close:
             self.drop(key)
@@ -154,8 +158,10 @@ def _worker_main(conn, run_dir: str):
         conn.send(("closed", {"maxrss_kb": worker.maxrss_kb, "processes": worker.processes}))
 
 
+# POOL
+
 class PoolError(RuntimeError):
-    """A worker process crashed; the message holds its traceback."""
+    """A worker process crashed. The message holds its traceback."""
 
 
 class Pool:
@@ -184,7 +190,8 @@ class Pool:
         self.conns[worker].send(task)
 
     def next_result(self):
-        """(worker, result) of the next task to finish; waits as long as that takes."""
+        """(worker, result) of the next task to finish, waiting as long as that takes. A worker that
+        crashed or ended raises PoolError."""
         ready = wait(self.conns)
         k = self.conns.index(ready[0])
         try:
@@ -196,7 +203,8 @@ class Pool:
         return k, value
 
     def close(self) -> list[dict]:
-        """Stop every worker; returns what each reported of its ngspice processes."""
+        """Stop every worker and return what each reported of its ngspice processes (None for a worker
+        that could not be reached)."""
         if self.reports is not None:
             return self.reports
         reports = []

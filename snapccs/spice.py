@@ -14,7 +14,7 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"   # the kit's combined/spi
 
 
 class SpiceError(RuntimeError):
-    """An ngspice run failed: the message names the deck, cell and point."""
+    """An ngspice run failed. The message names the deck, cell and point."""
 
 
 def ngspice_version() -> str:
@@ -29,7 +29,8 @@ def ngspice_version() -> str:
 
 
 def read_wrdata(path: Path, ncols: int):
-    """wrdata writes (time, value) pairs per vector; returns time and the vectors as numpy arrays."""
+    """Time and the ncols vectors of a wrdata file as numpy arrays (wrdata writes a time and a value
+    column per vector). An unreadable file or a wrong column count raises SpiceError."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as e:
@@ -47,7 +48,8 @@ MEAS_NAME = re.compile(r"^meas\s+\w+\s+(\w+)", re.I)
 
 
 def tail_lines(deck, k) -> list[str]:
-    """The lines point k runs after its tran; part of every cache key (they shape the figures)."""
+    """The lines point k runs after its tran. They shape the figures, so they are part of every cache
+    key."""
     return [*deck.meas,
             "rusage trantime",
             f"wrdata tmp/p{k}.txt {' '.join(deck.saves)}",
@@ -77,8 +79,8 @@ def faults(text: str) -> list[str]:
 def parse_block(deck, text: str) -> dict:
     """The meas results and the transient time that one point's output holds.
 
-    A meas with no result is left out, so the reducer names it. A missing or repeated transient time
-    means the output is not one point's, and raises.
+    A meas with no result is left out, so that the reducer names it. A missing or repeated transient
+    time raises SpiceError, because the output is then not one point's.
     """
     names = [MEAS_NAME.match(ln).group(1) for ln in deck.meas]
     meas = {}
@@ -112,7 +114,7 @@ def session_text(deck, points: list) -> str:
 
 
 def prepare_run_dir(run_dir: Path) -> Path:
-    """The run folder's .spiceinit and its tmp/ for wrdata; returns tmp/."""
+    """Write the run folder's .spiceinit and make its tmp/ for wrdata, which is returned."""
     tmp = Path(run_dir) / "tmp"
     tmp.mkdir(parents=True, exist_ok=True)
     (Path(run_dir) / ".spiceinit").write_text(SPICEINIT)
@@ -127,10 +129,8 @@ def runnable(deck, text: str) -> str:
 
 
 def run_batch(deck, points: list, run_dir: Path, reduce_fn, label: str) -> list[dict]:
-    """The points in one `ngspice -b` process, with alterparam and reset: the reference for pipe mode.
-
-    Raises at the first point that fails, naming it.
-    """
+    """Run the points in one `ngspice -b` process with alterparam and reset, the reference for pipe
+    mode. Raises SpiceError at the first point that fails, naming it."""
     if not points:
         raise SpiceError(f"{label}: no points")
     run_dir = Path(run_dir)
@@ -166,8 +166,8 @@ def run_batch(deck, points: list, run_dir: Path, reduce_fn, label: str) -> list[
 # PIPE MODE
 
 class ProcessFault(SpiceError):
-    """The ngspice process can't go on: it printed an error, ended, or wrote output that can't be
-    read. index is the point it was running (None while the models loaded)."""
+    """The ngspice process printed an error, ended or wrote unreadable output, and can't go on. index
+    is the point it was running (None while the models loaded)."""
 
     def __init__(self, index, message):
         super().__init__(message)
@@ -175,11 +175,11 @@ class ProcessFault(SpiceError):
 
 
 class PipeSession:
-    """One `ngspice -p` process on one deck: the models load once, then points run one by one.
+    """One `ngspice -p` process on one deck, which loads the models once and runs points one by one.
 
     Each point's commands go to its standard input and end with an echo marker that the reader waits
-    for. There is no clock: a transient whose step becomes too small ends with an error, which the
-    marker loop reads.
+    for. No timeout is set, because a transient whose step becomes too small ends with an error that
+    the marker loop reads.
     """
 
     def __init__(self, deck, run_dir: Path, name: str):
@@ -237,12 +237,12 @@ class PipeSession:
         return self.read_until(marker)
 
     def run(self, points: list, reduce_fn, on_result, on_error) -> None:
-        """Run the points in order: on_result(j, figures) for each, or on_error(j, message) when its
-        figures can't be measured, and the process goes on. Raises ProcessFault naming the point at
-        which the process can't go on; later points are not run.
+        """Run the points in order, calling on_result(j, figures), or on_error(j, message) and going on
+        when the figures can't be measured. Raises ProcessFault at the point where the process can't go
+        on, and later points are not run.
 
         The next point's commands are sent before a point's output is reduced, so that ngspice is not
-        left waiting; at most two points are in flight, far less than a pipe holds.
+        left waiting. At most two points are in flight, far less than a pipe holds.
         """
         def submit(j):
             k = f"{self.name}_{self.serial}"
@@ -260,7 +260,8 @@ class PipeSession:
                 if faults(text):
                     raise ProcessFault(j, "ngspice: " + "; ".join(faults(text)[:3]))
                 meas = parse_block(self.deck, text)
-                # Without a reset ngspice sums its analysis time over the process: keep the difference.
+                # Take the difference, because without a reset ngspice sums its analysis time over
+                # the process.
                 total, meas["trantime"] = meas["trantime"], meas["trantime"] - self.tran_seconds
                 if meas["trantime"] < 0:
                     raise SpiceError(f"the summed transient time fell from {self.tran_seconds:g} to {total:g} s")
@@ -280,7 +281,7 @@ class PipeSession:
             start = time.monotonic()
             try:
                 figures = reduce_fn(self.deck, pt, t, vectors, meas)
-            except Exception as e:      # the reduction names what failed; this point is not stored
+            except Exception as e:      # the reducer names the fault, and the point is not stored
                 (self.dir / f"failed_{self.name}_{k}.txt").write_text(text)
                 on_error(j, f"{e} (ngspice printed {self.dir / f'failed_{self.name}_{k}.txt'})")
                 continue
@@ -317,6 +318,8 @@ class PipeSession:
                 pass
         self.close()
 
+
+# DECK IDENTITY
 
 def deck_id(deck) -> str:
     """Names a deck across processes: its text and the lines each point runs after its tran."""
