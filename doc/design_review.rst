@@ -4,7 +4,7 @@ snapccs: review findings and what holds them
 This is the project's record of every review finding, with what holds it in the project now: a test, a
 run, or the step of the architecture's order of work (section 11) that will build it.
 
-The findings come from three reviews. The first review of the plan is the document "snapccs: design
+The findings come from the reviews below. The first review of the plan is the document "snapccs: design
 review of the architecture", sections "Ordinary operation", "Limits, errors and mode changes" and
 "Budgets" (O1 to O5, L1 to L5, B1 to B5). The second review of the plan read the architecture and the
 locked specification and raised four cases. The review of the changes after the first landing is the
@@ -12,7 +12,9 @@ section "Review of the changes after the first landing (commit 72f5d07)" of the 
 C4), and the same review found the further rows marked 72f5d07. The review of the changes at commit
 1680405 is the section "Review of the changes at commit 1680405" (D1 to D4). A review of the written
 library at that commit ran ngspice at off-grid points and a mutation audit of the unit tests, and
-gave the rows marked 1680405. Tests are named by their pytest node ids, and ``make check`` is the
+gave the rows marked 1680405. The review of the changes at commit baac44d is the section "Review of the
+changes at commit baac44d" (E1 to E6). A cold CI run and a second mutation audit at that commit gave
+the rows marked baac44d. Tests are named by their pytest node ids, and ``make check`` is the
 project's test command.
 
 .. list-table::
@@ -170,10 +172,12 @@ project's test command.
      - The key held the model file only by its ``$PDK_ROOT`` path, so a model revised in place
        returned old results.
      - high
-     - The key carries a hash of the model file's section and of every file it includes, followed
-       recursively and computed once a run (``snapccs/cache.py``, ``models_hash``). The include
-       pattern no longer runs across the line end.
+     - The key carries a hash of the section file that the decks include, with the kit's folder
+       written as ``$PDK_ROOT``, and of every file it includes, followed recursively and computed once
+       a run (``snapccs/cache.py``, ``models_hash``). The include pattern no longer runs across the
+       line end.
      - ``tests/test_characterise.py::test_models_hash_follows_consecutive_includes``,
+       ``tests/test_characterise.py::test_models_hash_does_not_depend_on_where_the_kit_lies``,
        ``tests/test_characterise.py::test_kit_revised_in_place_misses_the_cache``.
    * - Second review, case 3: receiver capacitance off by a factor of two
      - A pin of about 2 fF written as 4 fF passes the receiver bench.
@@ -334,7 +338,7 @@ project's test command.
      - A path through a multi-state arc is timed with no case analysis on that cell, so OpenSTA takes
        the worst arrival and slew over the groups. ngspice runs the path once per side state, and each
        pin is compared with the worst arrival and the worst slew over those runs.
-     - ``reports/probes/conditional_groups.py`` (what OpenSTA 3.1 propagates with the side inputs free
+     - ``scripts/probes/conditional_groups.py`` (what OpenSTA 3.1 propagates with the side inputs free
        and with case analysis: "snapccs: method notes", section "Timed paths in OpenSTA"),
        ``tests/test_paths.py::test_committed_cases_leave_side_ports_untimed_in_opensta``,
        ``tests/test_paths.py::test_parse_sta_takes_untimed_side_pins_a_group_a_state_and_disabled_side_arcs``,
@@ -414,15 +418,95 @@ project's test command.
      - ``tests/test_characterise.py::test_simulation_window_comes_from_the_slower_state`` (both
        orders of the states).
 
+   * - E1, a sub-grid and a factor on delay
+     - A local cubic over a 4 x 4 sub-grid of the clkbuf_1 tables missed grid points by 3.76 times the
+       bound, and a factor on delay missed a21oi_2 B1 ``cell_fall`` by 21 times.
+     - high
+     - The tt waveform times a fitted ratio of times from the start of the input ramp, with the
+       sub-grid's density chosen by its measured miss.
+     - Not built yet (step 5).
+   * - E2, a corner that misses cannot leave CI green
+     - The heldout rows were the worst over every held-out point, so a corner taken off the list still
+       failed them.
+     - high
+     - Each held-out point belongs to its nearest target, and the rows judge the written corners only.
+     - Not built yet (step 5).
+   * - E3, release 2 on every cell does not fit CI
+     - About 4,760 transients at 4 x 4 and 11,490 at 7 x 7, against a CI of about 37 min.
+     - high
+     - CI runs release 2 on a fixed sample of cells as ``hd_corners_sample``.
+     - Not built yet (step 5).
+   * - E4, cold_fast on a shipped point
+     - The kit's ``ff_n40C_1v95`` holds 1.95 V at -40 C.
+     - medium
+     - cold_fast moves to 1.90 V, -40 C.
+     - The locked ``signoff/hd_corners.limits.toml``. Built in step 5.
+   * - E5, the heldout charge rows passed by construction
+     - A predicted vector scaled to hold C * Vdd matches the direct run's total for any shape.
+     - medium
+     - The rows compare the delivered charge at the direct run's 10, 50 and 90 % charge times.
+     - Not built yet (step 5).
+   * - E6, the section file read half-written
+     - signoff runs bench commands side by side, and a file rewritten in place can hand another
+       ngspice a truncated copy.
+     - low
+     - ``build/models/<process>.spice`` is written before any ngspice or signoff run (``make models``),
+       through a temporary file and a rename, and only when its text changes.
+     - ``tests/test_kit.py::test_section_file_is_written_only_when_its_text_changes`` (a reader that
+       opened the old file still reads all of it after a rewrite).
+   * - baac44d, model loading
+     - A clean-clone CI on CPUs 0 and 1 took 44.6 min, of which roughly 9 min were about 105 model
+       loads of 10 s each, because ngspice reads every section of ``sky130.lib.spice``.
+     - high
+     - Every deck includes the section file, which holds the ``tt`` section's own ``.param`` and
+       ``.include`` lines. A missing section, a missing include and any other card fail with their
+       name.
+     - ``tests/test_spice.py::test_section_file_gives_the_figures_of_the_kit_lib_line`` (second
+       simulation), ``tests/test_kit.py::test_section_file_names_a_missing_section``,
+       ``tests/test_kit.py::test_section_file_names_a_missing_include``,
+       ``tests/test_kit.py::test_section_file_refuses_a_card_it_would_drop``, and the figures of
+       ``reports/performance.md``.
+   * - baac44d, the path runs
+     - Each of the 64 path runs took about 13 core-seconds at a step chosen for the tables' 5 % or
+       2 ps, and the two flavours ran one after the other.
+     - medium
+     - The step is the largest whose arrival and slew at every pin lie within 0.5 % of a run at a
+       fifth of it, and both flavours run in one pool.
+     - ``scripts/probes/path_step.py`` (method notes, "Timed paths in OpenSTA"), and the figures of
+       ``reports/performance.md``.
+   * - baac44d, mutants that survived
+     - Of 65 planted bugs the unit tests caught 52: a device check without its length comparison, a
+       capacitor between two ports counted on one, a Magic error with exit 0, the extraction key
+       without ``extract.py``, the cache key without the point's kind, a failed point kept in the
+       memo, a conditional group after an unconditional one, ``when_of`` giving ``None``, a side pin
+       timed on its fall edge only, a held instance given a side record, ``grid_rows`` naming the best
+       table, a bound of 0, and ``or`` for ``and`` in the narrowing of a ``when``. Three femtofarad
+       assertions of ``tests/test_devices.py`` could not fail.
+     - medium
+     - A test for each, shown to fail on its mutant in a scratch copy and to pass on the code.
+     - ``tests/test_devices.py::test_other_length_fails``,
+       ``tests/test_devices.py::test_port_capacitance_by_hand``,
+       ``tests/test_extract.py::test_magic_run_that_prints_an_error_fails_though_it_exits_0_and_writes_the_netlist``,
+       ``tests/test_extract.py::test_extraction_key_follows_the_module_that_edits_magic_output``,
+       ``tests/test_cache.py::test_calibration_and_arc_points_with_the_same_numbers_have_their_own_keys``,
+       ``tests/test_runner.py::test_a_failed_point_is_never_in_the_memo``,
+       ``tests/test_liberty.py::test_a_conditional_group_after_one_with_no_when_raises``,
+       ``tests/test_liberty.py::test_when_of_reads_each_group_its_own_when``,
+       ``tests/test_paths.py::test_parse_sta_fails_on_a_side_pin_timed_on_either_edge_alone``,
+       ``tests/test_paths.py::test_combine_runs_gives_a_held_instance_no_side_state_record``,
+       ``tests/test_characterise.py::test_grid_rows_name_the_table_with_the_worst_unseen_miss``,
+       ``tests/test_unseen.py::test_a_bound_of_zero_fails``,
+       ``tests/test_logic.py::test_when_naming_the_related_pin_must_hold_on_both_of_its_levels``.
+
 The first review gave no severities, and neither did the second review or the rows marked 72f5d07
-and 1680405. Those severities are ours: high where the finding makes a correct model fail, lets a
-fault pass or lets a miss be written, medium otherwise. C1 to C4 and D1 to D4 carry the grades of
-their review.
+and 1680405. Those severities, and those of the rows marked baac44d, are ours: high where the finding makes a correct model fail, lets a
+fault pass or lets a miss be written, medium otherwise. C1 to C4, D1 to D4 and E1 to E6 carry the
+grades of their reviews.
 
 The first review also lists points seen but not worked to a failing case. The one the project holds
 now is the code version in the cache key. The key carries a hash of ``measure.py``, ``ccs.py``,
-``reduce.py`` and the deck template, and since the second review's case 2 a hash of the device models
-as well (``tests/test_characterise.py::test_kit_revised_in_place_misses_the_cache``).
+``reduce.py`` and the deck template, and since the second review's case 2 a hash of the device models'
+section file and of every file it includes as well (``tests/test_characterise.py::test_kit_revised_in_place_misses_the_cache``).
 
 Evidence
 --------
@@ -456,7 +540,7 @@ A clkbuf_1 pin of about 2 fF is driven through 500 ohm. Writing 4 fF moves the p
 Second review, case 4
 ~~~~~~~~~~~~~~~~~~~~~
 
-``python reports/probes/a21oi_2_b1_states.py`` was run at commit 875e080 on sky130_fd_sc_hd__a21oi_2,
+``python scripts/probes/a21oi_2_b1_states.py`` was run at commit 875e080 on sky130_fd_sc_hd__a21oi_2,
 B1 falling (Y rising), slew 0.1 ns, load 0.128 pF (the kit's largest for that arc), tt, 1.80 V, 25 C,
 plain netlist. It runs one ngspice session per side state with the project's deck
 ``snapccs/decks/arc.sp``. The delays from B1 to Y at 50 %:

@@ -5,8 +5,8 @@ Every arc is characterised in ngspice with an ideal ramp on its input and a lump
 load. The NLDM tables come from the output's crossings, and the CCS vectors and receiver tables come
 from the load current and the input pin current of the same transients. Where the build departs from,
 or adds to, the wording of "snapccs: architecture", we note here what the code does and the run that
-decided it. The probe scripts are committed under ``reports/probes/`` and run from the project root
-with the venv active (``python reports/probes/<name>.py``).
+decided it. The probe scripts are committed under ``scripts/probes/`` and run from the project root
+with the venv active (``python scripts/probes/<name>.py``).
 
 Transient step
 --------------
@@ -17,7 +17,7 @@ expected output transition / 50. We use the expected output transition / 50 alon
 breakpoints, and every measured figure is a crossing of the output, so the input slew does not need to
 set the step.
 
-``python reports/probes/tmax_rule.py`` was run at commit 875e080 (tt, plain) at the four corners of the
+``python scripts/probes/tmax_rule.py`` was run at commit 875e080 (tt, plain) at the four corners of the
 kit's grid:
 
 * The largest difference between the two rules was 0.53 ps on a 973 ps delay (clkinv_4, 0.01 ns,
@@ -173,7 +173,8 @@ Output current vectors
 A vector (architecture, section 3, "CCS driver") starts at the last zero of charge before the last
 crossing of the 1 % fraction, so the Miller bump is not in it and its integral is still the edge's
 whole charge. The compressed waveform keeps the bump's points and charge for release 2. The other
-points are the times of the 25 charge fractions and the vector's end. Where a trapezoid over two
+points are the times of the 25 charge fractions and the vector's end. Each fraction's time is its
+last upward crossing, so a glitch before the edge does not move it. Where a trapezoid over two
 neighbouring points misses the charge of that interval by more than 0.2 % of the edge's net charge,
 the midpoint of the interval is added (``snapccs/ccs.py``, ``refine``). Times and currents are rounded
 to six significant digits before the currents are scaled to the charge, so the written numbers are
@@ -299,7 +300,7 @@ mux2_1 A0 and A1. The slower state by delay was not always the slower by transit
 stage saw an optimistic slew. Where the delay-slowest state changed between grid points, near 5 fF at
 large input slews, the written transition stepped, and interpolation missed the slowest state there
 by 6.4 times the widening target with the load axis full. The points where those tables missed now
-hold within a quarter of the bound in each group (``python reports/probes/mux2_1_off_grid.py`` at
+hold within a quarter of the bound in each group (``python scripts/probes/mux2_1_off_grid.py`` at
 commit 0e2c807, on the library that ``make lib`` wrote at that commit):
 
 .. list-table::
@@ -344,7 +345,7 @@ one group an arc to 11.77 % (limit 25 %). The group of a21oi_2 B1 with A1,A2 = 0
 23.5 % on its own, while the group with 10, the slowest, has 5.2 %, so the kit's one table is close
 to the slowest state (``reports/reference_hd_plain.md``).
 
-``reports/probes/a21oi_2_b1_states.py`` prints the 50 % delays of a21oi_2 B1->Y on both output
+``scripts/probes/a21oi_2_b1_states.py`` prints the 50 % delays of a21oi_2 B1->Y on both output
 edges in each of the three states, at 0.1 ns into the arc's largest and 4th load. It gave 772.8,
 1037.7 and 1056.9 ps for Y rising into 0.128 pF (A1,A2 = 00, 01, 10), and
 ``tests/test_characterise.py::test_a21oi_2_b1_writes_each_of_three_states_in_its_own_group`` holds the
@@ -361,10 +362,47 @@ and a21oi_2 (through B1, A1 and A2) are receivers too. mux2_1 S is left out of t
 its two timing groups from one pin would each be timed by OpenSTA while ngspice, in one side state,
 switches only one of them. ``sta/paths.tcl`` times the design with one delay calculator a process
 and prints arrival and slew at every cell pin. The ngspice deck of each path (``snapccs/decks/paths.sp``)
-is built from the same three files and the kit's plain netlists and runs through the session runner
-and cache. The check fails on any error, warning, crash or unread line, and on an arrival more than
+is built from the same three files and the flavour's netlists and runs through the session runner
+and cache. The path runs of both flavours go to one pool, so that no core idles at the tail of the
+first flavour. The check fails on any error, warning, crash or unread line, and on an arrival more than
 10 % off ngspice under ``dmp_ceff_elmore`` or ``ccs_ceff``. The other calculators and every slew are
 reported.
+
+A path run has a maximum step of its own (``TMAX_NS`` in ``snapccs/paths/deck.py``, 2 ps). It is the
+largest step whose arrival and slew at every judged pin, on both edges and in both flavours, lie within
+0.5 % of a run at a fifth of that step. The 0.5 % is a twentieth of the 10 % that the paths are gated
+at. The tables are held to 5 % or 2 ps and take their step from the output slew instead, and at their
+step of 0.5 ps a path run took about 13 core-seconds. The step was chosen by ``python
+scripts/probes/path_step.py --steps 10 5 2 1`` at commit 6bdfb00, with the 64 path decks of both
+flavours (the transient time is the summed ngspice time of the 64 runs at the step itself):
+
+.. list-table::
+   :header-rows: 1
+
+   * - step (ps)
+     - worst difference against a fifth of the step
+     - at
+     - transient time (s)
+   * - 10
+     - 6.82 %
+     - in1, ``r1_1/Y`` rising slew
+     - 10.6
+   * - 5
+     - 2.49 %
+     - in4, ``r4_1/X`` falling slew
+     - 16.5
+   * - 2
+     - 0.432 %
+     - in4, ``r4_1/X`` falling slew
+     - 41.9
+   * - 1
+     - 0.173 %
+     - in18, ``r18_1/Y`` falling slew
+     - 74.6
+
+Against OpenSTA the gated figures moved by at most 0.3 of a percentage point from the 0.5 ps step to
+the 2 ps step, and the worst arrival of each gated calculator stayed where it was
+(``reports/sta_paths_plain.md``, ``reports/sta_paths_extracted.md``).
 
 A multi-input instance has its side inputs on ports of their own, with no input delay. OpenSTA 3.1
 still gives such a port an unclocked arrival of 0, so each side port also gets ``set_false_path
@@ -382,7 +420,7 @@ and otherwise once per state with a ``when`` that holds in that state alone. Ope
 condition with ``*`` for AND (``!A1*A2``), so the check compares truth tables, not text.
 
 Case analysis is never set on the side inputs of a multi-state arc, because OpenSTA then keeps the
-slew of groups whose ``when`` is false. ``reports/probes/conditional_groups.py`` shows it. It copies
+slew of groups whose ``when`` is false. ``scripts/probes/conditional_groups.py`` shows it. It copies
 the written library and replaces the a21oi_2 B1->Y groups with three copies of the ``!A1&!A2`` group
 under the three ``when`` strings. In ``!A1&A2`` ``cell_rise`` is scaled by 1.3 and the
 ``output_current_rise`` vectors are moved so that their 50 % point comes 30 % later. In ``A1&!A2``
@@ -390,7 +428,7 @@ under the three ``when`` strings. In ``!A1&A2`` ``cell_rise`` is scaled by 1.3 a
 equal charge. The vectors are edited too, because ``ccs_ceff`` takes delay and slew from them. B1
 falls at 1.0 ns with a 0.1 ns transition into a 100 ohm, 12 fF pi segment and a clkinv_4, and the
 arrival and slew of Y rising are read with ``get_property`` (no ``report_dcalc``). The figures below
-are from ``python reports/probes/conditional_groups.py`` at commit 0e2c807, on the library that
+are from ``python scripts/probes/conditional_groups.py`` at commit 0e2c807, on the library that
 ``make lib`` wrote at that commit.
 
 .. list-table::
@@ -501,12 +539,38 @@ and ended normally with ``TERM=xterm`` (``tests/test_mapping.py::test_committed_
 Model loading and pipe mode
 ---------------------------
 
-Every ngspice process loads the kit's device models once (``.lib .../combined/sky130.lib.spice tt``),
-with the settings of the kit's ``combined/spinit`` (``set ngbehavior=hsa``, ``set ng_nomodcheck``) in
-the ``.spiceinit`` of the run folder. A load takes 6 to 7 s, because ngspice reads every ``.include``
-of all 19 sections of ``sky130.lib.spice`` before it keeps section ``tt`` (``models_fet.spice`` is
-opened 19 times, about 38 MB of the 55 MB read). No ngspice variable, option or flag changes this. The
-files of the ``tt`` section alone load in about 0.3 s, but the deck keeps the kit's ``.lib`` line.
+Every ngspice process loads the kit's device models once, with the settings of the kit's
+``combined/spinit`` (``set ngbehavior=hsa``, ``set ng_nomodcheck``) in the ``.spiceinit`` of the run
+folder. ngspice 45 reads every ``.include`` of all 19 sections of ``sky130.lib.spice`` before it keeps
+the one a ``.lib`` line names (``models_fet.spice`` is opened 19 times, about 38 MB of the 55 MB read),
+and no ngspice variable, option or flag changes this. A deck therefore includes a section file instead.
+
+``snapccs models`` (``make models``, run before any ngspice or signoff run) and every characterisation
+write ``build/models/<process>.spice`` from the kit (``snapccs/kit.py``, ``section_text`` and
+``write_section``). It holds the section's own five ``.param`` lines and 13 ``.include`` lines, with
+each path made absolute. Any other card in the section is refused with its line, a nested ``.lib``
+among them, because leaving it out would change the models. So are a missing section and an include
+that does not exist. The file is written through a temporary file and a rename, and only when its text
+changes, so an ngspice process that is reading it never sees it half written. It is never committed.
+
+A deck holds the line ``.include "$MODELS/tt.spice"``, and ``$MODELS`` is replaced by the absolute
+folder only when the deck is written for ngspice (``snapccs/spice.py``, ``runnable``). The deck text,
+and so every cache key, is then the same at any project root, which the fault copies of signoff rely
+on. The key holds the section file's text, with the kit's folder written as ``$PDK_ROOT``, and the
+bytes of every file that it includes, followed recursively (``snapccs/cache.py``, ``models_hash``).
+A model file revised in place therefore changes every key.
+
+The two forms were compared as follows:
+
+* ``tests/test_spice.py::test_section_file_gives_the_figures_of_the_kit_lib_line`` runs one clkbuf_1
+  point through the section file and through ``.lib .../sky130.lib.spice tt``. Every reduced figure
+  is equal, and only ngspice's own timing differs. A clkinv_4 point took 1.0 s through the section
+  file and 5.8 s through the ``.lib`` line, wall time of a whole batch run on this machine.
+* ``make lib`` at commit 6bdfb00 (8 workers, cold cache, other tests running on two of the eight
+  cores, as during the earlier run) wrote both libraries equal to those of
+  ``make lib`` at commit baac44d apart from the commit in their header, and ``build/summary.json``
+  equal in every timing group. The summed model loading fell from 341.8 s over 47 processes to
+  13.9 s over 46, and the wall time of the characterisation from 271.6 s to 209.5 s.
 
 A worker therefore keeps one ``ngspice -p`` process per deck (one deck per arc and side state) and
 writes each point's commands to its standard input (``snapccs/spice.py``, ``PipeSession``). A point ends with an ``echo``

@@ -11,7 +11,7 @@ from ..spice import SpiceError
 from .cases import Design, PathsError, arc_of, side_states
 
 TW_NS = 3.0                    # input held high at least this long
-TMAX_NS = 0.0005               # transient step
+TMAX_NS = 0.002                # largest step within 0.5 % of a fifth of it
 SETTLE_TOL = 1e-3              # every pin settled within 0.1 % of the swing at each window's end
 
 

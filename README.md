@@ -3,8 +3,9 @@
 snapccs characterises sky130_fd_sc_hd standard cells in ngspice and writes Liberty that OpenSTA and
 Yosys read: NLDM tables (`cell_rise/fall`, `rise/fall_transition`) and CCS driver and receiver models
 (`output_current_rise/fall`, `receiver_capacitance1/2_rise/fall`) for the same arcs. The kit
-(`$PDK_ROOT/sky130A`) is read at run time; nothing of it is committed, and no number of a shipped table is copied. The
-models are then played back in ngspice and held to the transistors.
+(`$PDK_ROOT/sky130A`) is read at run time; nothing of it is committed, and no number of a shipped table is copied.
+Every table is held to fresh ngspice runs at points it never saw, and OpenSTA times short RC paths on the
+library against ngspice. Playing the CCS models back in ngspice is not built yet (`signoff/pending`).
 
 ## Set-up on a fresh machine
 
@@ -20,6 +21,10 @@ own configuration.
 | --- | --- | --- | --- |
 | plain | the kit's SPICE subcircuits, as they are | `signoff/hd_plain.toml` | 25 % |
 | extracted | Magic 8.3 on the kit's layouts, capacitance only (`build/extracted/<cell>.spice`) | `signoff/hd_extracted.toml` | 10 % |
+
+Every deck includes the kit's device models through `build/models/tt.spice`, which holds the `.param`
+and `.include` lines of section `tt` of `sky130.lib.spice` with absolute paths (`make models`), because
+ngspice reads all 19 sections of that file to keep one.
 
 `make check` runs, in order: the extraction and the characterisation (`make lib`; the tests read its
 libraries and cache), the gate on the unseen sample of every timing group (`make unseen`), the timed
@@ -40,6 +45,8 @@ the rate.
 
 ## Other targets
 
+    make models    # build/models/tt.spice, the kit's tt section that every deck includes; written
+                   # only when its text changes, before any ngspice or signoff run
     make extract   # Magic's extraction of every cell into build/extracted/, checked against the kit's
                    # transistors device by device; writes build/extraction.md
     make grids     # widens every timing group's grid and writes configs/grids/<flavour>.toml (committed)
@@ -47,14 +54,16 @@ the rate.
     make unseen    # fails when a written timing group misses 5 % or 2 ps at a point of its unseen
                    # sample (build/summary.json)
     make paths     # OpenSTA times tests/cases/paths/ with every delay calculator against ngspice, on
-                   # each flavour's Liberty and netlists; fails on an error, warning or crash, or an
-                   # arrival 10 % off under dmp_ceff_elmore or ccs_ceff (build/sta_paths_<flavour>.md)
+                   # each flavour's Liberty and netlists, the ngspice runs of all flavours in one pool;
+                   # fails on an error, warning or crash, or an arrival 10 % off under dmp_ceff_elmore
+                   # or ccs_ceff (build/sta_paths_<flavour>.md)
     make map       # Yosys maps tests/cases/yosys/adder_select.v onto each Liberty with abc -liberty
                    # (build/yosys/<flavour>/); fails on an error, a warning or a cell outside the Liberty
     make sample    # the committed sample lib/ (clkbuf_1), from the cache
     make report    # histograms per timing group of the error against the kit, after make signoff,
                    # the timed paths for each flavour, and the extraction's report (reports/)
-    make bench     # .ci/run in a clean clone on all cores and on CPUs 0 and 1, in reports/performance.md
+    make bench     # .ci/run in a clean clone on all cores and on CPUs 0 and 1, with the time of each
+                   # stage of make check, in reports/performance.md
     make release   # signoff run --release; refused while signoff/pending holds a row
     make test      # pytest only
     make pending   # prints signoff/pending and judges its rows
@@ -71,7 +80,8 @@ the rate.
 | `signoff/` | `<name>.toml`, `<name>.limits.toml` (locked copies), `pending` |
 | `sta/`, `yosys/` | OpenSTA Tcl (`read_lib.tcl`, `paths.tcl`) and the mapping script |
 | `tests/` | pytest; `tests/cases/` the inputs the tests and the timed paths read |
-| `reports/` | short reports and small plots, each naming the command and commit that made it; `reports/probes/` the probe scripts the method notes cite |
+| `reports/` | short reports and small plots, each naming the command and commit that made it |
+| `scripts/probes/` | the probe scripts the method notes cite, run from the project root |
 | `doc/` | `design_review.rst` (every review finding and what holds it), `method.rst` (method notes) |
 | `lib/` | small committed Liberty samples |
 
@@ -92,7 +102,7 @@ The modules import one way, from the command line down to the kit and ngspice.
 | `reduce`, `measure`, `ccs` | a transient's waveforms to delays, slews, charges and CCS vectors |
 | `liberty` | the Liberty writer and the one reader of written Liberty |
 | `extract`, `devices` | Magic runs, their cache and the flavour's netlists; the transistor check of an extraction |
-| `project`, `kit`, `logic`, `model` | configuration and commit, the kit reader, cell functions, data types |
+| `project`, `kit`, `logic`, `model` | configuration and commit, the kit reader and the device models' section file, cell functions, data types |
 | `paths/` | timed paths: `cases`, `deck`, `opensta`, `judge`, `report` |
 | `mapping`, `report`, `perf`, `unseen`, `pending` | Yosys mapping, histograms, `make bench`, the unseen gate, the pending list |
 
