@@ -459,13 +459,13 @@ def section_text(models_path: Path, section: str, pdk: Path | None = None) -> st
     if len(starts) != 1:
         raise KitError(f"{models_path}: section {section} {'not found' if not starts else 'defined twice'}")
     where = f"{models_path}, section {section}"
-    kept = []
+    kept, name = [], ""
     for number in range(starts[0] + 1, len(lines)):
         line = lines[number].strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
-            if not kept or not kept[-1].startswith(".param"):
+            if name != "param":
                 raise KitError(f"{where}, line {number + 1}: a continuation of no .param line")
             kept.append(line)
             continue
@@ -507,6 +507,7 @@ def write_section(models_path: Path, section: str, out: Path, pdk: Path | None =
     handle, temporary = tempfile.mkstemp(dir=out.parent, prefix=f".{out.name}.")
     try:
         with os.fdopen(handle, "w") as file:
+            os.fchmod(file.fileno(), 0o644)
             file.write(text)
         os.replace(temporary, out)
     except BaseException:

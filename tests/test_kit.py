@@ -343,14 +343,21 @@ def made_models(tmp_path, section: str) -> Path:
     (tmp_path / "sub" / "a.spice").write_text(".param made_a=1\n")
     top = tmp_path / "top.lib"
     top.write_text(f"* made-up device models\n.lib ss\n.include \"nowhere.spice\"\n.endl ss\n"
-                   f".LIB tt\n.param made=1\n+ other=2\n\n* models\n{section}.endl tt\n")
+                   f".LIB tt\n.param made=1\n+ other=2\n+ third=3\n* models\n{section}.endl tt\n")
     return top
 
 
 def test_section_file_follows_its_own_section_only(tmp_path):
     top = made_models(tmp_path, '.inc "sub/a.spice"\n')
     text = kitmod.section_text(top, "tt")
-    assert text.splitlines()[1:] == [".param made=1", "+ other=2", f'.include "{tmp_path / "sub" / "a.spice"}"']
+    assert text.splitlines()[1:] == [".param made=1", "+ other=2", "+ third=3",
+                                     f'.include "{tmp_path / "sub" / "a.spice"}"']
+
+
+def test_section_file_refuses_a_continuation_of_an_include(tmp_path):
+    top = made_models(tmp_path, '.include "sub/a.spice"\n+ more\n')
+    with pytest.raises(KitError, match=r"line 11: a continuation of no \.param line"):
+        kitmod.section_text(top, "tt")
 
 
 def test_section_file_names_a_missing_section(tmp_path):
