@@ -484,7 +484,7 @@ project's test command.
        assertions of ``tests/test_devices.py`` could not fail.
      - medium
      - A test for each, shown to fail on its mutant in a scratch copy and to pass on the code.
-     - ``tests/test_devices.py::test_other_length_fails``,
+     - ``tests/test_devices.py::test_other_width_or_length_fails[length]``,
        ``tests/test_devices.py::test_port_capacitance_by_hand``,
        ``tests/test_extract.py::test_magic_run_that_prints_an_error_fails_though_it_exits_0_and_writes_the_netlist``,
        ``tests/test_extract.py::test_extraction_key_follows_the_module_that_edits_magic_output``,

@@ -313,7 +313,7 @@ def plan(jobs: list[ArcJob], processes_per_deck: int) -> dict:
 
 
 def check_caps(p: dict, transients: int, processes: int) -> None:
-    """Raise SystemExit when the plan exceeds the configuration's caps on transients or processes."""
+    """Raise SystemExit when the counted transients or processes exceed the configuration's caps."""
     if p["transients"] > transients:
         raise SystemExit(f"snapccs plan: {p['transients']} transients exceed the cap {transients}")
     if p["processes"] > processes:

@@ -111,22 +111,13 @@ def test_drain_source_order_and_internal_names_do_not_matter():
     assert compare(read(KIT), read(renamed)) == []
 
 
-def test_other_width_fails():
-    problems = compare(read(KIT), read(MAGIC.replace("w=0.52 l=0.15", "w=0.42 l=0.15", 1)))
+@pytest.mark.parametrize("width, length", [("0.42", "0.15"), ("0.52", "0.18")], ids=["width", "length"])
+def test_other_width_or_length_fails(width, length):
+    problems = compare(read(KIT), read(MAGIC.replace("w=0.52 l=0.15", f"w={width} l={length}", 1)))
     assert problems == [
         "kit device X0 sky130_fd_pr__nfet_01v8 W=0.52u L=0.15u (gate A, drain/source VGND/internal, body VNB)"
         " is missing from the extraction",
-        "extracted device X1 sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u (gate A, drain/source VGND/internal,"
-        " body VNB) is not in the kit",
-    ]
-
-
-def test_other_length_fails():
-    problems = compare(read(KIT), read(MAGIC.replace("w=0.52 l=0.15", "w=0.52 l=0.18", 1)))
-    assert problems == [
-        "kit device X0 sky130_fd_pr__nfet_01v8 W=0.52u L=0.15u (gate A, drain/source VGND/internal, body VNB)"
-        " is missing from the extraction",
-        "extracted device X1 sky130_fd_pr__nfet_01v8 W=0.52u L=0.18u (gate A, drain/source VGND/internal,"
+        f"extracted device X1 sky130_fd_pr__nfet_01v8 W={width}u L={length}u (gate A, drain/source VGND/internal,"
         " body VNB) is not in the kit",
     ]
 
