@@ -218,9 +218,10 @@ project's test command.
      - Built: pipe mode with ``alter`` (bit for bit the values a ``reset`` gives), one deck per arc
        and side state, each side level on its own DC source in the deck, largest first. ``tests/test_spice.py::test_alter_sets_the_values_that_alterparam_and_reset_set``,
        ``tests/test_spice.py::test_batch_and_pipe_mode_give_identical_figures``. ``make bench`` at
-       commit 0e2c807 (seven cells, 17 decks) measured 1.25 on 8 cores and 1.18 on 2, so the pending row
-       ``brief:budget:overhead-ratio`` stands with its cause ("snapccs: method notes", section "Model
-       loading and pipe mode").
+       commit 0e2c807 (seven cells, 17 decks) measured 1.25 on 8 cores and 1.18 on 2, and at commit
+       fe058cb (both flavours, 34 decks) 1.31 and 1.33. With the section file of the device models, at
+       commit af2206c, it measured 1.12 and 1.13, within the budget of 1.2
+       (``reports/performance.md``).
    * - C3, the cut tried is not the cut the plan names
      - clkbuf_1 at 0.5 fF and 10 ps, rising. The output rises to +22 mV, dips to -279 mV at
        127.3 ps, and the charge is zero again at 133.4 ps, where the current is 84 % of its peak. A cut
@@ -464,16 +465,19 @@ project's test command.
      - ``tests/test_spice.py::test_section_file_gives_the_figures_of_the_kit_lib_line`` (second
        simulation), ``tests/test_kit.py::test_section_file_names_a_missing_section``,
        ``tests/test_kit.py::test_section_file_names_a_missing_include``,
-       ``tests/test_kit.py::test_section_file_refuses_a_card_it_would_drop``, and the figures of
-       ``reports/performance.md``.
+       ``tests/test_kit.py::test_section_file_refuses_a_card_it_would_drop``. ``make bench`` at commit
+       af2206c: a clean-clone CI of 18.5 min on CPUs 0 and 1 and 6.8 min on 8 cores, with 13.1 s of
+       model loading in 39 characterisation processes on 2 cores (``reports/performance.md``).
    * - baac44d, the path runs
      - Each of the 64 path runs took about 13 core-seconds at a step chosen for the tables' 5 % or
        2 ps, and the two flavours ran one after the other.
      - medium
      - The step is the largest whose arrival and slew at every pin lie within 0.5 % of a run at a
        fifth of it, and both flavours run in one pool.
-     - ``scripts/probes/path_step.py`` (method notes, "Timed paths in OpenSTA"), and the figures of
-       ``reports/performance.md``.
+     - ``scripts/probes/path_step.py`` at commit 6bdfb00 chose 2 ps (method notes, "Timed paths in
+       OpenSTA"). ``make bench`` at commit af2206c: the timed paths took 1.2 min on CPUs 0 and 1
+       (``reports/performance.md``), and both flavours pass the 10 % gate
+       (``reports/sta_paths_plain.md``, ``reports/sta_paths_extracted.md``).
    * - baac44d, mutants that survived
      - Of 65 planted bugs the unit tests caught 52: a device check without its length comparison, a
        capacitor between two ports counted on one, a Magic error with exit 0, the extraction key

@@ -371,8 +371,9 @@ reported.
 A path run has a maximum step of its own (``TMAX_NS`` in ``snapccs/paths/deck.py``, 2 ps). It is the
 largest step whose arrival and slew at every judged pin, on both edges and in both flavours, lie within
 0.5 % of a run at a fifth of that step. The 0.5 % is a twentieth of the 10 % that the paths are gated
-at. The tables are held to 5 % or 2 ps and take their step from the output slew instead, and at their
-step of 0.5 ps a path run took about 13 core-seconds. The step was chosen by ``python
+at. The path runs used to take a fixed step of 0.5 ps, sized like the tables' steps for their 5 % or
+2 ps, and a path run then took about 13 core-seconds with its model load (the review at commit
+baac44d). The step was chosen by ``python
 scripts/probes/path_step.py --steps 10 5 2 1`` at commit 6bdfb00, with the 64 path decks of both
 flavours (the transient time is the summed ngspice time of the 64 runs at the step itself):
 
@@ -632,8 +633,10 @@ worker holds can start. Only a program on several decks (the timed paths) can ge
 deck is never loaded twice by one worker, and ``snapccs plan`` counts at most 4 processes a deck.
 
 ``make bench`` runs ``.ci/run`` in a clean clone with an empty HOME, once on every core and once on
-CPUs 0 and 1, and writes ``reports/performance.md``. The run recorded there took clean clones of commit
-fe058cb: seven cells in both netlist flavours, 34 decks, committed grids and 4957 transients.
+CPUs 0 and 1, and writes ``reports/performance.md``. ``make check`` prints the start time of each of its
+stages, and the report splits the run by them. The run recorded there took clean clones of commit
+af2206c: seven cells in both netlist flavours, 34 decks, committed grids, 4957 transients and 64 path
+transients at the 2 ps step.
 
 .. list-table::
    :header-rows: 1
@@ -641,43 +644,37 @@ fe058cb: seven cells in both netlist flavours, 34 decks, committed grids and 495
    * - run
      - clean-clone CI
      - characterisation
-     - processes
+     - model loads (characterisation, paths)
+     - summed model loading
      - transients
-     - model loading
-     - reading and reduction
      - overhead ratio
      - peak memory a worker
    * - 8 cores, 8 workers
-     - 18.5 min
-     - 440.1 s
-     - 47
-     - 2679.5 s
-     - 525.6 s
-     - 276.5 s
-     - 1.31
+     - 6.8 min
+     - 209.3 s
+     - 46, 64
+     - 14.8 s, 21.1 s
+     - 1493.4 s
+     - 1.12
      - 3 x 80 MB
    * - 2 cores, 2 workers
-     - 46.0 min
-     - 1645.0 s
-     - 41
-     - 2477.9 s
-     - 414.2 s
-     - 241.8 s
-     - 1.33
-     - 3 x 84 MB
+     - 18.5 min
+     - 882.0 s
+     - 39, 64
+     - 13.1 s, 23.2 s
+     - 1565.0 s
+     - 1.13
+     - 3 x 82 MB
 
-CI runs on 2 cores, so the second run stands for CI. It took 46.0 min of the 60 min that a cold CI of
-every release built so far may take, and releases 2 and 3 must fit in the remaining 14 min. Beside the
-characterisation (27.4 min) the 2-core run spent 18.6 min on the venv, the extraction, the timed paths
-of both flavours (64 path transients at a 0.5 ps step), the mapping, pytest and signoff. The timed paths
-are the largest part of that, so they are the first place to look when a release needs the time. The
-plain flavour alone, at commit
+The 2-core run, which stands for CI, split as follows: install 1.0 min, extraction 0.1, characterisation
+14.8, timed paths 1.2, Yosys mapping under 0.1, pytest 1.1 and signoff 0.3. The same run at commit
+fe058cb took 46.0 min with 1645.0 s of characterisation, 414.2 s of model loading in 41 processes and
+an overhead ratio of 1.33. Both figures are now within the 30 min to which a cold CI is held while
+releases 2 and 3 are not built, which leaves them 11.5 min of that and 41.5 min of the 60 min budget
+on 2 cores. The section file took model loading from about 10 s to about 0.3 s a process, and with the path
+step a path run, its model load included, fell from about 13 core-seconds to about 1. The reading and reduction of
+each point's output in Python (``snapccs/reduce.py``, ``snapccs/measure.py``, about 25 ms a point) is
+now the largest cost beside the transients (128.1 s on 2 cores). The plain flavour alone, at commit
 dded49a, took 9.6 min on 8 cores and 22.5 min on 2. The widening, when it ran in every build, took 6688
 transients for the plain flavour (``make grids`` at commit 42a1df4: 454.8 s on 8 cores), and
 ``make grids`` now widens both flavours.
-
-The overhead ratio misses the budget of 1.2 on both runs, so the row ``brief:budget:overhead-ratio``
-of ``signoff/pending`` carries these figures. A deck runs about 150 transients, so its model load
-(6 to 7 s) and the reading and reduction of each point's output in Python (``snapccs/reduce.py``,
-``snapccs/measure.py``, about 50 ms a point), which takes cores from the transients, weigh more. With
-the widening in every build (commit 0e2c807) the ratios were 1.25 and 1.18.
