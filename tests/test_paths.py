@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from snapccs import characterise, spice
+from snapccs import characterise, cli, spice
 from snapccs.decks import TD, Deck, Point
 from snapccs.grid import bilinear
 from snapccs.kit import Kit
@@ -667,3 +667,10 @@ def test_combine_runs_gives_a_held_instance_no_side_state_record(design, kit):
     assert deck.meta["side"]["held"]
     pins = {name: {edge: {"arrival": 0.1, "slew": 0.05} for edge in EDGES} for name, _, _, _ in deck.meta["pins"]}
     assert combine_runs([deck], [{"pins": pins}]) == (pins, [])
+
+
+def test_paths_refuse_a_flavour_the_configuration_lacks(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(SystemExit) as e:
+        cli.main(["paths", "--flavours", "plain", "madeup"])
+    assert e.value.code == "snapccs: flavour madeup is not in [library] flavours"

@@ -47,12 +47,9 @@ def main(args) -> int:
             cases.write_cases(specs, cells, folder)
             print(f"wrote {cases.CASES}/paths.v, paths.spef and paths.sdc")
             return 0
-        flavours = args.flavours or cfg["library"]["flavours"]
-        unknown = [name for name in flavours if name not in cfg["library"]["flavours"]]
-        if unknown:
-            raise cases.PathsError(f"{', '.join(unknown)} not in [library] flavours of {args.config}")
         # the path decks take no table grid, so the committed grids are not read
-        setups = [characterise.Setup(cfg, root, flavour, committed=False, build=build) for flavour in flavours]
+        setups = [characterise.Setup(cfg, root, flavour, committed=False, build=build)
+                  for flavour in args.flavours or cfg["library"]["flavours"]]
         design = cases.read_cases(folder)
         spice_decks = {setup.flavour: [d for port in design.ports
                                        for d in deck.path_decks(design, port, kit, header_corner, setup.corner,
