@@ -124,6 +124,21 @@ def report(runs: list[tuple[str, dict]], command: str, commit: str, date: str) -
     return "\n".join(lines) + "\n"
 
 
+GROUP_KEYS = ("cell", "arc", "sense", "when", "slews", "loads", "grid")
+
+
+def slim(summary: dict) -> dict:
+    """A run's summary with only the group figures that the report prints, so that build/bench.json
+    stays under the 100 kB that any file under build/ but Liberty may take."""
+    flavours = {name: {"bound": data["bound"],
+                       "groups": [{**{key: group[key] for key in GROUP_KEYS if key in group},
+                                   "unseen": {table: {"bound_used": found["bound_used"]}
+                                              for table, found in group["unseen"].items()}}
+                                  for group in data["groups"]]}
+                for name, data in summary["flavours"].items()}
+    return {**summary, "flavours": flavours}
+
+
 def ci_run(root: Path, cores: tuple | None) -> dict:
     """.ci/run in a clean clone of HEAD with an empty HOME, limited to cores if given: the summary of
     its characterisation with the wall time of the whole run."""
@@ -152,7 +167,7 @@ def ci_run(root: Path, cores: tuple | None) -> dict:
                              f"({found.get('transients')} transients, {found.get('cached')} from the cache)")
     split = stages((work / "ci.log").read_text(), epoch)
     shutil.rmtree(work)
-    return {**summary, "ci_seconds": seconds, "stages": split, "paths": paths, "commit": commit,
+    return {**slim(summary), "ci_seconds": seconds, "stages": split, "paths": paths, "commit": commit,
             "date": datetime.date.today().isoformat()}
 
 
@@ -181,7 +196,7 @@ def main(args) -> int:
             runs.append((name, ci_run(root, limit)))
             # keep each run's figures, so that a later failure does not lose them
             kept.parent.mkdir(parents=True, exist_ok=True)
-            kept.write_text(json.dumps(runs, indent=1))
+            kept.write_text(json.dumps(runs, separators=(",", ":")))
     commit, date = run_commit(runs)
     command = "snapccs bench --report-only, from build/bench.json of make bench" if args.report_only else "make bench"
     text = report(runs, command, commit, date)

@@ -118,3 +118,17 @@ def test_runs_of_two_commits_or_none_cannot_be_reported(first, second):
 def test_runs_of_one_commit_name_it():
     runs = [("8 cores", {"commit": "abc", "date": "2026-01-01"}), ("2 cores", {"commit": "abc", "date": "2026-01-01"})]
     assert perf.run_commit(runs) == ("abc", "2026-01-01")
+
+
+def test_slim_summary_keeps_the_report_and_drops_the_sample_points():
+    unseen = {q: {"bound_used": used, "at": [0.1, 0.002], "written": 0.05, "simulated": 0.051}
+              for q, used in zip(QUANTITIES, (0.1, 0.25, 0.5, 0.987))}
+    group = {"part": "p", "cell": "sky130_fd_sc_hd__clkbuf_1", "arc": "A->X", "sense": "positive_unate",
+             "when": None, "state": "", "slews": 13, "loads": 10, "grid": "committed",
+             "sample": [[0.1, 0.002]] * 9, "unseen": unseen, "unseen_worst": 0.987}
+    full = {**SUMMARY, "flavours": {"plain": {"groups": [group], "bound": {"pct": 5.0, "ps": 2.0}}}}
+    slim = perf.slim(full)
+    assert "sample" not in slim["flavours"]["plain"]["groups"][0]
+    assert slim["flavours"]["plain"]["groups"][0]["unseen"]["cell_rise"] == {"bound_used": 0.1}
+    assert perf.report([("8 cores", slim)], "make bench", "abc", "2026-01-01") == \
+        perf.report([("8 cores", full)], "make bench", "abc", "2026-01-01")
