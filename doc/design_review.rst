@@ -455,6 +455,18 @@ project's test command.
        through a temporary file and a rename, and only when its text changes.
      - ``tests/test_kit.py::test_section_file_is_written_only_when_its_text_changes`` (a reader that
        opened the old file still reads all of it after a rewrite).
+   * - D3, table2d holds its border values
+     - Outside its table, ``table2d`` keeps its last output, so a source would carry current from the
+       start of the run.
+     - medium-high
+     - The table file holds zero columns before the first vector time and after the last, and rows
+       from -0.3 V to Vdd + 0.3 V. Beyond the family's voltages the slope dI/dV is cut to zero or
+       below, because the two nearest curves can lie microvolts apart and drove a 0.79 fF load to
+       -79 V.
+     - ``tests/test_source.py::test_table_is_zero_before_the_first_time_and_after_the_last``,
+       ``tests/test_source.py::test_beyond_the_points_the_source_never_pushes_away``,
+       ``tests/test_source.py::test_ngspice_table2d_plays_the_table``. The playback rows of
+       ``signoff/hd_plain.toml`` miss on six cells (method notes, "Playback and receiver benches").
    * - baac44d, model loading
      - A clean-clone CI on CPUs 0 and 1 took 44.6 min, of which roughly 9 min were about 105 model
        loads of 10 s each, because ngspice reads every section of ``sky130.lib.spice``.

@@ -57,13 +57,16 @@ def model_files(path: Path, section: str | None) -> list[Path]:
 
 
 def models_hash(section_file: Path, pdk: Path) -> str:
-    """Hash of a section file, with the kit's folder written as $PDK_ROOT, and of every file it includes,
-    so that a model file revised in place changes every key."""
+    """Hash of a section file's cards, with the kit's folder written as $PDK_ROOT, and of every file it
+    includes, so that a model file revised in place changes every key. Comment lines are left out,
+    because a bench writes the same cards from signoff's header under another title and must meet
+    the same cache entries."""
     try:
         text = section_file.read_text()
     except OSError as e:
         raise SpiceError(f"section file {section_file} can't be read: {e}") from e
-    h = hashlib.sha256(text.replace(str(pdk), "$PDK_ROOT").encode())
+    cards = [line.strip() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    h = hashlib.sha256("\n".join(cards).replace(str(pdk), "$PDK_ROOT").encode())
     for f in model_files(section_file, None)[1:]:
         h.update(f.name.encode())
         h.update(f.read_bytes())

@@ -37,11 +37,13 @@ class Setup:
     in the configuration or the kit raises SystemExit.
 
     With committed set, every timing group runs on its grid from the committed grid file plus its
-    unseen sample. Without it, every group widens the kit's grid.
+    unseen sample. Without it, every group widens the kit's grid. A bench passes the corner, the
+    section file and the netlist reader (cell -> ports, text) that signoff gives it.
     """
 
     def __init__(self, cfg: dict, root: Path, flavour: str | None = None, committed: bool = True,
-                 build: Path | None = None):
+                 build: Path | None = None, *, corner: Corner | None = None, models: Path | None = None,
+                 netlist=None):
         self.cfg = cfg
         self.root = root
         self.flavour = flavour or cfg["library"]["flavours"][0]
@@ -53,7 +55,8 @@ class Setup:
         try:
             self.kit = kitmod.Kit(cfg["kit"])
             c = cfg["corner"]
-            self.corner = Corner(name=c["name"], process=c["process"], vdd=float(c["vdd"]), temp=float(c["temp"]))
+            self.corner = corner or Corner(name=c["name"], process=c["process"], vdd=float(c["vdd"]),
+                                           temp=float(c["temp"]))
             shipped = {k.name: k for k in self.kit.shipped_corners()}
             if self.corner.name in shipped:
                 kit_corner = shipped[self.corner.name]
@@ -61,10 +64,10 @@ class Setup:
                         (self.corner.process, self.corner.vdd, self.corner.temp):
                     raise SystemExit(f"snapccs: corner {self.corner.name} is {kit_corner} in the kit, "
                                      f"the configuration says {self.corner}")
-            self.models = self.kit.write_models(self.corner.process, (build or root / "build") / "models")
+            self.models = models or self.kit.write_models(self.corner.process, (build or root / "build") / "models")
             self.header = self.kit.header(cfg["kit"]["header_corner"])
             self.cells = [self.kit.cell(cfg["kit"]["header_corner"], name) for name in cfg["library"]["cells"]]
-            self.netlist = flavour_netlist(self.kit, root, flavour_cfg)
+            self.netlist = netlist or flavour_netlist(self.kit, root, flavour_cfg)
             self.netlists = {c.name: self.netlist(c.name) for c in self.cells}
         except (kitmod.KitError, ExtractError) as e:
             raise SystemExit(f"snapccs: {e}")

@@ -24,7 +24,7 @@ class Point:
     tw: float              # ns, input held high
     tstop: float           # ns
     tmax: float            # ns, maximum step
-    kind: str = "arc"      # arc, calib or paths
+    kind: str = "arc"      # arc, calib, pin or paths
 
     def lines(self) -> list[str]:
         """The point's .control lines, without the wrdata path, which is not part of the cache key."""
@@ -133,6 +133,25 @@ def render_arc_deck(*, cell: str, flavour: str, corner, models: Path, netlist_te
     return Deck(cell=cell, flavour=flavour, corner=corner.name, text=text, input_node="a_in", output_node="y_out",
                 in_dir="rise", out_first=out_first, vdd=corner.vdd, meas=meas, meta={"side": dict(side)},
                 models=str(models))
+
+
+def render_pin_deck(arc_deck: Deck, *, corner, netlist_text: str, ports: list[str], related: str, pin: str,
+                    side: dict[str, int], supplies: dict[str, str], resistance: float) -> Deck:
+    """The deck of one arc's input pin driven through resistance (ohm) from the ramp, in one side
+    state, from pin.sp. The saves are the ramp, the pin, the output and the ramp's current."""
+    connections = {related: "a_in", pin: "y_out", **{p: f"s_{p.lower()}" for p in side}}
+    nodes = port_nodes(ports, supplies, connections, arc_deck.cell)
+    side_sources = "\n".join(f"vside_{p.lower()} s_{p.lower()} 0 {level * corner.vdd:.6g}"
+                             for p, level in sorted(side.items()))
+    saves = ("v(a_src)", "v(a_in)", "v(y_out)", "i(vin)")
+    text = (DECKS / "pin.sp").read_text().format(
+        cell=arc_deck.cell, corner=corner.name, process=corner.process, pin=related,
+        resistance=f"{resistance:.6g}", temp=f"{corner.temp:g}", td=f"{TD:g}", netlist=netlist_text.strip(),
+        vdd=f"{corner.vdd:g}", slew0="0.1n", tw0="1n", cl0="1f", ramp=RAMP, side_sources=side_sources,
+        ports=" ".join(nodes), out="y_out", saves=" ".join(saves))
+    return Deck(cell=arc_deck.cell, flavour=arc_deck.flavour, corner=corner.name, text=text, input_node="a_in",
+                output_node="y_out", in_dir="rise", out_first=arc_deck.out_first, vdd=corner.vdd, saves=saves,
+                meta={"side": dict(side), "resistance": resistance}, models=arc_deck.models)
 
 
 def render_path_deck(*, name: str, corner, netlists: list[str], port: str, sides: list[str],

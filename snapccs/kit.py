@@ -410,7 +410,9 @@ class Kit:
 # NETLISTS
 
 def subckt(path: Path, cell_name: str) -> tuple[list[str], str]:
-    """Ports and the `.subckt` .. `.ends` text of one cell in a SPICE file, unchanged."""
+    """Ports and the `.subckt` .. `.ends` text of one cell in a SPICE file, unchanged but for the
+    closing card, which is written `.ends <cell>`. The kit ends its cells with a bare `.ends` and
+    signoff's bench netlists with the name, and a deck must read the same from either."""
     key = _stat(path, "netlist")
     hit = _SPICE.get(str(path))
     if hit is None or hit[:2] != key:
@@ -427,7 +429,10 @@ def subckt(path: Path, cell_name: str) -> tuple[list[str], str]:
     next_subckt = _SUBCKT_RE.search(text, start + 1)
     if end is None or (next_subckt is not None and next_subckt.start() < end.start()):
         raise KitError(f"{path}: .subckt {cell_name} has no .ends")
-    body = text[start:end.end()]
+    closing = end.group(0).split()[1:2]
+    if closing and closing[0] != cell_name:
+        raise KitError(f"{path}: .subckt {cell_name} is closed by .ends {closing[0]}")
+    body = text[start:end.start()] + f".ends {cell_name}"
     card, _ = subckt_card(body.splitlines(), 0)
     ports = [word for word in card if "=" not in word]
     return ports, body
@@ -514,3 +519,37 @@ def write_section(models_path: Path, section: str, out: Path, pdk: Path | None =
         Path(temporary).unlink(missing_ok=True)
         raise
     return out
+
+
+def header_models(text: str, where: str) -> tuple[str, dict]:
+    """The section file text of a signoff bench header, and the header's corner cards
+    ({"temp", "vdd"}). The header holds a model section's .param and .include lines, which are kept
+    as section_text writes them, then `.option seed=`, `.temp` and `.param vdd=`. Any other card
+    raises KitError, because leaving it out would change what the bench simulates."""
+    kept, corner = [], {}
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        card = _CARD_RE.match(line)
+        name, rest = (card.group(1).lower(), (card.group(2) or "").strip()) if card else ("", "")
+        if name == "temp" and "temp" not in corner:
+            corner["temp"] = float(rest)
+        elif name == "param" and re.fullmatch(r"vdd\s*=\s*\S+", rest, re.I):
+            corner["vdd"] = float(rest.split("=", 1)[1])
+        elif name in ("option", "options") and re.fullmatch(r"seed\s*=\s*\d+", rest, re.I):
+            continue        # the decks hold no random source
+        elif name == "param":
+            kept.append(line)
+        elif name in ("include", "inc"):
+            path = Path(rest.strip("\"'"))
+            if not path.is_absolute() or not path.is_file():
+                raise KitError(f"{where}, line {number}: include {rest} is no file with an absolute path")
+            kept.append(f'.include "{path}"')
+        else:
+            raise KitError(f"{where}, line {number}: {line!r} is not a card the bench header may hold")
+    missing = [name for name in ("temp", "vdd") if name not in corner]
+    if missing or not kept:
+        raise KitError(f"{where}: no {' and no '.join(missing) or 'model'} card")
+    return "\n".join([f"* Device models of {where}, written by snapccs (snapccs/kit.py). Do not edit.",
+                      *kept, ""]), corner

@@ -8,7 +8,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from snapccs.ccs import SIGNIFICANT    # the vectors are rounded to the digits written here
-from snapccs.model import ArcTables, CellTables, Corner, Header, PinTables, Vector
+from snapccs.model import Arc, ArcTables, Cell, CellTables, Corner, Header, Pin, PinTables, Vector
 
 GENERATED_NOTE = "Generated file: do not edit; snapccs/liberty.py writes it"
 CCS_TEMPLATE = "ccs_1_1"                # vectors carry one slew, one load and their own times
@@ -469,3 +469,140 @@ def when_of(timing) -> str | None:
     """The when of a timing group read by read_back, or None."""
     value = timing["when"]
     return None if value is None else str(value).strip('"')
+
+
+# CELL READING
+
+class ReadError(ValueError):
+    """A written Liberty file that lacks a cell, or whose cell group cannot be read back."""
+
+
+def cell_text(text: str, cell: str) -> str:
+    """The text of one cell group of a library, found by its braces, so that liberty-parser reads a
+    few hundred kilobytes instead of the whole file."""
+    starts = [m for m in CELL_GROUP.finditer(text) if m.group(1) == cell]
+    if len(starts) != 1:
+        raise ReadError(f"cell {cell} is {'missing' if not starts else 'given twice'}")
+    begin = starts[0].start()
+    opening = text.index("{", starts[0].end())
+    depth = 0
+    for k in range(opening, len(text)):
+        if text[k] == "{":
+            depth += 1
+        elif text[k] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[begin:k + 1]
+    raise ReadError(f"cell {cell} has no closing brace")
+
+
+def _array(group, name: str, where: str) -> list:
+    try:
+        rows = group.get_array(name)
+    except Exception as e:      # liberty-parser raises bare exceptions on a garbled array
+        raise ReadError(f"{where}: {name} can't be read ({e})") from None
+    if rows is None or len(rows) == 0:
+        raise ReadError(f"{where}: {name} is missing")
+    return [[float(v) for v in r] for r in rows]
+
+
+def _vectors(group, where: str) -> list[Vector]:
+    out = []
+    for k, v in enumerate(group.get_groups("vector")):
+        place = f"{where} vector {k}"
+        reference = v["reference_time"]
+        if reference is None:
+            raise ReadError(f"{place}: reference_time is missing")
+        slew, load = _array(v, "index_1", place)[0], _array(v, "index_2", place)[0]
+        times, currents = _array(v, "index_3", place)[0], _array(v, "values", place)[0]
+        if len(slew) != 1 or len(load) != 1 or len(times) != len(currents):
+            raise ReadError(f"{place}: index_1, index_2 or values do not fit index_3")
+        out.append(Vector(slew=slew[0], load=load[0], reference_time=float(reference), times=times,
+                          currents=currents))
+    if not out:
+        raise ReadError(f"{where}: no vector")
+    return out
+
+
+def _receiver(group, pin: str, where: str) -> PinTables | None:
+    tables = {}
+    for name in RECEIVER_TABLES:
+        found = group.get_groups(name)
+        if len(found) > 1:
+            raise ReadError(f"{where}: {name} is given twice")
+        if found:
+            tables[name] = found[0]
+    if not tables:
+        return None
+    if len(tables) != len(RECEIVER_TABLES):
+        raise ReadError(f"{where}: receiver tables {', '.join(sorted(set(RECEIVER_TABLES) - set(tables)))} "
+                        "are missing")
+    index = [_array(t, "index_1", f"{where} {name}")[0] for name, t in tables.items()]
+    if any(i != index[0] for i in index):
+        raise ReadError(f"{where}: the receiver tables have different slews")
+    values = {name: _array(t, "values", f"{where} {name}")[0] for name, t in tables.items()}
+    if any(len(v) != len(index[0]) for v in values.values()):
+        raise ReadError(f"{where}: a receiver table does not fit its slews")
+    return PinTables(pin=pin, capacitance=math.nan, rise_capacitance=math.nan, fall_capacitance=math.nan,
+                     index_1=index[0], **values)
+
+
+def read_cell(path, cell: str) -> CellTables:
+    """One cell of a written library as the writer's model: every timing group with its NLDM tables,
+    vectors and own receiver tables, and every input pin's capacitances and receiver tables. The
+    cell's structure holds what the tables need (pins, arcs); area and pg_pins are not read."""
+    try:
+        text = Path(path).read_text()
+    except OSError as e:
+        raise ReadError(f"{path}: {e.strerror or e}") from None
+    try:
+        group = parse_liberty("library (read) {\n" + cell_text(text, cell) + "\n}").get_groups("cell")[0]
+    except ReadError as e:
+        raise ReadError(f"{path}: {e}") from None
+    except Exception as e:      # liberty-parser's own errors
+        raise ReadError(f"{path}: cell {cell} can't be parsed: {e}") from None
+    pins, arcs, receivers = [], [], []
+    for pin in group.get_groups("pin"):
+        name = name_of(pin)
+        direction = str(pin["direction"]).strip('"')
+        function = pin["function"]
+        pins.append(Pin(name=name, direction=direction,
+                        function=None if function is None else str(function).strip('"')))
+        where = f"{path}: {cell} pin {name}"
+        if direction == "input":
+            shell = pin.get_groups("receiver_capacitance")
+            tables = _receiver(shell[0], name, where) if len(shell) == 1 else None
+            if tables is None:
+                raise ReadError(f"{where}: receiver_capacitance is missing")
+            for attribute in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                if pin[attribute] is None:
+                    raise ReadError(f"{where}: {attribute} is missing")
+                setattr(tables, attribute, float(pin[attribute]))
+            receivers.append(tables)
+        for timing in pin.get_groups("timing"):
+            related = str(timing["related_pin"]).strip('"')
+            sense = str(timing["timing_sense"]).strip('"')
+            when = when_of(timing)
+            place = f"{where} timing {related}->{name} {sense}" + (f" when {when}" if when else "")
+            nldm = {}
+            for table in NLDM_TABLES:
+                found = timing.get_groups(table)
+                if len(found) != 1:
+                    raise ReadError(f"{place}: {table} is {'missing' if not found else 'given twice'}")
+                nldm[table] = found[0]
+            index_1 = _array(nldm["cell_rise"], "index_1", place)[0]
+            index_2 = _array(nldm["cell_rise"], "index_2", place)[0]
+            currents = {}
+            for table in ("output_current_rise", "output_current_fall"):
+                found = timing.get_groups(table)
+                if len(found) != 1:
+                    raise ReadError(f"{place}: {table} is {'missing' if not found else 'given twice'}")
+                currents[table] = _vectors(found[0], f"{place} {table}")
+            arc = Arc(related_pin=related, pin=name, timing_sense=sense,
+                      timing_type=str(timing["timing_type"]).strip('"'), index_1=index_1, index_2=index_2,
+                      when=when)
+            arcs.append(ArcTables(arc=arc, index_1=index_1, index_2=index_2,
+                                  **{t: _array(nldm[t], "values", f"{place} {t}") for t in NLDM_TABLES},
+                                  **currents, when=when, receiver=_receiver(timing, related, place)))
+    structure = Cell(name=cell, area=math.nan, footprint=None, pg_pins=[], pins=pins, arcs=[a.arc for a in arcs])
+    return CellTables(cell=structure, arcs=arcs, pins=receivers)

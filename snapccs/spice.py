@@ -328,3 +328,26 @@ def deck_id(deck) -> str:
     return h.hexdigest()[:12]
 
 
+
+
+# MODEL DECKS
+
+def run_deck(text: str, folder: Path, name: str, saves: list[str]):
+    """Run a deck that loads no device models in one `ngspice -b` process and return its time and saved
+    vectors. The deck's .control block must end with `wrdata {wrdata} <saves>`, which is filled in here.
+    Any error line, a missing output or a wrong column count raises SpiceError."""
+    tmp = prepare_run_dir(folder)
+    out = tmp / f"{name}.txt"
+    out.unlink(missing_ok=True)
+    deck_path = Path(folder) / f"{name}.sp"
+    deck_path.write_text(text.replace("{wrdata}", f"tmp/{name}.txt"))
+    proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True,
+                          errors="replace", stdin=subprocess.DEVNULL)
+    found = faults(proc.stdout + proc.stderr)
+    if proc.returncode != 0 or found or not out.is_file():
+        raise SpiceError(f"{deck_path}: ngspice (exit {proc.returncode}): "
+                         + ("; ".join(found[:3]) or "no output written"))
+    try:
+        return read_wrdata(out, len(saves))
+    finally:
+        out.unlink()

@@ -127,8 +127,8 @@ def test_cell_parses_its_own_group_only(kit, monkeypatch):
 def test_netlist_clkbuf_1(kit):
     ports, text = kit.netlist("sky130_fd_sc_hd__clkbuf_1")
     assert ports == ["A", "VGND", "VNB", "VPB", "VPWR", "X"]
-    assert text.startswith(".subckt sky130_fd_sc_hd__clkbuf_1 ") and text.rstrip().endswith(".ends")
-    assert text in kit.netlist_path.read_text()
+    assert text.startswith(".subckt sky130_fd_sc_hd__clkbuf_1 ") and text.endswith(".ends sky130_fd_sc_hd__clkbuf_1")
+    assert text.rsplit("\n", 1)[0] in kit.netlist_path.read_text()
 
 
 def test_cell_missing(kit):
@@ -314,7 +314,7 @@ def test_fixture_netlist():
     ports, text = kit.netlist("sky130_fd_sc_hd__madeup_1")
     assert ports == ["S", "R", "VGND", "VNB", "VPB", "VPWR", "X"]
     assert text.splitlines()[0] == ".subckt sky130_fd_sc_hd__madeup_1 S R VGND VNB VPB VPWR"
-    assert text.endswith(".ends\n") and text in kit.netlist_path.read_text()
+    assert text.endswith("\n.ends sky130_fd_sc_hd__madeup_1") and text.rsplit("\n", 1)[0] in kit.netlist_path.read_text()
     with pytest.raises(KitError, match=r"madeup_2 has no \.ends"):
         kit.netlist("sky130_fd_sc_hd__madeup_2")
     assert kit.netlist("sky130_fd_sc_hd__madeup_3")[0] == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
@@ -403,3 +403,54 @@ def test_section_file_is_written_only_when_its_text_changes(tmp_path):
         assert "made=1" in reader.read()
     assert "made=3" in out.read_text() and out.stat().st_ino != first.st_ino
     assert sorted(path.name for path in out.parent.iterdir()) == ["tt.spice"]
+
+
+def test_subckt_closing_card_names_the_cell(tmp_path):
+    bare = tmp_path / "bare.spice"
+    bare.write_text(".subckt made A Y\nr1 A Y 1k\n.ends\n")
+    named = tmp_path / "named.spice"
+    named.write_text("* the cells of a bench\n.subckt made A Y\nr1 A Y 1k\n.ends made\n")
+    assert kitmod.subckt(bare, "made") == kitmod.subckt(named, "made") == (["A", "Y"], ".subckt made A Y\nr1 A Y 1k\n.ends made")
+
+
+def test_subckt_closed_by_another_name_fails(tmp_path):
+    wrong = tmp_path / "wrong.spice"
+    wrong.write_text(".subckt made A Y\nr1 A Y 1k\n.ends other\n")
+    with pytest.raises(kitmod.KitError, match="closed by .ends other"):
+        kitmod.subckt(wrong, "made")
+
+
+HEADER = """* tt_025C_1v80
+.param MC_MM_SWITCH=0
+.include {models}
+.option seed=1
+.temp 25
+.param vdd=1.8
+"""
+
+
+def test_header_models_keeps_the_model_cards_and_reads_the_corner(tmp_path):
+    models = tmp_path / "models.spice"
+    models.write_text(".param made=1\n")
+    section, corner = kitmod.header_models(HEADER.format(models=models), "made header")
+    assert section.splitlines()[1:] == [".param MC_MM_SWITCH=0", f'.include "{models}"']
+    assert corner == {"temp": 25.0, "vdd": 1.8}
+
+
+@pytest.mark.parametrize("change, words", [
+    ((".temp 25\n", ""), "no temp"),
+    ((".param vdd=1.8\n", ""), "no vdd"),
+    ((".option seed=1\n", ".option reltol=1e-4\n"), "is not a card"),
+    ((".temp 25\n", ".temp 25\n.lib other.lib tt\n"), "is not a card"),
+])
+def test_header_models_refuses_a_missing_or_unknown_card(tmp_path, change, words):
+    models = tmp_path / "models.spice"
+    models.write_text(".param made=1\n")
+    text = HEADER.format(models=models).replace(*change)
+    with pytest.raises(kitmod.KitError, match=words):
+        kitmod.header_models(text, "made header")
+
+
+def test_header_models_refuses_a_missing_include(tmp_path):
+    with pytest.raises(kitmod.KitError, match="no file"):
+        kitmod.header_models(HEADER.format(models=tmp_path / "gone.spice"), "made header")

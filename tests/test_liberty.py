@@ -509,3 +509,34 @@ def test_garbled_header_and_generator_raise(tmp_path):
         render_library(make_header(), CORNER, [made_buffer()], "two\nlines")
     with pytest.raises(ValueError, match="form"):
         render_library(make_header(library="nokit"), CORNER, [made_buffer()], GENERATOR)
+
+
+# CELL READING
+
+def test_read_cell_gives_back_what_the_writer_wrote(tmp_path):
+    from snapccs.liberty import read_cell
+    path = write(tmp_path, [made_buffer(), made_and2(LOADS, LOADS)])
+    ct = read_cell(path, "madeand2_1")
+    want = made_and2(LOADS, LOADS)
+    assert [(at.arc.related_pin, at.arc.pin, at.when) for at in ct.arcs] == \
+        [(at.arc.related_pin, at.arc.pin, at.when) for at in want.arcs]
+    for got, made in zip(ct.arcs, want.arcs):
+        assert np.array_equal(got.cell_rise, six(made.cell_rise))
+        assert np.array_equal(got.index_2, six(made.index_2))
+        for edge in ("rise", "fall"):
+            for v, w in zip(getattr(got, f"output_current_{edge}"), getattr(made, f"output_current_{edge}")):
+                assert (v.slew, v.load) == (w.slew, w.load)
+                assert np.array_equal(v.times, six(w.times)) and np.array_equal(v.currents, six(w.currents))
+    for got, made in zip(ct.pins, want.pins):
+        assert got.pin == made.pin and got.capacitance == pytest.approx(made.capacitance, rel=1e-5)
+        assert np.array_equal(got.receiver_capacitance2_fall, six(made.receiver_capacitance2_fall))
+
+
+def test_read_cell_of_a_missing_or_garbled_cell_fails(tmp_path):
+    from snapccs.liberty import ReadError, read_cell
+    path = write(tmp_path, [made_buffer()])
+    with pytest.raises(ReadError, match="madeand2_1 is missing"):
+        read_cell(path, "madeand2_1")
+    path.write_text(path.read_text().replace("output_current_fall () {", "output_current_fall () {{", 1))
+    with pytest.raises(ReadError):
+        read_cell(path, "madebuf_1")

@@ -75,7 +75,7 @@ the rate.
 | --- | --- |
 | `snapccs/` | the package (below) |
 | `snapccs/decks/` | SPICE templates (`arc.sp`, `paths.sp`) and the Magic script (`extract.tcl`) |
-| `snapccs/bench/` | the commands signoff runs as `[[bench]]` (none yet) |
+| `snapccs/bench/` | the commands signoff runs as `[[bench]]`: `playback` (the CCS driver into unseen lumped loads) and `receiver` (C1/C2 against a resistor-driven pin), with `session` for what they share |
 | `configs/` | what to characterise: kit, cells, corner (TOML); `grids/` the committed grids |
 | `signoff/` | `<name>.toml`, `<name>.limits.toml` (locked copies), `pending` |
 | `sta/`, `yosys/` | OpenSTA Tcl (`read_lib.tcl`, `paths.tcl`) and the mapping script |
@@ -95,7 +95,8 @@ The modules import one way, from the command line down to the kit and ngspice.
 | `pool` | worker processes, each keeping one ngspice process a deck |
 | `spice` | ngspice I/O: batch and pipe sessions, output parsing |
 | `cache` | reduced points keyed by deck, point, code, ngspice and device models |
-| `decks` | `Point`, `Deck`, ramp time, port nodes, the arc and path deck renderers |
+| `decks` | `Point`, `Deck`, ramp time, port nodes, the arc, pin and path deck renderers |
+| `source` | the CCS driver as a current source I(t, V_out) and its `table2d` file |
 | `grid` | bilinear interpolation, widening, committed grid files, the unseen sample |
 | `states` | an arc's timing groups (side state and `when`), group names, a `when` read back |
 | `tables` | NLDM tables, CCS vectors and receiver tables from reduced points |
