@@ -111,8 +111,8 @@ sample: $(VENV)/.installed
 	$(VENV)/bin/snapccs characterise --config $(CONFIG) --flavours plain --cells sky130_fd_sc_hd__clkbuf_1 \
 	  --lib-out lib/sky130_fd_sc_hd__clkbuf_1__tt_025C_1v80.lib
 
-# The timed paths, and histograms per cell and arc of the reference errors from the last
-# `make signoff`, for each flavour.
+# The timed paths, and from the last `make signoff` of each flavour the histograms per cell and arc of
+# the reference errors and the CCS playback figures.
 report: $(VENV)/.installed
 	$(VENV)/bin/snapccs extract --config $(CONFIG) --report reports/extraction.md
 	$(MAKE) --no-print-directory paths PATHS_OUT=reports
@@ -121,6 +121,8 @@ report: $(VENV)/.installed
 	    --report-json build/signoff/hd_$$flavour/report.json --lib build/lib/$$flavour/$(LIB_NAME) \
 	    --out reports/reference_hd_$$flavour.md --plots reports/reference_hd_$$flavour/; \
 	done
+	$(VENV)/bin/python -m snapccs.bench.summary --spec $(foreach f,$(FLAVOURS),build/signoff/hd_$(f)/spec) \
+	  --out reports/playback.md --plots reports/playback/
 
 bench: $(VENV)/.installed
 	$(VENV)/bin/snapccs bench --config $(CONFIG) --out reports/performance.md

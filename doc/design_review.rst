@@ -465,8 +465,31 @@ project's test command.
        -79 V.
      - ``tests/test_source.py::test_table_is_zero_before_the_first_time_and_after_the_last``,
        ``tests/test_source.py::test_beyond_the_points_the_source_never_pushes_away``,
-       ``tests/test_source.py::test_ngspice_table2d_plays_the_table``. The playback rows of
-       ``signoff/hd_plain.toml`` miss on six cells (method notes, "Playback and receiver benches").
+       ``tests/test_source.py::test_ngspice_table2d_plays_the_table``,
+       ``tests/test_bench.py::test_ngspice_plays_a_charge_exact_vector_into_its_own_load_within_a_tenth_of_a_femtocoulomb``.
+   * - Playback between grid points
+     - The first playback source blended two slews at equal time after the reference time and drew
+       straight lines in V between the grid curves. Six of seven cells missed their playback rows, by up
+       to 25 times the bound in slew (clkbuf_8 falling at 1.244 ns into 0.93 fF).
+     - high
+     - Slews are blended at equal charge fraction, seven vectors blended in load join the family inside
+       the played load's interval, and the family is a monotone cubic in V (method notes, "Playback and
+       receiver benches").
+     - ``tests/test_source.py::test_source_between_slews_at_equal_charge_fraction``,
+       ``tests/test_source.py::test_source_refined_around_its_load_plays_the_grid_load_unchanged``,
+       ``tests/test_source.py::test_between_points_the_cubic_bends_where_a_chord_would_not``. Every
+       playback row of both configurations passes in ``make signoff``; F1 turns the delay row of
+       clkbuf_8 into 512 times the bound.
+   * - Receiver model against a resistive drive
+     - The C1/C2 model holds each pin's charge within 3.9 % at the midway slews but misses the
+       resistor-driven pin's delay by 2.5 to 7.6 times the bound on every pin, because a slow ramp
+       through R lags by R dQ/dV at the threshold, where the first stage's Miller charge peaks.
+     - high
+     - Every pin's receiver model is left out of both libraries and listed with its figure in
+       ``signoff/pending``. A model that follows dQ/dV at the threshold, or a receiver check with
+       another driver, is the specification owner's decision, because C1 cannot hold both the charge
+       and the resistive delay. F2 waits for a written receiver model.
+     - ``signoff sim <configuration> receiver_<cell>`` (uncommitted code on commit 9d574d7).
    * - baac44d, model loading
      - A clean-clone CI on CPUs 0 and 1 took 44.6 min, of which roughly 9 min were about 105 model
        loads of 10 s each, because ngspice reads every section of ``sky130.lib.spice``.

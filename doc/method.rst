@@ -224,6 +224,10 @@ the wrong sign passed the old trim. The library written before this change held 
 Receiver capacitance in the written Liberty
 -------------------------------------------
 
+No receiver table is written at present: every pin's receiver model is left out, because it misses the
+receiver bench (section "Playback and receiver benches"). The rules below hold for a pin whose model is
+written.
+
 The receiver tables are written in the pin's ``receiver_capacitance`` group, as the requirements of the
 architecture (section 1) place them, and in every timing group whose ``related_pin`` is that pin.
 OpenSTA 3.1 (the ``sta`` on this machine) reads ``receiver_capacitance1_rise`` and the other three
@@ -266,64 +270,63 @@ Both benches run under ``signoff run`` as ``[[bench]]`` commands, one per cell
 (``python -m snapccs.bench.playback`` and ``python -m snapccs.bench.receiver``). They build their
 decks from signoff's header and netlist. ``kit.header_models`` turns the header's model cards into a
 section file in the bench's own folder, the netlist's ``.ends`` card is read as ``.ends <cell>``
-(``kit.subckt``), and the cache key holds the section file's cards and not its comment lines. The arc
-decks of a bench are then the text that ``make lib`` simulated, and every transistor point of the
-unseen sample comes from the cache.
+(``kit.subckt``), and a netlist that signoff includes by path is followed. The cache key holds the
+section file's cards and not its comment lines. A bench's arc decks are then the text that ``make lib``
+simulated, and every transistor point of the unseen sample comes from the cache.
 
 The playback bench reads the cell back from the written Liberty (``liberty.read_cell``). For each
 timing group, point of its 3 x 3 unseen sample and output edge it builds the source I(t, V_out) of
-``snapccs/source.py`` from the vectors of the two neighbouring grid slews and every grid load, writes it
-as a ``table2d`` file and plays all of a cell's sources into their lumped loads in one ngspice run
-(``snapccs/decks/playback.sp``). The table's rules are these:
+``snapccs/source.py``, writes it as a ``table2d`` file and plays a group's 18 sources into their lumped
+loads in one ngspice run (``snapccs/decks/playback.sp``). The source is built in three steps:
 
-* no current before the first vector time and after the last, because a charge-exact vector has
-  delivered C * Vdd by its last time;
-* rows from -0.3 V to Vdd + 0.3 V every 20 mV;
-* between the family's voltages at one time a monotone cubic (PCHIP), and beyond them a line whose
-  slope dI/dV is cut to zero or below.
+* Between two grid slews, every grid load's vector is blended at equal charge fraction: the time after
+  the reference time of each fraction is interpolated linearly in slew.
+* Inside the grid interval that holds the played load, 7 vectors are blended in linearly in load at
+  equal charge fraction, at geometric steps.
+* At each time the family of curves (V_j(t), I_j(t)), with the point (target rail, 0) added, gives
+  I(V) by a monotone cubic (PCHIP) between its voltages. Beyond them it is a line whose slope dI/dV
+  is cut to zero or below. Points within 1 mV are merged, and those within 1 mV of the target rail
+  become the rail point.
 
-The cubic and the cut slope are changes from the straight lines of the first version. On clkbuf_1
-rising at 0.0165 ns into 81.8 fF (between the grid loads 51.5 and 130 fF) the straight line between the
-two curves gave a slew of 1.219 ns against the transistor's 1.087 ns (12 %), because the driver's I(V)
-at one time is concave, and the cubic gives 1.108 ns. Extrapolating with the slope of two curves a few
-microvolts apart drove small loads to -79 V in ngspice (clkbuf_1 falling into 0.79 fF), and a slope that
-never pushes away from the family stops it. Family points within 1 mV are merged.
+The table file carries the source outside its range. It holds zero columns before the first vector
+time and after the last, because a charge-exact vector has delivered C * Vdd by its last time. Its
+rows run from -0.3 V to Vdd + 0.3 V every 20 mV, and its columns are every time of every curve.
+
+Each step replaced a simpler form that missed in the first runs:
+
+* Blending the two slews' currents at equal time after the reference time mixed a transition under
+  way with one not yet begun, where the delay grows with the slew. buf_2 falling at 1.244 ns into
+  0.86 fF gave a slew of 81.0 ps against the transistor's 42.9 ps, and 42.96 ps at equal fraction.
+* Straight lines in V between the grid curves undershoot the driver's concave I(V). clkbuf_1 rising at
+  0.0165 ns into 81.8 fF gave a slew 12 % slow with straight lines and 2 % slow with the cubic.
+  clkbuf_8 falling at 1.244 ns into 0.486 pF, inside a load interval of 3.5 : 1, was 8 % slow with the
+  cubic and 0.15 % with the blended loads.
+* A slope taken from two curves a few microvolts apart drove a 0.79 fF load to -79 V in ngspice. The
+  cut slope never drives V away from the family.
+* Columns at the times of the neighbouring curves only made clkbuf_1 falling at 0.023 ns into its grid
+  load of 5.07 fF 6.4 ps early, because the far curves' starts then fell between columns.
+* Without the rail point, the tails of the larger loads, a fraction of a millivolt above 0 V, drove the
+  extracted a21oi_2 falling at 1.359 ns into 0.79 fF to -24 mV after its edge, a charge error of
+  1.34 % of C * Vdd. A driver that has brought its output to the rail carries no current there.
 
 The receiver bench drives each timing group's input pin through a resistor R = 0.1 ns / C_pin, with
-C_pin the transistor pin's charge over swing at the kit's middle point, from ramps at the three slews
+C_pin the transistor pin's charge over swing at the kit's middle point. It uses ramps at the three slews
 midway between grid slews (first, middle and last interval). The model is a charge q(v) that holds C1
 from the start rail to the delay threshold and C2 after it, looked up at the pin's own slew in a second
 pass. With this R a 10 % error in the capacitance moves the pin's delay by about twice the bound
 (``tests/test_bench.py``).
 
-Measured with uncommitted code on commit 102e8b9 (``signoff sim signoff/hd_plain.toml <bench>``), each
-figure the worst over the cell's groups, points and edges:
-
-============  =====  ======  =========  ==========  ========  ========  ========
-cell          delay  slew    charge fC  charge %    R delay   R slew    rcap %
-============  =====  ======  =========  ==========  ========  ========  ========
-clkbuf_1      1.27   3.94    0.0025     0.017       6.74      4.38      0.91
-clkinv_4      1.53   1.05    0.111      0.011       3.87      2.21      0.14
-clkbuf_8      0.70   25.2    0.017      0.20        3.18      1.30      2.71
-buf_2         0.78   17.8    0.0047     0.095       4.23      3.22      2.54
-mux2_1        1.82   9.59    0.0037     0.041       6.25      5.56      0.95
-a21oi_2       2.87   0.98    0.055      0.35        4.83      2.99      2.14
-nand2_1       0.69   0.84    0.060      0.026       3.03      0.98      1.44
-============  =====  ======  =========  ==========  ========  ========  ========
-
-Delay, slew, R delay and R slew are in units of the bound (5 % or 2 ps). The rows allow 1, 1, 2 fC,
-1 %, 1, 1 and 5 %. Every charge figure and every ``rcap_err_pct`` passes. The playback's slew misses
-lie on falling edges, into the smallest loads after a Miller bump (clkbuf_8 at 1.244 ns into 0.93 fF,
-89.9 ps against 39.5 ps) and about 8 % slow into the largest (0.458 against 0.421 ns). These are
-misses of the playback source between grid loads, and their cause is not found yet.
-
-The receiver delays miss on every cell because the C1/C2 form can't follow a resistive drive. On
-clkbuf_1 the transistor pin's own capacitance dQ/dV peaks at 3.13 fF at 0.9 V, where the first
-inverter switches, while the charge over the swing to 0.9 V gives C1 = 1.75 fF. A slow ramp through R
-lags by about R dQ/dV at the threshold (166.8 ps against the model's 110.6 ps at 1.36 ns), whatever R is,
-so the same miss stands at every R for which a 10 % error in C exceeds the bound. A C1 matched to the
-resistive delay would miss ``rcap_err_pct``, which compares C1 with that charge. The two rows ask for
-two different quantities of one C1.
+The C1/C2 model misses the resistor-driven pin on every pin of both flavours, by 2.5 to 7.6 times the
+bound in delay, while C1 and C2 lie within 3.9 % of the pin's charge at the midway slews
+(``rcap_err_pct``). The miss comes from the form of the model. On clkbuf_1 the transistor pin's own
+capacitance dQ/dV peaks at 3.13 fF at 0.9 V, where the first inverter switches, while the charge over
+the swing to 0.9 V gives C1 = 1.75 fF. A slow ramp through R lags by about R dQ/dV at the threshold
+(166.8 ps against the model's 110.6 ps at 1.36 ns), whatever R is. So the miss stands at every R for
+which a 10 % error in C exceeds the bound. A C1 matched to the resistive delay would in turn miss
+``rcap_err_pct``, which compares C1 with that charge. Every pin's receiver model is therefore left
+out of the written libraries (``receiver_exclude`` in ``configs/sky130_hd.toml``). Each pin is listed in
+``signoff/pending`` with its measured figure, taken from ``signoff sim <configuration> receiver_<cell>``
+at uncommitted code on commit 9d574d7. The bench stays, for the model that replaces it.
 
 Side states
 -----------

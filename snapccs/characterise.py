@@ -104,8 +104,16 @@ class Setup:
                 self.jobs.append(ArcJob(cell=cell.name, arc=arc, decks=decks, states=[side for side, _ in kept],
                                         widenings=widenings, conditions=[when for _, when in kept]))
 
-        # Unknown exclusions
+        # Receiver models left out
+        self.receiver_excluded = set(flavour_cfg.get("receiver_exclude", []))
         names = {c.name for c in self.cells}
+        unknown = sorted(p for p in self.receiver_excluded - {f"{c.name}/{p}" for c in self.cells for p in c.inputs}
+                         if p.split("/", 1)[0] in names or "/" not in p)
+        if unknown:
+            raise SystemExit(f"snapccs: [flavour.{self.flavour}] receiver_exclude names no input pin of the cells: "
+                             f"{', '.join(unknown)}")
+
+        # Unknown exclusions
         unknown = sorted(p for p in excluded - known if p.split("/", 1)[0] in names or "/" not in p)
         if unknown:
             raise SystemExit(f"snapccs: [flavour.{self.flavour}] exclude names no arc or group of the cells: "

@@ -142,11 +142,18 @@ def check_arc(at: ArcTables, cell: str) -> tuple[np.ndarray, np.ndarray]:
     return i1, i2
 
 
-def check_pin(pt: PinTables, cell: str) -> np.ndarray:
+def check_pin(pt: PinTables, cell: str) -> np.ndarray | None:
+    """The receiver index of a pin's tables, or None for a pin whose receiver model is left out (no
+    index and no table)."""
     for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
         v = getattr(pt, name)
         if v is None or not math.isfinite(float(v)):
             raise ValueError(_where(cell, f"pin {pt.pin} {name} is missing or not finite"))
+    if pt.index_1 is None:
+        given = [name for name in RECEIVER_TABLES if getattr(pt, name) is not None]
+        if given:
+            raise ValueError(_where(cell, f"pin {pt.pin} has {', '.join(given)} and no receiver index"))
+        return None
     i1 = _axis(pt.index_1, cell, f"pin {pt.pin} receiver index_1")
     for name in RECEIVER_TABLES:
         _table(getattr(pt, name), (i1.size,), cell, f"pin {pt.pin} {name}")
@@ -229,7 +236,7 @@ def header_lines(header: Header, corner: Corner, cells: list[CellTables], genera
                   f"{INDENT*2}index_1({placeholder(n1)});",
                   f"{INDENT*2}index_2({placeholder(n2)});",
                   f"{INDENT}}}"]
-    for n in sorted({len(pt.index_1) for ct in cells for pt in ct.pins}):
+    for n in sorted({len(pt.index_1) for ct in cells for pt in ct.pins if pt.index_1 is not None}):
         lines += [f"{INDENT}lu_table_template ({quoted(receiver_template(n))}) {{",
                   f"{INDENT*2}variable_1 : input_net_transition;",
                   f"{INDENT*2}index_1({placeholder(n)});",
@@ -396,10 +403,11 @@ def cell_lines(ct: CellTables, header: Header, receiver_in_timing: bool) -> list
             pt = pin_tables[p.name]
             lines += [f"{INDENT*3}capacitance : {number(pt.capacitance)};",
                       f"{INDENT*3}rise_capacitance : {number(pt.rise_capacitance)};",
-                      f"{INDENT*3}fall_capacitance : {number(pt.fall_capacitance)};",
-                      f"{INDENT*3}receiver_capacitance () {{"]
-            lines += receiver_lines(pt, 4)
-            lines.append(f"{INDENT*3}}}")
+                      f"{INDENT*3}fall_capacitance : {number(pt.fall_capacitance)};"]
+            if pt.index_1 is not None:
+                lines.append(f"{INDENT*3}receiver_capacitance () {{")
+                lines += receiver_lines(pt, 4)
+                lines.append(f"{INDENT*3}}}")
         else:
             arcs = arcs_by_pin[p.name]
             max_cap = max(max(at.index_2) for at in arcs)
@@ -407,6 +415,8 @@ def cell_lines(ct: CellTables, header: Header, receiver_in_timing: bool) -> list
                       f"{INDENT*3}max_capacitance : {number(max_cap)};"]
             for at in arcs:
                 receiver = (at.receiver or pin_tables[at.arc.related_pin]) if receiver_in_timing else None
+                if receiver is not None and receiver.index_1 is None:
+                    receiver = None
                 lines += timing_lines(at, header, receiver, 3)
         lines.append(f"{INDENT*2}}}")
     lines.append(f"{INDENT}}}")
@@ -549,8 +559,9 @@ def _receiver(group, pin: str, where: str) -> PinTables | None:
 
 def read_cell(path, cell: str) -> CellTables:
     """One cell of a written library as the writer's model: every timing group with its NLDM tables,
-    vectors and own receiver tables, and every input pin's capacitances and receiver tables. The
-    cell's structure holds what the tables need (pins, arcs); area and pg_pins are not read."""
+    vectors and own receiver tables, and every input pin's capacitances and receiver tables (index_1
+    None where the receiver model is left out). The cell's structure holds what the tables need
+    (pins, arcs); area and pg_pins are not read."""
     try:
         text = Path(path).read_text()
     except OSError as e:
@@ -571,9 +582,14 @@ def read_cell(path, cell: str) -> CellTables:
         where = f"{path}: {cell} pin {name}"
         if direction == "input":
             shell = pin.get_groups("receiver_capacitance")
-            tables = _receiver(shell[0], name, where) if len(shell) == 1 else None
+            if len(shell) > 1:
+                raise ReadError(f"{where}: receiver_capacitance is given twice")
+            tables = _receiver(shell[0], name, where) if shell else None
             if tables is None:
-                raise ReadError(f"{where}: receiver_capacitance is missing")
+                tables = PinTables(pin=name, capacitance=math.nan, rise_capacitance=math.nan,
+                                   fall_capacitance=math.nan, index_1=None, receiver_capacitance1_rise=None,
+                                   receiver_capacitance1_fall=None, receiver_capacitance2_rise=None,
+                                   receiver_capacitance2_fall=None)
             for attribute in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 if pin[attribute] is None:
                     raise ReadError(f"{where}: {attribute} is missing")

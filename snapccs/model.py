@@ -117,7 +117,7 @@ class PinTables:
     capacitance: float                # pF
     rise_capacitance: float
     fall_capacitance: float
-    index_1: list                     # slews of the receiver tables, ns
+    index_1: list | None              # slews of the receiver tables, ns; None where the model is left out
     receiver_capacitance1_rise: list  # pF per slew
     receiver_capacitance1_fall: list
     receiver_capacitance2_rise: list

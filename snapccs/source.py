@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
+from .model import Vector
 from .measure import _ULP_ALLOWANCE, MeasureError, _direction, _finite, check
 
 MERGE_V = 1e-3           # V, family points closer than this are one point
@@ -14,16 +15,20 @@ ROW_STEP = 0.02          # V, largest spacing of the table rows
 ZERO_GAP = 0.01          # of the first and last column interval
 SPAN_TOL = 1e-3          # of vdd
 VALUE_DIGITS = 7
+REFINE = 7               # loads blended into the family inside the interval of a played load
 
 
 # FAMILY
 
-def interpolate(volts, currents, v):
+def interpolate(volts, currents, v, rail=None):
     """I at output voltages v from the family points (volts, currents) of one time per row.
 
-    volts and currents have shape (m, n), one row of n points a time, and v has shape (m, k). Points
-    whose voltages lie within MERGE_V of each other are merged into one at their mean voltage and
-    mean current. Between the distinct points I follows a monotone cubic (Fritsch and Carlson), and a
+    volts and currents have shape (m, n), one row of n points a time, and v has shape (m, k). With
+    rail given, every row holds the point (rail, 0), and the points within MERGE_V of it become that
+    point: a driver that has brought its output to the rail carries no current there, and the tail
+    currents of the larger loads, a fraction of a millivolt from the rail, would otherwise drive a
+    small load past it. Points whose voltages lie within MERGE_V of each other are merged into one
+    at their mean voltage and mean current. Between the distinct points I follows a monotone cubic (Fritsch and Carlson), and a
     row whose points all merge gives their mean current at every v. Beyond the outermost points I is
     the line through the two nearest, with its slope dI/dV limited to zero or below, so that the
     source never drives V further from the family. The result has the shape of v.
@@ -39,6 +44,10 @@ def interpolate(volts, currents, v):
     for name, x in (("family voltage", volts), ("family current", currents), ("voltage", v)):
         if not np.all(np.isfinite(x)):
             raise MeasureError(f"{name} has a non-finite value")
+    if rail is not None:
+        near = np.abs(volts - rail) <= MERGE_V
+        volts = np.concatenate((np.where(near, rail, volts), np.full((volts.shape[0], 1), float(rail))), axis=1)
+        currents = np.concatenate((np.where(near, 0.0, currents), np.zeros((currents.shape[0], 1))), axis=1)
     m, n = volts.shape
 
     # Merge coincident points
@@ -137,6 +146,7 @@ class Family:
         self.v0 = 0.0 if sign > 0 else vdd
         self.loads = np.sort(loads)
         self._curves = []
+        self.vectors = [vectors[k] for k in np.argsort(loads)]
         for k in np.argsort(loads):
             v = vectors[k]
             try:
@@ -175,7 +185,7 @@ class Family:
         axis than t, a block of voltages at each time."""
         flat, block, shape = _pairs(t, v)
         volts, currents = self.points(flat)
-        return interpolate(volts, currents, block).reshape(shape)
+        return interpolate(volts, currents, block, rail=self.vdd - self.v0).reshape(shape)
 
     def span(self, t):
         """Lowest and highest curve voltage (V) at times t."""
@@ -183,26 +193,94 @@ class Family:
         return volts.min(axis=-1), volts.max(axis=-1)
 
 
-# SOURCE BETWEEN SLEWS
+# BLENDING AT EQUAL CHARGE
+
+def charge_fractions(vector) -> tuple[np.ndarray, np.ndarray, float]:
+    """A vector's times, its charge fraction at each (made non-decreasing) and its whole charge."""
+    times, currents = check(vector.times, vector.currents)
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (currents[1:] + currents[:-1]) * np.diff(times))))
+    if charge[-1] == 0.0:
+        raise MeasureError(f"vector at slew {vector.slew:g} ns, load {vector.load:g} pF carries no charge")
+    return times, np.maximum.accumulate(charge / charge[-1]), float(charge[-1])
+
+
+def blend(first, second, weight: float, *, slew: float, load: float, reference_time: float) -> Vector:
+    """The vector a weight of the way from first to second at equal charge fraction.
+
+    At each fraction the time after the vector's reference time is interpolated linearly, and so is
+    the whole charge. dt/df of the blend is then the weighted sum of the two, which gives its current
+    at each fraction, and the current is scaled so that its trapezoid holds the blended charge.
+    """
+    if not 0.0 < weight < 1.0:
+        raise MeasureError(f"a blend weight of {weight!r} lies outside (0, 1)")
+    parts = []
+    for vector in (first, second):
+        times, fractions, charge = charge_fractions(vector)
+        fractions, index = np.unique(fractions, return_index=True)
+        parts.append((times[index] - vector.reference_time, fractions,
+                      np.asarray(vector.currents, dtype=float)[index], charge))
+    fractions = np.unique(np.concatenate([p[1] for p in parts]))
+    after = [np.interp(fractions, f, t) for t, f, _, _ in parts]
+    times = (1 - weight) * after[0] + weight * after[1] + reference_time
+    keep = np.concatenate(([True], np.diff(times) > 1e-12 * max(1.0, abs(times[-1]))))
+    times, fractions = times[keep], fractions[keep]
+    charge = (1 - weight) * parts[0][3] + weight * parts[1][3]
+    slowness = np.zeros(times.size)                       # dt / dQ, ns / pC
+    started = np.ones(times.size, dtype=bool)
+    for share, (t, f, i, q) in ((1 - weight, parts[0]), (weight, parts[1])):
+        current = np.interp(fractions, f, i)
+        started &= current != 0.0
+        slowness += share * np.where(current != 0.0, q / np.where(current != 0.0, current, 1.0), 0.0) / q
+    currents = np.where(started, 1.0 / np.where(started, slowness, 1.0), 0.0)
+    whole = float(np.sum(0.5 * (currents[1:] + currents[:-1]) * np.diff(times)))
+    if whole == 0.0:
+        raise MeasureError(f"the blend at load {load:g} pF carries no charge")
+    return Vector(slew=slew, load=load, reference_time=reference_time, times=list(times),
+                  currents=list(currents * charge / whole))
+
+
+def refined(family: Family, load: float) -> Family:
+    """The family with REFINE vectors blended in, at geometric steps inside the grid interval that holds
+    load; unchanged on a grid load. A load outside the family's raises."""
+    loads = family.loads
+    if not loads[0] <= load <= loads[-1]:
+        raise MeasureError(f"load {load:g} pF lies outside the family's {loads[0]:g} .. {loads[-1]:g} pF")
+    if np.any(loads == load):
+        return family
+    j = int(np.searchsorted(loads, load)) - 1
+    low, high = family.vectors[j], family.vectors[j + 1]
+    added = []
+    for k in range(1, REFINE + 1):
+        c = loads[j] * (loads[j + 1] / loads[j]) ** (k / (REFINE + 1))
+        added.append(blend(low, high, (c - loads[j]) / (loads[j + 1] - loads[j]), slew=family.slew, load=c,
+                           reference_time=family.reference_time))
+    return Family(family.vectors + added, family.vdd, family.direction)
+
+
+# SOURCE
 
 class Source:
-    """The driver at input slew `slew` between the families of two grid slews of one edge.
+    """The driver at input slew `slew`, from the families of the grid slews on either side, and with
+    its family refined around the load it plays into.
 
-    With u = (slew - lower.slew) / (upper.slew - lower.slew), the reference time is interpolated
-    linearly in u and the current is taken at equal time after it:
-    I(t, V) = (1 - u) I_lower(t - ref + ref_lower, V) + u I_upper(t - ref + ref_upper, V).
-    On a grid slew it is that family alone, and `upper` may then be left out. Time t is in the deck's
-    base, whose origin is the start of the input ramp of this slew.
+    Between two grid slews every load's vector is blended at equal charge fraction, with
+    u = (slew - lower.slew) / (upper.slew - lower.slew) and the reference time interpolated in u. A
+    blend at equal time after the reference time mixed a transition under way with one not yet begun
+    where the delay grows with the slew, and gave buf_2 falling at 1.244 ns into 0.86 fF a slew of
+    81.0 ps against the transistor's 42.9 ps (42.96 ps at equal fraction). Given a load between two
+    grid loads, REFINE vectors blended linearly in load join the family inside that interval, because
+    the driver's I(V) between two curves 3.5 times apart in load is not a cubic of them (clkbuf_8
+    falling at 1.244 ns into 0.486 pF: 8 % slow). Time t is in the base whose origin is the start of
+    the input ramp of this slew.
     """
 
-    def __init__(self, lower: Family, upper: Family | None = None, slew: float | None = None):
+    def __init__(self, lower: Family, upper: Family | None = None, slew: float | None = None,
+                 load: float | None = None):
         slew = lower.slew if slew is None else _finite("slew", slew)
         if upper is None:
             if slew != lower.slew:
                 raise MeasureError(f"slew {slew:g} ns needs two families, got the one of {lower.slew:g} ns")
-            parts = [(lower, 1.0)]
-            reference = lower.reference_time
-            u = 0.0
+            family, u = lower, 0.0
         else:
             if not lower.slew < upper.slew:
                 raise MeasureError(f"families must be given in increasing slew, got {lower.slew:g} "
@@ -210,26 +288,32 @@ class Source:
             if lower.direction != upper.direction or lower.vdd != upper.vdd:
                 raise MeasureError(f"families of {lower.slew:g} and {upper.slew:g} ns differ in "
                                    f"direction or vdd")
+            if not np.array_equal(lower.loads, upper.loads):
+                raise MeasureError(f"families of {lower.slew:g} and {upper.slew:g} ns have other loads")
             if not lower.slew <= slew <= upper.slew:
                 raise MeasureError(f"slew {slew:g} ns lies outside the families' "
                                    f"[{lower.slew:g}, {upper.slew:g}] ns")
-            if slew == lower.slew:
-                parts, reference, u = [(lower, 1.0)], lower.reference_time, 0.0
-            elif slew == upper.slew:
-                parts, reference, u = [(upper, 1.0)], upper.reference_time, 1.0
+            u = (slew - lower.slew) / (upper.slew - lower.slew)
+            if u == 0.0:
+                family = lower
+            elif u == 1.0:
+                family = upper
             else:
-                u = (slew - lower.slew) / (upper.slew - lower.slew)
                 reference = (1 - u) * lower.reference_time + u * upper.reference_time
-                parts = [(lower, 1 - u), (upper, u)]
+                family = Family([blend(a, b, u, slew=slew, load=a.load, reference_time=reference)
+                                 for a, b in zip(lower.vectors, upper.vectors)], lower.vdd, lower.direction)
+        if load is not None:
+            family = refined(family, _finite("load", load))
 
         self.slew = slew
         self.u = u
-        self.reference_time = reference
-        self.vdd = lower.vdd
-        self.direction = lower.direction
-        self.v0 = lower.v0
-        self.parts = [(family, weight, family.reference_time - reference) for family, weight in parts]
-        self.times = np.unique(np.concatenate([f.times - shift for f, _, shift in self.parts]))
+        self.family = family
+        self.reference_time = family.reference_time
+        self.vdd = family.vdd
+        self.direction = family.direction
+        self.v0 = family.v0
+        self.parts = [(family, 1.0, 0.0)]
+        self.times = family.times
         self.first_time = float(self.times[0])
         self.last_time = float(self.times[-1])
 

@@ -110,14 +110,28 @@ def pin_tables(pin: str, jobs: list, thresholds: dict) -> PinTables:
                      receiver_capacitance2_rise=receiver[("c2", "rise")], receiver_capacitance2_fall=receiver[("c2", "fall")])
 
 
+def without_receiver(pt: PinTables) -> PinTables:
+    """A pin's capacitances with its receiver model left out."""
+    return PinTables(pin=pt.pin, capacitance=pt.capacitance, rise_capacitance=pt.rise_capacitance,
+                     fall_capacitance=pt.fall_capacitance, index_1=None, receiver_capacitance1_rise=None,
+                     receiver_capacitance1_fall=None, receiver_capacitance2_rise=None,
+                     receiver_capacitance2_fall=None)
+
+
 def build_tables(st) -> list[CellTables]:
-    """CellTables of every configured cell, in the configuration's order."""
+    """CellTables of every configured cell, in the configuration's order, with the receiver model of
+    each pin that the flavour's receiver_exclude names left out."""
     out = []
     th = st.thresholds()
     for cell in st.cells:
         jobs = [j for j in st.jobs if j.cell == cell.name]
+        left_out = {p for p in cell.inputs if f"{cell.name}/{p}" in st.receiver_excluded}
         arcs = [group_tables(j, m, th) for j in jobs for m in range(len(j.states))]
+        for at in arcs:
+            if at.arc.related_pin in left_out:
+                at.receiver = None
         pins = [pin_tables(p.name, [j for j in jobs if j.arc.related_pin == p.name], th)
                 for p in cell.pins if p.direction == "input"]
+        pins = [without_receiver(pt) if pt.pin in left_out else pt for pt in pins]
         out.append(CellTables(cell=cell, arcs=arcs, pins=pins))
     return out

@@ -37,10 +37,11 @@ def test_environment_names_every_missing_variable():
 
 # PLAYBACK JUDGING
 
-def triangle(sign: float) -> Vector:
+def triangle(sign: float, points: int = 3) -> Vector:
     # 0.01 pF rises by 1.8 V: 0.5 * 0.2 ns * 0.18 mA = 0.018 pC
-    return Vector(slew=0.1, load=0.01, reference_time=0.1 / 1.2, times=[0.1, 0.2, 0.3],
-                  currents=[0.0, sign * 0.18, 0.0])
+    times = np.linspace(0.1, 0.3, points)
+    return Vector(slew=0.1, load=0.01, reference_time=0.1 / 1.2, times=list(times),
+                  currents=list(sign * 0.18 * (1.0 - np.abs(times - 0.2) / 0.1)))
 
 
 def case_of(vector: Vector, delay: float, slew_out: float) -> playback.Case:
@@ -142,3 +143,83 @@ def test_ideal_capacitor_model_gives_its_rc_delay_on_a_slow_ramp(tmp_path):
 def test_resistance_refuses_a_capacitance_that_is_not_positive():
     with pytest.raises(BenchError):
         receiver.resistance(0.0)
+
+
+# BENCH NETLIST
+
+def test_bench_netlist_follows_an_include(tmp_path):
+    from snapccs.bench.session import bench_subckt
+    (tmp_path / "made.spice").write_text(".subckt made A Y\nr1 A Y 1k\n.ends\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f'* The cells of bench made\n.include "{tmp_path / "made.spice"}"\n')
+    assert bench_subckt(cells, "made") == (["A", "Y"], ".subckt made A Y\nr1 A Y 1k\n.ends made")
+    with pytest.raises(Exception, match="other has no .subckt"):
+        bench_subckt(cells, "other")
+
+
+# SUMMARY
+
+def summary_rows(tmp_path, rows):
+    from snapccs.bench import summary
+    folder = tmp_path / "spec" / "playback_made" / "tt_025C_1v80"
+    folder.mkdir(parents=True)
+    playback.write_rows(folder / "playback.csv", rows)
+    return summary.read_rows(tmp_path / "spec")
+
+
+def made_row(delay_used: float, edge: str = "rise") -> dict:
+    return {"part": "sky130_fd_sc_hd__made_1/A->X/positive_unate", "when": "", "edge": edge, "slew_ns": 0.1,
+            "load_pf": 0.01, "delay_ns": 0.1, "delay_model_ns": 0.1 + 0.005 * delay_used, "slew_out_ns": 0.05,
+            "slew_model_ns": 0.05, "delay_bound_used": delay_used, "slew_bound_used": 0.1, "charge_err_fc": 0.01,
+            "charge_err_pct": 0.1, "outside_ns": 0.0, "miss": ""}
+
+
+def test_summary_takes_the_worst_of_a_group_in_either_order(tmp_path):
+    from snapccs.bench import summary
+    for k, order in enumerate(([0.2, 0.7], [0.7, 0.2])):
+        rows = summary_rows(tmp_path / str(k), [made_row(x) for x in order])
+        worst = summary.table(rows)
+        assert list(worst["delay_bound_used"]) == [0.7] and list(worst["cell"]) == ["made_1"]
+
+
+def test_summary_of_no_rows_or_garbled_rows_fails(tmp_path):
+    from snapccs.bench import summary
+    with pytest.raises(summary.SummaryError, match="holds no"):
+        summary.read_rows(tmp_path)
+    folder = tmp_path / "spec" / "playback_made" / "tt_025C_1v80"
+    folder.mkdir(parents=True)
+    (folder / "playback.csv").write_text("part,when\nx,y\n")
+    with pytest.raises(summary.SummaryError, match="does not hold"):
+        summary.read_rows(tmp_path / "spec")
+
+
+def test_ngspice_plays_a_charge_exact_vector_into_its_own_load_within_a_tenth_of_a_femtocoulomb(tmp_path):
+    # The whole path: a table2d file, the playback deck, ngspice and the judge. The vector has 41 points,
+    # as written vectors have tens, because the table is bilinear between their times.
+    vector = triangle(1.0, 41)
+    t, v, _ = played(vector)
+    delay = measure.last_crossing(t - TD, v, 0.9, "rise") - 0.1 / 1.2
+    case = case_of(vector, delay, measure.slew(t - TD, v, VDD, "rise"))
+    text, saves, _ = playback.playback_deck("made", [case], tmp_path)
+    time, (out, current) = run_deck(text, tmp_path, "playback", saves)
+    row = playback.judge(case, time * 1e9, out, current, VDD, THRESHOLDS, BOUND)
+    assert row["charge_err_fc"] <= 0.1 and not row["miss"]
+    assert row["delay_bound_used"] < 0.1
+
+
+def test_receiver_model_with_no_pin_crossing_gives_its_lower_bound():
+    case = {"slew": 0.6, "delay": 0.1, "slew_pin": 0.7}
+    row = receiver.judge(case, {"t_end": 2.0}, BOUND)
+    # The ramp crosses 50 % at TD + 0.5 ns, the transistor pin 0.1 ns later, and the run ends at 2 ns.
+    assert row["miss"] == "delay slew"
+    assert row["delay_bound_used"] == pytest.approx((2.0 - (TD + 0.5 + 0.1)) / 0.005, rel=1e-9)
+
+
+def test_receiver_midway_slews_take_the_first_a_middle_and_the_last_interval():
+    assert receiver.midway([0.01, 0.02, 0.04, 0.08, 0.16]) == pytest.approx([0.015, 0.03, 0.12])
+
+
+@pytest.mark.parametrize("slew", [0.0099, 0.1601])
+def test_receiver_lookup_outside_its_index_fails(slew):
+    with pytest.raises(BenchError, match="outside"):
+        receiver.lookup([0.01, 0.16], [1.0, 2.0], slew)

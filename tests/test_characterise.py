@@ -831,3 +831,9 @@ def test_grid_rows_name_the_table_with_the_worst_unseen_miss(monkeypatch, used, 
 
     (row,) = characterise.grid_rows([Job()], {"pct": 5.0, "ps": 2.0})
     assert (row["unseen_table"], row["unseen_at"]) == (table, unseen[table]["at"])
+
+
+@pytest.mark.parametrize("pin", ["sky130_fd_sc_hd__clkbuf_1/X", "sky130_fd_sc_hd__clkbuf_1/B", "clkbuf_1"])
+def test_receiver_exclude_of_no_input_pin_fails(tmp_path, monkeypatch, pin):
+    config = config_with(tmp_path, '"sky130_fd_sc_hd__clkbuf_1/A",', f'"{pin}",')
+    assert f"receiver_exclude names no input pin of the cells: {pin}" in plan_exit(monkeypatch, config)

@@ -540,3 +540,32 @@ def test_read_cell_of_a_missing_or_garbled_cell_fails(tmp_path):
     path.write_text(path.read_text().replace("output_current_fall () {", "output_current_fall () {{", 1))
     with pytest.raises(ReadError):
         read_cell(path, "madebuf_1")
+
+
+# RECEIVER MODEL LEFT OUT
+
+def left_out(pt: PinTables) -> PinTables:
+    return PinTables(pin=pt.pin, capacitance=pt.capacitance, rise_capacitance=pt.rise_capacitance,
+                     fall_capacitance=pt.fall_capacitance, index_1=None, receiver_capacitance1_rise=None,
+                     receiver_capacitance1_fall=None, receiver_capacitance2_rise=None,
+                     receiver_capacitance2_fall=None)
+
+
+def test_a_pin_whose_receiver_model_is_left_out_keeps_its_capacitance(tmp_path):
+    from snapccs.liberty import read_cell
+    ct = made_and2(LOADS, LOADS)
+    ct.pins[0] = left_out(ct.pins[0])
+    path = write(tmp_path, [ct])
+    text = path.read_text()
+    assert text.count("receiver_capacitance () {") == 1 and text.count("receiver_capacitance1_rise (") == 2
+    back = read_cell(path, "madeand2_1")
+    assert back.pins[0].index_1 is None and back.pins[0].capacitance == pytest.approx(ct.pins[0].capacitance)
+    assert back.arcs[0].receiver is None and back.arcs[1].receiver is not None
+
+
+def test_a_receiver_table_without_its_index_raises(tmp_path):
+    ct = made_buffer()
+    ct.pins[0] = left_out(ct.pins[0])
+    ct.pins[0].receiver_capacitance2_fall = [0.002]
+    with pytest.raises(ValueError, match="receiver_capacitance2_fall and no receiver index"):
+        write(tmp_path, [ct])

@@ -222,7 +222,15 @@ def widened_by_midpoints(index, kit_index):
                for x in extra)
 
 
-def test_tables_have_the_kit_index_widened_by_midpoints(any_lib, kit_arcs):
+def receiver_left_out(built, lib_path) -> set:
+    """(cell, pin) whose receiver model the flavour of lib_path leaves out."""
+    cfg = load_config(built / CONFIG)
+    flavour = lib_path.parent.name
+    return {tuple(name.split("/", 1)) for name in cfg["flavour"][flavour].get("receiver_exclude", [])}
+
+
+def test_tables_have_the_kit_index_widened_by_midpoints(any_lib, kit_arcs, built, request):
+    left_out = receiver_left_out(built, request.node.callspec.params["any_lib"])
     seen = set()
     pin_slews: dict = {}
     for c in any_lib.get_groups("cell"):
@@ -253,6 +261,10 @@ def test_tables_have_the_kit_index_widened_by_midpoints(any_lib, kit_arcs):
                     for v in vs.values():
                         assert arr(v, "index_3").shape == arr(v, "values").shape
                 pin_slews.setdefault((cell, related), []).append(set(i1))
+                if (cell, related) in left_out:
+                    assert not any(t.get_groups(f"receiver_capacitance{n}_{d}") for n in (1, 2)
+                                   for d in ("rise", "fall")), key
+                    continue
                 for n in (1, 2):
                     for d in ("rise", "fall"):
                         g = t.get_group(f"receiver_capacitance{n}_{d}")
@@ -261,6 +273,9 @@ def test_tables_have_the_kit_index_widened_by_midpoints(any_lib, kit_arcs):
         # pin level: the slews every timing group of the pin ran
         for pin, holder in rcv_pins.items():
             if (cell, pin) not in pin_slews:
+                continue
+            if (cell, pin) in left_out:
+                assert not holder.get_groups("receiver_capacitance"), (cell, pin)
                 continue
             common = sorted(set.intersection(*pin_slews[(cell, pin)]))
             for n in (1, 2):

@@ -10,8 +10,9 @@ import pytest
 
 from snapccs.measure import MeasureError
 from snapccs.model import Vector
-from snapccs.source import (MERGE_V, SPAN_TOL, Family, Source, columns, interpolate, lookup,
+from snapccs.source import (MERGE_V, REFINE, SPAN_TOL, Family, Source, blend, columns, interpolate, lookup,
                             outside_time, rows, table, write_table)
+
 
 VDD = 1.8
 TOL = SPAN_TOL * VDD
@@ -58,14 +59,16 @@ V1, V2, V3 = 1.14375, 0.7875, 0.403125
 I1, I2, I3 = 0.0325, 0.04, 0.065
 
 
-CUBIC = PchipInterpolator([V3, V2, V1], [I3, I2, I1])
+# Every time also holds the point (vdd, 0) of a rising driver at its rail.
+CUBIC = PchipInterpolator([V3, V2, V1, VDD], [I3, I2, I1, 0.0])
 
 
 @pytest.mark.parametrize("v, expected", [
-    (1.0, float(CUBIC(1.0))),                                 # last interval
+    (1.0, float(CUBIC(1.0))),                                 # between two loads
+    (1.5, float(CUBIC(1.5))),                                 # last interval, up to the rail
     (0.6, float(CUBIC(0.6))),                                 # first interval
-    (2.0, I1 + (I1 - I2) * (2.0 - V1) / (V1 - V2)),          # above the curves, falling current
-    (0.1, I3 + (I3 - I2) * (0.1 - V3) / (V3 - V2)),          # below them
+    (2.0, -I1 / (VDD - V1) * (2.0 - VDD)),                   # past the rail, against the edge
+    (0.1, I3 + (I3 - I2) * (0.1 - V3) / (V3 - V2)),          # below the curves
     (V2, I2),
 ])
 def test_family_between_loads_off_the_grid(family, v, expected):
@@ -78,7 +81,8 @@ def test_family_merges_a_starting_curve_with_the_ones_still_at_rest(family):
     # second stands at 0.1 * (0.01 + 0.07 / 3) / 2 / 0.02 = 1 / 12 V with 0.07 / 3 mA.
     v2, i2 = 1.0 / 12.0, 0.07 / 3.0
     assert family.current(1.0, 0.0) == pytest.approx(0.01, rel=1e-12)
-    assert family.current(1.0, 0.04) == pytest.approx(0.01 + (i2 - 0.01) * 0.04 / v2, rel=1e-12)
+    assert family.current(1.0, 0.04) == pytest.approx(float(PchipInterpolator([0.0, v2, VDD], [0.01, i2, 0.0])(0.04)),
+                                                      rel=1e-12)
 
 
 def test_family_is_still_before_its_vectors_and_after_them(family):
@@ -146,17 +150,45 @@ def test_points_that_all_merge_give_their_mean_everywhere():
 
 # SOURCE BETWEEN SLEWS
 
-def test_source_between_slews_at_equal_time_after_the_reference(pair):
+def test_source_between_slews_at_equal_charge_fraction(pair):
+    # The upper family is the lower one stretched by 1.5 and delayed by 0.6 ns, so at u = 0.3 every
+    # charge fraction lies at 0.7 (t - 0.5) + 0.3 (1.5 t - 0.1) + 0.56 = 1.15 t + 0.18 ns.
     lower, upper = pair
     source = Source(lower, upper, 0.16)
     assert source.u == pytest.approx(0.3, rel=1e-12)
     assert source.reference_time == pytest.approx(0.56, rel=1e-12)
-    t = np.array([1.35, 1.95, 2.3, 2.3])                   # both families run from 1.81 to 2.86 ns
-    v = np.array([0.7, 0.2, 1.1, 1.7])
-    i_lower = lower.current(t - 0.06, v)
-    i_upper = upper.current(t + 0.14, v)
-    assert np.all(i_upper[1:] != 0.0) and np.all(i_lower != i_upper)
-    assert source.current(t, v) == pytest.approx(0.7 * i_lower + 0.3 * i_upper, rel=1e-12)
+    want = Family(vectors(slew=0.16, reference=0.56, stretch=1.15, delay=0.18), VDD, "rise")
+    t = np.array([1.35, 1.95, 2.3, 2.3, 3.1])
+    v = np.array([0.7, 0.2, 1.1, 1.7, 1.0])
+    assert source.current(t, v) == pytest.approx(want.current(t, v), rel=1e-9, abs=1e-12)
+    assert not np.allclose(source.current(t, v), 0.7 * lower.current(t - 0.06, v) + 0.3 * upper.current(t + 0.14, v))
+
+
+def test_blend_holds_the_charge_between_the_two(pair):
+    lower, upper = pair
+    a, b = lower.vectors[1], Vector(slew=0.1, load=0.03, reference_time=0.5, times=[0.9, 1.3, 2.0],
+                                     currents=[0.01, 0.08, 0.0])
+    mixed = blend(a, b, 0.25, slew=0.1, load=0.0225, reference_time=0.5)
+    whole = lambda v: float(np.sum(0.5 * np.diff(v.times) * (np.array(v.currents[1:]) + np.array(v.currents[:-1]))))
+    assert whole(mixed) == pytest.approx(0.75 * whole(a) + 0.25 * whole(b), rel=1e-12)
+    assert mixed.times[0] == pytest.approx(0.9, rel=1e-12) and mixed.times[-1] == pytest.approx(0.75 * 2.25 + 0.25 * 2.0)
+
+
+@pytest.mark.parametrize("weight", [0.0, 1.0, -0.1])
+def test_blend_outside_the_open_interval_raises(pair, weight):
+    lower, _ = pair
+    with pytest.raises(MeasureError, match="weight"):
+        blend(lower.vectors[0], lower.vectors[1], weight, slew=0.1, load=0.015, reference_time=0.5)
+
+
+def test_source_refined_around_its_load_plays_the_grid_load_unchanged(family):
+    assert Source(family, load=0.02).family is family
+    refined = Source(family, load=0.03).family
+    assert refined.loads.size == 3 + REFINE
+    inside = refined.loads[(refined.loads > 0.02) & (refined.loads < 0.04)]
+    assert inside == pytest.approx(0.02 * 2.0 ** (np.arange(1, REFINE + 1) / (REFINE + 1)), rel=1e-12)
+    with pytest.raises(MeasureError, match="outside"):
+        Source(family, load=0.05)
 
 
 def test_source_on_a_grid_slew_is_that_family(pair):
@@ -167,16 +199,6 @@ def test_source_on_a_grid_slew_is_that_family(pair):
     assert np.array_equal(Source(lower, upper, 0.3).current(t, v), upper.current(t, v))
     assert np.array_equal(Source(lower).current(t, v), lower.current(t, v))
     assert np.array_equal(Source(lower, upper, 0.3).times, upper.times)
-
-
-def test_source_span_takes_the_narrower_bound_of_either_family(pair):
-    lower, upper = pair
-    source = Source(lower, upper, 0.16)
-    # At 1.3 ns the upper family has not started (its span is 0 V) and the lower one runs.
-    low_lower, high_lower = lower.span(1.3 - 0.06)
-    low, high = source.span(np.array([1.3]))
-    assert low_lower > 0.0 and low == pytest.approx([low_lower], rel=1e-12)
-    assert high[0] == 0.0 and high_lower > 0.0
 
 
 # TABLE FILE
@@ -205,8 +227,8 @@ def test_table_rows_hold_the_exact_source(pair):
     assert values.shape == (volts.size, times.size)
     exact = np.array([source.current(t, volts) for t in times]).T
     assert values == pytest.approx(1e-3 * exact, rel=1e-12, abs=1e-18)
-    shifted = np.concatenate((lower.times + 0.06, upper.times - 0.14))
-    assert set(np.round(shifted, 9)) <= set(np.round(times, 9))
+    blended = Family(vectors(slew=0.16, reference=0.56, stretch=1.15, delay=0.18), VDD, "rise")
+    assert set(np.round(blended.times, 9)) <= set(np.round(times, 9))
 
 
 def test_table_is_zero_before_the_first_time_and_after_the_last(family):
@@ -221,11 +243,11 @@ def test_table_is_zero_before_the_first_time_and_after_the_last(family):
 def test_outer_rows_extrapolate_the_two_nearest_curves(family):
     times, volts, values = table(Source(family), 3.5)
     k = int(np.argmin(np.abs(times - 1.2)))
-    # Through (0.15 V, 0.07 mA) and (0.45 V, 0.05 mA) down to -0.3 V, and through (0.45 V, 0.05 mA)
-    # and (0.6 V, 0.04 mA) up to 2.1 V.
+    # Through (0.15 V, 0.07 mA) and (0.45 V, 0.05 mA) down to -0.3 V, and through (0.6 V, 0.04 mA) and
+    # the rail (1.8 V, 0) up to 2.1 V.
     assert values[0, k] == pytest.approx(1e-3 * (0.07 + 0.45 * 0.02 / 0.3), rel=1e-12)
-    assert values[-1, k] == pytest.approx(1e-3 * (0.04 - 1.5 * 0.01 / 0.15), rel=1e-12)
-    assert values[0, k] == pytest.approx(1e-4, rel=1e-12) and values[-1, k] == pytest.approx(-6e-5, rel=1e-12)
+    assert values[-1, k] == pytest.approx(1e-3 * (-0.04 / 1.2 * 0.3), rel=1e-12)
+    assert values[0, k] == pytest.approx(1e-4, rel=1e-12) and values[-1, k] == pytest.approx(-1e-5, rel=1e-12)
 
 
 def test_lookup_is_bilinear_in_every_cell():
@@ -340,16 +362,6 @@ def test_outside_time_beyond_the_table_above(family):
     assert extrapolated == pytest.approx(2.0, rel=1e-12)
 
 
-def test_outside_time_counts_a_time_outside_both_families_once(pair):
-    lower, upper = pair
-    source = Source(lower, upper, 0.16)
-    # At 1.3 ns the lower family runs from about 0.2 to 0.7 V and the upper one still rests at 0 V, so
-    # every voltage lies outside one of them, and 0.1 V outside both.
-    t = np.array([1.29, 1.31])
-    for level in (0.0, 0.1, 0.3, VDD):
-        extrapolated, _ = outside_time(source, t, np.full(2, level))
-        assert extrapolated == pytest.approx(0.02, rel=1e-9)
-
 
 # FAILURES
 
@@ -378,10 +390,10 @@ def test_garbled_family_raises(make):
 
 def test_a_vector_of_the_wrong_sign_is_played_as_written():
     # The playback bench must see such a vector fail its charge and delay, so the family keeps it.
-    fall = Family(vectors(), VDD, "fall")
+    fall, rise = Family(vectors(), VDD, "fall"), Family(vectors(), VDD, "rise")
     t = np.array([1.35])
-    assert fall.current(t, np.array([VDD])) == pytest.approx(Family(vectors(), VDD, "rise").current(t, [0.0]),
-                                                             rel=1e-12)
+    assert np.array_equal(fall.points(t)[1], rise.points(t)[1])
+    assert fall.points(t)[0] == pytest.approx(rise.points(t)[0] + VDD, rel=1e-12)
 
 
 def test_reference_times_just_inside_their_limit_pass():
@@ -416,3 +428,14 @@ def test_source_starting_at_the_deck_origin_raises():
     early = Family(vectors(delay=-0.9), VDD, "rise")
     with pytest.raises(MeasureError, match="starts at"):
         table(Source(early), 3.0)
+
+
+def test_points_within_a_millivolt_of_the_rail_carry_no_current():
+    # Tails of large loads a fraction of a millivolt from 0 V would drive a small load past it.
+    volts, currents = np.array([[0.0005, 0.0008]]), np.array([[-0.01, -0.02]])
+    assert interpolate(volts, currents, [[0.0004]])[0, 0] == pytest.approx(-0.015, rel=1e-12)
+    assert interpolate(volts, currents, [[0.0004, -0.01]], rail=0.0)[0] == pytest.approx([0.0, 0.0], abs=1e-15)
+    # A point just past the merge limit keeps its current, and the line to the rail is passive beyond it.
+    volts = np.array([[1.1 * MERGE_V]])
+    assert interpolate(volts, np.array([[-0.01]]), [[-0.001]], rail=0.0)[0, 0] == pytest.approx(
+        -0.01 / (1.1 * MERGE_V) * -0.001, rel=1e-12)

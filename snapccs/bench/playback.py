@@ -69,7 +69,7 @@ def group_cases(bench: Bench, job, m: int) -> list[Case]:
                               delay=transistor["delay"], slew_out=transistor["slew"], window=end - start,
                               tmax=point.tmax,
                               source=source.Source(source.Family(family[lo], vdd, edge),
-                                                   source.Family(family[hi], vdd, edge), slew),
+                                                   source.Family(family[hi], vdd, edge), slew, load),
                               v0=0.0 if edge == "rise" else vdd))
     return cases
 
@@ -149,6 +149,7 @@ def judge(case: Case, t, v, i, vdd: float, thresholds: dict, bound: dict) -> dic
 
 
 def play(bench: Bench, cases: list[Case]) -> list[dict]:
+    """Play one group's cases in one ngspice run; its table files are removed after it."""
     folder = bench.folder / "playback"
     folder.mkdir(parents=True, exist_ok=True)
     text, saves, _ = playback_deck(bench.setup.cells[0].name, cases, folder)
@@ -156,6 +157,9 @@ def play(bench: Bench, cases: list[Case]) -> list[dict]:
         t, vectors = run_deck(text, folder, "playback", saves)
     except SpiceError as e:
         raise BenchError(f"model side: {e}") from None
+    finally:
+        for table in folder.glob("source*.table"):
+            table.unlink()
     t = t * 1e9
     vdd = bench.setup.corner.vdd
     thresholds = bench.setup.thresholds()
@@ -187,8 +191,7 @@ def bench_main(argv=None) -> None:
                      "plays the written CCS drivers of one cell back into the unseen lumped loads", argv)
     bench = open_bench(args)
     run_transistors(bench, lambda job, m: job.samples[m])
-    cases = [case for job in bench.jobs for m in range(len(job.states)) for case in group_cases(bench, job, m)]
-    rows = play(bench, cases)
+    rows = [row for job in bench.jobs for m in range(len(job.states)) for row in play(bench, group_cases(bench, job, m))]
     write_rows(bench.folder / "playback.csv", rows)
     print_figures(figures(rows))
 

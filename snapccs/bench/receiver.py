@@ -212,6 +212,8 @@ def capacitance_errors(bench: Bench) -> list[tuple[str, float]]:
                     out.append((f"{job.part(m)} {name} {edge} at {slew:g} ns",
                                 abs(written - simulated[name]) / abs(simulated[name]) * 100.0))
     for tables in bench.tables.pins:
+        if tables.index_1 is None:
+            continue
         own = [(job, m) for job, m in groups if job.arc.related_pin == tables.pin]
         for slew in midway(pin_slews(bench, tables.pin)):
             for edge in ("rise", "fall"):
@@ -241,7 +243,9 @@ def transistor_slews(bench: Bench, job, m: int) -> list[tuple[float, float]]:
     """The arc deck points the bench needs: the kit's middle point, which sizes the resistor, and the
     midway slews of the group's and its pin's receiver tables, at the kit's middle load."""
     load = middle(job)[1]
-    slews = set(midway(job.widenings[m].slews)) | set(midway(pin_slews(bench, job.arc.related_pin)))
+    slews = set(midway(job.widenings[m].slews))
+    if next(p for p in bench.tables.pins if p.pin == job.arc.related_pin).index_1 is not None:
+        slews |= set(midway(pin_slews(bench, job.arc.related_pin)))
     return [middle(job)] + [(s, load) for s in sorted(slews)]
 
 
@@ -258,9 +262,13 @@ def bench_main(argv=None) -> None:
     plan = []
     for job in bench.jobs:
         for m in range(len(job.states)):
+            if written_group(bench, job, m).receiver is None:
+                continue
             centre = job.results[m][middle(job)]
             capacitance = np.mean([edge_capacitance(edge_of(centre, "in", d), thresholds) for d in ("rise", "fall")])
             plan.append((job, m, resistance(float(capacitance)), midway(job.widenings[m].slews)))
+    if not plan:
+        raise BenchError(f"{bench.lib} holds no receiver model of {args.cell}: its pins are left out")
     results = pin_runs(bench, plan)
 
     # Cases

@@ -2,6 +2,7 @@ from __future__ import annotations
 
 import argparse
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -97,7 +98,7 @@ def open_bench(args, environ=os.environ) -> Bench:
 
     def netlist(cell: str):
         try:
-            return kitmod.subckt(netlist_path, cell)
+            return bench_subckt(netlist_path, cell)
         except kitmod.KitError as e:
             raise SystemExit(f"snapccs bench: {e}") from None
 
@@ -117,6 +118,25 @@ def open_bench(args, environ=os.environ) -> Bench:
     runner = Runner(cache, folder / "runs", args.workers or workers_default(), setup.thresholds(),
                     int(cfg["budget"]["processes_per_deck"]), out=sys.stderr, keep_stalls=True)
     return Bench(setup=setup, runner=runner, folder=folder, tables=tables, lib=args.lib)
+
+
+def bench_subckt(path: Path, cell: str) -> tuple[list[str], str]:
+    """A cell's subcircuit in signoff's bench netlist, which holds it or includes the file that does
+    (a configuration's `netlist`)."""
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise kitmod.KitError(f"{path}: {e.strerror or e}") from None
+    if re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", text, re.I | re.M):
+        return kitmod.subckt(path, cell)
+    included = [Path(m.group(1).strip("\"'")) for m in re.finditer(r"^\s*\.include\s+(\S+)\s*$", text, re.I | re.M)]
+    for file in included:
+        file = file if file.is_absolute() else path.parent / file
+        try:
+            return kitmod.subckt(file, cell)
+        except kitmod.KitError:
+            continue
+    raise kitmod.KitError(f"cell {cell} has no .subckt in {path} or the files it includes")
 
 
 # TIMING GROUPS

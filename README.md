@@ -4,8 +4,10 @@ snapccs characterises sky130_fd_sc_hd standard cells in ngspice and writes Liber
 Yosys read: NLDM tables (`cell_rise/fall`, `rise/fall_transition`) and CCS driver and receiver models
 (`output_current_rise/fall`, `receiver_capacitance1/2_rise/fall`) for the same arcs. The kit
 (`$PDK_ROOT/sky130A`) is read at run time; nothing of it is committed, and no number of a shipped table is copied.
-Every table is held to fresh ngspice runs at points it never saw, and OpenSTA times short RC paths on the
-library against ngspice. Playing the CCS models back in ngspice is not built yet (`signoff/pending`).
+Every table is held to fresh ngspice runs at points it never saw, OpenSTA times short RC paths on the
+library against ngspice, and every CCS driver is played back in ngspice into unseen lumped loads. The
+receiver models are left out of the written libraries at present: they miss the receiver bench's
+resistor-driven pin (`signoff/pending`, `doc/method.rst`).
 
 ## Set-up on a fresh machine
 
@@ -75,7 +77,7 @@ the rate.
 | --- | --- |
 | `snapccs/` | the package (below) |
 | `snapccs/decks/` | SPICE templates (`arc.sp`, `paths.sp`) and the Magic script (`extract.tcl`) |
-| `snapccs/bench/` | the commands signoff runs as `[[bench]]`: `playback` (the CCS driver into unseen lumped loads) and `receiver` (C1/C2 against a resistor-driven pin), with `session` for what they share |
+| `snapccs/bench/` | the commands signoff runs as `[[bench]]`: `playback` (the CCS driver into unseen lumped loads) and `receiver` (C1/C2 against a resistor-driven pin, not run while every receiver model is left out), with `session` for what they share and `summary` for `reports/playback.md` |
 | `configs/` | what to characterise: kit, cells, corner (TOML); `grids/` the committed grids |
 | `signoff/` | `<name>.toml`, `<name>.limits.toml` (locked copies), `pending` |
 | `sta/`, `yosys/` | OpenSTA Tcl (`read_lib.tcl`, `paths.tcl`) and the mapping script |
@@ -112,14 +114,15 @@ The modules import one way, from the command line down to the kit and ngspice.
 Built at tt_025C_1v80, from the kit's plain netlists and from Magic's extraction of the kit's layouts:
 the six required cells (clkbuf_1, clkinv_4,
 clkbuf_8, buf_2, mux2_1, a21oi_2, with their 11 timing groups) and nand2_1, which Yosys's ABC needs as
-a two-input gate. Each group has cell_rise/fall, rise/fall_transition, output_current_rise/fall and
-receiver_capacitance1/2, and each input pin its capacitances. An arc with several sensitizing side
+a two-input gate. Each group has cell_rise/fall, rise/fall_transition and output_current_rise/fall, and
+each input pin its capacitances; receiver_capacitance1/2 are characterised but left out. An arc with several sensitizing side
 states (mux2_1 A0 and A1, a21oi_2 B1) is written as one conditional group a state, with `when` and
 `sdf_cond`. Every group's grid was widened until interpolation holds (`make grids`) and is committed,
 and every run checks a fixed 3 x 3 unseen sample of each group against 5 % or 2 ps (`make unseen`).
 OpenSTA's CCS calculators read the library (`voltage_map("VDD")`), short RC paths through every cell
 are timed by OpenSTA with every delay calculator and held to ngspice, and Yosys maps a small design
-onto it.
+onto it. The playback bench of every cell holds its CCS drivers to the transistors at the unseen sample
+(`reports/playback.md`), and faults F1 and F3 are caught in `signoff/hd_plain.toml`.
 
 | what | where |
 | --- | --- |
