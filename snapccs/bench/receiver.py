@@ -10,7 +10,7 @@ from .. import measure
 from ..cache import Cache, code_version
 from ..decks import DECKS, TD, Point, ramp_time, render_pin_deck, supply_nodes
 from ..grid import bound_used, sample_intervals
-from ..reduce import receiver_thresholds, windows
+from ..reduce import windows
 from ..runner import Runner, ask
 from ..spice import SpiceError, run_deck
 from ..tables import edge_capacitance, edge_of, middle

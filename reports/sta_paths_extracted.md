@@ -4,7 +4,7 @@ Each path is an input ramp into a driver cell, an RC tree of 1 to 4 pi segments 
 
 The side inputs of a multi-input cell are input ports with no input delay, the paths from them are false (`set_false_path -from`), and their arcs to the output are disabled with `set_disable_timing`. Where the arc the path takes has one sensitizing state, `set_case_analysis` holds the side inputs there. Where it has several, the written Liberty holds one timing group per state with its `when`, the side inputs are left free, and OpenSTA takes the worst arrival and the worst slew over those groups.
 
-Made by `snapccs paths --out-dir reports, at commit 9c22f65d1c13; ngspice-45; 0 path transients run for plain, extracted in one pool, 64 from the cache`.
+Made by `snapccs paths --out-dir reports, at commit a83fe0471c20; ngspice-45; 0 path transients run for plain, extracted in one pool, 64 from the cache`.
 
 ## Paths
 
