@@ -309,6 +309,16 @@ Each step replaced a simpler form that missed in the first runs:
   extracted a21oi_2 falling at 1.359 ns into 0.79 fF to -24 mV after its edge, a charge error of
   1.34 % of C * Vdd. A driver that has brought its output to the rail carries no current there.
 
+``make signoff`` at commit a83fe04 gave these worst figures over every cell, group, point and edge
+(per group and edge in ``reports/playback.md``). Delay and slew are in units of the bound.
+
+=============  =====  =====  =========  =====================
+configuration  delay  slew   charge fC  charge % of C * Vdd
+=============  =====  =====  =========  =====================
+hd_plain       0.650  0.410  0.034      0.011
+hd_extracted   0.472  0.686  0.038      0.014
+=============  =====  =====  =========  =====================
+
 The receiver bench drives each timing group's input pin through a resistor R = 0.1 ns / C_pin, with
 C_pin the transistor pin's charge over swing at the kit's middle point. It uses ramps at the three slews
 midway between grid slews (first, middle and last interval). The model is a charge q(v) that holds C1
@@ -320,7 +330,7 @@ The C1/C2 model misses the resistor-driven pin on every pin of both flavours, by
 bound in delay, while C1 and C2 lie within 3.9 % of the pin's charge at the midway slews
 (``rcap_err_pct``). The miss comes from the form of the model. On clkbuf_1 the transistor pin's own
 capacitance dQ/dV peaks at 3.13 fF at 0.9 V, where the first inverter switches, while the charge over
-the swing to 0.9 V gives C1 = 1.75 fF. A slow ramp through R lags by about R dQ/dV at the threshold
+the swing to 0.9 V gives C1 = 1.75 fF (``python scripts/probes/receiver_dqdv.py``, run on commit 0dc10de). A slow ramp through R lags by about R dQ/dV at the threshold
 (166.8 ps against the model's 110.6 ps at 1.36 ns), whatever R is. So the miss stands at every R for
 which a 10 % error in C exceeds the bound. A C1 matched to the resistive delay would in turn miss
 ``rcap_err_pct``, which compares C1 with that charge. Every pin's receiver model is therefore left
@@ -704,8 +714,8 @@ deck is never loaded twice by one worker, and ``snapccs plan`` counts at most 4 
 ``make bench`` runs ``.ci/run`` in a clean clone with an empty HOME, once on every core and once on
 CPUs 0 and 1, and writes ``reports/performance.md``. ``make check`` prints the start time of each of its
 stages, and the report splits the run by them. The run recorded there took clean clones of commit
-af2206c: seven cells in both netlist flavours, 34 decks, committed grids, 4957 transients and 64 path
-transients at the 2 ps step.
+0dc10de: seven cells in both netlist flavours, 34 decks, committed grids, 4957 transients, 64 path
+transients at the 2 ps step, and signoff with 14 playback benches and faults F1 and F3.
 
 .. list-table::
    :header-rows: 1
@@ -719,31 +729,34 @@ transients at the 2 ps step.
      - overhead ratio
      - peak memory a worker
    * - 8 cores, 8 workers
-     - 6.8 min
-     - 209.3 s
+     - 7.9 min
+     - 147.9 s
      - 46, 64
-     - 14.8 s, 21.1 s
-     - 1493.4 s
-     - 1.12
-     - 3 x 80 MB
-   * - 2 cores, 2 workers
-     - 18.5 min
-     - 882.0 s
-     - 39, 64
-     - 13.1 s, 23.2 s
-     - 1565.0 s
+     - 9.8 s, 14.5 s
+     - 1046.1 s
      - 1.13
+     - 3 x 78 MB
+   * - 2 cores, 2 workers
+     - 17.0 min
+     - 533.0 s
+     - 40, 64
+     - 8.0 s, 13.6 s
+     - 965.5 s
+     - 1.10
      - 3 x 82 MB
 
-The 2-core run, which stands for CI, split as follows: install 1.0 min, extraction 0.1, characterisation
-14.8, timed paths 1.2, Yosys mapping under 0.1, pytest 1.1 and signoff 0.3. The same run at commit
-fe058cb took 46.0 min with 1645.0 s of characterisation, 414.2 s of model loading in 41 processes and
-an overhead ratio of 1.33. Both figures are now within the 30 min to which a cold CI is held while
-releases 2 and 3 are not built, which leaves them 11.5 min of that and 41.5 min of the 60 min budget
-on 2 cores. The section file took model loading from about 10 s to about 0.3 s a process, and with the path
-step a path run, its model load included, fell from about 13 core-seconds to about 1. The reading and reduction of
+The 2-core run, which stands for CI, split as follows: install 0.6 min, extraction 0.1, characterisation
+8.9, timed paths 0.8, Yosys mapping under 0.1, pytest 1.0 and signoff 5.5. Signoff grew from 0.3 min at
+commit af2206c by the playback benches and the two fault builds. The clean-clone CI at af2206c took
+18.5 min on 2 cores with 882.0 s of characterisation. The transients themselves ran faster in this run
+(965.5 s against 1565.0 s summed) with the same decks and points; the cause was not measured. The
+same run at commit fe058cb took 46.0 min with 1645.0 s of characterisation, 414.2 s of model loading in
+41 processes and an overhead ratio of 1.33. Both figures are within the 30 min to which a cold CI is
+held while releases 2 and 3 are not built. The section file took model loading from about 10 s to about
+0.3 s a process, and with the path step a path run, its model load included, fell from about 13
+core-seconds to about 1. The reading and reduction of
 each point's output in Python (``snapccs/reduce.py``, ``snapccs/measure.py``, about 25 ms a point) is
-now the largest cost beside the transients (128.1 s on 2 cores). The plain flavour alone, at commit
+now the largest cost beside the transients (80.5 s on 2 cores). The plain flavour alone, at commit
 dded49a, took 9.6 min on 8 cores and 22.5 min on 2. The widening, when it ran in every build, took 6688
 transients for the plain flavour (``make grids`` at commit 42a1df4: 454.8 s on 8 cores), and
 ``make grids`` now widens both flavours.

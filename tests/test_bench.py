@@ -223,3 +223,11 @@ def test_receiver_midway_slews_take_the_first_a_middle_and_the_last_interval():
 def test_receiver_lookup_outside_its_index_fails(slew):
     with pytest.raises(BenchError, match="outside"):
         receiver.lookup([0.01, 0.16], [1.0, 2.0], slew)
+
+
+def test_a_failing_model_deck_is_an_error_of_the_bench(tmp_path):
+    from snapccs.spice import SpiceError
+    text = (DECKS / "receiver.sp").read_text().format(cell="made", circuits="rbad p0 0 nonsense_value",
+                                                       tstop="1", tmax="0.01", saves="v(p0)")
+    with pytest.raises(SpiceError):
+        run_deck(text, tmp_path, "model", ["v(p0)"])

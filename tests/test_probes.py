@@ -32,3 +32,8 @@ def test_tmax_rule_imports_without_running():
 def test_path_step_imports_without_running():
     probe = load("path_step")
     assert callable(probe.main) and probe.GATE_SHARE == 0.005
+
+
+def test_receiver_dqdv_imports_without_running():
+    probe = load("receiver_dqdv")
+    assert callable(probe.main) and 0.9 in probe.LEVELS
