@@ -380,15 +380,16 @@ def table(source: Source, stop, step=ROW_STEP, start=0.0):
 
     The current is the exact I(t, V) of the source at every column and row. Columns before the
     source's first time and after its last hold zero, and rows beyond the family's voltages hold
-    its linear extrapolation. table2d interpolates bilinearly between them.
+    its passive extrapolation. table2d interpolates bilinearly between them.
 
-    Rows are at most ROW_STEP (20 mV) apart, 121 rows at 1.8 V. The step was measured on the rising
-    and falling vectors of clkbuf_1 at all 13 slews of the committed sample, along the curves V(t) of
-    the grid loads, which is the trajectory the exact source plays back into its own load. From each
-    vector's second time to its 98 % point the table's current error integrates to at most 1.16 % of
-    C * vdd at 20 mV rows and 1.04 % at 1 mV rows, so the rows add at most 0.14 % (0.04 % at 10 mV,
-    5.7 % at 40 mV). The rest comes from the straight lines between the columns. Values take about 13 bytes each, so a source
-    of 800 columns writes about 1.3 MB.
+    Rows are at most ROW_STEP (20 mV) apart, 121 rows at 1.8 V. The step was measured with the
+    first form of the family (straight lines in V, no rail point) on the rising and falling vectors
+    of clkbuf_1 at all 13 slews of the committed sample, along the curves V(t) of the grid loads. From
+    each vector's second time to its 98 % point the table's current error integrated to at most
+    1.16 % of C * vdd at 20 mV rows and 1.04 % at 1 mV rows, so the rows added at most 0.14 % (0.04 %
+    at 10 mV, 5.7 % at 40 mV), and the rest came from the straight lines between the columns. It was
+    not measured again with the cubic. Values take about 13 bytes each, so a source of 1300 columns
+    writes about 2 MB.
     """
     times = columns(source, stop, start)
     volts = rows(source.vdd, step)
