@@ -312,28 +312,18 @@ class Source:
         self.vdd = family.vdd
         self.direction = family.direction
         self.v0 = family.v0
-        self.parts = [(family, 1.0, 0.0)]
         self.times = family.times
         self.first_time = float(self.times[0])
         self.last_time = float(self.times[-1])
 
     def current(self, t, v):
         """I in mA at deck times t (ns) and output voltages v (V), as `Family.current`."""
-        flat, block, shape = _pairs(t, v)
-        total = np.zeros(block.shape)
-        for family, weight, shift in self.parts:
-            total += weight * family.current(flat + shift, block)
-        return total.reshape(shape)
+        return self.family.current(t, v)
 
     def span(self, t):
-        """Lowest and highest voltage (V) at deck times t inside which neither family extrapolates."""
-        t = _times(t)
-        low = np.full(t.shape, -np.inf)
-        high = np.full(t.shape, np.inf)
-        for family, _, shift in self.parts:
-            lo, hi = family.span(t + shift)
-            low, high = np.maximum(low, lo), np.minimum(high, hi)
-        return low, high
+        """Lowest and highest voltage (V) of the family at deck times t, inside which I(t, V) does not
+        extrapolate."""
+        return self.family.span(_times(t))
 
 
 # TABLE FILE
@@ -477,7 +467,7 @@ def outside_time(source: Source, t, v):
     """Time (ns) a played-back output spends outside the source's range, as (extrapolated, beyond).
 
     extrapolated: V_out lies more than SPAN_TOL * vdd outside the family's voltage span at that time,
-    where I(t, V) is a linear extrapolation. beyond: V_out lies outside [-MARGIN, vdd + MARGIN],
+    where I(t, V) is extrapolated. beyond: V_out lies outside [-MARGIN, vdd + MARGIN],
     where table2d holds its last output. t is in ns (deck base) and v in V, sampled with straight
     lines between the samples. A distance exactly on the tolerance is inside.
     """

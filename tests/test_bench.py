@@ -5,7 +5,7 @@ import pytest
 
 from snapccs import measure
 from snapccs.bench import playback, receiver
-from snapccs.bench.session import BenchError, signoff_environment
+from snapccs.bench.session import BenchError, signoff_environment, write_rows
 from snapccs.decks import DECKS, TD, ramp_time
 from snapccs.grid import bound_used
 from snapccs.model import Vector
@@ -163,7 +163,7 @@ def summary_rows(tmp_path, rows):
     from snapccs.bench import summary
     folder = tmp_path / "spec" / "playback_made" / "tt_025C_1v80"
     folder.mkdir(parents=True)
-    playback.write_rows(folder / "playback.csv", rows)
+    write_rows(folder / "playback.csv", rows, playback.COLUMNS)
     return summary.read_rows(tmp_path / "spec")
 
 

@@ -1,6 +1,5 @@
 from __future__ import annotations
 
-import csv
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,7 +13,7 @@ from ..reduce import edges
 from ..spice import SpiceError, run_deck
 from ..tables import edge_of
 from .session import (Bench, BenchError, arguments, main_guard, open_bench, print_figures, run_transistors,
-                      written_group)
+                      write_rows, written_group)
 
 STOP_MARGIN = 1.05     # the deck runs past every window and every source's last time
 FIGURES = ("delay_bound_used", "slew_bound_used", "charge_err_fc", "charge_err_pct")
@@ -178,21 +177,13 @@ def figures(rows: list[dict]) -> dict:
     return out
 
 
-def write_rows(path: Path, rows: list[dict]) -> None:
-    with open(path, "w", newline="") as f:
-        writer = csv.DictWriter(f, fieldnames=COLUMNS)
-        writer.writeheader()
-        for r in rows:
-            writer.writerow({k: (f"{r[k]:.6g}" if isinstance(r[k], float) else r[k]) for k in COLUMNS})
-
-
 def bench_main(argv=None) -> None:
     args = arguments("python -m snapccs.bench.playback",
                      "plays the written CCS drivers of one cell back into the unseen lumped loads", argv)
     bench = open_bench(args)
     run_transistors(bench, lambda job, m: job.samples[m])
     rows = [row for job in bench.jobs for m in range(len(job.states)) for row in play(bench, group_cases(bench, job, m))]
-    write_rows(bench.folder / "playback.csv", rows)
+    write_rows(bench.folder / "playback.csv", rows, COLUMNS)
     print_figures(figures(rows))
 
 

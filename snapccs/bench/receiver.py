@@ -1,8 +1,6 @@
 from __future__ import annotations
 
-import csv
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -15,7 +13,7 @@ from ..runner import Runner, ask
 from ..spice import SpiceError, run_deck
 from ..tables import edge_capacitance, edge_of, middle
 from .session import (INDEX_RTOL, Bench, BenchError, arguments, main_guard, open_bench, print_figures, run_transistors,
-                      written_group)
+                      write_rows, written_group)
 
 RC_NS = 0.1             # pin delay that sizes each pin's resistor
 WINDOW_RC = 10.0        # times RC added to a pin point's hold and stop times
@@ -306,21 +304,13 @@ def bench_main(argv=None) -> None:
                     "c2_pf": case["c2"], "delay_ns": case["delay"], "slew_pin_ns": case["slew_pin"]})
         rows.append(row)
     errors = capacitance_errors(bench)
-    write_rows(bench.folder / "receiver.csv", rows)
+    write_rows(bench.folder / "receiver.csv", rows, COLUMNS)
     worst = max(errors, key=lambda e: (e[1], e[0]))
     print(f"worst capacitance: {worst[0]}, {worst[1]:.3g} %", file=sys.stderr)
     print_figures({"delay_bound_used": max(r["delay_bound_used"] for r in rows),
                    "slew_bound_used": max(r["slew_bound_used"] for r in rows),
                    "rcap_err_pct": worst[1],
                    "model_misses": float(sum(1 for r in rows if r["miss"]))})
-
-
-def write_rows(path: Path, rows: list[dict]) -> None:
-    with open(path, "w", newline="") as f:
-        writer = csv.DictWriter(f, fieldnames=COLUMNS)
-        writer.writeheader()
-        for r in rows:
-            writer.writerow({k: (f"{r[k]:.6g}" if isinstance(r[k], float) else r[k]) for k in COLUMNS})
 
 
 def main(argv=None) -> int:

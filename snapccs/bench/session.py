@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import argparse
+import csv
 import os
 import re
 import sys
@@ -185,6 +186,15 @@ def run_transistors(bench: Bench, wanted) -> None:
 
 
 # OUTPUT
+
+def write_rows(path: Path, rows: list[dict], columns: tuple) -> None:
+    """A bench's rows as CSV in its folder, numbers to six significant digits."""
+    with open(path, "w", newline="") as f:
+        writer = csv.DictWriter(f, fieldnames=columns)
+        writer.writeheader()
+        for r in rows:
+            writer.writerow({k: (f"{r[k]:.6g}" if isinstance(r[k], float) else r[k]) for k in columns})
+
 
 def print_figures(figures: dict, out=sys.stdout) -> None:
     for name, value in figures.items():
