@@ -14,10 +14,16 @@ ifeq ($(strip $(FLAVOURS)),)
 $(error make: no [library] flavours could be read from $(CONFIG) with $(PYTHON))
 endif
 LIB_NAME = sky130_fd_sc_hd__tt_025C_1v80.lib
+# The fixed sample of cells on which CI runs release 2 (signoff/hd_corners_sample.toml lists the same).
+R2_SAMPLE := $(shell $(PYTHON) -c 'import sys, tomllib; print(*tomllib.load(open(sys.argv[1], "rb"))["release2"]["sample"])' $(CONFIG))
+ifeq ($(strip $(R2_SAMPLE)),)
+$(error make: no [release2] sample could be read from $(CONFIG) with $(PYTHON))
+endif
 # signoff runs `python3 -m snapccs.bench.<name>`: the venv's python comes first.
 VENV_PATH = PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: install models extract lib grids plan test signoff pending check bench release clean require-signoff sample report paths map unseen
+.PHONY: install models extract tt lib fit fit-sample grids subgrids corners plan test signoff signoff-corners \
+	pending check bench release clean require-signoff sample report paths map unseen
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -36,10 +42,30 @@ models: $(VENV)/.installed
 extract: $(VENV)/.installed
 	$(VENV)/bin/snapccs extract --config $(CONFIG)
 
-lib: extract models
+# The tt Liberty of every flavour, then release 2 on every cell.
+tt: extract models
 	$(VENV)/bin/snapccs characterise --config $(CONFIG)
 	$(VENV)/bin/snapccs characterise --config $(CONFIG) --flavours plain --cells sky130_fd_sc_hd__clkbuf_1 \
 	  --lib-out build/lib/sample/sky130_fd_sc_hd__clkbuf_1__tt_025C_1v80.lib
+
+lib: tt fit
+
+# Release 2: the training and held-out runs at the (V, T) points of [release2], the fit of every timing
+# group and its predictions at the held-out points; fit-sample does the same on CI's sample of cells.
+fit: extract models
+	$(VENV)/bin/snapccs fit --config $(CONFIG)
+
+fit-sample: extract models
+	$(VENV)/bin/snapccs fit --config $(CONFIG) --cells $(R2_SAMPLE)
+
+# The release 2 sub-grid of every timing group, chosen by its measured miss; writes configs/grids/vt.toml,
+# which is committed.
+subgrids: extract models
+	$(VENV)/bin/snapccs subgrids --config $(CONFIG)
+
+# The kit's shipped corners and the three targets; writes reports/corners.md.
+corners: $(VENV)/.installed
+	$(VENV)/bin/snapccs corners --config $(CONFIG)
 
 # The widening of every timing group; writes configs/grids/<flavour>.toml, which are committed.
 grids: extract models
@@ -69,6 +95,14 @@ signoff: require-signoff models
 	    echo "make signoff: the last line of hd_$$flavour is not SIGNOFF PASS or SIGNOFF OPEN" >&2; exit 1; }; \
 	done
 
+# The predicted corners on CI's sample of cells (CORNERS=hd_corners for every cell, after make lib).
+CORNERS ?= hd_corners_sample
+signoff-corners: require-signoff models
+	@mkdir -p build
+	$(VENV_PATH) signoff run signoff/$(CORNERS).toml | tee build/signoff-$(CORNERS).out
+	@tail -n 1 build/signoff-$(CORNERS).out | grep -Eq '^SIGNOFF (PASS|OPEN)([^A-Z]|$$)' || { \
+	  echo "make signoff-corners: the last line of $(CORNERS) is not SIGNOFF PASS or SIGNOFF OPEN" >&2; exit 1; }
+
 # OpenSTA times the committed short paths with every delay calculator against one ngspice run of them,
 # the runs of every flavour in one pool; fails on any error, warning or crash and on an arrival more than
 # 10 % off under dmp_ceff_elmore or ccs_ceff.
@@ -93,8 +127,10 @@ check: require-signoff
 	$(call STAGE,extraction)
 	$(MAKE) --no-print-directory extract models
 	$(call STAGE,characterisation)
-	$(MAKE) --no-print-directory lib
+	$(MAKE) --no-print-directory tt
 	$(MAKE) --no-print-directory unseen
+	$(call STAGE,release 2)
+	$(MAKE) --no-print-directory fit-sample
 	$(call STAGE,timed paths)
 	$(MAKE) --no-print-directory paths
 	$(call STAGE,Yosys mapping)
@@ -103,6 +139,7 @@ check: require-signoff
 	$(MAKE) --no-print-directory test
 	$(call STAGE,signoff)
 	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory signoff-corners
 	$(MAKE) --no-print-directory pending
 	$(call STAGE,end)
 
@@ -131,6 +168,7 @@ release: require-signoff $(VENV)/.installed
 	@$(VENV)/bin/python -m snapccs.pending --empty signoff/pending || { \
 	  echo "make release: refused while signoff/pending holds a row (or can't be read)" >&2; exit 1; }
 	@for flavour in $(FLAVOURS); do $(VENV_PATH) signoff run --release signoff/hd_$$flavour.toml || exit 1; done
+	$(VENV_PATH) signoff run --release signoff/hd_corners.toml
 
 clean:
 	rm -rf build

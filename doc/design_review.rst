@@ -425,28 +425,38 @@ project's test command.
      - high
      - The tt waveform times a fitted ratio of times from the start of the input ramp, with the
        sub-grid's density chosen by its measured miss.
-     - Not built yet (step 5).
+     - ``make subgrids`` (``configs/grids/vt.toml``, each group's sub-grid with its measured miss;
+       14 of the 17 extracted groups need their whole committed grid),
+       ``tests/test_fit.py::test_a_factor_on_delay_misses_across_the_zero_of_the_tt_delay``,
+       ``tests/test_fit.py::test_log_ratio_of_t50_holds_where_the_delay_is_near_zero``,
+       ``tests/test_train.py::test_sample_lies_off_the_subgrid_with_one_point_in_its_last_interval``.
    * - E2, a corner that misses cannot leave CI green
      - The heldout rows were the worst over every held-out point, so a corner taken off the list still
        failed them.
      - high
      - Each held-out point belongs to its nearest target, and the rows judge the written corners only.
-     - Not built yet (step 5).
+     - ``tests/test_train.py::test_a_corner_left_unwritten_moves_out_of_the_rows``,
+       ``tests/test_vt.py::test_a_target_with_no_heldout_point_fails``,
+       ``tests/test_vt.py::test_committed_plan_holds_every_rule``.
    * - E3, release 2 on every cell does not fit CI
      - About 4,760 transients at 4 x 4 and 11,490 at 7 x 7, against a CI of about 37 min.
      - high
      - CI runs release 2 on a fixed sample of cells as ``hd_corners_sample``.
-     - Not built yet (step 5).
+     - ``signoff/hd_corners_sample.toml`` (clkinv_4, clkbuf_8, mux2_1) in ``make check``,
+       ``signoff/hd_corners.toml`` in ``make release``,
+       ``tests/test_train.py::test_release2_counts_hold_the_sample_under_its_cap_and_fail_just_past_it``.
    * - E4, cold_fast on a shipped point
      - The kit's ``ff_n40C_1v95`` holds 1.95 V at -40 C.
      - medium
      - cold_fast moves to 1.90 V, -40 C.
-     - The locked ``signoff/hd_corners.limits.toml``. Built in step 5.
+     - The locked ``signoff/hd_corners.limits.toml``, ``snapccs corners`` (``reports/corners.md``),
+       ``tests/test_corners.py::test_target_shipped_at_other_process_fails``.
    * - E5, the heldout charge rows passed by construction
      - A predicted vector scaled to hold C * Vdd matches the direct run's total for any shape.
      - medium
      - The rows compare the delivered charge at the direct run's 10, 50 and 90 % charge times.
-     - Not built yet (step 5).
+     - ``tests/test_train.py::test_a_stretched_prediction_moves_the_charge_figure`` (a 1 % stretch
+       against the hand calculation).
    * - E6, the section file read half-written
      - signoff runs bench commands side by side, and a file rewritten in place can hand another
        ngspice a truncated copy.

@@ -338,6 +338,105 @@ out of the written libraries (``receiver_exclude`` in ``configs/sky130_hd.toml``
 ``signoff/pending`` with its measured figure, taken from ``signoff sim <configuration> receiver_<cell>``
 at uncommitted code on commit 9d574d7. The bench stays, for the model that replaces it.
 
+Release 2: predicted corners
+----------------------------
+
+Three voltage-temperature points that the kit does not ship are predicted from the extracted netlists at
+process tt: ``low_voltage`` (1.60 V, 25 C), ``automotive_hot`` (1.80 V, 125 C) and ``cold_fast``
+(1.90 V, -40 C). ``snapccs corners`` lists the kit's 18 Liberty files (16 distinct points) and shows that
+none of them, at any process, holds a target's voltage and temperature (``reports/corners.md``).
+
+The sample plan is ``[release2]`` in ``configs/sky130_hd.toml``, read and checked by ``snapccs/vt.py``.
+
+=============  =========================================================  ====================
+points         (V, T)                                                     grid
+=============  =========================================================  ====================
+tt             1.80 V, 25 C                                               committed grid
+training       1.55, 1.66, 1.77, 1.88 and 2.00 V by -40, 15, 70 and 125 C  the group's sub-grid
+held-out       1.925 V, -40 C (cold_fast); 1.775 V, 125 C                 3 x 3 sample off the
+               (automotive_hot); 1.625 V, 0 C (low_voltage)               sub-grid
+=============  =========================================================  ====================
+
+Each held-out point belongs to the target nearest to it, with volts and degrees scaled by the training
+ranges. The checks refuse a target or a held-out point among the training points, a target outside
+their hull, a held-out point at the temperature midpoint (42.5 C) and a target without a held-out
+point of its own.
+
+One ngspice process per deck runs every (V, T) point of that deck. The arc deck takes its supply and
+temperature from the parameters ``vdd`` and ``tval`` (``.options temp={tval}``), and a point at another
+(V, T) point is preceded by ``alterparam vdd``, ``alterparam tval`` and ``reset``. The ramp, the side
+inputs, the meas thresholds and the reducer's thresholds follow the point's supply. Each (V, T) point
+is calibrated on its own, so its windows and steps come from its own delays. The cache key holds the
+point's (V, T), as for tt. ``tests/test_spice.py::test_vt_loop_gives_the_figures_of_separate_decks_with_temp``
+holds one process moving through 1.60 V, 125 C and 1.90 V, -40 C to separate decks with ``.temp``, every
+reduced figure equal.
+
+Each output edge is compressed to 28 numbers (``snapccs/compress.py``): the log of the 1 % charge time
+from the start of the input ramp (the start time after ``reference_time``, plus ``reference_time``), the
+logs of the 24 gaps between successive charge fractions, the log of the gap from the last charge zero to
+the 1 % time, the bump's charge and the net charge, both as shares of C * Vdd. The fit
+(``snapccs/fit.py``) regresses, per timing group, the difference of these numbers from tt's at every
+sub-grid point and edge, and the log ratios of C1 and C2 to tt's at the kit's middle load. A target is
+then the tt waveform times a fitted ratio of times from the ramp start, never a factor on delay.
+Predicted times increase by construction. The inputs are V and T scaled onto [-1, 1]. The terms are
+the tensor product of a polynomial in V (degree 1 to 4) and one in T (degree 1 to 3), and the penalty
+of ``Ridge`` runs from 1e-12 to 0.1. Leave-one-out cross-validation over the 21 training points chooses
+them, once for each kind of number (one gap, the cut, one receiver value) over the group's sub-grid and
+edges.
+
+Measuring changed the method in five places.
+
+* **Fractions of the edge's own net charge.** At 125 C the leakage of the off network holds a settled
+  output a few mV inside its rails. Extracted a21oi_2 A2 at 1.55 V, 125 C, 0.023 ns into 0.5 fF rises
+  by 0.998964 of Vdd, so the 99.9 % fraction of C * Vdd is never reached. ``ccs.compress`` now takes
+  the fractions of the edge's net charge, which the tt libraries use too.
+* **The net charge as a feature.** A predicted vector holds the predicted net charge, not C * Vdd,
+  because the hot corners lose up to 0.1 % of it, which is 1.4 fC at 0.9 pF.
+* **A tensor-product basis, chosen per kind of number.** On clkbuf_1 with a 4 x 3 training grid, a
+  polynomial of total degree 3 with one penalty for all numbers of the group missed the 1 % charge row
+  by 1.05 (penalty 0.01, chosen by the noisiest numbers), and by 1.39 with a penalty per number. The
+  total degree leaves out V^3 T and V^2 T^2, which the grid's four supplies and three temperatures can
+  carry. The tensor product of degree 3 in V and 2 in T gave 0.36 (uncommitted code on commit 5041b68).
+* **Five supplies by four temperatures.** With the 4 x 3 grid (1.55, 1.70, 1.85 and 2.00 V by -40,
+  42.5 and 125 C) clkbuf_8 falling at 0.229 ns into 1.75 fF at 1.625 V, 0 C came out 1.1 ps late at
+  every fraction, 0.26 % of its 441 ps, and its charge missed by 2.61 % of C * Vdd. The 10 to 90 %
+  edge takes 39 ps, so the charge row holds a time from the ramp start to about 0.1 %, ten times
+  tighter than the delay row. The 5 x 4 grid brought that point to 0.73 %. A run of nand2_1 B rising
+  at 0.186 ns into 0.81 fF at a tenth of the step moved no fraction time by more than 0.013 ps, so
+  such misses are the fit's, not the simulator's.
+* **Sub-grids.** ``make subgrids`` runs the committed grid of every group at 1.55 V, 125 C and
+  2.00 V, -40 C and interpolates the measured ratios from sub-grids of 4 to 13 points an axis (a cubic
+  spline in log slew and log load). The fewest points whose worst figure at the other grid points is
+  within half of each bound are kept in ``configs/grids/vt.toml``. The charge row rules it again.
+  clkbuf_1 from a 4 x 4 sub-grid missed by 5.55 % of C * Vdd and C1/C2 by 7.0 %, and 14 of the 17
+  groups keep their whole committed grid.
+
+The held-out sample of a group is three slews by three loads of its committed grid, evenly spread over
+the points off its sub-grid with the last one in the sub-grid's last interval. Where the sub-grid is
+the whole grid, the sample spreads over the grid with its first and last points, so the slowest slew
+and the smallest and largest loads are judged. An earlier sample of inner points only gave 0.73 %
+of C * Vdd at worst on CI's three cells, against 4.27 % with the grid's ends.
+
+The heldout bench (``snapccs/bench/heldout.py``) runs under signoff with ``no_corners``. It asks the
+cache for the direct runs at the held-out points, reads the predictions that ``snapccs fit`` wrote to
+``build/vt/heldout/``, and prints the worst figure over the cells, groups, edges and points of the
+corners in ``[release2] written``. It prints each corner's own figures as ``<corner>_<figure>``, for the
+pending row of a corner that is not written. The charge figures compare the predicted and the direct
+delivered charge at the direct run's 10, 50 and 90 % charge times.
+signoff gives a command bench that names no cell a netlist of no cell, so the bench takes the extracted
+netlists that ``hd_corners`` names itself, and the device models from signoff's header.
+
+No corner library is written from the fit yet. signoff refuses a configuration in which no corner has
+a ``lib`` unless ``[models] no_liberty`` names the reason, and with it the liberty, logic, arcs and
+reference checks have nothing to judge. ``hd_corners`` and ``hd_corners_sample`` therefore carry
+``no_liberty``, the heldout rows judge the fit alone, and the three corners stand in ``signoff/pending``
+as ``brief:corner:`` rows. A row ``hd_corners:liberty:<corner>/present`` has nothing under it in that
+case, and signoff fails it as a stale row.
+
+Fault F4 (``tests/faults/F4_reversed_training_temperature.patch``) reverses the temperatures paired with
+the training runs in ``vt.join`` and leaves the held-out and target points alone. Its build refits from
+the cache (``snapccs fit --cells`` of the sample), and ``spec:heldout_delay`` catches it.
+
 Side states
 -----------
 

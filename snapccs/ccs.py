@@ -5,12 +5,12 @@ import numpy as np
 from .measure import (MeasureError, _direction, _finite, _trapz, check,
                       crossings, cumulative_charge, first_crossing, last_crossing)
 
-# Charge fractions of c_load * vdd
+# Charge fractions of the edge's net charge
 FRACTIONS = ((0.01, 0.02, 0.05)
              + tuple(round(0.05 * k, 2) for k in range(2, 20))      # 0.10 .. 0.95
              + (0.98, 0.99, 0.995, 0.999))
 
-BUMP_MIN = 1e-3          # of c_load * vdd
+BUMP_MIN = 1e-3          # of the edge's net charge
 SCALE_RANGE = (0.8, 1.25)
 DUP_REL = 1e-9
 REFINE_REL = 2e-3        # of |q_net|, an interval's trapezoid against its charge
@@ -45,13 +45,18 @@ def compress(t, i_load, c_load, vdd, direction, t_start, t_end):
     if not (c_load > 0 and vdd > 0):
         raise MeasureError(f"c_load and vdd must be positive, got {c_load!r}, {vdd!r}")
     tw, _, q = _edge_samples(t, i_load, t_start, t_end)
-    s = sign * q / (c_load * vdd)
+    if not sign * q[-1] > 0:
+        raise MeasureError(f"{direction} edge delivers a net charge of {q[-1]:.6g} against its direction")
+
+    # Take fractions of the net charge, not of c_load * vdd: at 125 C the leakage of the off network
+    # holds a settled output a few mV inside its rails.
+    s = q / q[-1]
 
     times = []
     for f in FRACTIONS:
         x = crossings(tw, s, f, "rise")
         if x.size == 0:
-            raise MeasureError(f"{direction} edge never reaches fraction {f:g} of c_load * vdd "
+            raise MeasureError(f"{direction} edge never reaches fraction {f:g} of its net charge "
                                f"(largest fraction {s.max():.6g})")
         times.append(float(x[-1]))
 
@@ -68,7 +73,7 @@ def compress(t, i_load, c_load, vdd, direction, t_start, t_end):
             "extremum": t_x,
             "up": last_crossing(tw, s, half, "rise", t_x, times[0]),
             "end": last_crossing(tw, s, 0.0, "rise", t_x, times[0]),
-            "b": s_min * c_load * vdd,
+            "b": s_min * abs(float(q[-1])),
         }
     zeros = crossings(tw, s, 0.0, "rise")
     zeros = zeros[zeros <= times[0]]
@@ -145,16 +150,17 @@ def vector(t, i_load, comp, t_end, t_ref0):
     remaining = (np.interp(t_end, t, q) - q) / q_net
     t_last = first_crossing(t, remaining, TAIL_END, "fall", fractions[-1], t_end)
 
-    # Stop at a turn against the edge
+    # Stop at a turn against the edge after the 99 % point. A tail that wanders about its last
+    # fraction can turn before that fraction's last crossing, and its points after the turn are dropped.
     sign = 1.0 if q_net > 0 else -1.0
     turns = crossings(t, sign * i_load, 0.0, "fall")
-    turns = turns[(turns > fractions[-1]) & (turns < t_last)]
+    turns = turns[(turns > fractions[FRACTIONS.index(0.99)]) & (turns < t_last)]
     turned = bool(turns.size)
     if turned:
         t_last = float(turns[0])
 
     # Vector points
-    pts = np.sort(np.asarray([t_zero, *fractions, t_last], dtype=float))
+    pts = np.sort(np.asarray([t_zero, *fractions[fractions < t_last], t_last], dtype=float))
     tol = DUP_REL * max(abs(t_zero), abs(t_last), t_last - t_zero)
     keep = np.concatenate(([True], np.diff(pts) > tol))
     pts = pts[keep]

@@ -183,6 +183,7 @@ class ArcJob:
     calib: dict = field(default_factory=dict)   # (slew, load) -> [reduced calibration result per state]
     results: list = field(default_factory=list)  # per state: {(slew, load): reduced result}
     samples: list = field(default_factory=list)  # per state, unseen sample points
+    at: object = None              # vt.VT of a (V, T) point, None for the deck's own corner
 
     def __post_init__(self):
         if not self.conditions:
@@ -218,8 +219,8 @@ class ArcJob:
         tw = WINDOW_MARGIN * settle[0] + 0.05
         tstop = TD + tr + tw + WINDOW_MARGIN * settle[1] + 0.05
         tmax = min(e["slew"] for e in est) / STEPS_PER_EDGE
-        return Point(slew=slew, load=load, tw=round_sig(tw), tstop=round_sig(tstop),
-                           tmax=round_sig(tmax), kind="arc")
+        return Point(slew=slew, load=load, tw=round_sig(tw), tstop=round_sig(tstop), tmax=round_sig(tmax),
+                     kind="arc", **at_point(self.at))
 
     def part(self, m: int) -> str:
         return part_name(self.cell, self.arc, self.conditions[m])
@@ -229,13 +230,18 @@ def round_sig(x: float, sig: int = 4) -> float:
     return float(f"{x:.{sig}g}")
 
 
-def calib_points(arc) -> list[Point]:
+def at_point(at) -> dict:
+    """Point's vdd and temp of a (V, T) point, none for the deck's own corner."""
+    return {} if at is None else {"vdd": at.vdd, "temp": at.temp}
+
+
+def calib_points(arc, at=None) -> list[Point]:
     pts = []
     for s in (arc.index_1[0], arc.index_1[-1]):
         for c in (arc.index_2[0], arc.index_2[-1]):
             tr = ramp_time(s)
             pts.append(Point(slew=s, load=c, tw=CALIB_TW, tstop=round_sig(TD + 2 * tr + 2 * CALIB_TW),
-                                   tmax=CALIB_TMAX, kind="calib"))
+                             tmax=CALIB_TMAX, kind="calib", **at_point(at)))
     return pts
 
 
@@ -244,7 +250,7 @@ def job_program(job: ArcJob, out=sys.stdout):
     the unseen sample, or widening rounds until each state's grid holds."""
     # Calibration
     n = len(job.decks)
-    calib = calib_points(job.arc)
+    calib = calib_points(job.arc, job.at)
     results = yield from ask([(job.part(m), deck, p) for p in calib for m, deck in enumerate(job.decks)])
     for k, p in enumerate(calib):
         job.calib[(p.slew, p.load)] = results[k * n:(k + 1) * n]
@@ -278,6 +284,20 @@ def job_program(job: ArcJob, out=sys.stdout):
             label = f"{job.conditions[m]}: " if job.conditions[m] else ""
             notes.append(f"{label}{len(w.slews)} x {len(w.loads)} grid, {added} midpoints added")
         print(f"round {round_number}: {name}: " + "; ".join(notes), file=out, flush=True)
+
+
+def points_program(job: ArcJob, wanted):
+    """Calibration, which sizes every point's window as characterisation does, then the points that
+    wanted(job, m) lists for each side state; results go to job.results[m]."""
+    n = len(job.decks)
+    calib = calib_points(job.arc, job.at)
+    results = yield from ask([(job.part(m), deck, p) for p in calib for m, deck in enumerate(job.decks)])
+    for k, p in enumerate(calib):
+        job.calib[(p.slew, p.load)] = results[k * n:(k + 1) * n]
+    asked = [(m, job.point(s, c)) for m in range(n) for s, c in wanted(job, m)]
+    results = yield from ask([(job.part(m), job.decks[m], p) for m, p in asked])
+    for (m, p), r in zip(asked, results):
+        job.results[m][(p.slew, p.load)] = r
 
 
 def expected_points(job: ArcJob, m: int) -> int:

@@ -1,12 +1,13 @@
 from __future__ import annotations
 
 import argparse
+import json
 import sys
 import textwrap
 import time
 from pathlib import Path
 
-from . import characterise, extract, liberty, paths, perf
+from . import characterise, corners, extract, liberty, paths, perf, train
 from .cache import Cache
 from .grid import LIMIT
 from .grid import committed_text as write_grid_file
@@ -17,6 +18,11 @@ from .runner import Runner
 from .spice import SpiceError
 from .tables import build_tables
 
+SUBGRID_NOTE = ("The release 2 sub-grid of each timing group: the fewest points an axis, at evenly spaced "
+                "indices of the committed grid with both ends and the kit's middle load, for which the "
+                "ratios to tt measured at {probes} and interpolated from the sub-grid meet every figure at "
+                "the other grid points within {target:g} of its bound. miss is the worst share of a bound; "
+                "the figures are in the heldout bench's units.")
 GRID_NOTE = ("Each timing group's indices as the widening chose them. residual_of_target is the worst "
              "interpolation miss over the grid's intervals in units of the widening target (1 % or 0.4 ps); "
              "unseen_worst is the worst miss at the midpoints that the widening simulated and did not keep, in "
@@ -171,7 +177,74 @@ def cmd_plan(args) -> int:
         print(f"  total: at most {total['transients']} transients, at most {total['processes']} ngspice "
               f"processes (caps {budget[cap]} and {budget['processes']})")
         characterise.check_caps(total, int(budget[cap]), int(budget["processes"]))
+    release = cfg["release2"]
+    for cells, cap, what in ((None, "release2_transients", "release 2 on every cell"),
+                             (release["sample"], "release2_sample_transients", "release 2 on CI's sample")):
+        p = train.plan_counts(train.Release2(cfg, root, root / args.build, cells),
+                              int(budget["processes_per_deck"]))
+        print(f"{what}:")
+        for row in p["rows"]:
+            print(f"  {row['cell']} {row['arc']} {row['sense']}, {row['states']} side states: at most "
+                  f"{row['transients']} transients in at most {row['processes']} ngspice processes")
+        print(f"  total: at most {p['transients']} transients, at most {p['processes']} ngspice processes "
+              f"(caps {budget[cap]} and {budget['processes']})")
+        characterise.check_caps(p, int(budget[cap]), int(budget["processes"]))
     return 0
+
+
+def release2(args, subgrids=True):
+    """The release 2 runs of the configuration (or its --cells), and a runner on the project's cache."""
+    root = project_root()
+    cfg = load_config(root / args.config)
+    release = train.Release2(cfg, root, root / args.build, getattr(args, "cells", None), subgrids=subgrids)
+    cache = Cache(root / args.build / "cache", release.setup.versions())
+    runner = Runner(cache, root / args.build / "runs", args.workers or workers_default(),
+                    release.setup.thresholds(), int(cfg["budget"]["processes_per_deck"]), keep_stalls=True)
+    return root, release, runner
+
+
+def cmd_fit(args) -> int:
+    """Release 2: the training and held-out runs, the fit of every timing group and its predictions
+    at the held-out points (build/vt/heldout/)."""
+    start = time.monotonic()
+    root, release, runner = release2(args)
+    try:
+        fitted = train.train(release, runner)
+    except (SpiceError, ValueError, train.TrainError) as e:
+        raise SystemExit(f"snapccs fit: {e}") from None
+    stats = runner.stats
+    wall = time.monotonic() - start
+    summary = {"command": args.command_name, "commit": git_commit(root), "workers": runner.workers,
+               "cells": [cell.name for cell in release.setup.cells], "transients": stats.transients,
+               "cached": stats.cached, "processes": stats.processes, "tran_seconds": stats.tran_seconds,
+               "wall_seconds": wall, "fit_seconds": fitted["seconds"]}
+    (root / args.build / "vt").mkdir(parents=True, exist_ok=True)
+    (root / args.build / "vt" / "summary.json").write_text(json.dumps(summary, indent=1))
+    print(f"{stats.transients} transients in {stats.processes} ngspice processes, {stats.cached} points from "
+          f"the cache of earlier runs, {wall:.1f} s, of which the fit {fitted['seconds']:.1f} s")
+    return 0
+
+
+def cmd_subgrids(args) -> int:
+    """Each timing group's release 2 sub-grid, chosen by its measured miss at the probe points;
+    writes [release2] subgrids, which is committed."""
+    root, release, runner = release2(args, subgrids=False)
+    try:
+        rows = train.choose_subgrids(release, runner)
+    except (SpiceError, ValueError, train.TrainError) as e:
+        raise SystemExit(f"snapccs subgrids: {e}") from None
+    path = root / release.setup.cfg["release2"]["subgrids"]
+    probes = " and ".join(p.label() for p in train.probe_points(release.plan))
+    header = [f"Generated by `{args.command_name}` at commit {git_commit(root)}; "
+              f"{runner.cache.versions['ngspice']}. Do not edit.", "",
+              *textwrap.wrap(SUBGRID_NOTE.format(probes=probes, target=train.SUBGRID_TARGET), 100)]
+    path.write_text(train.subgrid_text(rows, header))
+    print(f"wrote {shown(path, root)}: {len(rows)} timing groups")
+    return 0
+
+
+def cmd_corners(args) -> int:
+    return corners.cmd(args)
 
 
 def cmd_paths(args) -> int:
@@ -187,7 +260,8 @@ def cmd_bench(args) -> int:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="snapccs")
     sub = ap.add_subparsers(dest="cmd", required=True)
-    for name in ("characterise", "grids", "plan", "bench", "paths", "extract", "models"):
+    for name in ("characterise", "grids", "plan", "bench", "paths", "extract", "models", "fit", "subgrids",
+                 "corners"):
         p = sub.add_parser(name)
         p.add_argument("--config", type=Path, default=Path("configs/sky130_hd.toml"))
         p.add_argument("--workers", type=int, default=0, help="ngspice processes at once (default: cores)")
@@ -195,8 +269,12 @@ def main(argv=None) -> int:
                        help="build folder, relative to the project root (cache, runs, lib, summary)")
         if name in ("characterise", "grids", "plan"):
             p.add_argument("--flavours", nargs="+", help="some of the configuration's flavours (default: all)")
-        if name == "characterise":
+        if name in ("characterise", "fit", "subgrids"):
             p.add_argument("--cells", nargs="+", help="a subset of the configuration's cells")
+        if name == "corners":
+            p.add_argument("--out", type=Path, default=Path("reports/corners.md"))
+            p.add_argument("--limits", type=Path, default=Path("signoff/hd_corners.limits.toml"))
+        if name == "characterise":
             p.add_argument("--lib-out", type=Path, help="write the Liberty here instead (a committed sample)")
             p.add_argument("--summary", type=Path,
                            help="write the run's summary here, relative to the project root, instead of "
@@ -205,6 +283,8 @@ def main(argv=None) -> int:
             p.add_argument("--out", type=Path, default=Path("reports/performance.md"))
             p.add_argument("--report-only", action="store_true",
                            help="write the report again from the runs kept in build/bench.json")
+            p.add_argument("--release2", type=Path, default=Path("build/vt/summary.json"),
+                           help="the summary of `snapccs fit` on every cell, for the report")
         if name == "paths":
             paths.add_arguments(p)
         if name == "extract":
@@ -212,7 +292,8 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     args.command_name = "snapccs " + " ".join(argv if argv is not None else sys.argv[1:])
     return {"characterise": cmd_characterise, "grids": cmd_grids, "plan": cmd_plan, "bench": cmd_bench,
-            "paths": cmd_paths, "extract": cmd_extract, "models": cmd_models}[args.cmd](args)
+            "paths": cmd_paths, "extract": cmd_extract, "models": cmd_models, "fit": cmd_fit,
+            "subgrids": cmd_subgrids, "corners": cmd_corners}[args.cmd](args)
 
 
 if __name__ == "__main__":

@@ -18,13 +18,27 @@ def ramp_time(slew: float) -> float:
 @dataclass(frozen=True)
 class Point:
     """One transient, in which the input rises at td, is held high for tw and falls. Both output edges
-    are measured."""
+    are measured. A point with vdd and temp runs at that (V, T) point instead of the deck's own."""
     slew: float            # ns, 20-80 % input transition
     load: float            # pF
     tw: float              # ns, input held high
     tstop: float           # ns
     tmax: float            # ns, maximum step
     kind: str = "arc"      # arc, calib, pin or paths
+    vdd: float | None = None    # V
+    temp: float | None = None   # C
+
+    def __post_init__(self):
+        if (self.vdd is None) != (self.temp is None):
+            raise ValueError(f"a point names vdd {self.vdd} and temp {self.temp}: both or neither")
+
+    def supply(self, deck: "Deck") -> float:
+        return deck.vdd if self.vdd is None else self.vdd
+
+    def vt_lines(self) -> list[str]:
+        if self.vdd is None:
+            return []
+        return [f"alterparam vdd={self.vdd:.6g}", f"alterparam tval={self.temp:.6g}"]
 
     def lines(self) -> list[str]:
         """The point's .control lines, without the wrdata path, which is not part of the cache key."""
@@ -35,34 +49,47 @@ class Point:
             f"alterparam slew={self.slew:.6g}n",
             f"alterparam cl={self.load:.6g}p",
             f"alterparam tw={self.tw:.6g}n",
+            *self.vt_lines(),
             "reset",
             tran,
         ]
 
-    def pipe_lines(self, deck: "Deck") -> list[str]:
+    def pipe_lines(self, deck: "Deck", state: tuple | None = None) -> list[str]:
         """The same transient for a live process, with the element values of lines() set by alter.
+        state is the (vdd, temp) the process was last reset to, None for the deck's own; a point at
+        another (V, T) point resets the process there first.
 
         numparam reads each number of lines() exactly, scales it by its suffix, evaluates RAMP and
         writes every result back as "% 23.15e" text for the element parser. alter with a bracketed
         vector goes through that parser too, so the values are computed here in numparam's order and
         formatted the same way, which makes the circuit bit for bit the one a reset would build.
         """
+        out = []
+        wanted = None if self.vdd is None else (self.vdd, self.temp)
+        if wanted != state:
+            if wanted is None:
+                if deck.temp is None:
+                    raise ValueError(f"{deck.cell}: the deck names no temperature to return to")
+                out += [f"alterparam vdd={deck.vdd:.6g}", f"alterparam tval={deck.temp:.6g}", "reset"]
+            else:
+                out += [*self.vt_lines(), "reset"]
         td = float(f"{TD:g}") * 1e-9
-        vdd = float(f"{deck.vdd:g}")
+        vdd = float(f"{self.supply(deck):.6g}")
         slew = float(f"{self.slew:.6g}") * 1e-9
         tw = float(f"{self.tw:.6g}") * 1e-9
         tr = ramp_time(slew)
         ramp = [0.0, 0.0, td, 0.0, td + tr, vdd, td + tr + tw, vdd, td + 2 * tr + tw, 0.0]
-        out = [f"alter @vin[pwl] = [ {' '.join(f'{v:.15e}' for v in ramp)} ]"]
+        out.append(f"alter @vin[pwl] = [ {' '.join(f'{v:.15e}' for v in ramp)} ]")
         if self.kind != "paths":
             out.append(f"alter @cload[capacitance] = [ {float(f'{self.load:.6g}') * 1e-12:.15e} ]")
         out.append(f"tran {self.tmax:.6g}n {self.tstop:.6g}n 0 {self.tmax:.6g}n")
         return out
 
     def describe(self) -> str:
+        at = "" if self.vdd is None else f" at {self.vdd:g} V, {self.temp:g} C"
         if self.kind == "paths":
-            return f"path, input slew {self.slew:g} ns"
-        return f"slew {self.slew:g} ns, load {self.load:g} pF"
+            return f"path, input slew {self.slew:g} ns{at}"
+        return f"slew {self.slew:g} ns, load {self.load:g} pF{at}"
 
 
 @dataclass
@@ -78,9 +105,10 @@ class Deck:
     out_first: str         # output edge of the input rise
     vdd: float
     saves: tuple = ("v(a_in)", "v(y_out)", "i(vload)", "i(vin)")   # wrdata columns, in order
-    meas: tuple = ()       # run after each tran, for the reducer
+    meas: tuple = ()       # run after each tran, for the reducer; {vth} is half the point's supply
     meta: dict = field(default_factory=dict)
     models: str = ""       # folder of $MODELS, not in the cache key
+    temp: float | None = None   # C, where the deck takes its temperature from the parameter tval
 
 
 def supply_nodes(cell) -> dict[str, str]:
@@ -114,7 +142,7 @@ def render_arc_deck(*, cell: str, flavour: str, corner, models: Path, netlist_te
     input_source = f"vin a_in 0 {RAMP}"
     if any(level not in (0, 1) for level in side.values()):
         raise SpiceError(f"{cell}: side levels {side} must be 0 or 1")
-    side_sources = "\n".join(f"vside_{p.lower()} s_{p.lower()} 0 {level * corner.vdd:.6g}"
+    side_sources = "\n".join(f"vside_{p.lower()} s_{p.lower()} 0 {'{vdd}' if level else 0}"
                              for p, level in sorted(side.items()))
     template = (DECKS / "arc.sp").read_text()
     text = template.format(
@@ -125,14 +153,13 @@ def render_arc_deck(*, cell: str, flavour: str, corner, models: Path, netlist_te
         saves="v(a_in) v(y_out) i(vload) i(vin)")
     out_first = "rise" if sense == "positive_unate" else "fall"
     out_second = "rise" if out_first == "fall" else "fall"
-    vth = 0.5 * corner.vdd
     # Fix the meas threshold at 50 % of vdd, because the kit reader refuses any other delay threshold.
     # The meas results cross-check the delays of reduce.py.
-    meas = (f"meas tran m_first trig v(a_in) val={vth:g} rise=1 targ v(y_out) val={vth:g} {out_first}=1",
-            f"meas tran m_second trig v(a_in) val={vth:g} fall=1 targ v(y_out) val={vth:g} {out_second}=1")
+    meas = (f"meas tran m_first trig v(a_in) val={{vth}} rise=1 targ v(y_out) val={{vth}} {out_first}=1",
+            f"meas tran m_second trig v(a_in) val={{vth}} fall=1 targ v(y_out) val={{vth}} {out_second}=1")
     return Deck(cell=cell, flavour=flavour, corner=corner.name, text=text, input_node="a_in", output_node="y_out",
                 in_dir="rise", out_first=out_first, vdd=corner.vdd, meas=meas, meta={"side": dict(side)},
-                models=str(models))
+                models=str(models), temp=corner.temp)
 
 
 def render_pin_deck(arc_deck: Deck, *, corner, netlist_text: str, ports: list[str], related: str, pin: str,

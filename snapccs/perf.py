@@ -10,7 +10,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from .project import project_root
+from .project import load_config, project_root
 from .tables import QUANTITIES
 
 OVERHEAD_BUDGET = 1.2     # wall over transient time per core
@@ -90,8 +90,25 @@ def rows(summary: dict) -> dict[str, str]:
     return out
 
 
-def report(runs: list[tuple[str, dict]], command: str, commit: str, date: str) -> str:
-    """runs: (column heading, summary of a cold run) in column order."""
+def release2_rows(fit: dict) -> list[str]:
+    """The table of a `snapccs fit` run on every cell, from its build/vt/summary.json."""
+    run = fit["transients"]
+    per = fit["wall_seconds"] - fit["fit_seconds"]
+    return ["", f"Release 2 on every cell: `{fit['command']}` at commit {fit['commit']}, {fit['workers']} workers. "
+            "Points already in the cache were not run again, so the wall time covers the transients run and "
+            "the fit.", "",
+            "| figure | value |", "| --- | --- |",
+            f"| cells | {len(fit['cells'])} |",
+            f"| transients run | {run} |",
+            f"| points from the cache | {fit['cached']} |",
+            f"| ngspice processes | {fit['processes']} |",
+            f"| wall time of the runs | {per / 60.0:.1f} min |",
+            f"| wall time of the fit and predictions | {fit['fit_seconds'] / 60.0:.1f} min |",
+            f"| summed ngspice transient time | {fit['tran_seconds']:.1f} s |"]
+
+
+def report(runs: list[tuple[str, dict]], command: str, commit: str, date: str, fit: dict | None = None) -> str:
+    """runs: (column heading, summary of a cold run) in column order; fit: a release 2 run on every cell."""
     tables = [rows(summary) for _, summary in runs]
     lines = [
         "# Performance of a cold run",
@@ -105,6 +122,8 @@ def report(runs: list[tuple[str, dict]], command: str, commit: str, date: str) -
     ]
     for name in tables[0]:
         lines.append(f"| {name} | " + " | ".join(t[name] for t in tables) + " |")
+    if fit is not None:
+        lines += release2_rows(fit)
     first = runs[0][1]
     for flavour, data in first["flavours"].items():
         bound = data["bound"]
@@ -199,7 +218,17 @@ def main(args) -> int:
             kept.write_text(json.dumps(runs, separators=(",", ":")))
     commit, date = run_commit(runs)
     command = "snapccs bench --report-only, from build/bench.json of make bench" if args.report_only else "make bench"
-    text = report(runs, command, commit, date)
+    try:
+        fit = json.loads((root / args.release2).read_text())
+        fit["transients"], fit["cells"], fit["wall_seconds"], fit["fit_seconds"]
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        raise SystemExit(f"snapccs bench: {args.release2} holds no summary of `snapccs fit` on every cell "
+                         f"(run make fit first): {e!r}") from None
+    cells = load_config(root / args.config)["library"]["cells"]
+    if sorted(fit["cells"]) != sorted(cells):
+        raise SystemExit(f"snapccs bench: {args.release2} covers {len(fit['cells'])} of the {len(cells)} cells; "
+                         "run make fit")
+    text = report(runs, command, commit, date, fit)
     out = root / args.out
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)

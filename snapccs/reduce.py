@@ -40,7 +40,7 @@ def reduce_point(deck, pt, t, vin, vout, iload, isrc, meas, thresholds: dict):
     t = np.asarray(t) * 1e9
     iload = np.asarray(iload) * 1e3
     iin = -np.asarray(isrc) * 1e3          # i(vin) flows into the source's + node: the pin takes -i(vin)
-    vdd = deck.vdd
+    vdd = pt.supply(deck)
     out_dirs = [deck.out_first, "rise" if deck.out_first == "fall" else "fall"]
     in_dirs = ["rise", "fall"]
     if "side" not in deck.meta:

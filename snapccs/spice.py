@@ -37,8 +37,16 @@ def read_wrdata(path: Path, ncols: int):
         raise SpiceError(f"{path}: unreadable wrdata output: {e}") from e
     if data.shape[1] != 2 * ncols or data.shape[0] < 2:
         raise SpiceError(f"{path}: expected {2 * ncols} columns, got shape {data.shape}")
+
+    # Keep the last of the rows that share a printed time. wrdata prints 9 significant digits, and at a
+    # breakpoint ngspice can take steps far shorter than that (clkinv_4 at 1.77 V, 125 C: three rows at
+    # 9.5179 ns, the end of a ramp). A step of no printed length adds nothing to an integral.
     t = data[:, 0]
-    return t, [data[:, 2 * k + 1] for k in range(ncols)]
+    if np.any(np.diff(t) < 0):
+        raise SpiceError(f"{path}: time goes backwards")
+    last = np.concatenate((np.diff(t) > 0, [True]))
+    data = data[last]
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(ncols)]
 
 
 # OUTPUT OF A POINT
@@ -47,10 +55,11 @@ FAULT = re.compile(r"\berror\b|no such command|simulation\(s\) aborted|timestep 
 MEAS_NAME = re.compile(r"^meas\s+\w+\s+(\w+)", re.I)
 
 
-def tail_lines(deck, k) -> list[str]:
-    """The lines point k runs after its tran. They shape the figures, so they are part of every cache
-    key."""
-    return [*deck.meas,
+def tail_lines(deck, k, vdd: float | None = None) -> list[str]:
+    """The lines point k runs after its tran, its meas at half of vdd (default the deck's). They shape
+    the figures, so they are part of every cache key."""
+    vth = 0.5 * (deck.vdd if vdd is None else vdd)
+    return [*(line.replace("{vth}", f"{vth:g}") for line in deck.meas),
             "rusage trantime",
             f"wrdata tmp/p{k}.txt {' '.join(deck.saves)}",
             f"echo snapccs_point {k} done",
@@ -108,7 +117,7 @@ def session_text(deck, points: list) -> str:
     body = [deck.text.rstrip("\n")]
     for k, pt in enumerate(points):
         body += pt.lines()
-        body += tail_lines(deck, k)
+        body += tail_lines(deck, k, pt.vdd)
     body += ["quit", ".endc", ".end", ""]
     return "\n".join(body)
 
@@ -190,6 +199,8 @@ class PipeSession:
         self.deck_path = self.dir / f"{name}.sp"
         self.deck_path.write_text(runnable(deck, deck.text.rstrip("\n") + "\n.endc\n.end\n"))
         self.serial = 0
+        self.state = None          # (vdd, temp) of the last reset, None for the deck's own
+        self.tran_base = 0.0       # ngspice's summed analysis time since the last reset
         self.transients = 0
         self.tran_seconds = 0.0
         self.reduce_seconds = 0.0
@@ -247,24 +258,28 @@ class PipeSession:
         def submit(j):
             k = f"{self.name}_{self.serial}"
             self.serial += 1
-            self.send(points[j].pipe_lines(self.deck) + tail_lines(self.deck, k))
-            return k
+            lines = points[j].pipe_lines(self.deck, self.state)
+            self.send(lines + tail_lines(self.deck, k, points[j].vdd))
+            self.state = None if points[j].vdd is None else (points[j].vdd, points[j].temp)
+            return k, "reset" in lines
 
         ahead = [submit(0)] if points else []
         for j, pt in enumerate(points):
             try:
                 if j + 1 < len(points):
                     ahead.append(submit(j + 1))
-                k = ahead.pop(0)
+                k, reset = ahead.pop(0)
                 text = self.read_until(f"snapccs_point {k} done")
                 if faults(text):
                     raise ProcessFault(j, "ngspice: " + "; ".join(faults(text)[:3]))
                 meas = parse_block(self.deck, text)
-                # Take the difference, because without a reset ngspice sums its analysis time over
+                # Take the difference, because between resets ngspice sums its analysis time over
                 # the process.
-                total, meas["trantime"] = meas["trantime"], meas["trantime"] - self.tran_seconds
+                if reset:
+                    self.tran_base = 0.0
+                total, meas["trantime"] = meas["trantime"], meas["trantime"] - self.tran_base
                 if meas["trantime"] < 0:
-                    raise SpiceError(f"the summed transient time fell from {self.tran_seconds:g} to {total:g} s")
+                    raise SpiceError(f"the summed transient time fell from {self.tran_base:g} to {total:g} s")
                 wrdata = self.tmp / f"p{k}.txt"
                 start = time.monotonic()
                 try:
@@ -277,7 +292,8 @@ class PipeSession:
             except SpiceError as e:
                 raise ProcessFault(j, f"unreadable output: {e}") from e
             self.transients += 1
-            self.tran_seconds = total
+            self.tran_seconds += meas["trantime"]
+            self.tran_base = total
             start = time.monotonic()
             try:
                 figures = reduce_fn(self.deck, pt, t, vectors, meas)

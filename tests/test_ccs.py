@@ -30,8 +30,10 @@ def edge(pulses, t1, t_stop, dt=1e-5):
     return t, v, i
 
 
-def expected_times(t1):
-    return t1 - TAU * np.log(1 - np.array(FRACTIONS))
+def expected_times(t1, window=1.0):
+    """Fraction times of the edge's net charge, which the RC tail leaves exp(-window / TAU) short of C * VDD."""
+    share = 1 - np.exp(-window / TAU)
+    return t1 - TAU * np.log(1 - share * np.array(FRACTIONS))
 
 
 def test_fractions():
@@ -47,6 +49,7 @@ def test_rc_edge_fraction_times():
     t, v, i = edge([], 0.0, 1.0)
     comp = compress(t, i, C, VDD, "rise", 0.0, 1.0)
     assert comp["times"] == pytest.approx(expected_times(0.0), rel=1e-3)
+    assert comp["times"][-1] == pytest.approx(-TAU * np.log(1 - 0.999 * (1 - np.exp(-10))), rel=1e-4)
     assert comp["q_net"] == pytest.approx(C * VDD * (1 - np.exp(-10)), rel=1e-6)
     assert comp["bump"] is None
 
@@ -73,7 +76,7 @@ def test_bumped_edge(direction):
     assert comp["times"] == pytest.approx(expected_times(T1), rel=1e-3)
     assert comp["times"][0] > T1
     b = comp["bump"]
-    assert b["b"] == pytest.approx(-0.10 * C * VDD, rel=1e-4)
+    assert b["b"] == pytest.approx(-0.10 * C * VDD * (1 - np.exp(-10)), rel=1e-4)
     assert b["start"] == pytest.approx(0.02 + 0.04 * np.arcsin(np.sqrt(0.05)) / np.pi, abs=2e-5)
     assert b["down"] == pytest.approx(0.03, abs=2e-5)
     assert b["extremum"] == pytest.approx(0.04, abs=2e-5)
@@ -85,7 +88,7 @@ def test_bumped_edge(direction):
 def test_bump_extremum_is_the_deeper_dip_in_either_order(first, second):
     t, v, i = edge([(0.0, 0.04, first), (0.04, 0.04, second)], 0.08, 1.1)
     b = compress(t, i, C, VDD, "rise", 0.0, 1.1)["bump"]
-    assert b["b"] == pytest.approx(-0.10 * C * VDD, rel=1e-4)
+    assert b["b"] == pytest.approx(-0.10 * C * VDD * (1 - np.exp(-10)), rel=1e-4)
     assert b["extremum"] == pytest.approx(0.02 if first < second else 0.06, abs=2e-5)
 
 
@@ -98,12 +101,17 @@ def test_bump_threshold_just_past(depth, found):
         assert b["b"] == pytest.approx(depth * C * VDD, rel=1e-3)
 
 
-def test_fraction_never_reached_raises():
-    t, v, i = edge([], 0.0, 1.0)      # at 0.5 ns s = 1 - exp(-5) = 0.9933
-    with pytest.raises(MeasureError, match="fraction 0.995"):
-        compress(t, i, C, VDD, "rise", 0.0, 0.5)
-    with pytest.raises(MeasureError, match="fraction 0.01"):
-        compress(t, i, C, VDD, "fall", 0.0, 1.0)     # wrong sign: s goes to -1
+def test_fractions_are_of_the_edge_own_net_charge():
+    # At 0.5 ns the RC edge holds 1 - exp(-5) = 0.9933 of C * VDD; the fractions are of that charge.
+    t, v, i = edge([], 0.0, 1.0)
+    short = compress(t, i, C, VDD, "rise", 0.0, 0.5)
+    assert short["times"] == pytest.approx(expected_times(0.0, window=0.5), rel=1e-3)
+
+
+def test_an_edge_against_its_direction_raises():
+    t, v, i = edge([], 0.0, 1.0)
+    with pytest.raises(MeasureError, match="against its direction"):
+        compress(t, i, C, VDD, "fall", 0.0, 1.0)
 
 
 def test_compress_garbled_input_raises():
@@ -146,6 +154,21 @@ def test_vector_ends_where_a_ringing_tail_turns_against_the_edge(direction):
     assert comp["times"][-1] < 0.75
     times, cur = vector(t, sign * i, comp, 1.0, t_ref0=0.0)
     assert 0.75 < times[-1] < 0.77
+    assert np.all(sign * cur >= 0)
+    assert integral(times, cur) == pytest.approx(comp["q_net"], rel=1e-6)
+
+
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+def test_vector_ends_at_a_turn_before_the_last_fraction_crossing(direction):
+    # a dip of 0.6 % of vdd from 0.55 to 0.75 ns, after the 0.99 fraction (0.46 ns): the charge falls
+    # back below 0.999 and crosses it again near 0.73 ns, so the vector ends at the turn near 0.56 ns
+    # and leaves out the fraction points beyond it
+    sign = 1 if direction == "rise" else -1
+    t, v, i = edge([(0.55, 0.2, -0.006)], 0.0, 1.0)
+    comp = compress(t, sign * i, C, VDD, direction, 0.0, 1.0)
+    assert comp["times"][-1] > 0.7 and comp["times"][FRACTIONS.index(0.99)] < 0.55
+    times, cur = vector(t, sign * i, comp, 1.0, t_ref0=0.0)
+    assert 0.55 < times[-1] < 0.6
     assert np.all(sign * cur >= 0)
     assert integral(times, cur) == pytest.approx(comp["q_net"], rel=1e-6)
 

@@ -132,3 +132,11 @@ def test_slim_summary_keeps_the_report_and_drops_the_sample_points():
     assert slim["flavours"]["plain"]["groups"][0]["unseen"]["cell_rise"] == {"bound_used": 0.1}
     assert perf.report([("8 cores", slim)], "make bench", "abc", "2026-01-01") == \
         perf.report([("8 cores", full)], "make bench", "abc", "2026-01-01")
+
+
+def test_release2_rows_split_the_runs_from_the_fit():
+    fit = {"command": "snapccs fit", "commit": "abc", "workers": 6, "cells": ["a", "b"], "transients": 100,
+           "cached": 50, "processes": 8, "tran_seconds": 30.0, "wall_seconds": 180.0, "fit_seconds": 60.0}
+    text = "\n".join(perf.release2_rows(fit))
+    assert "| transients run | 100 |" in text and "| points from the cache | 50 |" in text
+    assert "| wall time of the runs | 2.0 min |" in text and "| wall time of the fit and predictions | 1.0 min |" in text

@@ -233,14 +233,14 @@ def test_alter_sets_the_values_that_alterparam_and_reset_set(tmp_path):
 
 @dataclass(frozen=True)
 class BadCommand(Point):
-    def pipe_lines(self, the_deck):
-        return ["frobnicate 1 2", *super().pipe_lines(the_deck)]
+    def pipe_lines(self, the_deck, state=None):
+        return ["frobnicate 1 2", *super().pipe_lines(the_deck, state)]
 
 
 @dataclass(frozen=True)
 class TwoTimes(Point):
-    def pipe_lines(self, the_deck):
-        return [*super().pipe_lines(the_deck), "echo Transient analysis time = 0.5"]
+    def pipe_lines(self, the_deck, state=None):
+        return [*super().pipe_lines(the_deck, state), "echo Transient analysis time = 0.5"]
 
 
 MID = Point(slew=0.2, load=LOAD, tw=1.5, tstop=4.0, tmax=0.004)
@@ -376,3 +376,51 @@ def test_two_workers_never_keep_more_than_three_processes_alive(tmp_path):
             expected={spice.deck_id(decks[names[5]]): 1000.0})
     assert len(box["results"]) == 5 and r.stats.transients == 6
     assert r.stats.max_live == MAX_LIVE
+
+
+# (V, T) POINTS IN ONE PROCESS
+
+def test_vt_loop_gives_the_figures_of_separate_decks_with_temp(clkbuf_1, tmp_path):
+    # One process moves through two supplies and two temperatures by alterparam and reset; each point
+    # against a batch run of its own deck, which sets the temperature with a .temp card.
+    at = [(1.6, 125.0), (1.9, -40.0)]
+    points = [Point(slew=0.1, load=0.02, tw=1.5, tstop=3.2, tmax=0.0005, vdd=v, temp=t) for v, t in at]
+    worker = Worker(tmp_path / "pipe")
+    pipe = worker.serve(task(clkbuf_1, [points[0], points[1], points[0]], tmp_path))
+    worker.close()
+    assert pipe.errors == [] and pipe.loads == 1
+    reduce = functools.partial(reduce_arc, thresholds=TH)
+    for (vdd, temp), point, found in zip(at, points, pipe.results):
+        text = clkbuf_1.text.replace(".options temp={tval}", f".temp {temp:g}")
+        text = text.replace(f".param vdd={clkbuf_1.vdd:g} ", f".param vdd={vdd:g} ")
+        assert text.count(f".temp {temp:g}") == 1 and text.count(f".param vdd={vdd:g} ") == 1
+        alone = dataclasses.replace(clkbuf_1, text=text, vdd=vdd, temp=temp)
+        (direct,) = spice.run_batch(alone, [dataclasses.replace(point, vdd=None, temp=None)],
+                                    tmp_path / f"alone{vdd:g}", reduce, "clkbuf_1")
+        assert without_time(found) == without_time(direct)
+    assert without_time(pipe.results[2]) == without_time(pipe.results[0])
+    assert pipe.results[0]["edges"][0]["delay"] > 1.1 * pipe.results[1]["edges"][0]["delay"]
+
+
+def test_a_point_names_both_supply_and_temperature():
+    with pytest.raises(ValueError, match="both or neither"):
+        Point(slew=0.1, load=0.02, tw=1.5, tstop=3.2, tmax=0.0005, vdd=1.6)
+
+
+# WRDATA
+
+def test_rows_of_one_printed_time_keep_the_last(tmp_path):
+    path = tmp_path / "p.txt"
+    path.write_text("1e-9 0.1 1e-9 5\n2e-9 0.2 2e-9 6\n2e-9 0.3 2e-9 7\n3e-9 0.4 3e-9 8\n")
+    t, (a, b) = spice.read_wrdata(path, 2)
+    assert t.tolist() == [1e-9, 2e-9, 3e-9] and a.tolist() == [0.1, 0.3, 0.4] and b.tolist() == [5, 7, 8]
+
+
+def test_time_going_backwards_in_wrdata_fails(tmp_path):
+    path = tmp_path / "p.txt"
+    path.write_text("1e-9 0.1\n3e-9 0.2\n2e-9 0.3\n")
+    with pytest.raises(spice.SpiceError, match="backwards"):
+        spice.read_wrdata(path, 1)
+    path.write_text("1e-9 0.1 x\n")
+    with pytest.raises(spice.SpiceError, match="unreadable"):
+        spice.read_wrdata(path, 1)

@@ -10,12 +10,12 @@ from pathlib import Path
 
 from .. import kit as kitmod
 from ..cache import Cache
-from ..characterise import ArcJob, Setup, calib_points
+from ..characterise import ArcJob, Setup, points_program
 from ..liberty import ReadError, read_cell
 from ..model import ArcTables, CellTables, Corner
 from ..pool import workers_default
 from ..project import load_config, project_root, shown
-from ..runner import Runner, ask
+from ..runner import Runner
 from ..spice import SpiceError
 
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_PROCESS",
@@ -164,23 +164,9 @@ def written_group(bench: Bench, job: ArcJob, m: int) -> ArcTables:
 
 # TRANSISTOR RUNS
 
-def transistor_program(job: ArcJob, wanted):
-    """Calibration, which sizes every point's window as characterisation does, then the points that
-    wanted(job, m) lists for each side state; results go to job.results[m]."""
-    n = len(job.decks)
-    calib = calib_points(job.arc)
-    results = yield from ask([(job.part(m), deck, p) for p in calib for m, deck in enumerate(job.decks)])
-    for k, p in enumerate(calib):
-        job.calib[(p.slew, p.load)] = results[k * n:(k + 1) * n]
-    asked = [(m, job.point(s, c)) for m in range(n) for s, c in wanted(job, m)]
-    results = yield from ask([(job.part(m), job.decks[m], p) for m, p in asked])
-    for (m, p), r in zip(asked, results):
-        job.results[m][(p.slew, p.load)] = r
-
-
 def run_transistors(bench: Bench, wanted) -> None:
     try:
-        bench.runner.drive([transistor_program(job, wanted) for job in bench.jobs])
+        bench.runner.drive([points_program(job, wanted) for job in bench.jobs])
     except (SpiceError, ValueError) as e:
         raise BenchError(f"transistor side: {e}") from None
 

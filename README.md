@@ -7,13 +7,17 @@ Yosys read: NLDM tables (`cell_rise/fall`, `rise/fall_transition`) and CCS drive
 Every table is held to fresh ngspice runs at points it never saw, OpenSTA times short RC paths on the
 library against ngspice, and every CCS driver is played back in ngspice into unseen lumped loads. The
 receiver models are left out of the written libraries at present: they miss the receiver bench's
-resistor-driven pin (`signoff/pending`, `doc/method.rst`).
+resistor-driven pin (`signoff/pending`, `doc/method.rst`). At three voltage-temperature points that the
+kit does not ship (`low_voltage` 1.60 V 25 C, `automotive_hot` 1.80 V 125 C, `cold_fast` 1.90 V -40 C),
+the tables are predicted by a regression over a sparse grid of training points and held to direct
+runs at held-out points (release 2).
 
 ## Set-up on a fresh machine
 
     make lib      # installs into .venv, extracts the cells with Magic, characterises both netlist
-                  # flavours of configs/sky130_hd.toml on the committed grids and writes
-                  # build/lib/plain/ and build/lib/extracted/sky130_fd_sc_hd__tt_025C_1v80.lib
+                  # flavours of configs/sky130_hd.toml on the committed grids, writes
+                  # build/lib/plain/ and build/lib/extracted/sky130_fd_sc_hd__tt_025C_1v80.lib, and
+                  # runs release 2 on every cell (make fit)
     make check    # the tests and sign-off: the test command CI runs (.ci/run)
 
 The library is built from two netlist flavours, each written to its own Liberty and signed off by its
@@ -28,10 +32,24 @@ Every deck includes the kit's device models through `build/models/tt.spice`, whi
 and `.include` lines of section `tt` of `sky130.lib.spice` with absolute paths (`make models`), because
 ngspice reads all 19 sections of that file to keep one.
 
-`make check` runs, in order: the extraction and the characterisation (`make lib`; the tests read its
-libraries and cache), the gate on the unseen sample of every timing group (`make unseen`), the timed
-paths (`make paths`), the Yosys mapping (`make map`), pytest, `signoff run` of both configurations, and
-the printout of `signoff/pending`, which fails when a row names an accuracy gate. A characterisation prints a progress
+`make check` runs, in order: the extraction and the tt characterisation (`make tt`; the tests read its
+libraries and cache), the gate on the unseen sample of every timing group (`make unseen`), release 2
+on CI's sample of cells (`make fit-sample`), the timed paths (`make paths`), the Yosys mapping
+(`make map`), pytest, `signoff run` of both tt configurations and of `signoff/hd_corners_sample.toml`,
+and the printout of `signoff/pending`, which fails when a row names an accuracy gate.
+
+Release 2 runs on the extracted netlists. CI runs it on a fixed sample of three cells, chosen by cost
+and coverage: sky130_fd_sc_hd__clkinv_4 (an inverting cell), sky130_fd_sc_hd__clkbuf_8 (the largest
+driver) and sky130_fd_sc_hd__mux2_1 (arcs with two side states, and an arc of each sense on S).
+`make lib` runs it on every cell, and `make release` signs off `signoff/hd_corners.toml`, which lists
+them all.
+
+| configuration | what it judges | where it runs |
+| --- | --- | --- |
+| `signoff/hd_plain.toml` | tt Liberty from the plain netlists, playback benches, faults F1 and F3 | `make check` |
+| `signoff/hd_extracted.toml` | tt Liberty from the extracted netlists, playback benches | `make check` |
+| `signoff/hd_corners_sample.toml` | release 2 on the sample: the heldout bench, fault F4 | `make check` |
+| `signoff/hd_corners.toml` | release 2 on every cell | `make release` | A characterisation prints a progress
 line about every 10 s: the transients done and queued, in all and for the deck with the most left, and
 the rate.
 
@@ -52,7 +70,12 @@ the rate.
     make extract   # Magic's extraction of every cell into build/extracted/, checked against the kit's
                    # transistors device by device; writes build/extraction.md
     make grids     # widens every timing group's grid and writes configs/grids/<flavour>.toml (committed)
-    make plan      # at most how many transients and ngspice processes make lib and make grids take
+    make subgrids  # chooses each group's release 2 sub-grid by its measured miss at two probe points and
+                   # writes configs/grids/vt.toml (committed)
+    make fit       # release 2 on every cell: training and held-out runs, the fit, build/vt/heldout/
+    make corners   # the kit's shipped corners and the three targets, in reports/corners.md
+    make plan      # at most how many transients and ngspice processes make lib, make grids and
+                   # release 2 (every cell, and CI's sample) take
     make unseen    # fails when a written timing group misses 5 % or 2 ps at a point of its unseen
                    # sample (build/summary.json)
     make paths     # OpenSTA times tests/cases/paths/ with every delay calculator against ngspice, on
@@ -66,7 +89,7 @@ the rate.
                    # the timed paths for each flavour, and the extraction's report (reports/)
     make bench     # .ci/run in a clean clone on all cores and on CPUs 0 and 1, with the time of each
                    # stage of make check, in reports/performance.md
-    make release   # signoff run --release; refused while signoff/pending holds a row
+    make release   # signoff run --release of every configuration; refused while signoff/pending holds a row
     make test      # pytest only
     make pending   # prints signoff/pending and judges its rows
     make clean     # removes build/
@@ -77,8 +100,8 @@ the rate.
 | --- | --- |
 | `snapccs/` | the package (below) |
 | `snapccs/decks/` | SPICE templates (`arc.sp`, `paths.sp`) and the Magic script (`extract.tcl`) |
-| `snapccs/bench/` | the commands signoff runs as `[[bench]]`: `playback` (the CCS driver into unseen lumped loads) and `receiver` (C1/C2 against a resistor-driven pin, not run while every receiver model is left out), with `session` for what they share and `summary` for `reports/playback.md` |
-| `configs/` | what to characterise: kit, cells, corner (TOML); `grids/` the committed grids |
+| `snapccs/bench/` | the commands signoff runs as `[[bench]]`: `playback` (the CCS driver into unseen lumped loads), `receiver` (C1/C2 against a resistor-driven pin, not run while every receiver model is left out) and `heldout` (release 2 predictions against direct runs), with `session` for what they share and `summary` for `reports/playback.md` |
+| `configs/` | what to characterise: kit, cells, corner, the release 2 sample plan (TOML); `grids/` the committed grids and release 2 sub-grids |
 | `signoff/` | `<name>.toml`, `<name>.limits.toml` (locked copies), `pending` |
 | `sta/`, `yosys/` | OpenSTA Tcl (`read_lib.tcl`, `paths.tcl`) and the mapping script |
 | `tests/` | pytest; `tests/cases/` the inputs the tests and the timed paths read |
@@ -107,6 +130,8 @@ The modules import one way, from the command line down to the kit and ngspice.
 | `extract`, `devices` | Magic runs, their cache and the flavour's netlists; the transistor check of an extraction |
 | `project`, `kit`, `logic`, `model` | configuration and commit, the kit reader and the device models' section file, cell functions, data types |
 | `paths/` | timed paths: `cases`, `deck`, `opensta`, `judge`, `report` |
+| `vt`, `compress`, `fit`, `train` | release 2: the sample plan of (V, T) points, waveforms compressed to the regression's features, the scikit-learn fit, and the training runs with their predictions |
+| `corners` | the kit's shipped corners and the targets |
 | `mapping`, `report`, `perf`, `unseen`, `pending` | Yosys mapping, histograms, `make bench`, the unseen gate, the pending list |
 
 ## Status
@@ -124,12 +149,18 @@ are timed by OpenSTA with every delay calculator and held to ngspice, and Yosys 
 onto it. The playback bench of every cell holds its CCS drivers to the transistors at the unseen sample
 (`reports/playback.md`), and faults F1 and F3 are caught in `signoff/hd_plain.toml`.
 
+Release 2 trains a regression of every timing group of the extracted netlists over 20 (V, T) points and
+tt, and holds its predictions to direct runs at three held-out points, one for each target corner
+(`signoff/hd_corners.toml`; fault F4 is caught there). The corner libraries are not written yet, so the
+three targets stand in `signoff/pending`.
+
 | what | where |
 | --- | --- |
 | sign-off, the kit median and its histograms | `reports/reference_hd_plain.md`, `reports/reference_hd_extracted.md` |
 | timed paths, every calculator against ngspice | `reports/sta_paths_plain.md`, `reports/sta_paths_extracted.md` |
 | the extracted netlists and their port capacitance | `reports/extraction.md` |
 | counts, times and memory of a cold run | `reports/performance.md` |
+| the kit's shipped corners and the three targets | `reports/corners.md` |
 | where the method departs from the architecture, with the runs that decided it | `doc/method.rst` |
 | every review finding and what holds it | `doc/design_review.rst` |
 
