@@ -435,7 +435,127 @@ case, and signoff fails it as a stale row.
 
 Fault F4 (``tests/faults/F4_reversed_training_temperature.patch``) reverses the temperatures paired with
 the training runs in ``vt.join`` and leaves the held-out and target points alone. Its build refits from
-the cache (``snapccs fit --cells`` of the sample), and ``spec:heldout_delay`` catches it.
+the cache with no new transient, and ``spec:heldout_delay`` catches it at 59.4 times the bound in both
+configurations (``signoff run`` at commit 057ffdb, from the predictions of ``snapccs fit`` on every
+cell at uncommitted code on commit 5041b68 that differs from 057ffdb in no figure the fit uses).
+
+The worst figures per corner and cell, from ``python scripts/probes/heldout_cells.py`` on the rows of
+that ``signoff run signoff/hd_corners.toml``, with the figures past a row in bold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cell
+     - delay
+     - slew
+     - charge fC
+     - charge %
+     - C1, C2 %
+   * - automotive_hot
+     - a21oi_2
+     - 0.651
+     - 0.175
+     - 0.348
+     - **1.028**
+     - 0.237
+   * - automotive_hot
+     - the other six
+     - 0.403
+     - 0.217
+     - 1.556
+     - 0.736
+     - 0.561
+   * - cold_fast
+     - a21oi_2
+     - 0.909
+     - 0.187
+     - 0.651
+     - **1.495**
+     - 1.850
+   * - cold_fast
+     - mux2_1
+     - 0.027
+     - 0.048
+     - 0.329
+     - **1.145**
+     - 0.934
+   * - cold_fast
+     - the other five
+     - 0.891
+     - 0.237
+     - 1.979
+     - 0.994
+     - 1.280
+   * - low_voltage
+     - clkbuf_1
+     - 0.129
+     - 0.051
+     - 0.574
+     - **5.069**
+     - 0.945
+   * - low_voltage
+     - mux2_1
+     - 0.062
+     - 0.123
+     - 0.452
+     - **4.267**
+     - 1.630
+   * - low_voltage
+     - buf_2
+     - 0.122
+     - 0.100
+     - 1.013
+     - **3.947**
+     - 0.510
+   * - low_voltage
+     - clkbuf_8
+     - 0.110
+     - 0.263
+     - **2.083**
+     - **3.128**
+     - 0.686
+   * - low_voltage
+     - a21oi_2
+     - 0.191
+     - 0.570
+     - 0.271
+     - **1.805**
+     - 1.461
+   * - low_voltage
+     - clkinv_4
+     - 0.146
+     - 0.798
+     - 1.038
+     - **1.117**
+     - 2.551
+   * - low_voltage
+     - nand2_1
+     - 0.145
+     - 0.379
+     - 0.317
+     - 0.856
+     - 0.904
+
+Delay and slew are in units of the bound. Every miss is the charge row at the slowest slew, where the
+output switches about 1.2 to 1.9 ns after the ramp starts and takes a few tens of ps. clkbuf_1 falling
+at 1.5 ns into 0.5 fF at 1.625 V, 0 C is predicted 3.9 ps early at every fraction, 0.21 % of its
+1.86 ns from the ramp start: 0.13 of the delay bound and 5.07 % of C * Vdd. So ``[release2] written``
+holds automotive_hot and cold_fast, ``exclude`` leaves out a21oi_2 at both and mux2_1 at cold_fast,
+and low_voltage is not written. Each stands in ``signoff/pending`` with these figures. The rows judge
+the rest: the worst delay is 0.891 of the bound (nand2_1 at cold_fast), the charge 1.979 fC and
+0.994 % (clkinv_4 and nand2_1 at cold_fast). CI's sample gives 0.627, 0.237, 1.979 fC, 0.957 % and
+1.280 %.
+
+Two figures were recomputed outside the bench (``python scripts/probes/heldout_hand.py`` on the rows at
+cold_fast). The worst delay entry, a21oi_2 B1 falling with A1 = 1, A2 = 0 at 1.5 ns into 8.0 fF at
+1.925 V, -40 C (a cell left out there), has a direct delay of 34.937 ps from the cache. The prediction's
+50 % time is 1286.756 ps from the ramp start, less the reference time of 1250.000 ps, which gives
+36.756 ps. The difference, 1.819 ps over the 2 ps floor, is 0.909 of the bound, as the bench printed.
+The same predicted vector, summed interval by interval from its 25 fraction points, holds -15.396 fC,
+which is 0.999 of its predicted net charge (share 1.000002 of C * Vdd = 15.411 fC). At the direct
+run's 50 % time it has delivered -7.622 fC against the direct -7.706 fC, 0.084 fC apart, under the
+0.086 fC that the bench printed as that entry's worst over the 10, 50 and 90 % times.
 
 Side states
 -----------
