@@ -309,14 +309,17 @@ Each step replaced a simpler form that missed in the first runs:
   extracted a21oi_2 falling at 1.359 ns into 0.79 fF to -24 mV after its edge, a charge error of
   1.34 % of C * Vdd. A driver that has brought its output to the rail carries no current there.
 
-``make signoff`` at commit a83fe04 gave these worst figures over every cell, group, point and edge
-(per group and edge in ``reports/playback.md``). Delay and slew are in units of the bound.
+``make signoff`` at commit 057ffdb gave these worst figures over every cell, group, point and edge
+(per group and edge in ``reports/playback.md``). Delay and slew are in units of the bound. At commit
+a83fe04, before the charge fractions were taken of each edge's own net charge (release 2, below), they
+were 0.650, 0.410, 0.034 fC and 0.011 % (hd_plain) and 0.472, 0.686, 0.038 fC and 0.014 %
+(hd_extracted).
 
 =============  =====  =====  =========  =====================
 configuration  delay  slew   charge fC  charge % of C * Vdd
 =============  =====  =====  =========  =====================
-hd_plain       0.650  0.410  0.034      0.011
-hd_extracted   0.472  0.686  0.038      0.014
+hd_plain       0.640  0.410  0.034      0.011
+hd_extracted   0.479  0.685  0.038      0.013
 =============  =====  =====  =========  =====================
 
 The receiver bench drives each timing group's input pin through a resistor R = 0.1 ns / C_pin, with

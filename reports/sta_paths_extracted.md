@@ -4,7 +4,7 @@ Each path is an input ramp into a driver cell, an RC tree of 1 to 4 pi segments 
 
 The side inputs of a multi-input cell are input ports with no input delay, the paths from them are false (`set_false_path -from`), and their arcs to the output are disabled with `set_disable_timing`. Where the arc the path takes has one sensitizing state, `set_case_analysis` holds the side inputs there. Where it has several, the written Liberty holds one timing group per state with its `when`, the side inputs are left free, and OpenSTA takes the worst arrival and the worst slew over those groups.
 
-Made by `snapccs paths --out-dir reports, at commit a83fe0471c20; ngspice-45; 0 path transients run for plain, extracted in one pool, 64 from the cache`.
+Made by `snapccs paths --out-dir reports, at commit 06fce80bd17a; ngspice-45; 63 path transients run for plain, extracted in one pool, 1 from the cache`.
 
 ## Paths
 
@@ -106,15 +106,15 @@ ngspice in ps; each calculator as its error against ngspice in %.
 | r7_2/A | fall | 140.0 | +1.2 | +1.2 | +2.2 | +0.7 | -3.5 | -1.1 |
 | r7_2/Y | rise | 197.8 | +1.3 | +1.2 | +2.9 | +1.4 | -1.9 | -0.4 |
 | r7_2/Y | fall | 208.8 | +0.4 | +0.3 | +1.0 | +0.7 | -1.8 | -1.3 |
-| d8/Y | rise | 316.2 | -0.1 | -0.1 | +0.8 | +0.0 | -4.8 | +2.3 |
+| d8/Y | rise | 316.2 | -0.1 | -0.1 | +0.8 | +0.0 | -6.6 | +2.3 |
 | d8/Y | fall | 246.2 | +0.9 | +0.9 | +2.4 | +1.0 | -9.0 | +4.1 |
-| r8_1/A | rise | 330.4 | -0.3 | -0.3 | +0.9 | -0.5 | -5.3 | -2.1 |
+| r8_1/A | rise | 330.4 | -0.3 | -0.3 | +0.9 | -0.5 | -5.8 | -2.1 |
 | r8_1/A | fall | 259.4 | +0.8 | +0.8 | +2.4 | +0.4 | -8.6 | -1.2 |
 | r8_1/Y | rise | 350.1 | +1.3 | +1.3 | +3.4 | +1.1 | -5.9 | -0.4 |
-| r8_1/Y | fall | 399.5 | +0.2 | +0.2 | +1.5 | +0.1 | -4.1 | -1.4 |
-| r8_2/A | rise | 332.3 | -0.2 | -0.2 | +1.0 | -0.5 | -5.2 | -2.7 |
+| r8_1/Y | fall | 399.5 | +0.2 | +0.2 | +1.5 | +0.1 | -4.7 | -1.4 |
+| r8_2/A | rise | 332.3 | -0.2 | -0.2 | +1.0 | -0.5 | -5.8 | -2.7 |
 | r8_2/A | fall | 261.5 | +0.8 | +0.9 | +2.5 | +0.4 | -8.5 | -2.0 |
-| r8_2/X | rise | 451.0 | +0.3 | +0.3 | +1.6 | +0.2 | -3.5 | -1.6 |
+| r8_2/X | rise | 451.0 | +0.3 | +0.3 | +1.6 | +0.2 | -4.1 | -1.6 |
 | r8_2/X | fall | 422.5 | +1.2 | +1.1 | +3.2 | +1.0 | -5.0 | -0.9 |
 | d9/X | rise | 251.5 | +1.2 | +1.2 | +1.1 | +1.6 | +1.7 | +1.6 |
 | d9/X | fall | 185.9 | +0.6 | +0.6 | +0.4 | +0.7 | +1.1 | +1.2 |
@@ -234,7 +234,7 @@ ngspice in ps; each calculator as its error against ngspice in %.
 | r22_1/Y | fall | 574.7 | -1.6 | -1.6 | -1.7 | -1.0 | -1.0 | -2.7 |
 | r22_2/A | rise | 483.8 | -1.1 | -1.1 | -1.3 | -0.6 | -0.6 | -0.7 |
 | r22_2/A | fall | 101.1 | +2.3 | +2.3 | +4.3 | +2.4 | +1.9 | +4.4 |
-| r22_2/X | rise | 726.6 | -2.0 | -2.0 | -1.9 | -1.4 | -1.4 | -1.6 |
+| r22_2/X | rise | 726.6 | -2.0 | -2.0 | -1.9 | -1.4 | -1.3 | -1.6 |
 | r22_2/X | fall | 306.0 | -6.4 | -6.4 | -4.8 | -6.0 | -6.4 | -5.7 |
 
 ## Side states
@@ -279,7 +279,7 @@ A path through a cell at an arc with several sensitizing states is run in ngspic
 | d22 | a21oi_2 | B1->Y | r22_1/Y | fall | A1=0 A2=0: 428.2; A1=0 A2=1: 552.4; A1=1 A2=0: 574.7 | 574.7 | A1=0 A2=0: 79.7; A1=0 A2=1: 96.3; A1=1 A2=0: 98.1 | 98.1 | 565.5 (-1.6 %) | 568.9 (-1.0 %) |
 | d22 | a21oi_2 | B1->Y | r22_2/A | rise | A1=0 A2=0: 341.4; A1=0 A2=1: 461.5; A1=1 A2=0: 483.8 | 483.8 | A1=0 A2=0: 464.7; A1=0 A2=1: 625.5; A1=1 A2=0: 641.8 | 641.8 | 478.3 (-1.1 %) | 480.8 (-0.6 %) |
 | d22 | a21oi_2 | B1->Y | r22_2/A | fall | A1=0 A2=0: 100.5; A1=0 A2=1: 100.7; A1=1 A2=0: 101.1 | 101.1 | A1=0 A2=0: 121.4; A1=0 A2=1: 121.4; A1=1 A2=0: 126.6 | 126.6 | 103.3 (+2.3 %) | 103.4 (+2.4 %) |
-| d22 | a21oi_2 | B1->Y | r22_2/X | rise | A1=0 A2=0: 563.3; A1=0 A2=1: 703.2; A1=1 A2=0: 726.6 | 726.6 | A1=0 A2=0: 72.4; A1=0 A2=1: 75.4; A1=1 A2=0: 75.5 | 75.5 | 712.2 (-2.0 %) | 716.7 (-1.4 %) |
+| d22 | a21oi_2 | B1->Y | r22_2/X | rise | A1=0 A2=0: 563.3; A1=0 A2=1: 703.2; A1=1 A2=0: 726.6 | 726.6 | A1=0 A2=0: 72.4; A1=0 A2=1: 75.4; A1=1 A2=0: 75.5 | 75.5 | 712.2 (-2.0 %) | 716.8 (-1.4 %) |
 | d22 | a21oi_2 | B1->Y | r22_2/X | fall | A1=0 A2=0: 301.1; A1=0 A2=1: 301.3; A1=1 A2=0: 306.0 | 306.0 | A1=0 A2=0: 44.8; A1=0 A2=1: 44.8; A1=1 A2=0: 44.9 | 44.9 | 286.5 (-6.4 %) | 287.6 (-6.0 %) |
 
 ## prima

@@ -4,7 +4,7 @@ Each path is an input ramp into a driver cell, an RC tree of 1 to 4 pi segments 
 
 The side inputs of a multi-input cell are input ports with no input delay, the paths from them are false (`set_false_path -from`), and their arcs to the output are disabled with `set_disable_timing`. Where the arc the path takes has one sensitizing state, `set_case_analysis` holds the side inputs there. Where it has several, the written Liberty holds one timing group per state with its `when`, the side inputs are left free, and OpenSTA takes the worst arrival and the worst slew over those groups.
 
-Made by `snapccs paths --out-dir reports, at commit a83fe0471c20; ngspice-45; 0 path transients run for plain, extracted in one pool, 64 from the cache`.
+Made by `snapccs paths --out-dir reports, at commit 06fce80bd17a; ngspice-45; 63 path transients run for plain, extracted in one pool, 1 from the cache`.
 
 ## Paths
 
@@ -166,7 +166,7 @@ ngspice in ps; each calculator as its error against ngspice in %.
 | r13_2/A | fall | 220.1 | +0.4 | +0.4 | +0.5 | +0.6 | +1.6 | +0.3 |
 | r13_2/X | rise | 412.3 | -2.1 | -2.1 | -1.9 | -1.5 | -1.0 | -2.0 |
 | r13_2/X | fall | 388.2 | -2.8 | -2.8 | -2.8 | -2.6 | -2.2 | -2.9 |
-| d14/Y | rise | 55.6 | +0.4 | +0.4 | -0.7 | -0.1 | -0.2 | +5.2 |
+| d14/Y | rise | 55.6 | +0.4 | +0.4 | -0.7 | -0.0 | -0.2 | +5.2 |
 | d14/Y | fall | 56.9 | +1.1 | +1.1 | +4.0 | +0.9 | +0.4 | +6.4 |
 | r14_1/A1 | rise | 61.3 | +0.1 | +0.2 | -0.4 | +0.5 | -0.3 | -4.6 |
 | r14_1/A1 | fall | 62.6 | +0.7 | +0.8 | +3.8 | +1.0 | +0.2 | -3.2 |
