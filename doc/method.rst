@@ -221,6 +221,13 @@ the wrong sign passed the old trim. The library written before this change held 
 (``tests/test_library.py::test_every_written_current_has_the_sign_of_its_edge``,
 ``tests/test_ccs.py::test_vector_ends_where_a_ringing_tail_turns_against_the_edge``).
 
+The fractions are of the edge's own net charge (release 2, below), and a tail that wanders about its
+last fraction can then turn before that fraction's last crossing. The plain a21oi_2 B1 falling with
+A1 = 1, A2 = 0 at 1.217 ns into 0.5 fF crossed 0.995 at 1.150 ns, turned, and crossed 0.999 at
+1.320 ns, where its last written current had the wrong sign. The vector therefore ends at the first
+turn against its edge after the 0.99 fraction, and the fraction points past the turn are left out
+(``tests/test_ccs.py::test_vector_ends_at_a_turn_before_the_last_fraction_crossing``).
+
 Receiver capacitance in the written Liberty
 -------------------------------------------
 
@@ -351,14 +358,14 @@ none of them, at any process, holds a target's voltage and temperature (``report
 
 The sample plan is ``[release2]`` in ``configs/sky130_hd.toml``, read and checked by ``snapccs/vt.py``.
 
-=============  =========================================================  ====================
-points         (V, T)                                                     grid
-=============  =========================================================  ====================
-tt             1.80 V, 25 C                                               committed grid
-training       1.55, 1.66, 1.77, 1.88 and 2.00 V by -40, 15, 70 and 125 C  the group's sub-grid
-held-out       1.925 V, -40 C (cold_fast); 1.775 V, 125 C                 3 x 3 sample off the
-               (automotive_hot); 1.625 V, 0 C (low_voltage)               sub-grid
-=============  =========================================================  ====================
+=============  ============================================================  ====================
+points         (V, T)                                                        grid
+=============  ============================================================  ====================
+tt             1.80 V, 25 C                                                  committed grid
+training       1.55, 1.66, 1.77, 1.88 and 2.00 V by -40, 15, 70 and 125 C    the group's sub-grid
+held-out       1.925 V, -40 C (cold_fast); 1.775 V, 125 C                    3 x 3 sample (below)
+               (automotive_hot); 1.625 V, 0 C (low_voltage)
+=============  ============================================================  ====================
 
 Each held-out point belongs to the target nearest to it, with volts and degrees scaled by the training
 ranges. The checks refuse a target or a held-out point among the training points, a target outside
@@ -425,7 +432,10 @@ cache for the direct runs at the held-out points, reads the predictions that ``s
 ``build/vt/heldout/``, and prints the worst figure over the cells, groups, edges and points of the
 corners in ``[release2] written``. It prints each corner's own figures as ``<corner>_<figure>``, for the
 pending row of a corner that is not written. The charge figures compare the predicted and the direct
-delivered charge at the direct run's 10, 50 and 90 % charge times.
+delivered charge at the direct run's 10, 50 and 90 % charge times. Every prediction has all its
+fraction times by construction, so a model that misses, however far, gives its figures and the bench
+exits 0. Only a direct run that fails, or predictions that are missing or not at the plan's points,
+end it non-zero (``tests/test_train.py``).
 signoff gives a command bench that names no cell a netlist of no cell, so the bench takes the extracted
 netlists that ``hd_corners`` names itself, and the device models from signoff's header.
 
@@ -549,6 +559,12 @@ and low_voltage is not written. Each stands in ``signoff/pending`` with these fi
 the rest: the worst delay is 0.891 of the bound (nand2_1 at cold_fast), the charge 1.979 fC and
 0.994 % (clkinv_4 and nand2_1 at cold_fast). CI's sample gives 0.627, 0.237, 1.979 fC, 0.957 % and
 1.280 %.
+
+Two other maps of the inputs were tried on the same runs, with the rest of the fit unchanged. With
+V mapped to log(V - 0.5 V) the worst charge at low_voltage fell from 5.07 to 4.71 %, but clkinv_4 and
+nand2_1 at cold_fast then missed the delay row (1.167 and 1.035), and nand2_1 at low_voltage missed
+the charge row (1.066 %). With T mapped to 1 / T in kelvin, clkinv_4 and a21oi_2 missed the delay row
+at every corner (up to 1.936). Neither was kept.
 
 Two figures were recomputed outside the bench (``python scripts/probes/heldout_hand.py`` on the rows at
 cold_fast). The worst delay entry, a21oi_2 B1 falling with A1 = 1, A2 = 0 at 1.5 ns into 8.0 fF at

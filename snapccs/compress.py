@@ -125,13 +125,16 @@ def from_features(z, reference_time: float) -> dict:
 
 # REBUILD
 
-def times(c: dict) -> np.ndarray:
-    """The fraction times in ns from the ramp start."""
+def times(c: dict, strict: bool = True) -> np.ndarray:
+    """The fraction times in ns from the ramp start. Without strict, a gap that vanishes in the sum is
+    allowed, for a judge that must give a figure for any prediction."""
     first, gaps, _, _, _, _ = _parts(c)
     rebuilt = first + np.concatenate(([0.0], np.cumsum(np.exp(gaps))))
 
     # A gap far below the ulp of its time vanishes in the sum; refuse it rather than hand on a flat step.
-    if not (np.all(np.isfinite(rebuilt)) and np.all(np.diff(rebuilt) > 0)):
+    if not np.all(np.isfinite(rebuilt)):
+        raise MeasureError("rebuilt fraction times are not finite")
+    if strict and not np.all(np.diff(rebuilt) > 0):
         raise MeasureError("rebuilt fraction times do not increase strictly")
     return rebuilt
 

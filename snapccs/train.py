@@ -336,21 +336,30 @@ CHARGE_FRACTIONS = (0.1, 0.5, 0.9)
 
 
 def predicted_charge(c: dict, t: float) -> float:
-    """Delivered charge of a predicted waveform at t, none before its start and all but the last
-    fraction's remainder after its last time."""
-    times = compress.times(c)
-    if t <= compress.t_zero(c):
+    """Delivered charge of a predicted waveform at t, straight between its fraction points, none
+    before its start and all but the last fraction's remainder after its last time."""
+    points = np.concatenate(([compress.t_zero(c)], compress.times(c, strict=False)))
+    charges = np.concatenate(([0.0], np.asarray(compress.FRACTIONS) * c["q_net"]))
+    if t <= points[0]:
         return 0.0
-    if t >= times[-1]:
-        return compress.FRACTIONS[-1] * c["q_net"]
-    return float(compress.charge_at(c, t, c["q_net"]))
+    if t >= points[-1]:
+        return float(charges[-1])
+    return float(np.interp(t, points, charges))
+
+
+def predicted_figures(c: dict) -> dict:
+    """Delay and slew of a predicted waveform on a lumped load, for any prediction."""
+    times = compress.times(c, strict=False)
+    at = {f: times[compress.FRACTIONS.index(f)] for f in (0.2, 0.5, 0.8)}
+    return {"delay": float(at[0.5] - c["reference_time"]), "slew": float(at[0.8] - at[0.2])}
 
 
 def compare_edge(predicted: dict, direct: dict, load: float, vdd: float, bound: dict) -> dict:
     """Figures of one predicted output edge against the direct run's edge record: delay and slew in
     units of the bound, and the worst charge difference at the direct run's 10, 50 and 90 % charge
-    times in fC and in per cent of load * vdd."""
-    figures = compress.figures(predicted)
+    times in fC and in per cent of load * vdd. Every prediction gives figures, so a model that misses
+    is a figure and never an error of the bench."""
+    figures = predicted_figures(predicted)
     worst = 0.0
     for f in CHARGE_FRACTIONS:
         t = direct["fractions"][compress.FRACTIONS.index(f)]

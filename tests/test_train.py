@@ -210,3 +210,30 @@ def test_every_side_state_gets_its_own_predictions_file():
              for when in ("!A1&!S", "A1&!S", "!A1&S", "A1&S")]
     assert len(set(names)) == 4
     assert names[0] == "sky130_fd_sc_hd__mux2_1.A0-X.positive_unate.notA1+notS"
+
+
+def test_a_prediction_with_a_vanishing_gap_still_gives_its_figures():
+    # A gap of 1e-30 ns vanishes in the sum, which the rebuilt times refuse; the judge still measures it.
+    c = predicted(STRAIGHT)
+    c["gaps"] = list(c["gaps"])
+    c["gaps"][5] = -69.0
+    with pytest.raises(compress.MeasureError):
+        compress.times(c)
+    found = train.compare_edge(c, edge(STRAIGHT), LOAD, VDD, BOUND)
+    assert all(np.isfinite(v) for v in found.values()) and found["delay_bound_used"] > 1.0
+
+
+def test_a_failed_direct_run_exits_non_zero(monkeypatch, tmp_path, capsys):
+    from snapccs.spice import SpiceError
+
+    class Runner:
+        def drive(self, programs):
+            raise SpiceError("ngspice ended (exit 1)")
+
+    class Release:
+        def programs(self, training, heldout):
+            return []
+
+    monkeypatch.setattr(heldout, "open_release", lambda args, environ: (Release(), Runner(), tmp_path))
+    assert heldout.main_guard(heldout.run, ["--config", "configs/sky130_hd.toml"]) == 1
+    assert "direct runs: ngspice ended" in capsys.readouterr().err
