@@ -952,49 +952,58 @@ deck is never loaded twice by one worker, and ``snapccs plan`` counts at most 4 
 ``make bench`` runs ``.ci/run`` in a clean clone with an empty HOME, once on every core and once on
 CPUs 0 and 1, and writes ``reports/performance.md``. ``make check`` prints the start time of each of its
 stages, and the report splits the run by them. The run recorded there took clean clones of commit
-0dc10de: seven cells in both netlist flavours, 34 decks, committed grids, 4957 transients, 64 path
-transients at the 2 ps step, and signoff with 14 playback benches and faults F1 and F3.
+449c659: seven cells in both netlist flavours at tt, 34 decks, committed grids, 4957 transients, 64
+path transients at the 2 ps step, release 2 on CI's three cells (17,216 transients counted, the sample
+runs of 20 training and 3 held-out points), and signoff of hd_plain (faults F1 and F3), hd_extracted
+and hd_corners_sample (fault F4).
 
 .. list-table::
    :header-rows: 1
 
    * - run
      - clean-clone CI
-     - characterisation
-     - model loads (characterisation, paths)
-     - summed model loading
-     - transients
-     - overhead ratio
+     - characterisation at tt
+     - release 2
+     - signoff
+     - overhead ratio at tt
      - peak memory a worker
    * - 8 cores, 8 workers
-     - 7.9 min
-     - 147.9 s
-     - 46, 64
-     - 9.8 s, 14.5 s
-     - 1046.1 s
-     - 1.13
-     - 3 x 78 MB
+     - 30.9 min
+     - 3.6 min
+     - 15.9 min
+     - 6.5 min
+     - 1.14
+     - 3 x 196 MB
    * - 2 cores, 2 workers
-     - 17.0 min
-     - 533.0 s
-     - 40, 64
-     - 8.0 s, 13.6 s
-     - 965.5 s
-     - 1.10
-     - 3 x 82 MB
+     - 65.9 min
+     - 10.7 min
+     - 43.5 min
+     - 7.9 min
+     - 1.13
+     - 3 x 202 MB
 
-The 2-core run, which stands for CI, split as follows: install 0.6 min, extraction 0.1, characterisation
-8.9, timed paths 0.8, Yosys mapping under 0.1, pytest 1.0 and signoff 5.5. Signoff grew from 0.3 min at
-commit af2206c by the playback benches and the two fault builds. The clean-clone CI at af2206c took
-18.5 min on 2 cores with 882.0 s of characterisation. The transients themselves ran faster in this run
-(965.5 s against 1565.0 s summed) with the same decks and points; the cause was not measured. The
-same run at commit fe058cb took 46.0 min with 1645.0 s of characterisation, 414.2 s of model loading in
-41 processes and an overhead ratio of 1.33. Both figures are within the 30 min to which a cold CI is
-held while releases 2 and 3 are not built. The section file took model loading from about 10 s to about
-0.3 s a process, and with the path step a path run, its model load included, fell from about 13
-core-seconds to about 1. The reading and reduction of
-each point's output in Python (``snapccs/reduce.py``, ``snapccs/measure.py``, about 25 ms a point) is
-now the largest cost beside the transients (80.5 s on 2 cores). The plain flavour alone, at commit
-dded49a, took 9.6 min on 8 cores and 22.5 min on 2. The widening, when it ran in every build, took 6688
-transients for the plain flavour (``make grids`` at commit 42a1df4: 454.8 s on 8 cores), and
-``make grids`` now widens both flavours.
+Both runs miss their budgets, and ``signoff/pending`` holds them as ``brief:budget:`` rows. The cold CI is
+held to 30 min while release 3 is not built and to the specification's 60 min, and the 2-core run took
+65.9 min. Release 2 is two thirds of it: the fit needs the whole committed grid of each group at its 20
+training points (sub-grids, above). The fit itself took 127 s of the stage for CI's three cells
+(``snapccs fit --cells`` from the cache on CPUs 2 to 7, at commit 449c659).
+
+The peak memory is not ngspice's. ``rusage`` ``maxrss`` of a child that has called ``exec`` keeps the
+resident size of the process it was forked from, here the pool worker. The worker of a run started by
+the ``snapccs`` command imports the whole command line, and scikit-learn with it, 188 MB resident, while
+an idle ngspice's own ``VmHWM`` is 12 MB (a probe on this machine at commit bdfa6e8). At commit 0dc10de
+the worker held about 80 MB, and the figure was 3 x 80 MB. The figure must come from ngspice's own
+``VmHWM``, and the workers must not import the fit. Neither is done yet.
+
+Release 2 on every cell, ``snapccs fit`` with 8 workers on uncommitted code on commit 5041b68 that
+runs the same points and fit as 449c659, ran 44,697 transients in 25.2 min (2,400 more came from the
+cache) and fitted and predicted in 5.2 min (``reports/performance.md``).
+
+At commit 0dc10de, before release 2, the clean-clone CI took 7.9 min on 8 cores and 17.0 min on 2,
+with 147.9 s and 533.0 s of characterisation. The section file took model loading from about 10 s to
+about 0.3 s a process, and with the path step a path run, its model load included, fell from about 13
+core-seconds to about 1. The reading and reduction of each point's output in Python
+(``snapccs/reduce.py``, ``snapccs/measure.py``, about 25 ms a point) is the largest cost beside the
+transients at tt (97.3 s on 2 cores). The widening, when it ran in every build, took 6688 transients for
+the plain flavour (``make grids`` at commit 42a1df4: 454.8 s on 8 cores), and ``make grids`` now widens
+both flavours.

@@ -151,8 +151,10 @@ onto it. The playback bench of every cell holds its CCS drivers to the transisto
 
 Release 2 trains a regression of every timing group of the extracted netlists over 20 (V, T) points and
 tt, and holds its predictions to direct runs at three held-out points, one for each target corner
-(`signoff/hd_corners.toml`; fault F4 is caught there). The corner libraries are not written yet, so the
-three targets stand in `signoff/pending`.
+(`signoff/hd_corners.toml`; fault F4 is caught there). automotive_hot and cold_fast pass there without
+a21oi_2, and without mux2_1 at cold_fast; low_voltage misses the charge row in six of its seven cells.
+Each left-out part stands in `signoff/pending` with its measured miss, and no corner library is
+written yet.
 
 | what | where |
 | --- | --- |
