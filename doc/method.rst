@@ -394,7 +394,9 @@ of ``Ridge`` runs from 1e-12 to 0.1. Leave-one-out cross-validation over the 21 
 them, once for each kind of number (one gap, the cut, one receiver value) over the group's sub-grid and
 edges.
 
-Measuring changed the method in five places.
+No fit and no cross-validation uses the held-out points. The form of the fit, the training grid and
+the held-out sample below were chosen with the held-out figures in view, so those figures are no
+estimate untouched by the choices. Measuring changed the method in five places.
 
 * **Fractions of the edge's own net charge.** At 125 C the leakage of the off network holds a settled
   output a few mV inside its rails. Extracted a21oi_2 A2 at 1.55 V, 125 C, 0.023 ns into 0.5 fF rises

@@ -15,6 +15,11 @@ def ramp_time(slew: float) -> float:
     return slew / 0.6
 
 
+def vt_lines(vdd: float, temp: float) -> list[str]:
+    """The .control lines that move an arc deck's supply and temperature, before a reset."""
+    return [f"alterparam vdd={vdd:.6g}", f"alterparam tval={temp:.6g}"]
+
+
 @dataclass(frozen=True)
 class Point:
     """One transient, in which the input rises at td, is held high for tw and falls. Both output edges
@@ -36,9 +41,7 @@ class Point:
         return deck.vdd if self.vdd is None else self.vdd
 
     def vt_lines(self) -> list[str]:
-        if self.vdd is None:
-            return []
-        return [f"alterparam vdd={self.vdd:.6g}", f"alterparam tval={self.temp:.6g}"]
+        return [] if self.vdd is None else vt_lines(self.vdd, self.temp)
 
     def lines(self) -> list[str]:
         """The point's .control lines, without the wrdata path, which is not part of the cache key."""
@@ -70,7 +73,7 @@ class Point:
             if wanted is None:
                 if deck.temp is None:
                     raise ValueError(f"{deck.cell}: the deck names no temperature to return to")
-                out += [f"alterparam vdd={deck.vdd:.6g}", f"alterparam tval={deck.temp:.6g}", "reset"]
+                out += [*vt_lines(deck.vdd, deck.temp), "reset"]
             else:
                 out += [*self.vt_lines(), "reset"]
         td = float(f"{TD:g}") * 1e-9

@@ -63,7 +63,7 @@ def inside_hull(point: VT, training: list) -> bool:
 
 
 def check(plan: Plan) -> None:
-    """Raise PlanError where the plan breaks a rule of the fit: a target or held-out point among the
+    """Raise PlanError where the sample plan breaks a rule of the fit: a target or held-out point among the
     training points, a target outside their hull, fewer than three held-out points or none on either
     temperature edge or inside, a held-out point at the temperature midpoint, where a reversed
     temperature axis maps onto itself, or a target with no held-out point of its own."""
@@ -122,7 +122,7 @@ def read_targets(path: Path) -> dict:
 
 
 def read_plan(cfg: dict, root: Path) -> Plan:
-    """The plan of the configuration's [release2] table, checked."""
+    """The sample plan of the configuration's [release2] table, checked."""
     try:
         section = cfg["release2"]
         tt = VT(float(cfg["corner"]["vdd"]), float(cfg["corner"]["temp"]))
@@ -143,7 +143,7 @@ def read_plan(cfg: dict, root: Path) -> Plan:
 # JOIN
 
 def join(plan: Plan, runs: dict) -> tuple[np.ndarray, list]:
-    """The training inputs (V, T) and the results of each training point, in the plan's order. runs
+    """The training inputs (V, T) and the results of each training point, in the sample plan's order. runs
     maps a VT to its results; a training point without results raises PlanError."""
     missing = [p.label() for p in plan.training if p not in runs]
     if missing:

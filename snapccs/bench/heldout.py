@@ -76,7 +76,7 @@ def judge(release: train.Release2, build: Path) -> list[dict]:
                                                                                release.plan.owner) for s in receiver}
         found = {(e["vdd"], e["temp"], e["owner"], e["slew"], e.get("load", "receiver")) for e in record["points"]}
         if found != expected:
-            raise BenchError(f"the predictions of {part} are not at the plan's held-out points and sample; "
+            raise BenchError(f"the predictions of {part} are not at the sample plan's held-out points and (slew, load) sample; "
                              "run snapccs fit")
         mid = middle(job)[1]
         for entry in record["points"]:
