@@ -15,8 +15,8 @@ from snapccs.liberty import read_back
 from snapccs.measure import MeasureError
 from snapccs.model import Corner
 from snapccs.paths import CODE, judged_pins, path_runner
-from snapccs.paths.cases import PathsError, load_description, read_cases, write_cases
-from snapccs.paths.deck import path_deck, path_decks, path_point, reduce_path
+from snapccs.paths.cases import Design, PathsError, load_chains, load_description, read_cases, write_cases
+from snapccs.paths.deck import path_deck, path_decks, path_point, reduce_path, walk
 from snapccs.paths.judge import (EDGES, Outcome, combine_runs, compare, misses, verdicts, worst,
                                  worst_over_states)
 from snapccs.paths.opensta import parse_sta, run_sta
@@ -48,9 +48,10 @@ def design():
 
 def test_committed_cases_are_what_the_description_writes(kit, tmp_path):
     k, corner = kit
-    specs = load_description(CASES / "paths.toml")
-    names = {s.driver for s in specs} | {c for s in specs for _, c, _ in s.receivers}
-    write_cases(specs, {n: k.cell(corner, n) for n in names}, tmp_path)
+    specs, chains = load_description(CASES / "paths.toml"), load_chains(CASES / "paths.toml")
+    names = {s.driver for s in specs} | {c for s in specs for _, c, _ in s.receivers} | \
+        {c for s in chains for c in (s.driver, s.cell)}
+    write_cases(specs, {n: k.cell(corner, n) for n in names}, tmp_path, chains)
     for name in ("paths.v", "paths.spef", "paths.sdc"):
         assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
 
@@ -67,7 +68,7 @@ def test_cases_drive_rc_nets_of_5_to_45_ff_from_every_cell(design):
         assert 5.0 <= sum(c for _, _, c in s.segments) <= 45.0
         assert 0.02 <= s.slew <= 0.6
     assert {0.334, 0.454} <= {s.slew for s in specs if s.driver.endswith("clkbuf_1")}
-    assert len(design.ports) == len(specs)
+    assert len(design.ports) == len(specs) + len(load_chains(CASES / "paths.toml"))
     for port, spec in zip(design.ports, specs):
         connections = design.instances[f"d{port[2:]}"][1]
         (net,) = {n for n in connections.values() if n not in design.inputs}
@@ -349,7 +350,7 @@ def test_cases_pass_through_every_cell(design):
     assert (A21OI, "B1") in entered and {(MUX, "A0"), (MUX, "A1")} & entered and (MUX, "S") not in entered
     assert any(r[1:] == [A21OI, 10.0] and pin == "B1" for s in specs for r, pin in zip(s.receivers, s.receiver_pins))
     # held only where the arc has one sensitizing state (a21oi_2 A1 and A2)
-    assert design.cases == {"in12_A1": 1, "in12_B1": 0, "in14_A2": 1, "in14_B1": 0}
+    assert design.cases == {"in12_A1": 1, "in12_B1": 0, "in14_A2": 1, "in14_B1": 0, "in24_B": 1, "in26_B": 1}
     assert "in9_A1" in design.side_ports and "in9_A1" not in design.ports and "in9" in design.ports
 
 
@@ -420,7 +421,8 @@ def test_single_state_driver_is_held_by_case_analysis_and_runs_once(kit, tmp_pat
             "set_disable_timing -from B1 -to Y [get_cells d1]\n") in sdc
     assert design.cases == {"in1_A2": 1, "in1_B1": 0}
     (deck,) = path_decks(design, "in1", k, corner, CORNER)
-    assert deck.meta["side"]["states"] == ["A2=1 B1=0"] and deck.meta["side"]["held"]
+    assert deck.meta["side"] is None           # side meta only for an instance with free side ports
+    assert "vside_in1_a2 in1_a2 0 1.8\nvside_in1_b1 in1_b1 0 0\n" in deck.text
     assert deck.meta["arcs"][0] == ("d1/A1", "d1/Y", ())
     assert deck.meta["side_arcs"] == [("d1/A2", "d1/Y", "constant,constraint"),
                                       ("d1/B1", "d1/Y", "constant,constraint")]
@@ -664,7 +666,7 @@ def test_combine_runs_judges_each_pin_on_its_worst_run_and_fails_on_a_missing_on
 def test_combine_runs_gives_a_held_instance_no_side_state_record(design, kit):
     k, corner = kit
     (deck,) = path_decks(design, "in12", k, corner, CORNER)
-    assert deck.meta["side"]["held"]
+    assert deck.meta["side"] is None
     pins = {name: {edge: {"arrival": 0.1, "slew": 0.05} for edge in EDGES} for name, _, _, _ in deck.meta["pins"]}
     assert combine_runs([deck], [{"pins": pins}]) == (pins, [])
 
@@ -674,3 +676,112 @@ def test_paths_refuse_a_flavour_the_configuration_lacks(monkeypatch):
     with pytest.raises(SystemExit) as e:
         cli.main(["paths", "--flavours", "plain", "madeup"])
     assert e.value.code == "snapccs: flavour madeup is not in [library] flavours"
+
+
+# CHAINS
+
+NAND = "sky130_fd_sc_hd__nand2_1"
+CHAIN = (f'[[chain]]\ndriver = "sky130_fd_sc_hd__buf_2"\nslew = 0.04\nfirst = [9.0, 1.7, 4]\ncell = "{NAND}"\n'
+         'pin = "A"\nstages = 2\nwire = [10.0, 4.0, 2]\ncopies = 1\nload = 5.0\n')
+
+
+def one_chain(kit, tmp_path, text=CHAIN):
+    k, corner = kit
+    chains = load_chains(write_description(tmp_path / "paths.toml", text), lambda n: k.cell(corner, n))
+    write_cases([], {n: k.cell(corner, n) for n in ("sky130_fd_sc_hd__buf_2", NAND)}, tmp_path, chains)
+    return read_cases(tmp_path)
+
+
+def test_chain_is_written_and_read_back(kit, tmp_path):
+    design = one_chain(kit, tmp_path)
+    assert list(design.instances) == ["d1", "s1_1", "c1_1_1", "s1_2", "c1_2_1"]       # 1 + 2 * (1 + 1)
+    assert design.instances["s1_2"] == (NAND, {"A": "n1_1", "B": "in1_B", "Y": "out1"})
+    assert design.ports == ["in1"] and design.side_ports == ["in1_B"] and design.cases == {"in1_B": 1}
+    sdc = (tmp_path / "paths.sdc").read_text()
+    assert sdc.count("in1_B") == 2 and sdc.count("set_disable_timing -from B -to Y") == 4
+    assert design.loads == {"out1_1_1": 0.005, "out1_2_1": 0.005, "out1": 0.005}
+    assert list(design.parasitics) == ["n1_0", "n1_1", "out1"]
+    # the last stage's wire: 2 segments of 5 ohm and 2 fF, its copy and the port out1 at the far node
+    assert design.parasitics["out1"] == {
+        "caps": [("s1_2:Y", 1.0), ("out1:1", 2.0), ("out1:2", 1.0)],
+        "res": [("s1_2:Y", "out1:1", 5.0), ("out1:1", "out1:2", 5.0), ("out1:2", "c1_2_1:A", 1.0),
+                ("out1:2", "out1", 1.0)],
+        "pins": ["s1_2:Y", "c1_2_1:A", "out1"]}
+    assert [r for r in design.parasitics["n1_1"]["res"] if r[2] == 1.0] == [("n1_1:2", "s1_2:A", 1.0),
+                                                                            ("n1_1:2", "c1_1_1:A", 1.0)]
+
+
+def test_chain_deck_holds_every_nand_with_one_side_source(kit, tmp_path):
+    k, corner = kit
+    design = one_chain(kit, tmp_path)
+    (deck,) = path_decks(design, "in1", k, corner, CORNER)
+    assert deck.text.count("vside_") == 1 and "vside_in1_b in1_b 0 1.8\n" in deck.text
+    assert deck.meta["side"] is None
+    assert deck.meta["side_pins"] == ["s1_1/B", "c1_1_1/B", "s1_2/B", "c1_2_1/B"]
+    assert {a[2] for a in deck.meta["side_arcs"]} == {"constant,constraint"}
+    assert judged_pins([deck]) == ["d1/X", "s1_1/A", "s1_1/Y", "c1_1_1/A", "c1_1_1/Y", "s1_2/A", "s1_2/Y",
+                                   "c1_2_1/A", "c1_2_1/Y"]
+    # the port's load at its own node, behind the wire
+    assert "cload_out1 out1 0 0.005p" in deck.text and "rout1_4 out1_2 out1 1" in deck.text
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("copies = 1\n", "", r"KeyError\('copies'\)"),
+    ("stages = 2", "stages = 0", "stages = 0 must be an integer of 1 or more"),
+    ("stages = 2", "stages = 2.5", "stages = 2.5 must be an integer"),
+    ("copies = 1", "copies = -1", "copies = -1 must be an integer of 0 or more"),
+    ("load = 5.0", "load = 5.0\nfanout = 4", "unknown key fanout"),
+    ("wire = [10.0, 4.0, 2]", "wire = [0.0, 4.0, 2]", r"wire \[0.0, 4.0, 2\] must have R > 0, C > 0"),
+    ("wire = [10.0, 4.0, 2]", "wire = [10.0, -4.0, 2]", r"wire \[10.0, -4.0, 2\] must have R > 0, C > 0"),
+    ("wire = [10.0, 4.0, 2]", "wire = [10.0, 4.0, 0]", "and 1 segment or more"),
+    ("first = [9.0, 1.7, 4]", "first = [9.0, 0.0, 4]", r"wire \[9.0, 0.0, 4\] must have"),
+])
+def test_garbled_chain_fails_naming_it(tmp_path, old, new, words):
+    # one path before it, so the chain is chain 1 on input in2
+    path = f'[[path]]\ndriver = "{BUF}"\nslew = 0.1\nsegments = [[0, 10.0, 5.0]]\nreceivers = [[1, "{BUF}", 1.0]]\n'
+    assert old in CHAIN
+    bad = write_description(tmp_path / "paths.toml", path + CHAIN.replace(old, new, 1))
+    with pytest.raises(PathsError, match=r"chain 1 \(in2\)(: | is garbled: .*)" + words):
+        load_chains(bad)
+
+
+@pytest.mark.parametrize("cell, pin, states", [(A21OI, "B1", 3), (MUX, "A0", 2)])
+def test_chain_refuses_a_cell_with_several_sensitizing_states(kit, tmp_path, cell, pin, states):
+    k, corner = kit
+    text = CHAIN.replace(f'"{NAND}"', f'"{cell}"').replace('pin = "A"', f'pin = "{pin}"')
+    bad = write_description(tmp_path / "paths.toml", text)
+    with pytest.raises(PathsError, match=rf"chain 1 \(in1\): {cell} {pin}->\w+ has {states} sensitizing states; "
+                                         "a chain holds its side inputs by set_case_analysis"):
+        load_chains(bad, lambda n: k.cell(corner, n))
+    with pytest.raises(PathsError, match=rf"s1_1: {cell} {pin}->\w+ has {states} sensitizing states"):
+        write_cases([], {n: k.cell(corner, n) for n in ("sky130_fd_sc_hd__buf_2", cell)}, tmp_path,
+                    load_chains(bad))
+
+
+@pytest.mark.parametrize("pin, words", [("A1", None), ("B1", r"input in1 reaches 2 multi-input instances at an "
+                                                              r"arc with several sensitizing states \(u1, u2\)")])
+def test_walk_takes_held_instances_and_one_free_one_at_most(kit, pin, words):
+    # in1 through two a21oi_2 in series at the same pin, sharing their side ports
+    k, corner = kit
+    sides = [p for p in ("A1", "A2", "B1") if p != pin]
+    connections = [{pin: net, "Y": out} | {p: f"in1_{p}" for p in sides} for net, out in (("in1", "w"), ("w", "out1"))]
+    held = {"in1_A2": 1, "in1_B1": 0} if pin == "A1" else {}
+    design = Design(inputs=["in1"] + [f"in1_{p}" for p in sides], outputs=["out1"],
+                    instances={"u1": (A21OI, connections[0]), "u2": (A21OI, connections[1])}, parasitics={},
+                    slews={"in1": 0.1}, loads={"out1": 0.002}, delays={"in1": 0.0}, cases=held,
+                    disabled={u: {p: "Y" for p in sides} for u in ("u1", "u2")})
+    if words:
+        with pytest.raises(PathsError, match=words):
+            walk(design, "in1", lambda n: k.cell(corner, n))
+        return
+    pins, stops = walk(design, "in1", lambda n: k.cell(corner, n))
+    assert [s.instance for s in stops if s.held] == ["u1", "u2"] and pins[-1].name == "u2/Y"
+
+
+def test_report_lists_the_chains(kit):
+    specs, chains = load_description(CASES / "paths.toml"), load_chains(CASES / "paths.toml")
+    figures = {"d1/X": {"rise": {"arrival": 0.2, "slew": 0.1}, "fall": {"arrival": 0.1, "slew": 0.05}}}
+    text = report(specs, figures, ["d1/X"], [Outcome("prima", rows=rows(0.2))], "test", chains=chains)
+    assert text.startswith("# Short RC paths and chains: OpenSTA against ngspice\n")
+    assert "| in23 | buf_2 | 0.04 | clkinv_4 | 6 | 9, 1.7, 4 | 13.5, 2.55, 4 | 3 | 10 |" in text
+    assert "| in24 | buf_2 | 0.04 | nand2_1 A | 6 | 9, 1.7, 4 | 13.5, 2.55, 4 | 3 | 5 |" in text

@@ -43,8 +43,9 @@ def main(args) -> int:
             return cells[name]
 
         specs = cases.load_description(folder / "paths.toml", cell_of)
+        chains = cases.load_chains(folder / "paths.toml", cell_of)
         if args.write_cases:
-            cases.write_cases(specs, cells, folder)
+            cases.write_cases(specs, cells, folder, chains)
             print(f"wrote {cases.CASES}/paths.v, paths.spef and paths.sdc")
             return 0
         # the path decks take no table grid, so the committed grids are not read
@@ -95,11 +96,12 @@ def main(args) -> int:
                    f"{versions['ngspice']}; {stats.transients} path transients run for "
                    f"{', '.join(spice_decks)} in one pool, {stats.cached} from the cache")
         failed |= judge_flavour(setup.flavour, libs[setup.flavour], flavour_decks, spice_figures, records,
-                                specs, folder, root, out, made_by)
+                                specs, folder, root, out, made_by, chains)
     return 1 if failed else 0
 
 
-def judge_flavour(flavour, lib, spice_decks, spice_figures, records, specs, folder, root, out, made_by) -> bool:
+def judge_flavour(flavour, lib, spice_decks, spice_figures, records, specs, folder, root, out, made_by,
+                  chains=()) -> bool:
     """OpenSTA, one process a calculator, against the flavour's ngspice figures; writes the report and
     returns whether the flavour failed."""
     judged = judged_pins(spice_decks)
@@ -118,7 +120,7 @@ def judge_flavour(flavour, lib, spice_decks, spice_figures, records, specs, fold
         outcomes.append(outcome)
 
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(report.report(specs, spice_figures, judged, outcomes, made_by, records, flavour))
+    out.write_text(report.report(specs, spice_figures, judged, outcomes, made_by, records, flavour, chains))
     reasons = judge.verdicts(outcomes)
     for reason in reasons:
         print(f"snapccs paths: {flavour}: {reason}", file=sys.stderr)
@@ -133,4 +135,5 @@ def add_arguments(parser: argparse.ArgumentParser) -> None:
     parser.add_argument("--out-dir", type=Path, default=Path("build"),
                         help="the reports sta_paths_<flavour>.md go here, relative to the project root")
     parser.add_argument("--write-cases", action="store_true",
-                        help="write tests/cases/paths/paths.v, .spef and .sdc from paths.toml, then stop")
+                        help="write tests/cases/paths/paths.v, .spef and .sdc from paths.toml (its paths and "
+                        "chains), then stop")

@@ -99,10 +99,11 @@ def walk(design: Design, port: str, cell_of) -> tuple[list[PinInfo], list[Stop]]
             frontier.append((output_net, inverted != flips))
     if not pins:
         raise PathsError(f"input {port} drives no cell")
-    multi = [s.instance for s in stops if s.sides]
-    if len(multi) > 1:
-        raise PathsError(f"input {port} reaches {len(multi)} multi-input instances ({', '.join(multi)}); "
-                         "a path may hold one at most")
+    # any number held by set_case_analysis; one at most left free, as the path runs once per its state
+    free = [s.instance for s in stops if s.sides and not s.held]
+    if len(free) > 1:
+        raise PathsError(f"input {port} reaches {len(free)} multi-input instances at an arc with several "
+                         f"sensitizing states ({', '.join(free)}); a path may hold one at most")
     return pins, stops
 
 
@@ -124,8 +125,10 @@ def downstream(pins: list[PinInfo], design: Design, stop: Stop) -> list[str]:
 def path_deck(design: Design, port: str, kit, header_corner: str, corner, flavour: str = "plain",
               state: dict | None = None, netlist=None, models: Path | str = "") -> decks.Deck:
     """The ngspice deck of the cells and wires reached from one input port. state holds the side pins
-    of the path's multi-input instance at 0 or 1; by default at its first sensitizing state. netlist
-    gives a cell's ports and subcircuit in the flavour (by default the kit's plain SPICE)."""
+    of the path's instance with free side ports (an arc with several sensitizing states) at 0 or 1; by
+    default at its first sensitizing state. The side pins of the other multi-input instances are at the
+    one state set_case_analysis holds. One DC source drives each side net. netlist gives a cell's ports
+    and subcircuit in the flavour (by default the kit's plain SPICE)."""
     cells, netlists = {}, {}
 
     def cell_of(name):
@@ -138,7 +141,7 @@ def path_deck(design: Design, port: str, kit, header_corner: str, corner, flavou
     nodes_of = {p.name: p.node for p in pins}
 
     # instances and side sources
-    lines, sources, side = [], [], None
+    lines, levels_of, side = [], {}, None          # side net -> its level
     for stop in stops:
         ports, _ = netlists[stop.cell]
         connections = {pin: net.lower() for pin, net in stop.sides.items()}
@@ -149,19 +152,26 @@ def path_deck(design: Design, port: str, kit, header_corner: str, corner, flavou
         except SpiceError as e:
             raise PathsError(str(e)) from None
         lines.append(f"x{stop.instance.lower()} {' '.join(nodes)} {stop.cell}")
-        if stop.sides:
-            levels = stop.states[0] if state is None else state
-            if sorted(levels) != sorted(stop.sides) or any(v not in (0, 1) for v in levels.values()):
-                raise PathsError(f"{stop.instance}: side levels {levels} do not cover {', '.join(stop.sides)} "
-                                 "with 0 or 1")
-            for pin, net in stop.sides.items():
-                sources.append(f"vside_{net.lower()} {net.lower()} 0 {levels[pin] * corner.vdd:g}")
+        if not stop.sides:
+            continue
+        levels = stop.states[0] if stop.held or state is None else state
+        if sorted(levels) != sorted(stop.sides) or any(v not in (0, 1) for v in levels.values()):
+            raise PathsError(f"{stop.instance}: side levels {levels} do not cover {', '.join(stop.sides)} "
+                             "with 0 or 1")
+        for pin, net in stop.sides.items():
+            if levels_of.setdefault(net.lower(), levels[pin]) != levels[pin]:
+                raise PathsError(f"{stop.instance}: side net {net} is wanted at both 0 and 1")
+        if not stop.held:
             output = next(p for p in pins if p.name == f"{stop.instance}/{stop.output}")
             side = {"instance": stop.instance, "cell": stop.cell, "related": stop.related, "output": stop.output,
                     "sense": stop.sense, "net": output.net, "inverted": output.inverted,
                     "state": logic.state_label({pin: levels[pin] for pin in stop.sides}),
-                    "states": [logic.state_label(s) for s in stop.states], "held": stop.held,
+                    "states": [logic.state_label(s) for s in stop.states],
                     "downstream": downstream(pins, design, stop)}
+    if state is not None and side is None:
+        raise PathsError(f"input {port}: side levels {state} given, but no instance on the path has free side "
+                         "ports")
+    sources = [f"vside_{net} {net} 0 {level * corner.vdd:g}" for net, level in levels_of.items()]
 
     # wires and loads
     parasitics, loads = [], []
@@ -174,8 +184,9 @@ def path_deck(design: Design, port: str, kit, header_corner: str, corner, flavou
         for k, (a, b, ohm) in enumerate(entry["res"], start=1):
             parasitics.append(f"r{net.lower()}_{k} {spef_node(a)} {spef_node(b)} {ohm:g}")
     for p in pins:
+        # at the port's own node: the net's name, and in the SPEF the port's node where the net has a wire
         if p.output and p.net in design.loads:
-            loads.append(f"cload_{p.net.lower()} {p.node} 0 {design.loads[p.net]:g}p")
+            loads.append(f"cload_{p.net.lower()} {spef_node(p.net)} 0 {design.loads[p.net]:g}p")
 
     label = f"{port} {side['state']}" if side else port
     saves = tuple(dict.fromkeys(f"v({p.node})" for p in pins))
@@ -198,10 +209,10 @@ def path_deck(design: Design, port: str, kit, header_corner: str, corner, flavou
 
 def path_decks(design: Design, port: str, kit, header_corner: str, corner, flavour: str = "plain",
                netlist=None, models: Path | str = "") -> list:
-    """One deck of the path from port, or one per sensitizing state of its multi-input instance."""
+    """One deck of the path from port, or one per sensitizing state of its instance with free side ports."""
     first = path_deck(design, port, kit, header_corner, corner, flavour, netlist=netlist, models=models)
     side = first.meta["side"]
-    if side is None or side["held"]:
+    if side is None:
         return [first]
     states = side_states(kit.cell(header_corner, side["cell"]), side["related"])
     return [first] + [path_deck(design, port, kit, header_corner, corner, flavour, state, netlist, models)

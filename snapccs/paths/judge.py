@@ -40,8 +40,9 @@ class SideRecord:
 
 
 def combine_runs(decks: list, results: list) -> tuple[dict, list]:
-    """ngspice figures for the gate and the records of the report. A port whose instance has several
-    sensitizing states has one deck a state, and each of its pins is judged on the worst of them."""
+    """ngspice figures for the gate and the records of the report. A port that reaches an instance with
+    free side ports (an arc with several sensitizing states) has one deck a state, and each of its pins is
+    judged on the worst of them; any other port has one deck (meta side None)."""
     if len(decks) != len(results):
         raise PathsError(f"{len(decks)} path decks but {len(results)} results")
     figures, records, by_port = {}, [], {}
@@ -49,7 +50,7 @@ def combine_runs(decks: list, results: list) -> tuple[dict, list]:
         by_port.setdefault(deck.meta["port"], []).append((deck, result))
     for port, runs in by_port.items():
         side = runs[0][0].meta["side"]
-        if side is None or side["held"]:
+        if side is None:
             if len(runs) != 1:
                 raise PathsError(f"{port}: {len(runs)} runs of a path with one state")
             figures.update(runs[0][1]["pins"])

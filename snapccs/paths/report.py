@@ -17,14 +17,20 @@ def short_name(cell: str, pin: str | None = None) -> str:
 NETLISTS = {"plain": "the kit's plain netlists", "extracted": "the Magic extractions in build/extracted/"}
 
 
-def report(specs, spice_figures, judged, outcomes, made_by: str, records=(), flavour: str = "plain") -> str:
+def report(specs, spice_figures, judged, outcomes, made_by: str, records=(), flavour: str = "plain",
+           chains=()) -> str:
     by_calculator = {o.calculator: o for o in outcomes}
-    out = ["# Short RC paths: OpenSTA against ngspice", "",
+    chained = ("Each chain is an input ramp into a driver cell and a wire to the first of several copies of one "
+               "cell in series; every stage's output wire drives the next stage and more copies of the cell, "
+               "whose outputs drive lumped loads, and the last stage's wire ends at its copies and a loaded "
+               "output port. ") if chains else ""
+    out = [f"# Short RC paths{' and chains' if chains else ''}: OpenSTA against ngspice", "",
            "Each path is an input ramp into a driver cell, an RC tree of 1 to 4 pi segments from the committed "
-           "SPEF, and receiver cells whose outputs drive lumped loads. OpenSTA 3.1 times the committed netlist "
-           "(`tests/cases/paths/`) with every delay calculator it offers, using the written library. One ngspice "
-           f"transient per path runs the same cells from {NETLISTS.get(flavour, flavour)} with the same wires and loads, "
-           "and a path through a multi-input cell is run once per sensitizing side state of that cell. "
+           f"SPEF, and receiver cells whose outputs drive lumped loads. {chained}OpenSTA 3.1 times the "
+           "committed netlist (`tests/cases/paths/`) with every delay calculator it offers, using the written "
+           f"library. One ngspice transient per path{' or chain' if chains else ''} runs the same cells from "
+           f"{NETLISTS.get(flavour, flavour)} with the same wires and loads, "
+           "and a path through a cell at an arc with several sensitizing states is run once per state. "
            "Arrival is the time from the input's 50 % crossing to the pin's 50 % crossing, slew the 20-80 % "
            f"time, both edges. `dmp_ceff_elmore` and `ccs_ceff` must hold every arrival within {GATE_PCT:g} % "
            "of ngspice, and no calculator may print an error or a warning. Driver input pins are the "
@@ -32,7 +38,8 @@ def report(specs, spice_figures, judged, outcomes, made_by: str, records=(), fla
            "The side inputs of a multi-input cell are input ports with no input delay, the paths from them "
            "are false (`set_false_path -from`), and their arcs to the output are disabled with "
            "`set_disable_timing`. Where the arc the path takes "
-           "has one sensitizing state, `set_case_analysis` holds the side inputs there. Where it has several, "
+           "has one sensitizing state, `set_case_analysis` holds the side inputs there"
+           f"{' (the cells of a chain share one side port a pin)' if chains else ''}. Where it has several, "
            "the written Liberty holds one timing group per state with its `when`, the side inputs are left "
            "free, and OpenSTA takes the worst arrival and the worst slew over those groups.", "",
            f"Made by `{made_by}`.", ""]
@@ -49,6 +56,9 @@ def report(specs, spice_figures, judged, outcomes, made_by: str, records=(), fla
         out.append(f"| in{k} | {short_name(spec.driver, spec.driver_pin)} | {spec.slew:g} | "
                    f"{len(spec.segments)} | {sum(s[1] for s in spec.segments):g} | "
                    f"{sum(s[2] for s in spec.segments):g} | {receivers} |")
+
+    if chains:
+        out += chain_table(specs, chains)
 
     # calculators
     out += ["", "## Calculators", "",
@@ -104,6 +114,21 @@ def report(specs, spice_figures, judged, outcomes, made_by: str, records=(), fla
                 f"{len(same)} of {len({r.pin for r in drivers})} ({', '.join(same) or 'none'}). "
                 f"Negative arrivals: {len(negative)} ({', '.join(negative) or 'none'}).", ""]
     return "\n".join(out).rstrip() + "\n"
+
+
+def chain_table(specs, chains) -> list[str]:
+    out = ["", "## Chains", "",
+           "Each wire is its R and C in equal pi segments; the first wire runs from the driver to the first "
+           "stage. Every stage's wire carries the next stage and the copies, whose outputs carry the load; the "
+           "last stage's wire carries its copies and the output port, with the same load.", "",
+           "| input | driver | input slew (ns) | cell | stages | first wire R (ohm), C (fF), segments | "
+           "stage wire R (ohm), C (fF), segments | copies a stage | load (fF) |",
+           "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for k, chain in enumerate(chains, start=len(specs) + 1):
+        out.append(f"| in{k} | {short_name(chain.driver)} | {chain.slew:g} | {short_name(chain.cell, chain.pin)} | "
+                   f"{chain.stages} | {', '.join(f'{x:g}' for x in chain.first)} | "
+                   f"{', '.join(f'{x:g}' for x in chain.wire)} | {chain.copies} | {chain.load:g} |")
+    return out
 
 
 def side_section(records, by_calculator) -> list[str]:

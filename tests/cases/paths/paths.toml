@@ -11,6 +11,15 @@
 # sensitizing state they are held there by set_case_analysis. Where it has several they are left free,
 # OpenSTA takes the worst of the arc's groups (one a state, with its when), and ngspice runs every state.
 # A path holds one multi-input cell at most.
+# Each chain is an input port ramped at `slew` into `driver` (one input), on a wire to the first of
+# `stages` copies of `cell` in series. Chains are numbered on from the paths (in<k>, d<k>, stage s<k>_<j>).
+#   first      [R in ohm, C in fF, segments] from the driver to the first stage: segments pi segments of
+#              R/segments each, with C/(2 segments) at each end
+#   wire       the same, for every stage's output net; its far node carries the next stage and `copies`
+#              more copies of `cell` (c<k>_<j>_<m>), whose outputs are ports with `load` fF on each; the
+#              last stage's wire ends at its copies and the port out<k>, also with `load` fF
+#   pin        the related pin where `cell` has several inputs; its arc must have one sensitizing state, and
+#              each side input is one port in<k>_<pin> shared by the chain and held by set_case_analysis
 
 [[path]]
 driver = "sky130_fd_sc_hd__clkbuf_1"
@@ -149,3 +158,47 @@ driver_pin = "B1"
 slew = 0.03
 segments = [[0, 40.0, 6.0], [1, 180.0, 14.0], [2, 180.0, 14.0], [1, 60.0, 8.0]]
 receivers = [[3, "sky130_fd_sc_hd__clkinv_4", 5.0], [4, "sky130_fd_sc_hd__buf_2", 10.0]]
+
+# fanout-of-four chains: 10 um of met1 from the driver, 15 um of met1 on every stage's output
+[[chain]]
+driver = "sky130_fd_sc_hd__buf_2"
+slew = 0.04
+first = [9.0, 1.7, 4]
+cell = "sky130_fd_sc_hd__clkinv_4"
+stages = 6
+wire = [13.5, 2.55, 4]
+copies = 3
+load = 10.0
+
+[[chain]]
+driver = "sky130_fd_sc_hd__buf_2"
+slew = 0.04
+first = [9.0, 1.7, 4]
+cell = "sky130_fd_sc_hd__nand2_1"
+pin = "A"
+stages = 6
+wire = [13.5, 2.55, 4]
+copies = 3
+load = 5.0
+
+# the same chains with eight stages and 1 fF on the copies and the port
+[[chain]]
+driver = "sky130_fd_sc_hd__buf_2"
+slew = 0.04
+first = [9.0, 1.7, 4]
+cell = "sky130_fd_sc_hd__clkinv_4"
+stages = 8
+wire = [13.5, 2.55, 4]
+copies = 3
+load = 1.0
+
+[[chain]]
+driver = "sky130_fd_sc_hd__buf_2"
+slew = 0.04
+first = [9.0, 1.7, 4]
+cell = "sky130_fd_sc_hd__nand2_1"
+pin = "A"
+stages = 8
+wire = [13.5, 2.55, 4]
+copies = 3
+load = 1.0
