@@ -22,7 +22,7 @@ endif
 # signoff runs `python3 -m snapccs.bench.<name>`: the venv's python comes first.
 VENV_PATH = PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: install models extract tt lib fit fit-sample grids subgrids corners plan test signoff signoff-corners \
+.PHONY: install models extract tt lib fit fit-sample grids subgrids corners waveform plan test signoff signoff-corners \
 	pending check bench release clean require-signoff sample report paths map unseen
 
 $(VENV)/.installed: pyproject.toml
@@ -66,6 +66,11 @@ subgrids: extract models
 # The kit's shipped corners and the three targets; writes reports/corners.md.
 corners: $(VENV)/.installed
 	$(VENV)/bin/snapccs corners --config $(CONFIG)
+
+# The input edge of every deck, measured in a fanout-of-four chain of the kit's inv_1; writes
+# snapccs/decks/driver_waveform.toml, which is committed.
+waveform: models
+	$(VENV)/bin/snapccs waveform --config $(CONFIG)
 
 # The widening of every timing group; writes configs/grids/<flavour>.toml, which are committed.
 grids: extract models

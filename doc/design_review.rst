@@ -523,6 +523,11 @@ project's test command.
        OpenSTA"). ``make bench`` at commit af2206c: the timed paths took 1.2 min on CPUs 0 and 1
        (``reports/performance.md``), and both flavours pass the 10 % gate
        (``reports/sta_paths_plain.md``, ``reports/sta_paths_extracted.md``).
+   * - 459048d, chains
+     - Chains of clkinv_4 and nand2_1 arrived 13.8 % early: arcs saw a straight ramp.
+     - high
+     - Inputs are 0.6 an inv_1 chain's edge, 0.4 a ramp, written as ``normalized_driver_waveform``.
+     - ``make paths``, chains ``in23`` to ``in26``.
    * - baac44d, mutants that survived
      - Of 65 planted bugs the unit tests caught 52: a device check without its length comparison, a
        capacitor between two ports counted on one, a Magic error with exit 0, the extraction key

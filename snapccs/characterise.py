@@ -8,7 +8,7 @@ from pathlib import Path
 from . import kit as kitmod
 from . import logic
 from .cache import code_version, models_hash
-from .decks import TD, Point, ramp_time, render_arc_deck, supply_nodes
+from .decks import TD, Point, edge_time, render_arc_deck, supply_nodes
 from .extract import ExtractError, flavour_netlist
 from .grid import LIMIT, GridFileError, Widening, bilinear, read_committed, sample_misses, unseen_sample
 from .logic import state_label
@@ -214,10 +214,10 @@ class ArcJob:
 
     def point(self, slew, load) -> Point:
         est = self.estimate(slew, load)
-        tr = ramp_time(slew)
-        settle = [tr + max(e["delay"], 0.0) + SETTLE_SLEWS * e["slew"] for e in est]
+        rise, fall = edge_time(slew, "rise"), edge_time(slew, "fall")
+        settle = [edge + max(e["delay"], 0.0) + SETTLE_SLEWS * e["slew"] for edge, e in zip((rise, fall), est)]
         tw = WINDOW_MARGIN * settle[0] + 0.05
-        tstop = TD + tr + tw + WINDOW_MARGIN * settle[1] + 0.05
+        tstop = TD + rise + tw + WINDOW_MARGIN * settle[1] + 0.05
         tmax = min(e["slew"] for e in est) / STEPS_PER_EDGE
         return Point(slew=slew, load=load, tw=round_sig(tw), tstop=round_sig(tstop), tmax=round_sig(tmax),
                      kind="arc", **at_point(self.at))
@@ -239,8 +239,8 @@ def calib_points(arc, at=None) -> list[Point]:
     pts = []
     for s in (arc.index_1[0], arc.index_1[-1]):
         for c in (arc.index_2[0], arc.index_2[-1]):
-            tr = ramp_time(s)
-            pts.append(Point(slew=s, load=c, tw=CALIB_TW, tstop=round_sig(TD + 2 * tr + 2 * CALIB_TW),
+            edges = edge_time(s, "rise") + edge_time(s, "fall")
+            pts.append(Point(slew=s, load=c, tw=CALIB_TW, tstop=round_sig(TD + edges + 2 * CALIB_TW),
                              tmax=CALIB_TMAX, kind="calib", **at_point(at)))
     return pts
 

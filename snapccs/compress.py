@@ -50,7 +50,7 @@ def compress(edge: dict, load: float, vdd: float) -> dict:
         raise MeasureError(f"fraction times do not increase at {FRACTIONS[k + 1]:g}: "
                            f"{fractions[k]!r} then {fractions[k + 1]!r}")
     if not fractions[0] > 0:
-        raise MeasureError(f"1 % time {fractions[0]!r} is not after the ramp start")
+        raise MeasureError(f"1 % time {fractions[0]!r} is not after the edge start")
 
     t_zero = _finite("t_zero", edge["t_zero"])
     if not fractions[0] - t_zero > 0:
@@ -94,11 +94,11 @@ def _parts(c):
 # FEATURES
 
 def features(c: dict) -> np.ndarray:
-    """The regression vector: log of the 1 % time from the ramp start, the gaps, the cut, the bump and
+    """The regression vector: log of the 1 % time from the edge start, the gaps, the cut, the bump and
     the net charge's share."""
     first, gaps, cut, bump, share, _ = _parts(c)
     if not first > 0:
-        raise MeasureError(f"1 % time {first!r} is not after the ramp start")
+        raise MeasureError(f"1 % time {first!r} is not after the edge start")
     return np.concatenate(([np.log(first)], gaps, [cut, bump, share]))
 
 
@@ -126,7 +126,7 @@ def from_features(z, reference_time: float) -> dict:
 # REBUILD
 
 def times(c: dict, strict: bool = True) -> np.ndarray:
-    """The fraction times in ns from the ramp start. Without strict, a gap that vanishes in the sum is
+    """The fraction times in ns from the edge start. Without strict, a gap that vanishes in the sum is
     allowed, for a judge that must give a figure for any prediction."""
     first, gaps, _, _, _, _ = _parts(c)
     rebuilt = first + np.concatenate(([0.0], np.cumsum(np.exp(gaps))))
@@ -140,7 +140,7 @@ def times(c: dict, strict: bool = True) -> np.ndarray:
 
 
 def t_zero(c: dict) -> float:
-    """The last charge zero before the 1 % time, in ns from the ramp start."""
+    """The last charge zero before the 1 % time, in ns from the edge start."""
     first, _, cut, _, _, _ = _parts(c)
     return float(first - np.exp(cut))
 
@@ -156,7 +156,7 @@ def figures(c: dict) -> dict:
 
 
 def charge_at(c: dict, t, q_total: float):
-    """Charge delivered at time(s) t (ns from the ramp start), straight between the fraction points:
+    """Charge delivered at time(s) t (ns from the edge start), straight between the fraction points:
     0 at t_zero and f * q_total at the time of fraction f."""
     q_total = _finite("q_total", q_total)
     points = np.concatenate(([t_zero(c)], times(c)))

@@ -3,16 +3,21 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import waveform
 from .spice import SpiceError
 
 DECKS = Path(__file__).resolve().parent / "decks"
-TD = 0.02               # ns, start of the input ramp
-RAMP = "pwl(0 0 {td} 0 {td+tr} {vdd} {td+tr+tw} {vdd} {td+2*tr+tw} 0)"   # input source of every deck
+TD = 0.02               # ns, start of the input edge
 
 
-def ramp_time(slew: float) -> float:
-    """The 0-100 % time of a straight ramp whose 20-80 % transition is slew."""
-    return slew / 0.6
+def edge_time(slew: float, edge: str = "rise") -> float:
+    """The 0-100 % time of the driver waveform's edge whose 20-80 % transition is slew."""
+    return waveform.driver().edge_time(slew, edge)
+
+
+def input_source() -> str:
+    """The input source of every deck: the driver waveform up at td, held for tw, then down."""
+    return waveform.driver().pwl()
 
 
 def vt_lines(vdd: float, temp: float) -> list[str]:
@@ -62,8 +67,8 @@ class Point:
         state is the (vdd, temp) the process was last reset to, None for the deck's own; a point at
         another (V, T) point resets the process there first.
 
-        numparam reads each number of lines() exactly, scales it by its suffix, evaluates RAMP and
-        writes every result back as "% 23.15e" text for the element parser. alter with a bracketed
+        numparam reads each number of lines() exactly, scales it by its suffix, evaluates the input
+        source's expressions and writes every result back as "% 23.15e" text for the element parser. alter with a bracketed
         vector goes through that parser too, so the values are computed here in numparam's order and
         formatted the same way, which makes the circuit bit for bit the one a reset would build.
         """
@@ -80,9 +85,8 @@ class Point:
         vdd = float(f"{self.supply(deck):.6g}")
         slew = float(f"{self.slew:.6g}") * 1e-9
         tw = float(f"{self.tw:.6g}") * 1e-9
-        tr = ramp_time(slew)
-        ramp = [0.0, 0.0, td, 0.0, td + tr, vdd, td + tr + tw, vdd, td + 2 * tr + tw, 0.0]
-        out.append(f"alter @vin[pwl] = [ {' '.join(f'{v:.15e}' for v in ramp)} ]")
+        source = waveform.driver().pwl_values(td, tw, slew, vdd)
+        out.append(f"alter @vin[pwl] = [ {' '.join(f'{v:.15e}' for v in source)} ]")
         if self.kind != "paths":
             out.append(f"alter @cload[capacitance] = [ {float(f'{self.load:.6g}') * 1e-12:.15e} ]")
         out.append(f"tran {self.tmax:.6g}n {self.tstop:.6g}n 0 {self.tmax:.6g}n")
@@ -102,7 +106,7 @@ class Deck:
     flavour: str
     corner: str
     text: str              # models from $MODELS, project paths relative
-    input_node: str        # driven by the ramp
+    input_node: str        # driven by the input source
     output_node: str       # first output measured
     in_dir: str            # always rise
     out_first: str         # output edge of the input rise
@@ -142,7 +146,7 @@ def render_arc_deck(*, cell: str, flavour: str, corner, models: Path, netlist_te
         raise SpiceError(f"{cell}: timing_sense {sense!r} is not built")
     connections = {related: "a_in", pin: "y_out", **{p: f"s_{p.lower()}" for p in side}}
     nodes = port_nodes(ports, supplies, connections, cell)
-    input_source = f"vin a_in 0 {RAMP}"
+    source = f"vin a_in 0 {input_source()}"
     if any(level not in (0, 1) for level in side.values()):
         raise SpiceError(f"{cell}: side levels {side} must be 0 or 1")
     side_sources = "\n".join(f"vside_{p.lower()} s_{p.lower()} 0 {'{vdd}' if level else 0}"
@@ -151,7 +155,7 @@ def render_arc_deck(*, cell: str, flavour: str, corner, models: Path, netlist_te
     text = template.format(
         cell=cell, corner=corner.name, process=corner.process,
         temp=f"{corner.temp:g}", td=f"{TD:g}", netlist=netlist_text.strip(), vdd=f"{corner.vdd:g}", slew0="0.1n",
-        tw0="1n", cl0="1f", input_source=input_source, side_sources=side_sources,
+        tw0="1n", cl0="1f", input_source=source, side_sources=side_sources,
         ports=" ".join(nodes), out="y_out",
         saves="v(a_in) v(y_out) i(vload) i(vin)")
     out_first = "rise" if sense == "positive_unate" else "fall"
@@ -167,8 +171,8 @@ def render_arc_deck(*, cell: str, flavour: str, corner, models: Path, netlist_te
 
 def render_pin_deck(arc_deck: Deck, *, corner, netlist_text: str, ports: list[str], related: str, pin: str,
                     side: dict[str, int], supplies: dict[str, str], resistance: float) -> Deck:
-    """The deck of one arc's input pin driven through resistance (ohm) from the ramp, in one side
-    state, from pin.sp. The saves are the ramp, the pin, the output and the ramp's current."""
+    """The deck of one arc's input pin driven through resistance (ohm) from the input source, in one
+    side state, from pin.sp. The saves are the source, the pin, the output and the source's current."""
     connections = {related: "a_in", pin: "y_out", **{p: f"s_{p.lower()}" for p in side}}
     nodes = port_nodes(ports, supplies, connections, arc_deck.cell)
     side_sources = "\n".join(f"vside_{p.lower()} s_{p.lower()} 0 {level * corner.vdd:.6g}"
@@ -177,7 +181,7 @@ def render_pin_deck(arc_deck: Deck, *, corner, netlist_text: str, ports: list[st
     text = (DECKS / "pin.sp").read_text().format(
         cell=arc_deck.cell, corner=corner.name, process=corner.process, pin=related,
         resistance=f"{resistance:.6g}", temp=f"{corner.temp:g}", td=f"{TD:g}", netlist=netlist_text.strip(),
-        vdd=f"{corner.vdd:g}", slew0="0.1n", tw0="1n", cl0="1f", ramp=RAMP, side_sources=side_sources,
+        vdd=f"{corner.vdd:g}", slew0="0.1n", tw0="1n", cl0="1f", source=input_source(), side_sources=side_sources,
         ports=" ".join(nodes), out="y_out", saves=" ".join(saves))
     return Deck(cell=arc_deck.cell, flavour=arc_deck.flavour, corner=corner.name, text=text, input_node="a_in",
                 output_node="y_out", in_dir="rise", out_first=arc_deck.out_first, vdd=corner.vdd, saves=saves,
@@ -191,5 +195,30 @@ def render_path_deck(*, name: str, corner, netlists: list[str], port: str, sides
     return template.format(
         name=name, corner=corner.name, process=corner.process, temp=f"{corner.temp:g}",
         netlists="\n".join(text.strip() for text in netlists), vdd=f"{corner.vdd:g}", slew0="0.1n", tw0="1n",
-        td=f"{TD:g}", input=port.lower(), ramp=RAMP, sides="\n".join(sides), instances="\n".join(instances),
+        td=f"{TD:g}", input=port.lower(), source=input_source(), sides="\n".join(sides), instances="\n".join(instances),
         parasitics="\n".join(parasitics), loads="\n".join(loads), saves=" ".join(saves))
+
+
+def render_driver_deck(*, ports: list[str], netlist_text: str, corner, models: Path,
+                       supplies: dict[str, str]) -> str:
+    """The fanout-of-four chain of waveform.CHAIN_CELL that the input edge is measured in, from
+    driver.sp. models is the folder of the section files."""
+    cell = waveform.CHAIN_CELL
+    signals = [p for p in ports if p not in supplies]
+    if len(signals) != 2:
+        raise SpiceError(f"{cell} has signal ports {signals}; the chain needs an input and an output")
+    lines = []
+    for k in range(1, waveform.CHAIN_STAGES + 1):
+        stage = port_nodes(ports, supplies, dict(zip(signals, (f"n{k - 1}", f"n{k}"))), cell)
+        lines.append(f"xs{k} {' '.join(stage)} {cell}")
+        for m in range(1, 4):
+            copy = port_nodes(ports, supplies, dict(zip(signals, (f"n{k}", f"o{k}_{m}"))), cell)
+            lines.append(f"xc{k}_{m} {' '.join(copy)} {cell}")
+    ramp = waveform.CHAIN_SLEW / 0.6
+    start, hold = waveform.CHAIN_START, waveform.CHAIN_HOLD
+    return (DECKS / "driver.sp").read_text().format(
+        cell=cell, corner=corner.name, measured=waveform.CHAIN_MEASURED, models=models, process=corner.process,
+        temp=f"{corner.temp:g}", netlist=netlist_text.strip(), vdd=f"{corner.vdd:g}", td=f"{start:g}",
+        up=f"{start + ramp:.6g}", hold=f"{start + ramp + hold:.6g}", down=f"{start + 2 * ramp + hold:.6g}",
+        stages="\n".join(lines), node=waveform.CHAIN_MEASURED - 1, tmax=f"{waveform.CHAIN_TMAX:g}",
+        tstop=f"{start + 2 * ramp + 2 * hold:.6g}")

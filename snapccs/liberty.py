@@ -7,13 +7,13 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
+from snapccs import waveform
 from snapccs.ccs import SIGNIFICANT    # the vectors are rounded to the digits written here
 from snapccs.model import Arc, ArcTables, Cell, CellTables, Corner, Header, Pin, PinTables, Vector
 
 GENERATED_NOTE = "Generated file: do not edit; snapccs/liberty.py writes it"
 CCS_TEMPLATE = "ccs_1_1"                # vectors carry one slew, one load and their own times
 DRIVER_WAVEFORM_TEMPLATE = "driver_waveform_template"
-NORMALIZED_VOLTAGES = (0.0, 0.5, 1.0)
 REFERENCE_TIME_TOL_NS = 1e-6            # vectors of one slew share one reference time (1 fs)
 SUPPLY = "VDD"                          # the voltage name OpenSTA's CCS calculators look up
 NLDM_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -168,19 +168,20 @@ def library_name(header: Header, corner: Corner) -> str:
     return header.library.split("__", 1)[0] + "__" + corner.name
 
 
-def driver_waveform_rows(header: Header) -> list[list[float]]:
-    """Time at each normalized voltage of a straight 0-100 % ramp for each index slew.
+def driver_waveform_rows(header: Header, edge: str, driver=None) -> list[list[float]]:
+    """Time at each normalized voltage of the decks' input edge for each index slew.
 
-    A table slew times slew_derate_from_library is the time between the slew thresholds, so the
-    ramp reaches normalized voltage v at v * slew * derate / span (span 0.6 for 20-80 %)."""
-    spans = {round(header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise, 9),
-             round(header.slew_upper_threshold_pct_fall - header.slew_lower_threshold_pct_fall, 9)}
-    if len(spans) != 1 or spans.pop() <= 0:
-        raise ValueError("header slew thresholds differ between rise and fall or are not ordered")
-    span = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0
-    derate = header.slew_derate_from_library
+    A table slew times slew_derate_from_library is the time between the slew thresholds, which must
+    be the driver waveform's own."""
+    driver = driver or waveform.driver()
+    for side in ("rise", "fall"):
+        lower = getattr(header, f"slew_lower_threshold_pct_{side}") / 100.0
+        upper = getattr(header, f"slew_upper_threshold_pct_{side}") / 100.0
+        if (lower, upper) != (waveform.LOWER, waveform.UPPER):
+            raise ValueError(f"header slew thresholds {lower:g}-{upper:g} ({side}) are not the driver "
+                             f"waveform's {waveform.LOWER:g}-{waveform.UPPER:g}")
     slews = _axis(header.driver_waveform_index_1, header.library, "driver_waveform_index_1")
-    return [[v * s * derate / span for v in NORMALIZED_VOLTAGES] for s in slews]
+    return driver.liberty_rows([s * header.slew_derate_from_library for s in slews], edge)
 
 
 def placeholder(n: int) -> str:
@@ -249,16 +250,17 @@ def header_lines(header: Header, corner: Corner, cells: list[CellTables], genera
               f"{INDENT}lu_table_template ({quoted(DRIVER_WAVEFORM_TEMPLATE)}) {{",
               f"{INDENT*2}variable_1 : input_net_transition;",
               f"{INDENT*2}variable_2 : normalized_voltage;",
-              f"{INDENT*2}index_1({placeholder(2)});",
-              f"{INDENT*2}index_2({placeholder(2)});",
-              f"{INDENT}}}",
-              f"{INDENT}normalized_driver_waveform ({quoted(DRIVER_WAVEFORM_TEMPLATE)}) {{",
-              f"{INDENT*2}driver_waveform_name : {quoted(header.driver_waveform_name)};",
-              f"{INDENT*2}index_1({row(header.driver_waveform_index_1)});",
-              f"{INDENT*2}index_2({row(NORMALIZED_VOLTAGES)});"]
-    lines += values_lines(driver_waveform_rows(header), 2)
-    lines += [f"{INDENT}}}",
-              f"{INDENT}driver_model : {quoted(header.driver_waveform_name)};"]
+              f"{INDENT*2}index_1({placeholder(len(header.driver_waveform_index_1))});",
+              f"{INDENT*2}index_2({placeholder(len(waveform.LEVELS))});",
+              f"{INDENT}}}"]
+    for edge in ("rise", "fall"):
+        lines += [f"{INDENT}normalized_driver_waveform ({quoted(DRIVER_WAVEFORM_TEMPLATE)}) {{",
+                  f"{INDENT*2}driver_waveform_name : {quoted(waveform.NAMES[edge])};",
+                  f"{INDENT*2}index_1({row(header.driver_waveform_index_1)});",
+                  f"{INDENT*2}index_2({row(waveform.LEVELS)});"]
+        lines += values_lines(driver_waveform_rows(header, edge), 2)
+        lines.append(f"{INDENT}}}")
+    lines.append(f"{INDENT}driver_model : {quoted(waveform.NAMES['rise'])};")
     return lines
 
 
@@ -381,8 +383,8 @@ def cell_lines(ct: CellTables, header: Header, receiver_in_timing: bool) -> list
              f"{INDENT*2}area : {number(cell.area)};"]
     if cell.footprint:
         lines.append(f"{INDENT*2}cell_footprint : {quoted(cell.footprint)};")
-    lines += [f"{INDENT*2}driver_waveform_fall : {quoted(header.driver_waveform_name)};",
-              f"{INDENT*2}driver_waveform_rise : {quoted(header.driver_waveform_name)};"]
+    lines += [f"{INDENT*2}driver_waveform_fall : {quoted(waveform.NAMES['fall'])};",
+              f"{INDENT*2}driver_waveform_rise : {quoted(waveform.NAMES['rise'])};"]
     for pg in cell.pg_pins:
         lines += [f"{INDENT*2}pg_pin ({quoted(pg.name)}) {{",
                   f"{INDENT*3}pg_type : {quoted(pg.pg_type)};",

@@ -23,7 +23,7 @@ class Header:
     slew_upper_threshold_pct_rise: float
     slew_upper_threshold_pct_fall: float
     slew_derate_from_library: float
-    driver_waveform_name: str         # "ramp"
+    driver_waveform_name: str         # the kit's ("ramp"), not written
     driver_waveform_index_1: list     # slews of the kit's normalized_driver_waveform (index only)
     voltage_map: list                 # [(name, kind)] kind "vdd" or "gnd": values come from the corner
     template_style: str = "del_1_{n1}_{n2}"   # the kit's lu_table_template naming

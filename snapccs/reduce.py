@@ -3,15 +3,14 @@ from __future__ import annotations
 import numpy as np
 
 from . import ccs, measure
-from .decks import TD, ramp_time
+from .decks import TD, edge_time
 
 MEAS_AGREE_NS = 1e-5   # ngspice's meas and measure.delay interpolate the same samples
 
 
 def edges(slew: float, tw: float, tstop: float):
-    """(ramp start, window end) of the two input edges."""
-    tr = ramp_time(slew)
-    t2 = TD + tr + tw
+    """(edge start, window end) of the two input edges."""
+    t2 = TD + edge_time(slew, "rise") + tw
     return [(TD, t2), (t2, tstop)]
 
 
@@ -35,7 +34,7 @@ def reduce_point(deck, pt, t, vin, vout, iload, isrc, meas, thresholds: dict):
 
     Two edges: the input rises at TD and falls after tw. Per edge: delay and slew by the library's
     thresholds, the compressed output charge waveform, the output_current vector (times from the
-    edge's ramp start, as reference_time) and the input pin's receiver capacitances.
+    edge's start, as reference_time) and the input pin's receiver capacitances.
     """
     t = np.asarray(t) * 1e9
     iload = np.asarray(iload) * 1e3

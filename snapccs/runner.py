@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import pool
 from .cache import Cache
-from .decks import TD, Deck, Point, ramp_time
+from .decks import TD, Deck, Point, edge_time
 from .reduce import reduce_arc
 from .spice import SpiceError, deck_id, stall_time
 
@@ -319,11 +319,11 @@ def off_the_lattice(pt: Point, stalled_at: float) -> Point:
     second input edge (hold and stop time tmax / 2 longer) or its stop time (stop time tmax / 2 longer).
 
     ngspice 45 ends a transient with "Timestep too small" when its fixed tmax steps land on a breakpoint
-    within rounding: the corner before a ramp (nand2_1, 0.4286 ns, 0.81 fF, tw 1.97 ns), or the stop
+    within rounding: the corner before an input edge (nand2_1, 0.4286 ns, 0.81 fF, tw 1.97 ns), or the stop
     time itself (extracted a21oi_2 B1, 0.4286 ns, 5.04 fF, tstop 6.264 ns, 4350 steps of 1.44 ps).
     Half a step moves the breakpoint off that lattice. A stall anywhere else is an error of the run.
     """
-    corner = TD + ramp_time(pt.slew) + pt.tw
+    corner = TD + edge_time(pt.slew, "rise") + pt.tw
     tw, tstop = pt.tw, pt.tstop + pt.tmax / 2
     if abs(stalled_at - corner) <= 1e-5 * corner:
         tw = pt.tw + pt.tmax / 2

@@ -112,7 +112,7 @@ class Family:
     output, vdd on a falling one). Before the first time the curve sits at (v0, 0). After the last
     time it sits at its end voltage with no current, and is not held at the last current, because a
     charge-exact vector has delivered the whole C * vdd by then and any further current would drive
-    the load past its rail. Times are in ns from the input ramp's start, currents in mA, loads in pF,
+    the load past its rail. Times are in ns from the input edge's start, currents in mA, loads in pF,
     charge in pC. A vector that is not charge-exact is played back as it is written, because the
     playback bench judges the delivered charge, and a wrong vector must reach that figure.
     """
@@ -271,7 +271,7 @@ class Source:
     grid loads, REFINE vectors blended linearly in load join the family inside that interval, because
     the driver's I(V) between two curves 3.5 times apart in load is not a cubic of them (clkbuf_8
     falling at 1.244 ns into 0.486 pF: 8 % slow). Time t is in the base whose origin is the start of
-    the input ramp of this slew.
+    the input edge of this slew.
     """
 
     def __init__(self, lower: Family, upper: Family | None = None, slew: float | None = None,
@@ -341,7 +341,7 @@ def rows(vdd, step=ROW_STEP):
 def columns(source: Source, stop, start=0.0):
     """The table's times (ns): 0, a column of zero current just before the source's first time, the
     source's times, a zero column just after its last time, and `stop`. The deck's time is the
-    source's plus `start`, the deck time of the input ramp's start."""
+    source's plus `start`, the deck time of the input edge's start."""
     stop = _finite("stop", stop)
     start = _finite("start", start)
     times = source.times + start

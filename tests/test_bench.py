@@ -3,10 +3,10 @@ from __future__ import annotations
 import numpy as np
 import pytest
 
-from snapccs import measure
+from snapccs import measure, waveform
 from snapccs.bench import playback, receiver
 from snapccs.bench.session import BenchError, signoff_environment, write_rows
-from snapccs.decks import DECKS, TD, ramp_time
+from snapccs.decks import DECKS, TD, edge_time
 from snapccs.grid import bound_used
 from snapccs.model import Vector
 from snapccs.source import Family, Source
@@ -116,7 +116,7 @@ def test_charge_expression_holds_c1_then_c2_and_is_continuous():
 def model_delay(tmp_path, capacitance_pf: float, resistance: float, slew: float) -> float:
     case = {"edge": "rise", "slew": slew, "c1": capacitance_pf, "c2": capacitance_pf, "resistance": resistance}
     lines = receiver.model_circuit(0, case, VDD, THRESHOLDS)
-    tstop = TD + ramp_time(slew) + 20 * resistance * capacitance_pf * 1e-3
+    tstop = TD + edge_time(slew, "rise") + 20 * resistance * capacitance_pf * 1e-3
     text = (DECKS / "receiver.sp").read_text().format(cell="made", circuits="\n".join(lines), tstop=f"{tstop:.6g}",
                                                        tmax=f"{min(slew, 0.1) / 200:.6g}", saves="v(s0) v(p0)")
     t, (source, pin) = run_deck(text, tmp_path, "model", ["v(s0)", "v(p0)"])
@@ -133,11 +133,23 @@ def test_resistor_makes_a_ten_percent_capacitance_error_exceed_the_bound(tmp_pat
     assert bound_used(wrong, exact, BOUND["pct"], BOUND["ps"]) > 1.0
 
 
-def test_ideal_capacitor_model_gives_its_rc_delay_on_a_slow_ramp(tmp_path):
-    # A slow ramp into R and C lags by R * C once it has settled into the ramp: 0.1 ns here.
+def test_ideal_capacitor_model_gives_its_rc_delay_on_a_slow_edge(tmp_path):
+    # The pin is the source through R into C: the source's slow edge convolved with exp(-t / RC), here
+    # summed in numpy on a 0.05 ps grid, against ngspice.
     capacitance = 0.0017
     delay = model_delay(tmp_path, capacitance, receiver.resistance(capacitance), 1.36)
-    assert delay == pytest.approx(receiver.RC_NS, rel=1e-3)
+    times = [TD + x * 1.36 for x in waveform.driver().times("rise")]
+    t = np.arange(0.0, times[-1] + 2.0, 5e-5)
+    source = np.interp(t, times, np.array(waveform.LEVELS) * VDD)
+    decay = np.exp(-5e-5 / receiver.RC_NS)
+    pin = np.zeros_like(source)
+    for k in range(1, len(t)):
+        # exact for a source straight between samples
+        step = (source[k] - source[k - 1])
+        pin[k] = source[k] - (source[k - 1] - pin[k - 1]) * decay - step * receiver.RC_NS / 5e-5 * (1 - decay)
+    by_hand = measure.last_crossing(t, pin, 0.9, "rise") - measure.last_crossing(t, source, 0.9, "rise")
+    assert delay == pytest.approx(by_hand, rel=1e-3)
+    assert by_hand != pytest.approx(receiver.RC_NS, rel=1e-2)     # a straight ramp would give R * C
 
 
 def test_resistance_refuses_a_capacitance_that_is_not_positive():
@@ -208,11 +220,12 @@ def test_ngspice_plays_a_charge_exact_vector_into_its_own_load_within_a_tenth_of
 
 
 def test_receiver_model_with_no_pin_crossing_gives_its_lower_bound():
-    case = {"slew": 0.6, "delay": 0.1, "slew_pin": 0.7}
+    case = {"slew": 0.6, "delay": 0.1, "slew_pin": 0.7, "edge": "rise"}
     row = receiver.judge(case, {"t_end": 2.0}, BOUND)
-    # The ramp crosses 50 % at TD + 0.5 ns, the transistor pin 0.1 ns later, and the run ends at 2 ns.
+    # The source crosses 50 % at TD + its half time, the transistor pin 0.1 ns later, and the run ends at 2 ns.
+    half = waveform.driver().rise[waveform.LEVELS.index(0.5)] * 0.6
     assert row["miss"] == "delay slew"
-    assert row["delay_bound_used"] == pytest.approx((2.0 - (TD + 0.5 + 0.1)) / 0.005, rel=1e-9)
+    assert row["delay_bound_used"] == pytest.approx((2.0 - (TD + half + 0.1)) / 0.005, rel=1e-9)
 
 
 def test_receiver_midway_slews_take_the_first_a_middle_and_the_last_interval():

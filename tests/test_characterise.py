@@ -9,7 +9,7 @@ import pytest
 
 from snapccs import characterise, cli, spice
 from snapccs.cache import Cache, model_files, models_hash
-from snapccs.decks import Deck, Point, render_arc_deck
+from snapccs.decks import TD, Deck, Point, edge_time, render_arc_deck
 from snapccs.grid import Widening, bilinear, bound_used, committed_text, geometric_midpoint, miss, unseen_sample
 from snapccs.kit import write_section
 from snapccs.measure import receiver_swings
@@ -274,7 +274,7 @@ def test_a21oi_2_b1_writes_each_of_three_states_in_its_own_group():
 @pytest.mark.parametrize("order", [1, -1])
 def test_simulation_window_comes_from_the_slower_state(order):
     # calibration: state "slow" takes 0.5 ns and a 0.2 ns output slew at every corner, "fast" 0.1 and
-    # 0.05; the window is 2 * (ramp + delay + 5 slews) + 50 ps, so 2 * (0.1/0.6 + 0.5 + 1.0) + 0.05
+    # 0.05; the window is 2 * (input edge + delay + 5 slews) + 50 ps
     job = made_job([0.01, 0.1], [0.001, 0.02], [{"B": 0}, {"B": 1}])
     fast = {"edges": [edge("rise", "rise", 0.1, slew=0.05), edge("fall", "fall", 0.1, slew=0.05)]}
     slow = {"edges": [edge("rise", "rise", 0.5, slew=0.2), edge("fall", "fall", 0.5, slew=0.2)]}
@@ -282,7 +282,7 @@ def test_simulation_window_comes_from_the_slower_state(order):
         for c in (0.001, 0.02):
             job.calib[(s, c)] = [fast, slow][::order]
     pt = job.point(0.1, 0.02)
-    assert pt.tw == characterise.round_sig(2 * (0.1 / 0.6 + 0.5 + 1.0) + 0.05) == 3.383
+    assert pt.tw == characterise.round_sig(2 * (edge_time(0.1, "rise") + 0.5 + 1.0) + 0.05)
     assert pt.tmax == characterise.round_sig(0.2 / 50)
 
 
@@ -666,6 +666,7 @@ def test_kit_revised_in_place_misses_the_cache(tmp_path, monkeypatch):
 STALL = ("sky130_fd_sc_hd__nand2_1 (plain): point (slew 0.428616 ns, load 0.000811341 pF): ngspice: doAnalyses: "
          "TRAN:  Timestep too small; time = 2.70436e-09, timestep = 1.201e-24: trouble with node \"vside_b#branch\"")
 STALLED = Point(slew=0.428616, load=0.000811341, tw=1.97, tstop=4.92, tmax=0.0009608)
+SECOND = TD + edge_time(0.428616, "rise") + 1.97      # ns, the start of the second input edge
 
 
 def test_stall_time_reads_the_ngspice_message():
@@ -675,8 +676,7 @@ def test_stall_time_reads_the_ngspice_message():
 
 
 def test_a_stall_at_the_second_edge_adds_half_a_step_to_the_hold_and_the_stop():
-    # second input edge starts at 0.02 + 0.428616 / 0.6 + 1.97 = 2.70436 ns
-    again = off_the_lattice(STALLED, 2.70436)
+    again = off_the_lattice(STALLED, SECOND)
     assert (again.tw, again.tstop) == (1.97048, 4.92048)
     assert (again.slew, again.load, again.tmax, again.kind) == (STALLED.slew, STALLED.load, STALLED.tmax, "arc")
 
@@ -686,9 +686,10 @@ def test_a_stall_at_the_stop_time_adds_half_a_step_to_the_stop_only():
     assert (again.tw, again.tstop) == (1.97, 4.92048)
 
 
-@pytest.mark.parametrize("at", [0.73436, 2.70440, 3.41872, 4.9199])
+@pytest.mark.parametrize("at", [TD + edge_time(0.428616, "rise"), SECOND + 4e-5,
+                                SECOND + edge_time(0.428616, "fall"), 4.9199])
 def test_a_stall_elsewhere_fails(at):
-    # the end of the first ramp, just past the second edge's start, the end of the second ramp, just
+    # the end of the first edge, just past the second edge's start, the end of the second edge, just
     # before the stop time
     with pytest.raises(spice.SpiceError, match="neither at the start of the second input edge"):
         off_the_lattice(STALLED, at)
@@ -699,8 +700,8 @@ def test_ask_retries_only_the_stalled_point_once():
     requests = [("c", "deck0", STALLED), ("c", "deck1", STALLED)]
     program = ask(requests)
     assert next(program) == requests
-    again = program.send([{"stalled": 2.70436}, good])
-    assert again == [("c", "deck0", off_the_lattice(STALLED, 2.70436))]
+    again = program.send([{"stalled": SECOND}, good])
+    assert again == [("c", "deck0", off_the_lattice(STALLED, SECOND))]
     with pytest.raises(StopIteration) as done:
         program.send([{"edges": ["redone"]}])
     assert done.value.value == [{"edges": ["redone"]}, good]
@@ -709,9 +710,9 @@ def test_ask_retries_only_the_stalled_point_once():
 def test_ask_fails_when_the_moved_point_stalls_too():
     program = ask([("c", "deck0", STALLED)])
     next(program)
-    program.send([{"stalled": 2.70436}])
+    program.send([{"stalled": SECOND}])
     with pytest.raises(spice.SpiceError, match="stalled again"):
-        program.send([{"stalled": 2.70484}])
+        program.send([{"stalled": SECOND + 0.00048}])
 
 
 @pytest.mark.parametrize("keep", [True, False])

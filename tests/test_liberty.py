@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from snapccs import waveform
 from snapccs.liberty import (REFERENCE_TIME_TOL_NS, cell_names, driver_waveform_rows, name_of, number,
                               read_back, render_library, timing_groups, when_of, write_library)
 from snapccs.model import (Arc, ArcTables, Cell, CellTables, Corner, Header, PgPin, Pin,
@@ -198,17 +199,22 @@ def test_output_currents_keep_their_sign_and_times(tmp_path):
             assert np.all(sign * currents > 0)
 
 
-def test_driver_waveform_is_the_ramp_computed_from_the_slews(tmp_path):
+def test_driver_waveform_is_the_committed_edge_at_each_slew(tmp_path):
     lib = read_back(write(tmp_path))
-    waveform = lib.get_group("normalized_driver_waveform", "driver_waveform_template")
-    assert waveform["driver_waveform_name"].value == "ramp"
+    groups = lib.get_groups("normalized_driver_waveform")
+    assert [g["driver_waveform_name"].value for g in groups] == ["fo4_rise", "fo4_fall"]
     slews = make_header().driver_waveform_index_1
-    assert np.array_equal(waveform.get_array("index_1")[0], slews)
-    assert np.array_equal(waveform.get_array("index_2")[0], [0.0, 0.5, 1.0])
-    want = np.array([[v * s / 0.6 for v in (0.0, 0.5, 1.0)] for s in slews])
-    assert np.array_equal(waveform.get_array("values"), six(want))
+    for group, edge in zip(groups, ("rise", "fall")):
+        assert np.array_equal(group.get_array("index_1")[0], slews)
+        assert np.array_equal(group.get_array("index_2")[0], waveform.LEVELS)
+        want = np.array([[x * s for x in waveform.driver().times(edge)] for s in slews])
+        assert np.array_equal(group.get_array("values"), six(want))
     cell = lib.get_group("cell", "madebuf_1")
-    assert cell["driver_waveform_rise"].value == "ramp" == cell["driver_waveform_fall"].value
+    assert (cell["driver_waveform_rise"].value, cell["driver_waveform_fall"].value) == ("fo4_rise", "fo4_fall")
+
+
+STRAIGHT = waveform.Driver(rise=tuple(level / 0.6 for level in waveform.LEVELS),
+                           fall=tuple(level / 0.6 for level in waveform.LEVELS))
 
 
 @pytest.mark.parametrize("derate, times", [
@@ -217,7 +223,14 @@ def test_driver_waveform_is_the_ramp_computed_from_the_slews(tmp_path):
 ])
 def test_driver_waveform_multiplies_the_slew_by_the_derate(derate, times):
     header = make_header(slew_derate_from_library=derate, driver_waveform_index_1=[0.1])
-    assert driver_waveform_rows(header) == [pytest.approx(times, abs=1e-6)]
+    rows = driver_waveform_rows(header, "fall", STRAIGHT)
+    assert [rows[0][waveform.LEVELS.index(level)] for level in (0.0, 0.5, 1.0)] == pytest.approx(times, abs=1e-6)
+
+
+def test_driver_waveform_refuses_other_slew_thresholds():
+    header = make_header(slew_lower_threshold_pct_fall=10.0, slew_upper_threshold_pct_fall=90.0)
+    with pytest.raises(ValueError, match="not the driver waveform's"):
+        driver_waveform_rows(header, "rise")
 
 
 def test_receiver_tables_on_the_pin_and_in_the_timing_group(tmp_path):

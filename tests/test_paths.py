@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from snapccs import characterise, cli, spice
+from snapccs import characterise, cli, spice, waveform
 from snapccs.decks import TD, Deck, Point
 from snapccs.grid import bilinear
 from snapccs.kit import Kit
@@ -185,21 +185,22 @@ def test_path_cache_key_covers_files_that_exist():
 
 
 def chain(delays, inverted, slew=0.06, tw=1.0, tstop=2.2):
-    """Waveforms of an ideal chain: each pin is the input ramp delayed, inverted where asked (ngspice units)."""
+    """Waveforms of an ideal chain: each pin is the input edge delayed, inverted where asked (ngspice units)."""
     deck = Deck(cell="paths in9", flavour="plain", corner="tt", text="", input_node="in9", output_node="p1",
                 in_dir="rise", out_first="rise", vdd=1.8,
                 saves=("v(in9)",) + tuple(f"v(p{k})" for k in range(1, len(delays) + 1)),
                 meta={"pins": [("d9/A", "in9", False, False)] +
                       [(f"u{k}/Z", f"p{k}", flip, True) for k, flip in enumerate(inverted, start=1)]})
     point = Point(slew=slew, load=0.0, tw=tw, tstop=tstop, tmax=0.0001, kind="paths")
-    t = np.linspace(0.0, tstop, 22001)
-    tr = slew / 0.6
-    t2 = TD + tr + tw
+    def source(delay):
+        values = waveform.driver().pwl_values(TD + delay, tw, slew, 1.8)
+        return values[0::2], values[1::2]
+
+    corners = [x for delay in [0.0, *delays] for x in source(delay)[0]]
+    t = np.unique(np.concatenate([np.linspace(0.0, tstop, 22001), corners]))
 
     def wave(delay, flip):
-        up = np.clip((t - TD - delay) / tr, 0, 1)
-        down = np.clip((t - t2 - delay) / tr, 0, 1)
-        v = 1.8 * (up - down)
+        v = np.interp(t, *source(delay))
         return 1.8 - v if flip else v
 
     vectors = [wave(0.0, False)] + [wave(d, flip) for d, flip in zip(delays, inverted)]
@@ -216,7 +217,7 @@ def test_reduce_path_keys_each_pin_by_its_own_edge():
     assert pins["u2/Z"]["rise"]["arrival"] == pytest.approx(0.12, abs=1e-6)
     for pin in pins.values():
         for edge in ("rise", "fall"):
-            assert pin[edge]["slew"] == pytest.approx(0.06, abs=1e-6)
+            assert pin[edge]["slew"] == pytest.approx(0.06, abs=waveform.TOLERANCE * 0.06)
 
 
 @pytest.mark.parametrize("off, settled", [(0.0009, True), (0.0011, False)])

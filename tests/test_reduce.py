@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from snapccs import measure, reduce
+from snapccs import measure, reduce, waveform
 from snapccs.decks import Deck, Point
 
 TH = {f"{a}_{d}": v for a, v in (("input_threshold_pct", 50.0), ("output_threshold_pct", 50.0),
@@ -14,21 +14,19 @@ DECK = Deck(cell="madebuf", flavour="plain", corner="tt_025C_1v80", text="", inp
 PT = Point(slew=0.06, load=0.002, tw=1.0, tstop=2.2, tmax=0.001, kind="calib")
 
 
-def ramp(t, t0, dur, up):
-    x = np.clip((t - t0) / dur, 0.0, 1.0)
-    return VDD * (x if up else 1.0 - x)
+def source(tn, delay=0.0):
+    """The decks' input source at slew 0.06 ns, in ns, shifted by delay."""
+    values = waveform.driver().pwl_values(reduce.TD + delay, PT.tw, PT.slew, VDD)
+    return np.interp(tn, values[0::2], values[1::2])
 
 
 def waves(delay=0.05):
-    """Input ramps of 0.1 ns (slew 0.06 ns); the output is the input delayed by `delay` (an ideal buffer)."""
-    t = np.linspace(0.0, 2.2, 22001) * 1e-9            # ngspice's units: s, V, A
-    tn = t * 1e9
-    tr = PT.slew / 0.6
-    t2 = reduce.TD + tr + PT.tw
-    vin = np.where(tn < t2, ramp(tn, reduce.TD, tr, True), ramp(tn, t2, tr, False))
-    vout = np.where(tn < t2 + delay, ramp(tn, reduce.TD + delay, tr, True), ramp(tn, t2 + delay, tr, False))
+    """The driver waveform at slew 0.06 ns in and, delayed by `delay`, out (an ideal buffer)."""
+    corners = waveform.driver().pwl_values(reduce.TD, PT.tw, PT.slew, VDD)[0::2]
+    tn = np.unique(np.concatenate([np.linspace(0.0, 2.2, 22001), corners, np.add(corners, delay)]))
+    t = tn * 1e-9                                      # ngspice's units: s, V, A
     zero = np.zeros_like(t)
-    return t, vin, vout, zero, zero
+    return t, source(tn), source(tn, delay), zero, zero
 
 
 def test_calibration_point_gives_delay_and_slew_of_an_ideal_buffer():
@@ -38,8 +36,10 @@ def test_calibration_point_gives_delay_and_slew_of_an_ideal_buffer():
     assert r["side"] == {"B": 1}
     assert (e1["in"], e1["out"], e2["in"], e2["out"]) == ("rise", "rise", "fall", "fall")
     assert e1["delay"] == pytest.approx(0.05, abs=1e-9) and e2["delay"] == pytest.approx(0.05, abs=1e-9)
-    assert e1["slew"] == pytest.approx(0.06, abs=1e-9)          # 20-80 % of a 0.1 ns ramp
-    assert e1["reference_time"] == pytest.approx(0.05, abs=1e-9)  # the input's 50 % after its ramp start
+    # 20-80 % of the source at slew 0.06 ns, whose committed times hold the slew to TOLERANCE
+    assert e1["slew"] == pytest.approx(0.06, abs=waveform.TOLERANCE * 0.06)
+    half = waveform.driver().rise[waveform.LEVELS.index(0.5)] * 0.06
+    assert e1["reference_time"] == pytest.approx(half, abs=1e-9)  # the input's 50 % after its edge starts
 
 
 @pytest.mark.parametrize("off, ok", [(0.9e-5, True), (1.1e-5, False)])
@@ -75,10 +75,10 @@ def test_transient_that_stopped_early_raises():
                             {"m_first": 0.05e-9, "m_second": 0.05e-9}, TH)
 
 
-def test_edges_are_the_two_input_ramps():
+def test_edges_are_the_two_input_edges():
     (a0, a1), (b0, b1) = reduce.edges(0.06, 1.0, 2.2)
     assert (a0, b1) == (reduce.TD, 2.2)
-    assert a1 == b0 == pytest.approx(reduce.TD + 0.1 + 1.0)
+    assert a1 == b0 == pytest.approx(reduce.TD + waveform.driver().span("rise") * 0.06 + 1.0)
 
 
 def test_a_deck_that_names_no_side_state_is_refused():

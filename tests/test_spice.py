@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from snapccs import ccs, characterise, spice
+from snapccs import ccs, characterise, spice, waveform
 from snapccs.cache import Cache
 from snapccs.decks import Deck, Point, render_arc_deck
 from snapccs.kit import Kit
@@ -99,9 +99,9 @@ def test_capdut_output_vectors_integrate_to_c_vdd(capdut):
 
 
 @pytest.mark.parametrize("point", [0, 1])
-def test_capdut_vectors_start_at_the_ramp_and_hold_half_charge_at_the_reference(capdut, point):
+def test_capdut_vectors_start_with_the_input_edge_and_hold_half_charge_at_the_reference(capdut, point):
     # The output follows the input exactly (an ideal buffer): on both edges the charge starts with the
-    # ramp, so the vector starts at the edge's ramp start (its stated t_zero, 0), and half the charge is
+    # input edge, so the vector starts at the edge's start (its stated t_zero, 0), and half the charge is
     # in when the input crosses 50 %, at reference_time. Both within one transient step.
     step = (FAST, SLOW)[point].tmax
     res = capdut.results[point]
@@ -113,7 +113,8 @@ def test_capdut_vectors_start_at_the_ramp_and_hold_half_charge_at_the_reference(
         q = np.concatenate(([0.0], np.cumsum(0.5 * (cur[1:] + cur[:-1]) * np.diff(times))))
         half = np.interp(0.5, q / q[-1], times)
         assert abs(half - e["reference_time"]) <= step, (e["out"], half, e["reference_time"])
-        assert e["reference_time"] == pytest.approx(0.5 * (FAST, SLOW)[point].slew / 0.6, abs=1e-6)
+        half = waveform.driver().time_at(0.5, (FAST, SLOW)[point].slew, e["in"])
+        assert e["reference_time"] == pytest.approx(half, abs=1e-6)
 
 
 def runner(tmp_path, workers=1, per_deck=1) -> tuple[Runner, Cache]:
@@ -244,7 +245,7 @@ class TwoTimes(Point):
 
 
 MID = Point(slew=0.2, load=LOAD, tw=1.5, tstop=4.0, tmax=0.004)
-CUT = Point(slew=0.5, load=LOAD, tw=1.0, tstop=2.3, tmax=0.01)   # stops half-way down the falling ramp
+CUT = Point(slew=0.5, load=LOAD, tw=1.0, tstop=3.2, tmax=0.01)   # stops on the falling edge, past its 50 % (2.37 to 3.83 ns)
 
 
 def test_a_point_that_can_not_be_measured_fails_alone(tmp_path):

@@ -33,7 +33,7 @@ class Case:
     load: float            # pF
     delay: float           # ns, transistor
     slew_out: float        # ns, transistor
-    window: float          # ns, the edge's window from its ramp start
+    window: float          # ns, the edge's window from its input edge's start
     tmax: float            # ns, the transistor point's step
     source: object         # source.Source
     v0: float
@@ -77,7 +77,7 @@ def group_cases(bench: Bench, job, m: int) -> list[Case]:
 
 def playback_deck(cell: str, cases: list[Case], folder: Path) -> tuple[str, list[str], float]:
     """The deck that plays every case back at once, each case a table2d source into its own load, and
-    its saved vectors. Each source's input ramp starts at TD, as in the arc decks."""
+    its saved vectors. Each source's input edge starts at TD, as in the arc decks."""
     tstop = TD + max(max(case.window, case.source.last_time) for case in cases) * STOP_MARGIN
     lines, saves = [], []
     for k, case in enumerate(cases):

@@ -6,7 +6,8 @@ import numpy as np
 
 from .. import measure
 from ..cache import Cache, code_version
-from ..decks import DECKS, TD, Point, ramp_time, render_pin_deck, supply_nodes
+from .. import waveform
+from ..decks import DECKS, TD, Point, render_pin_deck, supply_nodes
 from ..grid import bound_used, sample_intervals
 from ..reduce import windows
 from ..runner import Runner, ask
@@ -48,7 +49,7 @@ def lookup(index: list, values: list, slew: float) -> float:
 # TRANSISTOR PIN RUNS
 
 def reduce_pin(deck, pt, t, vectors, meas, thresholds: dict) -> dict:
-    """Delay from the ramp to the pin and the pin's slew, per input edge, of one pin deck transient."""
+    """Delay from the source to the pin and the pin's slew, per input edge, of one pin deck transient."""
     vsrc, vpin, vout, _ = vectors
     t = np.asarray(t) * 1e9
     vdd = deck.vdd
@@ -115,18 +116,20 @@ def charge_expression(edge: str, c1: float, c2: float, vdd: float, threshold: fl
 
 def model_circuit(k: int, case: dict, vdd: float, thresholds: dict) -> list[str]:
     edge = case["edge"]
-    v0, v1 = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
-    tr = ramp_time(case["slew"])
+    v0 = 0.0 if edge == "rise" else vdd
+    shares = waveform.LEVELS if edge == "rise" else [1.0 - level for level in waveform.LEVELS]
+    times = waveform.driver().times(edge)
+    source = " ".join(f"{TD + x * case['slew']:.9g}n {share * vdd:.9g}" for x, share in zip(times, shares))
     threshold = thresholds[f"input_threshold_pct_{edge}"] / 100.0 * vdd
     q = charge_expression(edge, case["c1"], case["c2"], vdd, threshold).replace("v(p)", f"v(p{k})")
-    return [f"vsrc{k} s{k} 0 pwl(0 {v0:g} {TD:g}n {v0:g} {TD + tr:.9g}n {v1:g})",
+    return [f"vsrc{k} s{k} 0 pwl(0 {v0:g} {source})",
             f"rdrive{k} s{k} p{k} {case['resistance']:.9g}",
             f"cpin{k} p{k} 0 q='{q}'",
             f".ic v(p{k})={v0:g}"]
 
 
 def run_models(bench: Bench, cases: list[dict], name: str) -> list[dict]:
-    """Run every case's C1/C2 model in one deck and measure the pin's delay from the ramp and its slew."""
+    """Run every case's C1/C2 model in one deck and measure the pin's delay from the source and its slew."""
     setup = bench.setup
     vdd, thresholds = setup.corner.vdd, setup.thresholds()
     tstop = TD + max(case["window"] for case in cases)
@@ -176,7 +179,7 @@ def judge(case: dict, found: dict, bound: dict) -> dict:
         row["delay_model_ns"] = found["pin"] - found["source"]
         row["delay_bound_used"] = bound_used(row["delay_model_ns"], case["delay"], bound["pct"], bound["ps"])
     else:
-        source = TD + 0.5 * ramp_time(case["slew"])
+        source = TD + waveform.driver().time_at(0.5, case["slew"], case["edge"])
         late = max(found["t_end"] - (source + case["delay"]), 0.0)
         row["delay_model_ns"] = float("nan")
         row["delay_bound_used"] = late / max(abs(case["delay"]) * bound["pct"] / 100.0, floor)
@@ -283,7 +286,7 @@ def bench_main(argv=None) -> None:
                               "tables": tables})
             k += 1
 
-    # Models, looked up first at the ramp's slew and then at the slew the model's pin has
+    # Models, looked up first at the source's slew and then at the slew the model's pin has
     for case in cases:
         case["lookup"] = case["slew"]
     for name in ("first", "second"):

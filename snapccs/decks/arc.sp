@@ -1,6 +1,7 @@
 * snapccs arc deck: {cell} at {corner}
 * Template fields in braces are filled by render_arc_deck (snapccs/decks.py); the .control lines of each point follow it.
-* The input ramps 0-100 % in slew/0.6 (the kit's driver waveform "ramp"), up at td, down after tw.
+* The input is the driver waveform of snapccs/decks/driver_waveform.toml at the point's slew, up at td,
+* down tw after its rise ends.
 * $MODELS is the folder of the device models' section files, filled in as the deck is written.
 * Supply and temperature are parameters, so that one process can move to another (V, T) point by
 * alterparam and reset. `option temp` inside .control does not take effect on a reset.
@@ -10,7 +11,6 @@
 .options method=trap
 {netlist}
 .param vdd={vdd} slew={slew0} tw={tw0} cl={cl0} td={td}n
-.param tr={{slew/0.6}}
 vvdd vdd 0 {{vdd}}
 vvss vss 0 0
 {input_source}

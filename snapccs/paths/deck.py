@@ -11,7 +11,7 @@ from ..spice import SpiceError
 from .cases import Design, PathsError, arc_of, side_states
 
 TW_NS = 3.0                    # input held high at least this long
-TMAX_NS = 0.002                # largest step within 0.5 % of a fifth of it
+TMAX_NS = 0.001                # largest step within 0.5 % of a fifth of it
 SETTLE_TOL = 1e-3              # every pin settled within 0.1 % of the swing at each window's end
 
 
@@ -221,7 +221,7 @@ def path_decks(design: Design, port: str, kit, header_corner: str, corner, flavo
 
 def path_point(slew: float, step: float = TMAX_NS) -> decks.Point:
     tw = TW_NS + 4 * slew
-    tstop = decks.TD + 2 * decks.ramp_time(slew) + 2 * tw
+    tstop = decks.TD + decks.edge_time(slew, "rise") + decks.edge_time(slew, "fall") + 2 * tw
     return decks.Point(slew=slew, load=0.0, tw=tw, tstop=float(f"{tstop:.6g}"), tmax=step, kind="paths")
 
 

@@ -20,13 +20,15 @@ NETLISTS = {"plain": "the kit's plain netlists", "extracted": "the Magic extract
 def report(specs, spice_figures, judged, outcomes, made_by: str, records=(), flavour: str = "plain",
            chains=()) -> str:
     by_calculator = {o.calculator: o for o in outcomes}
-    chained = ("Each chain is an input ramp into a driver cell and a wire to the first of several copies of one "
+    chained = ("Each chain is an input into a driver cell and a wire to the first of several copies of one "
                "cell in series; every stage's output wire drives the next stage and more copies of the cell, "
                "whose outputs drive lumped loads, and the last stage's wire ends at its copies and a loaded "
                "output port. ") if chains else ""
     out = [f"# Short RC paths{' and chains' if chains else ''}: OpenSTA against ngspice", "",
-           "Each path is an input ramp into a driver cell, an RC tree of 1 to 4 pi segments from the committed "
-           f"SPEF, and receiver cells whose outputs drive lumped loads. {chained}OpenSTA 3.1 times the "
+           "Each path is an input into a driver cell, an RC tree of 1 to 4 pi segments from the committed "
+           f"SPEF, and receiver cells whose outputs drive lumped loads. {chained}In ngspice every input port is "
+           "driven by the library's `normalized_driver_waveform` at its input transition, the edge that the "
+           "tables were characterised with. OpenSTA 3.1 times the "
            "committed netlist (`tests/cases/paths/`) with every delay calculator it offers, using the written "
            f"library. One ngspice transient per path{' or chain' if chains else ''} runs the same cells from "
            f"{NETLISTS.get(flavour, flavour)} with the same wires and loads, "

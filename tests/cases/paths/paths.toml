@@ -1,6 +1,7 @@
 # Short RC paths that OpenSTA and ngspice both time (snapccs/paths/). Each path is an input port
-# ramped at `slew` into `driver`, an RC tree of pi segments and receiver cells whose outputs drive
-# lumped loads. `snapccs paths --write-cases` writes paths.v, paths.spef and paths.sdc from this file.
+# driven at slew `slew` (the decks' input edge) into `driver`, an RC tree of pi segments and receiver
+# cells whose outputs drive lumped loads. `snapccs paths --write-cases` writes paths.v, paths.spef and
+# paths.sdc from this file.
 #   segments   [from node, R in ohm, C in fF]: segment k runs from an earlier node to node k
 #              (node 0 is the driver's output pin), with C/2 at each end
 #   receivers  [node, cell, load on the receiver's output in fF], and the related pin as a fourth item
@@ -11,7 +12,7 @@
 # sensitizing state they are held there by set_case_analysis. Where it has several they are left free,
 # OpenSTA takes the worst of the arc's groups (one a state, with its when), and ngspice runs every state.
 # A path holds one multi-input cell at most.
-# Each chain is an input port ramped at `slew` into `driver` (one input), on a wire to the first of
+# Each chain is an input port driven at slew `slew` into `driver` (one input), on a wire to the first of
 # `stages` copies of `cell` in series. Chains are numbered on from the paths (in<k>, d<k>, stage s<k>_<j>).
 #   first      [R in ohm, C in fF, segments] from the driver to the first stage: segments pi segments of
 #              R/segments each, with C/(2 segments) at each end

@@ -3,14 +3,16 @@
 snapccs characterises sky130_fd_sc_hd standard cells in ngspice and writes Liberty that OpenSTA and
 Yosys read: NLDM tables (`cell_rise/fall`, `rise/fall_transition`) and CCS driver and receiver models
 (`output_current_rise/fall`, `receiver_capacitance1/2_rise/fall`) for the same arcs. The kit
-(`$PDK_ROOT/sky130A`) is read at run time; nothing of it is committed, and no number of a shipped table is copied.
-Every table is held to fresh ngspice runs at points it never saw, OpenSTA times short RC paths on the
-library against ngspice, and every CCS driver is played back in ngspice into unseen lumped loads. The
-receiver models are left out of the written libraries at present: they miss the receiver bench's
-resistor-driven pin (`signoff/pending`, `doc/method.rst`). At three voltage-temperature points that the
-kit does not ship (`low_voltage` 1.60 V 25 C, `automotive_hot` 1.80 V 125 C, `cold_fast` 1.90 V -40 C),
-the tables are predicted by a regression over a sparse grid of training points and held to direct
-runs at held-out points (release 2).
+(`$PDK_ROOT/sky130A`) is read at run time; nothing of it is committed, and no number of a shipped table
+is copied. Every arc is characterised behind an input edge shaped after a cell driving a fanout of four,
+which the Liberty states as its `normalized_driver_waveform`. Every table is held to fresh ngspice runs
+at points it never saw, OpenSTA times short RC paths and fanout-of-four chains on the library against
+ngspice, and every CCS driver is played back in ngspice into unseen lumped loads. The receiver models
+are left out of the written libraries at present: they miss the receiver bench's resistor-driven pin
+(`signoff/pending`, `doc/method.rst`). At three voltage-temperature points that the kit does not ship
+(`low_voltage` 1.60 V 25 C, `automotive_hot` 1.80 V 125 C, `cold_fast` 1.90 V -40 C), the tables are
+predicted by a regression over a sparse grid of training points and held to direct runs at held-out
+points (release 2).
 
 ## Set-up on a fresh machine
 
@@ -69,6 +71,8 @@ the rate.
                    # only when its text changes, before any ngspice or signoff run
     make extract   # Magic's extraction of every cell into build/extracted/, checked against the kit's
                    # transistors device by device; writes build/extraction.md
+    make waveform  # measures the decks' input edge in a fanout-of-four chain of inv_1 and writes
+                   # snapccs/decks/driver_waveform.toml (committed)
     make grids     # widens every timing group's grid and writes configs/grids/<flavour>.toml (committed)
     make subgrids  # chooses each group's release 2 sub-grid by its measured miss at two probe points and
                    # writes configs/grids/vt.toml (committed)
@@ -99,7 +103,7 @@ the rate.
 | folder | contains |
 | --- | --- |
 | `snapccs/` | the package (below) |
-| `snapccs/decks/` | SPICE templates (`arc.sp`, `paths.sp`) and the Magic script (`extract.tcl`) |
+| `snapccs/decks/` | SPICE templates (`arc.sp`, `pin.sp`, `receiver.sp`, `paths.sp`, `playback.sp`, `driver.sp`), the input edge of every deck (`driver_waveform.toml`, generated) and the Magic script (`extract.tcl`) |
 | `snapccs/bench/` | the commands signoff runs as `[[bench]]`: `playback` (the CCS driver into unseen lumped loads), `receiver` (C1/C2 against a resistor-driven pin, not run while every receiver model is left out) and `heldout` (release 2 predictions against direct runs), with `session` for what they share and `summary` for `reports/playback.md` |
 | `configs/` | what to characterise: kit, cells, corner, the release 2 sample plan (TOML); `grids/` the committed grids and release 2 sub-grids |
 | `signoff/` | `<name>.toml`, `<name>.limits.toml` (locked copies), `pending` |
@@ -120,7 +124,8 @@ The modules import one way, from the command line down to the kit and ngspice.
 | `pool` | worker processes, each keeping one ngspice process a deck |
 | `spice` | ngspice I/O: batch and pipe sessions, output parsing |
 | `cache` | reduced points keyed by deck, point, code, ngspice and device models |
-| `decks` | `Point`, `Deck`, ramp time, port nodes, the arc, pin and path deck renderers |
+| `decks` | `Point`, `Deck`, edge times, port nodes, the arc, pin and path deck renderers |
+| `waveform` | the input edge of every deck and of the Liberty's `normalized_driver_waveform`, its file and its measurement |
 | `source` | the CCS driver as a current source I(t, V_out) and its `table2d` file |
 | `grid` | bilinear interpolation, widening, committed grid files, the unseen sample |
 | `states` | an arc's timing groups (side state and `when`), group names, a `when` read back |
@@ -144,15 +149,18 @@ each input pin its capacitances; receiver_capacitance1/2 are characterised but l
 states (mux2_1 A0 and A1, a21oi_2 B1) is written as one conditional group a state, with `when` and
 `sdf_cond`. Every group's grid was widened until interpolation holds (`make grids`) and is committed,
 and every run checks a fixed 3 x 3 unseen sample of each group against 5 % or 2 ps (`make unseen`).
-OpenSTA's CCS calculators read the library (`voltage_map("VDD")`), short RC paths through every cell
-are timed by OpenSTA with every delay calculator and held to ngspice, and Yosys maps a small design
-onto it. The playback bench of every cell holds its CCS drivers to the transistors at the unseen sample
+Every arc is characterised behind one input edge, 0.6 of the edge of an inv_1 driving a fanout of four
+and 0.4 of a straight ramp, which the Liberty states as its `normalized_driver_waveform`. OpenSTA's CCS
+calculators read the library (`voltage_map("VDD")`). Short RC paths through every cell, and chains of
+six and eight clkinv_4 or nand2_1 stages each driving four, are timed by OpenSTA with every delay
+calculator and held to ngspice (the chains arrive up to 8.8 % early, within the 10 % gate), and Yosys
+maps a small design onto the library. The playback bench of every cell holds its CCS drivers to the transistors at the unseen sample
 (`reports/playback.md`), and faults F1 and F3 are caught in `signoff/hd_plain.toml`.
 
 Release 2 trains a regression of every timing group of the extracted netlists over 20 (V, T) points and
 tt, and holds its predictions to direct runs at three held-out points, one for each target corner
-(`signoff/hd_corners.toml`; fault F4 is caught there). automotive_hot and cold_fast pass there without
-a21oi_2, and without mux2_1 at cold_fast; low_voltage misses the charge row in six of its seven cells.
+(`signoff/hd_corners.toml`; fault F4 is caught there). automotive_hot passes there in every cell and
+cold_fast without buf_2 and mux2_1; low_voltage misses the charge row in every cell.
 Each left-out part stands in `signoff/pending` with its measured miss, and no corner library is
 written yet.
 
