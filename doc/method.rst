@@ -557,11 +557,11 @@ case, and signoff fails it as a stale row.
 Fault F4 (``tests/faults/F4_reversed_training_temperature.patch``) reverses the temperatures paired with
 the training runs in ``vt.join`` and leaves the held-out and target points alone. Its build refits from
 the cache with no new transient, and ``spec:heldout_delay`` catches it at 58.1 times the bound in both
-``hd_corners`` and ``hd_corners_sample`` (``signoff run`` of this tree, before its commit).
+``hd_corners`` and ``hd_corners_sample`` (``signoff run`` on the code of commit 45d6f22).
 
 The worst figures per corner and cell, from ``python scripts/probes/heldout_cells.py`` on the rows of
-``signoff run signoff/hd_corners.toml`` after ``snapccs fit`` on every cell (this tree, before its
-commit), with the figures past a row in bold:
+``signoff run signoff/hd_corners.toml`` after ``snapccs fit`` on every cell (the code of commit
+45d6f22), with the figures past a row in bold:
 
 .. list-table::
    :header-rows: 1
