@@ -68,9 +68,10 @@ class Point:
         another (V, T) point resets the process there first.
 
         numparam reads each number of lines() exactly, scales it by its suffix, evaluates the input
-        source's expressions and writes every result back as "% 23.15e" text for the element parser. alter with a bracketed
-        vector goes through that parser too, so the values are computed here in numparam's order and
-        formatted the same way, which makes the circuit bit for bit the one a reset would build.
+        source's expressions and writes every result back as "% 23.15e" text for the element parser.
+        alter with a bracketed vector goes through that parser too, so the values are computed here in
+        numparam's order and formatted the same way, which makes the circuit bit for bit the one a reset
+        would build.
         """
         out = []
         wanted = None if self.vdd is None else (self.vdd, self.temp)

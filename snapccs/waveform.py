@@ -67,15 +67,16 @@ class Driver:
             points.append(f"{{td+{rise[-1]!r}*slew+tw+{x!r}*slew}} {voltage(level, rising=False)}")
         return f"pwl({' '.join(points)})"
 
+    def edge_points(self, edge: str, start: float, slew: float, vdd: float) -> list[tuple[float, float]]:
+        """(time, volts) of one edge from start, in the units given."""
+        rising = edge == "rise"
+        return [(start + x * slew, level_value(level, vdd, rising)) for x, level in zip(self.times(edge), LEVELS)]
+
     def pwl_values(self, td: float, tw: float, slew: float, vdd: float) -> list[float]:
         """pwl()'s numbers as ngspice's numparam computes them: products first, sums from the left."""
-        out = [0.0, 0.0]
-        rise, fall = self.rise, self.fall
-        for x, level in zip(rise, LEVELS):
-            out += [td + x * slew, level_value(level, vdd, rising=True)]
-        for x, level in zip(fall, LEVELS):
-            out += [td + rise[-1] * slew + tw + x * slew, level_value(level, vdd, rising=False)]
-        return out
+        points = self.edge_points("rise", td, slew, vdd)
+        points += self.edge_points("fall", td + self.rise[-1] * slew + tw, slew, vdd)
+        return [0.0, 0.0] + [v for point in points for v in point]
 
     def liberty_rows(self, slews: list[float], edge: str) -> list[list[float]]:
         """normalized_driver_waveform values: time at each of LEVELS for each index slew."""

@@ -109,3 +109,26 @@ def test_make_bench_lives_beside_the_bench_package_not_in_it():
     assert not (PACKAGE / "bench.py").exists()
     assert importlib.import_module("snapccs.bench").__path__ == [str(PACKAGE / "bench")]
     assert callable(importlib.import_module("snapccs.perf").main)
+
+
+def assigned_twice(tree: ast.Module) -> list[str]:
+    """Module-level names that more than one plain assignment binds."""
+    names = [target.id for node in tree.body if isinstance(node, ast.Assign)
+             for target in node.targets if isinstance(target, ast.Name)]
+    return sorted({name for name in names if names.count(name) > 1})
+
+
+def test_no_module_constant_is_bound_twice():
+    # A second binding hides the first: GRID_NOTE bound twice left SUBGRID_NOTE undefined in cli.py.
+    found = {path.name: assigned_twice(ast.parse(path.read_text())) for path in PACKAGE.rglob("*.py")}
+    assert {name: twice for name, twice in found.items() if twice} == {}
+
+
+def test_assigned_twice_finds_a_rebound_constant():
+    assert assigned_twice(ast.parse("A = 1\nB = 2\nA = 3\n")) == ["A"]
+    assert assigned_twice(ast.parse("A = 1\nB = 2\n")) == []
+
+
+def test_every_note_of_the_command_line_is_defined():
+    from snapccs import cli
+    assert "sub-grid" in cli.SUBGRID_NOTE and "widening" in cli.GRID_NOTE and "snapccs waveform" in cli.WAVEFORM_NOTE

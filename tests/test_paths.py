@@ -215,9 +215,13 @@ def test_reduce_path_keys_each_pin_by_its_own_edge():
     assert pins["u1/Z"]["fall"]["arrival"] == pytest.approx(0.05, abs=1e-6)     # inverted: falls on the rise
     assert pins["u1/Z"]["rise"]["arrival"] == pytest.approx(0.05, abs=1e-6)
     assert pins["u2/Z"]["rise"]["arrival"] == pytest.approx(0.12, abs=1e-6)
-    for pin in pins.values():
+    driver = waveform.driver()
+    twenty_eighty = {edge: (driver.time_at(0.8, 0.06, edge) - driver.time_at(0.2, 0.06, edge)) for edge in ("rise", "fall")}
+    flipped = {"rise": "fall", "fall": "rise"}
+    for name, _, inverted, _ in deck.meta["pins"]:
         for edge in ("rise", "fall"):
-            assert pin[edge]["slew"] == pytest.approx(0.06, abs=waveform.TOLERANCE * 0.06)
+            want = twenty_eighty[flipped[edge] if inverted else edge]
+            assert pins[name][edge]["slew"] == pytest.approx(want, abs=1e-9)
 
 
 @pytest.mark.parametrize("off, settled", [(0.0009, True), (0.0011, False)])

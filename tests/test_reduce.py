@@ -36,8 +36,9 @@ def test_calibration_point_gives_delay_and_slew_of_an_ideal_buffer():
     assert r["side"] == {"B": 1}
     assert (e1["in"], e1["out"], e2["in"], e2["out"]) == ("rise", "rise", "fall", "fall")
     assert e1["delay"] == pytest.approx(0.05, abs=1e-9) and e2["delay"] == pytest.approx(0.05, abs=1e-9)
-    # 20-80 % of the source at slew 0.06 ns, whose committed times hold the slew to TOLERANCE
-    assert e1["slew"] == pytest.approx(0.06, abs=waveform.TOLERANCE * 0.06)
+    rise = waveform.driver().rise
+    assert e1["slew"] == pytest.approx((rise[waveform.LEVELS.index(0.8)] - rise[waveform.LEVELS.index(0.2)]) * 0.06,
+                                       abs=1e-9)
     half = waveform.driver().rise[waveform.LEVELS.index(0.5)] * 0.06
     assert e1["reference_time"] == pytest.approx(half, abs=1e-9)  # the input's 50 % after its edge starts
 

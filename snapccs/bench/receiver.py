@@ -117,9 +117,8 @@ def charge_expression(edge: str, c1: float, c2: float, vdd: float, threshold: fl
 def model_circuit(k: int, case: dict, vdd: float, thresholds: dict) -> list[str]:
     edge = case["edge"]
     v0 = 0.0 if edge == "rise" else vdd
-    shares = waveform.LEVELS if edge == "rise" else [1.0 - level for level in waveform.LEVELS]
-    times = waveform.driver().times(edge)
-    source = " ".join(f"{TD + x * case['slew']:.9g}n {share * vdd:.9g}" for x, share in zip(times, shares))
+    points = waveform.driver().edge_points(edge, TD, case["slew"], vdd)
+    source = " ".join(f"{time:.9g}n {volts:.9g}" for time, volts in points)
     threshold = thresholds[f"input_threshold_pct_{edge}"] / 100.0 * vdd
     q = charge_expression(edge, case["c1"], case["c2"], vdd, threshold).replace("v(p)", f"v(p{k})")
     return [f"vsrc{k} s{k} 0 pwl(0 {v0:g} {source})",

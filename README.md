@@ -11,8 +11,9 @@ ngspice, and every CCS driver is played back in ngspice into unseen lumped loads
 are left out of the written libraries at present: they miss the receiver bench's resistor-driven pin
 (`signoff/pending`, `doc/method.rst`). At three voltage-temperature points that the kit does not ship
 (`low_voltage` 1.60 V 25 C, `automotive_hot` 1.80 V 125 C, `cold_fast` 1.90 V -40 C), the tables are
-predicted by a regression over a sparse grid of training points and held to direct runs at held-out
-points (release 2).
+predicted by a regression over a sparse grid of training points and compared with direct runs at
+(V, T) points that no fit uses (release 2). The fit's form and the input edge were chosen with those
+figures in view (`doc/method.rst`).
 
 ## Set-up on a fresh machine
 
