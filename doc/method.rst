@@ -266,12 +266,12 @@ scale of the device models (``.option scale=1.0u``, read from the files that the
 match. Only an LVS run, with Netgen for example, would show that. ``reports/extraction.md`` gives the
 total capacitance that Magic extracted on every port net.
 
-The extracted library's kit median is 6.88 % (bound 10 %) against 11.77 % for the plain library, from
-``make check`` at commit 7be9295 (signoff's ``build/signoff/hd_*/report.json``). The histograms per
-timing group of both are in ``reports/reference_hd_plain.md`` and ``reports/reference_hd_extracted.md``.
-The largest group medians of the extracted library are a21oi_2 B1 ``!A1&!A2`` (``rise_transition``
--27.8 %, ``cell_rise`` -25.0 %), the fastest of the three states against the kit's one table of the
-slowest, and the ``rise_transition`` of mux2_1 (+18.8 to +22.6 % in its six groups).
+The extracted library's kit median is 9.230 % (bound 10 %) against 10.995 % for the plain library,
+from ``make signoff`` and ``make report`` at commit 3c39c91 (``reports/reference_hd_extracted.md``,
+``reports/reference_hd_plain.md``, which also give the histograms per timing group). The largest group
+medians of the extracted library are a21oi_2 B1 ``!A1&!A2`` (``rise_transition`` -26.57 %,
+``cell_rise`` -24.41 %), the fastest of the three states against the kit's one table of the slowest,
+and the ``rise_transition`` of mux2_1 (+18.90 to +22.59 % in its six groups).
 
 Output current vectors
 ----------------------
@@ -758,10 +758,10 @@ points are ``tests/test_library.py::test_conditional_groups_hold_ngspice_off_the
 
 signoff's arcs check compares each conditional group with the state its ``when`` allows, and its
 reference check compares every group with the kit's one unconditional table, so a21oi_2 B1 weighs
-three times in the kit median. The faster states now count too, and the median rose from 10.83 % with
-one group an arc to 11.77 % (limit 25 %). The group of a21oi_2 B1 with A1,A2 = 00 has a median of
-23.5 % on its own, while the group with 10, the slowest, has 5.2 %, so the kit's one table is close
-to the slowest state (``reports/reference_hd_plain.md``).
+three times in the kit median, and its faster states count there too. In the plain library the group
+of a21oi_2 B1 with A1,A2 = 00 has a median of 21.27 % on its own, while the group with 10, the slowest,
+has 5.14 %, so the kit's one table is close to the slowest state (``reports/reference_hd_plain.md``,
+from ``make signoff`` and ``make report`` at commit 3c39c91).
 
 ``scripts/probes/a21oi_2_b1_states.py`` prints the 50 % delays of a21oi_2 B1->Y on both output
 edges in each of the three states, at 0.1 ns into the arc's largest and 4th load. It gave 772.8,
