@@ -1,4 +1,5 @@
 import ast
+import builtins
 import importlib
 from pathlib import Path
 
@@ -127,6 +128,30 @@ def test_no_module_constant_is_bound_twice():
 def test_assigned_twice_finds_a_rebound_constant():
     assert assigned_twice(ast.parse("A = 1\nB = 2\nA = 3\n")) == ["A"]
     assert assigned_twice(ast.parse("A = 1\nB = 2\n")) == []
+
+
+def unbound_constants(tree: ast.Module) -> list[str]:
+    """Upper-case names read in a module that nothing in it binds, imports or defines."""
+    bound = set(dir(builtins))
+    for node in ast.walk(tree):
+        if isinstance(node, (ast.FunctionDef, ast.AsyncFunctionDef, ast.ClassDef)):
+            bound.add(node.name)
+        elif isinstance(node, (ast.Import, ast.ImportFrom)):
+            bound.update((alias.asname or alias.name).split(".")[0] for alias in node.names)
+        elif isinstance(node, ast.Name) and isinstance(node.ctx, ast.Store):
+            bound.add(node.id)
+    read = {node.id for node in ast.walk(tree) if isinstance(node, ast.Name) and isinstance(node.ctx, ast.Load)}
+    return sorted(name for name in read - bound if name.isupper())
+
+
+def test_no_module_reads_a_constant_it_never_binds():
+    found = {path.name: unbound_constants(ast.parse(path.read_text())) for path in PACKAGE.rglob("*.py")}
+    assert {name: unbound for name, unbound in found.items() if unbound} == {}
+
+
+def test_unbound_constants_finds_a_lost_note():
+    assert unbound_constants(ast.parse("GRID_NOTE = 'a'\ndef f():\n    return SUBGRID_NOTE + GRID_NOTE\n")) == ["SUBGRID_NOTE"]
+    assert unbound_constants(ast.parse("from x import TD\nimport os\nPT = os.sep\nprint(TD, PT, ValueError)\n")) == []
 
 
 def test_every_note_of_the_command_line_is_defined():

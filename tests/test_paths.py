@@ -216,7 +216,7 @@ def test_reduce_path_keys_each_pin_by_its_own_edge():
     assert pins["u1/Z"]["rise"]["arrival"] == pytest.approx(0.05, abs=1e-6)
     assert pins["u2/Z"]["rise"]["arrival"] == pytest.approx(0.12, abs=1e-6)
     driver = waveform.driver()
-    twenty_eighty = {edge: (driver.time_at(0.8, 0.06, edge) - driver.time_at(0.2, 0.06, edge)) for edge in ("rise", "fall")}
+    twenty_eighty = {edge: driver.time_at(0.8, 0.06, edge) - driver.time_at(0.2, 0.06, edge) for edge in ("rise", "fall")}
     flipped = {"rise": "fall", "fall": "rise"}
     for name, _, inverted, _ in deck.meta["pins"]:
         for edge in ("rise", "fall"):

@@ -36,10 +36,10 @@ def test_calibration_point_gives_delay_and_slew_of_an_ideal_buffer():
     assert r["side"] == {"B": 1}
     assert (e1["in"], e1["out"], e2["in"], e2["out"]) == ("rise", "rise", "fall", "fall")
     assert e1["delay"] == pytest.approx(0.05, abs=1e-9) and e2["delay"] == pytest.approx(0.05, abs=1e-9)
-    rise = waveform.driver().rise
-    assert e1["slew"] == pytest.approx((rise[waveform.LEVELS.index(0.8)] - rise[waveform.LEVELS.index(0.2)]) * 0.06,
-                                       abs=1e-9)
-    half = waveform.driver().rise[waveform.LEVELS.index(0.5)] * 0.06
+    driver = waveform.driver()
+    for edge, found in (("rise", e1), ("fall", e2)):
+        assert found["slew"] == pytest.approx(driver.time_at(0.8, 0.06, edge) - driver.time_at(0.2, 0.06, edge), abs=1e-9)
+    half = driver.time_at(0.5, 0.06)
     assert e1["reference_time"] == pytest.approx(half, abs=1e-9)  # the input's 50 % after its edge starts
 
 
